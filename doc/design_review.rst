@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed by reviewers who had only the specification and the plan,
+and again later by reading the plan against the specification. Each finding below is a failing case worked
+through the plan's own numbers. The table keeps the fix and what covers it now. Where the part that a
+finding concerns is not built yet, the rule is written into that part's description here and the finding
+stands in ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A threshold range of +-127 steps is too small, and a clamped threshold inflates the scan score. With an
+       eye of +-85 mV, h1 of 18 mV and one slicer trimmed +50, every H1 code from 45 to 127 scores the full
+       scan, so H1 trains far too high and a threshold lands inside its eye edge.
+     - blocks the lane
+     - Threshold DACs of sign and 8-bit magnitude (+-255 steps). A window with any clamped threshold fails in
+       the scan, in the logic and in the model (``STATUS.clamped``).
+     - Threshold step and range printed by the ``blocks`` bench at every corner (``threshold_step_mv``,
+       ``threshold_range_mv``). The clamp flag comes with the register block (pending ``review_dr1_clamp``).
+   * - DR-2
+     - Training from a closed eye. With H1 at 0 and the taps at reset, every candidate scores 0 and the first
+       candidate wins.
+     - blocks the lane off the peak
+     - Reset TAP1 = +24. Search H1 first, then the taps, DELAY and H1 again. Score by the least error count
+       where no step is error-free, and ties keep the current code. Phase picked at the reset codes and again
+       after training.
+     - The first-cut model follows this search order on the composed pulse response (tests in
+       ``tests/test_model.py``), and the lane prints the codes it used. The firmware test from the reset
+       codes, at the model's phase and 100 ps off it, comes with the firmware (pending ``review_dr2``).
+   * - DR-3
+     - The DELAY search is blind if the model holds one delay code. Code 0 then fails ``delay_min`` and the
+       eye drops by 21%.
+     - costs delay rows and model agreement
+     - The ``blocks`` bench measures the delay cells in place at all 32 codes at every corner, the model holds
+       each, and the delay rows are read at the code nearest 250 ps.
+     - ``blocks`` figures ``delay_min_ps``, ``delay_max_ps``, ``delay_ripple_pct`` and ``delay_code_250ps``;
+       the lane prints ``delay_code`` and ``delay_at_code_ps``; model test that two delay codes score
+       differently.
+   * - DR-4
+     - The even streams' parallel load races their own shift edge if ck250 is divided from ck0.
+     - blocks the lane at a corner
+     - Every shift register runs on ck0, each stream is first retimed on the phase opposite to its slicer, and
+       the divider runs on ck180, so every load is 500 ps from every shift edge.
+     - ``demux_margin_ps`` printed by the ``blocks`` bench at every corner; known-pattern test of the bit
+       order through the transistor demultiplexer (``tests/test_demux_order.py``).
+   * - DR-5
+     - The sampling phase leaves out the clock path, so the slicers sample one buffer delay late.
+     - degrades margin
+     - The sampling delay is measured from the bench clock source through ``clk_buf`` with its real load to
+       the slicer's effective sampling instant, and the model subtracts it when it places the clock edges.
+     - ``sampling_delay_ps`` printed by the ``blocks`` bench; ``make phase-sweep`` records the best lane
+       phase against the model's in ``doc/records/phase_sweep_tt.txt``.
+   * - DR-6
+     - With +1 dB of gain per delay cell, tap 4 sees 0.71 Vppd on long runs, beyond the cell's linear range.
+     - degrades margin
+     - DC gain 0 +-0.25 dB per cell (gm0 = 2 gm2 from matched devices), IM3 below -30 dB at 0.7 Vppd, and the
+       delay code scales every transconductor of the cell.
+     - ``delay_gain_db`` and ``delay_im3_db`` printed by the ``blocks`` bench at every corner.
+   * - DR-7
+     - TAP code -32 has no tap DAC code, so full negative scale jumps to zero.
+     - degrades margin
+     - TAP writes saturate to -31..+31 in the register block and in the model.
+     - The model searches -31..+31 only. The logic bench case comes with the register block (pending
+       ``review_dr7``).
+   * - DR-8
+     - The short-channel mode starves taps 3 and 4 and moves the TIA operating point.
+     - degrades margin once the mode lands
+     - With ``en`` low a cell holds its outputs at the common mode on a keep-alive current; the register
+       block forces TAP3 and TAP4 to zero and calibration runs again after a change of mode.
+     - Not built yet (pending ``review_dr8``).
+   * - DR-9
+     - A shunt-feedback TIA with gm3 R1 near 7 peaks by about 2.7 dB, which the bandwidth row cannot see.
+     - degrades margin
+     - Peaking at most 1 dB.
+     - ``sum_peaking_db`` printed by the ``blocks`` bench; stretch row ``sum_peaking``.
+   * - DR-10
+     - The Gilbert stack may lack headroom under a summing node one Vgs above ground.
+     - unproven
+     - At least 50 mV of Vds above saturation on every stack device at the slow corner.
+     - ``sum_headroom_mv`` printed by the ``blocks`` bench at every corner.
+   * - R2-1
+     - A dead signal path scores as the widest error-free eye. With every tap at 0 the TIA output is quiet,
+       all four thresholds are positive for SCAN from +61 to +195, every decision is 0, and a PRBS7 checker
+       that predicts from received bits counts no error, so TAP1 = 0 wins the search.
+     - blocks training
+     - The checker and the model report a saturated error count for any window that is unlocked or holds
+       seven zeros in a row, which PRBS7 never does; the logic bench gets a quiet-input case.
+     - The lane compares with the sent bits, so a dead path counts about half the bits as errors there. The
+       checker, the model's bit-level mode and the logic bench case are not built yet (pending
+       ``review2_dead_path``).
+   * - R2-2
+     - A path offset reaches the TIA through a tap and is neither trimmed nor centred. With 25 mV of offset at
+       TAP1 = +24 the TIA output moves by 29 mV, the scan scores the same run as a centred eye, and operation
+       at SCAN = 0 keeps 1 mV of margin.
+     - causes errors in operation
+     - After training the firmware writes the centre of the winning scan run to SCAN and keeps it there. Test
+       on the model with a 30 mV path offset.
+     - The eye measure is taken against the thresholds themselves, so a mis-centred threshold costs eye in
+       ``tia_eye_mv`` (``tests/test_measure.py``). Firmware and model test are not built yet (pending
+       ``review2_offset_centre``).
+   * - R2-3
+     - The demultiplexer outputs race the clock tree of the synthesised logic, because both use the rising
+       edge of ck250 and the logic's clock arrives after its tree.
+     - corrupts words at a corner
+     - The logic captures the demultiplexer outputs on the falling edge of ck250, and the flow's minimum and
+       maximum input delays come from the demultiplexer and divider simulations at the fast and slow corners.
+     - ``demux_clk_to_q_ps`` printed by the ``blocks`` bench at every corner. The logic and the flow are not
+       built yet (pending ``review2_demux_capture``).

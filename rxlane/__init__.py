@@ -1,0 +1,1 @@
+"""Receive lane: benches, measurements and the first-cut model."""

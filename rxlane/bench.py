@@ -1,0 +1,353 @@
+"""Lane benches: block characterisation, the first-cut model and the transistor lane.
+
+    python3 -m rxlane.bench blocks|lane              under signoff (a command bench)
+    python3 -m rxlane.bench blocks|lane --local tt   a designer's run outside signoff
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rxlane import measure, model, spice
+from rxlane.blocks import clocking, delay, slicer, summer
+
+ROOT = spice.ROOT
+UI = 500e-12
+LEAD_IN = 16
+PRBS_BITS = 127
+FLUSH = 24
+TX_START = 2e-9
+RESET_RELEASE = 1.5e-9
+TX_COMMON_MODE = 0.7
+TX_SWING = 0.9
+TX_EDGE = 60e-12
+CLOCK_EDGE = 30e-12
+CODE_SOURCE_OHM = "1k"
+FREQ = np.arange(1, 2001) * 10e6
+
+
+def log(text: str) -> None:
+    print(text, file=sys.stderr, flush=True)
+
+
+def figure(name: str, value: float) -> None:
+    if not np.isfinite(value):
+        raise spice.SimulationError(f"figure {name} is not a number ({value})")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# code levels
+
+def sign_magnitude(code: int, bits: int) -> list[int]:
+    """Sign bit first, then the magnitude from its most significant bit."""
+    limit = 2 ** bits - 1
+    if not -limit <= code <= limit:
+        raise ValueError(f"code {code} outside +-{limit}")
+    magnitude = abs(code)
+    return [int(code < 0)] + [(magnitude >> bit) & 1 for bit in range(bits - 1, -1, -1)]
+
+
+def code_pins(taps: list[int], thresholds: list[int], delay_code: int) -> dict[str, int]:
+    if len(taps) != 5 or len(thresholds) != 4:
+        raise ValueError("five tap codes and four threshold codes are needed")
+    if not 0 <= delay_code <= 31:
+        raise ValueError(f"delay code {delay_code} outside 0..31")
+    pins = {}
+    for k, tap in enumerate(taps):
+        levels = sign_magnitude(tap, 5)
+        pins[f"t{k}s"] = levels[0]
+        pins.update({f"t{k}m{4 - i}": level for i, level in enumerate(levels[1:])})
+    for k, threshold in enumerate(thresholds):
+        levels = sign_magnitude(threshold, 8)
+        pins[f"r{k}s"] = levels[0]
+        pins.update({f"r{k}m{7 - i}": level for i, level in enumerate(levels[1:])})
+    pins.update({f"d{bit}": (delay_code >> bit) & 1 for bit in range(5)})
+    return pins
+
+
+LANE_CODE_PORTS = ([f"t{k}{pin}" for k in range(5) for pin in ("s", "m4", "m3", "m2", "m1", "m0")]
+                   + [f"r{k}{pin}" for k in range(4) for pin in ["s"] + [f"m{b}" for b in range(7, -1, -1)]]
+                   + [f"d{bit}" for bit in range(4, -1, -1)])
+LANE_OUTPUTS = [f"q{stream}b{bit}" for stream in range(4) for bit in range(4)]
+
+
+def lane_instance(pins: dict[str, int], vdd: float) -> str:
+    """The lane with its code levels, reference current and supply, as the bench drives them."""
+    sources = "\n".join(f"vc_{name} c_{name} 0 {vdd * level}\nrc_{name} c_{name} {name} {CODE_SOURCE_OHM}"
+                        for name, level in pins.items())
+    ports = " ".join(["padp padn ck0in ck180in rst_n iref enl"] + LANE_CODE_PORTS + LANE_OUTPUTS
+                     + ["tiap tian vdd 0"])
+    return f"""
+.include {ROOT / 'circuits' / 'rx_lane.spice'}
+vvdd vdd 0 {vdd}
+* reference current, 1 Mohm source impedance
+iref vdd iref 100u
+rref vdd iref 1meg
+ven enl_s 0 {vdd}
+ren enl_s enl {CODE_SOURCE_OHM}
+{sources}
+xlane {ports} rx_lane
+"""
+
+
+def front_end(channel: str, emf: str) -> str:
+    """Transmitter, pads and channel: 50 ohm per side and 200 fF at each end."""
+    return f"""
+.include {ROOT / 'channel' / (channel + '.spice')}
+{emf}
+rtxp txsp txp 50
+rtxn txsn txn 50
+ctxp txp 0 200f
+ctxn txn 0 200f
+xch txp txn padp padn {channel}
+cpadp padp 0 200f
+cpadn padn 0 200f
+"""
+
+
+# block figures at the corner
+
+def chain_response(corner: spice.Corner, codes: dict, channel: str = "channel_14db") -> np.ndarray:
+    """Transmitter EMF to each tap input, in place in the lane, at every delay code (32, 5, nf)."""
+    pins = code_pins(codes["taps"], codes["thresholds"], 16)
+    emf = f"vtxp txsp 0 dc {TX_COMMON_MODE} ac 0.5\nvtxn txsn 0 dc {TX_COMMON_MODE} ac 0.5 180"
+    clocks = f"vck0 ck0in 0 0\nvck180 ck180in 0 0\nvrst rst_n 0 {corner.vdd}"
+    nodes = " ".join(f"v(xlane.{p}p)-v(xlane.{p}n)" for p in ("x1", "x2", "x3", "x4"))
+    sweeps = []
+    for code in range(32):
+        sweeps += [f"alter vc_d{bit} dc = {corner.vdd * ((code >> bit) & 1)}" for bit in range(5)]
+        sweeps += [f"ac lin {len(FREQ)} {FREQ[0]} {FREQ[-1]}", f"wrdata chain_{code}.txt v(padp)-v(padn) {nodes}"]
+    nodes_line = "\n".join(sweeps)
+    body = front_end(channel, emf) + clocks + lane_instance(pins, corner.vdd) + f"""
+.control
+{nodes_line}
+.endc
+"""
+    folder = spice.run(corner, "chain_ac", body)
+    response = np.zeros((32, 5, len(FREQ)), complex)
+    for code in range(32):
+        data = spice.read_table(folder / f"chain_{code}.txt", 15)
+        if not np.allclose(data[:, 0], FREQ, rtol=1e-6):
+            raise spice.SimulationError(f"chain_{code}: unexpected frequency grid")
+        for k in range(5):
+            response[code, k] = data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2]
+    return response
+
+
+def inplace_delays(response: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Delay (s) and ripple (%) of each cell in place, from neighbouring tap inputs (32, 4)."""
+    delays = np.zeros((32, 4))
+    ripples = np.zeros((32, 4))
+    for code in range(32):
+        for cell in range(4):
+            ratio = response[code, cell + 1] / response[code, cell]
+            delays[code, cell], ripples[code, cell] = measure.delay_and_ripple(FREQ, ratio, f_max_hz=1e9)
+    return delays, ripples
+
+
+def characterise(corner: spice.Corner) -> tuple[model.LaneData, dict]:
+    log(f"[{corner.name}] summer and tap DACs")
+    summed = summer.characterise(corner)
+    log(f"[{corner.name}] slicer and threshold DAC")
+    sliced = slicer.characterise(corner)
+    log(f"[{corner.name}] clocking and demultiplexers")
+    clocked = clocking.characterise(corner)
+    log(f"[{corner.name}] delay cell")
+    delayed = delay.characterise(corner)
+
+    step = sliced["threshold_step_mv"] * 1e-3
+    offset = sliced["offset_mv"] * 1e-3
+    reset = {"taps": list(model.RESET_CODES["taps"]), "thresholds": [0, 0, 0, 0]}
+    log(f"[{corner.name}] delay line in place, 32 codes")
+    response = chain_response(corner, reset)
+    data = model.LaneData(
+        corner=corner.name, freq_hz=FREQ, tap_inputs=response,
+        tap_weight=np.asarray(summed["tap_weight"]), summer_shape=np.asarray(summed["shape"]),
+        threshold_step_v=step, slicer_offset_v=np.full(4, offset),
+        sampling_delay_s={phase: clocked["sampling_delay_ps"][phase] * 1e-12 for phase in ("ck0", "ck180")},
+        bit_rate=1 / UI, tx_swing_v=TX_SWING, tx_edge_s=TX_EDGE)
+    return data, {"summer": summed, "slicer": sliced, "clocking": clocked, "delay": delayed,
+                  "response": response}
+
+
+def block_figures(data: model.LaneData, blocks: dict) -> None:
+    delays, ripples = inplace_delays(blocks["response"])
+    nearest = int(np.argmin(np.abs(delays.mean(axis=1) - 250e-12)))
+    figure("delay_code_250ps", nearest)
+    figure("delay_min_ps", delays[nearest].min() * 1e12)
+    figure("delay_max_ps", delays[nearest].max() * 1e12)
+    figure("delay_ripple_pct", ripples[nearest].max())
+    figure("delay_range_low_ps", delays[0].mean() * 1e12)
+    figure("delay_range_high_ps", delays[31].mean() * 1e12)
+    delayed = blocks["delay"]
+    figure("delay_gain_db", float(np.asarray(delayed["gain_db"])[nearest]))
+    figure("delay_im3_db", delayed["im3_db"])
+    figure("delay_cell_ma", delayed["supply_ma"])
+
+    summed = blocks["summer"]
+    figure("sum_bw_ghz", summed["sum_bw_ghz"])
+    figure("sum_peaking_db", summed["sum_peaking_db"])
+    figure("sum_headroom_mv", summed["headroom_mv"])
+    figure("sum_full_scale_gain", float(np.max(np.abs(summed["tap_weight"]))))
+    figure("tia_cm_v", summed["out_cm_v"])
+
+    sliced = blocks["slicer"]
+    figure("threshold_step_mv", sliced["threshold_step_mv"])
+    figure("threshold_range_mv", float(np.min(np.abs(sliced["threshold_range_mv"]))))
+    figure("slicer_resolve_ps", sliced["resolve_ps"])
+    figure("slicer_kickback_mv", sliced["kickback_mv"])
+
+    clocked = blocks["clocking"]
+    figure("demux_margin_ps", clocked["demux_margin_ps"])
+    figure("sampling_delay_ps", clocked["sampling_delay_ps"]["ck0"])
+    figure("sampling_delay_ck180_ps", clocked["sampling_delay_ps"]["ck180"])
+
+
+# transistor lane
+
+def sent_bits() -> np.ndarray:
+    prbs = measure.prbs7(127)
+    return np.concatenate([prbs[-LEAD_IN:], prbs, prbs[:FLUSH]])
+
+
+def transmitter_pwl(bits: np.ndarray, sign: int) -> str:
+    """One side of the transmitter EMF: linear edges of TX_EDGE centred on the bit boundaries."""
+    points = [(0.0, TX_COMMON_MODE - sign * TX_SWING / 4)]
+    level = -1
+    for n, bit in enumerate(bits):
+        new = 1 if bit else -1
+        if new != level:
+            edge = TX_START + n * UI
+            points.append((edge - TX_EDGE / 2, TX_COMMON_MODE + sign * level * TX_SWING / 4))
+            points.append((edge + TX_EDGE / 2, TX_COMMON_MODE + sign * new * TX_SWING / 4))
+            level = new
+    return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+
+
+def run_lane(corner: spice.Corner, data: model.LaneData, codes: dict, bits: np.ndarray,
+             channel: str = "channel_14db", name: str = "lane") -> dict:
+    pins = code_pins(codes["taps"], codes["thresholds"], codes["delay"])
+    edges = model.clock_edges(data, codes["phase_s"], TX_START)
+    emf = (f"vtxp txsp 0 pwl({transmitter_pwl(bits, +1)})\n"
+           f"vtxn txsn 0 pwl({transmitter_pwl(bits, -1)})")
+    half = 1e-9 / 2 - CLOCK_EDGE
+    clocks = (f"vck0 ck0s 0 pulse(0 {corner.vdd} {edges['ck0']:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {half:.5e} 1n)\n"
+              f"rck0 ck0s ck0in 50\n"
+              f"vck180 ck180s 0 pulse(0 {corner.vdd} {edges['ck180']:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {half:.5e} 1n)\n"
+              f"rck180 ck180s ck180in 50\n"
+              f"vrst rsts 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {corner.vdd})\n"
+              f"rrst rsts rst_n {CODE_SOURCE_OHM}")
+    stop = TX_START + len(bits) * UI + 2e-9
+    outputs = " ".join(f"v({q})" for q in LANE_OUTPUTS)
+    body = front_end(channel, emf) + clocks + lane_instance(pins, corner.vdd) + f"""
+.control
+tran 2p {stop:.4e} 0 5p
+wrdata lane.txt v(tiap)-v(tian) i(vvdd) v(xlane.ck250) {outputs}
+.endc
+"""
+    folder = spice.run(corner, name, body)
+    table = spice.read_table(folder / "lane.txt", 2 * (3 + len(LANE_OUTPUTS)))
+    return {"time": table[:, 0], "tia": table[:, 1], "supply": -table[:, 3], "ck250": table[:, 5],
+            "q": table[:, 7::2], "folder": folder}
+
+
+def decisions(wave: dict, vdd: float) -> tuple[np.ndarray, np.ndarray]:
+    """The +h1 and -h1 decision streams, bit-interleaved, read from the demultiplexer words."""
+    time, ck250 = wave["time"], wave["ck250"]
+    rising = np.where((ck250[:-1] < vdd / 2) & (ck250[1:] >= vdd / 2))[0]
+    if len(rising) < 4:
+        raise spice.SimulationError("ck250 has fewer than four rising edges")
+    loads = time[rising] + clocking.WORD_READ_DELAY_S
+    loads = loads[loads < time[-1]]
+    streams = []
+    for stream in range(4):
+        words = np.column_stack([measure.logic_levels(measure.sample_at(time, wave["q"][:, 4 * stream + bit], loads),
+                                                      vdd) for bit in range(4)])
+        streams.append(measure.unpack_words(words, clocking.BIT_ORDER))
+    even_lag, odd_lag = clocking.STREAM_LAG_BITS["even"], clocking.STREAM_LAG_BITS["odd"]
+    trim = max(even_lag, odd_lag)
+
+    def aligned(stream, lag):
+        return stream[lag: len(stream) - (trim - lag)]
+
+    plus = measure.interleave(aligned(streams[0], even_lag), aligned(streams[2], odd_lag))
+    minus = measure.interleave(aligned(streams[1], even_lag), aligned(streams[3], odd_lag))
+    return plus, minus
+
+
+def lane_figures(corner: spice.Corner, data: model.LaneData, codes: dict, wave: dict, bits: np.ndarray) -> dict:
+    plus, minus = decisions(wave, corner.vdd)
+    received = measure.speculative_select(plus, minus, 0)
+    max_lag = len(received) - LEAD_IN - PRBS_BITS
+    lag, errors = measure.align_and_count(received, bits, LEAD_IN, PRBS_BITS, max_lag)
+    figure("bits", PRBS_BITS)
+    figure("errors", errors)
+    figure("alignment_lag_bits", lag)
+
+    # one bit ahead of the window, because the first sample only serves as the previous bit
+    window = np.arange(LEAD_IN - 1, LEAD_IN + PRBS_BITS)
+    instants = TX_START + window * UI + codes["phase_s"]
+    samples = measure.sample_at(wave["time"], wave["tia"], instants)
+    h1_v = codes["h1"] * data.threshold_step_v
+    eye = measure.conditional_eye(samples, bits[window], h1_v)
+    figure("tia_eye_mv", eye * 1e3)
+    model_eye = measure.conditional_eye(model.samples(data, codes, bits, codes["phase_s"])[window], bits[window], h1_v)
+    figure("model_eye_noiseless_mv", model_eye * 1e3)
+    figure("model_agreement_pct", 100 * abs(model_eye - eye) / abs(eye) if eye != 0 else 1e3)
+    start, stop = TX_START + LEAD_IN * UI, TX_START + (LEAD_IN + PRBS_BITS) * UI
+    figure("energy_pj_per_bit", measure.energy_per_bit(wave["time"], wave["supply"], corner.vdd, start, stop, 1 / UI))
+    return {"eye": eye, "samples": samples}
+
+
+def code_figures(codes: dict, delays: np.ndarray) -> None:
+    for k, tap in enumerate(codes["taps"]):
+        figure(f"tap{k}_code", tap)
+    figure("delay_code", codes["delay"])
+    figure("delay_at_code_ps", delays[codes["delay"]].mean() * 1e12)
+    figure("h1_code", codes["h1"])
+    for k, threshold in enumerate(codes["thresholds"]):
+        figure(f"threshold{k}_code", threshold)
+    figure("phase_ps", codes["phase_s"] * 1e12)
+
+
+def main() -> None:
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["blocks", "lane"])
+    parser.add_argument("--local", metavar="CORNER", help="run outside signoff at this corner")
+    parser.add_argument("--plots", type=Path, default=os.environ.get("RXLANE_PLOTS"),
+                        help="write the lane's plots into this folder (default: $RXLANE_PLOTS)")
+    args = parser.parse_args()
+    if args.local:
+        corner = spice.Corner.local(args.local, ROOT / "build" / "work" / f"{args.bench}_{args.local}")
+    else:
+        corner = spice.Corner.from_signoff()
+
+    data, blocks = characterise(corner)
+    block_figures(data, blocks)
+    log(f"[{corner.name}] model picks codes")
+    codes = model.choose_codes(data)
+    delays, _ = inplace_delays(blocks["response"])
+    code_figures(codes, delays)
+    figure("model_eye_peak_mv", codes["eye_v"] * 1e3)
+    if args.bench == "blocks":
+        return
+
+    bits = sent_bits()
+    log(f"[{corner.name}] transistor lane, {len(bits)} bits")
+    wave = run_lane(corner, data, codes, bits)
+    result = lane_figures(corner, data, codes, wave, bits)
+    if args.plots:
+        from rxlane import plots
+        plots.tia_eye(wave, codes, bits, Path(args.plots) / "eye_tia.png", corner.name,
+                      step_v=data.threshold_step_v)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
