@@ -257,10 +257,10 @@ wrdata lane.txt v(tiap)-v(tian) i(vvdd) v(xlane.ck250) {outputs}
 def decisions(wave: dict, vdd: float) -> tuple[np.ndarray, np.ndarray]:
     """The +h1 and -h1 decision streams, bit-interleaved, read from the demultiplexer words."""
     time, ck250 = wave["time"], wave["ck250"]
-    rising = np.where((ck250[:-1] < vdd / 2) & (ck250[1:] >= vdd / 2))[0]
+    rising = measure.rising_edges(time, ck250, vdd)
     if len(rising) < 4:
         raise spice.SimulationError("ck250 has fewer than four rising edges")
-    loads = time[rising] + clocking.WORD_READ_DELAY_S
+    loads = rising + clocking.WORD_READ_DELAY_S
     loads = loads[loads < time[-1]]
     streams = []
     for stream in range(4):

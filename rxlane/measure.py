@@ -267,3 +267,26 @@ def logic_levels(values_v, vdd) -> np.ndarray:
         index = int(np.nonzero(undecided)[0][0])
         raise ValueError(f"value {values[index]:.4g} V at index {index} lies between 0.3 and 0.7 of vdd")
     return high.astype(int)
+
+
+def rising_edges(time_s, wave_v, vdd) -> np.ndarray:
+    """Instants where a CMOS signal rises through vdd/2, each after it last fell below 0.3 vdd.
+
+    The hysteresis keeps a slow or ringing edge from counting twice.
+    """
+    time = _grid(time_s, "time_s")
+    wave = _values(wave_v, "wave_v")
+    _same_length(time, wave, "time_s and wave_v")
+    vdd = _scalar(vdd, "vdd")
+    if vdd <= 0:
+        raise ValueError(f"vdd must be positive, got {vdd:g}")
+    edges = []
+    armed = wave[0] < 0.3 * vdd
+    for k in range(1, wave.size):
+        if wave[k] < 0.3 * vdd:
+            armed = True
+        elif armed and wave[k - 1] < 0.5 * vdd <= wave[k]:
+            fraction = (0.5 * vdd - wave[k - 1]) / (wave[k] - wave[k - 1])
+            edges.append(time[k - 1] + fraction * (time[k] - time[k - 1]))
+            armed = False
+    return np.asarray(edges)

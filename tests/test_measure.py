@@ -494,3 +494,24 @@ def test_logic_levels_scale_with_vdd():
 def test_logic_levels_undecided_or_garbled(values):
     with pytest.raises(ValueError):
         measure.logic_levels(values, 1.2)
+
+
+def test_rising_edges_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+    wave = np.array([0.0, 0.0, 1.2, 1.2, 0.0, 0.4, 1.2])
+    edges = measure.rising_edges(time, wave, 1.2)
+    assert edges == pytest.approx([1.5, 5.25])
+
+
+def test_rising_edges_ignore_ringing_and_falling():
+    # rises once, rings back through vdd/2 without falling below 0.3 vdd, then falls
+    time = np.arange(8.0)
+    wave = np.array([0.0, 1.2, 0.5, 0.7, 1.2, 0.0, 0.0, 0.0])
+    assert measure.rising_edges(time, wave, 1.2) == pytest.approx([0.5])
+    assert measure.rising_edges(time, 1.2 - wave, 1.2) == pytest.approx([1 + 0.6 / 0.7, 4.5])
+
+
+@pytest.mark.parametrize("wave", [[0.0, np.nan, 1.2], [0.0, 1.2], []])
+def test_rising_edges_garbled(wave):
+    with pytest.raises(ValueError):
+        measure.rising_edges([0.0, 1.0, 2.0], wave, 1.2)

@@ -1,0 +1,1 @@
+"""Block characterisation at one corner, one module a block group."""
