@@ -1,0 +1,174 @@
+"""Delay cell with bias_gen: responses at every delay code, delay, ripple, gain, IM3 and supply."""
+
+import numpy as np
+
+from rxlane import measure, spice
+
+CODES = range(32)
+F_START_HZ = 10e6
+F_STEP_HZ = 10e6
+F_POINTS = 2000
+LOAD_FF = 30
+SOURCE_OHM = 50
+IREF_UA = 100
+TONES_HZ = (400e6, 500e6)
+TONE_PEAK_V = 0.175
+IM3_WINDOW_S = 10e-9
+IM3_SETTLE_S = 4e-9
+TARGET_PS = 250
+
+
+def _fixture(vdd: float, code: int) -> str:
+    bits = "".join(f"vd{bit} d{bit}s 0 {vdd if code >> bit & 1 else 0}\nrd{bit} d{bit}s d{bit} 1k\n"
+                   for bit in range(5))
+    return f"""
+vsup vdd 0 {vdd}
+vcell vddc 0 {vdd}
+iref vdd iref {IREF_UA}u
+rref vdd iref 1meg
+{bits}
+ven ens 0 {vdd}
+ren ens en 1k
+xbias iref d4 d3 d2 d1 d0 ibd0 ibd1 ibd2 ibd3 ibs ibt0 ibt1 ibt2 ibt3 ibt4 ibh0 ibh1 ibh2 ibh3
++ itn0 itn1 itn2 itn3 vdd 0 bias_gen
+vmit itn0 itune 0
+vmib ibd0 ibias 0
+
+* source at the common mode of the lane
+vcm cm 0 0.7
+rsp sp inp {SOURCE_OHM}
+rsn sn inn {SOURCE_OHM}
+
+xdut inp inn outp outn en ibias itune vddc 0 delay_cell
+
+* next cell and a Gilbert pair with its wire on each side
+xnext outp outn nextp nextn en ibd1 itn1 vdd 0 delay_cell
+xgilp outp 0 cparasitic c={LOAD_FF}f
+xgiln outn 0 cparasitic c={LOAD_FF}f
+xwirep nextp 0 cparasitic c={LOAD_FF}f
+xwiren nextn 0 cparasitic c={LOAD_FF}f
+
+* unused bias outputs into diode loads
+"""
+
+
+def _unused_loads() -> str:
+    names = ["ibd2", "ibd3", "ibs", "ibt0", "ibt1", "ibt2", "ibt3", "ibt4", "ibh0", "ibh1", "ibh2", "ibh3",
+             "itn2", "itn3"]
+    return "".join(f"xload{name} {name} {name} 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p "
+                   f"ps=21.36u pd=10.76u\n" for name in names)
+
+
+def _ac_deck(vdd: float, codes: list[int]) -> str:
+    sources = "vsp sp cm dc 0 ac 0.5\nvsn sn cm dc 0 ac 0.5 180\n"
+    steps = []
+    for code in codes:
+        alters = "".join(f"alter vd{bit} dc = {vdd if code >> bit & 1 else 0}\n" for bit in range(5))
+        steps.append(f"""{alters}op
+let itune_{code} = i(vmit)
+let supply_{code} = -i(vcell) + i(vmit) + i(vmib)
+print itune_{code} supply_{code}
+ac lin {F_POINTS} {F_START_HZ} {F_START_HZ + (F_POINTS - 1) * F_STEP_HZ}
+wrdata ac_{code}.txt v(outp)-v(outn) v(inp)-v(inn)
+""")
+    return _fixture(vdd, codes[0]) + _unused_loads() + sources + ".control\n" + "".join(steps) + ".endc\n"
+
+
+def _im3_deck(vdd: float, code: int) -> str:
+    low, high = TONES_HZ
+    half = TONE_PEAK_V / 2
+    sources = (f"vsp sp mp sin(0 {half} {low})\nvtp mp cm sin(0 {half} {high})\n"
+               f"vsn sn mn sin(0 {-half} {low})\nvtn mn cm sin(0 {-half} {high})\n")
+    stop = IM3_SETTLE_S + IM3_WINDOW_S
+    return (_fixture(vdd, code) + _unused_loads() + sources +
+            f".control\ntran 2p {stop} 0 2p\nwrdata tone.txt v(outp)-v(outn)\n.endc\n")
+
+
+def two_tone_im3_db(time_s, wave, start_s, window_s, tones_hz) -> float:
+    """Worst third-order product (2f1-f2 or 2f2-f1) against the mean of the two tones, in dB.
+
+    The window must hold a whole number of periods of both tones and of their spacing.
+    """
+    time = np.asarray(time_s, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 16:
+        raise ValueError("time_s and wave must be 1-D arrays of the same length, at least 16 points")
+    if not np.all(np.isfinite(wave)) or np.any(np.diff(time) <= 0):
+        raise ValueError("wave not finite or time not increasing")
+    low, high = sorted(float(tone) for tone in tones_hz)
+    spacing = high - low
+    if spacing <= 0 or low <= spacing:
+        raise ValueError(f"tones {tones_hz} must be distinct and the lower above their spacing")
+    for tone in (low, high, spacing):
+        periods = tone * window_s
+        if abs(periods - round(periods)) > 1e-6:
+            raise ValueError(f"window {window_s:g} s is not a whole number of periods of {tone:g} Hz")
+    if start_s < time[0] or start_s + window_s > time[-1] + 1e-15:
+        raise ValueError(f"window {start_s:g} to {start_s + window_s:g} s lies outside the data")
+
+    # uniform resampling over exactly the window
+    samples = 4096
+    grid = start_s + np.arange(samples) * window_s / samples
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, wave))) / samples
+    bin_hz = 1 / window_s
+
+    def amplitude(freq):
+        return spectrum[int(round(freq / bin_hz))]
+
+    fundamental = (amplitude(low) + amplitude(high)) / 2
+    if fundamental <= 0:
+        raise ValueError("no signal at the tones")
+    product = max(amplitude(2 * low - high), amplitude(2 * high - low))
+    return float(20 * np.log10(max(product, 1e-15) / fundamental))
+
+
+def characterise(corner: spice.Corner, codes=CODES) -> dict:
+    codes = [int(code) for code in codes]
+    if not codes or any(code < 0 or code > 31 for code in codes):
+        raise ValueError(f"delay codes must lie in 0 to 31, got {codes}")
+
+    folder = spice.run(corner, "delay_ac", _ac_deck(corner.vdd, codes))
+    names = [f"itune_{code}" for code in codes] + [f"supply_{code}" for code in codes]
+    values = spice.measures(folder, names)
+    freq = None
+    response = []
+    for code in codes:
+        data = spice.read_table(folder / f"ac_{code}.txt", 6)
+        if data.shape[0] != F_POINTS:
+            raise spice.SimulationError(f"ac_{code}.txt: {data.shape[0]} points, expected {F_POINTS}")
+        freq = data[:, 0]
+        response.append((data[:, 1] + 1j * data[:, 2]) / (data[:, 4] + 1j * data[:, 5]))
+    response = np.array(response)
+
+    delay_ps, ripple_pct, gain_db = [], [], []
+    for row in response:
+        delay, ripple = measure.delay_and_ripple(freq, row, f_max_hz=1e9)
+        delay_ps.append(delay * 1e12)
+        ripple_pct.append(ripple)
+        gain_db.append(20 * np.log10(abs(row[0])))
+    delay_ps = np.array(delay_ps)
+
+    nearest = codes[int(np.argmin(np.abs(delay_ps - TARGET_PS)))]
+    tone = spice.run(corner, "delay_im3", _im3_deck(corner.vdd, nearest))
+    data = spice.read_table(tone / "tone.txt", 2)
+    im3_db = two_tone_im3_db(data[:, 0], data[:, 1], IM3_SETTLE_S, IM3_WINDOW_S, TONES_HZ)
+
+    middle = 16 if 16 in codes else nearest
+    return {
+        "codes": np.array(codes),
+        "freq_hz": freq,
+        "response": response,
+        "delay_ps": delay_ps,
+        "ripple_pct": np.array(ripple_pct),
+        "gain_db": np.array(gain_db),
+        "itune_ua": np.array([values[f"itune_{code}"] * 1e6 for code in codes]),
+        "supply_ma": values[f"supply_{middle}"] * 1e3,
+        "supply_code": middle,
+        "nearest_code": nearest,
+        "im3_db": im3_db,
+        "im3_code": nearest,
+        "im3_method": (f"two tones at {TONES_HZ[0] / 1e6:g} and {TONES_HZ[1] / 1e6:g} MHz, "
+                       f"{2 * TONE_PEAK_V:g} Vppd together, FFT of the differential output over "
+                       f"{IM3_WINDOW_S * 1e9:g} ns after {IM3_SETTLE_S * 1e9:g} ns"),
+        "load": f"next delay cell plus cparasitic {LOAD_FF} fF per side",
+    }
