@@ -1,20 +1,29 @@
-* slicer: StrongARM comparator with a threshold pair, buffered set-reset output
+* slicer: degenerated preamplifier with a threshold pair, StrongARM latch, buffered set-reset output
 
 .subckt slicer inp inn refp refn ck q qb vdd vss
 
+* preamplifier
+* Each device has its own rppd to vss instead of a shared tail, so the differential transconductance
+* is close to 1/R of the degeneration whatever the common mode of its gates. The threshold pair is a
+* copy of the input pair, which keeps the threshold equal to v(refp)-v(refn) within about 10% for an
+* input common mode of 0.55 to 0.75 V. A tail current source has no headroom under a 0.55 V input.
+xprein on inp sin vss sg13_lv_nmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ gm/ID near 15 at 40 to 60 uA, 3.8 mV Pelgrom sigma per pair
+xpreinn op inn sinn vss sg13_lv_nmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xprerefp op refp srefp vss sg13_lv_nmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ copy of the input pair
+xprerefn on refn srefn vss sg13_lv_nmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xdegin sin vss vss rppd w=1u l=15u b=0 $ about 4 kohm, gm R near 3 so the threshold gain stays within 0.93 to 1.12
+xdeginn sinn vss vss rppd w=1u l=15u b=0
+xdegrefp srefp vss vss rppd w=1u l=15u b=0
+xdegrefn srefn vss vss rppd w=1u l=15u b=0
+xloadp vdd op vss rppd w=1u l=19u b=0 $ about 5 kohm, gain 0.7 to 0.8 and op/on at 0.55 to 0.85 V for the latch pair
+xloadn vdd on vss rppd w=1u l=19u b=0
+
 * clocked tail
-xtail tail ck vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ keeps the tail node under 10 mV at the peak current of both pairs
+xtail tail ck vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ keeps the tail node under 10 mV at the peak current of the pair
 
-* input pair
-* 6/0.26 um: 4.4 mV of Pelgrom sigma per pair with the kit's 3.9 mV um, and gm/ID near 6 at 0.65 V.
-xinp dn inp tail vss sg13_lv_nmos w=6u l=0.26u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xinn dp inn tail vss sg13_lv_nmos w=6u l=0.26u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-
-* threshold pair
-* An exact copy of the input pair, so the threshold equals v(refp)-v(refn) whenever the two pairs share
-* a common mode, whatever the large-signal shape of the pairs. A smaller copy was not linear.
-xrefn dn refn tail vss sg13_lv_nmos w=6u l=0.26u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xrefp dp refp tail vss sg13_lv_nmos w=6u l=0.26u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* latch input pair
+xinp dn op tail vss sg13_lv_nmos w=6u l=0.26u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ 4.4 mV Pelgrom sigma, 6 mV at the slicer input
+xinn dp on tail vss sg13_lv_nmos w=6u l=0.26u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * regenerative latch
 xnlatn latn latp dn vss sg13_lv_nmos w=3u l=0.18u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ L 0.18 has a lower threshold than 0.13 in this kit, which speeds the slow corner

@@ -5,7 +5,7 @@
 * Each bit owns two equal pmos current halves. With the bit low one half goes to refp and one to refn;
 * with the bit high both go to the node steer, which the sign sends to refp (s low) or refn (s high).
 * The current in the two loads is then the same for every code, so the common mode of refp/refn stays
-* put and only the difference moves, by 2 x 50 uA / 255 x 2.2 kohm (about 0.86 mV) a code.
+* put and only the difference moves, by 2 x 50 uA / 255 x 2.4 kohm (about 0.95 mV) a code.
 
 * bias input and mirror
 xbias ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ L 1 for matching, about 0.5 V at 50 uA
@@ -94,9 +94,10 @@ xswbn7 refn m7 srcb7 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=128 as=0.17p ad=0.17
 xswbs7 steer mb7 srcb7 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=128 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * loads and common mode
-* 1/8 um of rppd, about 2.2 kohm with the heads; the resistor corners move the step by -6 to +8%.
-xloadp refp cmref vss rppd w=1u l=8u b=0
-xloadn refn cmref vss rppd w=1u l=8u b=0
+* 1/8.7 um of rppd, about 2.4 kohm with the heads, so the threshold step is near 1 mV with the
+* slicer preamplifier gain of 0.93 to 1.12. The resistor corners move the step by -6 to +8%.
+xloadp refp cmref vss rppd w=1u l=8.7u b=0
+xloadn refn cmref vss rppd w=1u l=8.7u b=0
 xcm cmref cmref vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ nmos diode under the whole 100 uA, so the common mode follows Vgs like the TIA load
 
 * decoupling

@@ -8,18 +8,22 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from logic_delay import junctions  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
 
 # Threshold-voltage mismatch of sg13_lv_nmos in the kit (sg13g2_lv_nmos_delvto_mm), mV um
 AVT_NMOS_MV_UM = 3.9
 
-INPUT_PAIR_UM = (6.0, 0.26)
+PREAMP_PAIR_UM = (8.0, 0.26)
+LATCH_PAIR_UM = (6.0, 0.26)
 LATCH_NMOS_UM = (3.0, 0.18)
-# Integration gain from the input to dn/dp, read from a 1 mV transient at tt (about 2)
-PREAMP_GAIN = 2.0
+# Preamplifier gain (0.70 to 0.83 over corners and input common mode, from a DC sweep) and the
+# latch pair's integration gain from op/on to dn/dp (about 2 in a 1 mV transient at tt)
+PREAMP_GAIN = 0.75
+INTEGRATION_GAIN = 2.0
+
+# Junction expressions of the kit model, um
+Z_END_UM = 0.34
+Z_SHARED_UM = 0.38
 
 BIAS_A = 50e-6
 UNITS_PER_SIDE = 255
@@ -31,12 +35,13 @@ def pair_sigma_mv(width_um: float, length_um: float) -> float:
 
 def offset_estimate() -> dict[str, float]:
     """Pelgrom estimate of the raw offset sigma referred to the slicer input."""
-    pair = pair_sigma_mv(*INPUT_PAIR_UM)
+    pair = pair_sigma_mv(*PREAMP_PAIR_UM)
     # The threshold pair is a copy of the input pair and counts with a gain of one.
     pairs = math.sqrt(2) * pair
-    latch = pair_sigma_mv(*LATCH_NMOS_UM) / PREAMP_GAIN
-    return {"input_pair_mv": pair, "both_pairs_mv": pairs, "latch_mv": latch,
-            "total_mv": math.hypot(pairs, latch)}
+    latch_pair = pair_sigma_mv(*LATCH_PAIR_UM) / PREAMP_GAIN
+    latch = pair_sigma_mv(*LATCH_NMOS_UM) / (PREAMP_GAIN * INTEGRATION_GAIN)
+    return {"preamp_pair_mv": pair, "both_preamp_pairs_mv": pairs, "latch_pair_mv": latch_pair,
+            "latch_mv": latch, "total_mv": math.sqrt(pairs ** 2 + latch_pair ** 2 + latch ** 2)}
 
 
 def dac(load_ohm: float) -> dict[str, float]:
@@ -45,6 +50,21 @@ def dac(load_ohm: float) -> dict[str, float]:
     return {"unit_ua": unit * 1e6, "step_mv": 2 * unit * load_ohm * 1e3,
             "full_scale_mv": 2 * UNITS_PER_SIDE * unit * load_ohm * 1e3,
             "cm_above_cmref_mv": BIAS_A * load_ohm * 1e3}
+
+
+def junctions(width_um: float, fingers: int) -> str:
+    """Drain and source junctions from the kit model's expressions (drain shared for an even count)."""
+    finger = width_um / fingers
+    if fingers % 2:
+        area = finger * (Z_END_UM + (fingers - 1) / 2 * Z_SHARED_UM)
+        perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + Z_END_UM + (fingers - 1) / 2 * Z_SHARED_UM)
+        source = drain = (area, perimeter)
+    else:
+        inner = max(fingers - 2, 0) / 2
+        source = (finger * (2 * Z_END_UM + inner * Z_SHARED_UM),
+                  2 * (finger * (2 + inner) + 2 * Z_END_UM + inner * Z_SHARED_UM))
+        drain = (finger * Z_SHARED_UM / 2 * fingers, (finger + Z_SHARED_UM) * fingers)
+    return f"as={source[0]:.4g}p ad={drain[0]:.4g}p ps={source[1]:.4g}u pd={drain[1]:.4g}u"
 
 
 def check_junctions(path: Path) -> list[str]:
@@ -65,7 +85,7 @@ def check_junctions(path: Path) -> list[str]:
 def main() -> None:
     estimate = offset_estimate()
     print("raw offset sigma (Pelgrom), mV: " + ", ".join(f"{k} {v:.2f}" for k, v in estimate.items()))
-    for load in (2.0e3, 2.2e3, 2.4e3):
+    for load in (2.2e3, 2.4e3, 2.6e3):
         figures = dac(load)
         print(f"thr_dac with {load / 1e3:.1f} kohm loads: " + ", ".join(f"{k} {v:.3f}" for k, v in figures.items()))
     problems = [p for name in ("slicer", "thr_dac") for p in check_junctions(ROOT / "circuits" / f"{name}.spice")]

@@ -223,3 +223,58 @@ def test_toggling_alternates_around_the_centre():
     assert np.allclose(difference, expected, atol=1e-9)
     common = (_pwl_at(positive, instants) + _pwl_at(negative, instants)) / 2
     assert np.allclose(common, 0.65)
+
+
+# search window
+
+def test_search_window_follows_the_code():
+    low, high = slicer.search_window(200)
+    assert (low, high) == pytest.approx((0.2 - 0.075, 0.2 + 0.075))
+    assert slicer.search_window(-200) == pytest.approx((-0.275, -0.125))
+    assert slicer.search_window(0) == pytest.approx((-0.025, 0.025))
+
+
+# resolution
+
+def test_resolution_known_worst_in_both_orders():
+    for order in ([250e-12, 320e-12], [320e-12, 250e-12]):
+        result = slicer.resolution(order)
+        assert result["resolved"] is True
+        assert result["worst_ps"] == pytest.approx(320)
+
+
+def test_resolution_reports_a_missed_edge():
+    result = slicer.resolution([250e-12, float("nan")])
+    assert result["resolved"] is False
+    assert np.isnan(result["worst_ps"])
+
+
+@pytest.mark.parametrize("delays", [[], [[1e-12]], [-5e-12], [1.2e-9]])
+def test_resolution_rejects_garbled_delays(delays):
+    with pytest.raises(ValueError):
+        slicer.resolution(delays)
+
+
+def test_edge_delays_or_nan_marks_the_missed_edge():
+    time, clock, q = _clock_and_q([300e-12, 200e-12, 250e-12])
+    q[(time > 1.0e-9) & (time < 2.0e-9)] = q[np.searchsorted(time, 1.0e-9)]
+    q[time >= 2.0e-9] = q[np.searchsorted(time, 1.0e-9)]
+    q[time >= 2.1e-9 + 250e-12] = VDD - q[np.searchsorted(time, 1.0e-9)]
+    delays = slicer.edge_delays_or_nan(time, clock, q, VDD, 0.0)
+    assert delays[0] == pytest.approx(300e-12, abs=1.5e-12)
+    assert np.isnan(delays[1])
+    assert delays[2] == pytest.approx(250e-12, abs=1.5e-12)
+
+
+def test_edge_delays_or_nan_fails_without_a_clock():
+    time = np.linspace(0, 2e-9, 201)
+    with pytest.raises(ValueError):
+        slicer.edge_delays_or_nan(time, np.zeros_like(time), np.zeros_like(time), VDD, 0.0)
+
+
+def test_decisions_read_a_mid_level_by_its_side_when_not_strict():
+    time, q = _q_wave([1, 1, 0, 1])
+    q[(time > 2.5e-9) & (time < 3.3e-9)] = 0.45 * VDD
+    assert slicer.decisions(time, q, VDD, strict=False).tolist() == [True, True, False, True]
+    q[(time > 2.5e-9) & (time < 3.3e-9)] = 0.55 * VDD
+    assert slicer.decisions(time, q, VDD, strict=False).tolist() == [True, True, True, True]

@@ -18,9 +18,15 @@ CODE_SOURCE_OHM = "1k"
 FIT_CODES = (-200, 0, 200)
 RANGE_CODES = (255, -255)
 SEARCH_V = (-0.45, 0.45)
-SEARCH_STEPS = 12
-DECISION_STEP = "5p"
+SEARCH_STEPS = 6
+WIDE_STEPS = 12
+# A search starts in a window around code x 1 mV and falls back to SEARCH_V when the decisions
+# at its ends do not differ.
+WINDOW_FRACTION = 0.25
+WINDOW_OFFSET_V = 0.025
+DECISION_STEP = "10p"
 RESOLVE_INPUT_V = 1e-3
+LARGE_INPUT_V = 10e-3
 CAP_FREQ = 1e9
 
 
@@ -113,7 +119,8 @@ def decision_times() -> np.ndarray:
     return CLOCK_START + np.arange(1, CYCLES + 1) * CLOCK_PERIOD - 0.05e-9
 
 
-def decisions(time_s, q_v, vdd: float) -> np.ndarray:
+def decisions(time_s, q_v, vdd: float, strict: bool = True) -> np.ndarray:
+    """q at each decision instant as a bit. With strict, a q between the logic levels fails."""
     time_s, q_v = np.asarray(time_s, float), np.asarray(q_v, float)
     if time_s.ndim != 1 or time_s.shape != q_v.shape or time_s.size < 2 or not np.all(np.diff(time_s) > 0):
         raise ValueError("decisions need one increasing time axis and one q wave of the same length")
@@ -124,7 +131,7 @@ def decisions(time_s, q_v, vdd: float) -> np.ndarray:
         raise ValueError(f"q wave ends at {time_s[-1]:.3g} s, before the last decision")
     levels = np.interp(instants, time_s, q_v)
     undecided = np.abs(levels - vdd / 2) < 0.3 * vdd
-    if np.any(undecided):
+    if strict and np.any(undecided):
         raise ValueError(f"q is not at a logic level at {instants[undecided]} s")
     return levels > vdd / 2
 
@@ -238,25 +245,96 @@ wrdata wave.txt {vectors}
     return spice.read_table(folder / "wave.txt")
 
 
-def decide(corner: spice.Corner, code: int, difference: float) -> bool:
-    data = _transient(corner, "slicer_decide", code, differential(COMMON_MODE, difference), "v(q)",
+def decide(corner: spice.Corner, code: int, difference: float, input_cm_v: float = COMMON_MODE) -> tuple[bool, int]:
+    """Majority decision for one input, and the number of decisions still metastable a cycle later."""
+    data = _transient(corner, "slicer_decide", code, differential(input_cm_v, difference), "v(q)",
                       DECISION_STEP)
-    return majority(decisions(data[:, 0], data[:, 1], corner.vdd))
+    if data.shape[1] != 2:
+        raise spice.SimulationError(f"slicer_decide at {corner.name}: {data.shape[1]} columns, expected 2")
+    bits = decisions(data[:, 0], data[:, 1], corner.vdd, strict=False)
+    levels = np.interp(decision_times(), data[:, 0], data[:, 1])
+    undecided = int(np.sum(np.abs(levels - corner.vdd / 2) < 0.3 * corner.vdd))
+    return majority(bits), undecided
 
 
-def threshold(corner: spice.Corner, code: int) -> float:
-    """Decision threshold (V, differential at the slicer input) for one code."""
-    try:
-        return bisect(lambda v: decide(corner, code, v), *SEARCH_V, SEARCH_STEPS)
-    except ValueError as error:
-        raise spice.SimulationError(f"threshold at code {code}, {corner.name}: {error}") from error
+def search_window(code: int) -> tuple[float, float]:
+    """First bracket of a threshold search, around code x 1 mV."""
+    centre = code * 1e-3
+    half = WINDOW_FRACTION * abs(centre) + WINDOW_OFFSET_V
+    return max(centre - half, SEARCH_V[0]), min(centre + half, SEARCH_V[1])
 
 
-def dynamics(corner: spice.Corner, offset_v: float) -> dict:
-    """Resolution time, kickback and supply currents with a +/-1 mV input around the threshold."""
-    inputs = toggling(COMMON_MODE, offset_v, RESOLVE_INPUT_V)
+def threshold(corner: spice.Corner, code: int, input_cm_v: float = COMMON_MODE) -> tuple[float, int]:
+    """Decision threshold (V, differential at the slicer input) for one code, NaN where it has none,
+    and the count of decisions that were still metastable a cycle after their clock edge.
+
+    A slicer whose decision does not change across SEARCH_V has no threshold, which is a result.
+    Near the threshold at the slow corner q can still sit between the logic levels a cycle later.
+    Such a decision is read from the side of vdd/2 that q is on, and counted.
+    """
+    undecided = []
+
+    def decide_at(v):
+        try:
+            bit, count = decide(corner, code, v, input_cm_v)
+        except ValueError as error:
+            raise spice.SimulationError(f"threshold at code {code}, {corner.name}: {error}") from error
+        undecided.append(count)
+        return bit
+
+    low, high = search_window(code)
+    if decide_at(high) and not decide_at(low):
+        found = bisect(decide_at, low, high, SEARCH_STEPS)
+    elif decide_at(SEARCH_V[1]) and not decide_at(SEARCH_V[0]):
+        found = bisect(decide_at, *SEARCH_V, WIDE_STEPS)
+    else:
+        found = float("nan")
+    return found, sum(undecided)
+
+
+def resolution(delays_s, period_s: float = CLOCK_PERIOD) -> dict:
+    """Worst resolution time and whether every edge resolved within its clock period.
+
+    delays_s holds one delay a clock edge, NaN where q did not switch before the next edge.
+    """
+    delays = np.asarray(delays_s, float)
+    if delays.ndim != 1 or delays.size == 0:
+        raise ValueError("resolution needs at least one clock edge")
+    if np.any(delays[np.isfinite(delays)] <= 0) or np.any(delays[np.isfinite(delays)] >= period_s):
+        raise ValueError("a resolution delay lies outside its clock period")
+    resolved = bool(np.all(np.isfinite(delays)))
+    return {"resolved": resolved, "worst_ps": float(np.max(delays) * 1e12) if resolved else float("nan")}
+
+
+def edge_delays_or_nan(time_s, clock_v, q_v, vdd: float, start_s: float) -> np.ndarray:
+    """edge_delays with NaN for an edge that q did not answer within a period."""
+    time_s, clock_v, q_v = (np.asarray(x, float) for x in (time_s, clock_v, q_v))
+    delays = []
+    half = vdd / 2
+    above = clock_v > half
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    if rising.size == 0:
+        raise ValueError("no rising clock edge")
+    edges = time_s[rising] + (half - clock_v[rising]) / (clock_v[rising + 1] - clock_v[rising]) * \
+        (time_s[rising + 1] - time_s[rising])
+    edges = edges[edges >= start_s]
+    if edges.size == 0:
+        raise ValueError("no rising clock edge after the start")
+    for edge in edges:
+        window = (time_s >= edge - CLOCK_PERIOD / 4) & (time_s < edge + CLOCK_PERIOD)
+        try:
+            delays.append(edge_delays(time_s[window], clock_v[window], q_v[window], vdd, edge - 1e-15)[0])
+        except ValueError:
+            delays.append(float("nan"))
+    return np.asarray(delays)
+
+
+def _dynamics_run(corner: spice.Corner, offset_v: float, amplitude_v: float, input_cm_v: float) -> dict:
+    inputs = toggling(input_cm_v, offset_v, amplitude_v)
     data = _transient(corner, "slicer_dynamics", 0, inputs,
                       "v(ck) v(q) v(inp) v(inp_src) v(inn) v(inn_src) i(vslicer) i(vdac)", "1p")
+    if data.shape[1] != 16:
+        raise spice.SimulationError(f"slicer_dynamics at {corner.name}: {data.shape[1]} columns, expected 16")
     time = data[:, 0]
     ck, q = data[:, 1], data[:, 3]
     inp, inp_src, inn, inn_src = data[:, 5], data[:, 7], data[:, 9], data[:, 11]
@@ -265,22 +343,38 @@ def dynamics(corner: spice.Corner, offset_v: float) -> dict:
     # clock edges are left out.
     start = CLOCK_START + 2 * CLOCK_PERIOD - CLOCK_PERIOD / 4
     try:
-        delays = edge_delays(time, ck, q, corner.vdd, start)
+        delays = edge_delays_or_nan(time, ck, q, corner.vdd, start)
     except ValueError as error:
         raise spice.SimulationError(f"resolution at {corner.name}: {error}") from error
-    kick_p = peak_deviation(time, inp, inp_src, start)
-    kick_n = peak_deviation(time, inn, inn_src, start)
-    kick_diff = peak_deviation(time, inp - inn, inp_src - inn_src, start)
     window = (time >= CLOCK_START + CLOCK_PERIOD) & (time <= CLOCK_START + CYCLES * CLOCK_PERIOD)
     span = time[window]
-    slicer_ua = np.trapezoid(slicer_i[window], span) / (span[-1] - span[0]) * 1e6
-    dac_ua = np.trapezoid(dac_i[window], span) / (span[-1] - span[0]) * 1e6
-    return {"resolve_ps": float(delays.max() * 1e12), "resolve_each_ps": (delays * 1e12).tolist(),
-            "kickback_mv": max(kick_p, kick_n) * 1e3, "kickback_diff_mv": kick_diff * 1e3,
-            "supply_ua": float(slicer_ua), "dac_supply_ua": float(dac_ua)}
+    return {"delays": delays,
+            "kick_p": peak_deviation(time, inp, inp_src, start), "kick_n": peak_deviation(time, inn, inn_src, start),
+            "kick_diff": peak_deviation(time, inp - inn, inp_src - inn_src, start),
+            "slicer_ua": np.trapezoid(slicer_i[window], span) / (span[-1] - span[0]) * 1e6,
+            "dac_ua": np.trapezoid(dac_i[window], span) / (span[-1] - span[0]) * 1e6}
 
 
-def input_capacitance(corner: spice.Corner) -> dict:
+def dynamics(corner: spice.Corner, offset_v: float, input_cm_v: float = COMMON_MODE) -> dict:
+    """Resolution time, kickback and supply currents with a +/-1 mV input around the threshold.
+
+    A slicer that misses an edge at 1 mV gets resolves_1mv 0, and resolve_ps is then its time at
+    LARGE_INPUT_V (NaN if it misses there too).
+    """
+    run = _dynamics_run(corner, offset_v, RESOLVE_INPUT_V, input_cm_v)
+    small = resolution(run["delays"])
+    result = {"resolves_1mv": int(small["resolved"]), "resolve_ps": small["worst_ps"],
+              "resolve_each_ps": (run["delays"] * 1e12).tolist(), "resolve_input_mv": RESOLVE_INPUT_V * 1e3}
+    if not small["resolved"]:
+        large = resolution(_dynamics_run(corner, offset_v, LARGE_INPUT_V, input_cm_v)["delays"])
+        result.update(resolve_ps=large["worst_ps"], resolve_input_mv=LARGE_INPUT_V * 1e3)
+    result.update({"kickback_mv": max(run["kick_p"], run["kick_n"]) * 1e3, "kickback_p_mv": run["kick_p"] * 1e3,
+                   "kickback_n_mv": run["kick_n"] * 1e3, "kickback_diff_mv": run["kick_diff"] * 1e3,
+                   "supply_ua": float(run["slicer_ua"]), "dac_supply_ua": float(run["dac_ua"])})
+    return result
+
+
+def input_capacitance(corner: spice.Corner, input_cm_v: float = COMMON_MODE) -> dict:
     """Input capacitance per side at 1 GHz, in reset (ck low) and in evaluation (ck held high)."""
     vdd = corner.vdd
     levels = code_levels(0, vdd)
@@ -289,8 +383,8 @@ def input_capacitance(corner: spice.Corner) -> dict:
     for state, clock in (("reset", 0.0), ("evaluate", vdd)):
         slicers.append(f"""
 vck_{state} ck_{state} 0 {clock}
-vinp_{state} inp_{state} 0 dc {COMMON_MODE + 0.5e-3} ac 1
-vinn_{state} inn_{state} 0 dc {COMMON_MODE - 0.5e-3} ac 0
+vinp_{state} inp_{state} 0 dc {input_cm_v + 0.5e-3} ac 1
+vinn_{state} inn_{state} 0 dc {input_cm_v - 0.5e-3} ac 0
 x{state} inp_{state} inn_{state} refp refn ck_{state} q_{state} qb_{state} vdd 0 slicer""")
     body = f"""
 vsupply vdd 0 {vdd}
@@ -313,16 +407,28 @@ print current_reset current_evaluate
             "input_cap_evaluate_ff": evaluate}
 
 
-def characterise(corner: spice.Corner) -> dict:
-    codes = sorted(set(FIT_CODES) | set(RANGE_CODES))
-    thresholds = {code: threshold(corner, code) for code in codes}
-    step, _ = fit_step(FIT_CODES, [thresholds[code] for code in FIT_CODES])
+def characterise(corner: spice.Corner, input_cm_v: float = COMMON_MODE) -> dict:
+    """Step, offset, resolution, kickback and load at one corner and input common mode.
+
+    The range is the fit at +-255 codes. A threshold that could not be found is NaN, and so is
+    every figure that depends on it.
+    """
+    searches = {code: threshold(corner, code, input_cm_v) for code in FIT_CODES}
+    thresholds = {code: value for code, (value, _) in searches.items()}
+    found = [code for code in FIT_CODES if np.isfinite(thresholds[code])]
+    if len(found) >= 2:
+        step, intercept = fit_step(found, [thresholds[code] for code in found])
+    else:
+        step, intercept = float("nan"), float("nan")
+    offset = thresholds[0]
     result = {
+        "input_cm_v": input_cm_v,
         "threshold_step_mv": step * 1e3,
-        "threshold_range_mv": [thresholds[code] * 1e3 for code in RANGE_CODES],
-        "offset_mv": thresholds[0] * 1e3,
+        "threshold_range_mv": [(step * code + intercept) * 1e3 for code in RANGE_CODES],
+        "offset_mv": offset * 1e3,
         "thresholds_mv": {code: value * 1e3 for code, value in thresholds.items()},
+        "metastable_decisions": sum(count for _, count in searches.values()),
     }
-    result.update(dynamics(corner, thresholds[0]))
-    result.update(input_capacitance(corner))
+    result.update(dynamics(corner, offset if np.isfinite(offset) else 0.0, input_cm_v))
+    result.update(input_capacitance(corner, input_cm_v))
     return result
