@@ -7,14 +7,15 @@
 + outp outn ibias vdd vss
 
 * taps
-xtap0 x0p x0n w0p w0n sump sumn vtail vss gilbert
-xtap1 x1p x1n w1p w1n sump sumn vtail vss gilbert
-xtap2 x2p x2n w2p w2n sump sumn vtail vss gilbert
-xtap3 x3p x3n w3p w3n sump sumn vtail vss gilbert
-xtap4 x4p x4n w4p w4n sump sumn vtail vss gilbert
+* The tail gates sit on the ibias diode inside the TIA.
+xtap0 x0p x0n w0p w0n sump sumn ibias vss gilbert
+xtap1 x1p x1n w1p w1n sump sumn ibias vss gilbert
+xtap2 x2p x2n w2p w2n sump sumn ibias vss gilbert
+xtap3 x3p x3n w3p w3n sump sumn ibias vss gilbert
+xtap4 x4p x4n w4p w4n sump sumn ibias vss gilbert
 
 * transimpedance load
-xtia sump sumn outp outn vtail ibias vdd vss tia
+xtia sump sumn outp outn ibias vdd vss tia
 
 * summing-node wire
 * The five taps are spread over about 100 um of wire, estimated at 0.2 fF/um.

@@ -41,11 +41,12 @@ xminusn wn s minus vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.
 xminusp wp sb minus vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 
 * replica diodes
-* one sixth of a quad device at the same current density, so the quad splits its current as the diodes do
-xrepp wp wp rep vss sg13_lv_nmos w=6.67u l=0.26u ng=1 as=2.268p ad=2.268p ps=14.02u pd=14.02u
-xrepn wn wn rep vss sg13_lv_nmos w=6.67u l=0.26u ng=1 as=2.268p ad=2.268p ps=14.02u pd=14.02u
-* about 4 kohm holds the replica sources near the quad source level (0.43 V)
-xrrep rep vss vss rppd w=0.5u l=7.45u b=0
+* one fifth of a quad device at its L, at the quad density (32 + m units against 0.5 mA for 2 x 32 units)
+xrepp wp wp rep vss sg13_lv_nmos w=12.8u l=0.13u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u
+xrepn wn wn rep vss sg13_lv_nmos w=12.8u l=0.13u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u
+* about 4.5 kohm holds the replica sources near 0.45 V, the quad source level that splits
+* the Vds margin evenly between lower pair and quad at slow
+xrrep rep vss vss rppd w=0.5u l=8.2u b=0
 
 * code inverters
 * minimum devices, static levels only

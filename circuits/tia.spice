@@ -1,19 +1,24 @@
 * tia: M3/R1 transimpedance load of the summing node, with its bias
 
-.subckt tia sump sumn outp outn vtail ibias vdd vss
+.subckt tia sump sumn outp outn ibias vdd vss
 
 * M3, shunt-feedback devices
-* about 0.85 mA at Vsg 0.53 V (6.7 uA/um), gm3 near 10 mS; kept narrow since its Cgd sits across R1
-xm3p outp sump vdd vdd sg13_lv_pmos w=128u l=0.13u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
-xm3n outn sumn vdd vdd sg13_lv_pmos w=128u l=0.13u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
+* 0.9 mA at about 2 uA/um (gm3 near 13 mS), so Vsg stays near 0.49 V and the summing node near 0.65 V at slow
+xm3p m3p sump vdd vdd sg13_lv_pmos w=480u l=0.13u ng=60 as=93.6p ad=91.2p ps=519.4u pd=502.8u
+xm3n m3n sumn vdd vdd sg13_lv_pmos w=480u l=0.13u ng=60 as=93.6p ad=91.2p ps=519.4u pd=502.8u
+
+* M3 cascodes
+* A device this wide has enough Cgd to put a pole near 1.6 GHz across R1, so a cascode keeps it off the output.
+xm3cp outp vbc m3p vdd sg13_lv_pmos w=160u l=0.13u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
+xm3cn outn vbc m3n vdd sg13_lv_pmos w=160u l=0.13u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 
 * R1, feedback
-* about 1 kohm, for a full-scale gain near 1.5 with Gm near 2.3 mS
-xr1p sump outp vss rppd w=1u l=3.6u b=0
-xr1n sumn outn vss rppd w=1u l=3.6u b=0
+* about 0.9 kohm, for a full-scale gain near 1.5
+xr1p sump outp vss rppd w=1u l=3.25u b=0
+xr1n sumn outn vss rppd w=1u l=3.25u b=0
 
 * M4, output loads
-* the M3 current at Vgs equal to the output common mode (about 40 uA/um at L=0.5)
+* the M3 current at Vgs near 0.6 V (about 37 uA/um at L=0.5), which sets the output common mode
 xm4p outp cmout vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xm4n outn cmout vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
@@ -23,23 +28,37 @@ xr2p outp cmout vss rppd w=0.5u l=40u b=0
 xr2n outn cmout vss rppd w=0.5u l=40u b=0
 
 * M5, Gilbert supply
-* 60 times ibias, 3 mA per side for five half tails, about 30 uA/um (L=0.26) for a small drain
-xm5p sump vbp vdd vdd sg13_lv_pmos w=96u l=0.26u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u
-xm5n sumn vbp vdd vdd sg13_lv_pmos w=96u l=0.26u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u
+* 2.5 mA per side at 13 uA/um, wide so that its gate stays above 0.4 V at slow for the error amplifier
+xm5p sump vbp vdd vdd sg13_lv_pmos w=192u l=0.26u ng=24 as=38.88p ad=36.48p ps=217.7u pd=201.1u
+xm5n sumn vbp vdd vdd sg13_lv_pmos w=192u l=0.26u ng=24 as=38.88p ad=36.48p ps=217.7u pd=201.1u
 
-* tail bias from the summing node
-* M5 fixes the Gilbert current and the tails follow the summing-node common mode through R3 and R4.
-* A loop from the outputs to M5 would be positive through the inverting TIA, and fixed mirrors on
-* both ends would push their mismatch through R1.
-* R3 and R4 divide by 0.57, so the summing node sits near 0.66 V for a tail Vgs of 0.38 V
-xr3p sump vtail vss rppd w=0.5u l=20u b=0
-xr3n sumn vtail vss rppd w=0.5u l=20u b=0
-xr4 vtail vss vss rppd w=0.5u l=13.2u b=0
+* tail bias
+* ibias into a diode at the tail density, about 1:11 to each Gilbert half tail
+xbiasn ibias ibias vss vss sg13_lv_nmos w=21u l=0.26u ng=2 as=7.14p ad=3.99p ps=43.36u pd=21.76u
 
-* reference
-* ibias into an NMOS diode, mirrored once into the PMOS diode of M5 (1:60)
-xbiasn ibias ibias vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmirn vbp ibias vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbiasp vbp vbp vdd vdd sg13_lv_pmos w=1.6u l=0.26u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+* M3 replica and cascode bias
+* 1/40 of M3 at about 21 uA sets the summing-node level, vdd minus the Vsg of M3 at its own current
+xrefn vref ibias vss vss sg13_lv_nmos w=9u l=0.26u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xrefp vref vref vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* the same current at 24 times the density leaves M3 about 0.2 V of Vsd
+xcasn vbc ibias vss vss sg13_lv_nmos w=9u l=0.26u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xcasp vbc vbc vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* summing-node common mode
+* about 20 kohm each, far above the TIA input impedance
+xr3p sump cmsum vss rppd w=0.5u l=20u b=0
+xr3n sumn cmsum vss rppd w=0.5u l=20u b=0
+
+* error amplifier onto M5
+* It holds the summing node at vref, so the M3 current follows its replica at every corner.
+* The Gilbert tails stay on their mirror, and the amplifier trims M5 to whatever they sink.
+* 20 uA tail, loads at the M5 density so that vbp sits at the load diode level without offset
+xotat otas ibias vss vss sg13_lv_nmos w=8.4u l=0.26u ng=1 as=2.856p ad=2.856p ps=17.48u pd=17.48u
+xotasum otad cmsum otas vss sg13_lv_nmos w=8u l=0.26u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xotaref vbp vref otas vss sg13_lv_nmos w=8u l=0.26u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xotadiode otad otad vdd vdd sg13_lv_pmos w=0.7u l=0.26u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xotamir vbp otad vdd vdd sg13_lv_pmos w=0.7u l=0.26u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+* about 2 pF, the dominant pole of the common-mode loop (settles a 50 mV input step in 30 ns with one small overshoot)
+xccomp vbp vdd cap_cmim w=36u l=36u
 
 .ends tia

@@ -7,14 +7,6 @@ from rxlane import spice
 from rxlane.blocks import summer
 
 
-def table(gains):
-    """A wrdata table as the bench writes it: output then input, each as (scale, re, im)."""
-    gains = np.asarray(gains, complex)
-    source = np.full(gains.shape, 1.0 + 0.0j)
-    scale = np.full(gains.shape, summer.WEIGHT_FREQ)
-    return np.column_stack([scale, gains.real, gains.imag, scale, source.real, source.imag])
-
-
 # code levels
 
 def test_code_levels_known_answers():
@@ -47,51 +39,110 @@ def test_code_alters_drive_vdd_levels():
 
 # tap weights
 
-def test_weights_order_is_code_then_tap():
-    codes = summer.CODES
-    gains = [0.05 * code + 0.001 * tap for code in codes for tap in range(summer.TAPS)]
-    weights = summer.weights_from(table(gains))
+def linear_curve(top=1.5, bottom=-1.5):
+    return np.where(summer.CODES >= 0, summer.CODES / 31 * top, summer.CODES / -31 * bottom)
+
+
+def test_weights_copy_the_curve_to_equal_taps():
+    curve = linear_curve()
+    weights = summer.weights_from(curve, [1.5] * 5, [-1.5] * 5)
     assert weights.shape == (5, 63)
-    assert weights[0, 0] == pytest.approx(-1.55)
-    assert weights[3, 62] == pytest.approx(1.553)
-    assert weights[1, 31] == pytest.approx(0.001)
+    assert weights[3, 62] == pytest.approx(1.5)
+    assert weights[0, 0] == pytest.approx(-1.5)
+    assert weights[4, 31 + 16] == pytest.approx(1.5 * 16 / 31)
 
 
-def test_weights_keep_the_sign():
-    gains = [-0.05 * code for code in summer.CODES for _ in range(summer.TAPS)]
-    weights = summer.weights_from(table(gains))
-    assert weights[2, 0] == pytest.approx(1.55)
-    assert weights[2, 62] == pytest.approx(-1.55)
+def test_weights_scale_each_tap_and_sign_on_its_own():
+    curve = linear_curve(1.5, -1.2)
+    weights = summer.weights_from(curve, [1.5, 1.5, 3.0, 1.5, 0.75], [-1.2, -1.2, -1.2, -2.4, -1.2])
+    assert weights[2, 62] == pytest.approx(3.0)
+    assert weights[2, 0] == pytest.approx(-1.2)
+    assert weights[3, 0] == pytest.approx(-2.4)
+    assert weights[3, 62] == pytest.approx(1.5)
+    assert weights[4, 31 + 10] == pytest.approx(0.75 * 10 / 31)
+    assert weights[1, 31] == 0
 
 
-def test_weights_scale_with_the_input():
-    data = table([1.0] * 315)
-    data[:, 4] = 2.0
-    assert summer.weights_from(data)[0, 0] == pytest.approx(0.5)
+def test_weights_keep_the_code_order():
+    # a curve that rises with the code stays rising, never mirrored
+    weights = summer.weights_from(linear_curve(), [1.5] * 5, [-1.5] * 5)
+    assert np.all(np.diff(weights, axis=1) > 0)
 
 
-def test_weights_reject_a_short_table():
+def test_weights_reject_a_short_curve():
     with pytest.raises(spice.SimulationError):
-        summer.weights_from(table([1.0] * 314))
+        summer.weights_from(linear_curve()[:-1], [1.5] * 5, [-1.5] * 5)
 
 
-def test_weights_reject_an_appended_table():
+def test_weights_reject_a_missing_tap():
     with pytest.raises(spice.SimulationError):
-        summer.weights_from(table([1.0] * 630))
+        summer.weights_from(linear_curve(), [1.5] * 4, [-1.5] * 5)
 
 
-def test_weights_reject_a_gain_that_is_not_real():
-    gains = [1.0] * 315
-    gains[7] = 1.0 + 0.5j
+def test_weights_reject_a_swapped_sign():
     with pytest.raises(spice.SimulationError):
-        summer.weights_from(table(gains))
+        summer.weights_from(-linear_curve(), [1.5] * 5, [-1.5] * 5)
+    with pytest.raises(spice.SimulationError):
+        summer.weights_from(linear_curve(), [1.5, 1.5, -1.5, 1.5, 1.5], [-1.5] * 5)
+
+
+def test_weights_reject_a_value_that_is_not_a_number():
+    curve = linear_curve()
+    curve[5] = np.nan
+    with pytest.raises(spice.SimulationError):
+        summer.weights_from(curve, [1.5] * 5, [-1.5] * 5)
+
+
+def test_dc_gain_known_answer():
+    # +-10 mV on each side is a 40 mV differential swing in all
+    assert summer.dc_gain(0.03, -0.03, 0.01) == pytest.approx(1.5)
+    assert summer.dc_gain(-0.03, 0.03, 0.01) == pytest.approx(-1.5)
+
+
+def test_dc_gain_rejects_a_zero_step():
+    with pytest.raises(ValueError):
+        summer.dc_gain(0.03, -0.03, 0)
+
+
+def test_gain_points_cover_the_curve_and_every_other_tap():
+    points = summer.gain_points()
+    curve = [code for label, tap, code in points if label.startswith("curve")]
+    assert curve == list(summer.CODES)
+    assert ("plus_0", 0, 31) in points and ("minus_4", 4, -31) in points
+    assert not any(label.endswith(f"_{summer.CURVE_TAP}") for label, _, _ in points if not label.startswith("curve"))
+
+
+def test_step_alters_drive_both_sides_in_antiphase():
+    assert summer.step_alters(2, 1) == [f"alter vx2p dc = {summer.INPUT_CM + summer.INPUT_STEP}",
+                                        f"alter vx2n dc = {summer.INPUT_CM - summer.INPUT_STEP}"]
 
 
 def test_ratio_rejects_a_dead_input():
-    data = table([1.0] * 3)
-    data[1, 4] = 0
+    data = np.array([[1e7, 1.0, 0.0, 1e7, 1.0, 0.0], [2e7, 1.0, 0.0, 2e7, 0.0, 0.0]])
     with pytest.raises(spice.SimulationError):
         summer.ratio(data)
+
+
+# input load
+
+def test_input_cap_known_answer():
+    # 100 fF at 1 GHz draws j * 2 pi * 1e9 * 100e-15 A per volt
+    current = 1j * 2 * np.pi * 1e9 * 100e-15 * 0.5
+    assert summer.input_cap_ff(1e9, current, 0.5) == pytest.approx(100)
+    assert summer.input_cap_ff(2e9, current, 0.5) == pytest.approx(50)
+
+
+def test_input_cap_ignores_the_conductance_and_keeps_the_sign():
+    current = (1e-3 + 1j * 2 * np.pi * 1e9 * 40e-15) * 0.25
+    assert summer.input_cap_ff(1e9, current, 0.25) == pytest.approx(40)
+    assert summer.input_cap_ff(1e9, -current, 0.25) == pytest.approx(-40)
+
+
+def test_input_cap_rejects_bad_input():
+    with pytest.raises(ValueError):
+        summer.input_cap_ff(1e9, 1e-6j, 0)
+    with pytest.raises(ValueError):
+        summer.input_cap_ff(0, 1e-6j, 0.5)
 
 
 # headroom
