@@ -9,20 +9,20 @@ xref iref iref vss vss sg13_lv_nmos w=25u l=1u ng=25 as=4.9p ad=4.9p ps=35.8u pd
 * 50 uA outputs
 xibsink pib iref vss vss sg13_lv_nmos w=25u l=1u ng=25 as=4.9p ad=4.9p ps=35.8u pd=35.8u $ 100 uA into the pmos diode
 xibdiode pib pib vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ two output units, about 0.6 V Vsg
-xibdly0 ib_dly0 pib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ one unit, 50 uA
-xibdly1 ib_dly1 pib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as xibdly0
-xibdly2 ib_dly2 pib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as xibdly0
-xibdly3 ib_dly3 pib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as xibdly0
-xibsum ib_sum pib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as xibdly0
-xibtap0 ib_tap0 pib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as xibdly0
-xibtap1 ib_tap1 pib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as xibdly0
-xibtap2 ib_tap2 pib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as xibdly0
-xibtap3 ib_tap3 pib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as xibdly0
-xibtap4 ib_tap4 pib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as xibdly0
-xibthr0 ib_thr0 pib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as xibdly0
-xibthr1 ib_thr1 pib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as xibdly0
-xibthr2 ib_thr2 pib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as xibdly0
-xibthr3 ib_thr3 pib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as xibdly0
+xibdly0 ib_dly0 pib vdd vdd sg13_lv_pmos w=9.36u l=0.5u ng=2 as=3.182p ad=1.778p ps=20.08u pd=10.12u $ one unit narrowed 6%, trimmed for 50 uA at the Vds of a block's bias node
+xibdly1 ib_dly1 pib vdd vdd sg13_lv_pmos w=9.36u l=0.5u ng=2 as=3.182p ad=1.778p ps=20.08u pd=10.12u $ as xibdly0
+xibdly2 ib_dly2 pib vdd vdd sg13_lv_pmos w=9.36u l=0.5u ng=2 as=3.182p ad=1.778p ps=20.08u pd=10.12u $ as xibdly0
+xibdly3 ib_dly3 pib vdd vdd sg13_lv_pmos w=9.36u l=0.5u ng=2 as=3.182p ad=1.778p ps=20.08u pd=10.12u $ as xibdly0
+xibsum ib_sum pib vdd vdd sg13_lv_pmos w=9.36u l=0.5u ng=2 as=3.182p ad=1.778p ps=20.08u pd=10.12u $ as xibdly0
+xibtap0 ib_tap0 pib vdd vdd sg13_lv_pmos w=9.36u l=0.5u ng=2 as=3.182p ad=1.778p ps=20.08u pd=10.12u $ as xibdly0
+xibtap1 ib_tap1 pib vdd vdd sg13_lv_pmos w=9.36u l=0.5u ng=2 as=3.182p ad=1.778p ps=20.08u pd=10.12u $ as xibdly0
+xibtap2 ib_tap2 pib vdd vdd sg13_lv_pmos w=9.36u l=0.5u ng=2 as=3.182p ad=1.778p ps=20.08u pd=10.12u $ as xibdly0
+xibtap3 ib_tap3 pib vdd vdd sg13_lv_pmos w=9.36u l=0.5u ng=2 as=3.182p ad=1.778p ps=20.08u pd=10.12u $ as xibdly0
+xibtap4 ib_tap4 pib vdd vdd sg13_lv_pmos w=9.36u l=0.5u ng=2 as=3.182p ad=1.778p ps=20.08u pd=10.12u $ as xibdly0
+xibthr0 ib_thr0 pib vdd vdd sg13_lv_pmos w=9.36u l=0.5u ng=2 as=3.182p ad=1.778p ps=20.08u pd=10.12u $ as xibdly0
+xibthr1 ib_thr1 pib vdd vdd sg13_lv_pmos w=9.36u l=0.5u ng=2 as=3.182p ad=1.778p ps=20.08u pd=10.12u $ as xibdly0
+xibthr2 ib_thr2 pib vdd vdd sg13_lv_pmos w=9.36u l=0.5u ng=2 as=3.182p ad=1.778p ps=20.08u pd=10.12u $ as xibdly0
+xibthr3 ib_thr3 pib vdd vdd sg13_lv_pmos w=9.36u l=0.5u ng=2 as=3.182p ad=1.778p ps=20.08u pd=10.12u $ as xibdly0
 
 * tune DAC
 * itune = 4 uA x (9 + code), 100 uA at code 16

@@ -7,24 +7,37 @@
 xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum inverter
 xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter
 
+* common-mode reference
+* The ibias pin is the top of this stack, and every port common-mode loop holds its port at it, so the ports do not follow vdd.
+xrefup ibias ibias vcmlo vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ two L 0.5 diodes at 3 uA/um stack to about 0.75 V, following the nmos threshold
+xreflo vcmlo vcmlo vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xrefup, its gate node is only a stack tap
+
 * tune mirror
-* itune sets every tail of the cell, so a code scales all transconductors together.
-xtunein itune vin stune vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ replica of a pair device at the tail density, so the tail units see their own Vds
+xtunein itune ibias stune vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ replica of a pair device at the tail density, so the tail units see their own Vds
 xtune stune itune vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ four tail units, 100 uA at code 16
 xtuneoff itune enb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ pulls the tune gate down when disabled
-xpbias pbias itune vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ four units into the pmos reference
-xpdiode ypd pbias vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ four pmos units, 3 uA/um at L 0.5 for 0.2 V of saturation margin
-xpdcas pbias pcas ypd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ cascode, sets the reference Vds equal to the bleeds
-xpcasd pcas pcas vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long diode, puts the cascode gate near 0.45 V
+xpbrep pbias ibias spb vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xtunein, for the pmos reference unit
+xpbias spb itune vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ four units into the pmos reference
+xpdiode ypd pbias vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ four pmos units, 8 um at L 0.5 each
+xpdcas pbias pcas ypd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ cascode, sets the reference Vds equal to the sources
+xpcasd pcas pcas vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long diode, puts the cascode gate near 0.42 V
 xpcass pcas itune vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ one tail unit
 xpoff pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shuts the pmos sources when disabled
 
 * input OTA gm0
-xin0p an inp s0 vss sg13_lv_nmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ gm0 = 2 gm2 = 5.8 mS, gm/ID 16 to match the inversion level of the port diodes
+xin0p an inp s0 vss sg13_lv_nmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ gm0 = 5.8 mS at gm/ID 16, same density as the terminations
 xin0n ap inn s0 vss sg13_lv_nmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ as xin0p
 xtail0 s0 itune vss vss sg13_lv_nmos w=140u l=0.5u ng=28 as=28.1p ad=26.6p ps=161.2u pd=150.6u $ 28 units, 0.71 mA at code 16
 
-* gm3a, A minus B into C, split pairs
+* terminations gm2
+xt2ap ap ap s2a vss sg13_lv_nmos w=22.29u l=0.18u ng=8 as=5.071p ad=4.235p ps=31.5u pd=25.33u $ gm2 at A, 7.8 units, trimmed so the port gds makes up the rest, L 0.18 keeps the gain flat over corners
+xt2an an an s2a vss sg13_lv_nmos w=22.29u l=0.18u ng=8 as=5.071p ad=4.235p ps=31.5u pd=25.33u $ as xt2ap
+xtail2a s2a itune vss vss sg13_lv_nmos w=39u l=0.5u ng=8 as=8.873p ad=7.41p ps=52.39u pd=42.04u $ 7.8 units
+xt2bp outp outp s2b vss sg13_lv_nmos w=31.43u l=0.18u ng=11 as=6.4p ad=6.4p ps=38.77u pd=38.77u $ gm2 at B, 11 units, less gds at B than at A, L 0.18 as at A
+xt2bn outn outn s2b vss sg13_lv_nmos w=31.43u l=0.18u ng=11 as=6.4p ad=6.4p ps=38.77u pd=38.77u $ as xt2bp
+xtail2b s2b itune vss vss sg13_lv_nmos w=55u l=0.5u ng=11 as=11.2p ad=11.2p ps=64.48u pd=64.48u $ 11 units
+
+* gm3a
 xin3ap cn ap s3ap vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ gm3a about gm2/2, each pair sees only A minus B
 xin3bp cp outp s3ap vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ as xin3ap
 xtail3ap s3ap itune vss vss sg13_lv_nmos w=35u l=0.5u ng=7 as=7.4p ad=7.4p ps=42.96u pd=42.96u $ 7 units
@@ -32,7 +45,7 @@ xin3an cp an s3an vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12
 xin3bn cn outn s3an vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ as xin3ap
 xtail3an s3an itune vss vss sg13_lv_nmos w=35u l=0.5u ng=7 as=7.4p ad=7.4p ps=42.96u pd=42.96u $ 7 units
 
-* gm3b, C out of A and into B
+* gm3b
 xin3cap ap cp s3ca vss sg13_lv_nmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ gm3b = 2 gm2 halves the swing on C, same device as gm0
 xin3can an cn s3ca vss sg13_lv_nmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ as xin3cap
 xtail3ca s3ca itune vss vss sg13_lv_nmos w=140u l=0.5u ng=28 as=28.1p ad=26.6p ps=161.2u pd=150.6u $ 28 units
@@ -40,60 +53,67 @@ xin3cbp outn cp s3cb vss sg13_lv_nmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=9
 xin3cbn outp cn s3cb vss sg13_lv_nmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ as xin3cap
 xtail3cb s3cb itune vss vss sg13_lv_nmos w=140u l=0.5u ng=28 as=28.1p ad=26.6p ps=161.2u pd=150.6u $ 28 units
 
-* port terminations gm2 and bleeds
-* PMOS diodes over NMOS pairs put ports A (ap, an) and B (outp, outn) near 0.72 V at the typical corner.
-* The diode carries only part of the port current, so that gm0 = 2 gm2 with both at gm/ID near 16.
-xtermap ap ap vdd vdd sg13_lv_pmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u $ gm2 about 2.9 mS with the port gds, gm/ID 16 at 0.12 mA puts the port near 0.72 V
-xterman an an vdd vdd sg13_lv_pmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u $ as xtermap
-xtermbp outp outp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u $ as xtermap
-xtermbn outn outn vdd vdd sg13_lv_pmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u $ as xtermap
-xbleedap yap pbias vdd vdd sg13_lv_pmos w=153.5u l=0.5u ng=20 as=31.47p ad=29.16p ps=177.1u pd=161.1u $ supplies the pair currents at A beyond the diode share, trimmed for 0 dB at code 16
-xbcasap ap pcas yap vdd sg13_lv_pmos w=76.75u l=0.13u ng=20 as=15.73p ad=14.58p ps=92.62u pd=84.35u $ cascode at the reference density
-xbleedan yan pbias vdd vdd sg13_lv_pmos w=153.5u l=0.5u ng=20 as=31.47p ad=29.16p ps=177.1u pd=161.1u $ as xbleedap
-xbcasan an pcas yan vdd sg13_lv_pmos w=76.75u l=0.13u ng=20 as=15.73p ad=14.58p ps=92.62u pd=84.35u $ as xbcasap
-xbleedbp ybp pbias vdd vdd sg13_lv_pmos w=63.63u l=0.5u ng=8 as=14.48p ad=12.09p ps=83.18u pd=66.67u $ as xbleedap, at B the gm3b pair alone
-xbcasbp outp pcas ybp vdd sg13_lv_pmos w=31.82u l=0.13u ng=8 as=7.239p ad=6.046p ps=43.41u pd=34.86u $ cascode at the reference density
-xbleedbn ybn pbias vdd vdd sg13_lv_pmos w=63.63u l=0.5u ng=8 as=14.48p ad=12.09p ps=83.18u pd=66.67u $ as xbleedbp
-xbcasbn outn pcas ybn vdd sg13_lv_pmos w=31.82u l=0.13u ng=8 as=7.239p ad=6.046p ps=43.41u pd=34.86u $ as xbcasbp
+* port A sources and common-mode feedback
+xsrcap yap pbias vdd vdd sg13_lv_pmos w=243.26u l=0.5u ng=30 as=48.65p ad=46.22p ps=271.5u pd=254.7u $ 30.4 pmos units, the sinks at A less the feedback share
+xcasap ap pcas yap vdd sg13_lv_pmos w=121.63u l=0.13u ng=30 as=24.33p ad=23.11p ps=141.7u pd=133u $ cascode at the reference density, keeps the source gds and drain area off the port
+xfbap ap pcma vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ two units under common-mode control, range 0 to 4
+xsrcan yan pbias vdd vdd sg13_lv_pmos w=243.26u l=0.5u ng=30 as=48.65p ad=46.22p ps=271.5u pd=254.7u $ as xsrcap
+xcasan an pcas yan vdd sg13_lv_pmos w=121.63u l=0.13u ng=30 as=24.33p ad=23.11p ps=141.7u pd=133u $ as xcasap
+xfban an pcma vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ as xfbap
+xcmsap dcma ap scmap vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ sense pair at gm/ID 16, one side against the reference
+xcmrap pcma ibias scmap vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xcmsap
+xcmtap scmap itune vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ four units
+xcmsan dcma an scman vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xcmsap
+xcmran pcma ibias scman vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xcmrap
+xcmtan scman itune vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ as xcmtap
+xcmda pcma pcma vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ four units, mirrors 2:1 into each feedback source
+xcmdda dcma dcma vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ dummy diode, gives the sense device the Vds of its partner
+xcmoffa pcma en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shuts the feedback sources when disabled
 
-* gyrator node loads
-xloadcp ycp pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ five of the seven units of gm3a current at C
-xlcascp cp pcas ycp vdd sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u $ cascode keeps the integrator node high-ohmic
-xcmfbcp cp pcm vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ two units under common-mode control
-xloadcn ycn pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ as xloadcp
-xlcascn cn pcas ycn vdd sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u $ as xlcascp
-xcmfbcn cn pcm vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ as xcmfbcp
+* port B sources and common-mode feedback
+xsrcbp ybp pbias vdd vdd sg13_lv_pmos w=144.44u l=0.5u ng=18 as=29.85p ad=27.44p ps=167.9u pd=151.3u $ 18.1 units, the sinks at B less the feedback share
+xcasbp outp pcas ybp vdd sg13_lv_pmos w=72.22u l=0.13u ng=18 as=14.93p ad=13.72p ps=87.68u pd=79.06u $ as xcasap
+xfbbp outp pcmb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ as xfbap
+xsrcbn ybn pbias vdd vdd sg13_lv_pmos w=144.44u l=0.5u ng=18 as=29.85p ad=27.44p ps=167.9u pd=151.3u $ as xsrcbp
+xcasbn outn pcas ybn vdd sg13_lv_pmos w=72.22u l=0.13u ng=18 as=14.93p ad=13.72p ps=87.68u pd=79.06u $ as xcasap
+xfbbn outn pcmb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ as xfbap
+xcmsbp dcmb outp scmbp vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xcmsap
+xcmrbp pcmb ibias scmbp vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xcmrap
+xcmtbp scmbp itune vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ as xcmtap
+xcmsbn dcmb outn scmbn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xcmsap
+xcmrbn pcmb ibias scmbn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xcmrap
+xcmtbn scmbn itune vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ as xcmtap
+xcmdb pcmb pcmb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ as xcmda
+xcmddb dcmb dcmb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ as xcmdda
+xcmoffb pcmb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xcmoffa
 
-* common-mode reference, a port diode replica
-xrefsink vref itune vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ one unit
-xrefdiode vref vref vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ port diode at the same density, so C sits at the port common mode
-xvinsink vin ibias vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ one ibias unit, independent of itune to avoid a second operating point
-xvindiode vin vin vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u $ about 0.71 V, the input common mode the tune replica sees
-
-* gyrator common-mode feedback
-xcmsp vdd cp scm1 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ small pair, 100 uA tail
-xcmrp pcm vref scm1 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as xcmsp
-xcmtp scm1 itune vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ four units
-xcmsn vdd cn scm2 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as xcmsp
-xcmrn pcm vref scm2 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as xcmsp
-xcmtn scm2 itune vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ four units
-xcmdiode pcm pcm vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ four pmos units, mirrors 2:1 into each C load
-xcmoff pcm en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shuts the C loads when disabled
+* port C sources and common-mode feedback
+xsrccp ycp pbias vdd vdd sg13_lv_pmos w=38.4u l=0.5u ng=5 as=8.448p ad=8.448p ps=48.28u pd=48.28u $ 4.8 units, the gm3a current at C less the feedback share
+xcascp cp pcas ycp vdd sg13_lv_pmos w=19.2u l=0.13u ng=5 as=4.224p ad=4.224p ps=25.24u pd=25.24u $ as xcasap
+xfbcp cp pcmc vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ as xfbap
+xsrccn ycn pbias vdd vdd sg13_lv_pmos w=38.4u l=0.5u ng=5 as=8.448p ad=8.448p ps=48.28u pd=48.28u $ as xsrccp
+xcascn cn pcas ycn vdd sg13_lv_pmos w=19.2u l=0.13u ng=5 as=4.224p ad=4.224p ps=25.24u pd=25.24u $ as xcasap
+xfbcn cn pcmc vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ as xfbap
+xcmscp dcmc cp scmcp vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xcmsap
+xcmrcp pcmc ibias scmcp vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xcmrap
+xcmtcp scmcp itune vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ as xcmtap
+xcmscn dcmc cn scmcn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xcmsap
+xcmrcn pcmc ibias scmcn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xcmrap
+xcmtcn scmcn itune vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ as xcmtap
+xcmdc pcmc pcmc vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ as xcmda
+xcmddc dcmc dcmc vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ as xcmdda
+xcmoffc pcmc en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xcmoffa
 
 * ladder capacitors
-xc1 ap an cap_cmim w=1.77u l=1.77u $ C1, most of it at A is the devices' own capacitance
-xc2 cp cn cap_cmim w=6.63u l=6.63u $ C2, 134 fF per side with the pair capacitance
-xc3 outp outn cap_cmim w=12.79u l=12.79u $ C3, 495 fF per side beside the next stage and its wire
+* Device capacitance is most of C1 and much of C2 and C3, so the values were trimmed in simulation for 250 ps and low ripple.
+xc1 ap an cap_cmim w=1.20u l=1.20u $ C1
+xc2 cp cn cap_cmim w=6.20u l=6.20u $ C2
+xc3 outp outn cap_cmim w=11.20u l=11.20u $ C3
 
-* keep-alive
-xkabias ibias ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ ibias diode, two units
-xkabp kbp ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 50 uA holds the port near its common mode
-xkaswbp outp enb kbp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ closed when disabled
-xkabn kbn ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as xkabp
-xkaswbn outn enb kbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xkaswbp
-xkaap kap ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as xkabp
-xkaswap ap enb kap vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xkaswbp
-xkaan kan ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as xkabp
-xkaswan an enb kan vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xkaswbp
+* disabled hold
+xholdap ap enb ibias vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds the port at the reference when disabled
+xholdan an enb ibias vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xholdap
+xholdoutp outp enb ibias vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xholdap
+xholdoutn outn enb ibias vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xholdap
 
 .ends delay_cell

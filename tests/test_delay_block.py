@@ -99,6 +99,6 @@ def test_code_levels_in_the_deck():
     assert "alter vd0 dc = 1.2" in block and "alter vd2 dc = 1.2" in block and "alter vd4 dc = 0" in block
 
 
-def test_frequency_grid_is_ten_megahertz_steps():
+def test_frequency_grid_is_ten_megahertz_steps_to_two_gigahertz():
     deck = delay._ac_deck(1.2, [16])
-    assert f"ac lin 2000 {10e6} {20e9}" in deck
+    assert f"ac lin 200 {10e6} {2e9}" in deck

@@ -5,9 +5,10 @@ import numpy as np
 from rxlane import measure, spice
 
 CODES = range(32)
+# 10 MHz steps to 2 GHz, since delay and ripple are read up to 1 GHz only
 F_START_HZ = 10e6
 F_STEP_HZ = 10e6
-F_POINTS = 2000
+F_POINTS = 200
 LOAD_FF = 30
 SOURCE_OHM = 50
 IREF_UA = 100
@@ -16,6 +17,7 @@ TONE_PEAK_V = 0.175
 IM3_WINDOW_S = 10e-9
 IM3_SETTLE_S = 4e-9
 TARGET_PS = 250
+TRAN_STEP_S = 5e-12
 
 
 def _fixture(vdd: float, code: int) -> str:
@@ -81,7 +83,7 @@ def _im3_deck(vdd: float, code: int) -> str:
                f"vsn sn mn sin(0 {-half} {low})\nvtn mn cm sin(0 {-half} {high})\n")
     stop = IM3_SETTLE_S + IM3_WINDOW_S
     return (_fixture(vdd, code) + _unused_loads() + sources +
-            f".control\ntran 2p {stop} 0 2p\nwrdata tone.txt v(outp)-v(outn)\n.endc\n")
+            f".control\ntran {TRAN_STEP_S} {stop} 0 {TRAN_STEP_S}\nwrdata tone.txt v(outp)-v(outn)\n.endc\n")
 
 
 def two_tone_im3_db(time_s, wave, start_s, window_s, tones_hz) -> float:
