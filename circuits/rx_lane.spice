@@ -35,6 +35,12 @@ xwire3n x3n vss cparasitic c=12f
 xwire4p x4p vss cparasitic c=12f
 xwire4n x4n vss cparasitic c=12f
 
+* dummy load on x4
+* Cell 4 has no next cell, so one delay-cell input's worth of capacitance (119 fF a side at tt, from an
+* AC run of the cell) keeps its delay with the other three.
+xdummy4p x4p vss cap_cmim w=8.9e-6 l=8.9e-6
+xdummy4n x4n vss cap_cmim w=8.9e-6 l=8.9e-6
+
 * tap weights
 xtapdac0 t0s t0m4 t0m3 t0m2 t0m1 t0m0 w0p w0n ib_tap0 vdd vss tap_dac
 xtapdac1 t1s t1m4 t1m3 t1m2 t1m1 t1m0 w1p w1n ib_tap1 vdd vss tap_dac

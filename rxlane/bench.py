@@ -18,7 +18,7 @@ ROOT = spice.ROOT
 UI = 500e-12
 LEAD_IN = 16
 PRBS_BITS = 127
-FLUSH = 24
+FLUSH = 12
 TX_START = 2e-9
 RESET_RELEASE = 1.5e-9
 TX_COMMON_MODE = 0.7
@@ -26,7 +26,9 @@ TX_SWING = 0.9
 TX_EDGE = 60e-12
 CLOCK_EDGE = 30e-12
 CODE_SOURCE_OHM = "1k"
-FREQ = np.arange(1, 2001) * 10e6
+# The model grid: a 25 ns window, longer than the channel's memory, and nothing of the channel or the
+# transmitter's edges is left above 8 GHz.
+FREQ = np.arange(1, 201) * 40e6
 
 
 def log(text: str) -> None:
@@ -110,31 +112,46 @@ cpadn padn 0 200f
 
 # block figures at the corner
 
-def chain_response(corner: spice.Corner, codes: dict, channel: str = "channel_14db") -> np.ndarray:
-    """Transmitter EMF to each tap input, in place in the lane, at every delay code (32, 5, nf)."""
+def chain_response(corner: spice.Corner, codes: dict, channel: str = "channel_14db") -> tuple[np.ndarray, np.ndarray, str]:
+    """Transmitter EMF to each tap input (32, 5, nf) and to the TIA output (32, nf), in place in the
+    lane at the given taps, at every delay code; also the lane's operating point as nodesets."""
     pins = code_pins(codes["taps"], codes["thresholds"], 16)
     emf = f"vtxp txsp 0 dc {TX_COMMON_MODE} ac 0.5\nvtxn txsn 0 dc {TX_COMMON_MODE} ac 0.5 180"
     clocks = f"vck0 ck0in 0 0\nvck180 ck180in 0 0\nvrst rst_n 0 {corner.vdd}"
+    circuit = front_end(channel, emf) + clocks + lane_instance(pins, corner.vdd)
+    guess = spice.nodesets(spice.operating_point(corner, "chain_op", circuit))
     nodes = " ".join(f"v(xlane.{p}p)-v(xlane.{p}n)" for p in ("x1", "x2", "x3", "x4"))
     sweeps = []
     for code in range(32):
         sweeps += [f"alter vc_d{bit} dc = {corner.vdd * ((code >> bit) & 1)}" for bit in range(5)]
-        sweeps += [f"ac lin {len(FREQ)} {FREQ[0]} {FREQ[-1]}", f"wrdata chain_{code}.txt v(padp)-v(padn) {nodes}"]
+        sweeps += [f"ac lin {len(FREQ)} {FREQ[0]} {FREQ[-1]}", f"wrdata chain_{code}.txt v(padp)-v(padn) {nodes} v(tiap)-v(tian)"]
     nodes_line = "\n".join(sweeps)
-    body = front_end(channel, emf) + clocks + lane_instance(pins, corner.vdd) + f"""
+    body = circuit + guess + f"""
 .control
 {nodes_line}
 .endc
 """
     folder = spice.run(corner, "chain_ac", body)
     response = np.zeros((32, 5, len(FREQ)), complex)
+    tia = np.zeros((32, len(FREQ)), complex)
     for code in range(32):
-        data = spice.read_table(folder / f"chain_{code}.txt", 15)
+        data = spice.read_table(folder / f"chain_{code}.txt", 18)
         if not np.allclose(data[:, 0], FREQ, rtol=1e-6):
             raise spice.SimulationError(f"chain_{code}: unexpected frequency grid")
         for k in range(5):
             response[code, k] = data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2]
-    return response
+        tia[code] = data[:, 16] + 1j * data[:, 17]
+    return response, tia, guess
+
+
+def resample(freq_hz, response, grid) -> np.ndarray:
+    """A smooth block response on the model's grid, by magnitude and unwrapped phase."""
+    freq_hz, response = np.asarray(freq_hz), np.asarray(response)
+    if grid[0] < freq_hz[0] or grid[-1] > freq_hz[-1]:
+        raise ValueError("block response does not cover the model grid")
+    magnitude = np.interp(grid, freq_hz, np.abs(response))
+    phase = np.interp(grid, freq_hz, np.unwrap(np.angle(response)))
+    return magnitude * np.exp(1j * phase)
 
 
 def inplace_delays(response: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
@@ -152,25 +169,27 @@ def characterise(corner: spice.Corner) -> tuple[model.LaneData, dict]:
     log(f"[{corner.name}] summer and tap DACs")
     summed = summer.characterise(corner)
     log(f"[{corner.name}] slicer and threshold DAC")
-    sliced = slicer.characterise(corner)
+    sliced = slicer.characterise(corner, input_cm_v=summed["out_cm_v"])
     log(f"[{corner.name}] clocking and demultiplexers")
     clocked = clocking.characterise(corner)
-    log(f"[{corner.name}] delay cell")
-    delayed = delay.characterise(corner)
-
     step = sliced["threshold_step_mv"] * 1e-3
     offset = sliced["offset_mv"] * 1e-3
     reset = {"taps": list(model.RESET_CODES["taps"]), "thresholds": [0, 0, 0, 0]}
     log(f"[{corner.name}] delay line in place, 32 codes")
-    response = chain_response(corner, reset)
+    response, tia, guess = chain_response(corner, reset)
+    delays, _ = inplace_delays(response)
+    nearest = int(np.argmin(np.abs(delays.mean(axis=1) - 250e-12)))
+    log(f"[{corner.name}] delay cell linearity at code {nearest}")
+    delayed = delay.characterise(corner, codes=[nearest])
     data = model.LaneData(
         corner=corner.name, freq_hz=FREQ, tap_inputs=response,
-        tap_weight=np.asarray(summed["tap_weight"]), summer_shape=np.asarray(summed["shape"]),
+        tap_weight=np.asarray(summed["tap_weight"]),
+        summer_shape=resample(summed["freq_hz"], summed["shape"], FREQ),
         threshold_step_v=step, slicer_offset_v=np.full(4, offset),
         sampling_delay_s={phase: clocked["sampling_delay_ps"][phase] * 1e-12 for phase in ("ck0", "ck180")},
         bit_rate=1 / UI, tx_swing_v=TX_SWING, tx_edge_s=TX_EDGE)
     return data, {"summer": summed, "slicer": sliced, "clocking": clocked, "delay": delayed,
-                  "response": response}
+                  "response": response, "tia": tia, "nodesets": guess}
 
 
 def block_figures(data: model.LaneData, blocks: dict) -> None:
@@ -182,10 +201,20 @@ def block_figures(data: model.LaneData, blocks: dict) -> None:
     figure("delay_ripple_pct", ripples[nearest].max())
     figure("delay_range_low_ps", delays[0].mean() * 1e12)
     figure("delay_range_high_ps", delays[31].mean() * 1e12)
+    response = blocks["response"]
+    gains = [20 * np.log10(abs(response[nearest, cell + 1, 0] / response[nearest, cell, 0])) for cell in range(4)]
+    figure("delay_gain_db", max(gains, key=abs))
     delayed = blocks["delay"]
-    figure("delay_gain_db", float(np.asarray(delayed["gain_db"])[nearest]))
     figure("delay_im3_db", delayed["im3_db"])
     figure("delay_cell_ma", delayed["supply_ma"])
+
+    # the model's composition against the lane's own small-signal response at the reset codes
+    taps = model.RESET_CODES["taps"]
+    composed = sum(data.tap_weight[k, taps[k] + 31] * data.tap_inputs[16, k] for k in range(5)) * data.summer_shape
+    band = FREQ <= 2e9
+    measured = blocks["tia"][16]
+    figure("model_small_signal_error_pct",
+           100 * np.max(np.abs(composed[band] - measured[band])) / np.max(np.abs(measured[band])))
 
     summed = blocks["summer"]
     figure("sum_bw_ghz", summed["sum_bw_ghz"])
@@ -197,7 +226,9 @@ def block_figures(data: model.LaneData, blocks: dict) -> None:
     sliced = blocks["slicer"]
     figure("threshold_step_mv", sliced["threshold_step_mv"])
     figure("threshold_range_mv", float(np.min(np.abs(sliced["threshold_range_mv"]))))
+    figure("slicer_resolves_1mv", sliced["resolves_1mv"])
     figure("slicer_resolve_ps", sliced["resolve_ps"])
+    figure("slicer_resolve_input_mv", sliced["resolve_input_mv"])
     figure("slicer_kickback_mv", sliced["kickback_mv"])
 
     clocked = blocks["clocking"]
@@ -227,7 +258,7 @@ def transmitter_pwl(bits: np.ndarray, sign: int) -> str:
     return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
 
 
-def run_lane(corner: spice.Corner, data: model.LaneData, codes: dict, bits: np.ndarray,
+def run_lane(corner: spice.Corner, data: model.LaneData, codes: dict, bits: np.ndarray, guess: str = "",
              channel: str = "channel_14db", name: str = "lane") -> dict:
     pins = code_pins(codes["taps"], codes["thresholds"], codes["delay"])
     edges = model.clock_edges(data, codes["phase_s"], TX_START)
@@ -240,11 +271,11 @@ def run_lane(corner: spice.Corner, data: model.LaneData, codes: dict, bits: np.n
               f"rck180 ck180s ck180in 50\n"
               f"vrst rsts 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {corner.vdd})\n"
               f"rrst rsts rst_n {CODE_SOURCE_OHM}")
-    stop = TX_START + len(bits) * UI + 2e-9
+    stop = TX_START + len(bits) * UI + 3e-9
     outputs = " ".join(f"v({q})" for q in LANE_OUTPUTS)
-    body = front_end(channel, emf) + clocks + lane_instance(pins, corner.vdd) + f"""
+    body = front_end(channel, emf) + clocks + lane_instance(pins, corner.vdd) + guess + f"""
 .control
-tran 2p {stop:.4e} 0 5p
+tran 2p {stop:.4e} 0 20p
 wrdata lane.txt v(tiap)-v(tian) i(vvdd) v(xlane.ck250) {outputs}
 .endc
 """
@@ -270,8 +301,9 @@ def decisions(wave: dict, vdd: float) -> tuple[np.ndarray, np.ndarray]:
     even_lag, odd_lag = clocking.STREAM_LAG_BITS["even"], clocking.STREAM_LAG_BITS["odd"]
     trim = max(even_lag, odd_lag)
 
+    # a stream with lag m is read from index trim - m, so each even bit meets the odd bit after it
     def aligned(stream, lag):
-        return stream[lag: len(stream) - (trim - lag)]
+        return stream[trim - lag: len(stream) - lag]
 
     plus = measure.interleave(aligned(streams[0], even_lag), aligned(streams[2], odd_lag))
     minus = measure.interleave(aligned(streams[1], even_lag), aligned(streams[3], odd_lag))
@@ -337,7 +369,7 @@ def main() -> None:
 
     bits = sent_bits()
     log(f"[{corner.name}] transistor lane, {len(bits)} bits")
-    wave = run_lane(corner, data, codes, bits)
+    wave = run_lane(corner, data, codes, bits, blocks["nodesets"])
     result = lane_figures(corner, data, codes, wave, bits)
     if args.plots:
         from rxlane import plots

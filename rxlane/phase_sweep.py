@@ -16,12 +16,13 @@ OFFSETS_PS = list(range(-100, 101, 25))
 WORKERS = 4
 
 
-def lane_at(corner: spice.Corner, data: model.LaneData, codes: dict, offset_ps: int) -> tuple[int, int, float]:
+def lane_at(corner: spice.Corner, data: model.LaneData, codes: dict, guess: str,
+            offset_ps: int) -> tuple[int, int, float]:
     shifted = dict(codes, phase_s=codes["phase_s"] + offset_ps * 1e-12)
     folder = corner.workdir / f"offset_{offset_ps:+d}"
     shifted_corner = spice.Corner(corner.name, corner.vdd, corner.temp, corner.header, corner.netlist, folder)
     bits = bench.sent_bits()
-    wave = bench.run_lane(shifted_corner, data, shifted, bits)
+    wave = bench.run_lane(shifted_corner, data, shifted, bits, guess)
     plus, minus = bench.decisions(wave, corner.vdd)
     received = measure.speculative_select(plus, minus, 0)
     _, errors = measure.align_and_count(received, bits, bench.LEAD_IN, bench.PRBS_BITS,
@@ -38,12 +39,13 @@ def main() -> None:
         sys.exit(__doc__)
     name, record = sys.argv[1], Path(sys.argv[2])
     corner = spice.Corner.local(name, spice.ROOT / "build" / "work" / f"phase_sweep_{name}")
-    data, _ = bench.characterise(corner)
+    data, blocks = bench.characterise(corner)
     codes = model.choose_codes(data)
 
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lane_at, [corner] * len(OFFSETS_PS), [data] * len(OFFSETS_PS),
-                                [codes] * len(OFFSETS_PS), OFFSETS_PS))
+                                [codes] * len(OFFSETS_PS), [blocks["nodesets"]] * len(OFFSETS_PS),
+                                OFFSETS_PS))
 
     clean = [(eye, offset) for offset, errors, eye in results if errors == 0]
     best = max(clean)[1] if clean else None

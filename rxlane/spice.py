@@ -123,3 +123,20 @@ def measures(folder: Path, names: list[str]) -> dict[str, float]:
             raise SimulationError(f"{folder.name}: no value for {name}")
         values[name] = float(match.group(1))
     return values
+
+
+def operating_point(corner: Corner, name: str, circuit: str) -> dict[str, float]:
+    """Node voltages of a circuit's operating point (the circuit without a .control block)."""
+    folder = run(corner, name, circuit + "\n.control\nop\nprint all\n.endc\n")
+    log = (folder / "ngspice.log").read_text()
+    values = {node: float(value) for node, value in
+              re.findall(r"^([\w.]+) = ([-+0-9.eE]+)$", log, re.MULTILINE) if "#" not in node}
+    if not values:
+        raise SimulationError(f"{name} at {corner.name}: no node voltages in the operating point")
+    return values
+
+
+def nodesets(values: dict[str, float]) -> str:
+    """Initial guesses for the next operating point. A large lane converges in one Newton pass from
+    a nearby solution, where a cold start needs gmin stepping and takes several times as long."""
+    return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in values.items())

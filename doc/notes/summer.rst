@@ -1,0 +1,59 @@
+Summer and tap DAC
+==================
+
+Kit resistor named as an ideal one
+----------------------------------
+Cause: a kit resistor instance named ``rdeg`` was read by ngspice as an ideal resistor, which stopped on
+an unknown parameter.
+Fix: every kit resistor instance name starts with ``x``.
+
+Full-scale gain 0.79
+--------------------
+Cause: ten quad drains on each summing node at L = 0.13 um loaded it with about 460 ohm beside 1/gm3.
+Fix: the quad and the lower pair moved to longer devices first, and later the lower pair was widened at
+L = 0.13 um with a cascoded M3 (see below).
+
+TIA current falling at the slow corner
+--------------------------------------
+Cause: M3's current was set by vdd minus the summing-node level, so at 1.14 V, ss and 100 C it fell to
+0.26 mA a side. Headroom dropped to 22 mV, the output common mode to 0.529 V and the bandwidth to
+1.399 GHz.
+Fix: an error amplifier sets M5 so that the summing node sits at a reference taken from a 1/40 replica
+of M3. M3's current now follows the replica at every corner, and the common-mode loop settles a 50 mV
+step in about 30 ns.
+
+Positive common-mode loop
+-------------------------
+Cause: sensing the TIA output with R2 onto M5, as in Fig. 12.6.4 of the equaliser paper, closes a
+positive loop here, because the TIA inverts.
+Fix: R2 drives M4 only, and M5 is set by the summing-node loop above.
+
+Error-amplifier offset
+----------------------
+Cause: M5's gate sat far from the error amplifier's load-diode level, which left the summing node 20 to
+28 mV below its reference at slow.
+Fix: the load PMOS runs at M5's current density, and the offset is 2 to 3 mV.
+
+Tail current 22% low
+--------------------
+Cause: the bias diode sat at Vds 0.33 V while the tails sat near their saturation edge at 0.2 V.
+Fix: the diode was resized, giving 0.48 to 0.52 mA a tail over corners.
+
+Bandwidth lost to a wide M3
+---------------------------
+Cause: widening M3 for a lower Vsg dropped the bandwidth from 1.97 to 1.09 GHz, because its Cgd sits
+across R1.
+Fix: a PMOS cascode on M3 brings it back to 1.8 to 1.9 GHz at tt.
+
+Slow operating points
+---------------------
+Cause: every operating point of the characterisation fell back to gmin stepping, 210 s a corner.
+ngspice's sensitivity analysis, which would give every tap gain from one point, crashes with the kit's
+OSDI devices.
+Fix: a ``.nodeset`` near the typical operating point. The gain moves by 0.2% with and without it.
+
+Input capacitance (open)
+------------------------
+Cause: the lower pair was widened to 160 um to keep tail headroom at slow, which loads each tap input with
+about 140 fF a side, above the 100 fF that the plan allows at each pad.
+Fix: not yet. A narrower pair costs tail headroom at slow.
