@@ -76,13 +76,23 @@ LANE_CODE_PORTS = ([f"t{k}{pin}" for k in range(5) for pin in ("s", "m4", "m3", 
 LANE_OUTPUTS = [f"q{stream}b{bit}" for stream in range(4) for bit in range(4)]
 
 
-def lane_instance(pins: dict[str, int], vdd: float) -> str:
-    """The lane with its code levels, reference current and supply, as the bench drives them."""
+def lane_instance(pins: dict[str, int], vdd: float, analog: bool = False) -> str:
+    """The lane with its code levels, reference current and supply, as the bench drives them.
+
+    With analog set, only the analog path (rx_analog) is placed, for small-signal runs with the
+    slicer clocks held low: nothing of the clocking or demultiplexers loads an analog net.
+    """
     sources = "\n".join(f"vc_{name} c_{name} 0 {vdd * level}\nrc_{name} c_{name} {name} {CODE_SOURCE_OHM}"
                         for name, level in pins.items())
-    ports = " ".join(["padp padn ck0in ck180in rst_n iref enl"] + LANE_CODE_PORTS + LANE_OUTPUTS
-                     + ["tiap tian vdd 0"])
+    if analog:
+        ports = " ".join(["padp padn ck0in ck180in iref enl"] + LANE_CODE_PORTS + ["s0 s1 s2 s3 tiap tian vdd 0"])
+        instance = f"xana {ports} rx_analog"
+    else:
+        ports = " ".join(["padp padn ck0in ck180in rst_n iref enl"] + LANE_CODE_PORTS + LANE_OUTPUTS
+                         + ["tiap tian vdd 0"])
+        instance = f"xlane {ports} rx_lane"
     return f"""
+.include {ROOT / 'circuits' / 'rx_analog.spice'}
 .include {ROOT / 'circuits' / 'rx_lane.spice'}
 vvdd vdd 0 {vdd}
 * reference current, 1 Mohm source impedance
@@ -91,7 +101,7 @@ rref vdd iref 1meg
 ven enl_s 0 {vdd}
 ren enl_s enl {CODE_SOURCE_OHM}
 {sources}
-xlane {ports} rx_lane
+{instance}
 """
 
 
@@ -117,10 +127,11 @@ def chain_response(corner: spice.Corner, codes: dict, channel: str = "channel_14
     lane at the given taps, at every delay code; also the lane's operating point as nodesets."""
     pins = code_pins(codes["taps"], codes["thresholds"], 16)
     emf = f"vtxp txsp 0 dc {TX_COMMON_MODE} ac 0.5\nvtxn txsn 0 dc {TX_COMMON_MODE} ac 0.5 180"
-    clocks = f"vck0 ck0in 0 0\nvck180 ck180in 0 0\nvrst rst_n 0 {corner.vdd}"
-    circuit = front_end(channel, emf) + clocks + lane_instance(pins, corner.vdd)
-    guess = spice.nodesets(spice.operating_point(corner, "chain_op", circuit))
-    nodes = " ".join(f"v(xlane.{p}p)-v(xlane.{p}n)" for p in ("x1", "x2", "x3", "x4"))
+    clocks = f"vck0 ck0s 0 0\nrck0 ck0s ck0in 50\nvck180 ck180s 0 0\nrck180 ck180s ck180in 50"
+    circuit = front_end(channel, emf) + clocks + lane_instance(pins, corner.vdd, analog=True)
+    point = spice.operating_point(corner, "chain_op", circuit)
+    guess = spice.nodesets(point)
+    nodes = " ".join(f"v(xana.{p}p)-v(xana.{p}n)" for p in ("x1", "x2", "x3", "x4"))
     sweeps = []
     for code in range(32):
         sweeps += [f"alter vc_d{bit} dc = {corner.vdd * ((code >> bit) & 1)}" for bit in range(5)]
@@ -141,7 +152,10 @@ def chain_response(corner: spice.Corner, codes: dict, channel: str = "channel_14
         for k in range(5):
             response[code, k] = data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2]
         tia[code] = data[:, 16] + 1j * data[:, 17]
-    return response, tia, guess
+    # the analog path's operating point, named as it sits inside the whole lane
+    lane_guess = spice.nodesets({f"xlane.{node}": value for node, value in point.items()
+                                 if node.startswith("xana.")})
+    return response, tia, lane_guess
 
 
 def resample(freq_hz, response, grid) -> np.ndarray:
@@ -206,6 +220,7 @@ def block_figures(data: model.LaneData, blocks: dict) -> None:
     figure("delay_gain_db", max(gains, key=abs))
     delayed = blocks["delay"]
     figure("delay_im3_db", delayed["im3_db"])
+    figure("delay_large_signal_gain_db", delayed["large_signal_gain_db"])
     figure("delay_cell_ma", delayed["supply_ma"])
 
     # the model's composition against the lane's own small-signal response at the reset codes
@@ -273,7 +288,10 @@ def run_lane(corner: spice.Corner, data: model.LaneData, codes: dict, bits: np.n
               f"rrst rsts rst_n {CODE_SOURCE_OHM}")
     stop = TX_START + len(bits) * UI + 3e-9
     outputs = " ".join(f"v({q})" for q in LANE_OUTPUTS)
+    # Looser tolerances cut the run by about a third and move the TIA output by 0.3 mV at most
+    # against the defaults (40 bits at tt).
     body = front_end(channel, emf) + clocks + lane_instance(pins, corner.vdd) + guess + f"""
+.options reltol=2e-3 trtol=10
 .control
 tran 2p {stop:.4e} 0 20p
 wrdata lane.txt v(tiap)-v(tian) i(vvdd) v(xlane.ck250) {outputs}

@@ -102,3 +102,74 @@ def test_code_levels_in_the_deck():
 def test_frequency_grid_is_ten_megahertz_steps_to_two_gigahertz():
     deck = delay._ac_deck(1.2, [16])
     assert f"ac lin 200 {10e6} {2e9}" in deck
+
+
+def settled_steps(gain=0.8, offset=0.05, high_gain=None, low_gain=None, tau=100e-12, points=4000):
+    # input steps 0 -> +a -> -a at the deck's own times, output a first-order lag of it
+    times = delay._step_times()
+    time = np.linspace(0, times[-1], points)
+    half = delay.STEP_PEAK_V
+    wave_in = np.interp(time, times, [0, 0, half, half, -half, -half])
+    target = np.where(wave_in >= 0, (high_gain or gain) * wave_in, (low_gain or gain) * wave_in)
+    wave_out = np.empty_like(target)
+    wave_out[0] = 0
+    for index in range(1, time.size):
+        step = (time[index] - time[index - 1]) / tau
+        wave_out[index] = wave_out[index - 1] + (target[index] - wave_out[index - 1]) * (1 - np.exp(-step))
+    return time, wave_in, wave_out + offset
+
+
+def test_long_run_gain_of_a_linear_lag():
+    time, wave_in, wave_out = settled_steps(gain=0.8)
+    assert delay.long_run_gain(time, wave_in, wave_out, *delay._step_windows()) == pytest.approx(0.8, abs=0.002)
+
+
+def test_inverted_output_gives_a_negative_gain():
+    time, wave_in, wave_out = settled_steps(gain=-1.25, offset=0)
+    assert delay.long_run_gain(time, wave_in, wave_out, *delay._step_windows()) == pytest.approx(-1.25, abs=0.003)
+
+
+def test_unequal_levels_give_the_mean_slope_in_either_window_order():
+    # high level at 1.1, low level at 0.9 of the input: the step is 1.0 of the input step
+    time, wave_in, wave_out = settled_steps(high_gain=1.1, low_gain=0.9)
+    high, low = delay._step_windows()
+    assert delay.long_run_gain(time, wave_in, wave_out, high, low) == pytest.approx(1.0, abs=0.003)
+    assert delay.long_run_gain(time, wave_in, wave_out, low, high) == pytest.approx(1.0, abs=0.003)
+
+
+def test_step_windows_sit_on_settled_levels():
+    times = delay._step_times()
+    (high_start, high_stop), (low_start, low_stop) = delay._step_windows()
+    assert times[2] + 3e-9 <= high_start < high_stop == times[3]
+    assert times[4] + 3e-9 <= low_start < low_stop == times[5]
+
+
+def test_unsettled_window_misses_the_gain():
+    time, wave_in, wave_out = settled_steps(gain=0.8, tau=2e-9)
+    assert delay.long_run_gain(time, wave_in, wave_out, *delay._step_windows()) < 0.78
+
+
+def test_bad_step_inputs_fail():
+    time, wave_in, wave_out = settled_steps()
+    windows = delay._step_windows()
+    garbled = wave_out.copy()
+    garbled[10] = np.inf
+    with pytest.raises(ValueError):
+        delay.long_run_gain(time, wave_in, garbled, *windows)
+    with pytest.raises(ValueError):
+        delay.long_run_gain(time, wave_in, wave_out[:-1], *windows)
+    with pytest.raises(ValueError, match="outside"):
+        delay.long_run_gain(time[:1000], wave_in[:1000], wave_out[:1000], *windows)
+    with pytest.raises(ValueError, match="no input step"):
+        delay.long_run_gain(time, np.zeros(time.size), wave_out, *windows)
+
+
+def test_step_deck_drives_the_sides_apart():
+    deck = delay._step_deck(1.2, 20)
+    half = delay.STEP_PEAK_V / 2
+    positive = next(line for line in deck.splitlines() if line.startswith("vp sp cm pwl("))
+    negative = next(line for line in deck.splitlines() if line.startswith("vn sn cm pwl("))
+    assert f" {half:g} " in positive and f" {-half:g}" in positive.split(f" {half:g} ", 2)[-1]
+    assert f" {-half:g} " in negative
+    assert f"tran {delay.STEP_TRAN_S} {delay._step_times()[-1]} " in deck
+    assert "vd2 d2s 0 1.2" in deck and "vd4 d4s 0 1.2" in deck

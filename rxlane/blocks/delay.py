@@ -1,4 +1,4 @@
-"""Delay cell with bias_gen: responses at every delay code, delay, ripple, gain, IM3 and supply."""
+"""Delay cell with bias_gen: responses at every delay code, delay, ripple, gain, large-signal gain, IM3 and supply."""
 
 import numpy as np
 
@@ -9,7 +9,8 @@ CODES = range(32)
 F_START_HZ = 10e6
 F_STEP_HZ = 10e6
 F_POINTS = 200
-LOAD_FF = 30
+# a Gilbert lower pair and its wire, beside the next cell's own input
+LOAD_FF = 140
 SOURCE_OHM = 50
 IREF_UA = 100
 TONES_HZ = (400e6, 500e6)
@@ -18,6 +19,12 @@ IM3_WINDOW_S = 10e-9
 IM3_SETTLE_S = 4e-9
 TARGET_PS = 250
 TRAN_STEP_S = 5e-12
+STEP_PEAK_V = 0.225
+STEP_EDGE_S = 50e-12
+STEP_HOLD_S = 4e-9
+STEP_DELAY_S = 0.5e-9
+LEVEL_WINDOW_S = 1e-9
+STEP_TRAN_S = 10e-12
 
 
 def _fixture(vdd: float, code: int) -> str:
@@ -84,6 +91,54 @@ def _im3_deck(vdd: float, code: int) -> str:
     stop = IM3_SETTLE_S + IM3_WINDOW_S
     return (_fixture(vdd, code) + _unused_loads() + sources +
             f".control\ntran {TRAN_STEP_S} {stop} 0 {TRAN_STEP_S}\nwrdata tone.txt v(outp)-v(outn)\n.endc\n")
+
+
+def _step_deck(vdd: float, code: int) -> str:
+    # from the operating point at zero the input steps high, holds, steps low and holds
+    times = _step_times()
+    half = STEP_PEAK_V / 2
+    sources = ""
+    for side, sign in (("p", 1), ("n", -1)):
+        points = zip(times, (0, 0, sign * half, sign * half, -sign * half, -sign * half))
+        sources += f"v{side} s{side} cm pwl(" + " ".join(f"{time:g} {level:g}" for time, level in points) + ")\n"
+    return (_fixture(vdd, code) + _unused_loads() + sources +
+            f".control\ntran {STEP_TRAN_S} {times[-1]} 0 {STEP_TRAN_S}\n"
+            f"wrdata step.txt v(inp)-v(inn) v(outp)-v(outn)\n.endc\n")
+
+
+def _step_times() -> list[float]:
+    high_end = STEP_DELAY_S + STEP_EDGE_S + STEP_HOLD_S
+    low_end = high_end + STEP_EDGE_S + STEP_HOLD_S
+    return [0, STEP_DELAY_S, STEP_DELAY_S + STEP_EDGE_S, high_end, high_end + STEP_EDGE_S, low_end]
+
+
+def _step_windows() -> tuple[tuple[float, float], tuple[float, float]]:
+    high_end, low_end = _step_times()[3], _step_times()[5]
+    return (high_end - LEVEL_WINDOW_S, high_end), (low_end - LEVEL_WINDOW_S, low_end)
+
+
+def long_run_gain(time_s, wave_in, wave_out, high_window_s, low_window_s) -> float:
+    """Output step over input step, each the difference of its means over a settled high and low window."""
+    time = np.asarray(time_s, dtype=float)
+    waves = [np.asarray(wave, dtype=float) for wave in (wave_in, wave_out)]
+    if time.ndim != 1 or time.size < 4 or any(wave.shape != time.shape for wave in waves):
+        raise ValueError("time_s and the waves must be 1-D arrays of the same length, at least 4 points")
+    if not all(np.all(np.isfinite(wave)) for wave in waves) or np.any(np.diff(time) <= 0):
+        raise ValueError("waves not finite or time not increasing")
+
+    def level(wave, window):
+        start, stop = window
+        if stop <= start or start < time[0] or stop > time[-1] + 1e-15:
+            raise ValueError(f"window {start:g} to {stop:g} s lies outside the data")
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"window {start:g} to {stop:g} s holds fewer than 2 points")
+        return float(np.mean(wave[inside]))
+
+    step_in = level(waves[0], high_window_s) - level(waves[0], low_window_s)
+    if abs(step_in) < 1e-6:
+        raise ValueError("no input step between the windows")
+    return (level(waves[1], high_window_s) - level(waves[1], low_window_s)) / step_in
 
 
 def two_tone_im3_db(time_s, wave, start_s, window_s, tones_hz) -> float:
@@ -155,6 +210,13 @@ def characterise(corner: spice.Corner, codes=CODES) -> dict:
     data = spice.read_table(tone / "tone.txt", 2)
     im3_db = two_tone_im3_db(data[:, 0], data[:, 1], IM3_SETTLE_S, IM3_WINDOW_S, TONES_HZ)
 
+    step = spice.run(corner, "delay_step", _step_deck(corner.vdd, nearest))
+    data = spice.read_table(step / "step.txt", 4)
+    ratio = long_run_gain(data[:, 0], data[:, 1], data[:, 3], *_step_windows())
+    if ratio <= 0:
+        raise spice.SimulationError(f"delay_step at {corner.name}: output step of the wrong sign ({ratio:.3f})")
+    large_signal_gain_db = 20 * np.log10(ratio) - gain_db[codes.index(nearest)]
+
     middle = 16 if 16 in codes else nearest
     return {
         "codes": np.array(codes),
@@ -169,6 +231,9 @@ def characterise(corner: spice.Corner, codes=CODES) -> dict:
         "nearest_code": nearest,
         "im3_db": im3_db,
         "im3_code": nearest,
+        "large_signal_gain_db": float(large_signal_gain_db),
+        "large_signal_method": (f"{2 * STEP_PEAK_V:g} Vppd steps held {STEP_HOLD_S * 1e9:g} ns, mean of the last "
+                                f"{LEVEL_WINDOW_S * 1e9:g} ns of each level, less the small-signal DC gain"),
         "im3_method": (f"two tones at {TONES_HZ[0] / 1e6:g} and {TONES_HZ[1] / 1e6:g} MHz, "
                        f"{2 * TONE_PEAK_V:g} Vppd together, FFT of the differential output over "
                        f"{IM3_WINDOW_S * 1e9:g} ns after {IM3_SETTLE_S * 1e9:g} ns"),
