@@ -248,6 +248,9 @@ def block_figures(data: model.LaneData, blocks: dict) -> None:
 
     clocked = blocks["clocking"]
     figure("demux_margin_ps", clocked["demux_margin_ps"])
+    figure("demux_clk_to_q_min_ps", clocked["demux_clk_to_q_ps"]["min"])
+    figure("demux_clk_to_q_max_ps", clocked["demux_clk_to_q_ps"]["max"])
+    figure("ck250_delay_ps", clocked["ck250_delay_ps"])
     figure("sampling_delay_ps", clocked["sampling_delay_ps"]["ck0"])
     figure("sampling_delay_ck180_ps", clocked["sampling_delay_ps"]["ck180"])
 

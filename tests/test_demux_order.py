@@ -173,29 +173,80 @@ def test_crossings_reject_garbled_input(time, wave):
         clocking.crossings(time, wave, 0.5)
 
 
-# bisection
+# search
 
-def test_bisection_finds_both_senses_of_threshold():
+def test_search_finds_both_senses_of_threshold():
     calls = []
 
     def evaluate(points):
         calls.append(points)
-        return {"early": points["early"] < 37.3 * PS, "late": points["late"] > 212.1 * PS}
+        return {"early": [(t, t < 37.3 * PS) for t in points["early"]],
+                "late": [(t, t > 212.1 * PS) for t in points["late"]]}
 
-    found = clocking.bisect({"early": (0.0, 100 * PS), "late": (150 * PS, 400 * PS)}, evaluate, 10)
-    assert found["early"] == pytest.approx(37.3 * PS, abs=0.1 * PS)
-    assert found["late"] == pytest.approx(212.1 * PS, abs=0.25 * PS)
-    assert len(calls) == 12
+    found = clocking.search({"early": (0.0, 100 * PS), "late": (150 * PS, 400 * PS)},
+                            {"early": True, "late": False}, evaluate, {"early": 3, "late": 2}, 4)
+    assert found["early"] == pytest.approx(37.3 * PS, abs=100 * PS / 256 / 2)
+    assert found["late"] == pytest.approx(212.1 * PS, abs=250 * PS / 81 / 2)
+    assert len(calls) == 4
+    assert [len(call["early"]) for call in calls] == [3] * 4
 
 
-def test_bisection_fails_loudly_when_nothing_changes():
+def test_search_uses_the_points_really_tried():
+    # every point lands 2 ps late, as when the probes slow the clock edge
+    def evaluate(points):
+        return {"shifted": [(t + 2 * PS, t + 2 * PS < 60 * PS) for t in points["shifted"]]}
+
+    found = clocking.search({"shifted": (0.0, 160 * PS)}, {"shifted": True}, evaluate, {"shifted": 3}, 4)
+    assert found["shifted"] == pytest.approx(60 * PS, abs=1.5 * PS)
+
+
+def test_search_fails_loudly_when_nothing_changes():
+    def evaluate(points):
+        return {"flat": [(t, True) for t in points["flat"]]}
+
     with pytest.raises(spice.SimulationError, match="never changes"):
-        clocking.bisect({"flat": (0.0, 1.0)}, lambda points: {"flat": True}, 5)
+        clocking.search({"flat": (0.0, 1.0)}, {"flat": True}, evaluate, {"flat": 3}, 3)
 
 
-def test_bisection_rejects_an_empty_range():
+def test_search_fails_when_the_outcome_changes_back_and_forth():
+    def evaluate(points):
+        return {"twice": [(t, t < 0.3 or t > 0.6) for t in points["twice"]]}
+
+    with pytest.raises(spice.SimulationError, match="back and forth"):
+        clocking.search({"twice": (0.0, 1.0)}, {"twice": True}, evaluate, {"twice": 3}, 2, spread=0.1)
+
+
+def test_search_accepts_a_small_disagreement_at_the_boundary():
+    # the second run finds the boundary 2 ps below where the first run put it
+    answers = [[(40 * PS, True), (52 * PS, True), (120 * PS, False)],
+               [(50 * PS, False), (60 * PS, False), (70 * PS, False)]]
+
+    def evaluate(points):
+        calls.append(points)
+        return {"spread": answers[len(calls) - 1]}
+
+    calls = []
+    found = clocking.search({"spread": (0.0, 160 * PS)}, {"spread": True}, evaluate, {"spread": 3}, 2,
+                            spread=5 * PS)
+    assert found["spread"] == pytest.approx(51 * PS)
+    calls.clear()
+    with pytest.raises(spice.SimulationError, match="back and forth"):
+        clocking.search({"spread": (0.0, 160 * PS)}, {"spread": True}, evaluate, {"spread": 3}, 2, spread=1 * PS)
+
+
+def test_search_rejects_bad_input():
+    def evaluate(points):
+        return {name: [(t, t < 0.5) for t in found] for name, found in points.items()}
+
     with pytest.raises(ValueError):
-        clocking.bisect({"empty": (1.0, 1.0)}, lambda points: {"empty": points["empty"] < 0.5}, 5)
+        clocking.search({"empty": (1.0, 1.0)}, {"empty": True}, evaluate, {"empty": 3}, 2)
+    with pytest.raises(ValueError):
+        clocking.search({"range": (0.0, 1.0)}, {}, evaluate, {"range": 3}, 2)
+    with pytest.raises(ValueError):
+        clocking.search({"range": (0.0, 1.0)}, {"range": True}, evaluate, {"range": 0}, 2)
+    with pytest.raises(ValueError):
+        clocking.search({"range": (0.0, 1.0)}, {"range": True}, lambda points: {"range": [(0.1, True)]},
+                        {"range": 3}, 2)
 
 
 # launch delays and margins
@@ -256,18 +307,81 @@ def test_crossing_margins_reject_garbled_input():
         clocking.crossing_margins(1 * NS, 1, 0.0, WINDOW)
 
 
-def test_stream_decisions_alternate_with_opposite_pairs():
+def test_stream_decisions_with_opposite_pairs():
     ck0 = clocking.source_edges("ck0")
-    assert [clocking.stream_decision(0, edge) for edge in ck0[:4]] == [1, 0, 1, 0]
-    assert [clocking.stream_decision(1, edge) for edge in ck0[:4]] == [0, 1, 0, 1]
+    assert [clocking.stream_decision(0, edge) for edge in ck0[:8]] == [1, 0, 1, 0, 0, 1, 0, 1]
+    assert [clocking.stream_decision(1, edge) for edge in ck0[:8]] == [0, 1, 0, 1, 1, 0, 1, 0]
     ck180 = clocking.source_edges("ck180")
     assert [clocking.stream_decision(3, edge) for edge in ck180[:3]] == [0, 1, 0]
+
+
+def test_every_decision_differs_from_the_one_four_bits_later():
+    edges = clocking.source_edges("ck180", 20 * NS)
+    decisions = [clocking.stream_decision(2, edge) for edge in edges]
+    assert all(decisions[k] != decisions[k + 4] for k in range(len(decisions) - 4))
+
+
+def test_search_input_steps_and_returns():
+    edges = clocking.SLICER_EDGES["ck0"]
+    changes = clocking.search_input(0, [30 * PS, -20 * PS])
+    new = clocking.INPUT_STEP if clocking.stream_decision(0, clocking.SEARCH_EDGE["ck0"]) else -clocking.INPUT_STEP
+    assert changes[0][1] == pytest.approx(-new)
+    expected = [(edges[0] + 30 * PS, new), (edges[0] + clocking.SLICER_RETURN, -new),
+                (edges[1] - 20 * PS, new), (edges[1] + clocking.SLICER_RETURN, -new)]
+    assert np.allclose(changes[1:], expected, rtol=0, atol=0.01 * PS)
+    with pytest.raises(ValueError):
+        clocking.search_input(0, [30 * PS])
+    with pytest.raises(ValueError):
+        clocking.search_input(0, [30 * PS, 0.6 * NS])
 
 
 def test_bench_fails_without_its_cells(tmp_path):
     corner = spice.Corner.local("tt", tmp_path, cells=["clk_buf"])
     with pytest.raises(spice.SimulationError):
-        clocking.simulate(corner, "missing_cells", {}, False, clocking.SEARCH_STOP)
+        clocking.simulate(corner, "missing_cells", clocking.SEARCH_STOP, None, [])
+
+
+# demux4 output delays
+
+def register_outputs(delays_ps: dict[str, list[float]]):
+    """ck250 rising 380 ps after the ck180 edges at 2 and 6 ns, and outputs that change after each load."""
+    time = np.arange(0, 8 * NS, 1 * PS)
+    sources = [2 * NS, 6 * NS]
+
+    def wave(instants):
+        level = np.zeros_like(time)
+        for k, instant in enumerate(instants):
+            level = np.where(time >= instant, 1.2 * ((k + 1) % 2), level)
+        return np.convolve(level, np.ones(10) / 10, mode="same")
+
+    ck250 = wave(sorted([2.38 * NS, 4.38 * NS, 6.38 * NS]))
+    outputs = {name: wave([source + delay * PS for source, delay in zip(sources, delays) if delay is not None])
+               for name, delays in delays_ps.items()}
+    return time, ck250, outputs
+
+
+def test_clock_to_output_earliest_and_latest():
+    time, ck250, outputs = register_outputs({"q0": [550, 560], "q1": [575, 540]})
+    found = clocking.clock_to_output(time, ck250, outputs, 1.2)
+    assert found["min"] == pytest.approx(540, abs=1)
+    assert found["max"] == pytest.approx(575, abs=1)
+
+
+def test_clock_to_output_in_the_other_order():
+    time, ck250, outputs = register_outputs({"q0": [540, 575], "q1": [560, 550]})
+    found = clocking.clock_to_output(time, ck250, outputs, 1.2)
+    assert (found["min"], found["max"]) == pytest.approx((540, 575), abs=1)
+
+
+def test_clock_to_output_fails_on_a_glitch_or_no_change():
+    time, ck250, outputs = register_outputs({"q0": [550, 560]})
+    glitch = outputs["q0"] - 1.2 * ((time > 2.7 * NS) & (time < 2.75 * NS))
+    with pytest.raises(spice.SimulationError, match="crosses"):
+        clocking.clock_to_output(time, ck250, {"q0": glitch}, 1.2)
+    with pytest.raises(spice.SimulationError, match="no demux4 output"):
+        clocking.clock_to_output(time, ck250, {"q0": np.zeros_like(time)}, 1.2)
+    with pytest.raises(spice.SimulationError, match="never rises"):
+        clocking.clock_to_output(time, np.zeros_like(time), outputs, 1.2)
 
 
 def test_worst_margins_pick_each_side_in_both_orders():

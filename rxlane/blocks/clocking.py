@@ -26,8 +26,8 @@ The outputs change shortly after ck250 rises and hold for 4 ns, so reading them
 ``WORD_READ_DELAY_S`` after the ck250 rising edge is safe at every corner.
 """
 
+import argparse
 import json
-import sys
 from dataclasses import dataclass
 from typing import Callable
 
@@ -46,25 +46,33 @@ INPUT_EDGE = 20e-12
 FIRST_EDGE = 0.5e-9
 RESET_RELEASE = 0.2e-9
 PHASE_OFFSET = {"ck0": 0.0, "ck180": 0.5e-9}
+# Against a 10 ps step limit, 20 ps moves the clock and output delays at tt by at most 1.8 ps and
+# the searched windows and margins by at most 4.8 ps, near the searches' own resolution, since the
+# truncation error control still shortens the steps at every clock and data edge.
+STEP_LIMIT = 20e-12
 
-# Bench edges of the measurements. The searches (probe flops and slicer steps) use the second edge
-# of each phase and the first ck250 edge, which clk_div makes from the ck180 edge at 2 ns, so their
-# runs can stop at SEARCH_STOP. The first run, at the low end of every search, goes on to STOP and
-# gives the clock-to-output delays of every data node from STEADY on, and the clock figures at the
-# late edges.
+# Bench edges. The first run carries no probes. It runs to STOP with ordinary data and gives the
+# clock figures at the late edges, the clock-to-output delay of every data node from STEADY on and
+# the demux4 outputs after the ck250 loads from the ck180 edges at 2 and 6 ns. The search runs stop
+# at SEARCH_STOP. Their probe flops use the second edge of each phase and the first ck250 edge, and
+# each slicer is tried at both edges of its phase in SLICER_EDGES. No slicer is tried at the first
+# edge of its phase, where a slicer that has never decided before samples about 6 ps late.
 SEARCH_EDGE = {"ck0": 1.5e-9, "ck180": 2e-9, "ck250": 2e-9}
+SLICER_EDGES = {"ck0": (1.5e-9, 2.5e-9), "ck180": (2e-9, 3e-9)}
 LATE_EDGE = {"ck0": 5.5e-9, "ck180": 6e-9, "ck250": 6e-9}
 STEADY = 2.8e-9
-SEARCH_STOP = 3e-9
+SEARCH_STOP = 3.95e-9
 STOP = 8e-9
 SETTLED = 0.9e-9
 PUSHOUT = 1.1
+REPEAT_LIMIT = 3e-12
+SHIFT_LIMIT = 10e-12
 
-# Bench loads, as in the lane netlist. The probes' clock inputs (a 0.3/0.6 um inverter in a flop,
-# a 0.15/0.3 um one in a retiming flop, near 1 fF per um of gate) take the place of the same amount
-# of wire, so the clock nets carry the lane's load.
+# Bench loads, as in the lane netlist. The probes' clock inputs take the place of the same amount
+# of wire. Their loads were set from the shift that the probes caused on each clock edge. At 0.9 fF
+# for a flop's 0.3/0.6 um clock inverter, fourteen probes left ck250 5 ps late.
 WIRE_FF = {"ck0": 30, "ck180": 30, "ck250": 20}
-PROBE_PIN_FF = {"dff": 0.9, "retime": 0.45}
+PROBE_PIN_FF = {"dff": 1.5, "retime": 0.55}
 OUTPUT_FF = 5
 SLICER_CLOCK_FF = 15
 SOURCE_OHM = 50
@@ -72,18 +80,33 @@ DATA_OHM = 200
 CODE_OHM = 1000
 INPUT_OHM = 300
 INPUT_CM = 0.65
-# Slicer inputs, differential: half the 60 mVppd eye that the specification asks at the TIA output
-# for ordinary bits, and a 20 mV step around the threshold at each search edge.
+# Slicer inputs, differential. Ordinary bits sit at half the 60 mVppd eye that the specification
+# asks at the TIA output against the +-h1 thresholds, which is the least a slicer sees at its
+# sampling instant in a working lane. A search step goes from -INPUT_STEP to +INPUT_STEP.
 INPUT_DATA = 0.030
 INPUT_STEP = 0.010
 STAND_IN_DELAY = 150e-12
 
+# Each stream repeats this pattern of decisions, inverted on the -h1 slicers. Every bit differs
+# from the one four bits later, so every demux4 output changes at every load once the shift
+# registers hold real decisions.
+PATTERN = (1, 0, 1, 0, 0, 1, 0, 1)
 STREAM_PHASE = {0: "ck0", 1: "ck0", 2: "ck180", 3: "ck180"}
 STREAM_SIGN = {0: 1, 1: -1, 2: 1, 3: -1}
 RETIME_PHASE = {"ck0": "ck180", "ck180": "ck0"}
-SEARCH_RANGE = {"ck0": (-250e-12, 350e-12), "ck180": (-250e-12, 350e-12), "ck250": (-100e-12, 700e-12)}
-SAMPLING_RANGE = (-250e-12, 350e-12)
-BISECTION_STEPS = 8
+
+# Search brackets, as offsets from the clock pin's edge. Over the three corners the flop windows
+# fall between -10 and +140 ps of it and the sampling instants between -55 and -40 ps. Each search
+# run tries three probe copies of every flop and each slicer at both its SLICER_EDGES, so three
+# runs narrow the brackets to 3.9 ps and 4.1 ps.
+FLOP_RANGE = (-80e-12, 170e-12)
+SAMPLING_RANGE = (-110e-12, 0.0)
+FLOP_POINTS = 3
+SEARCH_RUNS = 3
+# A slicer's decision depends a little on the one before it, and its second edge follows a search
+# decision of either value, so the outcomes at its two edges may disagree by a few ps.
+SPREAD = 6e-12
+SLICER_RETURN = 0.5e-9
 
 
 # edges and searches
@@ -119,34 +142,50 @@ def first_crossing(time, wave, level: float, after: float, before: float = np.in
     return float(times[first]), int(rises[first])
 
 
-def bisect(ranges: dict[str, tuple[float, float]], evaluate: Callable[[dict[str, float]], dict[str, bool]],
-           steps: int) -> dict[str, float]:
-    """Bisects every search at once; evaluate runs all searches at the given points.
+def search(ranges: dict[str, tuple[float, float]], low_outcome: dict[str, bool],
+           evaluate: Callable[[dict[str, list[float]]], dict[str, list[tuple[float, bool]]]],
+           points: dict[str, int], runs: int, spread: float = 0.0) -> dict[str, float]:
+    """Narrows every search at once and returns the middle of each final bracket.
 
-    Each search must give different outcomes at the two ends of its range, else it raises.
+    Each run asks evaluate for points[name] evenly spaced points inside every bracket. evaluate
+    returns, for each point, the point that it really tried (which may lie a little off) and the
+    outcome there. low_outcome is the outcome below the boundary. Outcomes may disagree over at
+    most spread around the boundary, which then becomes the bracket. A wider disagreement, or a
+    search that never shows both outcomes, raises.
     """
-    if steps < 1:
-        raise ValueError("at least one bisection step is needed")
+    if runs < 1:
+        raise ValueError("at least one run is needed")
     for name, (low, high) in ranges.items():
         if not low < high:
             raise ValueError(f"{name}: empty range {low:g} to {high:g}")
-    low = {name: bounds[0] for name, bounds in ranges.items()}
-    high = {name: bounds[1] for name, bounds in ranges.items()}
-    at_low, at_high = evaluate(low), evaluate(high)
-    for name in ranges:
-        if bool(at_low[name]) == bool(at_high[name]):
-            raise spice.SimulationError(
-                f"{name}: the outcome is {bool(at_low[name])} at both ends of "
-                f"{low[name] * 1e12:.1f} to {high[name] * 1e12:.1f} ps, so it never changes")
-    for _ in range(steps):
-        middle = {name: (low[name] + high[name]) / 2 for name in ranges}
-        outcome = evaluate(middle)
+        if name not in low_outcome or points.get(name, 0) < 1:
+            raise ValueError(f"{name}: no outcome for the low end or no points")
+    bracket = dict(ranges)
+    tried = {name: [] for name in ranges}
+    for _ in range(runs):
+        trial = {name: [low + (high - low) * (k + 1) / (points[name] + 1) for k in range(points[name])]
+                 for name, (low, high) in bracket.items()}
+        results = evaluate(trial)
         for name in ranges:
-            if bool(outcome[name]) == bool(at_low[name]):
-                low[name] = middle[name]
-            else:
-                high[name] = middle[name]
-    return {name: (low[name] + high[name]) / 2 for name in ranges}
+            if len(results[name]) != points[name]:
+                raise ValueError(f"{name}: {len(results[name])} outcomes for {points[name]} points")
+            tried[name] += [(float(point), bool(outcome) == bool(low_outcome[name]))
+                            for point, outcome in results[name]]
+            low = max([point for point, is_low in tried[name] if is_low], default=ranges[name][0])
+            high = min([point for point, is_low in tried[name] if not is_low], default=ranges[name][1])
+            if low >= high:
+                if low - high > spread:
+                    found = ", ".join(f"{point * 1e12:.1f} ps {'low' if is_low else 'high'}"
+                                      for point, is_low in sorted(tried[name]))
+                    raise spice.SimulationError(f"{name}: the outcome changes back and forth ({found})")
+                low, high = high, low
+            bracket[name] = (low, high)
+    for name in ranges:
+        if len({is_low for _, is_low in tried[name]}) < 2:
+            low, high = ranges[name]
+            raise spice.SimulationError(f"{name}: the outcome never changes between {low * 1e12:.1f} and "
+                                        f"{high * 1e12:.1f} ps, so the boundary lies outside the range")
+    return {name: (low + high) / 2 for name, (low, high) in bracket.items()}
 
 
 def crossing_margins(arrival: float, captured: int, leaves: float, window: dict) -> tuple[float, float]:
@@ -165,11 +204,13 @@ def crossing_margins(arrival: float, captured: int, leaves: float, window: dict)
 
 # bench
 
-# Every capturing flop in the lane has a spare copy on its own clock nets: the shift flops on ck0,
+# Every capturing flop in the lane has spare copies on its own clock nets: the shift flops on ck0,
 # the retiming flops of the odd streams (ckr on ck0) and of the even ones (ckr on ck180), and the
 # output flops on ck250.
 GROUPS = {"ck0": ("ck0", "dff"), "ck0_retime": ("ck0", "retime"), "ck180_retime": ("ck180", "retime"),
           "ck250": ("ck250", "dff")}
+# outcome of each search below its boundary
+LOW_OUTCOME = {"setup": True, "hold": False, "slicer": True}
 
 
 @dataclass(frozen=True)
@@ -178,18 +219,34 @@ class Probe:
     group: str
     value: int
     kind: str
+    copy: int = 0
+
+    @property
+    def search(self) -> str:
+        return f"{self.group}_{self.kind}_{self.value}"
 
     @property
     def name(self) -> str:
-        return f"{self.group}_{self.kind}_{self.value}"
+        return self.search if self.kind == "ref" else f"{self.search}_{self.copy}"
 
     @property
     def net(self) -> str:
         return GROUPS[self.group][0]
 
 
-PROBES = [Probe(group, value, kind) for group in GROUPS for value in (1, 0) for kind in ("ref", "setup", "hold")]
-SEARCHED = [probe for probe in PROBES if probe.kind != "ref"]
+REFERENCES = [Probe(group, value, "ref") for group in GROUPS for value in (1, 0)]
+SEARCHES = [f"{group}_{kind}_{value}" for group in GROUPS for value in (1, 0) for kind in ("setup", "hold")]
+
+
+def search_probes(points: dict[str, list[float]]) -> list[tuple[Probe, float]]:
+    """One probe a point of every flop search."""
+    probes = []
+    for group in GROUPS:
+        for value in (1, 0):
+            for kind in ("setup", "hold"):
+                instants = points[f"{group}_{kind}_{value}"]
+                probes += [(Probe(group, value, kind, k), instant) for k, instant in enumerate(instants)]
+    return probes
 
 
 def _pwl(initial: float, changes: list[tuple[float, float]], edge: float) -> str:
@@ -208,23 +265,33 @@ def source_edges(phase: str, stop: float = STOP) -> np.ndarray:
 
 
 def stream_decision(stream: int, edge: float) -> int:
-    """The alternating decision of a stream's slicer at one of its source edges."""
+    """The decision of a stream's slicer at one of its source edges."""
     index = int(round((edge - FIRST_EDGE - PHASE_OFFSET[STREAM_PHASE[stream]]) / PERIOD))
-    return int((index % 2 == 0) == (STREAM_SIGN[stream] > 0))
+    return int(PATTERN[index % len(PATTERN)] == (STREAM_SIGN[stream] > 0))
 
 
-def _slicer_input(stream: int, step_at: float, stop: float) -> list[tuple[float, float]]:
-    """Differential input changes of one slicer; each bit starts 0.4 ns before its clock edge.
+def ordinary_input(stream: int, stop: float, level: float = INPUT_DATA) -> list[tuple[float, float]]:
+    """Differential input changes of one slicer, each bit starting 0.4 ns before its clock edge."""
+    changes = [(edge - 0.4e-9, level if stream_decision(stream, edge) else -level)
+               for edge in source_edges(STREAM_PHASE[stream], stop)]
+    return [(-1.0, -changes[0][1])] + changes
 
-    The bit at the search edge starts at step_at, and it and the bit before it are small steps.
+
+def search_input(stream: int, offsets: list[float]) -> list[tuple[float, float]]:
+    """Differential input changes of one slicer under search.
+
+    The input steps to the stream's value at its search edge, offset from each edge in SLICER_EDGES,
+    and steps back SLICER_RETURN after that edge, so every step starts from the same level.
     """
-    phase = STREAM_PHASE[stream]
-    changes = []
-    for edge in source_edges(phase, stop):
-        searched = abs(edge - SEARCH_EDGE[phase]) < 1e-12
-        small = searched or abs(edge + PERIOD - SEARCH_EDGE[phase]) < 1e-12
-        level = INPUT_STEP if small else INPUT_DATA
-        changes.append((step_at if searched else edge - 0.4e-9, level if stream_decision(stream, edge) else -level))
+    edges = SLICER_EDGES[STREAM_PHASE[stream]]
+    if len(offsets) != len(edges):
+        raise ValueError(f"slicer {stream}: {len(offsets)} offsets for {len(edges)} edges")
+    if any(not -SLICER_RETURN < offset < SLICER_RETURN for offset in offsets):
+        raise ValueError(f"slicer {stream}: offsets must lie within {SLICER_RETURN * 1e12:.0f} ps of the edge")
+    new = INPUT_STEP if stream_decision(stream, SEARCH_EDGE[STREAM_PHASE[stream]]) else -INPUT_STEP
+    changes = [(-1.0, -new)]
+    for edge, offset in zip(edges, offsets):
+        changes += [(edge + offset, new), (edge + SLICER_RETURN, -new)]
     return changes
 
 
@@ -240,10 +307,12 @@ def slicer_available() -> bool:
     return (spice.ROOT / "circuits" / "slicer.spice").exists()
 
 
-def fixture(corner: spice.Corner, points: dict[str, float], slicers: bool, stop: float) -> str:
+def fixture(corner: spice.Corner, stop: float, inputs: dict[int, list[tuple[float, float]]] | None,
+            probes: list[tuple[Probe, float]]) -> str:
     """Both clock phases with their lane loads, the divider, four demultiplexers and their slicers.
 
-    Without slicers, each demux4 input is driven by a stand-in edge STAND_IN_DELAY after its clock.
+    inputs holds each slicer's differential input changes (the first sets the level before it). Without
+    them, each demux4 input is driven by a stand-in edge STAND_IN_DELAY after its clock.
     """
     vdd = corner.vdd
     half = PERIOD / 2 - CLOCK_EDGE
@@ -259,20 +328,20 @@ def fixture(corner: spice.Corner, points: dict[str, float], slicers: bool, stop:
               f"rrst rsts rst_n {CODE_OHM}",
               "xdiv ck180 rst_n ck250 vdiv 0 clk_div"]
     for net, wire in WIRE_FF.items():
-        pins = sum(PROBE_PIN_FF[GROUPS[probe.group][1]] for probe in PROBES if probe.net == net)
-        lines.append(f"xwire{net} {net} 0 cparasitic c={wire - pins:g}f")
+        pins = sum(PROBE_PIN_FF[GROUPS[probe.group][1]] for probe, _ in probes if probe.net == net)
+        # three probe copies of each ck250 flop outweigh its wire by about 1 fF
+        lines.append(f"xwire{net} {net} 0 cparasitic c={max(wire - pins, 0.1):g}f")
 
     # slicers or their stand-ins
-    if slicers:
+    if inputs is not None:
         lines.append(f"vref ref 0 {INPUT_CM}")
     for stream in range(4):
         phase = STREAM_PHASE[stream]
-        if slicers:
-            changes = _slicer_input(stream, points[f"slicer{stream}"], stop)
+        if inputs is not None:
+            changes = inputs[stream]
             for side, sign in (("p", 1), ("n", -1)):
                 levels = [(t, INPUT_CM + sign * v / 2) for t, v in changes]
-                initial = INPUT_CM - sign * changes[0][1] / 2
-                lines += [f"vin{side}{stream} in{side}{stream}s 0 {_pwl(initial, levels, INPUT_EDGE)}",
+                lines += [f"vin{side}{stream} in{side}{stream}s 0 {_pwl(levels[0][1], levels[1:], INPUT_EDGE)}",
                           f"rin{side}{stream} in{side}{stream}s in{side}{stream} {INPUT_OHM}",
                           f"rref{side}{stream} ref ref{side}{stream} {CODE_OHM}"]
             lines.append(f"xslice{stream} inp{stream} inn{stream} refp{stream} refn{stream} {phase} "
@@ -296,10 +365,10 @@ def fixture(corner: spice.Corner, points: dict[str, float], slicers: bool, stop:
     # The ck250 probes see their first clock edge in the search, so every probe starts from a
     # known output through an initial condition. The retiming probes hold their lockup latch
     # open, which keeps them off ck0 and lets their output follow the flop at once.
-    for probe in PROBES:
+    for probe, instant in probes:
         clocks = f"{probe.net} 0 pq_{probe.name} vprobe 0 demux4_retime" if GROUPS[probe.group][1] == "retime" \
             else f"{probe.net} pq_{probe.name} vprobe 0 demux4_dff"
-        lines += [f"vp_{probe.name} p_{probe.name}s 0 {_probe_data(probe, points.get(probe.name, 0.0), vdd)}",
+        lines += [f"vp_{probe.name} p_{probe.name}s 0 {_probe_data(probe, instant, vdd)}",
                   f"rp_{probe.name} p_{probe.name}s pd_{probe.name} {DATA_OHM}",
                   f"xp_{probe.name} pd_{probe.name} {clocks}",
                   f"xpl_{probe.name} pq_{probe.name} 0 cparasitic c=2f",
@@ -307,22 +376,25 @@ def fixture(corner: spice.Corner, points: dict[str, float], slicers: bool, stop:
     return "\n".join(lines) + "\n"
 
 
-def vectors() -> list[str]:
+def vectors(probes: list[tuple[Probe, float]], operation: bool) -> list[str]:
     names = ["ck0s", "ck180s", "ck0", "ck180", "ck250"]
     names += [f"d{stream}" for stream in range(4)]
-    names += [f"xdemux{stream}.{node}" for stream in range(4)
-              for node in ("r", "s0", "s1", "s2", "s3", "h1", "h2", "h3")]
-    names += [f"pq_{probe.name}" for probe in PROBES]
-    return [f"v({name})" for name in names] + [f"i(v{name})" for name in ("vclk", "vdiv", "vdemux")]
+    if operation:
+        names += [f"xdemux{stream}.{node}" for stream in range(4)
+                  for node in ("r", "s0", "s1", "s2", "s3", "h1", "h2", "h3")]
+        names += [f"q{stream}{bit}" for stream in range(4) for bit in range(4)]
+    names += [f"pq_{probe.name}" for probe, _ in probes]
+    currents = [f"i(v{name})" for name in ("vclk", "vdiv", "vdemux")] if operation else []
+    return [f"v({name})" for name in names] + currents
 
 
-def simulate(corner: spice.Corner, name: str, points: dict[str, float], slicers: bool,
-             stop: float) -> dict[str, np.ndarray]:
-    wanted = vectors()
-    # A 10 ps step limit moves the clock delays by less than 0.5 ps against a 2 ps limit.
-    body = fixture(corner, points, slicers, stop) + f"""
+def simulate(corner: spice.Corner, name: str, stop: float, inputs: dict | None,
+             probes: list[tuple[Probe, float]], step: float = STEP_LIMIT, guess: str = "") -> dict[str, np.ndarray]:
+    operation = not probes
+    wanted = vectors(probes, operation)
+    body = fixture(corner, stop, inputs, probes) + guess + f"""
 .control
-tran 10p {stop:.4e}
+tran {step:.3e} {stop:.4e}
 wrdata waves.txt {' '.join(wanted)}
 .endc
 """
@@ -348,38 +420,94 @@ def clock_pin_edge(waves: dict, net: str, edge: float, vdd: float) -> float:
     return first_crossing(waves["time"], waves[net], vdd / 2, edge, edge + limit, rising=True, what=net)[0]
 
 
-def probe_outcomes(waves: dict, vdd: float) -> dict[str, bool]:
+def reference_delays(waves: dict, vdd: float) -> dict[tuple[str, int], float]:
+    """Clock-to-output delay (s) of each reference probe, whose data changed long before the edge."""
+    delays = {}
+    for probe in REFERENCES:
+        edge = SEARCH_EDGE[probe.net]
+        pin = clock_pin_edge(waves, probe.net, edge, vdd)
+        settled = first_crossing(waves["time"], waves[f"pq_{probe.name}"], vdd / 2, pin, edge + SETTLED,
+                                 rising=bool(probe.value), what=f"reference probe {probe.name}")[0]
+        delays[probe.group, probe.value] = settled - pin
+    return delays
+
+
+def probe_outcomes(waves: dict, vdd: float, probes: list[tuple[Probe, float]],
+                   references: dict[tuple[str, int], float]) -> dict[str, list[bool]]:
     """Whether each searched probe took its value within the pushout deadline and kept it.
 
-    The deadline allows the flop 10% more clock-to-output delay than the reference probe, whose
-    data changed long before the edge.
+    The deadline allows the flop 10% more clock-to-output delay than the reference probe.
     """
     outcomes = {}
-    for group, (net, _) in GROUPS.items():
-        edge = SEARCH_EDGE[net]
-        pin = clock_pin_edge(waves, net, edge, vdd)
-        for value in (1, 0):
-            settled = first_crossing(waves["time"], waves[f"pq_{group}_ref_{value}"], vdd / 2, pin,
-                                     edge + SETTLED, rising=bool(value), what=f"reference probe {group}")[0]
-            deadline = pin + PUSHOUT * (settled - pin)
-            for kind in ("setup", "hold"):
-                node = f"pq_{group}_{kind}_{value}"
-                levels = [level_at(waves, node, pin), level_at(waves, node, deadline),
-                          level_at(waves, node, edge + SETTLED)]
-                expected = [not value, value, value]
-                outcomes[f"{group}_{kind}_{value}"] = all((level > vdd / 2) == bool(want)
-                                                          for level, want in zip(levels, expected))
+    for probe, _ in probes:
+        edge = SEARCH_EDGE[probe.net]
+        pin = clock_pin_edge(waves, probe.net, edge, vdd)
+        deadline = pin + PUSHOUT * references[probe.group, probe.value]
+        node = f"pq_{probe.name}"
+        levels = [level_at(waves, node, pin), level_at(waves, node, deadline), level_at(waves, node, edge + SETTLED)]
+        expected = [not probe.value, probe.value, probe.value]
+        outcomes.setdefault(probe.search, []).append(all((level > vdd / 2) == bool(want)
+                                                         for level, want in zip(levels, expected)))
     return outcomes
 
 
-def slicer_outcomes(waves: dict, vdd: float) -> dict[str, bool]:
-    """Whether each slicer took the new value of its input step at the search edge."""
+def slicer_outcomes(waves: dict, vdd: float) -> dict[str, list[bool]]:
+    """Whether each slicer took the value of its input step, at every edge in SLICER_EDGES."""
     outcomes = {}
     for stream in range(4):
-        edge = SEARCH_EDGE[STREAM_PHASE[stream]]
-        level = level_at(waves, f"d{stream}", edge + SETTLED)
-        outcomes[f"slicer{stream}"] = (level > vdd / 2) == bool(stream_decision(stream, edge))
+        phase = STREAM_PHASE[stream]
+        value = stream_decision(stream, SEARCH_EDGE[phase])
+        outcomes[f"slicer{stream}"] = [(level_at(waves, f"d{stream}", edge + SETTLED) > vdd / 2) == bool(value)
+                                       for edge in SLICER_EDGES[phase]]
     return outcomes
+
+
+def pin_delays(waves: dict, vdd: float) -> dict[str, dict[float, float]]:
+    """Delay (s) of each clock net from its source edge, at every edge that a search uses."""
+    edges = {"ck0": {SEARCH_EDGE["ck0"], *SLICER_EDGES["ck0"]}, "ck180": {SEARCH_EDGE["ck180"], *SLICER_EDGES["ck180"]},
+             "ck250": {SEARCH_EDGE["ck250"]}}
+    return {net: {edge: clock_pin_edge(waves, net, edge, vdd) - edge for edge in sorted(found)}
+            for net, found in edges.items()}
+
+
+def repeat_error(waves: dict, vdd: float) -> float:
+    """How far each clock net's delay at the search edges differs from that at its late edge (s)."""
+    errors = []
+    for net, delays in pin_delays(waves, vdd).items():
+        late = clock_pin_edge(waves, net, LATE_EDGE[net], vdd) - LATE_EDGE[net]
+        errors += [abs(delay - late) for delay in delays.values()]
+    return max(errors)
+
+
+def clock_to_output(time: np.ndarray, ck250: np.ndarray, outputs: dict[str, np.ndarray], vdd: float) -> dict:
+    """Earliest and latest demux4 output crossing (ps) after each ck250 load, from the ck180 source
+    edge that made the load, over every output that changes.
+
+    An output that crosses more than once after one load raises, and so does a run in which no
+    output changes.
+    """
+    loads, rising = crossings(time, ck250, vdd / 2)
+    loads = loads[rising]
+    if loads.size == 0:
+        raise spice.SimulationError("ck250 never rises")
+    edges = source_edges("ck180", time[-1])
+    delays = []
+    for k, load in enumerate(loads):
+        earlier = edges[edges < load]
+        if earlier.size == 0:
+            raise spice.SimulationError(f"ck250 rises at {load * 1e9:.3f} ns before any ck180 edge")
+        source = earlier[-1]
+        until = loads[k + 1] if k + 1 < loads.size else time[-1]
+        for name, wave in outputs.items():
+            found, _ = crossings(time, wave, vdd / 2)
+            found = found[(found > load) & (found < until)]
+            if found.size > 1:
+                raise spice.SimulationError(f"{name} crosses {found.size} times after the load at "
+                                            f"{load * 1e9:.3f} ns")
+            delays += [t - source for t in found]
+    if not delays:
+        raise spice.SimulationError("no demux4 output changes after a ck250 load")
+    return {"min": min(delays) * 1e12, "max": max(delays) * 1e12}
 
 
 def clock_figures(waves: dict, vdd: float) -> dict:
@@ -400,16 +528,6 @@ def clock_figures(waves: dict, vdd: float) -> dict:
     source = first_crossing(time, waves["ck180s"], vdd / 2, edge - 0.1e-9, edge + 0.2e-9, True, "ck180")[0]
     figures["ck250_delay_ps"] = (clock_pin_edge(waves, "ck250", source, vdd) - source) * 1e12
     return figures
-
-
-def repeat_error(waves: dict, vdd: float) -> float:
-    """How far each clock net's delay at its search edge differs from that at its late edge (s)."""
-    errors = []
-    for net in ("ck0", "ck180", "ck250"):
-        early = clock_pin_edge(waves, net, SEARCH_EDGE[net], vdd) - SEARCH_EDGE[net]
-        late = clock_pin_edge(waves, net, LATE_EDGE[net], vdd) - LATE_EDGE[net]
-        errors.append(abs(late - early))
-    return max(errors)
 
 
 GROUP_PHASE = {"ck0": "ck0", "ck0_retime": "ck0", "ck180_retime": "ck180", "ck250": "ck180"}
@@ -493,47 +611,100 @@ def supply_ua(waves: dict) -> dict[str, float]:
             for name in ("vclk", "vdiv", "vdemux")}
 
 
-def characterise(corner: spice.Corner) -> dict:
-    """Clock buffer delays, demultiplexer margins, the slicers' sampling delay and the supply current.
+def characterise(corner: spice.Corner, input_data_v: float = INPUT_DATA, step: float = STEP_LIMIT) -> dict:
+    """Clock buffer delays, demultiplexer margins and output delays, the slicers' sampling delay and
+    the supply current.
 
-    Margins and delays are in ps. The sampling delay runs from the bench source's 50% crossing to
-    the instant at which a step of 2 x INPUT_STEP at the slicer input flips the decision, averaged
-    over both step directions. Without circuits/slicer.spice the figures that need it are None and
-    named in 'not_measured'.
+    Margins and delays are in ps. The ordinary bits at the slicer inputs are +-input_data_v. The
+    default of 30 mV is half the 60 mVppd eye that the specification asks at the TIA output, the
+    least a slicer sees in a lane that meets it. A smaller level slows the slicer and takes from
+    the slicer_retime setup margin.
+
+    The sampling delay runs from the bench source's 50% crossing to the instant at which a step of
+    2 x INPUT_STEP at the slicer input flips the decision, averaged over both step directions. Flop
+    windows and sampling instants are found against each search run's own clock edges, to within
+    about 2 ps, and given against the first run's, which carry the lane's load.
+    probe_clock_shift_ps is the most that the probes moved a clock edge. demux_clk_to_q_ps runs from
+    the ck180 source edge that makes a ck250 load to each demux4 output crossing after that load.
+    Without circuits/slicer.spice the figures that need it are None and named in 'not_measured'.
     """
+    vdd = corner.vdd
     slicers = slicer_available()
-    ranges = {}
-    for probe in SEARCHED:
-        low, high = SEARCH_RANGE[probe.net]
-        ranges[probe.name] = (SEARCH_EDGE[probe.net] + low, SEARCH_EDGE[probe.net] + high)
-    if slicers:
-        for stream in range(4):
-            edge = SEARCH_EDGE[STREAM_PHASE[stream]]
-            ranges[f"slicer{stream}"] = (edge + SAMPLING_RANGE[0], edge + SAMPLING_RANGE[1])
-
-    runs = []
-
-    def evaluate(points: dict[str, float]) -> dict[str, bool]:
-        stop = STOP if not runs else SEARCH_STOP
-        waves = simulate(corner, f"clocking_{len(runs)}", points, slicers, stop)
-        runs.append(waves)
-        outcomes = probe_outcomes(waves, corner.vdd)
-        if slicers:
-            outcomes |= slicer_outcomes(waves, corner.vdd)
-        return outcomes
-
-    found = bisect(ranges, evaluate, BISECTION_STEPS)
-    operation = runs[0]
-    repeat = repeat_error(operation, corner.vdd)
-    if repeat > 3e-12:
+    inputs = {stream: ordinary_input(stream, STOP, input_data_v) for stream in range(4)} if slicers else None
+    operation = simulate(corner, "clocking_0", STOP, inputs, [], step)
+    runs = [operation]
+    repeat = repeat_error(operation, vdd)
+    if repeat > REPEAT_LIMIT:
         raise spice.SimulationError(f"clock edges differ by {repeat * 1e12:.1f} ps between the search and "
                                     "late edges, so the margins would not add up")
+    delays = pin_delays(operation, vdd)
 
-    window = {group: {kind: {v: found[f"{group}_{kind}_{v}"] - SEARCH_EDGE[net] for v in (0, 1)}
-                      for kind in ("setup", "hold")} for group, (net, _) in GROUPS.items()}
-    margins = stream_margins(operation, corner.vdd, window, slicers)
-    clocks = clock_figures(operation, corner.vdd)
+    # Every search point is an offset from the clock pin's own edge. The probes and search steps
+    # load the clock nets a little differently from the lane, so each run places its points from
+    # the first run's clock edges and reports them against its own.
+    ranges, low_outcome, nets = {}, {}, {}
+    for name in SEARCHES:
+        group, kind, _ = name.rsplit("_", 2)
+        ranges[name], low_outcome[name], nets[name] = FLOP_RANGE, LOW_OUTCOME[kind], GROUPS[group][0]
+    if slicers:
+        for stream in range(4):
+            name = f"slicer{stream}"
+            ranges[name], low_outcome[name], nets[name] = SAMPLING_RANGE, LOW_OUTCOME["slicer"], STREAM_PHASE[stream]
+    references = {}
+    shifts = []
+    guess = []
+
+    def evaluate(points: dict[str, list[float]]) -> dict[str, list[tuple[float, bool]]]:
+        instants = {name: [SEARCH_EDGE[nets[name]] + delays[nets[name]][SEARCH_EDGE[nets[name]]] + offset
+                           for offset in points[name]] for name in SEARCHES}
+        probes = search_probes(instants)
+        first = not references
+        if first:
+            probes = [(probe, 0.0) for probe in REFERENCES] + probes
+        stimuli = None
+        if slicers:
+            stimuli = {}
+            for stream in range(4):
+                phase = STREAM_PHASE[stream]
+                stimuli[stream] = search_input(stream, [delays[phase][edge] + offset for edge, offset in
+                                                        zip(SLICER_EDGES[phase], points[f"slicer{stream}"])])
+        if first:
+            # Every search run starts from the same state, which takes many gmin steps to find, so
+            # it is solved once and given to each run as nodesets.
+            circuit = fixture(corner, SEARCH_STOP, stimuli, probes)
+            state = spice.operating_point(corner, "clocking_state", circuit)
+            guess.append(spice.nodesets(state))
+            guess.append(spice.nodesets({node: value for node, value in state.items() if "_ref_" not in node}))
+        waves = simulate(corner, f"clocking_{len(runs)}", SEARCH_STOP, stimuli, probes, step, guess[0 if first else 1])
+        runs.append(waves)
+
+        own = pin_delays(waves, vdd)
+        shift = {net: {edge: own[net][edge] - delays[net][edge] for edge in by_edge} for net, by_edge in own.items()}
+        shifts.extend(abs(value) for by_edge in shift.values() for value in by_edge.values())
+        if max(shifts) > SHIFT_LIMIT:
+            raise spice.SimulationError(f"the probes move a clock edge by {max(shifts) * 1e12:.1f} ps")
+        if first:
+            references.update(reference_delays(waves, vdd))
+        outcomes = probe_outcomes(waves, vdd, [entry for entry in probes if entry[0].kind != "ref"], references)
+        if slicers:
+            outcomes |= slicer_outcomes(waves, vdd)
+        tried = {}
+        for name, offsets in points.items():
+            net = nets[name]
+            edges = SLICER_EDGES[net] if name.startswith("slicer") else [SEARCH_EDGE[net]] * len(offsets)
+            tried[name] = [(offset - shift[net][edge], outcome)
+                           for offset, edge, outcome in zip(offsets, edges, outcomes[name])]
+        return tried
+
+    points = {name: len(SLICER_EDGES[nets[name]]) if name.startswith("slicer") else FLOP_POINTS for name in ranges}
+    found = search(ranges, low_outcome, evaluate, points, SEARCH_RUNS, SPREAD)
+    found = {name: offset + delays[nets[name]][SEARCH_EDGE[nets[name]]] for name, offset in found.items()}
+    window = {group: {kind: {v: found[f"{group}_{kind}_{v}"] for v in (0, 1)} for kind in ("setup", "hold")}
+              for group in GROUPS}
+    margins = stream_margins(operation, vdd, window, slicers)
+    clocks = clock_figures(operation, vdd)
     currents = supply_ua(operation)
+    outputs = {f"q{stream}{bit}": operation[f"q{stream}{bit}"] for stream in range(4) for bit in range(4)}
     smallest = min(min(m["setup_ps"], m["hold_ps"]) for stream in margins.values() for m in stream.values())
     result = {
         "clk_buf_delay_ps": clocks["rise_delay_ps"],
@@ -542,18 +713,20 @@ def characterise(corner: spice.Corner) -> dict:
         "clk_fall_ps": clocks["fall_ps"],
         "clk_skew_ps": clocks["rise_delay_ps"]["ck180"] - clocks["rise_delay_ps"]["ck0"],
         "ck250_delay_ps": clocks["ck250_delay_ps"],
+        "demux_clk_to_q_ps": clock_to_output(operation["time"], operation["ck250"], outputs, vdd),
         "flop_window_ps": {group: {kind: {v: t * 1e12 for v, t in sides.items()} for kind, sides in kinds.items()}
                            for group, kinds in window.items()},
         "streams": margins,
         "supply_detail_ua": {"clk_buf": currents["vclk"], "clk_div": currents["vdiv"],
                              "demux4": currents["vdemux"]},
         "supply_ua": sum(currents.values()),
+        "input_data_mv": input_data_v * 1e3,
+        "probe_clock_shift_ps": max(shifts) * 1e12,
         "runs": len(runs),
         "not_measured": [],
     }
     if slicers:
-        detail = {stream: (found[f"slicer{stream}"] - SEARCH_EDGE[STREAM_PHASE[stream]]) * 1e12
-                  for stream in range(4)}
+        detail = {stream: found[f"slicer{stream}"] * 1e12 for stream in range(4)}
         result["sampling_detail_ps"] = detail
         result["sampling_delay_ps"] = {"ck0": (detail[0] + detail[1]) / 2, "ck180": (detail[2] + detail[3]) / 2}
         result["demux_margin_ps"] = smallest
@@ -567,10 +740,14 @@ def characterise(corner: spice.Corner) -> dict:
 
 
 def main() -> None:
-    name = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    parser = argparse.ArgumentParser(description="clocking and demultiplexer figures at one corner")
+    parser.add_argument("corner", nargs="?", default="tt")
+    parser.add_argument("--input-mv", type=float, default=INPUT_DATA * 1e3,
+                        help="ordinary slicer input bits, +- this many mV differential")
+    args = parser.parse_args()
     cells = ["clk_buf", "clk_div", "demux4"] + (["slicer"] if slicer_available() else [])
-    corner = spice.Corner.local(name, spice.ROOT / "build" / "work" / "clocking" / name, cells=cells)
-    print(json.dumps(characterise(corner), indent=1))
+    corner = spice.Corner.local(args.corner, spice.ROOT / "build" / "work" / "clocking" / args.corner, cells=cells)
+    print(json.dumps(characterise(corner, input_data_v=args.input_mv * 1e-3), indent=1))
 
 
 if __name__ == "__main__":
