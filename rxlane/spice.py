@@ -93,11 +93,13 @@ def run(corner: Corner, name: str, body: str) -> Path:
     result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
-    # A homotopy step that fails hands over to the next one (gmin, then source stepping); ngspice
-    # reports an operating point that never converges as an error, which is caught below.
+    # A Newton pass that meets a singular matrix or a homotopy step that fails hands over to the next
+    # step (gmin, then source stepping); ngspice reports an operating point that never converges as an
+    # error, and every caller checks that its outputs were written.
     failures = [line for line in log.splitlines()
                 if re.search(r"\berror\b|failed|singular|timestep too small|aborted", line, re.IGNORECASE)
-                and not re.search(r"gmin stepping failed|source stepping failed", line, re.IGNORECASE)]
+                and not re.search(r"gmin stepping failed|source stepping failed|^Warning: singular matrix",
+                                  line, re.IGNORECASE)]
     if result.returncode != 0 or failures:
         detail = "; ".join(failures[:5]) or f"exit code {result.returncode}"
         raise SimulationError(f"{name} at {corner.name}: {detail} (log in {folder / 'ngspice.log'})")
