@@ -1,0 +1,55 @@
+Delay cell and bias generator
+=============================
+
+Diode terminations cannot give unity gain
+-----------------------------------------
+Cause: with PMOS diodes alone as the terminations, gm0 = 2 gm2 would need the diodes at gm/ID near 4.
+Fix: in the first cell, PMOS bleed sources carried most of each port's current. The second cell replaced
+the diodes (see below).
+
+Tail currents off the tune current
+----------------------------------
+Cause: the tune diode sat at Vds 0.38 V while the tails sat at 0.19 V, so the tails ran about 13% low and
+drifted with the code.
+Fix: a replica input device in the tune branch, so the mirror sees the tails' own Vds.
+
+Second operating point
+----------------------
+Cause: the replica's gate bias was derived from itune, which allowed a second operating point with the
+itune pin at 6.4 V.
+Fix: the replica gate is fed from a diode on ibias.
+
+Ports following the supply
+--------------------------
+Cause: the first cell's PMOS-diode ports sat at 0.60 V at slow, 0.71 V at tt and 0.81 V at fast, which left
+0.10 to 0.19 V for the NMOS tails at slow; from code 15 up the gyrator tails went into triode and the gain
+jumped to +9 dB.
+Fix: diode-connected NMOS pairs of gm0's devices as terminations, cascoded PMOS sources, and a common-mode
+loop at each of ports A, B and C to a reference from two stacked NMOS diodes on ibias. The ports now sit at
+0.71 to 0.76 V at every corner.
+
+Common-mode loops off their reference
+-------------------------------------
+Cause: in each loop the sense device drained to vdd and its partner into a diode, and the Vds step skewed
+the currents by about half, which left the ports 40 to 60 mV below the reference. A PMOS reference unit at
+another Vds also gave the sources about 15% extra current.
+Fix: a dummy PMOS diode on the sense side, and a pair-replica device under the reference unit.
+
+Gain over corners
+-----------------
+Cause: the ports' output conductance is about 30% of gm2 at L 0.13 um and changes with the corner, which
+gave -2.7 dB of DC gain and then a 0.6 dB spread over corners.
+Fix: gm2 trimmed to 7.8 and 11 units, and the terminations moved to L 0.18 um (0.15 dB spread).
+
+Bias outputs high
+-----------------
+Cause: the ib outputs of bias_gen sat at another Vds than their diode and gave 54.7 uA instead of 50.
+Fix: the outputs were narrowed by 6%, giving 49 to 51 uA at tt.
+
+Large-signal gain (open)
+------------------------
+Cause: at the transmitter's full swing the terminations compress faster than gm0, so the cell's gain rises
+with amplitude. IM3 is about -17 dB at 0.7 Vppd against a -30 dB budget. Three attempts are recorded in
+the delay-cell linearity record (doc/records).
+Fix: not found by sizing. A degenerated transconductor at about three times the current breaks the power
+and headroom of the cell at 1.14 V.

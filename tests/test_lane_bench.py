@@ -1,0 +1,147 @@
+import numpy as np
+import pytest
+
+from rxlane import bench, measure
+from rxlane.blocks import clocking
+
+VDD = 1.2
+T0 = 2e-9
+LOADS = 24
+
+
+def demux_waves(even_plus, even_minus, odd_plus, odd_minus, order=clocking.BIT_ORDER):
+    """Demultiplexer outputs as the latency table of clocking.py says, on a fine time grid.
+
+    Even decision m is made at the ck0 edge T0 + m ns and odd decision m half a period later. The
+    word loaded behind the ck180 source edge L = T0 + 0.5 ns + k ns holds even decisions k-4..k-1
+    and odd decisions k-5..k-2, oldest first, placed on q by the given order.
+    """
+    time = np.arange(0, T0 + (LOADS + 8) * 4e-9, 10e-12)
+    ck250 = np.zeros_like(time)
+    q = np.zeros((time.size, 16))
+    for j in range(LOADS):
+        k = 6 + 4 * j
+        load = T0 + 0.5e-9 + k * 1e-9 + 0.38e-9
+        ck250[(time >= load) & (time < load + 2e-9)] = VDD
+        after = time >= load + 0.2e-9
+        for stream, decisions in enumerate((even_plus, even_minus, odd_plus, odd_minus)):
+            first = k - 4 if stream < 2 else k - 5
+            for position in range(4):
+                q[after, 4 * stream + order[position]] = VDD * decisions[first + position]
+    return {"time": time, "ck250": ck250, "q": q}
+
+
+def speculated(bits):
+    """Decisions of ideal slicers: the +h1 pair is right after a one, the -h1 pair after a zero,
+    and each is wrong otherwise, so only the right selection rebuilds the bits."""
+    previous = np.concatenate([[0], bits[:-1]])
+    plus = np.where(previous == 1, bits, 1 - bits)
+    minus = np.where(previous == 0, bits, 1 - bits)
+    return plus, minus
+
+
+@pytest.fixture
+def line():
+    bits = bench.sent_bits()
+    padded = np.concatenate([np.zeros(12, int), bits, np.zeros(80, int)])
+    plus, minus = speculated(padded)
+    return bits, padded, plus, minus
+
+
+def received(plus, minus, order=clocking.BIT_ORDER):
+    wave = demux_waves(plus[0::2], minus[0::2], plus[1::2], minus[1::2], order)
+    up, down = bench.decisions(wave, VDD)
+    return measure.speculative_select(up, down, 0)
+
+
+def test_decisions_rebuild_the_line(line):
+    bits, _, plus, minus = line
+    stream = received(plus, minus)
+    lag, errors = measure.align_and_count(stream, bits, bench.LEAD_IN, bench.PRBS_BITS,
+                                          len(stream) - bench.LEAD_IN - bench.PRBS_BITS)
+    assert errors == 0
+    # the first word holds bits from 2 (even) and 1 (odd) ns after T0, and 12 zeros lead the bits
+    assert lag == 12 - 2 * 2
+
+
+def test_one_flipped_decision_is_one_error(line):
+    # Both pairs agree here, as they do on a wide eye, so the wrong bit does not propagate.
+    bits, padded, _, _ = line
+    decided = padded.copy()
+    decided[12 + 60] ^= 1
+    stream = received(decided, decided)
+    _, errors = measure.align_and_count(stream, bits, bench.LEAD_IN, bench.PRBS_BITS,
+                                        len(stream) - bench.LEAD_IN - bench.PRBS_BITS)
+    assert errors == 1
+
+
+def test_swapped_speculation_pairs_fail(line):
+    bits, _, plus, minus = line
+    stream = received(minus, plus)
+    _, errors = measure.align_and_count(stream, bits, bench.LEAD_IN, bench.PRBS_BITS,
+                                        len(stream) - bench.LEAD_IN - bench.PRBS_BITS)
+    assert errors > 20
+
+
+def test_reversed_word_order_fails(line):
+    bits, _, plus, minus = line
+    stream = received(plus, minus, order=tuple(reversed(clocking.BIT_ORDER)))
+    _, errors = measure.align_and_count(stream, bits, bench.LEAD_IN, bench.PRBS_BITS,
+                                        len(stream) - bench.LEAD_IN - bench.PRBS_BITS)
+    assert errors > 20
+
+
+def test_decisions_need_a_word_clock():
+    wave = demux_waves(*(np.zeros(200, int),) * 4)
+    wave["ck250"][:] = 0
+    with pytest.raises(Exception):
+        bench.decisions(wave, VDD)
+
+
+def test_sign_magnitude_codes():
+    assert bench.sign_magnitude(24, 5) == [0, 1, 1, 0, 0, 0]
+    assert bench.sign_magnitude(-5, 5) == [1, 0, 0, 1, 0, 1]
+    assert bench.sign_magnitude(-255, 8) == [1] + [1] * 8
+    assert bench.sign_magnitude(0, 8) == [0] * 9
+    for bad in (32, -32):
+        with pytest.raises(ValueError):
+            bench.sign_magnitude(bad, 5)
+
+
+def test_code_pins_place_each_bit():
+    pins = bench.code_pins([0, 24, 0, 0, -1], [22, -22, 0, 255], 19)
+    assert (pins["t1s"], pins["t1m4"], pins["t1m3"], pins["t1m2"]) == (0, 1, 1, 0)
+    assert (pins["t4s"], pins["t4m0"], pins["t4m1"]) == (1, 1, 0)
+    assert (pins["r1s"], pins["r1m4"], pins["r1m2"], pins["r1m1"], pins["r1m0"]) == (1, 1, 1, 1, 0)
+    assert all(pins[f"r3m{bit}"] == 1 for bit in range(8))
+    assert [pins[f"d{bit}"] for bit in range(5)] == [1, 1, 0, 0, 1]
+    assert set(pins) == set(bench.LANE_CODE_PORTS)
+    with pytest.raises(ValueError):
+        bench.code_pins([0] * 5, [0] * 4, 32)
+    with pytest.raises(ValueError):
+        bench.code_pins([0] * 4, [0] * 4, 16)
+
+
+def test_transmitter_edges_sit_on_the_bit_boundaries():
+    bits = np.array([1, 1, 0, 1])
+    points = np.array(bench.transmitter_pwl(bits, +1).split(), float).reshape(-1, 2)
+    level = bench.TX_COMMON_MODE + bench.TX_SWING / 4
+    crossing = np.interp(bench.TX_COMMON_MODE, points[1:3, 1], points[1:3, 0])
+    assert crossing == pytest.approx(bench.TX_START, abs=1e-15)
+    assert points[2, 1] == pytest.approx(level)
+    # the falling edge of bit 2, centred at its start
+    falling = points[3:5]
+    assert np.mean(falling[:, 0]) == pytest.approx(bench.TX_START + 2 * bench.UI)
+    assert falling[1, 1] == pytest.approx(bench.TX_COMMON_MODE - bench.TX_SWING / 4)
+    negative = np.array(bench.transmitter_pwl(bits, -1).split(), float).reshape(-1, 2)
+    assert negative[:, 1] + points[:, 1] == pytest.approx(2 * bench.TX_COMMON_MODE)
+
+
+def test_resample_keeps_a_delay():
+    freq = np.arange(1, 2001) * 10e6
+    response = 0.5 * np.exp(-2j * np.pi * freq * 300e-12)
+    grid = bench.FREQ
+    resampled = bench.resample(freq, response, grid)
+    assert np.allclose(resampled, 0.5 * np.exp(-2j * np.pi * grid * 300e-12), atol=1e-3)
+    with pytest.raises(ValueError):
+        bench.resample(freq[:100], response[:100], grid)
