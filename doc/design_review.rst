@@ -49,21 +49,27 @@ stands in ``signoff/pending`` under the key given.
      - blocks the lane at a corner
      - Every shift register runs on ck0, each stream is first retimed on the phase opposite to its slicer, and
        the divider runs on ck180, so every load is 500 ps from every shift edge.
-     - ``demux_margin_ps`` printed by the ``blocks`` bench at every corner; known-pattern test of the bit
-       order through the transistor demultiplexer (``tests/test_demux_order.py``).
+     - ``demux_margin_ps`` printed by the ``blocks`` bench at every corner (with +-30 mV decisions); known-
+       pattern tests of the bit order through the transistor demultiplexer and of the lane bench's word
+       reading. The retiming flip-flop carries a lockup latch, because the odd streams' retiming and first
+       shift share a ck0 edge. With +-10 mV decisions the slicer to retiming setup at slow is 137 ps, below
+       the 150 ps budget (pending ``demux_margin_slow``).
    * - DR-5
      - The sampling phase leaves out the clock path, so the slicers sample one buffer delay late.
      - degrades margin
      - The sampling delay is measured from the bench clock source through ``clk_buf`` with its real load to
        the slicer's effective sampling instant, and the model subtracts it when it places the clock edges.
-     - ``sampling_delay_ps`` printed by the ``blocks`` bench; ``make phase-sweep`` records the best lane
-       phase against the model's in ``doc/records/phase_sweep_tt.txt``.
+     - ``sampling_delay_ps`` printed by the ``blocks`` bench. ``make phase-sweep`` ran once at tt: the lane
+       is error-free from -100 to +100 ps around the model's phase and its TIA eye is widest at +25 ps
+       (96.6 against 95.1 mVppd), within the 25 ps budget (``doc/records/phase_sweep_tt.txt``).
    * - DR-6
      - With +1 dB of gain per delay cell, tap 4 sees 0.71 Vppd on long runs, beyond the cell's linear range.
      - degrades margin
      - DC gain 0 +-0.25 dB per cell (gm0 = 2 gm2 from matched devices), IM3 below -30 dB at 0.7 Vppd, and the
        delay code scales every transconductor of the cell.
-     - ``delay_gain_db`` and ``delay_im3_db`` printed by the ``blocks`` bench at every corner.
+     - ``delay_gain_db``, ``delay_im3_db`` and ``delay_large_signal_gain_db`` printed by the ``blocks``
+       bench at every corner. The gain holds, but IM3 is about -17 dB after three recorded attempts
+       (pending ``delay_im3``), which is why the model and the transistors disagree by more than 20%.
    * - DR-7
      - TAP code -32 has no tap DAC code, so full negative scale jumps to zero.
      - degrades margin
@@ -85,7 +91,9 @@ stands in ``signoff/pending`` under the key given.
      - The Gilbert stack may lack headroom under a summing node one Vgs above ground.
      - unproven
      - At least 50 mV of Vds above saturation on every stack device at the slow corner.
-     - ``sum_headroom_mv`` printed by the ``blocks`` bench at every corner.
+     - ``sum_headroom_mv`` printed by the ``blocks`` bench at every corner (51 mV at slow). The TIA holds its
+       current through a summing-node loop referenced to a replica of M3, so the stack keeps its headroom
+       when vdd falls.
    * - R2-1
      - A dead signal path scores as the widest error-free eye. With every tap at 0 the TIA output is quiet,
        all four thresholds are positive for SCAN from +61 to +195, every decision is 0, and a PRBS7 checker
@@ -112,5 +120,6 @@ stands in ``signoff/pending`` under the key given.
      - corrupts words at a corner
      - The logic captures the demultiplexer outputs on the falling edge of ck250, and the flow's minimum and
        maximum input delays come from the demultiplexer and divider simulations at the fast and slow corners.
-     - ``demux_clk_to_q_ps`` printed by the ``blocks`` bench at every corner. The logic and the flow are not
-       built yet (pending ``review2_demux_capture``).
+     - ``demux_clk_to_q_min_ps`` and ``demux_clk_to_q_max_ps`` printed by the ``blocks`` bench at every
+       corner. At fast the outputs change about 125 ps after the ck250 edge at the demultiplexers, which
+       confirms the case. The logic and the flow are not built yet (pending ``review2_demux_capture``).

@@ -14,15 +14,31 @@ Receive lane IP for a 2 Gb/s NRZ host link in IHP SG13G2, at transistor level on
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/rxlane.toml` of commit ee9e771 (2026-12-19), on schematics with junction areas and estimated wire loads. The lane rows are the transistor lane, the model rows the first-cut model at the same corner.
 
-Each figure names the bench and corner that made it and whether it comes from the model or the schematic. No layout is drawn yet, so no figure is extracted. The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the stated number of bits and proves no low error rate.
+| Figure | tt | slow | fast | Specification | Source |
+|---|---|---|---|---|---|
+| PRBS7 errors, 127 bits compared | 0 | 0 | 0 | 0 | lane, schematic |
+| TIA eye against +-h1 (mVppd) | 95.1 | 78.4 | 92.1 | at least 60 at slow (extracted) | lane, schematic |
+| Noiseless eye, model (mVppd) | 121.5 | 108.0 | 130.7 | | lane, model |
+| Model against transistors (%) | 27.7 | 37.8 | 41.9 | at most 20, missed | lane, model and schematic |
+| Energy (pJ/bit), clock buffers included | 14.4 | 11.4 | 15.8 | at most 36 at tt | lane, schematic |
+| Delay of the four cells at the code nearest 250 ps (ps) | 251.0 to 252.0 (code 19) | 249.0 to 251.2 (code 28) | 246.8 to 250.9 (code 14) | 237.5 to 262.5 | blocks, schematic |
+| Group-delay ripple to 1 GHz (%) | 9.4 | 9.7 | 8.3 | at most 10 | blocks, schematic |
+| Summing-node bandwidth, four slicers on it (GHz) | 1.82 | 1.58 | 2.04 | at least 1.4 at slow (extracted) | blocks, schematic |
+| Summing-node peaking (dB) | 0.68 | 0.42 | 0.83 | at most 1 (stretch) | blocks, schematic |
+| Model eye at an estimated 1e-12 | not built | not built | not built | at least 25 mVppd | model |
+| Slicer offset after trim | not built | | | at most 10 mV | offset bench |
+
+The trained codes, delay code and sampling phase come from the first-cut model's search at each corner (at tt: taps -7, +24, +2, 0, -7, delay code 10, h1 22 steps, phase 1626 ps). Every unmet row and every part not built yet is listed in `signoff/pending`, and the datasheet (`doc/datasheet.rst`) holds the block figures.
+
+No layout is drawn yet, so no figure is extracted. The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the typical-corner lane through `signoff sim` and writes `doc/plots/eye_tia.png` |
+| `make lane` | runs the typical-corner lane through `signoff sim` and writes `doc/plots/eye_tia.png` (about 12 CPU minutes) |
 | `make check` | what CI runs: the pytest suite, then `signoff run signoff/rxlane.toml` whole, then prints `signoff/pending` |
 
 `.ci/run` installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) and calls `make check`.
