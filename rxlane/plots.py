@@ -32,3 +32,13 @@ def tia_eye(wave: dict, codes: dict, bits: np.ndarray, path: Path, corner: str, 
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path)
     plt.close(fig)
+    small_png(path)
+
+
+def small_png(path: Path, colours: int = 64) -> None:
+    """Rewrites a plot with a small palette, which keeps a committed PNG small."""
+    from PIL import Image
+
+    with Image.open(path) as image:
+        reduced = image.convert("RGB").quantize(colours)
+    reduced.save(path, optimize=True)

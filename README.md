@@ -32,7 +32,7 @@ The figures below come from one `signoff run signoff/rxlane.toml` of commit ee9e
 
 The trained codes, delay code and sampling phase come from the first-cut model's search at each corner (at tt: taps -7, +24, +2, 0, -7, delay code 10, h1 22 steps, phase 1626 ps). Every unmet row and every part not built yet is listed in `signoff/pending`, and the datasheet (`doc/datasheet.rst`) holds the block figures.
 
-No layout is drawn yet, so no figure is extracted. The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate.
+The plots are `doc/plots/eye_tia.png`, the TIA output of the transistor lane at tt made by `make lane` (schematic, same codes and phase as the table), and `doc/plots/channel_loss.png`, the channel's target and fitted ladder made by `make channel`. No layout is drawn yet, so no figure is extracted. The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate.
 
 ## Commands
 
