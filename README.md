@@ -38,10 +38,10 @@ The plots are `doc/plots/eye_tia.png`, the TIA output of the transistor lane at 
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the typical-corner lane through `signoff sim` and writes `doc/plots/eye_tia.png` (about 12 CPU minutes) |
+| `make lane` | runs the typical-corner lane through `signoff sim` and writes `doc/plots/eye_tia.png`; it exits non-zero while a row of the lane is missed |
 | `make check` | what CI runs: the pytest suite, then `signoff run signoff/rxlane.toml` whole, then prints `signoff/pending` |
 
-`.ci/run` installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) and calls `make check`.
+`.ci/run` installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) and calls `make check`. On 8 cores the whole run took 21 minutes (clean clone, 2026-12-19): each `blocks` bench about 8 minutes and each `lane` bench about 17 to 18, as the six run side by side.
 
 The project needs these tools on the machine: ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows and of parts not built yet.
 
@@ -51,7 +51,7 @@ Other targets: `make blocks` (block bench at typical), `make channel` (refits th
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one block a file, hand-written SPICE; `rx_lane.spice` is the level above the leaf cells |
+| `circuits/` | one block a file, hand-written SPICE; `rx_analog.spice` (pads to slicer decisions) and `rx_lane.spice` (with clocking and demultiplexers) are the levels above the leaf cells |
 | `channel/` | board channel fit and its generated ladder netlists |
 | `rxlane/` | benches, measurements, block characterisation and the first-cut model |
 | `sizing/` | gm/ID and delay table sweeps that the sizes come from |
