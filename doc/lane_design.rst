@@ -60,7 +60,8 @@ Bias
 ----
 
 The bench drives 100 uA into ``bias_gen``'s ``iref``, which takes it into an NMOS diode. Each ``ib_*`` output of ``bias_gen`` sources 50 uA
-into the ``ibias`` pin of one block, which takes it into an NMOS diode to ``vss``. The delay-tune outputs
+into the ``ibias`` pin of one block, which takes it into an NMOS diode to ``vss`` (a stack of two diodes
+in the delay cell, where it also sets the reference of the port common mode). The delay-tune outputs
 ``itune0`` to ``itune3`` source a current set by the delay code into each delay cell's ``itune`` pin.
 
 .. list-table::
