@@ -191,7 +191,7 @@ def characterise(corner: spice.Corner) -> tuple[model.LaneData, dict]:
     reset = {"taps": list(model.RESET_CODES["taps"]), "thresholds": [0, 0, 0, 0]}
     log(f"[{corner.name}] delay line in place, 32 codes")
     response, tia, guess = chain_response(corner, reset)
-    delays, _ = inplace_delays(response)
+    delays, ripples = inplace_delays(response)
     nearest = int(np.argmin(np.abs(delays.mean(axis=1) - 250e-12)))
     log(f"[{corner.name}] delay cell linearity at code {nearest}")
     delayed = delay.characterise(corner, codes=[nearest])
@@ -203,12 +203,12 @@ def characterise(corner: spice.Corner) -> tuple[model.LaneData, dict]:
         sampling_delay_s={phase: clocked["sampling_delay_ps"][phase] * 1e-12 for phase in ("ck0", "ck180")},
         bit_rate=1 / UI, tx_swing_v=TX_SWING, tx_edge_s=TX_EDGE)
     return data, {"summer": summed, "slicer": sliced, "clocking": clocked, "delay": delayed,
-                  "response": response, "tia": tia, "nodesets": guess}
+                  "response": response, "tia": tia, "nodesets": guess,
+                  "delays": delays, "ripples": ripples, "nearest": nearest}
 
 
 def block_figures(data: model.LaneData, blocks: dict) -> None:
-    delays, ripples = inplace_delays(blocks["response"])
-    nearest = int(np.argmin(np.abs(delays.mean(axis=1) - 250e-12)))
+    delays, ripples, nearest = blocks["delays"], blocks["ripples"], blocks["nearest"]
     figure("delay_code_250ps", nearest)
     figure("delay_min_ps", delays[nearest].min() * 1e12)
     figure("delay_max_ps", delays[nearest].max() * 1e12)
@@ -331,28 +331,36 @@ def decisions(wave: dict, vdd: float) -> tuple[np.ndarray, np.ndarray]:
     return plus, minus
 
 
-def lane_figures(corner: spice.Corner, data: model.LaneData, codes: dict, wave: dict, bits: np.ndarray) -> dict:
-    plus, minus = decisions(wave, corner.vdd)
-    received = measure.speculative_select(plus, minus, 0)
-    max_lag = len(received) - LEAD_IN - PRBS_BITS
-    lag, errors = measure.align_and_count(received, bits, LEAD_IN, PRBS_BITS, max_lag)
-    figure("bits", PRBS_BITS)
-    figure("errors", errors)
-    figure("alignment_lag_bits", lag)
+# one bit ahead of the compared bits, because the first sample only serves as the previous bit
+EYE_WINDOW = np.arange(LEAD_IN - 1, LEAD_IN + PRBS_BITS)
 
-    # one bit ahead of the window, because the first sample only serves as the previous bit
-    window = np.arange(LEAD_IN - 1, LEAD_IN + PRBS_BITS)
-    instants = TX_START + window * UI + codes["phase_s"]
-    samples = measure.sample_at(wave["time"], wave["tia"], instants)
-    h1_v = codes["h1"] * data.threshold_step_v
-    eye = measure.conditional_eye(samples, bits[window], h1_v)
+
+def compare(data: model.LaneData, codes: dict, wave: dict, bits: np.ndarray, vdd: float) -> dict:
+    """Errors of the decided bits against the sent ones, and the TIA eye at the codes' phase."""
+    plus, minus = decisions(wave, vdd)
+    received = measure.speculative_select(plus, minus, 0)
+    lag, errors = measure.align_and_count(received, bits, LEAD_IN, PRBS_BITS, len(received) - LEAD_IN - PRBS_BITS)
+    samples = measure.sample_at(wave["time"], wave["tia"], TX_START + EYE_WINDOW * UI + codes["phase_s"])
+    eye = measure.conditional_eye(samples, bits[EYE_WINDOW], codes["h1"] * data.threshold_step_v)
+    return {"lag": lag, "errors": errors, "eye": eye}
+
+
+def lane_figures(corner: spice.Corner, data: model.LaneData, codes: dict, wave: dict, bits: np.ndarray) -> dict:
+    result = compare(data, codes, wave, bits, corner.vdd)
+    figure("bits", PRBS_BITS)
+    figure("errors", result["errors"])
+    figure("alignment_lag_bits", result["lag"])
+
+    eye = result["eye"]
     figure("tia_eye_mv", eye * 1e3)
-    model_eye = measure.conditional_eye(model.samples(data, codes, bits, codes["phase_s"])[window], bits[window], h1_v)
+    h1_v = codes["h1"] * data.threshold_step_v
+    model_eye = measure.conditional_eye(model.samples(data, codes, bits, codes["phase_s"])[EYE_WINDOW],
+                                        bits[EYE_WINDOW], h1_v)
     figure("model_eye_noiseless_mv", model_eye * 1e3)
     figure("model_agreement_pct", 100 * abs(model_eye - eye) / abs(eye) if eye != 0 else 1e3)
     start, stop = TX_START + LEAD_IN * UI, TX_START + (LEAD_IN + PRBS_BITS) * UI
     figure("energy_pj_per_bit", measure.energy_per_bit(wave["time"], wave["supply"], corner.vdd, start, stop, 1 / UI))
-    return {"eye": eye, "samples": samples}
+    return result
 
 
 def code_figures(codes: dict, delays: np.ndarray) -> None:
@@ -382,8 +390,7 @@ def main() -> None:
     block_figures(data, blocks)
     log(f"[{corner.name}] model picks codes")
     codes = model.choose_codes(data)
-    delays, _ = inplace_delays(blocks["response"])
-    code_figures(codes, delays)
+    code_figures(codes, blocks["delays"])
     figure("model_eye_peak_mv", codes["eye_v"] * 1e3)
     if args.bench == "blocks":
         return

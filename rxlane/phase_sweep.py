@@ -8,9 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
-import numpy as np
-
-from rxlane import bench, measure, model, spice
+from rxlane import bench, model, spice
 
 OFFSETS_PS = list(range(-100, 101, 25))
 WORKERS = 4
@@ -23,15 +21,9 @@ def lane_at(corner: spice.Corner, data: model.LaneData, codes: dict, guess: str,
     shifted_corner = spice.Corner(corner.name, corner.vdd, corner.temp, corner.header, corner.netlist, folder)
     bits = bench.sent_bits()
     wave = bench.run_lane(shifted_corner, data, shifted, bits, guess)
-    plus, minus = bench.decisions(wave, corner.vdd)
-    received = measure.speculative_select(plus, minus, 0)
-    _, errors = measure.align_and_count(received, bits, bench.LEAD_IN, bench.PRBS_BITS,
-                                        len(received) - bench.LEAD_IN - bench.PRBS_BITS)
-    window = np.arange(bench.LEAD_IN - 1, bench.LEAD_IN + bench.PRBS_BITS)
     # the eye is read where the slicers sampled, so it follows the shifted phase
-    samples = measure.sample_at(wave["time"], wave["tia"], bench.TX_START + window * bench.UI + shifted["phase_s"])
-    eye = measure.conditional_eye(samples, bits[window], codes["h1"] * data.threshold_step_v)
-    return offset_ps, errors, eye
+    result = bench.compare(data, shifted, wave, bits, corner.vdd)
+    return offset_ps, result["errors"], result["eye"]
 
 
 def main() -> None:
