@@ -378,6 +378,8 @@ def main() -> None:
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["blocks", "lane"])
     parser.add_argument("--local", metavar="CORNER", help="run outside signoff at this corner")
+    parser.add_argument("--save-data", type=Path, metavar="NPZ",
+                        help="also write the corner's block figures for the model to this file")
     parser.add_argument("--plots", type=Path, default=os.environ.get("RXLANE_PLOTS"),
                         help="write the lane's plots into this folder (default: $RXLANE_PLOTS)")
     args = parser.parse_args()
@@ -387,6 +389,8 @@ def main() -> None:
         corner = spice.Corner.from_signoff()
 
     data, blocks = characterise(corner)
+    if args.save_data:
+        data.save(args.save_data)
     block_figures(data, blocks)
     log(f"[{corner.name}] model picks codes")
     codes = model.choose_codes(data)

@@ -90,6 +90,38 @@ class LaneData:
                 raise ValueError(f"sampling_delay_s[{name!r}]: not a finite number ({value!r})")
 
 
+    def save(self, path) -> None:
+        """Writes the block figures to an .npz file (generated; the bench's --save-data makes it)."""
+        self.validate()
+        np.savez_compressed(path, corner=self.corner, freq_hz=self.freq_hz, tap_inputs=self.tap_inputs,
+                            tap_weight=self.tap_weight, summer_shape=self.summer_shape,
+                            threshold_step_v=self.threshold_step_v, slicer_offset_v=self.slicer_offset_v,
+                            sampling_delay_ck0_s=self.sampling_delay_s["ck0"],
+                            sampling_delay_ck180_s=self.sampling_delay_s["ck180"], bit_rate=self.bit_rate,
+                            tx_swing_v=self.tx_swing_v, tx_edge_s=self.tx_edge_s)
+
+    @classmethod
+    def load(cls, path) -> "LaneData":
+        """Block figures written by save(); a missing field or a bad value raises ValueError."""
+        try:
+            with np.load(path) as stored:
+                fields = {name: stored[name] for name in stored.files}
+        except (OSError, ValueError) as error:
+            raise ValueError(f"{path}: not a stored lane ({error})") from None
+        try:
+            return cls(corner=str(fields.pop("corner")), freq_hz=fields.pop("freq_hz"),
+                       tap_inputs=fields.pop("tap_inputs"), tap_weight=fields.pop("tap_weight"),
+                       summer_shape=fields.pop("summer_shape"),
+                       threshold_step_v=float(fields.pop("threshold_step_v")),
+                       slicer_offset_v=fields.pop("slicer_offset_v"),
+                       sampling_delay_s={"ck0": float(fields.pop("sampling_delay_ck0_s")),
+                                         "ck180": float(fields.pop("sampling_delay_ck180_s"))},
+                       bit_rate=float(fields.pop("bit_rate")), tx_swing_v=float(fields.pop("tx_swing_v")),
+                       tx_edge_s=float(fields.pop("tx_edge_s")))
+        except KeyError as error:
+            raise ValueError(f"{path}: field {error} missing") from None
+
+
 def _finite(value, name: str, kind) -> np.ndarray:
     try:
         array = np.asarray(value, dtype=kind)
