@@ -1,0 +1,135 @@
+// Register bus of the lane: control, status, codes and the error count.
+// Code writes take write_data as a signed number and saturate it to the register's range, and
+// freeze makes them ignored. cal_start and count_start are decoded straight from the bus, so the
+// calibration and the checker act on the same edge as the write.
+module rx_registers #(
+    parameter logic [29:0] TAP_RESET = '0,
+    parameter logic [4:0]  DELAY_RESET = 5'd16
+) (
+    input  logic        ck250,
+    input  logic        rst_n,
+    input  logic [4:0]  address,
+    input  logic [15:0] write_data,
+    input  logic        write,
+    input  logic        read,
+    output logic [15:0] read_data,
+
+    input  logic        cal_busy,
+    input  logic        cal_done,
+    input  logic        cal_fail,
+    input  logic        cal_timeout,
+    input  logic [3:0]  cal_trim_write,
+    input  logic [27:0] cal_trim_value,
+    input  logic        count_done,
+    input  logic        prbs_locked,
+    input  logic        window_clamped,
+    input  logic [15:0] errors,
+
+    output logic        cal_start,
+    output logic        count_start,
+    output logic [29:0] taps,
+    output logic [4:0]  delay,
+    output logic [27:0] trims,
+    output logic [6:0]  h1,
+    output logic [8:0]  scan,
+    output logic [15:0] window_words
+);
+
+  localparam logic [4:0] CONTROL = 5'h00;
+  localparam logic [4:0] STATUS = 5'h01;
+  localparam logic [4:0] TAP0 = 5'h02;
+  localparam logic [4:0] DELAY = 5'h07;
+  localparam logic [4:0] TRIM0 = 5'h08;
+  localparam logic [4:0] H1 = 5'h0C;
+  localparam logic [4:0] SCAN = 5'h0D;
+  localparam logic [4:0] ERRORS = 5'h0E;
+  localparam logic [4:0] WINDOW = 5'h0F;
+
+  function automatic logic signed [15:0] limit(input logic signed [15:0] value,
+                                               input logic signed [15:0] low,
+                                               input logic signed [15:0] high);
+    if (value < low) limit = low;
+    else if (value > high) limit = high;
+    else limit = value;
+  endfunction
+
+  logic freeze;
+  logic code_write;
+  logic [15:0] register_value;
+
+  logic [5:0] tap_saturated;
+  logic [4:0] delay_saturated;
+  logic [6:0] trim_saturated;
+  logic [6:0] h1_saturated;
+  logic [8:0] scan_saturated;
+
+  assign cal_start   = write && address == CONTROL && write_data[0];
+  assign count_start = write && address == CONTROL && write_data[1];
+  assign code_write  = write && !freeze;
+
+  // saturated write values
+  assign tap_saturated   = 6'(limit(signed'(write_data), -16'sd31, 16'sd31));
+  assign delay_saturated = 5'(limit(signed'(write_data), 16'sd0, 16'sd31));
+  assign trim_saturated  = 7'(limit(signed'(write_data), -16'sd64, 16'sd63));
+  assign h1_saturated    = 7'(limit(signed'(write_data), 16'sd0, 16'sd127));
+  assign scan_saturated  = 9'(limit(signed'(write_data), -16'sd255, 16'sd255));
+
+  // read decode
+  always_comb begin
+    register_value = '0;
+    case (address)
+      CONTROL: register_value = {13'd0, freeze, 2'd0};
+      STATUS: begin
+        register_value = {9'd0, window_clamped, prbs_locked, count_done,
+                          cal_timeout, cal_fail, cal_done, cal_busy};
+      end
+      DELAY: register_value = {11'd0, delay};
+      H1: register_value = {9'd0, h1};
+      SCAN: register_value = 16'(signed'(scan));
+      ERRORS: register_value = errors;
+      WINDOW: register_value = window_words;
+      default: begin
+        for (int k = 0; k < 5; k++)
+          if (address == TAP0 + 5'(k)) register_value = 16'(signed'(taps[6 * k +: 6]));
+        for (int k = 0; k < 4; k++)
+          if (address == TRIM0 + 5'(k)) register_value = 16'(signed'(trims[7 * k +: 7]));
+      end
+    endcase
+  end
+
+  always_ff @(posedge ck250 or negedge rst_n) begin
+    if (!rst_n) read_data <= '0;
+    else if (read) read_data <= register_value;
+  end
+
+  // Trims belong to the calibration while it runs, so bus writes to them are ignored then. The
+  // calibration loads them even when the codes are frozen, as its trials would be lost otherwise.
+  always_ff @(posedge ck250 or negedge rst_n) begin
+    if (!rst_n) begin
+      freeze       <= 1'b0;
+      taps         <= TAP_RESET;
+      delay        <= DELAY_RESET;
+      trims        <= '0;
+      h1           <= '0;
+      scan         <= '0;
+      window_words <= 16'd127;
+    end else begin
+      if (write && address == CONTROL) freeze <= write_data[2];
+      if (write && address == WINDOW) window_words <= write_data == '0 ? 16'd1 : write_data;
+
+      if (code_write) begin
+        for (int k = 0; k < 5; k++) if (address == TAP0 + 5'(k)) taps[6 * k +: 6] <= tap_saturated;
+        if (address == DELAY) delay <= delay_saturated;
+        if (address == H1) h1 <= h1_saturated;
+        if (address == SCAN) scan <= scan_saturated;
+      end
+
+      for (int k = 0; k < 4; k++) begin
+        if (cal_trim_write[k]) trims[7 * k +: 7] <= cal_trim_value[7 * k +: 7];
+        else if (code_write && !cal_busy && address == TRIM0 + 5'(k))
+          trims[7 * k +: 7] <= trim_saturated;
+      end
+    end
+  end
+
+endmodule
