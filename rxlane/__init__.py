@@ -1,4 +1,4 @@
-"""Receive lane: benches, measurements and the first-cut model."""
+"""Receive lane: benches, measurements, the model and its bit-level mode."""
 
 import os
 

@@ -76,32 +76,26 @@ LANE_CODE_PORTS = ([f"t{k}{pin}" for k in range(5) for pin in ("s", "m4", "m3", 
 LANE_OUTPUTS = [f"q{stream}b{bit}" for stream in range(4) for bit in range(4)]
 
 
-def lane_instance(pins: dict[str, int], vdd: float, analog: bool = False) -> str:
-    """The lane with its code levels, reference current and supply, as the bench drives them.
+def code_sources(pins: dict[str, int], vdd: float) -> str:
+    """Code levels at 0 or vdd, each through its source impedance, the way the register block drives them."""
+    return "\n".join(f"vc_{name} c_{name} 0 {vdd * level}\nrc_{name} c_{name} {name} {CODE_SOURCE_OHM}"
+                     for name, level in pins.items()) + "\n"
 
-    With analog set, only the analog path (rx_analog) is placed, for small-signal runs with the
-    slicer clocks held low: nothing of the clocking or demultiplexers loads an analog net.
-    """
-    sources = "\n".join(f"vc_{name} c_{name} 0 {vdd * level}\nrc_{name} c_{name} {name} {CODE_SOURCE_OHM}"
-                        for name, level in pins.items())
-    if analog:
-        ports = " ".join(["padp padn ck0in ck180in iref enl"] + LANE_CODE_PORTS + ["s0 s1 s2 s3 tiap tian vdd 0"])
-        instance = f"xana {ports} rx_analog"
-    else:
-        ports = " ".join(["padp padn ck0in ck180in rst_n iref enl"] + LANE_CODE_PORTS + LANE_OUTPUTS
-                         + ["tiap tian vdd 0"])
-        instance = f"xlane {ports} rx_lane"
+
+def lane_instance(pins: dict[str, int], vdd: float) -> str:
+    """The analog path (rx_analog) with its code levels, reference current and supply, for small-signal
+    runs with the slicer clocks held low: nothing of the clocking or demultiplexers loads an analog net."""
+    ports = " ".join(["padp padn ck0in ck180in iref enl"] + LANE_CODE_PORTS + ["s0 s1 s2 s3 tiap tian vdd 0"])
     return f"""
 .include {ROOT / 'circuits' / 'rx_analog.spice'}
-.include {ROOT / 'circuits' / 'rx_lane.spice'}
 vvdd vdd 0 {vdd}
 * reference current, 1 Mohm source impedance
 iref vdd iref 100u
 rref vdd iref 1meg
 ven enl_s 0 {vdd}
 ren enl_s enl {CODE_SOURCE_OHM}
-{sources}
-{instance}
+{code_sources(pins, vdd)}
+xana {ports} rx_analog
 """
 
 
@@ -128,7 +122,7 @@ def chain_response(corner: spice.Corner, codes: dict, channel: str = "channel_14
     pins = code_pins(codes["taps"], codes["thresholds"], 16)
     emf = f"vtxp txsp 0 dc {TX_COMMON_MODE} ac 0.5\nvtxn txsn 0 dc {TX_COMMON_MODE} ac 0.5 180"
     clocks = f"vck0 ck0s 0 0\nrck0 ck0s ck0in 50\nvck180 ck180s 0 0\nrck180 ck180s ck180in 50"
-    circuit = front_end(channel, emf) + clocks + lane_instance(pins, corner.vdd, analog=True)
+    circuit = front_end(channel, emf) + clocks + lane_instance(pins, corner.vdd)
     point = spice.operating_point(corner, "chain_op", circuit)
     guess = spice.nodesets(point)
     nodes = " ".join(f"v(xana.{p}p)-v(xana.{p}n)" for p in ("x1", "x2", "x3", "x4"))
@@ -276,31 +270,45 @@ def transmitter_pwl(bits: np.ndarray, sign: int) -> str:
     return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
 
 
+LANE_DECK = ROOT / "benches" / "lane.sp"
+
+
 def run_lane(corner: spice.Corner, data: model.LaneData, codes: dict, bits: np.ndarray, guess: str = "",
              channel: str = "channel_14db", name: str = "lane") -> dict:
+    """The transistor lane of benches/lane.sp, with its circuits, stimulus, code levels and nodesets
+    written as files beside the deck."""
     pins = code_pins(codes["taps"], codes["thresholds"], codes["delay"])
     edges = model.clock_edges(data, codes["phase_s"], TX_START)
-    emf = (f"vtxp txsp 0 pwl({transmitter_pwl(bits, +1)})\n"
-           f"vtxn txsn 0 pwl({transmitter_pwl(bits, -1)})")
     half = 1e-9 / 2 - CLOCK_EDGE
-    clocks = (f"vck0 ck0s 0 pulse(0 {corner.vdd} {edges['ck0']:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {half:.5e} 1n)\n"
-              f"rck0 ck0s ck0in 50\n"
-              f"vck180 ck180s 0 pulse(0 {corner.vdd} {edges['ck180']:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {half:.5e} 1n)\n"
-              f"rck180 ck180s ck180in 50\n"
-              f"vrst rsts 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {corner.vdd})\n"
-              f"rrst rsts rst_n {CODE_SOURCE_OHM}")
     stop = TX_START + len(bits) * UI + 3e-9
-    outputs = " ".join(f"v({q})" for q in LANE_OUTPUTS)
-    # Looser tolerances cut the run by about a third and move the TIA output by 0.3 mV at most
-    # against the defaults (40 bits at tt).
-    body = front_end(channel, emf) + clocks + lane_instance(pins, corner.vdd) + guess + f"""
-.options reltol=2e-3 trtol=10
-.control
-tran 2p {stop:.4e} 0 20p
-wrdata lane.txt v(tiap)-v(tian) i(vvdd) v(xlane.ck250) {outputs}
-.endc
-"""
-    folder = spice.run(corner, name, body)
+    deck = LANE_DECK.read_text()
+    if f"tran 2p {stop * 1e9:g}n " not in deck:
+        raise spice.SimulationError(f"{LANE_DECK.name} does not run to {stop * 1e9:g} ns for {len(bits)} bits")
+    channel_file = ROOT / "channel" / f"{channel}.spice"
+    if not channel_file.exists():
+        raise spice.SimulationError(f"missing channel {channel_file}")
+
+    folder = corner.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lane_circuits.spice").write_text(
+        f"* written by rxlane/bench.py: lane levels and the {channel} board channel\n"
+        f".include {ROOT / 'circuits' / 'rx_analog.spice'}\n.include {ROOT / 'circuits' / 'rx_lane.spice'}\n"
+        f".include {channel_file}\n"
+        # the deck names the board channel `channel`, whichever trace this run uses
+        f".subckt channel inp inn outp outn\nxch inp inn outp outn {channel}\n.ends channel\n")
+    (folder / "lane_stimulus.spice").write_text(
+        f"* written by rxlane/bench.py: {len(bits)} bits from {TX_START * 1e9:g} ns, phase {codes['phase_s'] * 1e12:.1f} ps\n"
+        f"vtxp txsp 0 pwl({transmitter_pwl(bits, +1)})\n"
+        f"vtxn txsn 0 pwl({transmitter_pwl(bits, -1)})\n"
+        f"vck0 ck0s 0 pulse(0 {corner.vdd} {edges['ck0']:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {half:.5e} 1n)\n"
+        f"vck180 ck180s 0 pulse(0 {corner.vdd} {edges['ck180']:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {half:.5e} 1n)\n"
+        f"vrst rsts 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {corner.vdd})\n")
+    (folder / "lane_codes.spice").write_text(
+        f"* written by rxlane/bench.py: taps {codes['taps']}, thresholds {codes['thresholds']}, "
+        f"delay {codes['delay']}\n" + code_sources(pins, corner.vdd))
+    (folder / "lane_nodesets.spice").write_text("* written by rxlane/bench.py: operating point of the analog path\n"
+                                                + guess + "\n")
+    folder = spice.run(corner, name, deck.split("\n", 1)[1])
     table = spice.read_table(folder / "lane.txt", 2 * (3 + len(LANE_OUTPUTS)))
     return {"time": table[:, 0], "tia": table[:, 1], "supply": -table[:, 3], "ck250": table[:, 5],
             "q": table[:, 7::2], "folder": folder}
@@ -341,8 +349,10 @@ def compare(data: model.LaneData, codes: dict, wave: dict, bits: np.ndarray, vdd
     received = measure.speculative_select(plus, minus, 0)
     lag, errors = measure.align_and_count(received, bits, LEAD_IN, PRBS_BITS, len(received) - LEAD_IN - PRBS_BITS)
     samples = measure.sample_at(wave["time"], wave["tia"], TX_START + EYE_WINDOW * UI + codes["phase_s"])
-    eye = measure.conditional_eye(samples, bits[EYE_WINDOW], codes["h1"] * data.threshold_step_v)
-    return {"lag": lag, "errors": errors, "eye": eye}
+    h1_v = codes["h1"] * data.threshold_step_v
+    eyes = measure.conditional_eyes(samples, bits[EYE_WINDOW], h1_v)
+    eyes_at_scan = measure.conditional_eyes(samples, bits[EYE_WINDOW], h1_v, codes["scan"] * data.threshold_step_v)
+    return {"lag": lag, "errors": errors, "eye": min(eyes), "eyes": eyes, "eyes_at_scan": eyes_at_scan}
 
 
 def lane_figures(corner: spice.Corner, data: model.LaneData, codes: dict, wave: dict, bits: np.ndarray) -> dict:
@@ -354,6 +364,11 @@ def lane_figures(corner: spice.Corner, data: model.LaneData, codes: dict, wave: 
     eye = result["eye"]
     figure("tia_eye_mv", eye * 1e3)
     h1_v = codes["h1"] * data.threshold_step_v
+    plus, minus = result["eyes"]
+    figure("tia_eye_plus_mv", plus * 1e3)
+    figure("tia_eye_minus_mv", minus * 1e3)
+    # the same pair against the thresholds as the slicers get them, moved by the trained SCAN
+    figure("tia_eye_at_scan_mv", min(result["eyes_at_scan"]) * 1e3)
     model_eye = measure.conditional_eye(model.samples(data, codes, bits, codes["phase_s"])[EYE_WINDOW],
                                         bits[EYE_WINDOW], h1_v)
     figure("model_eye_noiseless_mv", model_eye * 1e3)
@@ -363,15 +378,39 @@ def lane_figures(corner: spice.Corner, data: model.LaneData, codes: dict, wave: 
     return result
 
 
-def code_figures(codes: dict, delays: np.ndarray) -> None:
+def code_figures(codes: dict, blocks: dict) -> None:
+    """The firmware's codes, and the delay cells in place at the trained delay code."""
     for k, tap in enumerate(codes["taps"]):
         figure(f"tap{k}_code", tap)
     figure("delay_code", codes["delay"])
-    figure("delay_at_code_ps", delays[codes["delay"]].mean() * 1e12)
+    delays, ripples = blocks["delays"][codes["delay"]], blocks["ripples"][codes["delay"]]
+    figure("delay_trained_min_ps", delays.min() * 1e12)
+    figure("delay_trained_max_ps", delays.max() * 1e12)
+    figure("delay_trained_ripple_pct", ripples.max())
     figure("h1_code", codes["h1"])
-    for k, threshold in enumerate(codes["thresholds"]):
+    figure("scan_code", codes["scan"])
+    for k, (trim, threshold) in enumerate(zip(codes["trims"], codes["thresholds"])):
+        figure(f"trim{k}_code", trim)
         figure(f"threshold{k}_code", threshold)
     figure("phase_ps", codes["phase_s"] * 1e12)
+    figure("retrained", int(codes["retrained"]))
+
+
+def trained(corner: spice.Corner, data: model.LaneData, blocks: dict, plots: Path | None = None) -> dict:
+    """Codes from the firmware on the model's bit-level mode, and the statistical eye at them."""
+    from rxlane import stateye, training
+
+    log(f"[{corner.name}] firmware trains on the bit-level model")
+    codes = training.train(data)
+    code_figures(codes, blocks)
+    eye = stateye.statistical_eye(data, codes, codes["phase_s"])
+    figure("model_eye_mv", eye["height_v"] * 1e3)
+    figure("model_eye_width_ui", eye["width_ui"])
+    if plots:
+        from rxlane import plots as drawing
+        drawing.bathtub_png(eye, Path(plots) / f"bathtub_{corner.name}.png", corner.name)
+        drawing.training_trace(codes["trace_runs"], Path(plots) / f"training_{corner.name}.png", corner.name)
+    return codes
 
 
 def main() -> None:
@@ -392,10 +431,7 @@ def main() -> None:
     if args.save_data:
         data.save(args.save_data)
     block_figures(data, blocks)
-    log(f"[{corner.name}] model picks codes")
-    codes = model.choose_codes(data)
-    code_figures(codes, blocks["delays"])
-    figure("model_eye_peak_mv", codes["eye_v"] * 1e3)
+    codes = trained(corner, data, blocks, args.plots)
     if args.bench == "blocks":
         return
 
@@ -412,6 +448,6 @@ def main() -> None:
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, ValueError, RuntimeError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -142,28 +142,38 @@ def sample_at(time_s, wave, instants_s) -> np.ndarray:
     return np.interp(instants, time, wave)
 
 
-def conditional_eye(samples_v, bits, h1_v) -> float:
-    """Eye height in V against the thresholds +h1 (previous bit 1) and -h1 (previous bit 0).
+def conditional_eyes(samples_v, bits, h1_v, centre_v=0.0) -> tuple[float, float]:
+    """(eye after a 1 against centre + h1, eye after a 0 against centre - h1), in V.
 
-    The smaller of the two conditional eyes is returned, negative when one of them is closed.
+    Each is twice the smaller distance from its threshold to the nearest one or zero, and
+    negative when that eye is closed. The centre is where the threshold scan leaves the pair.
     """
     samples = _values(samples_v, "samples_v")
     bits = _bits(bits, "bits")
     _same_length(samples, bits, "samples_v and bits")
     h1 = _scalar(h1_v, "h1_v")
+    centre = _scalar(centre_v, "centre_v")
 
     previous = bits[:-1]
     current = bits[1:]
     values = samples[1:]
     eyes = []
-    for previous_bit, threshold in ((1, h1), (0, -h1)):
+    for previous_bit, threshold in ((1, centre + h1), (0, centre - h1)):
         group = previous == previous_bit
         ones = values[group & (current == 1)]
         zeros = values[group & (current == 0)]
         if ones.size == 0 or zeros.size == 0:
             raise ValueError(f"no {'ones' if ones.size == 0 else 'zeros'} after a previous bit {previous_bit}")
-        eyes.append(2 * min(ones.min() - threshold, threshold - zeros.max()))
-    return float(min(eyes))
+        eyes.append(float(2 * min(ones.min() - threshold, threshold - zeros.max())))
+    return eyes[0], eyes[1]
+
+
+def conditional_eye(samples_v, bits, h1_v) -> float:
+    """Eye height in V against the thresholds +h1 (previous bit 1) and -h1 (previous bit 0).
+
+    The smaller of the two conditional eyes is returned, negative when one of them is closed.
+    """
+    return min(conditional_eyes(samples_v, bits, h1_v))
 
 
 def speculative_select(plus, minus, first_previous) -> np.ndarray:

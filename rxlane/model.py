@@ -1,4 +1,4 @@
-"""First-cut lane model: pulse response at the TIA output, code search and noiseless eye."""
+"""Lane model: pulse response at the TIA output, sampling phase and noiseless eye."""
 
 from dataclasses import dataclass
 
@@ -21,11 +21,7 @@ LEAD_IN = 16
 MEMORY_UI = 160
 RETRAIN_S = 25e-12
 
-# Scores closer than this count as a tie, to keep float rounding from moving a code.
-TIE_V = 1e-9
-
 RESET_CODES = {"taps": [0, 24, 0, 0, 0], "delay": 16, "h1": 0}
-SEARCH_ORDER = ("H1", "TAP1", "TAP0", "TAP2", "TAP3", "TAP4", "DELAY", "H1")
 
 
 @dataclass
@@ -263,72 +259,6 @@ def eye_from_cursors(c, h1_v) -> float:
     main, first = c[PRE_CURSORS], c[PRE_CURSORS + 1]
     rest = np.abs(c).sum() - abs(main) - abs(first)
     return float(2 * (main - abs(first - h1_v) - rest))
-
-
-# code search
-
-def _peak_at(data: LaneData, spectra: np.ndarray, codes: dict) -> float:
-    spectrum = _weights(data, codes["taps"]) @ spectra[codes["delay"]]
-    return _peak(*_inverse_fft(data, spectrum))
-
-
-def _score(data: LaneData, table: np.ndarray, taps: list[int], delay: int, h1: int) -> float:
-    return eye_from_cursors(_weights(data, taps) @ table[delay], h1 * data.threshold_step_v)
-
-
-def _pick(current: int, candidates, score) -> int:
-    best_code, best = current, score(current)
-    for code in candidates:
-        value = score(code)
-        if value > best + TIE_V:
-            best_code, best = code, value
-    return best_code
-
-
-def _search(data: LaneData, spectra: np.ndarray, codes: dict, phase_s: float) -> dict:
-    table = _synthesise(data, spectra, _cursor_times(data, phase_s))
-    taps, delay, h1 = list(codes["taps"]), codes["delay"], codes["h1"]
-
-    def score(taps, delay, h1):
-        return _score(data, table, taps, delay, h1)
-
-    for register in SEARCH_ORDER:
-        if register == "H1":
-            h1 = _pick(h1, H1_CODES, lambda code: score(taps, delay, code))
-        elif register == "DELAY":
-            delay = _pick(delay, DELAY_CODES, lambda code: score(taps, code, h1))
-        else:
-            k = int(register[3])
-            taps[k] = _pick(taps[k], TAP_CODES, lambda code: score(taps[:k] + [code] + taps[k + 1:], delay, h1))
-    return {"taps": taps, "delay": delay, "h1": h1}
-
-
-def choose_codes(data: LaneData) -> dict:
-    """Codes and sampling phase for the lane, trained on the model the way the firmware trains.
-
-    Each code is searched over its whole range in SEARCH_ORDER and scored by eye_from_cursors
-    at a fixed phase, the pulse peak at the reset codes. The phase is then picked again at the
-    trained codes, and the search runs once more from there if the peak moved more than 25 ps.
-    """
-    data.validate()
-    spectra = _tap_spectra(data)
-    codes = {"taps": list(RESET_CODES["taps"]), "delay": RESET_CODES["delay"], "h1": RESET_CODES["h1"]}
-    reset_phase = _peak_at(data, spectra, codes)
-    codes = _search(data, spectra, codes, reset_phase)
-
-    phase = _peak_at(data, spectra, codes)
-    retrained = abs(phase - reset_phase) > RETRAIN_S
-    if retrained:
-        codes = _search(data, spectra, codes, phase)
-
-    table = _synthesise(data, spectra, _cursor_times(data, phase))
-    eye = _score(data, table, codes["taps"], codes["delay"], codes["h1"])
-
-    # slicer thresholds
-    trims = [int(np.clip(np.round(-offset / data.threshold_step_v), *TRIM_RANGE)) for offset in data.slicer_offset_v]
-    thresholds = [int(np.clip(trim + sign * codes["h1"], *THRESHOLD_RANGE)) for trim, sign in zip(trims, SLICER_SIGN)]
-    return {**codes, "phase_s": phase, "eye_v": eye, "trims": trims, "thresholds": thresholds,
-            "reset_phase_s": reset_phase, "retrained": retrained}
 
 
 # bench clocks

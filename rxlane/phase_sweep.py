@@ -32,7 +32,7 @@ def main() -> None:
     name, record = sys.argv[1], Path(sys.argv[2])
     corner = spice.Corner.local(name, spice.ROOT / "build" / "work" / f"phase_sweep_{name}")
     data, blocks = bench.characterise(corner)
-    codes = model.choose_codes(data)
+    codes = bench.trained(corner, data, blocks)
 
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lane_at, [corner] * len(OFFSETS_PS), [data] * len(OFFSETS_PS),

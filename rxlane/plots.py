@@ -42,3 +42,41 @@ def small_png(path: Path, colours: int = 64) -> None:
     with Image.open(path) as image:
         reduced = image.convert("RGB").quantize(colours)
     reduced.save(path, optimize=True)
+
+
+def training_trace(runs: list, path: Path, corner: str) -> None:
+    """Score against code for each register in the firmware's search order, one panel a pass and
+    the passes of each firmware run in turn.
+
+    A score below zero (no error-free scan step, minus the least error count) is drawn at the
+    floor as a cross, so that the widths of the open candidates stay readable.
+    """
+    passes = []
+    for run, trace in enumerate(runs, 1):
+        for register, code, score in trace:
+            if not passes or passes[-1][:2] != (run, register):
+                passes.append((run, register, []))
+            passes[-1][2].append((code, score))
+    if not passes:
+        raise ValueError("the training trace is empty")
+    columns = 4
+    rows = -(-len(passes) // columns)
+    fig, axes = plt.subplots(rows, columns, figsize=(8.0, 1.8 * rows), dpi=100, squeeze=False)
+    for axis, (run, register, points) in zip(axes.flat, passes):
+        codes, scores = (np.array(values) for values in zip(*sorted(points)))
+        floor = -0.1 * max(scores.max(), 10)
+        axis.plot(codes, np.maximum(scores, floor), linewidth=0.8, color="tab:blue")
+        open_eye = scores >= 0
+        axis.plot(codes[open_eye], scores[open_eye], ".", markersize=3, color="tab:blue")
+        axis.plot(codes[~open_eye], np.full((~open_eye).sum(), floor), "x", markersize=3, color="tab:red")
+        axis.set_title(f"{register}, run {run}", fontsize=8)
+        axis.tick_params(labelsize=7)
+    for axis in list(axes.flat)[len(passes):]:
+        axis.set_visible(False)
+    fig.suptitle(f"Training on the model at {corner}: error-free SCAN steps against code "
+                 f"(crosses: no error-free step)", fontsize=9)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+    small_png(path)

@@ -15,19 +15,20 @@ def train(data: model.LaneData, noise_v=1.5e-3, seed=1, phase_offset_s=0.0, **la
     reset = model.RESET_CODES
     reset_phase = model.peak_phase(data, reset["taps"], reset["delay"]) + model._check_phase(phase_offset_s)
     block, result = _train_at(data, reset_phase, None, noise_v, seed, lane_options)
-    trace = list(result.trace)
+    runs = [list(result.trace)]
 
     phase = model.peak_phase(data, result.taps, result.delay)
     retrained = abs(phase - reset_phase) > model.RETRAIN_S
     if retrained:
         block, result = _train_at(data, phase, result, noise_v, seed, lane_options)
-        trace += result.trace
+        runs.append(list(result.trace))
 
     sums = [trim + sign * result.h1 + result.scan for trim, sign in zip(result.trims, model.SLICER_SIGN)]
     return {"taps": result.taps, "delay": result.delay, "h1": result.h1, "scan": result.scan,
             "trims": result.trims, "thresholds": [int(np.clip(total, *model.THRESHOLD_RANGE)) for total in sums],
             "status": result.status, "phase_s": phase, "reset_phase_s": reset_phase, "retrained": retrained,
-            "scan_width": result.scan_width, "trace": trace, "block": block}
+            "scan_width": result.scan_width, "trace": [line for run in runs for line in run],
+            "trace_runs": runs, "block": block}
 
 
 def _train_at(data, phase_s, start, noise_v, seed, lane_options):

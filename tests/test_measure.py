@@ -279,6 +279,23 @@ def test_eye_uses_worst_sample_of_each_level():
     assert eye == pytest.approx(0.03, abs=1e-12)
 
 
+def test_both_conditional_eyes_in_order():
+    table = {(1, 1): 0.12, (1, 0): -0.06, (0, 1): 0.01, (0, 0): -0.10}
+    plus, minus = measure.conditional_eyes(eye_samples(EYE_BITS, table), EYE_BITS, 0.02)
+    assert plus == pytest.approx(0.16, abs=1e-12)
+    assert minus == pytest.approx(0.06, abs=1e-12)
+
+
+def test_conditional_eyes_follow_the_scan_centre():
+    # the centre moves both thresholds up by 10 mV, which centres the eye after a one
+    table = {(1, 1): 0.12, (1, 0): -0.06, (0, 1): 0.01, (0, 0): -0.10}
+    plus, minus = measure.conditional_eyes(eye_samples(EYE_BITS, table), EYE_BITS, 0.02, centre_v=0.01)
+    assert plus == pytest.approx(0.18, abs=1e-12)
+    assert minus == pytest.approx(0.04, abs=1e-12)
+    with pytest.raises(ValueError):
+        measure.conditional_eyes(eye_samples(EYE_BITS, table), EYE_BITS, 0.02, centre_v=np.inf)
+
+
 @pytest.mark.parametrize("bits", [
     [0, 0, 1, 1, 1, 1],      # no zero after a one
     [1, 1, 0, 1, 0, 1],      # no zero after a zero

@@ -174,97 +174,6 @@ def test_eye_from_cursors_rejects_bad_cursors(c):
         model.eye_from_cursors(c, 0.0)
 
 
-# code search
-
-def test_h1_cancels_a_known_first_post_cursor():
-    # tap 1 alone carries a post-cursor of 0.3 of the main cursor, so h1 must land on 33.75 mV
-    channel = gaussian(5e9) * delay(BULK) * (1 + 0.3 * delay(UI))
-    data = lane(channel, signs=(0, 1, 0, 0, 0))
-    codes = model.choose_codes(data)
-    assert codes["taps"] == [0, 31, 0, 0, 0]
-    post_cursor = 0.3 * AMPLITUDE * 0.25
-    assert abs(codes["h1"] * STEP - post_cursor) <= STEP
-    assert codes["eye_v"] == pytest.approx(2 * (AMPLITUDE * 0.25 - abs(post_cursor - codes["h1"] * STEP)), abs=1e-4)
-
-
-def test_search_opens_a_closed_eye():
-    data = lane(low_pass(150e6) * delay(BULK))
-    reset = model.RESET_CODES
-    phase = model.peak_phase(data, reset["taps"], reset["delay"])
-    closed = model.eye_from_cursors(model.cursors(data, reset["taps"], reset["delay"], phase), 0.0)
-    codes = model.choose_codes(data)
-    assert closed < 0
-    assert codes["eye_v"] > 0.02
-    assert codes["taps"][3] < 0
-
-
-def test_returned_eye_and_phase_agree_with_the_codes():
-    data = lane(low_pass(150e6) * delay(BULK), cell=tunable_cell)
-    codes = model.choose_codes(data)
-    assert codes["phase_s"] == pytest.approx(model.peak_phase(data, codes["taps"], codes["delay"]), abs=1e-13)
-    c = model.cursors(data, codes["taps"], codes["delay"], codes["phase_s"])
-    assert codes["eye_v"] == pytest.approx(model.eye_from_cursors(c, codes["h1"] * STEP), abs=1e-9)
-
-
-def test_search_runs_again_when_the_peak_moves():
-    data = lane(low_pass(150e6) * delay(BULK), cell=tunable_cell)
-    codes = model.choose_codes(data)
-    assert codes["retrained"]
-    assert abs(codes["phase_s"] - codes["reset_phase_s"]) > 25e-12
-
-    # H1 is searched last, so it must be the best H1 at the final phase, not at the reset phase
-    c = model.cursors(data, codes["taps"], codes["delay"], codes["phase_s"])
-    scores = [model.eye_from_cursors(c, code * STEP) for code in range(128)]
-    assert codes["h1"] == int(np.argmax(scores))
-
-
-def test_no_second_search_when_the_peak_stays():
-    data = lane(gaussian(5e9) * delay(BULK) * (1 + 0.3 * delay(UI)), signs=(0, 1, 0, 0, 0))
-    codes = model.choose_codes(data)
-    assert not codes["retrained"]
-    assert abs(codes["phase_s"] - codes["reset_phase_s"]) <= 25e-12
-
-
-def test_tap_codes_saturate_inside_their_range():
-    # taps 0 and 2 see an inverted copy, so the best codes sit at both ends of the range
-    data = lane(gaussian(1e9) * delay(BULK), cell=lambda code: 0.0, signs=(-1, 1, -1, 1, 1))
-    codes = model.choose_codes(data)
-    assert codes["taps"] == [-31, 31, -31, 31, 31]
-    assert all(isinstance(tap, int) for tap in codes["taps"])
-
-
-def test_two_delay_codes_score_differently():
-    taps = [0, 31, 0, -18, 0]
-
-    def scores(cell):
-        data = lane(low_pass(150e6) * delay(BULK), cell=cell)
-        phase = model.peak_phase(data, taps, 16)
-        return [model.eye_from_cursors(model.cursors(data, taps, code, phase), 0.02) for code in (0, 16, 31)]
-
-    tuned = scores(tunable_cell)
-    assert abs(tuned[1] - tuned[0]) > 0.005
-    assert abs(tuned[1] - tuned[2]) > 0.005
-    fixed = scores(nominal_cell)
-    assert fixed[0] == pytest.approx(fixed[1], abs=1e-12) == pytest.approx(fixed[2], abs=1e-12)
-
-
-def test_ties_keep_the_current_code():
-    # tap 4 sees nothing and the cells do not depend on the delay code
-    data = lane(low_pass(150e6) * delay(BULK), signs=(1, 1, 1, 1, 0))
-    codes = model.choose_codes(data)
-    assert codes["taps"][4] == 0
-    assert codes["delay"] == 16
-
-
-def test_trims_and_thresholds():
-    channel = gaussian(5e9) * delay(BULK) * (1 + 0.3 * delay(UI))
-    data = lane(channel, signs=(0, 1, 0, 0, 0), slicer_offset_v=np.array([5e-3, -12.6e-3, 90e-3, -0.1]))
-    codes = model.choose_codes(data)
-    h1 = codes["h1"]
-    assert codes["trims"] == [-5, 13, -64, 63]
-    assert codes["thresholds"] == [-5 + h1, 13 - h1, -64 + h1, 63 - h1]
-
-
 # bench clocks
 
 def test_clock_edges_by_hand():
@@ -373,7 +282,7 @@ def test_data_spoiled_after_construction_is_refused():
     data = lane(delay(BULK))
     data.tap_inputs[3, 2, 100] = np.nan
     with pytest.raises(ValueError):
-        model.choose_codes(data)
+        model.peak_phase(data, model.RESET_CODES["taps"], model.RESET_CODES["delay"])
 
 
 @pytest.mark.parametrize("taps, code", [([0, 32, 0, 0, 0], 16), ([0, 0, 0, 0], 16), ([0, 24, 0, 0, 0], 32),

@@ -8,9 +8,10 @@ import pytest
 
 from rxlane import bitlevel, firmware, measure, model, training
 from rxlane.bitlevel import CLAMPED, COUNT_DONE, COUNT_START, CONTROL, ERRORS, FREEZE, PRBS_LOCKED, STATUS
-from test_model import BULK, delay, lane, low_pass
+from test_model import BULK, STEP, AMPLITUDE, delay, gaussian, lane, low_pass, tunable_cell
 
 ROOT = Path(__file__).resolve().parent.parent
+UI = 500e-12
 EYE_BITS = measure.prbs7(model.LEAD_IN + 3 * 127)
 
 
@@ -119,3 +120,43 @@ def test_eye_wider_than_the_threshold_range_keeps_h1_inside_it():
 def test_failed_training_raises(options, status):
     with pytest.raises(RuntimeError, match=status):
         training.train(lossy_lane(), **options)
+
+
+# search behaviour on lanes with a known answer
+
+def test_h1_lands_on_a_known_first_post_cursor():
+    # tap 1 alone carries a post-cursor of 0.3 of the main cursor, 33.75 mV at full scale
+    channel = gaussian(5e9) * delay(BULK) * (1 + 0.3 * delay(UI))
+    result = training.train(lane(channel, signs=(0, 1, 0, 0, 0)), noise_v=0.0)
+    post_cursor = 0.3 * AMPLITUDE * 0.25 * result["taps"][1] / 31
+    assert result["taps"][1] >= 24
+    assert abs(result["h1"] * STEP - post_cursor) <= 2 * STEP
+
+
+def test_ties_keep_the_current_code():
+    # tap 4 sees nothing and the cells do not depend on the delay code; noise would break the ties
+    result = training.train(lane(0.3 * low_pass(150e6) * delay(BULK), gain=1.5, signs=(1, 1, 1, 1, 0)),
+                            noise_v=0.0)
+    assert result["taps"][4] == 0
+    assert result["delay"] == 16
+
+
+def test_training_runs_again_when_the_peak_moves():
+    result = training.train(lossy_lane(cell=tunable_cell))
+    assert result["retrained"]
+    assert abs(result["phase_s"] - result["reset_phase_s"]) > 25e-12
+
+
+def test_no_second_training_when_the_peak_stays():
+    channel = gaussian(5e9) * delay(BULK) * (1 + 0.3 * delay(UI))
+    result = training.train(lane(channel, signs=(0, 1, 0, 0, 0)), noise_v=0.0)
+    assert not result["retrained"]
+    assert abs(result["phase_s"] - result["reset_phase_s"]) <= 25e-12
+
+
+def test_trims_cancel_the_slicer_offsets():
+    channel = gaussian(5e9) * delay(BULK) * (1 + 0.3 * delay(UI))
+    offsets = np.array([5e-3, -12.6e-3, 40e-3, -0.1e-3])
+    result = training.train(lane(channel, signs=(0, 1, 0, 0, 0), slicer_offset_v=offsets), noise_v=0.0)
+    assert all(abs(trim + offset / STEP) <= 1 for trim, offset in zip(result["trims"], offsets))
+    assert result["thresholds"] == threshold_sums(result)
