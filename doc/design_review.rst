@@ -24,7 +24,11 @@ stands in ``signoff/pending`` under the key given.
      - Threshold DACs of sign and 8-bit magnitude (+-255 steps). A window with any clamped threshold fails in
        the scan, in the logic and in the model (``STATUS.clamped``).
      - Threshold step and range printed by the ``blocks`` bench at every corner (``threshold_step_mv``,
-       ``threshold_range_mv``). The clamp flag comes with the register block (pending ``review_dr1_clamp``).
+       ``threshold_range_mv``). Logic bench case ``tap_saturation`` (TRIM0 = 50, H1 = 60 and SCAN past the
+       clamp set ``STATUS.clamped`` in the RTL). ``tests/test_bitlevel.py::
+       test_window_past_the_clamp_is_flagged_and_fails``, ``tests/test_firmware.py::
+       test_clamped_windows_do_not_count_as_good`` and ``tests/test_training.py::
+       test_eye_wider_than_the_threshold_range_keeps_h1_inside_it`` (model with an eye wider than the range).
    * - DR-2
      - Training from a closed eye. With H1 at 0 and the taps at reset, every candidate scores 0 and the first
        candidate wins.
@@ -32,9 +36,11 @@ stands in ``signoff/pending`` under the key given.
      - Reset TAP1 = +24. Search H1 first, then the taps, DELAY and H1 again. Score by the least error count
        where no step is error-free, and ties keep the current code. Phase picked at the reset codes and again
        after training.
-     - The first-cut model follows this search order on the composed pulse response (tests in
-       ``tests/test_model.py``), and the lane prints the codes it used. The firmware test from the reset
-       codes, at the model's phase and 100 ps off it, comes with the firmware (pending ``review_dr2``).
+     - Logic bench case ``phase`` (the firmware on the bit-level model from the reset codes, at the model's
+       phase and 100 ps after it, both trained with an error-free frozen window) and
+       ``tests/test_training.py::test_training_100_ps_off_the_peak_climbs_out_and_retrains``;
+       ``tests/test_firmware.py::test_closed_eye_climbs_by_least_error_count`` and
+       ``test_tie_keeps_the_current_and_the_earlier_code``. The lane prints the codes it used.
    * - DR-3
      - The DELAY search is blind if the model holds one delay code. Code 0 then fails ``delay_min`` and the
        eye drops by 21%.
@@ -74,8 +80,9 @@ stands in ``signoff/pending`` under the key given.
      - TAP code -32 has no tap DAC code, so full negative scale jumps to zero.
      - degrades margin
      - TAP writes saturate to -31..+31 in the register block and in the model.
-     - The model searches -31..+31 only. The logic bench case comes with the register block (pending
-       ``review_dr7``).
+     - Logic bench case ``tap_saturation`` (writes of +-32 and +-100 read back +-31 and drive the DAC pins at
+       magnitude 31), the RTL self-check (``make rtl-selftest``) and ``tests/test_bitlevel.py::
+       test_writes_saturate``.
    * - DR-8
      - The short-channel mode starves taps 3 and 4 and moves the TIA operating point.
      - degrades margin once the mode lands
@@ -101,9 +108,9 @@ stands in ``signoff/pending`` under the key given.
      - blocks training
      - The checker and the model report a saturated error count for any window that is unlocked or holds
        seven zeros in a row, which PRBS7 never does; the logic bench gets a quiet-input case.
-     - The lane compares with the sent bits, so a dead path counts about half the bits as errors there. The
-       checker, the model's bit-level mode and the logic bench case are not built yet (pending
-       ``review2_dead_path``).
+     - Logic bench case ``quiet_input`` (every tap at zero reads ERRORS 0xFFFF through the RTL),
+       ``tests/test_bitlevel.py::test_quiet_lane_saturates`` and ``test_all_ones_and_all_zeros_saturate``,
+       and the RTL self-check. The lane itself compares with the sent bits.
    * - R2-2
      - A path offset reaches the TIA through a tap and is neither trimmed nor centred. With 25 mV of offset at
        TAP1 = +24 the TIA output moves by 29 mV, the scan scores the same run as a centred eye, and operation
@@ -111,9 +118,12 @@ stands in ``signoff/pending`` under the key given.
      - causes errors in operation
      - After training the firmware writes the centre of the winning scan run to SCAN and keeps it there. Test
        on the model with a 30 mV path offset.
-     - The eye measure is taken against the thresholds themselves, so a mis-centred threshold costs eye in
-       ``tia_eye_mv`` (``tests/test_measure.py``). Firmware and model test are not built yet (pending
-       ``review2_offset_centre``).
+     - Logic bench case ``path_offset`` (the firmware on the bit-level model with 50 mV at the tap inputs,
+       about 30 mV at the TIA output at the trained taps, moves SCAN by the offset within 3 steps and the frozen
+       window is error-free), ``tests/test_training.py::test_scan_centres_a_path_offset`` and
+       ``tests/test_firmware.py::test_scan_set_to_the_centre_and_kept``. The ``lane`` bench prints both
+       conditional eyes and the eye at the thresholds as SCAN leaves them (``tia_eye_plus_mv``,
+       ``tia_eye_minus_mv``, ``tia_eye_at_scan_mv``).
    * - R2-3
      - The demultiplexer outputs race the clock tree of the synthesised logic, because both use the rising
        edge of ck250 and the logic's clock arrives after its tree.
@@ -122,4 +132,6 @@ stands in ``signoff/pending`` under the key given.
        maximum input delays come from the demultiplexer and divider simulations at the fast and slow corners.
      - ``demux_clk_to_q_min_ps`` and ``demux_clk_to_q_max_ps`` printed by the ``blocks`` bench at every
        corner. At fast the outputs change about 125 ps after the ck250 edge at the demultiplexers, which
-       confirms the case. The logic and the flow are not built yet (pending ``review2_demux_capture``).
+       confirms the case. ``rx_speculation`` captures the demultiplexer words on the falling edge of ck250, and
+       the logic bench drives them that way (cases ``train_rtl`` and ``word_output``). The flow's input delays
+       come with the flow (pending ``review2_demux_capture``).

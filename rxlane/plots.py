@@ -80,3 +80,28 @@ def training_trace(runs: list, path: Path, corner: str) -> None:
     fig.savefig(path)
     plt.close(fig)
     small_png(path)
+
+
+def bathtub_png(result: dict, path: Path, corner: str, floor: float = -20.0) -> None:
+    """log10 BER at the centre threshold against the sampling phase, from the statistical eye."""
+    offset_ps = (result["phases_s"] - result["phase_s"]) * 1e12
+    left, right = ((edge - result["phase_s"]) * 1e12 for edge in result["span_s"])
+    target = np.log10(result["ber"])
+    fig, axis = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    axis.plot(offset_ps, np.maximum(result["log10_ber"], floor - 1), color="tab:blue", linewidth=1.2)
+    axis.axhline(target, color="black", linewidth=0.8, linestyle="--")
+    axis.axvline(0, color="grey", linewidth=0.6)
+    axis.annotate("", xy=(left, target), xytext=(right, target),
+                  arrowprops={"arrowstyle": "<->", "color": "tab:red", "linewidth": 1.2})
+    axis.text((left + right) / 2, target + 0.6, f"width {result['width_ui']:.3f} UI", color="tab:red",
+              ha="center", va="bottom", fontsize=8)
+    axis.set_ylim(floor, 0.5)
+    axis.set_xlabel("phase offset from the sampling phase (ps)")
+    axis.set_ylabel("log10 BER")
+    axis.set_title(f"Bathtub at {corner}, model estimate ({result['noise_v'] * 1e3:g} mV rms noise, "
+                   f"{result['jitter_s'] * 1e12:g} ps rms jitter)", fontsize=9)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+    small_png(path)
