@@ -3,34 +3,81 @@
 PYTHON ?= python3
 CONFIG := signoff/rxlane.toml
 
-.PHONY: check test signoff lane blocks channel tables phase-sweep clean
+PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
+SETUP := build/setup.done
 
-check: test signoff
+.PHONY: check setup sources test signoff lane blocks channel tables phase-sweep firmware crossed-corners rtl reset-test rtl-selftest clean
 
-test:
+check: sources test signoff
+
+# Python packages that the benches, the model and the tests import
+setup: $(SETUP)
+
+$(SETUP):
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	touch $@
+
+# Firmware and logic built from source, with the logic's lint, synthesis and Icarus checks
+sources: firmware rtl reset-test rtl-selftest
+
+test: $(SETUP) firmware
 	$(PYTHON) -m pytest -q
 
 # Whole sign-off run, then the open items. Only SIGNOFF PASS is signed off.
-signoff:
+signoff: $(SETUP) firmware
 	signoff lock
 	signoff run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # Typical lane through signoff, with the TIA eye plot
-lane:
+lane: $(SETUP) firmware
 	RXLANE_PLOTS=$(CURDIR)/doc/plots signoff sim $(CONFIG) lane --corner tt
 
-blocks:
+blocks: $(SETUP) firmware
 	signoff sim $(CONFIG) blocks --corner tt
 
-channel:
+channel: $(SETUP)
 	$(PYTHON) channel/fit_channel.py --plot doc/plots/channel_loss.png
 
-tables:
+tables: $(SETUP)
 	$(PYTHON) sizing/gmid.py tt
 
 # Lane phase against the model's pick, +-100 ps at typical; the result is recorded in doc/records/
-phase-sweep:
+phase-sweep: $(SETUP) firmware
 	$(PYTHON) -m rxlane.phase_sweep tt doc/records/phase_sweep_tt.txt
+
+# Training firmware in its host program, which passes register accesses as lines on stdin and stdout
+firmware: build/firmware/rxfw
+
+build/firmware/rxfw: firmware/train.c firmware/host.c firmware/train.h
+	mkdir -p build/firmware
+	gcc -std=c11 -O2 -Wall -Werror -o $@ firmware/train.c firmware/host.c
+
+# Block benches once at four crossings of process, supply, temperature and passives, recorded in doc/records/
+crossed-corners: $(SETUP)
+	$(PYTHON) -m rxlane.crossed slow_cold fast_hot_low slow_passives_fast fast_passives_slow
+
+# Lint and generic synthesis of the lane's logic, with the Yosys log in build/rtl/
+rtl:
+	mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module rx_digital rtl/*.sv
+	yosys -q -l build/rtl/yosys.log -p "read_slang rtl/*.sv --top rx_digital; synth -top rx_digital; stat"
+	grep -E '^ +[0-9]+ cells$$' build/rtl/yosys.log | tail -1
+
+# Icarus runs of the logic: no unknown output after reset, then the known-answer checks
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+
+reset-test:
+	mkdir -p build/rtl
+	$(IVERILOG) -o build/rtl/reset_tb.vvp -s rx_digital_reset_tb tests/logic/rx_digital_reset_tb.sv rtl/*.sv
+	vvp -n build/rtl/reset_tb.vvp > build/rtl/reset_test.log; status=$$?; cat build/rtl/reset_test.log; \
+	  test $$status -eq 0 && grep -qx 'unknown_outputs = 0' build/rtl/reset_test.log
+
+rtl-selftest:
+	mkdir -p build/rtl
+	$(IVERILOG) -o build/rtl/selftest_tb.vvp -s rx_digital_selftest_tb tests/logic/rx_digital_selftest_tb.sv rtl/*.sv
+	vvp -n build/rtl/selftest_tb.vvp > build/rtl/selftest.log; status=$$?; cat build/rtl/selftest.log; \
+	  test $$status -eq 0 && grep -qx 'selftest_failures = 0' build/rtl/selftest.log
 
 clean:
 	rm -rf build

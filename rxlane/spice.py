@@ -12,6 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+PROCESSES = ("tt", "ss", "ff")
+PASSIVES = ("typ", "bcs", "wcs")
 
 
 class SimulationError(RuntimeError):
@@ -46,27 +48,41 @@ class Corner:
         if name not in corners:
             raise SimulationError(f"unknown corner {name!r}; the limits define {sorted(corners)}")
         corner = corners[name]
+        return cls._build(name, corner["process"], corner["vdd"], corner["temp"], corner.get("res", "typ"),
+                          corner.get("cap", "typ"), workdir, cells)
+
+    @classmethod
+    def crossed(cls, name: str, process: str, vdd: float, temp: float, res: str, cap: str, workdir: Path,
+                cells: list[str] | None = None) -> "Corner":
+        """A corner off the locked ones, from its own process, supply, temperature and passive corners."""
+        if not (np.isfinite(vdd) and vdd > 0 and np.isfinite(temp)):
+            raise SimulationError(f"corner {name}: supply {vdd!r} V or temperature {temp!r} C is not usable")
+        return cls._build(name, process, float(vdd), float(temp), res, cap, workdir, cells)
+
+    @classmethod
+    def _build(cls, name: str, process: str, vdd: float, temp: float, res: str, cap: str, workdir: Path,
+               cells: list[str] | None) -> "Corner":
+        for kind, value, known in (("process", process, PROCESSES), ("res", res, PASSIVES), ("cap", cap, PASSIVES)):
+            if value not in known:
+                raise SimulationError(f"corner {name}: unknown {kind} corner {value!r}; expected one of {known}")
         workdir = Path(workdir).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
         models = KIT / "models"
-        process = corner["process"]
-        res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
-        dio = {"tt": "tt", "ss": "ss", "ff": "ff"}[process]
         header = workdir / "header.spice"
         header.write_text(
             f"* {name}\n"
             f".lib {models}/cornerMOSlv.lib mos_{process}\n"
             f".lib {models}/cornerRES.lib res_{res}\n"
             f".lib {models}/cornerCAP.lib cap_{cap}\n"
-            f".lib {models}/cornerDIO.lib dio_{dio}\n"
-            f".temp {corner['temp']}\n"
-            f".param vdd={corner['vdd']}\n")
+            f".lib {models}/cornerDIO.lib dio_{process}\n"
+            f".temp {temp}\n"
+            f".param vdd={vdd}\n")
         if cells is None:
             config = tomllib.loads((ROOT / "signoff" / "rxlane.toml").read_text())
             cells = config["library"]["cells"]
         netlist = workdir / "cells.spice"
         netlist.write_text("".join(_inline(ROOT / "circuits" / f"{cell}.spice") for cell in cells))
-        return cls(name, corner["vdd"], corner["temp"], header, netlist, workdir)
+        return cls(name, vdd, temp, header, netlist, workdir)
 
 
 def _inline(path: Path) -> str:
