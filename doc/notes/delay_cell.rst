@@ -53,3 +53,13 @@ with amplitude. IM3 is about -17 dB at 0.7 Vppd against a -30 dB budget. Three a
 the delay-cell linearity record (doc/records).
 Fix: not found by sizing. A degenerated transconductor at about three times the current breaks the power
 and headroom of the cell at 1.14 V.
+
+High codes at fast process, hot and low supply (open)
+-----------------------------------------------------
+Cause: at ff, 1.14 V and 100 C the port common mode falls as the code raises the current. At code 16 the
+gm2 and gm3a tails are already 72 and 91 mV out of saturation, and from code 18 node C jumps to 0.91 V with
+its PMOS cascodes 215 mV out of saturation, so the cell loses its gain (-10 to -37 dB). The nearest working
+code gives 256.3 ps with 10.7% ripple, so the delay rows are missed there (block figures at crossed corners,
+doc/records).
+Fix: not made yet. Every tail must stay in saturation up to code 31 and node C's common-mode loop must hold
+over the whole tuning range; this goes with the delay line's change of architecture.

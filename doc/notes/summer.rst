@@ -57,3 +57,12 @@ Input capacitance (open)
 Cause: the lower pair was widened to 160 um to keep tail headroom at slow, which loads each tap input with
 about 140 fF a side, above the 100 fF that the plan allows at each pad.
 Fix: not yet. A narrower pair costs tail headroom at slow.
+
+Gilbert stack headroom at crossed corners (open)
+------------------------------------------------
+Cause: the tap DAC's rppd replica resistor sets the level of the quad's sources. With fast resistors it
+drops 43 mV, and at ff and 100 C the lower pair's sources sit 83 mV higher, so the lower pair keeps 20 mV
+above saturation at ss with fast passives and is in triode (-22 mV) at ff, 1.14 V and 100 C, against the
+plan's 50 mV. The quad still has 104 to 131 mV there, so the stack has room and only the split is wrong.
+Fix: not made yet. A quad source level that tracks the lower pair in place of the resistor gives the lower
+pair the 30 to 72 mV it needs; it goes with the drawn summing node.
