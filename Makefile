@@ -57,11 +57,14 @@ build/firmware/rxfw: firmware/train.c firmware/host.c firmware/train.h
 crossed-corners: $(SETUP)
 	$(PYTHON) -m rxlane.crossed slow_cold fast_hot_low slow_passives_fast fast_passives_slow
 
+# The register map package goes first, as the tools read the files in order.
+RTL := rtl/rx_map_pkg.sv $(filter-out rtl/rx_map_pkg.sv,$(wildcard rtl/*.sv))
+
 # Lint and generic synthesis of the lane's logic, with the Yosys log in build/rtl/
 rtl:
 	mkdir -p build/rtl
-	verilator --lint-only -Wall --top-module rx_digital rtl/*.sv
-	yosys -q -l build/rtl/yosys.log -p "read_slang rtl/*.sv --top rx_digital; synth -top rx_digital; stat"
+	verilator --lint-only -Wall --top-module rx_digital $(RTL)
+	yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL) --top rx_digital; synth -top rx_digital; stat"
 	grep -E '^ +[0-9]+ cells$$' build/rtl/yosys.log | tail -1
 
 # Icarus runs of the logic: no unknown output after reset, then the known-answer checks
@@ -69,13 +72,13 @@ IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
 reset-test:
 	mkdir -p build/rtl
-	$(IVERILOG) -o build/rtl/reset_tb.vvp -s rx_digital_reset_tb tests/logic/rx_digital_reset_tb.sv rtl/*.sv
+	$(IVERILOG) -I tests/logic -o build/rtl/reset_tb.vvp -s rx_digital_reset_tb $(RTL) tests/logic/rx_digital_reset_tb.sv
 	vvp -n build/rtl/reset_tb.vvp > build/rtl/reset_test.log; status=$$?; cat build/rtl/reset_test.log; \
 	  test $$status -eq 0 && grep -qx 'unknown_outputs = 0' build/rtl/reset_test.log
 
 rtl-selftest:
 	mkdir -p build/rtl
-	$(IVERILOG) -o build/rtl/selftest_tb.vvp -s rx_digital_selftest_tb tests/logic/rx_digital_selftest_tb.sv rtl/*.sv
+	$(IVERILOG) -I tests/logic -o build/rtl/selftest_tb.vvp -s rx_digital_selftest_tb $(RTL) tests/logic/rx_digital_selftest_tb.sv
 	vvp -n build/rtl/selftest_tb.vvp > build/rtl/selftest.log; status=$$?; cat build/rtl/selftest.log; \
 	  test $$status -eq 0 && grep -qx 'selftest_failures = 0' build/rtl/selftest.log
 

@@ -1,9 +1,11 @@
 Receive lane datasheet
 ======================
 
-The lane receives 2 Gb/s NRZ data from a 12 cm board trace with 14 dB of loss at 1 GHz and delivers four
-deserialised slicer streams at 250 MHz to the lane logic. It runs from one 1.2 V supply on ``sg13_lv``
-devices of IHP SG13G2.
+The lane receives 2 Gb/s NRZ data from a 12 cm board trace with 14 dB of loss at 1 GHz and delivers
+16-bit words at 125 MHz. The analog part (``rx_lane``) deserialises four slicer streams to 250 MHz, and the
+lane logic (``rx_digital``) resolves the speculation, assembles the words, checks PRBS7 and holds the
+registers that the training firmware uses. It runs from one 1.2 V supply on ``sg13_lv`` devices of IHP
+SG13G2.
 
 Every figure below names the run that made it and whether it comes from the model or the schematic. No
 block is drawn yet, so no figure is extracted. Schematics are simulated with junction areas and estimated
@@ -76,19 +78,184 @@ ck250 load.
      - L - 1.5 ns
      - L - 2 ns
 
+Lane logic
+----------
+
+``rx_digital`` (``rtl/``, synthesisable SystemVerilog) runs on ck250 alone. It captures the demultiplexer
+words on the falling edge of ck250, because they change 0.4 to 0.8 ns after its rising edge, resolves the
+speculation over the eight bits of each cycle, and delivers 16-bit words at 125 MHz. It also holds the
+registers, the offset calibration and the PRBS7 checker, and drives the code pins of ``rx_lane``. The
+register bus is synchronous to ck250.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - ``ck250``
+     - in
+     - 1
+     - 250 MHz word clock from ``clk_div``
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, low active
+   * - ``demux``
+     - in
+     - 16
+     - words of the four slicer streams, stream s in bits 4s+3 to 4s, bit b of it is ``qb``
+   * - ``address``
+     - in
+     - 5
+     - register address
+   * - ``write_data``
+     - in
+     - 16
+     - data of a write
+   * - ``write``
+     - in
+     - 1
+     - write strobe, one cycle
+   * - ``read``
+     - in
+     - 1
+     - read strobe, one cycle; ``read_data`` is valid from the next rising edge and holds until the next read
+   * - ``read_data``
+     - out
+     - 16
+     - data of the last read
+   * - ``tap_dac``
+     - out
+     - 30
+     - tap k in bits 6k+5 to 6k: sign (high is negative) and 5-bit magnitude, to ``tks`` .. ``tkm0``
+   * - ``thr_dac``
+     - out
+     - 36
+     - slicer k in bits 9k+8 to 9k: sign and 8-bit magnitude, to ``rks`` .. ``rkm0``
+   * - ``delay_code``
+     - out
+     - 5
+     - delay-bias code to ``d4`` .. ``d0``
+   * - ``en_long``
+     - out
+     - 1
+     - held high; the short-channel mode is reserved
+   * - ``word``
+     - out
+     - 16
+     - resolved bits, ``word[0]`` the oldest
+   * - ``word_valid``
+     - out
+     - 1
+     - high for one ck250 cycle in two, when ``word`` holds 16 new bits
+
+Within one cycle the bits are taken in line order: odd q0, even q0, odd q1, even q1 and so on, where the
+even streams are slicers 0 and 1 and the odd streams slicers 2 and 3. Each bit is
+``d[n] = d[n-1] ? plus[n] : minus[n]``, with plus the +h1 slicer and minus the -h1 slicer of its phase.
+
+Registers
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Reset
+     - Contents
+   * - 0x00
+     - CONTROL
+     - 0
+     - bit 0 ``cal_start`` and bit 1 ``count_start`` (write 1 to start, self-clearing), bit 2 ``freeze`` (code
+       registers ignore writes while set), bit 3 ``short_channel`` (reserved, reads 0)
+   * - 0x01
+     - STATUS
+     - 0
+     - read only: 0 ``cal_busy``, 1 ``cal_done``, 2 ``cal_fail``, 3 ``cal_timeout``, 4 ``count_done``,
+       5 ``prbs_locked``, 6 ``clamped`` (a threshold was clamped in the last window)
+   * - 0x02 to 0x06
+     - TAP0 to TAP4
+     - TAP1 +24, others 0
+     - -31 to +31; a write is read as a 16-bit signed number and saturates, so -32 reads back -31
+   * - 0x07
+     - DELAY
+     - 16
+     - delay-bias code 0 to 31, writes saturate
+   * - 0x08 to 0x0B
+     - TRIM0 to TRIM3
+     - 0
+     - -64 to +63 threshold steps, written by calibration; bus writes saturate and are ignored while it runs
+   * - 0x0C
+     - H1
+     - 0
+     - 0 to 127 threshold steps, writes saturate
+   * - 0x0D
+     - SCAN
+     - 0
+     - -255 to +255 threshold steps added to all four thresholds, writes saturate
+   * - 0x0E
+     - ERRORS
+     - 0
+     - read only: error count of the last window, saturating at 0xFFFF
+   * - 0x0F
+     - WINDOW
+     - 127
+     - 16-bit words per count window, 1 to 65535 (a write of 0 gives 1)
+
+Reads of TAPn, TRIMn and SCAN are sign-extended. Unmapped addresses read 0. Threshold k gets
+``clamp(TRIMk + sign_k * H1 + SCAN, -255, +255)`` with sign +1 for slicers 0 and 2 and -1 for slicers 1
+and 3, and ``clamped`` records that any sum lay outside the range during the window. While calibration
+runs, the tap pins, H1 and SCAN are held at zero.
+
+A count window starts 8 cycles after ``count_start``, on a word boundary, and covers WINDOW words. The
+checker predicts every resolved bit from the two received bits seven and six before it
+(``x^7 + x^6 + 1``) and counts mismatches. A window reads 0xFFFF when the checker never saw 32 correct
+predictions in a row inside it (unlocked) or when it holds seven zeros in a row, which PRBS7 never does.
+A dead path therefore scores as the worst window, not as an open eye. A single wrong bit counts 3.
+
+Calibration trims the slicers one after another. Each step sets the trim, waits 4 cycles and takes the
+majority of 32 decisions of that slicer (a tie of 16 is taken again). The two ends of the range come
+first, and if they give the same majority the offset is out of reach, ``cal_fail`` is set and the trim
+stays at that end. Otherwise a successive approximation over the 7-bit trim follows. The nominal run is
+432 cycles, and a run that reaches 1728 cycles ends with ``cal_timeout``.
+
+Training firmware
+-----------------
+
+The firmware (``firmware/train.c``) touches the lane only through ``read(address)`` and
+``write(address, data)``. It reads the current codes, starts calibration and polls STATUS at most 4096
+times. It then searches H1, TAP1, TAP0, TAP2, TAP3, TAP4, DELAY and H1 again, one register at a time. Each
+register is tried over its range at a coarse step (8 for H1, 4 for the taps and DELAY), then code by code
+around the best. Every candidate is scored by a threshold scan: SCAN takes 31 points from -240 to +240,
+and the two edges of the widest run of error-free, unclamped windows are refined to one step by
+bisection. The score is the width of that run, or minus the least error count where no window is
+error-free, and ties keep the current code. At the end it writes the best codes, sets SCAN to the centre
+of the winning run and keeps it there, and checks that every threshold has 40 steps of room on each side.
+It then sets ``freeze`` and returns the codes with a status: trained, ``cal_fail``, ``cal_timeout``,
+``trim_range`` (no room around a threshold) or ``no_count`` (a window that never ended).
+
+The benches run the firmware on the model's bit-level mode at each corner, and the lane uses the codes
+that it finds there. The model picks the sampling phase at the reset codes, the firmware trains, and
+where the phase at the trained codes has moved by more than 25 ps the firmware trains once more from
+them.
+
 Results
 -------
 
-Every figure in this section comes from the ``signoff run`` of commit ee9e771 (2026-12-19), schematic with
-junction areas and estimated wire loads, unless its row says otherwise. The corners are tt (1.2 V, 27 C),
-slow (ss, 1.14 V, 100 C, resistors and capacitors at their worst case) and fast (ff, 1.26 V, -20 C).
+Every lane and block figure in this section comes from one ``python3 -m rxlane.bench lane --local CORNER``
+run at each corner on commit fecb279 (2026-12-20), schematic with junction areas and estimated wire loads,
+unless its row says otherwise. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 100 C, resistors and
+capacitors at their worst case) and fast (ff, 1.26 V, -20 C).
 
 Lane
 ~~~~
 
 The transistor lane carries 16 bits of lead-in, 127 PRBS7 bits and 12 bits of flush from a 50 ohm
 transmitter (0.9 Vppd EMF, 60 ps edges) through the 14 dB channel, with 200 fF at each end beside the kit's
-ESD diodes. The codes and the phase come from the first-cut model at the same corner.
+ESD diodes. The codes are those that the firmware found on the model's bit-level mode at the same corner,
+with 1.5 mV rms of seeded noise on the model's samples, and the phase is the model's.
 
 .. list-table::
    :header-rows: 1
@@ -102,43 +269,162 @@ ESD diodes. The codes and the phase come from the first-cut model at the same co
      - 0
      - 0
    * - TIA eye against +-h1, mVppd (lane, schematic)
-     - 95.1
-     - 78.4
-     - 92.1
+     - 143.8
+     - 74.4
+     - 148.6
+   * - eye after a one against +h1, and after a zero against -h1, mVppd (lane, schematic)
+     - 151.9, 143.8
+     - 85.0, 74.4
+     - 148.6, 152.7
    * - noiseless eye on the same bits and phase, mVppd (model)
-     - 121.5
-     - 108.0
-     - 130.7
-   * - model against transistors, % (missed, limit 20)
-     - 27.7
-     - 37.8
-     - 41.9
+     - 168.8
+     - 110.0
+     - 178.0
+   * - model against transistors, % (limit 20, missed at slow)
+     - 17.4
+     - 47.8
+     - 19.8
    * - energy, pJ/bit, clock buffers included (lane, schematic)
      - 14.4
-     - 11.4
+     - 11.7
      - 15.8
-   * - trained taps 0 to 4 (model)
-     - -7, +24, +2, 0, -7
-     - -8, +26, +1, -10, 0
-     - -4, +25, +1, 0, -8
-   * - trained delay code and cell delay, ps (model and blocks)
-     - 10, 318
-     - 6, 424
-     - 8, 301
-   * - h1, threshold steps (model)
-     - 22
-     - 17
-     - 26
-   * - sampling phase after the bit's transmit edge, ps (model)
-     - 1626
-     - 1741
-     - 1552
+   * - trained taps 0 to 4 (firmware on the model)
+     - -8, +31, -5, -1, -8
+     - -8, +26, 0, -9, 0
+     - -9, +31, -4, -3, -6
+   * - trained delay code, and the four cells' delay there, ps (firmware, blocks)
+     - 10, 318.1 to 318.8
+     - 7, 406.0 to 411.3
+     - 8, 297.5 to 301.8
+   * - group-delay ripple at the trained code, % (blocks)
+     - 9.2
+     - 18.6
+     - 8.0
+   * - h1, SCAN and trims 0 to 3, threshold steps (firmware on the model)
+     - 23, 0, 0 0 0 0
+     - 16, 0, -1 -1 -1 -1
+     - 24, 0, 0 0 0 0
+   * - sampling phase after the bit's transmit edge, ps (model, picked again after training)
+     - 1591
+     - 1715
+     - 1550
+   * - eye height at an estimated 1e-12, mVppd (model, 1.5 mV rms noise, 8 ps rms jitter; limit 25)
+     - 136.8
+     - 83.0
+     - 147.7
+   * - eye width at an estimated 1e-12, UI (model, same assumptions; stretch limit 0.45)
+     - 0.76
+     - 0.68
+     - 0.76
 
-The model's delay search settles on codes well above 250 ps at every corner, because a wider tap spacing
-opens the composed eye further on this channel. The delay rows are read at the code nearest 250 ps, as the
-plan sets. A sweep of the sampling phase at tt (``make phase-sweep``, recorded in
-``doc/records/phase_sweep_tt.txt``) found the lane error-free from -100 to +100 ps around the model's
-phase, with the widest TIA eye 25 ps after it.
+Training retrained once at every corner, because the phase at the trained codes moved by more than 25 ps
+from the phase at the reset codes. SCAN came back to 0 at every corner, because the model's two
+conditional eyes sit symmetric about zero. The transistor lane's eyes after a one and after a zero differ
+by 8 mV at tt, 11 mV at slow and 4 mV at fast, an asymmetry that the model does not have, so the scan on
+the model has nothing to centre there. The centring itself is shown by the logic bench's ``path_offset``
+case below.
+
+The firmware settles on delay codes well above 250 ps (318 ps at tt, 406 to 411 ps at slow, 298 to 302 ps
+at fast). The training trace below shows the score against DELAY with its peak at code 10 at tt and a slow
+fall on either side. A wider tap spacing lets the four post-cursor taps reach further into the channel's
+long tail, which the 14 dB trace spreads over about 2 ns, so the eye opens further than at T/2. The delay
+rows of the specification are read at the code nearest 250 ps, as the plan sets, and the cells hold them
+there. At the trained code the ripple is 18.6% at slow, where the cells run at their lowest current.
+
+.. image:: plots/training_tt.png
+
+The model's bathtub at tt, at the trained codes, gives the width at 1e-12:
+
+.. image:: plots/bathtub_tt.png
+
+Slicer offset
+~~~~~~~~~~~~~
+
+The offset bench (``benches/offset.sp``) holds one slicer with its threshold DAC, biased from
+``bias_gen``, clocked at 1 GHz through ``clk_buf`` from a 50 ohm source, with its input at the TIA's output
+common mode (0.629 V) through the TIA's output resistance (263 ohm a side) and its output loaded like the
+retiming flip-flop's first stage. In one run, on the transistors of one mismatch sample, it finds the raw
+offset by bisection on the input, trims it with the calibration's own search (the two ends, then seven
+steps of successive approximation, each the majority of 32 decisions), and finds the residual offset the
+same way. The transient is noiseless, so the 32 decisions agree unless the slicer sits within its own
+resolution.
+
+Figures from ``signoff sim signoff/rxlane.toml offset --corner tt --samples 20`` on commit fecb279
+(schematic, the kit's mismatch models, signoff's fixed seeds):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst of 20 samples
+     - Spread
+     - Specification
+   * - raw offset, mV
+     - 29.5
+     - sigma 8.3
+     - printed
+   * - offset after trim, mV
+     - 1.09
+     - 0.03 to 1.09
+     - at most 10
+   * - trim code
+     - -31
+     - -31 to +22
+     - within -64 to +63
+
+No sample was out of the trim range. The trim lands on the highest code whose decisions are still 1, so
+the residual stays below one threshold step (about 1 mV). One sample takes about 112 CPU seconds, three
+quarters of it in the nine 33 ns calibration transients.
+
+Lane logic and firmware
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench (``python3 -m rxlane.logic_bench``, run on commit fecb279, RTL on Verilator through cocotb
+and the reset test on Icarus) drives the RTL's register bus from the firmware and its demultiplexer
+input, every ck250 cycle, from the model's bit-level lane at the codes that the RTL outputs. The lane is
+the stored tt block set (``tests/cases/lane_data_tt.npz``). Every case passed: 0 failures, the calibration
+failure flagged, and no unknown output after reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it checks
+     - Where it runs
+   * - ``train_rtl``
+     - calibration and the H1 and TAP1 searches (51 of 179 candidates, 489,187 cycles) give the same trims,
+       codes and candidate scores as the firmware on the model alone, and a frozen window is error-free
+     - RTL, noiseless lane (a noiseless, periodic lane with WINDOW 127 gives counts that do not depend on
+       where a window starts); the firmware stops after the TAP1 search (``--stop-after TAP1``), because the
+       whole search, about 1.7 million cycles, does not fit in the bench's five CPU minutes
+   * - ``cal_fail``
+     - an offset of 120 mV on slicer 2 sets ``cal_fail`` and the firmware reports it
+     - RTL
+   * - ``cal_timeout``
+     - a slicer whose decisions alternate ties every step, and calibration ends with ``cal_timeout`` after
+       1728 cycles; the firmware returns within its poll bound
+     - RTL
+   * - ``quiet_input``
+     - every tap at zero reads ERRORS 0xFFFF
+     - RTL
+   * - ``tap_saturation``
+     - TAP writes of +-32 and +-100 read back and drive +-31; TRIM0 50, H1 60 and SCAN past the clamp set
+       ``clamped``
+     - RTL
+   * - ``path_offset``
+     - 50 mV at the tap inputs (33 mV at the TIA output at the trained taps) moves SCAN by 32 steps against
+       34 expected, and the frozen window is error-free
+     - model alone, 1.5 mV rms noise
+   * - ``phase``
+     - training from the reset codes at the model's phase and 100 ps after it, each with an error-free
+       frozen window
+     - model alone, 1.5 mV rms noise
+   * - ``word_output``
+     - 1600 bits come out on ``word`` in order at 125 MHz and match PRBS7
+     - RTL
+
+The Yosys synthesis check maps the logic to 2109 generic cells, 368 of them flip-flops. Timing through the
+kit's flow comes later.
 
 Blocks
 ~~~~~~
@@ -268,6 +554,6 @@ run at slow, schematic), below the 150 ps that the plan asks.
 Not built yet
 ~~~~~~~~~~~~~
 
-The logic, the firmware, the model's statistical eye and bit-level mode, the offset bench, the 18 dB lane,
-the drawn summing node, the flow, the short-channel mode and the four planted faults are not built yet. They
-stand in ``signoff/pending`` with the rows that they will carry.
+The 18 dB lane, the drawn summing node, the flow, the short-channel mode and three of the four planted
+faults (two in circuits, one in the layout) are not built yet. They stand in ``signoff/pending`` with the
+rows that they will carry.

@@ -24,7 +24,9 @@ static void fail(const char *format, ...)
 
 static void usage(const char *problem)
 {
-    fail("%s\nusage: rxfw [--window N] [--trace]   (N from 1 to 65535, default 127)", problem);
+    fail("%s\nusage: rxfw [--window N] [--stop-after REGISTER] [--trace]\n"
+         "  N from 1 to 65535, default 127; REGISTER one of H1, TAP0 to TAP4, DELAY",
+         problem);
 }
 
 /* one answer line without its newline */
@@ -90,6 +92,7 @@ static unsigned parse_window(const char *text)
 int main(int argc, char **argv)
 {
     unsigned window = 127;
+    int stop_after = -1;
     bool tracing = false;
 
     for (int index = 1; index < argc; index++) {
@@ -97,6 +100,12 @@ int main(int argc, char **argv)
             if (index + 1 >= argc)
                 usage("--window needs a value");
             window = parse_window(argv[++index]);
+        } else if (strcmp(argv[index], "--stop-after") == 0) {
+            if (index + 1 >= argc)
+                usage("--stop-after needs a register");
+            stop_after = train_search_address(argv[++index]);
+            if (stop_after < 0)
+                usage("--stop-after takes H1, TAP0 to TAP4 or DELAY");
         } else if (strcmp(argv[index], "--trace") == 0) {
             tracing = true;
         } else {
@@ -108,7 +117,7 @@ int main(int argc, char **argv)
 
     const struct lane_bus bus = {host_read, host_write, NULL};
     const struct train_trace trace = {print_trace, NULL};
-    struct train_result result = train_lane(&bus, window, tracing ? &trace : NULL);
+    struct train_result result = train_lane(&bus, window, stop_after, tracing ? &trace : NULL);
 
     printf("done %s", train_status_name(result.status));
     for (int tap = 0; tap < TAP_COUNT; tap++)

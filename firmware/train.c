@@ -2,6 +2,7 @@
 
 #include <stdbool.h>
 #include <stddef.h>
+#include <string.h>
 
 #define POLL_LIMIT 4096
 #define SCAN_FIRST (-240)
@@ -247,11 +248,22 @@ const char *train_status_name(enum train_status status)
         return "trim_range";
     case TRAIN_NO_COUNT:
         return "no_count";
+    case TRAIN_STOPPED:
+        return "stopped";
     }
     return "unknown";
 }
 
-struct train_result train_lane(const struct lane_bus *bus, unsigned window, const struct train_trace *trace)
+int train_search_address(const char *name)
+{
+    for (int search = 0; search < RANGE_COUNT; search++)
+        if (strcmp(ranges[search].name, name) == 0)
+            return (int)ranges[search].address;
+    return -1;
+}
+
+struct train_result train_lane(const struct lane_bus *bus, unsigned window, int stop_after,
+                               const struct train_trace *trace)
 {
     const struct trainer trainer = {bus, trace};
     struct train_result result = {0};
@@ -286,6 +298,12 @@ struct train_result train_lane(const struct lane_bus *bus, unsigned window, cons
         int search = search_order[index];
         if (!search_register(&trainer, &ranges[search], code_of(&result, search))) {
             result.status = TRAIN_NO_COUNT;
+            read_trims(&trainer, &result);
+            return result;
+        }
+        /* SCAN keeps its last trial and the codes stay unfrozen. */
+        if ((int)ranges[search].address == stop_after) {
+            result.status = TRAIN_STOPPED;
             read_trims(&trainer, &result);
             return result;
         }

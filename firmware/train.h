@@ -54,6 +54,7 @@ enum train_status {
     TRAIN_CAL_TIMEOUT,
     TRAIN_TRIM_RANGE,
     TRAIN_NO_COUNT,
+    TRAIN_STOPPED,
 };
 
 struct train_result {
@@ -68,7 +69,12 @@ struct train_result {
 
 const char *train_status_name(enum train_status status);
 
-/* trace may be NULL */
-struct train_result train_lane(const struct lane_bus *bus, unsigned window, const struct train_trace *trace);
+/* address of a searched register (H1, TAP0..TAP4, DELAY) by name, or -1 for any other name */
+int train_search_address(const char *name);
+
+/* Training ends after the first search pass over the register at stop_after, or runs whole for -1.
+   trace may be NULL. */
+struct train_result train_lane(const struct lane_bus *bus, unsigned window, int stop_after,
+                               const struct train_trace *trace);
 
 #endif

@@ -35,15 +35,7 @@ module rx_registers #(
     output logic [15:0] window_words
 );
 
-  localparam logic [4:0] CONTROL = 5'h00;
-  localparam logic [4:0] STATUS = 5'h01;
-  localparam logic [4:0] TAP0 = 5'h02;
-  localparam logic [4:0] DELAY = 5'h07;
-  localparam logic [4:0] TRIM0 = 5'h08;
-  localparam logic [4:0] H1 = 5'h0C;
-  localparam logic [4:0] SCAN = 5'h0D;
-  localparam logic [4:0] ERRORS = 5'h0E;
-  localparam logic [4:0] WINDOW = 5'h0F;
+  import rx_map_pkg::*;
 
   function automatic logic signed [15:0] limit(input logic signed [15:0] value,
                                                input logic signed [15:0] low,
@@ -63,8 +55,8 @@ module rx_registers #(
   logic [6:0] h1_saturated;
   logic [8:0] scan_saturated;
 
-  assign cal_start   = write && address == CONTROL && write_data[0];
-  assign count_start = write && address == CONTROL && write_data[1];
+  assign cal_start   = write && address == CONTROL && write_data[CAL_START];
+  assign count_start = write && address == CONTROL && write_data[COUNT_START];
   assign code_write  = write && !freeze;
 
   // saturated write values
@@ -78,10 +70,15 @@ module rx_registers #(
   always_comb begin
     register_value = '0;
     case (address)
-      CONTROL: register_value = {13'd0, freeze, 2'd0};
+      CONTROL: register_value[FREEZE] = freeze;
       STATUS: begin
-        register_value = {9'd0, window_clamped, prbs_locked, count_done,
-                          cal_timeout, cal_fail, cal_done, cal_busy};
+        register_value[CAL_BUSY]    = cal_busy;
+        register_value[CAL_DONE]    = cal_done;
+        register_value[CAL_FAIL]    = cal_fail;
+        register_value[CAL_TIMEOUT] = cal_timeout;
+        register_value[COUNT_DONE]  = count_done;
+        register_value[PRBS_LOCKED] = prbs_locked;
+        register_value[CLAMPED]     = window_clamped;
       end
       DELAY: register_value = {11'd0, delay};
       H1: register_value = {9'd0, h1};
@@ -114,7 +111,7 @@ module rx_registers #(
       scan         <= '0;
       window_words <= 16'd127;
     end else begin
-      if (write && address == CONTROL) freeze <= write_data[2];
+      if (write && address == CONTROL) freeze <= write_data[FREEZE];
       if (write && address == WINDOW) window_words <= write_data == '0 ? 16'd1 : write_data;
 
       if (code_write) begin

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PROGRAM = ROOT / "build" / "firmware" / "rxfw"
 STATUSES = ("trained", "cal_fail", "cal_timeout", "trim_range", "no_count")
+STOPPED = "stopped"
 ADDRESS_LIMIT = 0x1F
 MAX_ACCESSES = 5_000_000
 
@@ -34,12 +35,20 @@ class FirmwareResult:
 
 
 def run_firmware(bus, window: int = 127, trace: bool = False, program=None,
-                 max_accesses: int = MAX_ACCESSES) -> FirmwareResult:
-    """Train through bus.read(address) and bus.write(address, data), data as the raw 16-bit word."""
+                 max_accesses: int = MAX_ACCESSES, stop_after: str | None = None) -> FirmwareResult:
+    """Train through bus.read(address) and bus.write(address, data), data as the raw 16-bit word.
+
+    With stop_after (H1, TAP0 to TAP4 or DELAY) the firmware ends after its first search of that
+    register, with the status "stopped".
+    """
     program = PROGRAM if program is None else Path(program)
     if not program.is_file():
         raise RuntimeError(f"firmware program {program} is missing: run `make firmware`")
-    command = [str(program), "--window", str(window)] + (["--trace"] if trace else [])
+    command = [str(program), "--window", str(window)]
+    if stop_after is not None:
+        command += ["--stop-after", stop_after]
+    if trace:
+        command.append("--trace")
 
     with tempfile.TemporaryFile(mode="w+") as messages:
         process = subprocess.Popen(command, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -57,7 +66,7 @@ def run_firmware(bus, window: int = 127, trace: bool = False, program=None,
                     stream.close()
         if returncode != 0:
             raise RuntimeError(f"firmware exited with {returncode}: {_text(messages)}")
-        result = _parse_done(done, accesses)
+        result = _parse_done(done, accesses, stopping=stop_after is not None)
         _parse_trace(_text(messages), result, trace)
     return result
 
@@ -109,9 +118,11 @@ def _address(text: str, line: str) -> int:
     return address
 
 
-def _parse_done(line: str, accesses: int) -> FirmwareResult:
+def _parse_done(line: str, accesses: int, stopping: bool = False) -> FirmwareResult:
+    """The done line; the status "stopped" is taken only from a run with a stop register."""
     match = DONE_LINE.fullmatch(line)
-    if not match or match[1] not in STATUSES:
+    statuses = STATUSES + (STOPPED,) if stopping else STATUSES
+    if not match or match[1] not in statuses:
         raise RuntimeError(f"malformed done line {line!r}")
     codes = [int(value) for value in match[2].split()]
     return FirmwareResult(status=match[1], taps=codes[0:5], delay=codes[5], h1=codes[6], scan=codes[7],

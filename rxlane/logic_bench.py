@@ -58,7 +58,8 @@ def command(arguments, log: Path, what: str) -> str:
 
 
 def rtl_sources() -> list[Path]:
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    """The logic's files with the packages first, as Verilator and Icarus need a package before its import."""
+    sources = sorted((ROOT / "rtl").glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name))
     if not sources:
         raise BenchError("no RTL in rtl/")
     return sources
@@ -76,7 +77,8 @@ def unknown_outputs(text: str) -> int:
 
 def reset_test(folder: Path) -> int:
     program = folder / "reset_tb.vvp"
-    command(["iverilog", "-g2012", "-s", RESET_TOP, "-o", str(program), *map(str, rtl_sources()), str(RESET_TEST)],
+    command(["iverilog", "-g2012", "-I", str(RESET_TEST.parent), "-s", RESET_TOP, "-o", str(program),
+             *map(str, rtl_sources()), str(RESET_TEST)],
             folder / "reset_build.log", "reset test build")
     return unknown_outputs(command(["vvp", "-n", str(program)], folder / "reset_test.log", "reset test"))
 

@@ -359,6 +359,44 @@ def test_trim_room_around_each_threshold(program, trims, centre, status):
     assert lane.accesses[-1] == ("w", CONTROL, FREEZE)
 
 
+# stop after a register
+
+@pytest.mark.parametrize("name", ["H1", "TAP1", "TAP0", "TAP2", "TAP3", "TAP4", "DELAY"])
+def test_stop_after_ends_with_that_registers_first_pass(trained, program, name):
+    _, whole = trained
+    lane = FakeLane(lambda codes: eye_around(0, 150 - penalty(codes)), trims=(5, -7, 2, 0))
+    result = firmware.run_firmware(lane, trace=True, program=program, stop_after=name)
+    passes = SEARCH_ORDER[:SEARCH_ORDER.index(name) + 1]
+    assert result.status == "stopped"
+    assert registers_in_order(result.trace) == passes
+    assert result.trace == whole.trace[:len(result.trace)]
+    last = len(passes) - 1
+    assert candidates(result.trace, last) == candidates(whole.trace, last)
+    assert result.scan_centre is None
+
+    taps = [BEST_TAPS[k] if f"TAP{k}" in passes else RESET_TAPS[k] for k in range(5)]
+    delay = BEST_DELAY if "DELAY" in passes else 16
+    assert (result.taps, result.delay, result.h1, result.scan) == (taps, delay, BEST_H1, 0)
+    assert result.trims == [5, -7, 2, 0]
+    assert (lane.taps, lane.delay, lane.h1) == (taps, delay, BEST_H1)
+    assert not lane.frozen
+
+
+def test_stop_after_writes_the_best_code_then_reads_the_trims(program):
+    lane = FakeLane(lambda codes: eye_around(0, 150 - penalty(codes)), trims=(5, -7, 2, 0))
+    result = firmware.run_firmware(lane, program=program, stop_after="TAP1")
+    assert result.status == "stopped"
+    assert lane.accesses[-5:] == [("w", TAP0 + 1, 20)] + [("r", TRIM0 + k, None) for k in range(4)]
+    assert ("w", CONTROL, FREEZE) not in lane.accesses
+
+
+def test_stop_after_keeps_a_calibration_failure(program):
+    lane = FakeLane(lambda codes: (-60, 60), calibration="fail")
+    result = firmware.run_firmware(lane, program=program, stop_after="H1")
+    assert result.status == "cal_fail"
+    assert lane.windows == 0
+
+
 # calibration and count failures
 
 @pytest.mark.parametrize("calibration, status", [
@@ -404,7 +442,8 @@ def test_request_lines(program):
 
 
 @pytest.mark.parametrize("options", [["--window", "0"], ["--window", "65536"], ["--window", "12x"], ["--window"],
-                                     ["--fast"]])
+                                     ["--fast"], ["--stop-after", "TAP5"], ["--stop-after", "SCAN"],
+                                     ["--stop-after", "h1"], ["--stop-after"]])
 def test_bad_options_exit_2(program, options):
     run = start(program, *options, answers="0\n" * 8)
     assert run.returncode == 2
@@ -464,6 +503,22 @@ def test_runner_answers_and_parses(tmp_path):
 def test_runner_rejects_bad_programs(tmp_path, body, message):
     with pytest.raises(RuntimeError, match=message):
         firmware.run_firmware(RecordingBus(), program=script(tmp_path, body))
+
+
+STOPPED = "echo 'done stopped 0 20 0 0 0 16 37 0 5 -7 2 0'\n"
+
+
+def test_runner_takes_stopped_only_with_a_stop_register(tmp_path):
+    program = script(tmp_path, '[ "$3 $4" = "--stop-after TAP1" ] || exit 5\n' + STOPPED)
+    result = firmware.run_firmware(RecordingBus(), program=program, stop_after="TAP1")
+    assert (result.status, result.taps, result.h1, result.trims) == ("stopped", [0, 20, 0, 0, 0], 37, [5, -7, 2, 0])
+    with pytest.raises(RuntimeError, match="malformed done"):
+        firmware.run_firmware(RecordingBus(), program=script(tmp_path, STOPPED))
+
+
+def test_runner_reports_a_bad_stop_register(program):
+    with pytest.raises(RuntimeError, match="exit 2.*--stop-after takes"):
+        firmware.run_firmware(RecordingBus(), program=program, stop_after="TAP5")
 
 
 def test_runner_rejects_a_read_outside_16_bits(tmp_path):

@@ -47,7 +47,7 @@ FAIL_SLICER = 2
 ALTERNATING_SLICER = 1
 TAP_WRITES = ((32, 31), (-32, -31), (100, 31), (-100, -31))
 WORD_CYCLES = 200
-SEARCH_STOP = TAP0
+SEARCH_STOP = "TAP1"
 
 
 class CaseFailure(Exception):
@@ -221,8 +221,8 @@ class Harness:
         status = await self.wait_status(COUNT_DONE)
         return status, await self.read(ERRORS)
 
-    async def train(self, program: Path, trace_path: Path, stop_address: int | None = None) -> "FirmwareRun":
-        run = FirmwareRun(program, trace_path, stop_address)
+    async def train(self, program: Path, trace_path: Path, stop_after: str | None = None) -> "FirmwareRun":
+        run = FirmwareRun(program, trace_path, stop_after)
         self.firmware = run
         await run.finished.wait()
         self._raise()
@@ -233,18 +233,17 @@ class Harness:
 class FirmwareRun:
     """The firmware's host program, its accesses served by the harness one per cycle.
 
-    With stop_address, the program is ended at its first write to that register after the
-    calibration start, as the host program has no option to stop after a given search.
+    With stop_after, the program ends by its own option after its first search of that register.
     """
 
-    def __init__(self, program: Path, trace_path: Path, stop_address: int | None = None):
+    def __init__(self, program: Path, trace_path: Path, stop_after: str | None = None):
+        command = [str(program), "--window", str(WINDOW_WORDS), "--trace"]
+        if stop_after is not None:
+            command += ["--stop-after", stop_after]
         self.messages = open(trace_path, "w+")
-        self.process = subprocess.Popen([str(program), "--window", str(WINDOW_WORDS), "--trace"],
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=self.messages,
-                                        text=True, bufsize=1)
-        self.stop_address = stop_address
-        self.calibrating = False
-        self.stopped = False
+        self.process = subprocess.Popen(command, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=self.messages, text=True, bufsize=1)
+        self.stop_after = stop_after
         self.accesses = []
         self.start_cycle = None
         self.cycles = None
@@ -264,7 +263,7 @@ class FirmwareRun:
 
         line = self.process.stdout.readline().rstrip("\n")
         if line.startswith("done"):
-            self.result = firmware._parse_done(line, len(self.accesses))
+            self.result = firmware._parse_done(line, len(self.accesses), stopping=self.stop_after is not None)
             return self._finish(cycle)
         check(len(self.accesses) < FIRMWARE_ACCESSES, f"firmware made more than {FIRMWARE_ACCESSES} accesses")
         if match := firmware.READ_LINE.fullmatch(line):
@@ -274,12 +273,6 @@ class FirmwareRun:
         else:
             raise RuntimeError(f"malformed firmware line {line!r}")
         check(access.address <= 0x1F, f"firmware addressed {access.address:#x}")
-
-        if access.write and access.address == CONTROL and access.data & CAL_START:
-            self.calibrating = True
-        if access.write and self.calibrating and access.address == self.stop_address:
-            self.stopped = True
-            return self._finish(cycle)
         self.accesses.append(access)
         return access
 
@@ -290,8 +283,6 @@ class FirmwareRun:
 
     def close(self) -> None:
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        if self.stopped:
-            self.process.kill()
         self.process.stdin.close()
         code = self.process.wait()
         self.process.stdout.close()
@@ -299,14 +290,6 @@ class FirmwareRun:
         self.messages.seek(0)
         text = self.messages.read().strip()
         self.messages.close()
-        if self.stopped:
-            # The program waits for the answer to its write, so every trace line is complete.
-            for line in text.splitlines():
-                match = firmware.TRACE_LINE.fullmatch(line)
-                if not match:
-                    raise RuntimeError(f"unexpected firmware message {line!r}")
-                self.trace.append((match[1], int(match[2]), int(match[3])))
-            return
         if code != 0:
             raise RuntimeError(f"firmware exited with {code}: {text}")
         firmware._parse_trace(text, self.result, True)
@@ -331,29 +314,6 @@ RESULTS = RUN_DIR / "cases.json"
 _reference = {}
 
 
-class StopAtWrite(Exception):
-    pass
-
-
-class StoppingBus:
-    """A register block whose firmware run ends at its first write of one register after the calibration start."""
-
-    def __init__(self, block: RegisterBlock, stop_address: int):
-        self.block = block
-        self.stop_address = stop_address
-        self.calibrating = False
-
-    def read(self, address: int) -> int:
-        return self.block.read(address)
-
-    def write(self, address: int, data: int) -> None:
-        if address == CONTROL and data & CAL_START:
-            self.calibrating = True
-        if self.calibrating and address == self.stop_address:
-            raise StopAtWrite
-        self.block.write(address, data)
-
-
 def lane(**options) -> BitLane:
     # Noiseless: a periodic lane with WINDOW = 127 words gives window figures that don't depend on
     # the bit a window starts at, and the logic and the model alone start their windows at
@@ -368,14 +328,13 @@ def reference() -> firmware.FirmwareResult:
     return _reference["result"]
 
 
-def stopped_reference(stop_address: int) -> dict:
-    """The codes that the model alone holds when the firmware first writes stop_address after calibrating."""
+def stopped_reference(stop_after: str) -> dict:
+    """The codes that the model alone holds when the firmware stops after its first search of stop_after."""
     block = RegisterBlock(lane())
-    try:
-        firmware.run_firmware(StoppingBus(block, stop_address), program=PROGRAM)
-    except StopAtWrite:
-        return held_codes([block.read(address) for address in CODE_REGISTERS])
-    raise CaseFailure(f"firmware on the model never wrote register {stop_address:#04x}")
+    result = firmware.run_firmware(block, program=PROGRAM, stop_after=stop_after)
+    check(result.status == "stopped", f"firmware on the model ended {result.status} before the end of the "
+          f"{stop_after} search")
+    return held_codes([block.read(address) for address in CODE_REGISTERS])
 
 
 def held_codes(values: list[int]) -> dict:
@@ -429,13 +388,14 @@ async def train_rtl(dut):
     harness = Harness(dut, lane())
     await harness.start()
     run = await harness.train(PROGRAM, RUN_DIR / "train_rtl_trace.txt", SEARCH_STOP)
-    check(run.stopped, f"firmware on the logic ended {run.result and run.result.status} before the TAP0 search")
+    check(run.result.status == "stopped",
+          f"firmware on the logic ended {run.result.status} before the end of the {SEARCH_STOP} search")
     expected = reference()
     check(expected.status == "trained", f"firmware on the model ended {expected.status}")
 
     held = await read_codes(harness)
     model_held = stopped_reference(SEARCH_STOP)
-    check(held == model_held, f"at the TAP0 search the logic holds {held}, the model {model_held}")
+    check(held == model_held, f"after the {SEARCH_STOP} search the logic holds {held}, the model {model_held}")
     searched = {name for name, _, _ in run.trace}
     check({"H1", "TAP1"} <= searched, f"the logic's trace holds only {sorted(searched)}")
     if run.trace != expected.trace[:len(run.trace)]:
@@ -455,8 +415,8 @@ async def train_rtl(dut):
             f"the H1 and TAP1 searches through the logic ({len(run.trace)} of {len(expected.trace)} "
             f"candidates, {run.cycles} cycles, {run.cpu:.0f} s CPU), because the whole search, about "
             f"{run.cycles / share / 1e6:.1f} million cycles and {run.cpu / share:.0f} s CPU, does not fit "
-            f"in the bench's 5 CPU minutes with the rest; the host program has no option to stop after a "
-            f"register, so the bench ends it at its first TAP0 write; trims {held['trims']}, "
+            f"in the bench's 5 CPU minutes with the rest; the firmware stops after the {SEARCH_STOP} search "
+            f"by its own --stop-after option; trims {held['trims']}, "
             f"h1 {held['h1']}, tap1 {held['taps'][1]} and every candidate's score equal to the model's; "
             f"frozen window at the model's final codes ({codes_text(expected)}) 0 errors")
 

@@ -3,45 +3,13 @@
 
 module rx_digital_reset_tb;
 
-  localparam real PERIOD = 4.0;
+  import rx_map_pkg::*;
+
   localparam real DEMUX_DELAY = 0.6;
   localparam int RESET_CYCLES = 5;
   localparam int CHECK_CYCLES = 3200;
 
-  logic        ck250 = 1'b0;
-  logic        rst_n = 1'b0;
-  logic [15:0] demux = '0;
-  logic [4:0]  address = '0;
-  logic [15:0] write_data = '0;
-  logic        write = 1'b0;
-  logic        read = 1'b0;
-
-  logic [15:0] read_data;
-  logic [29:0] tap_dac;
-  logic [35:0] thr_dac;
-  logic [4:0]  delay_code;
-  logic        en_long;
-  logic [15:0] word;
-  logic        word_valid;
-
-  rx_digital dut (
-      .ck250,
-      .rst_n,
-      .demux,
-      .address,
-      .write_data,
-      .write,
-      .read,
-      .read_data,
-      .tap_dac,
-      .thr_dac,
-      .delay_code,
-      .en_long,
-      .word,
-      .word_valid
-  );
-
-  always #(PERIOD / 2) ck250 = !ck250;
+`include "rx_digital_harness.svh"
 
   // PRBS7 on every slicer of a phase, eight line bits a cycle
   logic [6:0] prbs = 7'h7F;
@@ -56,23 +24,6 @@ module rx_digital_reset_tb;
     end
     demux <= #(DEMUX_DELAY) next;
   end
-
-  task automatic bus_write(input logic [4:0] where, input logic [15:0] data);
-    @(posedge ck250);
-    #1 address = where;
-    write_data = data;
-    write = 1'b1;
-    @(posedge ck250);
-    #1 write = 1'b0;
-  endtask
-
-  task automatic bus_read(input logic [4:0] where);
-    @(posedge ck250);
-    #1 address = where;
-    read = 1'b1;
-    @(posedge ck250);
-    #1 read = 1'b0;
-  endtask
 
   // unknown outputs, one count per output and cycle
   int unknown_outputs = 0;
@@ -94,19 +45,20 @@ module rx_digital_reset_tb;
 
   // bus traffic after release
   initial begin
+    logic [15:0] value;
     wait (rst_n);
-    bus_write(5'h02, 16'hFFF0);
-    bus_write(5'h07, 16'd20);
-    bus_write(5'h0C, 16'd30);
-    bus_write(5'h0D, -16'sd12);
-    bus_write(5'h0F, 16'd8);
-    bus_read(5'h01);
-    bus_read(5'h03);
-    bus_write(5'h00, 16'h0001);
-    repeat (40) bus_read(5'h01);
-    bus_write(5'h00, 16'h0002);
-    repeat (40) bus_read(5'h0E);
-    bus_read(5'h1F);
+    bus_write(TAP0, 16'hFFF0);
+    bus_write(DELAY, 16'd20);
+    bus_write(H1, 16'd30);
+    bus_write(SCAN, -16'sd12);
+    bus_write(WINDOW, 16'd8);
+    bus_read(STATUS, value);
+    bus_read(TAP0 + 5'd1, value);
+    bus_write(CONTROL, 16'(1) << CAL_START);
+    repeat (40) bus_read(STATUS, value);
+    bus_write(CONTROL, 16'(1) << COUNT_START);
+    repeat (40) bus_read(ERRORS, value);
+    bus_read(5'h1F, value);
   end
 
 endmodule

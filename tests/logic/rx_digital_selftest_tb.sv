@@ -3,26 +3,9 @@
 
 module rx_digital_selftest_tb;
 
-  localparam real PERIOD = 4.0;
+  import rx_map_pkg::*;
+
   localparam int POLL_LIMIT = 4096;
-
-  localparam logic [4:0] CONTROL = 5'h00;
-  localparam logic [4:0] STATUS = 5'h01;
-  localparam logic [4:0] TAP0 = 5'h02;
-  localparam logic [4:0] DELAY = 5'h07;
-  localparam logic [4:0] TRIM0 = 5'h08;
-  localparam logic [4:0] H1 = 5'h0C;
-  localparam logic [4:0] SCAN = 5'h0D;
-  localparam logic [4:0] ERRORS = 5'h0E;
-  localparam logic [4:0] WINDOW = 5'h0F;
-
-  localparam int CAL_BUSY = 0;
-  localparam int CAL_DONE = 1;
-  localparam int CAL_FAIL = 2;
-  localparam int CAL_TIMEOUT = 3;
-  localparam int COUNT_DONE = 4;
-  localparam int PRBS_LOCKED = 5;
-  localparam int CLAMPED = 6;
 
   typedef enum {
     PRBS,
@@ -30,40 +13,7 @@ module rx_digital_selftest_tb;
     SLICERS
   } source_t;
 
-  logic        ck250 = 1'b0;
-  logic        rst_n = 1'b0;
-  logic [15:0] demux = '0;
-  logic [4:0]  address = '0;
-  logic [15:0] write_data = '0;
-  logic        write = 1'b0;
-  logic        read = 1'b0;
-
-  logic [15:0] read_data;
-  logic [29:0] tap_dac;
-  logic [35:0] thr_dac;
-  logic [4:0]  delay_code;
-  logic        en_long;
-  logic [15:0] word;
-  logic        word_valid;
-
-  rx_digital dut (
-      .ck250,
-      .rst_n,
-      .demux,
-      .address,
-      .write_data,
-      .write,
-      .read,
-      .read_data,
-      .tap_dac,
-      .thr_dac,
-      .delay_code,
-      .en_long,
-      .word,
-      .word_valid
-  );
-
-  always #(PERIOD / 2) ck250 = !ck250;
+`include "rx_digital_harness.svh"
 
   int failures = 0;
 
@@ -166,25 +116,6 @@ module rx_digital_selftest_tb;
     end
   end
 
-  // bus
-  task automatic bus_write(input logic [4:0] where, input logic [15:0] data);
-    @(posedge ck250);
-    #1 address = where;
-    write_data = data;
-    write = 1'b1;
-    @(posedge ck250);
-    #1 write = 1'b0;
-  endtask
-
-  task automatic bus_read(input logic [4:0] where, output logic [15:0] data);
-    @(posedge ck250);
-    #1 address = where;
-    read = 1'b1;
-    @(posedge ck250);
-    #1 read = 1'b0;
-    data = read_data;
-  endtask
-
   task automatic expect_read(input logic [4:0] where, input logic [15:0] want, input string what);
     logic [15:0] got;
     bus_read(where, got);
@@ -196,7 +127,7 @@ module rx_digital_selftest_tb;
   task automatic count_window(output logic [15:0] errors, output logic [15:0] status,
                               input int flips = 0, input logic stretch = 1'b0);
     int polls;
-    bus_write(CONTROL, 16'h0002);
+    bus_write(CONTROL, 16'(1) << COUNT_START);
     bus_read(STATUS, status);
     check(status[6:4] == 3'b000, "count_start clears count_done, prbs_locked and clamped");
     repeat (40) @(posedge ck250);
@@ -218,7 +149,7 @@ module rx_digital_selftest_tb;
   task automatic calibrate(output int cycles, output logic [15:0] status, input int last_tie = -1);
     int reads;
     logic [15:0] first;
-    bus_write(CONTROL, 16'h0001);
+    bus_write(CONTROL, 16'(1) << CAL_START);
     address = STATUS;
     read = 1'b1;
     reads = 0;

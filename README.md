@@ -1,6 +1,6 @@
 # skyward-taps
 
-Receive lane IP for a 2 Gb/s NRZ host link in IHP SG13G2, at transistor level on 1.2 V `sg13_lv` devices. It takes the pads of a 12 cm board trace (14 dB at 1 GHz) to four deserialised slicer streams at 250 MHz. The equaliser is an inductorless five-tap T/2 continuous-time transversal filter: four third-order OTA-C delay cells of 250 ps, with active-inductor emulation and gm-load terminations, and five Gilbert-cell taps summed into an M3/R1 transimpedance load. Two half-rate pairs of StrongARM slicers follow, with the first DFE tap unrolled through their threshold DACs, and CMOS 1:4 demultiplexers.
+Receive lane IP for a 2 Gb/s NRZ host link in IHP SG13G2, at transistor level on 1.2 V `sg13_lv` devices. It takes the pads of a 12 cm board trace (14 dB at 1 GHz) to 16-bit words at 125 MHz. The equaliser is an inductorless five-tap T/2 continuous-time transversal filter: four third-order OTA-C delay cells of 250 ps, with active-inductor emulation and gm-load terminations, and five Gilbert-cell taps summed into an M3/R1 transimpedance load. Two half-rate pairs of StrongARM slicers follow, with the first DFE tap unrolled through their threshold DACs, and CMOS 1:4 demultiplexers to 250 MHz. The lane logic (`rtl/`, SystemVerilog) resolves the speculation, assembles the words, checks PRBS7, calibrates the slicer offsets and holds the registers, and C firmware (`firmware/`) trains the codes through those registers.
 
 ```
  pad p/n ── rx_term ─┬─ delay_cell ─┬─ delay_cell ─┬─ delay_cell ─┬─ delay_cell ─┐
@@ -10,51 +10,62 @@ Receive lane IP for a 2 Gb/s NRZ host link in IHP SG13G2, at transistor level on
                     slicer e+h1    slicer e-h1    slicer o+h1    slicer o-h1    thresholds from thr_dac
                       │ ck0           │ ck0           │ ck180         │ ck180     (clk_buf each phase)
                     demux4         demux4          demux4         demux4       1:4 to ck250 (clk_div)
+                      └──── rx_digital: select, PRBS7, calibration, registers ───┘ 16 bits at 125 MHz
 ```
 
 ## Results
 
-The figures below come from one `signoff run signoff/rxlane.toml` of commit ee9e771 (2026-12-19), on schematics with junction areas and estimated wire loads. The lane rows are the transistor lane, the model rows the first-cut model at the same corner.
+The lane and block figures below come from one `python3 -m rxlane.bench lane --local CORNER` run at each corner on commit fecb279 (2026-12-20; circuits and benches unchanged since), on schematics with junction areas and estimated wire loads. The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from `signoff sim signoff/rxlane.toml offset --corner tt --samples 20` (the row's 20 fixed-seed samples at tt, where signoff runs them) and the logic figures from `python3 -m rxlane.logic_bench`, both on commit fecb279.
 
 | Figure | tt | slow | fast | Specification | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors, 127 bits compared | 0 | 0 | 0 | 0 | lane, schematic |
-| TIA eye against +-h1 (mVppd) | 95.1 | 78.4 | 92.1 | at least 60 at slow (extracted) | lane, schematic |
-| Noiseless eye, model (mVppd) | 121.5 | 108.0 | 130.7 | | lane, model |
-| Model against transistors (%) | 27.7 | 37.8 | 41.9 | at most 20, missed | lane, model and schematic |
-| Energy (pJ/bit), clock buffers included | 14.4 | 11.4 | 15.8 | at most 36 at tt | lane, schematic |
+| TIA eye against +-h1 (mVppd) | 143.8 | 74.4 | 148.6 | at least 60 at slow (extracted) | lane, schematic |
+| Noiseless eye, model (mVppd) | 168.8 | 110.0 | 178.0 | | lane, model |
+| Model against transistors (%) | 17.4 | 47.8 | 19.8 | at most 20, missed at slow | lane, model and schematic |
+| Energy (pJ/bit), clock buffers included | 14.4 | 11.7 | 15.8 | at most 36 at tt | lane, schematic |
 | Delay of the four cells at the code nearest 250 ps (ps) | 251.0 to 252.0 (code 19) | 249.0 to 251.2 (code 28) | 246.8 to 250.9 (code 14) | 237.5 to 262.5 | blocks, schematic |
 | Group-delay ripple to 1 GHz (%) | 9.4 | 9.7 | 8.3 | at most 10 | blocks, schematic |
 | Summing-node bandwidth, four slicers on it (GHz) | 1.82 | 1.58 | 2.04 | at least 1.4 at slow (extracted) | blocks, schematic |
 | Summing-node peaking (dB) | 0.68 | 0.42 | 0.83 | at most 1 (stretch) | blocks, schematic |
-| Model eye at an estimated 1e-12 | not built | not built | not built | at least 25 mVppd | model |
-| Slicer offset after trim | not built | | | at most 10 mV | offset bench |
+| Eye at an estimated 1e-12, 1.5 mV rms noise, 8 ps rms jitter (mVppd) | 136.8 | 83.0 | 147.7 | at least 25 | blocks, model |
+| Eye width at an estimated 1e-12 (UI) | 0.76 | 0.68 | 0.76 | at least 0.45 (stretch) | blocks, model |
+| Worst slicer offset after trim, 20 mismatch samples (mV) | 1.09 | | | at most 10 | offset bench, schematic |
+| Worst raw slicer offset, same samples (mV) | 29.5 (sigma 8.3) | | | printed | offset bench, schematic |
+| Logic bench: failed cases, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | | | 0, 1, 0 | logic bench, RTL |
 
-The trained codes, delay code and sampling phase come from the first-cut model's search at each corner (at tt: taps -7, +24, +2, 0, -7, delay code 10, h1 22 steps, phase 1626 ps). Every unmet row and every part not built yet is listed in `signoff/pending`, and the datasheet (`doc/datasheet.rst`) holds the block figures.
+The firmware's codes at tt are taps -8, +31, -5, -1, -8, delay code 10 (318 ps), h1 23 steps, SCAN 0 and trims 0, with the sampling phase at 1591 ps; the datasheet (`doc/datasheet.rst`) lists every corner's codes and the block figures. Every unmet row and every part not built yet is listed in `signoff/pending`. No layout is drawn yet, so no figure is extracted. The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate; the 1e-12 figures are the model's estimate with the noise and jitter named.
 
-The plots are `doc/plots/eye_tia.png`, the TIA output of the transistor lane at tt made by `make lane` (schematic, same codes and phase as the table), and `doc/plots/channel_loss.png`, the channel's target and fitted ladder made by `make channel`. No layout is drawn yet, so no figure is extracted. The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate.
+The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_tia.png`, schematic), the model's bathtub at tt (`bathtub_tt.png`) and the firmware's training trace on the model at tt (`training_tt.png`), all from the tt run above with `--plots`, which `make lane` also writes; and the channel's target and fitted ladder (`channel_loss.png`, `make channel`).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the typical-corner lane through `signoff sim` and writes `doc/plots/eye_tia.png`; it exits non-zero while a row of the lane is missed |
-| `make check` | what CI runs: the pytest suite, then `signoff run signoff/rxlane.toml` whole, then prints `signoff/pending` |
+| `make lane` | installs the Python packages it imports, builds the firmware, runs the typical-corner lane through `signoff sim` and writes the plots of `doc/plots/`; it exits non-zero while a row of the lane is missed |
+| `make check` | what CI runs: installs the Python packages, builds the firmware and the logic from source (with the logic's lint, synthesis, reset test and self-check), runs the pytest suite, then `signoff run signoff/rxlane.toml` whole, then prints `signoff/pending` |
 
-`.ci/run` installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) and calls `make check`. On 8 cores the whole run took 21 minutes (clean clone, 2026-12-19): each `blocks` bench about 8 minutes and each `lane` bench about 17 to 18, as the six run side by side.
+`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit and the tools, and calls `make check`. CI_TIME
 
-The project needs these tools on the machine: ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows and of parts not built yet.
+The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows and of parts not built yet. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (the logic bench), all from PyPI.
 
-Other targets: `make blocks` (block bench at typical), `make channel` (refits the channel and redraws its plot), `make tables` (gm/ID tables), `make phase-sweep` (the lane's phase swept by +-100 ps at typical, recorded in `doc/records/`).
+Other targets: `make blocks` (block bench at typical), `make firmware` (the firmware's host program in `build/firmware/`), `make rtl` (lint and synthesis of the logic), `make reset-test` and `make rtl-selftest` (Icarus runs of the logic), `make channel` (refits the channel and redraws its plot), `make tables` (gm/ID tables), `make phase-sweep` (the lane's phase swept by +-100 ps at typical, recorded in `doc/records/`), `make crossed-corners` (every block's characterisation at four crossings of the corners, recorded in `doc/records/`).
+
+## Training firmware
+
+The training firmware (`firmware/train.c`) first starts the offset calibration. It then searches H1, TAP1, TAP0, TAP2, TAP3, TAP4, DELAY and H1 again, one register at a time, and scores each code by a threshold scan of PRBS7 errors. Finally it freezes the best codes, with SCAN left at the centre of the widest error-free run. The firmware reaches the lane only through a read and a write callback. `make firmware` builds the host program `build/firmware/rxfw`, and `build/firmware/rxfw --window 127 --trace` then prints each register access as a line on stdout (`r 0d`, `w 0d fff0`) and reads the answer on stdin. With `--stop-after REGISTER` (H1, TAP0 to TAP4 or DELAY) the search ends after the first pass over that register, and the program reports the status `stopped` with SCAN not centred and the codes not frozen. From Python, `rxlane.firmware.run_firmware(bus)` answers these lines from any object with `read` and `write`. We chose a line protocol over a shared library called through ctypes because of the logic bench. It answers the accesses from a cocotb coroutine, which has to let simulated time pass between a request and its answer, and a blocking C callback can't do that. The same program serves the bit-level model over pipes.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE; `rx_analog.spice` (pads to slicer decisions) and `rx_lane.spice` (with clocking and demultiplexers) are the levels above the leaf cells |
+| `rtl/` | the lane logic, one SystemVerilog module a file, `rx_digital` at the top, and the register map as a package |
+| `firmware/` | the training firmware in C and its host program |
+| `benches/` | ngspice decks: the offset bench and the lane's transient deck |
 | `channel/` | board channel fit and its generated ladder netlists |
-| `rxlane/` | benches, measurements, block characterisation and the first-cut model |
+| `rxlane/` | bench scripts, measurements, block characterisation, the model with its statistical eye and bit-level mode, and the logic bench |
 | `sizing/` | gm/ID and delay table sweeps that the sizes come from |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design notes, review table and plots |
-| `tests/` | pytest cases; `tests/cases/` holds inputs that the project writes |
+| `doc/` | datasheet, design notes, review table, records and plots |
+| `tests/` | pytest cases; `tests/logic/` the logic's testbenches, `tests/faults/` the planted faults, `tests/cases/` inputs that the project writes |
