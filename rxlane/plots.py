@@ -28,6 +28,11 @@ def tia_eye(wave: dict, codes: dict, bits: np.ndarray, path: Path, corner: str, 
     axis.set_xlabel("time from sampling instant (ps)")
     axis.set_ylabel("TIA output (mV differential)")
     axis.set_title(f"TIA output eye, transistor lane at {corner} ({compared} PRBS7 bits, +-h1 dashed)")
+    save(fig, path)
+
+
+def save(fig, path: Path) -> None:
+    """Writes a figure as a small PNG and closes it."""
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path)
@@ -75,11 +80,7 @@ def training_trace(runs: list, path: Path, corner: str) -> None:
         axis.set_visible(False)
     fig.suptitle(f"Training on the model at {corner}: error-free SCAN steps against code "
                  f"(crosses: no error-free step)", fontsize=9)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path)
-    plt.close(fig)
-    small_png(path)
+    save(fig, path)
 
 
 def bathtub_png(result: dict, path: Path, corner: str, floor: float = -20.0) -> None:
@@ -100,8 +101,4 @@ def bathtub_png(result: dict, path: Path, corner: str, floor: float = -20.0) -> 
     axis.set_ylabel("log10 BER")
     axis.set_title(f"Bathtub at {corner}, model estimate ({result['noise_v'] * 1e3:g} mV rms noise, "
                    f"{result['jitter_s'] * 1e12:g} ps rms jitter)", fontsize=9)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path)
-    plt.close(fig)
-    small_png(path)
+    save(fig, path)
