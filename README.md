@@ -45,7 +45,7 @@ The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_
 | `make lane` | installs the Python packages it imports, builds the firmware, runs the typical-corner lane through `signoff sim` and writes the plots of `doc/plots/`; it exits non-zero while a row of the lane is missed |
 | `make check` | what CI runs: installs the Python packages, builds the firmware and the logic from source (with the logic's lint, synthesis, reset test and self-check), runs the pytest suite, then `signoff run signoff/rxlane.toml` whole, then prints `signoff/pending` |
 
-`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit and the tools, and calls `make check`. On 8 cores the whole run took 24.7 minutes and about 135 CPU minutes (clean clone with an empty HOME, 2026-12-20, commit b6f925b): pytest 2.3 minutes, then the benches side by side, where each `lane` bench took 20 to 21 minutes (the longest), each `blocks` bench 9 to 10, the 20 offset samples 14 and the logic bench 2 with its planted fault. On 2 cores the same work needs a little over an hour.
+`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit and the tools, and calls `make check`. On 8 cores the whole run took 24.7 minutes and about 135 CPU minutes (clean clone with an empty HOME, 2026-12-20, commit b6f925b): pytest 2.3 minutes, then the benches side by side, where each `lane` bench took 20 to 21 minutes (the longest), each `blocks` bench 9 to 10, the 20 offset samples 14 and the logic bench 2 with its planted fault. On 2 cores the same work would take an estimated 70 minutes (135 CPU minutes over two cores); that was not run.
 
 The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows and of parts not built yet. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (the logic bench), all from PyPI.
 
