@@ -46,3 +46,11 @@ Cause: at 1.14 V, ss and 100 C both latch nodes hang near the inverter trip poin
 time constant near 48 ps, so a 1 mV input takes 554 ps against a 350 ps budget. Resizing the latch
 stayed at 510 to 547 ps, and the preamplifier's gain of about 0.75 adds nothing to the initial imbalance.
 Fix: not found yet. A preamplifier gain of several, or more regeneration current, is the next attempt.
+
+Offset bench stopped in some mismatch samples
+---------------------------------------------
+Cause: about one sample in four stopped on "timestep too small" at the DAC bias node. While the latch sat
+balanced within a few microvolts, the time step grew to 190 ps, the next Newton iterate went far out of
+range and the device model returned NaN.
+Fix: the offset deck limits the step to 20 ps in the calibration transients and 10 ps in the input
+searches. A 20-sample run then had no failure, and 2, 5 and 10 ps steps give the same raw offset.
