@@ -41,14 +41,7 @@ def run_firmware(bus, window: int = 127, trace: bool = False, program=None,
     With stop_after (H1, TAP0 to TAP4 or DELAY) the firmware ends after its first search of that
     register, with the status "stopped".
     """
-    program = PROGRAM if program is None else Path(program)
-    if not program.is_file():
-        raise RuntimeError(f"firmware program {program} is missing: run `make firmware`")
-    command = [str(program), "--window", str(window)]
-    if stop_after is not None:
-        command += ["--stop-after", stop_after]
-    if trace:
-        command.append("--trace")
+    command = command_line(program, window, trace, stop_after)
 
     with tempfile.TemporaryFile(mode="w+") as messages:
         process = subprocess.Popen(command, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -69,6 +62,19 @@ def run_firmware(bus, window: int = 127, trace: bool = False, program=None,
         result = _parse_done(done, accesses, stopping=stop_after is not None)
         _parse_trace(_text(messages), result, trace)
     return result
+
+
+def command_line(program=None, window: int = 127, trace: bool = False, stop_after: str | None = None) -> list[str]:
+    """The host program's command, which must exist (build it with `make firmware`)."""
+    program = PROGRAM if program is None else Path(program)
+    if not program.is_file():
+        raise RuntimeError(f"firmware program {program} is missing: run `make firmware`")
+    command = [str(program), "--window", str(window)]
+    if stop_after is not None:
+        command += ["--stop-after", stop_after]
+    if trace:
+        command.append("--trace")
+    return command
 
 
 def _text(messages) -> str:

@@ -237,9 +237,7 @@ class FirmwareRun:
     """
 
     def __init__(self, program: Path, trace_path: Path, stop_after: str | None = None):
-        command = [str(program), "--window", str(WINDOW_WORDS), "--trace"]
-        if stop_after is not None:
-            command += ["--stop-after", stop_after]
+        command = firmware.command_line(program, WINDOW_WORDS, trace=True, stop_after=stop_after)
         self.messages = open(trace_path, "w+")
         self.process = subprocess.Popen(command, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=self.messages, text=True, bufsize=1)
