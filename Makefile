@@ -2,11 +2,13 @@
 
 PYTHON ?= python3
 CONFIG := signoff/rxlane.toml
+DRAWN := signoff/summer.toml
+GDS := build/gds/summer.gds
 
-PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
+PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb gdstk klayout
 SETUP := build/setup.done
 
-.PHONY: check setup sources test signoff lane blocks channel tables phase-sweep firmware crossed-corners rtl reset-test rtl-selftest clean
+.PHONY: check setup sources test signoff lane blocks channel tables phase-sweep firmware crossed-corners rtl reset-test rtl-selftest layout layout-plot clean
 
 check: sources test signoff
 
@@ -18,22 +20,24 @@ $(SETUP):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 	touch $@
 
-# Firmware and logic built from source, with the logic's lint, synthesis and Icarus checks
-sources: firmware rtl reset-test rtl-selftest
+# Firmware, logic and the summing node's layout built from source, with the logic's lint, synthesis and Icarus checks
+sources: firmware rtl reset-test rtl-selftest layout
 
 test: $(SETUP) firmware
 	$(PYTHON) -m pytest -q
 
-# Whole sign-off run, then the open items. Only SIGNOFF PASS is signed off.
-signoff: $(SETUP) firmware
+# Whole sign-off runs, the drawn summing node first, then the open items. Only SIGNOFF PASS is signed off.
+signoff: $(SETUP) firmware $(GDS)
 	signoff lock
-	signoff run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	signoff run $(DRAWN); drawn=$$?; \
+	  signoff run $(CONFIG); lane=$$?; \
+	  echo "--- signoff/pending"; cat signoff/pending; test $$drawn -eq 0 && test $$lane -eq 0
 
 # Typical lane through signoff, with the TIA eye plot
-lane: $(SETUP) firmware
+lane: $(SETUP) firmware $(GDS)
 	RXLANE_PLOTS=$(CURDIR)/doc/plots signoff sim $(CONFIG) lane --corner tt
 
-blocks: $(SETUP) firmware
+blocks: $(SETUP) firmware $(GDS)
 	signoff sim $(CONFIG) blocks --corner tt
 
 channel: $(SETUP)
@@ -45,6 +49,16 @@ tables: $(SETUP)
 # Lane phase against the model's pick, +-100 ps at typical; the result is recorded in doc/records/
 phase-sweep: $(SETUP) firmware
 	$(PYTHON) -m rxlane.phase_sweep tt doc/records/phase_sweep_tt.txt
+
+# Summing node layout from its netlists and the kit's PCells; the GDS is never committed
+layout: $(GDS)
+
+$(GDS): layout/summer.py circuits/summer.spice circuits/gilbert.spice circuits/tia.spice $(SETUP)
+	mkdir -p build/gds
+	$(PYTHON) layout/summer.py $@
+
+layout-plot: $(SETUP)
+	$(PYTHON) layout/summer.py $(GDS) --plot doc/plots/summer_layout.png
 
 # Training firmware in its host program, which passes register accesses as lines on stdin and stdout
 firmware: build/firmware/rxfw

@@ -108,7 +108,7 @@ xcmoffc pcmc en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * Device capacitance is most of C1 and much of C2 and C3, so the values were trimmed in simulation for 250 ps and low ripple.
 xc1 ap an cap_cmim w=1.20u l=1.20u $ C1
 xc2 cp cn cap_cmim w=6.20u l=6.20u $ C2
-xc3 outp outn cap_cmim w=11.20u l=11.20u $ C3
+xc3 outp outn cap_cmim w=10.60u l=10.60u $ C3, trimmed for the drawn summer's extracted tap inputs on port B
 
 * disabled hold
 xholdap ap enb ibias vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds the port at the reference when disabled

@@ -17,9 +17,5 @@ xtap4 x4p x4n w4p w4n sump sumn ibias vss gilbert
 * transimpedance load
 xtia sump sumn outp outn ibias vdd vss tia
 
-* summing-node wire
-* The five taps are spread over about 100 um of wire, estimated at 0.2 fF/um.
-xwiresp sump vss cparasitic c=20f
-xwiresn sumn vss cparasitic c=20f
-
 .ends summer
+

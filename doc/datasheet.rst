@@ -7,9 +7,9 @@ lane logic (``rx_digital``) resolves the speculation, assembles the words, check
 registers that the training firmware uses. It runs from one 1.2 V supply on ``sg13_lv`` devices of IHP
 SG13G2.
 
-Every figure below names the run that made it and whether it comes from the model or the schematic. No
-block is drawn yet, so no figure is extracted. Schematics are simulated with junction areas and estimated
-wire loads.
+Every figure below names the run that made it and whether it comes from the model, the schematic or an
+extracted layout. The summing node is the one block drawn, and the sign-off benches simulate its
+extracted netlist. Schematics are simulated with junction areas and estimated wire loads.
 
 Pins of ``rx_lane``
 -------------------
@@ -551,9 +551,123 @@ Blocks
 With decisions of +-10 mV, the slicer to retiming setup margin at slow is 137 ps (clocking characterisation
 run at slow, schematic), below the 150 ps that the plan asks.
 
+Summing node, drawn
+~~~~~~~~~~~~~~~~~~~
+
+The summing node (``summer``: five Gilbert taps, the TIA with its bias and common-mode loop, and the
+2 pF compensation capacitor) is the one block drawn. ``layout/summer.py`` draws it with gdstk from the
+kit's PCells, which it evaluates through KLayout's Python, and reads every W, L and finger count from
+``circuits/summer.spice`` and the files that it includes, so a resize redraws without hand edits.
+``make layout`` writes ``build/gds/summer.gds``; the GDS is never committed.
+
+Each tap is one column: the two tails interdigitated on their shared ground source (drains in ABBA
+order), the degeneration resistor, the lower pair as ten 4-finger units in the order p n n p n p p n p n,
+and the quad as four 8-finger pieces, two on each source, in the order a b b a. The TIA, R2 and R3, and
+the capacitor each take a column of their own. Every row has its source and drain tracks (Metal2) over
+the active area or under it and its gate tracks above it, with a substrate or well tie. Each net of a
+column has one Metal3 trunk, and the nets that several columns share (the summing node, the outputs,
+bias and supplies) run on Metal4 at the height of their own tracks. The two sides of every differential
+pair keep an empty track and two trunk pitches between them. The tap inputs and weights are labelled on
+their gate tracks inside the block, and the shared ports on their Metal4 lines.
+
+.. image:: plots/summer_layout.png
+
+``signoff run signoff/summer.toml`` (run on the working tree of this section, 2026-12-20): no DRC
+violation in the kit's KLayout deck (density and antenna rules are not run), an LVS match of 70 devices
+and 25 ports, and 1595 fF of wiring capacitance extracted (capacitance only, no wire resistance). The
+block measures 260.3 by 111.7 um (29 082 um2). The planted layout fault (a missing via row on tap 3's
+summing-node trunk) is caught by LVS.
+
+The deck ``benches/sum_ac.sp`` drives the tap inputs through 100 ohm a side, sets the weights through
+five tap DACs (tap 1 at +24, the others 0), and loads the output with 16 fF of wire a side and the four
+slicers. Figures from ``signoff sim signoff/summer.toml sum_ac`` at each corner, with ``--schematic`` for
+the schematic column (the same run as above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (sum_ac)
+     - tt schematic
+     - tt extracted
+     - slow schematic
+     - slow extracted
+     - fast schematic
+     - fast extracted
+   * - bandwidth, GHz (at least 1.4 at slow, extracted)
+     - 1.841
+     - 1.685
+     - 1.600
+     - 1.454
+     - 2.060
+     - 1.903
+   * - peaking, dB
+     - 0.70
+     - 0.78
+     - 0.42
+     - 0.49
+     - 0.84
+     - 0.94
+   * - low-frequency gain, tap 1 at +24
+     - 0.945
+     - 0.945
+     - 0.840
+     - 0.840
+     - 0.998
+     - 0.998
+
+The row ``sum_bw_extracted`` stands open in ``signoff/pending`` with a reason that starts with ``tool:``.
+signoff judges it only when every cell of its bench is drawn, and the slicers and tap DACs of the load
+and drive are schematics, as the specification draws the summing node alone. Its own item
+``sum_bw_extracted/schematic``, the extracted summer with those schematic cells, is the figure above.
+
+The schematic column has no wiring at all inside the summer, since the summing-node wire estimate
+(20 fF a side) left the schematic once the block was drawn. The summer's wiring takes about 10% of the
+bandwidth at every corner, mostly from the summing node (about 178 fF a side in all, 25 fF of it between
+the two sides) and the outputs (about 42 fF a side).
+
+The lane carries the summer's effect into the eye. Figures from ``signoff sim signoff/rxlane.toml lane``
+at each corner (extracted summer) and ``python3 -m rxlane.bench lane --local CORNER`` (the summer's
+schematic), both on the working tree of this section with C3 at 10.6 um, each with the codes that the
+firmware found on the model at that corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (lane)
+     - tt schematic
+     - tt extracted
+     - slow schematic
+     - slow extracted
+     - fast schematic
+     - fast extracted
+   * - PRBS7 errors, 127 bits compared
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - TIA eye against +-h1, mVppd (at least 60 at slow, extracted)
+     - 141.2
+     - 137.5
+     - 99.3
+     - 102.8
+     - 137.7
+     - 127.1
+   * - summing-node bandwidth in the blocks characterisation, GHz
+     - 1.841
+     - 1.685
+     - 1.600
+     - 1.454
+     - 2.061
+     - 1.904
+
+The extracted summer also loads each delay cell's port B more than its schematic, which moved C3 of the
+delay cell from 11.2 to 10.6 um to keep the group-delay ripple within its row.
+
 Not built yet
 ~~~~~~~~~~~~~
 
-The 18 dB lane, the drawn summing node, the flow, the short-channel mode and three of the four planted
-faults (two in circuits, one in the layout) are not built yet. They stand in ``signoff/pending`` with the
+The 18 dB lane, the flow, the short-channel mode and two of the four planted faults (both in circuits)
+are not built yet. They stand in ``signoff/pending`` with the
 rows that they will carry.

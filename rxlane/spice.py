@@ -31,14 +31,20 @@ class Corner:
 
     @classmethod
     def from_signoff(cls) -> "Corner":
-        """The corner that a signoff command bench runs at."""
+        """The corner that a signoff command bench runs at.
+
+        The cells are signoff's netlist with the parallel fingers of each extracted device written as
+        one instance with a multiplier (merge_fingers), which ngspice solves several times faster.
+        """
         missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
                                    "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
         if missing:
             raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        netlist = workdir / "cells_merged.spice"
+        netlist.write_text(merge_fingers(read_netlist(Path(os.environ["SIGNOFF_NETLIST"]))))
         return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                   float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]),
-                   Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+                   float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]), netlist, workdir)
 
     @classmethod
     def local(cls, name: str, workdir: Path, cells: list[str] | None = None) -> "Corner":
@@ -85,6 +91,65 @@ class Corner:
         return cls(name, vdd, temp, header, netlist, workdir)
 
 
+def read_netlist(path: Path) -> str:
+    """A netlist file with its .include lines replaced by the files they name."""
+    return _inline(Path(path))
+
+
+MERGED_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def merge_fingers(text: str) -> str:
+    """The netlist with identical parallel MOS fingers of a subcircuit as one instance with m=N.
+
+    An extracted layout lists every finger as a device. Fingers on the same four nets with the same
+    parameters are one device with a multiplier, which the kit's models pass to PSP as mult, so the
+    circuit is unchanged. Drain and source may be listed either way round: the swapped finger is turned
+    back, with its drain and source areas and perimeters. No mismatch sample is run on a merged netlist,
+    where the fingers would share one draw.
+    """
+    lines = text.splitlines()
+    if any(line.startswith("+") for line in lines):
+        raise SimulationError("merge_fingers: continuation lines are not expected in a netlist of cells")
+    groups: dict[tuple, list] = {}
+    output: list = []
+    subckt = ""
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            subckt = words[1].lower()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if not (words and words[0][0] in "xX" and len(nodes) == 5 and nodes[4].lower() in MERGED_MODELS):
+            output.append(line)
+            continue
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if "m" in params:
+            output.append(line)
+            continue
+        drain, gate, source, bulk = (node.lower() for node in nodes[:4])
+        if source < drain:
+            drain, source = source, drain
+            for first, second in (("ad", "as"), ("pd", "ps")):
+                if first in params or second in params:
+                    params[first], params[second] = params.get(second), params.get(first)
+                    if params[first] is None or params[second] is None:
+                        raise SimulationError(f"merge_fingers: {words[0]} gives only one of {first} and {second}")
+        key = (subckt, nodes[4].lower(), drain, gate, source, bulk, tuple(sorted(params.items())))
+        if key not in groups:
+            groups[key] = [line, 0]
+            output.append(key)
+        groups[key][1] += 1
+    # A device of one finger keeps its line as it was; the first finger of a group stands for all.
+    written = []
+    for item in output:
+        if isinstance(item, str):
+            written.append(item)
+            continue
+        line, count = groups[item]
+        written.append(line if count == 1 else f"{line} m={count}")
+    return "\n".join(written) + "\n"
+
+
 def _inline(path: Path) -> str:
     if not path.exists():
         raise SimulationError(f"missing circuit {path}")
@@ -93,6 +158,74 @@ def _inline(path: Path) -> str:
         match = re.match(r"\s*\.include\s+\"?([^\s\"]+)\"?", line, re.IGNORECASE)
         lines.append(_inline(path.parent / match.group(1)) if match else line + "\n")
     return "".join(lines)
+
+
+@dataclass
+class Element:
+    name: str
+    nodes: list[str]
+    model: str = ""
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list[str]
+    elements: list[Element]
+
+    def nets(self) -> set[str]:
+        return set(self.ports).union(*(element.nodes for element in self.elements))
+
+
+# terminals of each element letter; x takes every node before its model
+TERMINALS = {"b": 2, "c": 2, "d": 2, "e": 4, "f": 2, "g": 4, "h": 2, "i": 2, "j": 3, "l": 2, "m": 4, "q": 3,
+             "r": 2, "v": 2}
+
+
+def subcircuits(text: str) -> dict[str, Subcircuit]:
+    """The subcircuits of a netlist by name, all names in lower case as ngspice sees them."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = re.sub(r"\s[$;].*", "", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise SimulationError(f"netlist starts with a continuation line: {raw.strip()}")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    cells = {}
+    current = None
+    for line in lines:
+        tokens = re.sub(r"\s*=\s*", "=", line).split()
+        if tokens[0] == ".subckt":
+            if current is not None:
+                raise SimulationError(f"subcircuit {tokens[1]} is defined inside {current.name}")
+            ports = []
+            for token in tokens[2:]:
+                if "=" in token or token == "params:":
+                    break
+                ports.append(token)
+            current = Subcircuit(tokens[1], ports, [])
+        elif tokens[0] == ".ends":
+            if current is None:
+                raise SimulationError(f"{line} without a .subckt")
+            cells[current.name] = current
+            current = None
+        elif current is not None and not tokens[0].startswith("."):
+            if tokens[0][0] == "x":
+                words = [token for token in tokens[1:] if "=" not in token]
+                if not words:
+                    raise SimulationError(f"{current.name}: instance {tokens[0]} names no subcircuit")
+                current.elements.append(Element(tokens[0], words[:-1], words[-1]))
+            else:
+                count = TERMINALS.get(tokens[0][0], 0)
+                current.elements.append(Element(tokens[0], tokens[1:1 + count]))
+    if current is not None:
+        raise SimulationError(f"subcircuit {current.name} has no .ends")
+    return cells
 
 
 def run(corner: Corner, name: str, body: str) -> Path:

@@ -63,3 +63,12 @@ code gives 256.3 ps with 10.7% ripple, so the delay rows are missed there (block
 doc/records).
 Fix: not made yet. Every tail must stay in saturation up to code 31 and node C's common-mode loop must hold
 over the whole tuning range; this goes with the delay line's change of architecture.
+
+Ripple over the limit with the drawn summing node
+-------------------------------------------------
+Cause: the extracted summer loads each tap input (and so each cell's port B) with about 24 fF a side more
+than its schematic at slow, about half of it wiring inside the summer and half the devices as extracted.
+At the code nearest 250 ps the first cell's ripple rose from 9.7% to 10.1% at slow and to 9.9% at tt.
+Fix: C3 trimmed from 11.2 to 10.6 um a side of MIM, which brings the ripple back to 9.2% at slow, 8.8% at
+tt and 7.8% at fast on the extracted summer (the delay line's in-place AC at the reset codes). The cell
+then runs one code lower for 250 ps at slow (27 against 28).

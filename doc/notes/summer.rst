@@ -65,4 +65,26 @@ drops 43 mV, and at ff and 100 C the lower pair's sources sit 83 mV higher, so t
 above saturation at ss with fast passives and is in triode (-22 mV) at ff, 1.14 V and 100 C, against the
 plan's 50 mV. The quad still has 104 to 131 mV there, so the stack has room and only the split is wrong.
 Fix: not made yet. A quad source level that tracks the lower pair in place of the resistor gives the lower
-pair the 30 to 72 mV it needs; it goes with the drawn summing node.
+pair the 30 to 72 mV it needs. The drawn summing node keeps the schematic's stack, so the change will need
+a redraw, which the layout script does from the netlists.
+
+Bandwidth lost to the first floorplan's wiring
+----------------------------------------------
+Cause: the first drawing of the summing node put every net shared between columns into one Metal2
+channel above the tallest column (the TIA, 128 um). Each tap's summing-node trunks climbed about 80 um
+beside each other to reach it, the TIA outputs ran 125 um from the M4 row, and the two sides of each
+pair lay on neighbouring tracks. Extraction gave 282 fF on each summing-node side (83 fF of it to the
+other side) and 85 fF on each output, and the bandwidth at slow fell to 1.22 GHz on the extracted
+netlist against 1.60 GHz on the schematic.
+Fix: the shared nets run on Metal4 at the height of their own tracks, the TIA rows are ordered so that
+the output rows and the summing-node rows sit together, the tracks run over the active area where the
+devices are tall enough, each pair keeps an empty track and two trunk pitches between its sides, and
+tracks and trunks are 0.3 um wide. The summing node now carries about 177 fF a side and each output
+42 fF, and the bandwidth at slow is 1.45 GHz extracted (AC run of the summer with its tap DACs and four
+slicers, the same load as the ``sum_ac`` deck).
+
+Lone PCell variants missing from the GDS
+----------------------------------------
+Cause: KLayout wrote only the first PCell variant of a layout to GDS when none of them was instantiated.
+Fix: the layout script places every variant in a holder cell before writing, and drops the holder
+when it reads the variants back.

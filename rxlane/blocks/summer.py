@@ -92,25 +92,133 @@ def bench(vdd: float) -> str:
     return "\n".join(lines)
 
 
-def nodesets() -> str:
+class CellNames:
+    """Inner nets and devices of one cell, by the names that the netlist of a run gives them.
+
+    The schematic is hierarchical, as in circuits/. An extracted cell is flat: the net x1/n is x1_n,
+    devices are renumbered and every finger is its own device, so a schematic device is found as a
+    finger on the same drain, gate and source nets. Every finger of a device has the same bias.
+    """
+
+    def __init__(self, netlist: str, schematic: str, cell: str):
+        cells = spice.subcircuits(netlist)
+        drawn = spice.subcircuits(schematic)
+        for source, where in ((cells, "the netlist of the run"), (drawn, "the schematic")):
+            if cell not in source:
+                raise spice.SimulationError(f"{where} has no subcircuit {cell}")
+        self.cell = cell
+
+        # hierarchical: the cell still holds instances of the schematic's own subcircuits
+        inner = {element.model for element in cells[cell].elements} & (set(drawn) - {cell})
+        missing = sorted(inner - set(cells))
+        if missing:
+            raise spice.SimulationError(f"{cell} instantiates {', '.join(missing)}, which the netlist does not define")
+        self.hierarchical = bool(inner)
+
+        self._nets = {}
+        self._devices = {}
+        _walk(cells if self.hierarchical else drawn, cell, "", "", None, self._nets, self._devices)
+
+        # extracted fingers by model, gate and the pair of drain and source
+        self._flat_nets = cells[cell].nets()
+        self._fingers = {}
+        if not self.hierarchical:
+            for element in cells[cell].elements:
+                if element.model and len(element.nodes) >= 3:
+                    drain, gate, source = (_whole(net) for net in element.nodes[:3])
+                    self._fingers.setdefault((element.model, gate, frozenset((drain, source))), element.name)
+
+    @classmethod
+    def of(cls, netlist: str, cell: str) -> "CellNames":
+        """Names in a run's netlist, against the schematic of circuits/CELL.spice."""
+        return cls(netlist, spice.read_netlist(spice.ROOT / "circuits" / f"{cell}.spice"), cell)
+
+    def net(self, path: str) -> str:
+        """The run's name of an inner net, given by its schematic path (xtap0.ap), below the instance."""
+        key = path.lower()
+        if key not in self._nets:
+            raise spice.SimulationError(f"schematic {self.cell} has no net {path}")
+        probe, flat = self._nets[key]
+        if probe is None:
+            raise spice.SimulationError(f"{path} is the port {flat} of {self.cell}, a net of the level above")
+        if self.hierarchical:
+            return probe
+        if flat not in self._flat_nets:
+            raise spice.SimulationError(f"extracted {self.cell} has no net {flat} (schematic {path})")
+        return flat
+
+    def device(self, path: str) -> tuple[str, str]:
+        """(instance path below the cell's instance, model) of a schematic device (xtap0.xtailp)."""
+        key = path.lower()
+        if key not in self._devices:
+            raise spice.SimulationError(f"schematic {self.cell} has no device {path}")
+        model, nodes = self._devices[key]
+        if self.hierarchical:
+            return key, model
+        if len(nodes) < 3:
+            raise spice.SimulationError(f"{self.cell}: {path} has no drain, gate and source")
+        drain, gate, source = nodes[:3]
+        finger = self._fingers.get((model, gate, frozenset((drain, source))))
+        if finger is None:
+            raise spice.SimulationError(f"extracted {self.cell} has no {model} finger for {path} "
+                                        f"(drain {drain}, gate {gate}, source {source})")
+        return finger, model
+
+
+def _whole(net: str) -> str:
+    """The net that an RC piece (NET__3) belongs to."""
+    return net.split("__")[0] or net
+
+
+def _walk(cells: dict, name: str, path: str, prefix: str, outer: dict | None, nets: dict, devices: dict) -> None:
+    """Every net and device below one instance: (probe name, flat name) of each net, (model, flat nodes)
+    of each device. A port of the top cell has no probe name below it."""
+    cell = cells[name]
+    local = {}
+    for net in cell.nets():
+        if net in cell.ports:
+            local[net] = outer[net] if outer is not None else (None, net)
+        else:
+            local[net] = (path + net, prefix + net)
+        nets[path + net] = local[net]
+
+    for element in cell.elements:
+        if element.model in cells:
+            child = cells[element.model]
+            if len(element.nodes) != len(child.ports):
+                raise spice.SimulationError(f"{name}: {element.name} has {len(element.nodes)} nodes, "
+                                            f"{element.model} has {len(child.ports)} ports")
+            ports = {port: local[net] for port, net in zip(child.ports, element.nodes)}
+            _walk(cells, element.model, f"{path}{element.name}.", f"{prefix}{element.name}_", ports, nets, devices)
+        elif element.model:
+            devices[path + element.name] = (element.model, [local[net][1] for net in element.nodes])
+
+
+def nodesets(summer_names: CellNames, dac_names: CellNames) -> str:
     """Starting levels near the typical operating point, for every op of the deck.
 
     Without them each op falls back to gmin stepping and takes about five times as long. They only
-    seed the first Newton iterations, so the solution does not depend on them.
+    seed the first Newton iterations, but the solution still moves within the op's tolerance: at tt
+    the main gain is 0.9433 with them and 0.9452 without, and 0.9452 either way at reltol=1e-5.
     """
-    levels = {"outp": 0.63, "outn": 0.63, "ibsum": 0.34, "xsum.sump": 0.73, "xsum.sumn": 0.73,
-              "xsum.xtia.vref": 0.73, "xsum.xtia.cmsum": 0.73, "xsum.xtia.vbp": 0.51, "xsum.xtia.otas": 0.36,
-              "xsum.xtia.otad": 0.53, "xsum.xtia.vbc": 0.42, "xsum.xtia.cmout": 0.63,
-              "xsum.xtia.m3p": 0.99, "xsum.xtia.m3n": 0.99}
+    levels = {"outp": 0.63, "outn": 0.63, "ibsum": 0.34}
+    inner = {"sump": 0.73, "sumn": 0.73, "xtia.vref": 0.73, "xtia.cmsum": 0.73, "xtia.vbp": 0.51,
+             "xtia.otas": 0.36, "xtia.otad": 0.53, "xtia.vbc": 0.42, "xtia.cmout": 0.63,
+             "xtia.m3p": 0.99, "xtia.m3n": 0.99}
     for tap in range(TAPS):
-        levels |= {f"xsum.xtap{tap}.ap": 0.455, f"xsum.xtap{tap}.an": 0.455, f"xsum.xtap{tap}.sp": 0.22,
-                   f"xsum.xtap{tap}.sn": 0.22, f"xdac{tap}.rep": 0.46, f"xdac{tap}.vbp": 0.71,
+        inner |= {f"xtap{tap}.ap": 0.455, f"xtap{tap}.an": 0.455, f"xtap{tap}.sp": 0.22, f"xtap{tap}.sn": 0.22}
+        levels |= {f"xdac{tap}.{dac_names.net('rep')}": 0.46, f"xdac{tap}.{dac_names.net('vbp')}": 0.71,
                    f"w{tap}p": 0.965, f"w{tap}n": 0.965}
+    levels |= {f"xsum.{summer_names.net(path)}": level for path, level in inner.items()}
     return ".nodeset " + " ".join(f"v({node})={level}" for node, level in levels.items())
 
 
-def device(tap: int, name: str) -> str:
-    return f"@n.xsum.xtap{tap}.{name}.nsg13_lv_nmos"
+def device(names: CellNames, tap: int, name: str) -> str:
+    """Probe prefix of one stack device of a tap, on either netlist."""
+    instance, model = names.device(f"xtap{tap}.{name}")
+    if model != "sg13_lv_nmos":
+        raise spice.SimulationError(f"summer: xtap{tap}.{name} is a {model}, not an sg13_lv_nmos")
+    return f"@n.xsum.{instance}.nsg13_lv_nmos"
 
 
 def gain_points() -> list[tuple[str, int, int]]:
@@ -122,8 +230,9 @@ def gain_points() -> list[tuple[str, int, int]]:
     return points
 
 
-def control(vdd: float) -> str:
+def control(vdd: float, summer_names: CellNames) -> str:
     lines = []
+    probes = {(tap, name): device(summer_names, tap, name) for tap in range(TAPS) for name in STACK}
 
     # operating points
     for label, codes in HEADROOM_SETS.items():
@@ -131,7 +240,8 @@ def control(vdd: float) -> str:
         names = []
         for tap in range(TAPS):
             for name in STACK:
-                lines.append(f"let hr_{label}_{tap}_{name} = {device(tap, name)}[vds] - {device(tap, name)}[vdss]")
+                probe = probes[tap, name]
+                lines.append(f"let hr_{label}_{tap}_{name} = {probe}[vds] - {probe}[vdss]")
                 names.append(f"hr_{label}_{tap}_{name}")
         lines.append(f"let cm_{label} = (v(outp) + v(outn)) / 2")
         lines.append(f"let isum_{label} = -i(vsum)")
@@ -219,7 +329,11 @@ def characterise(corner: spice.Corner) -> dict:
     The tap weights come from DC operating points at +-20 mV of differential input: all 63 codes on
     tap 1, and +31 and -31 on the other taps, which scale the curve of tap 1 (weights_from).
     """
-    folder = spice.run(corner, "summer", bench(corner.vdd) + "\n" + nodesets() + "\n.control\n" + control(corner.vdd) + "\n.endc\n")
+    netlist = spice.read_netlist(corner.netlist)
+    summer_names = CellNames.of(netlist, "summer")
+    dac_names = CellNames.of(netlist, "tap_dac")
+    folder = spice.run(corner, "summer", bench(corner.vdd) + "\n" + nodesets(summer_names, dac_names)
+                       + "\n.control\n" + control(corner.vdd, summer_names) + "\n.endc\n")
 
     names = [f"hr_{label}_{tap}_{name}" for label in HEADROOM_SETS for tap in range(TAPS) for name in STACK]
     stack = spice.measures(folder, names)

@@ -43,13 +43,13 @@ The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_
 | Command | What it does |
 |---|---|
 | `make lane` | installs the Python packages it imports, builds the firmware, runs the typical-corner lane through `signoff sim` and writes the plots of `doc/plots/`; it exits non-zero while a row of the lane is missed |
-| `make check` | what CI runs: installs the Python packages, builds the firmware and the logic from source (with the logic's lint, synthesis, reset test and self-check), runs the pytest suite, then `signoff run signoff/rxlane.toml` whole, then prints `signoff/pending` |
+| `make check` | what CI runs: installs the Python packages, builds the firmware, the logic (with its lint, synthesis, reset test and self-check) and the summing node's GDS from source, runs the pytest suite, then `signoff run signoff/summer.toml` (the drawn summing node: DRC, LVS, extraction, its AC bench and its layout fault) and `signoff run signoff/rxlane.toml` whole, then prints `signoff/pending` |
 
 `.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit and the tools, and calls `make check`. On 8 cores the whole run took 24.7 minutes and about 135 CPU minutes (clean clone with an empty HOME, 2026-12-20, commit b6f925b): pytest 2.3 minutes, then the benches side by side, where each `lane` bench took 20 to 21 minutes (the longest), each `blocks` bench 9 to 10, the 20 offset samples 14 and the logic bench 2 with its planted fault. On 2 cores the same work would take an estimated 70 minutes (135 CPU minutes over two cores); that was not run.
 
-The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows and of parts not built yet. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (the logic bench), all from PyPI.
+The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT` (with its KLayout PCells), and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows and of parts not built yet. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest, cocotb (the logic bench), gdstk and klayout (the layout script), all from PyPI.
 
-Other targets: `make blocks` (block bench at typical), `make firmware` (the firmware's host program in `build/firmware/`), `make rtl` (lint and synthesis of the logic), `make reset-test` and `make rtl-selftest` (Icarus runs of the logic), `make channel` (refits the channel and redraws its plot), `make tables` (gm/ID tables), `make phase-sweep` (the lane's phase swept by +-100 ps at typical, recorded in `doc/records/`), `make crossed-corners` (every block's characterisation at four crossings of the corners, recorded in `doc/records/`).
+Other targets: `make layout` (the summing node's GDS in `build/gds/`), `make layout-plot` (redraws `doc/plots/summer_layout.png`), `make blocks` (block bench at typical), `make firmware` (the firmware's host program in `build/firmware/`), `make rtl` (lint and synthesis of the logic), `make reset-test` and `make rtl-selftest` (Icarus runs of the logic), `make channel` (refits the channel and redraws its plot), `make tables` (gm/ID tables), `make phase-sweep` (the lane's phase swept by +-100 ps at typical, recorded in `doc/records/`), `make crossed-corners` (every block's characterisation at four crossings of the corners, recorded in `doc/records/`).
 
 ## Training firmware
 
@@ -62,7 +62,8 @@ The training firmware (`firmware/train.c`) first starts the offset calibration. 
 | `circuits/` | one block a file, hand-written SPICE; `rx_analog.spice` (pads to slicer decisions) and `rx_lane.spice` (with clocking and demultiplexers) are the levels above the leaf cells |
 | `rtl/` | the lane logic, one SystemVerilog module a file, `rx_digital` at the top, and the register map as a package |
 | `firmware/` | the training firmware in C and its host program |
-| `benches/` | ngspice decks: the offset bench and the lane's transient deck |
+| `benches/` | ngspice decks: the offset bench, the summing node's AC bench and the lane's transient deck |
+| `layout/` | the summing node's layout script (gdstk, with the kit's PCells through KLayout) |
 | `channel/` | board channel fit and its generated ladder netlists |
 | `rxlane/` | bench scripts, measurements, block characterisation, the model with its statistical eye and bit-level mode, and the logic bench |
 | `sizing/` | gm/ID and delay table sweeps that the sizes come from |
