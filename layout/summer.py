@@ -24,6 +24,8 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
+sys.path.insert(0, str(ROOT))
+from rxlane import spice  # noqa: E402  (the project's netlist reader, from the repository root)
 
 # layers (GDS layer, datatype)
 ACTIV = (1, 0)
@@ -96,57 +98,28 @@ def value(text: str) -> float:
     return float(match.group(1)) * scale
 
 
-def read_subckts(path: Path, subckts: dict) -> None:
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    current = None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".include":
-            read_subckts(path.parent / words[1].strip("\"'"), subckts)
-        elif keyword == ".subckt":
-            current = words[1]
-            subckts[current] = {"ports": words[2:], "elements": []}
-        elif keyword == ".ends":
-            current = None
-        elif current is None:
-            raise ValueError(f"{path.name}: line outside a subcircuit: {line}")
-        else:
-            subckts[current]["elements"].append(words)
-
-
-def flatten(subckts: dict, name: str, prefix: str = "", mapping: dict | None = None) -> list[Device]:
-    ports = subckts[name]["ports"]
-    mapping = mapping or {port: port for port in ports}
+def flatten(cells: dict, name: str, prefix: str = "", mapping: dict | None = None) -> list[Device]:
+    """Every device below a subcircuit, with hierarchical names and the nets of the top level."""
+    cell = cells[name]
+    mapping = mapping or {port: port for port in cell.ports}
     devices = []
-    for words in subckts[name]["elements"]:
-        nets = [word for word in words[1:] if "=" not in word]
-        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-        model, nets = nets[-1], nets[:-1]
-        local = [mapping.get(net, f"{prefix}{net}") for net in nets]
-        if model in subckts:
-            inner = dict(zip(subckts[model]["ports"], local))
-            devices += flatten(subckts, model, f"{prefix}{words[0]}.", inner)
-        elif model in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"):
-            devices.append(Device(f"{prefix}{words[0]}", model, local, value(params["w"]), value(params["l"]),
-                                  int(params.get("ng", 1)), int(params.get("m", 1))))
+    for element in cell.elements:
+        local = [mapping.get(net, f"{prefix}{net}") for net in element.nodes]
+        if element.model in cells:
+            inner = dict(zip(cells[element.model].ports, local))
+            devices += flatten(cells, element.model, f"{prefix}{element.name}.", inner)
+        elif element.model in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"):
+            params = element.params
+            devices.append(Device(f"{prefix}{element.name}", element.model, local, value(params["w"]),
+                                  value(params["l"]), int(params.get("ng", 1)), int(params.get("m", 1))))
         else:
-            raise ValueError(f"{name}: element {words[0]} of unknown model {model!r}")
+            raise ValueError(f"{name}: element {element.name} of unknown model {element.model!r}")
     return devices
 
 
 def summer_devices() -> dict[str, Device]:
-    subckts = {}
-    read_subckts(CIRCUITS / "summer.spice", subckts)
-    devices = flatten(subckts, "summer")
+    cells = spice.subcircuits(spice.read_netlist(CIRCUITS / "summer.spice"))
+    devices = flatten(cells, "summer")
     for device in devices:
         if device.m != 1:
             raise ValueError(f"{device.name}: m={device.m}; draw the copies as devices of their own")
@@ -455,6 +428,18 @@ def row_width(row: list[Placed], variants: dict[str, Variant]) -> float:
     return sum(widths) + sum(gaps[1:])
 
 
+def lay_tracks(drawing: Drawing, nets: list[str], y: float, x0: float, x1: float) -> tuple[dict[str, float], float]:
+    """Metal2 tracks from height y up, one pitch apart, an empty name leaving its slot free.
+    Returns each net's track height and the height above the last slot."""
+    heights = {}
+    for net in nets:
+        if net:
+            heights[net] = y + TRACK / 2
+            drawing.track(net, heights[net], x0, x1)
+        y += TRACK_PITCH
+    return heights, y
+
+
 def draw_row(drawing: Drawing, column: Column, tie: str, row: list[Placed], width: float, y: float) -> float:
     """Draws one row from height y across the column; returns the row's top."""
     variants = drawing.variants
@@ -487,15 +472,9 @@ def draw_row(drawing: Drawing, column: Column, tie: str, row: list[Placed], widt
     over = len(heights) == len(row) and min(heights) >= len(apart(lower)) * TRACK_PITCH + 0.8
     base = y + 0.40 if over else None
     y = base + 0.40 if over else y
-    for net in apart(lower):
-        y += TRACK / 2
-        if not net:
-            y += TRACK / 2 + TRACK_PITCH - TRACK
-            continue
-        lower_y[net] = y
-        drawing.track(net, y, x0, x1)
-        tracks.append((net, y))
-        y += TRACK / 2 + TRACK_PITCH - TRACK
+    placed_y, y = lay_tracks(drawing, apart(lower), y, x0, x1)
+    lower_y |= placed_y
+    tracks += placed_y.items()
     base = base if over else y + 0.40
 
     # devices
@@ -536,18 +515,8 @@ def draw_row(drawing: Drawing, column: Column, tie: str, row: list[Placed], widt
         x += variant.width + DEVICE_GAP
 
     # gate tracks, and the resistors' upper ends
-    y = max(tops) + 0.50
-    upper_y = {}
-    for net in apart(list(dict.fromkeys(net for _, _, net in heads))):
-        if net not in upper_y:
-            y += TRACK / 2
-            if not net:
-                y += TRACK / 2 + TRACK_PITCH - TRACK
-                continue
-            upper_y[net] = y
-            drawing.track(net, y, x0, x1)
-            tracks.append((net, y))
-            y += TRACK / 2 + TRACK_PITCH - TRACK
+    upper_y, y = lay_tracks(drawing, apart(list(dict.fromkeys(net for _, _, net in heads))), max(tops) + 0.50, x0, x1)
+    tracks += upper_y.items()
     for centre, start, net in heads:
         drawing.box(METAL1, centre - GATE_LINE / 2, start, centre + GATE_LINE / 2, upper_y[net] + PATCH_Y / 2)
         drawing.via1(centre, upper_y[net])

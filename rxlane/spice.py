@@ -4,7 +4,7 @@ import os
 import re
 import subprocess
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -165,6 +165,7 @@ class Element:
     name: str
     nodes: list[str]
     model: str = ""
+    params: dict[str, str] = field(default_factory=dict)
 
 
 @dataclass
@@ -219,7 +220,8 @@ def subcircuits(text: str) -> dict[str, Subcircuit]:
                 words = [token for token in tokens[1:] if "=" not in token]
                 if not words:
                     raise SimulationError(f"{current.name}: instance {tokens[0]} names no subcircuit")
-                current.elements.append(Element(tokens[0], words[:-1], words[-1]))
+                params = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
+                current.elements.append(Element(tokens[0], words[:-1], words[-1], params))
             else:
                 count = TERMINALS.get(tokens[0][0], 0)
                 current.elements.append(Element(tokens[0], tokens[1:1 + count]))
