@@ -244,10 +244,11 @@ them.
 Results
 -------
 
-Every lane and block figure in this section comes from one ``python3 -m rxlane.bench lane --local CORNER``
-run at each corner on commit fecb279 (2026-12-20), schematic with junction areas and estimated wire loads,
-unless its row says otherwise. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 100 C, resistors and
-capacitors at their worst case) and fast (ff, 1.26 V, -20 C).
+Every lane and block figure in this section comes from the ``lane`` bench of the CI run of commit 7ac7b9f
+(``signoff run signoff/rxlane.toml``, 2026-12-20), on the extracted summing node with every other block
+schematic (junction areas and estimated wire loads), unless its row says otherwise. The corners are tt
+(1.2 V, 27 C), slow (ss, 1.14 V, 100 C, resistors and capacitors at their worst case) and fast (ff, 1.26 V,
+-20 C). The plots come from ``make lane`` on the same commit (the lane bench at tt, extracted summer).
 
 Lane
 ~~~~
@@ -264,72 +265,72 @@ with 1.5 mV rms of seeded noise on the model's samples, and the phase is the mod
      - tt
      - slow
      - fast
-   * - PRBS7 errors, 127 bits compared (lane, schematic)
+   * - PRBS7 errors, 127 bits compared (lane, extracted summer)
      - 0
      - 0
      - 0
-   * - TIA eye against +-h1, mVppd (lane, schematic)
-     - 143.8
-     - 74.4
-     - 148.6
-   * - eye after a one against +h1, and after a zero against -h1, mVppd (lane, schematic)
-     - 151.9, 143.8
-     - 85.0, 74.4
-     - 148.6, 152.7
+   * - TIA eye against +-h1, mVppd (lane, extracted summer)
+     - 137.5
+     - 102.8
+     - 127.1
+   * - eye after a one against +h1, and after a zero against -h1, mVppd (lane, extracted summer)
+     - 137.5, 138.0
+     - 116.2, 102.8
+     - 127.1, 134.9
    * - noiseless eye on the same bits and phase, mVppd (model)
-     - 168.8
-     - 110.0
-     - 178.0
-   * - model against transistors, % (limit 20, missed at slow)
-     - 17.4
-     - 47.8
-     - 19.8
-   * - energy, pJ/bit, clock buffers included (lane, schematic)
-     - 14.4
-     - 11.7
-     - 15.8
+     - 171.9
+     - 145.2
+     - 172.2
+   * - model against transistors, % (limit 20, missed at every corner)
+     - 25.0
+     - 41.3
+     - 35.5
+   * - energy, pJ/bit, clock buffers included (lane, extracted summer)
+     - 14.0
+     - 12.4
+     - 16.2
    * - trained taps 0 to 4 (firmware on the model)
-     - -8, +31, -5, -1, -8
-     - -8, +26, 0, -9, 0
-     - -9, +31, -4, -3, -6
+     - -10, +31, -4, -1, -8
+     - -11, +30, -3, -6, -3
+     - -9, +31, -6, 0, -8
    * - trained delay code, and the four cells' delay there, ps (firmware, blocks)
-     - 10, 318.1 to 318.8
-     - 7, 406.0 to 411.3
-     - 8, 297.5 to 301.8
+     - 9, 324.7 to 325.2
+     - 9, 372.5 to 377.1
+     - 9, 283.7 to 288.0
    * - group-delay ripple at the trained code, % (blocks)
-     - 9.2
-     - 18.6
-     - 8.0
+     - 8.6
+     - 11.8
+     - 7.6
    * - h1, SCAN and trims 0 to 3, threshold steps (firmware on the model)
-     - 23, 0, 0 0 0 0
-     - 16, 0, -1 -1 -1 -1
-     - 24, 0, 0 0 0 0
+     - 22, 0, 0 0 0 0
+     - 17, 1, -1 -2 0 -1
+     - 19, 0, 0 0 0 0
    * - sampling phase after the bit's transmit edge, ps (model, picked again after training)
-     - 1591
-     - 1715
-     - 1550
+     - 1626
+     - 1718
+     - 1556
    * - eye height at an estimated 1e-12, mVppd (model, 1.5 mV rms noise, 8 ps rms jitter; limit 25)
-     - 136.8
-     - 83.0
-     - 147.7
+     - 140.0
+     - 114.4
+     - 142.2
    * - eye width at an estimated 1e-12, UI (model, same assumptions; stretch limit 0.45)
-     - 0.76
-     - 0.68
+     - 0.75
+     - 0.71
      - 0.76
 
 Training retrained once at every corner, because the phase at the trained codes moved by more than 25 ps
-from the phase at the reset codes. SCAN came back to 0 at every corner, because the model's two
-conditional eyes sit symmetric about zero. The transistor lane's eyes after a one and after a zero differ
-by 8 mV at tt, 11 mV at slow and 4 mV at fast, an asymmetry that the model does not have, so the scan on
-the model has nothing to centre there. The centring itself is shown by the logic bench's ``path_offset``
+from the phase at the reset codes. SCAN came back to 0 at tt and fast and to 1 at slow, because the
+model's two conditional eyes sit nearly symmetric about zero. The transistor lane's eyes after a one and
+after a zero differ by 0.5 mV at tt, 13 mV at slow and 8 mV at fast, an asymmetry that the model does not
+have, so the scan on the model has little to centre there. The centring itself is shown by the logic bench's ``path_offset``
 case below.
 
-The firmware settles on delay codes well above 250 ps (318 ps at tt, 406 to 411 ps at slow, 298 to 302 ps
-at fast). The training trace below shows the score against DELAY with its peak at code 10 at tt and a slow
-fall on either side. A wider tap spacing lets the four post-cursor taps reach further into the channel's
+The firmware settles on delay codes well above 250 ps (325 ps at tt, 372 to 377 ps at slow, 284 to 288 ps
+at fast). The training trace below shows the score against DELAY with its peak near code 9 at tt and a
+slow fall on either side. A wider tap spacing lets the four post-cursor taps reach further into the channel's
 long tail, which the 14 dB trace spreads over about 2 ns, so the eye opens further than at T/2. The delay
 rows of the specification are read at the code nearest 250 ps, as the plan sets, and the cells hold them
-there. At the trained code the ripple is 18.6% at slow, where the cells run at their lowest current.
+there. At the trained code the ripple is 11.8% at slow, where the cells run at their lowest current.
 
 .. image:: plots/training_tt.png
 
@@ -432,30 +433,30 @@ Blocks
 .. list-table::
    :header-rows: 1
 
-   * - Figure (blocks bench, schematic)
+   * - Figure (lane bench's block characterisation, extracted summer)
      - tt
      - slow
      - fast
      - Plan
    * - code nearest 250 ps
      - 19
-     - 28
+     - 27
      - 14
      -
    * - delay of the four cells in place at that code, ps
-     - 251.0 to 252.0
-     - 249.0 to 251.2
-     - 246.8 to 250.9
+     - 247.8 to 248.9
+     - 249.5 to 251.7
+     - 244.0 to 248.0
      - 237.5 to 262.5
    * - delay at codes 0 and 31, ps
-     - 508, 204
-     - 588, 240
-     - 446, 178
+     - 502, 201
+     - 580, 237
+     - 440, 176
      - +-25% around 250
    * - group-delay ripple to 1 GHz, %
-     - 9.4
-     - 9.7
-     - 8.3
+     - 8.8
+     - 9.2
+     - 7.8
      - at most 10
    * - cell DC gain, dB
      - -0.04
@@ -463,18 +464,18 @@ Blocks
      - +0.06
      - 0 +-0.25
    * - cell IM3 at 0.7 Vppd, dB
-     - -17.4
-     - -18.4
-     - -16.9
+     - -17.5
+     - -18.5
+     - -17.1
      - below -30
    * - cell gain at 0.45 Vppd against small signal, dB
-     - +0.27
-     - -1.19
+     - +0.28
+     - -1.09
      - +1.03
      -
    * - delay cell supply, mA
      - 4.35
-     - 5.33
+     - 5.20
      - 3.91
      - 5
    * - model's composition against the lane's own AC, % of peak
@@ -483,14 +484,14 @@ Blocks
      - 1.3
      -
    * - summing-node bandwidth with four slicers, GHz
-     - 1.82
-     - 1.58
-     - 2.04
+     - 1.68
+     - 1.45
+     - 1.90
      - at least 1.4
    * - summing-node peaking, dB
-     - 0.68
-     - 0.42
-     - 0.83
+     - 0.78
+     - 0.49
+     - 0.94
      - at most 1
    * - Gilbert stack headroom above saturation, mV
      - 86.8
@@ -572,16 +573,17 @@ their gate tracks inside the block, and the shared ports on their Metal4 lines.
 
 .. image:: plots/summer_layout.png
 
-``signoff run signoff/summer.toml`` (run on the working tree of this section, 2026-12-20): no DRC
-violation in the kit's KLayout deck (density and antenna rules are not run), an LVS match of 70 devices
-and 25 ports, and 1595 fF of wiring capacitance extracted (capacitance only, no wire resistance). The
+``signoff run signoff/summer.toml`` in the CI run of commit 7ac7b9f (2026-12-20): no DRC violation in
+the kit's KLayout deck (density and antenna rules are not run), an LVS match of 70 devices and 25 ports,
+and 1595 fF of wiring capacitance extracted (capacitance only, no wire resistance). The
 block measures 260.3 by 111.7 um (29 082 um2). The planted layout fault (a missing via row on tap 3's
 summing-node trunk) is caught by LVS.
 
 The deck ``benches/sum_ac.sp`` drives the tap inputs through 100 ohm a side, sets the weights through
 five tap DACs (tap 1 at +24, the others 0), and loads the output with 16 fF of wire a side and the four
 slicers. Figures from ``signoff sim signoff/summer.toml sum_ac`` at each corner, with ``--schematic`` for
-the schematic column (the same run as above):
+the schematic column, on the circuits and layout of commit 7ac7b9f (the CI run gives the same extracted
+figures):
 
 .. list-table::
    :header-rows: 1
@@ -626,9 +628,9 @@ bandwidth at every corner, mostly from the summing node (about 178 fF a side in 
 the two sides) and the outputs (about 42 fF a side).
 
 The lane carries the summer's effect into the eye. Figures from ``signoff sim signoff/rxlane.toml lane``
-at each corner (extracted summer) and ``python3 -m rxlane.bench lane --local CORNER`` (the summer's
-schematic), both on the working tree of this section with C3 at 10.6 um, each with the codes that the
-firmware found on the model at that corner:
+at each corner (extracted summer; the CI run of commit 7ac7b9f gives the same figures) and
+``python3 -m rxlane.bench lane --local CORNER`` (the summer's schematic), both on the circuits of that
+commit with C3 at 10.6 um, each with the codes that the firmware found on the model at that corner:
 
 .. list-table::
    :header-rows: 1

@@ -15,28 +15,29 @@ Receive lane IP for a 2 Gb/s NRZ host link in IHP SG13G2, at transistor level on
 
 ## Results
 
-The lane and block figures below come from one `python3 -m rxlane.bench lane --local CORNER` run at each corner on commit fecb279 (2026-12-20; circuits and benches unchanged since), on schematics with junction areas and estimated wire loads. The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from `signoff sim signoff/rxlane.toml offset --corner tt --samples 20` (the row's 20 fixed-seed samples at tt, where signoff runs them) and the logic figures from `python3 -m rxlane.logic_bench`, both on commit fecb279.
+The lane and block figures below come from the CI run of commit 7ac7b9f (2026-12-20, `signoff run signoff/rxlane.toml` and `signoff run signoff/summer.toml`), in which every bench simulates the extracted layout of the summing node and the schematics of the other blocks, with junction areas and estimated wire loads. The schematic column repeats the figures that the summing node moves with its schematic in its place (`python3 -m rxlane.bench lane --local CORNER` and `signoff sim signoff/summer.toml sum_ac --schematic`, same circuits). The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from the same CI run (the row's 20 fixed-seed samples at tt, where signoff runs them) and the logic figures from its logic bench.
 
-| Figure | tt | slow | fast | Specification | Source |
-|---|---|---|---|---|---|
-| PRBS7 errors, 127 bits compared | 0 | 0 | 0 | 0 | lane, schematic |
-| TIA eye against +-h1 (mVppd) | 143.8 | 74.4 | 148.6 | at least 60 at slow (extracted) | lane, schematic |
-| Noiseless eye, model (mVppd) | 168.8 | 110.0 | 178.0 | | lane, model |
-| Model against transistors (%) | 17.4 | 47.8 | 19.8 | at most 20, missed at slow | lane, model and schematic |
-| Energy (pJ/bit), clock buffers included | 14.4 | 11.7 | 15.8 | at most 36 at tt | lane, schematic |
-| Delay of the four cells at the code nearest 250 ps (ps) | 251.0 to 252.0 (code 19) | 249.0 to 251.2 (code 28) | 246.8 to 250.9 (code 14) | 237.5 to 262.5 | blocks, schematic |
-| Group-delay ripple to 1 GHz (%) | 9.4 | 9.7 | 8.3 | at most 10 | blocks, schematic |
-| Summing-node bandwidth, four slicers on it (GHz) | 1.82 | 1.58 | 2.04 | at least 1.4 at slow (extracted) | blocks, schematic |
-| Summing-node peaking (dB) | 0.68 | 0.42 | 0.83 | at most 1 (stretch) | blocks, schematic |
-| Eye at an estimated 1e-12, 1.5 mV rms noise, 8 ps rms jitter (mVppd) | 136.8 | 83.0 | 147.7 | at least 25 | blocks, model |
-| Eye width at an estimated 1e-12 (UI) | 0.76 | 0.68 | 0.76 | at least 0.45 (stretch) | blocks, model |
-| Worst slicer offset after trim, 20 mismatch samples (mV) | 1.09 | | | at most 10 | offset bench, schematic |
-| Worst raw slicer offset, same samples (mV) | 29.5 (sigma 8.3) | | | printed | offset bench, schematic |
-| Logic bench: failed cases, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | | | 0, 1, 0 | logic bench, RTL |
+| Figure | tt | slow | fast | Schematic tt, slow, fast | Specification | Source |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, 127 bits compared | 0 | 0 | 0 | 0, 0, 0 | 0 | lane, extracted summer |
+| TIA eye against +-h1 (mVppd) | 137.5 | 102.8 | 127.1 | 141.2, 99.3, 137.7 | at least 60 at slow (extracted) | lane, extracted summer |
+| Noiseless eye, model (mVppd) | 171.9 | 145.2 | 172.2 | | | lane, model |
+| Model against transistors (%) | 25.0 | 41.3 | 35.5 | 23.0, 34.6, 28.5 | at most 20, missed at every corner | lane, model and extracted summer |
+| Energy (pJ/bit), clock buffers included | 14.0 | 12.4 | 16.2 | | at most 36 at tt | lane, extracted summer |
+| Delay of the four cells at the code nearest 250 ps (ps) | 247.8 to 248.9 (code 19) | 249.5 to 251.7 (code 27) | 244.0 to 248.0 (code 14) | | 237.5 to 262.5 | lane's block characterisation, extracted summer |
+| Group-delay ripple to 1 GHz (%) | 8.8 | 9.2 | 7.8 | | at most 10 | lane's block characterisation, extracted summer |
+| Summing-node bandwidth, four slicers on it (GHz) | 1.68 | 1.45 | 1.90 | 1.84, 1.60, 2.06 | at least 1.4 at slow (extracted) | blocks and sum_ac, extracted summer |
+| Summing-node peaking (dB) | 0.78 | 0.49 | 0.94 | 0.70, 0.42, 0.84 | at most 1 (stretch) | blocks and sum_ac, extracted summer |
+| Summing node area (um2) | 29 082 | | | | | layout, 260.3 by 111.7 um |
+| Eye at an estimated 1e-12, 1.5 mV rms noise, 8 ps rms jitter (mVppd) | 140.0 | 114.4 | 142.2 | | at least 25 | blocks, model |
+| Eye width at an estimated 1e-12 (UI) | 0.75 | 0.71 | 0.76 | | at least 0.45 (stretch) | blocks, model |
+| Worst slicer offset after trim, 20 mismatch samples (mV) | 1.09 | | | | at most 10 | offset bench, schematic |
+| Worst raw slicer offset, same samples (mV) | 29.5 (sigma 8.3) | | | | printed | offset bench, schematic |
+| Logic bench: failed cases, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | | | | 0, 1, 0 | logic bench, RTL |
 
-The firmware's codes at tt are taps -8, +31, -5, -1, -8, delay code 10 (318 ps), h1 23 steps, SCAN 0 and trims 0, with the sampling phase at 1591 ps; the datasheet (`doc/datasheet.rst`) lists every corner's codes and the block figures. Every unmet row and every part not built yet is listed in `signoff/pending`. No layout is drawn yet, so no figure is extracted. The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate; the 1e-12 figures are the model's estimate with the noise and jitter named.
+The firmware's codes at tt are taps -10, +31, -4, -1, -8, delay code 9 (325 ps), h1 22 steps, SCAN 0 and trims 0, with the sampling phase at 1626 ps; the datasheet (`doc/datasheet.rst`) lists every corner's codes, the block figures and the drawn summing node. Every unmet row and every part not built yet is listed in `signoff/pending`. The summing node is the one block drawn (`layout/summer.py`, DRC and LVS clean, capacitance extracted). The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate; the 1e-12 figures are the model's estimate with the noise and jitter named.
 
-The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_tia.png`, schematic), the model's bathtub at tt (`bathtub_tt.png`) and the firmware's training trace on the model at tt (`training_tt.png`), all from the tt run above with `--plots`, which `make lane` also writes; and the channel's target and fitted ladder (`channel_loss.png`, `make channel`).
+The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_tia.png`, extracted summer), the model's bathtub at tt (`bathtub_tt.png`) and the firmware's training trace on the model at tt (`training_tt.png`), all from `make lane` on commit 7ac7b9f; the summing node's layout (`summer_layout.png`, `make layout-plot`); and the channel's target and fitted ladder (`channel_loss.png`, `make channel`).
 
 ## Commands
 
@@ -45,7 +46,7 @@ The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_
 | `make lane` | installs the Python packages it imports, builds the firmware, runs the typical-corner lane through `signoff sim` and writes the plots of `doc/plots/`; it exits non-zero while a row of the lane is missed |
 | `make check` | what CI runs: installs the Python packages, builds the firmware, the logic (with its lint, synthesis, reset test and self-check) and the summing node's GDS from source, runs the pytest suite, then `signoff run signoff/summer.toml` (the drawn summing node: DRC, LVS, extraction, its AC bench and its layout fault) and `signoff run signoff/rxlane.toml` whole, then prints `signoff/pending` |
 
-`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit and the tools, and calls `make check`. On 8 cores the whole run took 24.7 minutes and about 135 CPU minutes (clean clone with an empty HOME, 2026-12-20, commit b6f925b): pytest 2.3 minutes, then the benches side by side, where each `lane` bench took 20 to 21 minutes (the longest), each `blocks` bench 9 to 10, the 20 offset samples 14 and the logic bench 2 with its planted fault. On 2 cores the same work would take an estimated 70 minutes (135 CPU minutes over two cores); that was not run.
+`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit and the tools, and calls `make check`. On 8 cores the whole run took 19.4 minutes and about 95 CPU minutes (clean clone with an empty HOME, 2026-12-20, commit 7ac7b9f, with one more lane run of `make lane` on the same machine for part of the time): pytest 1.4 minutes, the summing node's configuration under a minute, then the lane's benches side by side, where each `lane` bench took 15.6 to 16.3 minutes (the longest), each `blocks` bench 7 to 8, the 20 offset samples about 10 and the logic bench 1.3 with its planted fault. On 2 cores the same work would take an estimated 50 minutes (95 CPU minutes over two cores); that was not run.
 
 The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT` (with its KLayout PCells), and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows and of parts not built yet. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest, cocotb (the logic bench), gdstk and klayout (the layout script), all from PyPI.
 
