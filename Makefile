@@ -53,7 +53,7 @@ phase-sweep: $(SETUP) firmware
 # Summing node layout from its netlists and the kit's PCells; the GDS is never committed
 layout: $(GDS)
 
-$(GDS): layout/summer.py circuits/summer.spice circuits/gilbert.spice circuits/tia.spice $(SETUP)
+$(GDS): layout/summer.py rxlane/spice.py circuits/summer.spice circuits/gilbert.spice circuits/tia.spice $(SETUP)
 	mkdir -p build/gds
 	$(PYTHON) layout/summer.py $@
 

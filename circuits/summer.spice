@@ -18,4 +18,3 @@ xtap4 x4p x4n w4p w4n sump sumn ibias vss gilbert
 xtia sump sumn outp outn ibias vdd vss tia
 
 .ends summer
-

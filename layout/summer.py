@@ -428,6 +428,12 @@ def row_width(row: list[Placed], variants: dict[str, Variant]) -> float:
     return sum(widths) + sum(gaps[1:])
 
 
+def tie_cell(tie: str, width: float) -> tuple[str, str, dict]:
+    """Name, PCell and parameters of the substrate tie (NMOS rows) or well tie (PMOS rows) of a column."""
+    kind, height = ("ptap1", PTAP) if tie == "nmos" else ("ntap1", NTAP)
+    return f"{kind}_{width:.2f}".replace(".", "p"), kind, {"w": f"{width:.3f}u", "l": f"{height:.2f}u"}
+
+
 def lay_tracks(drawing: Drawing, nets: list[str], y: float, x0: float, x1: float) -> tuple[dict[str, float], float]:
     """Metal2 tracks from height y up, one pitch apart, an empty name leaving its slot free.
     Returns each net's track height and the height above the last slot."""
@@ -450,8 +456,7 @@ def draw_row(drawing: Drawing, column: Column, tie: str, row: list[Placed], widt
     if tie in ("nmos", "pmos"):
         height = PTAP if tie == "nmos" else NTAP
         tie_net = "vss" if tie == "nmos" else "vdd"
-        tie_cell = f"{'ptap1' if tie == 'nmos' else 'ntap1'}_{width:.2f}".replace(".", "p")
-        drawing.place(tie_cell, x0, y)
+        drawing.place(tie_cell(tie, width)[0], x0, y)
         centre = y + height / 2
         drawing.track(tie_net, centre, x0, x1)
         tracks.append((tie_net, centre))
@@ -540,7 +545,7 @@ def build(output: Path) -> None:
     capacitor = devices["xtia.xccomp"]
     check_drawn({name: device for name, device in devices.items() if device.model != "cap_cmim"}, columns)
 
-    # every PCell variant, and the ties each row width needs
+    # every PCell variant; the ties follow once the column widths are known
     requests = {}
     for rows in columns:
         for _, row in rows:
@@ -558,9 +563,8 @@ def build(output: Path) -> None:
         for rows, width in zip(columns, sizes):
             for tie, _ in rows:
                 if tie in ("nmos", "pmos"):
-                    name = f"{'ptap1' if tie == 'nmos' else 'ntap1'}_{width:.2f}".replace(".", "p")
-                    ties[name] = ("ptap1" if tie == "nmos" else "ntap1",
-                                  {"w": f"{width:.3f}u", "l": f"{PTAP if tie == 'nmos' else NTAP:.2f}u"})
+                    name, kind, params = tie_cell(tie, width)
+                    ties[name] = (kind, params)
         tie_library, _ = evaluate_pcells(ties, Path(folder))
     for cell in tie_library.cells:
         library.add(cell)
