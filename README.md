@@ -15,7 +15,7 @@ Receive lane IP for a 2 Gb/s NRZ host link in IHP SG13G2, at transistor level on
 
 ## Results
 
-The lane and block figures below come from the CI run of commit 7ac7b9f (2026-12-20, `signoff run signoff/rxlane.toml` and `signoff run signoff/summer.toml`), in which every bench simulates the extracted layout of the summing node and the schematics of the other blocks, with junction areas and estimated wire loads. The schematic column repeats the figures that the summing node moves with its schematic in its place (`python3 -m rxlane.bench lane --local CORNER` and `signoff sim signoff/summer.toml sum_ac --schematic`, same circuits). The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from the same CI run (the row's 20 fixed-seed samples at tt, where signoff runs them) and the logic figures from its logic bench.
+The lane and block figures below come from the CI runs of commits 7ac7b9f and 33378ee (2026-12-20, `signoff run signoff/rxlane.toml` and `signoff run signoff/summer.toml`, the same figures in both), in which every bench simulates the extracted layout of the summing node and the schematics of the other blocks, with junction areas and estimated wire loads. The schematic column repeats the figures that the summing node moves with its schematic in its place (`python3 -m rxlane.bench lane --local CORNER` and `signoff sim signoff/summer.toml sum_ac --schematic`, same circuits). The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from the same CI run (the row's 20 fixed-seed samples at tt, where signoff runs them) and the logic figures from its logic bench.
 
 | Figure | tt | slow | fast | Schematic tt, slow, fast | Specification | Source |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_
 | `make lane` | installs the Python packages it imports, builds the firmware, runs the typical-corner lane through `signoff sim` and writes the plots of `doc/plots/`; it exits non-zero while a row of the lane is missed |
 | `make check` | what CI runs: installs the Python packages, builds the firmware, the logic (with its lint, synthesis, reset test and self-check) and the summing node's GDS from source, runs the pytest suite, then `signoff run signoff/summer.toml` (the drawn summing node: DRC, LVS, extraction, its AC bench and its layout fault) and `signoff run signoff/rxlane.toml` whole, then prints `signoff/pending` |
 
-`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit and the tools, and calls `make check`. On 8 cores the whole run took 19.4 minutes and about 95 CPU minutes (clean clone with an empty HOME, 2026-12-20, commit 7ac7b9f, with one more lane run of `make lane` on the same machine for part of the time): pytest 1.4 minutes, the summing node's configuration under a minute, then the lane's benches side by side, where each `lane` bench took 15.6 to 16.3 minutes (the longest), each `blocks` bench 7 to 8, the 20 offset samples about 10 and the logic bench 1.3 with its planted fault. On 2 cores the same work would take an estimated 50 minutes (95 CPU minutes over two cores); that was not run.
+`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit and the tools, and calls `make check`. On 8 cores the whole run took 22.5 minutes and about 121 CPU minutes (clean clone with an empty HOME, 2026-12-20, commit 33378ee): pytest 1.8 minutes, the summing node's configuration under a minute, then the lane's benches side by side, where each `lane` bench took 18.3 to 18.9 minutes (the longest), each `blocks` bench 9 to 10, the 20 offset samples about 10 and the logic bench 1.5 with its planted fault. An earlier run of commit 7ac7b9f, with the same circuits, layout and figures, took 19.4 minutes and about 95 CPU minutes. On 2 cores the same work would take an estimated 60 minutes (121 CPU minutes over two cores); that was not run.
 
 The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT` (with its KLayout PCells), and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows and of parts not built yet. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest, cocotb (the logic bench), gdstk and klayout (the layout script), all from PyPI.
 
