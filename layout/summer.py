@@ -117,9 +117,12 @@ def flatten(cells: dict, name: str, prefix: str = "", mapping: dict | None = Non
     return devices
 
 
-def summer_devices() -> dict[str, Device]:
-    cells = spice.subcircuits(spice.read_netlist(CIRCUITS / "summer.spice"))
-    devices = flatten(cells, "summer")
+def summer_cells() -> dict:
+    return spice.subcircuits(spice.read_netlist(CIRCUITS / "summer.spice"))
+
+
+def summer_devices(cells: dict | None = None) -> dict[str, Device]:
+    devices = flatten(cells or summer_cells(), "summer")
     for device in devices:
         if device.m != 1:
             raise ValueError(f"{device.name}: m={device.m}; draw the copies as devices of their own")
@@ -370,7 +373,6 @@ class Drawing:
         self.variants = variants
         self.cells = {cell.name: cell for cell in library.cells}
         self.top = gdstk.Cell("summer")
-        self.tracks: list[tuple[str, float, float, float]] = []   # net, y, x0, x1 of every Metal2 track
 
     def box(self, layer, x0, y0, x1, y1) -> None:
         self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
@@ -384,7 +386,6 @@ class Drawing:
 
     def track(self, net: str, y: float, x0: float, x1: float) -> None:
         self.box(METAL2, x0, y - TRACK / 2, x1, y + TRACK / 2)
-        self.tracks.append((net, y, x0, x1))
 
     def via1(self, x: float, y: float) -> None:
         self.box(METAL1, x - PATCH_X / 2, y - PATCH_Y / 2, x + PATCH_X / 2, y + PATCH_Y / 2)
@@ -483,7 +484,7 @@ def draw_row(drawing: Drawing, column: Column, tie: str, row: list[Placed], widt
     base = base if over else y + 0.40
 
     # devices
-    x = x0 + (width - row_width(row, variants)) / 2
+    first_x = x = x0 + (width - row_width(row, variants)) / 2
     tops = []
     heads = []      # (x, y from, net) of Metal1 lines that go up to a gate track
     for placed in row:
@@ -528,7 +529,7 @@ def draw_row(drawing: Drawing, column: Column, tie: str, row: list[Placed], widt
 
     if tie == "pmos":
         # one pSD over the row, as the PCells' own pSD would leave gaps under 0.31 um (pSD.b)
-        drawing.box(PSD, x0 + (width - row_width(row, variants)) / 2 - 0.18, base - 0.30,
+        drawing.box(PSD, first_x - 0.18, base - 0.30,
                     x - DEVICE_GAP + 0.18, max(tops) - HEAD_GAP - HEAD + 0.30)
         drawing.box(NWELL, x0 - WELL_MARGIN, tracks[0][1] - NTAP / 2 - WELL_MARGIN,
                     x1 + WELL_MARGIN, max(tops) + WELL_MARGIN)
@@ -540,7 +541,8 @@ def draw_row(drawing: Drawing, column: Column, tie: str, row: list[Placed], widt
 
 
 def build(output: Path) -> None:
-    devices = summer_devices()
+    cells = summer_cells()
+    devices = summer_devices(cells)
     columns = [gilbert_column(devices, tap) for tap in range(5)] + [tia_column(devices), resistor_column(devices)]
     capacitor = devices["xtia.xccomp"]
     check_drawn({name: device for name, device in devices.items() if device.model != "cap_cmim"}, columns)
@@ -599,15 +601,12 @@ def build(output: Path) -> None:
     stack(drawing, vbp_x, vbp_y, METAL3, METAL5)
     cap_column.nets = ["vdd", "xtia.vbp"]
     cap_column.trunks = {"vdd": vdd_x, "xtia.vbp": vbp_x}
-    cap_column.tracks = []
     cap_column.width, cap_column.height = vbp_x + 1.0 - x, cap.height + 1.2
     landing = {"vdd": vdd_y, "xtia.vbp": vbp_y}
     stacks = [(vdd_x, vdd_y), (vbp_x, vbp_y)]
 
     # trunks of every column
-    ports = ["x0p", "x0n", "x1p", "x1n", "x2p", "x2n", "x3p", "x3n", "x4p", "x4n",
-             "w0p", "w0n", "w1p", "w1n", "w2p", "w2n", "w3p", "w3n", "w4p", "w4n",
-             "outp", "outn", "ibias", "vdd", "vss"]
+    ports = cells["summer"].ports
     everywhere = placed_columns + [cap_column]
     for column in placed_columns:
         if (len(column.nets) + 4) * TRUNK_PITCH + 0.6 > column.width:
@@ -650,8 +649,7 @@ def build(output: Path) -> None:
                 ends.append(channel[net])
             elif net in ports:
                 # a port of one column is labelled on its first track, inside the block
-                label_y = min(ys)
-                drawing.label(net, METAL2, column.x0 + 0.3, label_y)
+                drawing.label(net, METAL2, column.x0 + 0.3, min(ys))
             if len(ends) < 2:
                 continue    # one track already joins the whole net
             drawing.box(METAL3, x - TRUNK / 2, min(ends) - TRACK / 2, x + TRUNK / 2, max(ends) + TRACK / 2)
