@@ -8,7 +8,7 @@ GDS := build/gds/summer.gds
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb gdstk klayout
 SETUP := build/setup.done
 
-.PHONY: check setup sources test signoff lane blocks channel tables phase-sweep firmware crossed-corners rtl reset-test rtl-selftest layout layout-plot clean
+.PHONY: check setup sources test signoff lane lane-long lane-short blocks channel tables phase-sweep firmware crossed-corners rtl reset-test rtl-selftest layout layout-plot clean
 
 check: sources test signoff
 
@@ -36,6 +36,13 @@ signoff: $(SETUP) firmware $(GDS)
 # Typical lane through signoff, with the TIA eye plot
 lane: $(SETUP) firmware $(GDS)
 	RXLANE_PLOTS=$(CURDIR)/doc/plots signoff sim $(CONFIG) lane --corner tt
+
+# The lane over the 18 dB channel, and in the short-channel mode over the 6 dB trace, both at typical
+lane-long: $(SETUP) firmware $(GDS)
+	signoff sim $(CONFIG) lane_long --corner tt
+
+lane-short: $(SETUP) firmware $(GDS)
+	signoff sim $(CONFIG) lane_short --corner tt
 
 blocks: $(SETUP) firmware $(GDS)
 	signoff sim $(CONFIG) blocks --corner tt

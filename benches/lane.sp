@@ -3,7 +3,7 @@ lane: transistor receive lane from the transmitter through the board channel to 
 * files beside it in the run folder, where deck.cir can be rerun by hand with ngspice -b deck.cir:
 *   lane_circuits.spice  rx_analog, rx_lane and the board channel (subcircuit channel)
 *   lane_stimulus.spice  transmitter EMF, 1 GHz clock sources and reset release
-*   lane_codes.spice     tap, threshold and delay-bias code levels
+*   lane_codes.spice     en_long, tap, threshold and delay-bias code levels
 *   lane_nodesets.spice  the analog path's operating point from the bench's AC run
 .include lane_circuits.spice
 .include lane_stimulus.spice
@@ -24,12 +24,10 @@ rck0 ck0s ck0in 50
 rck180 ck180s ck180in 50
 rrst rsts rst_n 1k
 
-* supply, 100 uA reference through 1 Mohm, en_long high through 1 kohm
+* supply, 100 uA reference through 1 Mohm
 vvdd vdd 0 {vdd}
 iref vdd iref 100u
 rref vdd iref 1meg
-ven enl_s 0 {vdd}
-ren enl_s enl 1k
 
 xlane padp padn ck0in ck180in rst_n iref enl
 + t0s t0m4 t0m3 t0m2 t0m1 t0m0 t1s t1m4 t1m3 t1m2 t1m1 t1m0 t2s t2m4 t2m3 t2m2 t2m1 t2m0

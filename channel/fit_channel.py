@@ -31,7 +31,7 @@ SKIN_ONSET_HZ = 10e6
 # push the optical permittivity below 1.
 DIELECTRIC_BAND_HZ = (1e4, 3e10)
 
-CHANNELS = {"channel_14db": 14.0, "channel_18db": 18.0}
+CHANNELS = {"channel_6db": 6.0, "channel_14db": 14.0, "channel_18db": 18.0}
 
 # Ladder shape
 SECTIONS = 8

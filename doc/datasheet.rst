@@ -34,7 +34,8 @@ Pins of ``rx_lane``
      - 100 uA reference current into the pin
    * - ``en_long``
      - in
-     - high for the full line; the short-channel mode that powers down cells 3 and 4 is not built yet
+     - high for the full line; low for the short-channel mode, in which delay cells 3 and 4 hold their
+       outputs at the common mode on a keep-alive current
    * - ``t0s`` .. ``t4m0``
      - in
      - tap codes, sign and 5-bit magnitude each (``s`` high is negative)
@@ -141,7 +142,7 @@ register bus is synchronous to ck250.
    * - ``en_long``
      - out
      - 1
-     - held high; the short-channel mode is reserved
+     - low while CONTROL.short_channel is set, registered with ``tap_dac``; high after reset
    * - ``word``
      - out
      - 16
@@ -168,17 +169,21 @@ Registers
    * - 0x00
      - CONTROL
      - 0
-     - bit 0 ``cal_start`` and bit 1 ``count_start`` (write 1 to start, self-clearing), bit 2 ``freeze`` (code
-       registers ignore writes while set), bit 3 ``short_channel`` (reserved, reads 0)
+     - bit 0 ``cal_start`` and bit 1 ``count_start`` (write 1 to start, read 0), bit 2 ``freeze`` (code
+       registers ignore writes while set), bit 3 ``short_channel`` (delay cells 3 and 4 powered down). Bits 2
+       and 3 are stored by every write of CONTROL, so a write that starts something must carry both levels
+       (read-modify-write).
    * - 0x01
      - STATUS
      - 0
      - read only: 0 ``cal_busy``, 1 ``cal_done``, 2 ``cal_fail``, 3 ``cal_timeout``, 4 ``count_done``,
-       5 ``prbs_locked``, 6 ``clamped`` (a threshold was clamped in the last window)
+       5 ``prbs_locked``, 6 ``clamped`` (a threshold was clamped in the last window), 7 ``recal`` (the mode
+       changed since the last ``cal_start``)
    * - 0x02 to 0x06
      - TAP0 to TAP4
      - TAP1 +24, others 0
-     - -31 to +31; a write is read as a 16-bit signed number and saturates, so -32 reads back -31
+     - -31 to +31; a write is read as a 16-bit signed number and saturates, so -32 reads back -31. TAP3 and
+       TAP4 are cleared when ``short_channel`` is set and ignore writes while it stays set
    * - 0x07
      - DELAY
      - 16
@@ -221,6 +226,26 @@ first, and if they give the same majority the offset is out of reach, ``cal_fail
 stays at that end. Otherwise a successive approximation over the 7-bit trim follows. The nominal run is
 432 cycles, and a run that reaches 1728 cycles ends with ``cal_timeout``.
 
+Short-channel mode
+~~~~~~~~~~~~~~~~~~
+
+On a short trace the last two delay cells are not needed, and the short-channel mode powers them down.
+Setting ``short_channel`` takes ``en_long`` low, and the cells then hold their outputs at the common mode
+on a keep-alive current, so taps 3 and 4 keep their bias. The same write clears TAP3 and TAP4, and while
+the mode holds they read 0, drive 0 on their DAC pins and ignore writes. ``en_long`` is registered with the
+tap pins, so it falls on the same edge as the TAP3 and TAP4 pins go to 0. Leaving the mode takes
+``en_long`` high and leaves TAP3 and TAP4 at 0 until they are written.
+
+The offsets that calibration trimmed move with the mode, so every change of mode, either way, clears
+``cal_done``, ``cal_fail`` and ``cal_timeout``, stops a calibration that is running and sets ``recal``.
+Only ``cal_start`` clears ``recal``. A ``cal_start`` in the same write as the change calibrates in the new
+mode and leaves ``recal`` clear. For example, with the lane trained in the long mode, a write of 0x0008
+enters the mode and STATUS then reads 0x80 (with the count flags of the last window), and a write of 0x0009
+instead starts the calibration in the mode at once.
+
+Firmware that writes CONTROL must keep bit 3 as it found it, because a write of ``count_start`` alone
+leaves the mode. The training firmware does this.
+
 Training firmware
 -----------------
 
@@ -236,10 +261,18 @@ of the winning run and keeps it there, and checks that every threshold has 40 st
 It then sets ``freeze`` and returns the codes with a status: trained, ``cal_fail``, ``cal_timeout``,
 ``trim_range`` (no room around a threshold) or ``no_count`` (a window that never ended).
 
+The firmware reads CONTROL once when it starts and keeps its ``short_channel`` bit in every CONTROL write,
+so it trains in the mode that it finds. In the short-channel mode the search is the same without TAP3 and
+TAP4, which are reported as 0. The firmware ends with the status ``recal``, without freezing, when STATUS
+shows ``recal`` after its calibration or at the end of the search, or has lost ``cal_done`` by then,
+because the mode changed under it and the trims and codes belong to the other mode.
+
 The benches run the firmware on the model's bit-level mode at each corner, and the lane uses the codes
 that it finds there. The model picks the sampling phase at the reset codes, the firmware trains, and
 where the phase at the trained codes has moved by more than 25 ps the firmware trains once more from
-them.
+them. The model's block figures record whether they were taken with ``en_long`` high or low, and figures
+taken with it low are trained in the short-channel mode. The bit-level model refuses to run codes of one
+mode on figures of the other.
 
 Results
 -------
@@ -423,9 +456,28 @@ failure flagged, and no unknown output after reset.
    * - ``word_output``
      - 1600 bits come out on ``word`` in order at 125 MHz and match PRBS7
      - RTL
+   * - ``short_mode``
+     - entering the short-channel mode takes ``en_long`` low and the TAP3 and TAP4 pins to 0, TAP3 and TAP4
+       read 0 and ignore writes, and the calibration flags of STATUS show ``recal`` alone; calibration in the
+       mode gives the model's trims within one step and clears it, a count window that carries the mode
+       keeps it, and leaving takes ``en_long`` high and sets ``recal`` again
+     - RTL, noiseless lanes, the stored tt lane while ``en_long`` is high and the stored short-channel lane
+       while it is low
+   * - ``short_train``
+     - the firmware in the short-channel mode calibrates first, keeps ``short_channel`` in every CONTROL
+       write, searches H1, TAP0 to TAP2 and DELAY but not TAP3 and TAP4, and ends with an error-free frozen
+       window in the mode
+     - model alone, 1.5 mV rms noise
 
-The Yosys synthesis check maps the logic to 2109 generic cells, 368 of them flip-flops. Timing through the
-kit's flow comes later.
+The two short-channel cases came after that run. The run of the whole bench that added them passed every
+case (``python3 -m rxlane.logic_bench``, 10 cases, 0 failures, the calibration failure flagged, no unknown
+output, 83 s CPU). They take the stored short-channel lane (``tests/cases/lane_data_short_tt.npz``, block
+figures at tt with ``en_long`` low), whose tap 0 input falls by 4.9 dB from 10 MHz to 1 GHz against
+11.5 dB in the stored 14 dB lane. On it the firmware in the mode trained taps -4, +31, -3, 0, 0, delay code
+18, H1 21 and SCAN -1 (model alone, 1.5 mV rms noise), and the frozen window was error-free.
+
+The Yosys synthesis check (``make rtl``, with the short-channel mode) maps the logic to 2131 generic
+cells, 371 of them flip-flops. Timing through the kit's flow comes later.
 
 Blocks
 ~~~~~~
@@ -670,6 +722,6 @@ delay cell from 11.2 to 10.6 um to keep the group-delay ripple within its row.
 Not built yet
 ~~~~~~~~~~~~~
 
-The 18 dB lane, the flow, the short-channel mode and two of the four planted faults (both in circuits)
-are not built yet. They stand in ``signoff/pending`` with the
+The 18 dB lane, the flow, the short-channel mode's transistor bench (``lane_short``) and two of the four
+planted faults (both in circuits) are not built yet. They stand in ``signoff/pending`` with the
 rows that they will carry.

@@ -86,9 +86,29 @@ stands in ``signoff/pending`` under the key given.
    * - DR-8
      - The short-channel mode starves taps 3 and 4 and moves the TIA operating point.
      - degrades margin once the mode lands
-     - With ``en`` low a cell holds its outputs at the common mode on a keep-alive current; the register
-       block forces TAP3 and TAP4 to zero and calibration runs again after a change of mode.
-     - Not built yet (pending ``review_dr8``).
+     - With ``en`` low a cell holds its outputs at the common mode on a keep-alive current. CONTROL bit 3
+       (``short_channel``) takes ``en_long`` low and clears TAP3 and TAP4, which then read 0, drive 0 and
+       ignore writes. Every change of mode clears ``cal_done``, stops a calibration that is running and sets
+       ``STATUS.recal`` until the next ``cal_start``. The firmware keeps the mode in every CONTROL write,
+       searches neither TAP3 nor TAP4 in the mode, and ends with the status ``recal`` without freezing when
+       the mode changed under it.
+     - Block level: the ``lane_short`` bench figures ``short_tia_cm_shift_mv`` (the TIA output common mode
+       with ``en_long`` low minus high) and ``short_tap_input_cm_shift_mv`` (the worst shift of the common
+       mode at the inputs of taps 3 and 4). Logic bench cases ``short_mode`` (RTL: entering the mode takes
+       ``en_long`` low and the TAP3 and TAP4 pins to 0, writes to them are ignored, ``recal`` is set and
+       cleared by a calibration run in the mode, and leaving takes ``en_long`` high and sets ``recal``
+       again) and ``short_train`` (the firmware on the bit-level model in the mode calibrates first, keeps
+       the mode in every CONTROL write, trains H1, TAP0 to TAP2 and DELAY, and the frozen window is
+       error-free). The RTL self-check (``make rtl-selftest``), ``tests/test_bitlevel.py::
+       test_entering_the_short_channel_mode`` and ``test_mode_and_lane_data_must_agree``,
+       ``tests/test_firmware.py::test_short_channel_search_skips_tap3_and_tap4``,
+       ``test_short_channel_mode_kept_in_every_control_write`` and
+       ``test_calibration_without_recal_cleared_gives_recal``, and ``tests/test_training.py::
+       test_short_channel_training_searches_three_taps`` and
+       ``test_short_channel_training_on_the_stored_short_lane``. The logic bench's two cases run on the
+       stored short-channel lane (``tests/cases/lane_data_short_tt.npz``, block figures at tt with
+       ``en_long`` low). In the ``lane_short`` run outside signoff at tt (schematic summer) the TIA output moved
+       by -0.04 mV and the inputs of taps 3 and 4 by -3.2 mV at most when the mode was entered.
    * - DR-9
      - A shunt-feedback TIA with gm3 R1 near 7 peaks by about 2.7 dB, which the bandwidth row cannot see.
      - degrades margin

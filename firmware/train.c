@@ -49,6 +49,7 @@ static const int slicer_sign[SLICER_COUNT] = {+1, -1, +1, -1};
 struct trainer {
     const struct lane_bus *bus;
     const struct train_trace *trace;
+    uint16_t mode;
 };
 
 struct window {
@@ -74,6 +75,12 @@ static void write_register(const struct trainer *trainer, unsigned address, int 
     trainer->bus->write(trainer->bus->context, address, (uint16_t)value);
 }
 
+/* Every CONTROL write carries the mode, as a write without it would leave the short-channel mode. */
+static void write_control(const struct trainer *trainer, uint16_t bits)
+{
+    write_register(trainer, REGISTER_CONTROL, bits | trainer->mode);
+}
+
 static int clamp(int value, int low, int high)
 {
     return value < low ? low : value > high ? high : value;
@@ -94,7 +101,7 @@ static void report(const struct trainer *trainer, const char *name, int code, lo
 static bool count_window(const struct trainer *trainer, int scan, struct window *window)
 {
     write_register(trainer, REGISTER_SCAN, scan);
-    write_register(trainer, REGISTER_CONTROL, CONTROL_COUNT_START);
+    write_control(trainer, CONTROL_COUNT_START);
 
     for (int poll = 0; poll < POLL_LIMIT; poll++) {
         uint16_t status = read_register(trainer, REGISTER_STATUS);
@@ -229,6 +236,13 @@ static int *code_of(struct train_result *result, int search)
     return &result->taps[search - SEARCH_TAP0];
 }
 
+/* TAP3 and TAP4 sit behind the delay cells that the short-channel mode powers down. */
+static bool in_use(const struct trainer *trainer, int search)
+{
+    bool long_tap = search == SEARCH_TAP0 + 3 || search == SEARCH_TAP0 + 4;
+    return !(long_tap && (trainer->mode & CONTROL_SHORT_CHANNEL));
+}
+
 static void read_trims(const struct trainer *trainer, struct train_result *result)
 {
     for (int slicer = 0; slicer < SLICER_COUNT; slicer++)
@@ -250,6 +264,8 @@ const char *train_status_name(enum train_status status)
         return "no_count";
     case TRAIN_STOPPED:
         return "stopped";
+    case TRAIN_RECAL:
+        return "recal";
     }
     return "unknown";
 }
@@ -265,26 +281,31 @@ int train_search_address(const char *name)
 struct train_result train_lane(const struct lane_bus *bus, unsigned window, int stop_after,
                                const struct train_trace *trace)
 {
-    const struct trainer trainer = {bus, trace};
+    uint16_t mode = bus->read(bus->context, REGISTER_CONTROL) & CONTROL_SHORT_CHANNEL;
+    const struct trainer trainer = {bus, trace, mode};
     struct train_result result = {0};
 
     /* starting codes */
     for (int search = 0; search < RANGE_COUNT; search++) {
         const struct code_range *range = &ranges[search];
+        if (!in_use(&trainer, search))
+            continue;
         int reading = signed_reading(read_register(&trainer, range->address));
         *code_of(&result, search) = clamp(reading, range->low, range->high);
     }
 
-    /* calibration */
+    /* calibration, which a change of mode stops with recal */
     write_register(&trainer, REGISTER_WINDOW, (int)window);
-    write_register(&trainer, REGISTER_CONTROL, CONTROL_CAL_START);
+    write_control(&trainer, CONTROL_CAL_START);
     uint16_t status = 0;
     for (int poll = 0; poll < POLL_LIMIT; poll++) {
         status = read_register(&trainer, REGISTER_STATUS);
-        if (status & (STATUS_CAL_DONE | STATUS_CAL_TIMEOUT))
+        if (status & (STATUS_CAL_DONE | STATUS_CAL_TIMEOUT | STATUS_RECAL))
             break;
     }
-    if (!(status & (STATUS_CAL_DONE | STATUS_CAL_TIMEOUT)) || (status & STATUS_CAL_TIMEOUT))
+    if (status & STATUS_RECAL)
+        result.status = TRAIN_RECAL;
+    else if (!(status & (STATUS_CAL_DONE | STATUS_CAL_TIMEOUT)) || (status & STATUS_CAL_TIMEOUT))
         result.status = TRAIN_CAL_TIMEOUT;
     else if (status & STATUS_CAL_FAIL)
         result.status = TRAIN_CAL_FAIL;
@@ -296,7 +317,7 @@ struct train_result train_lane(const struct lane_bus *bus, unsigned window, int 
     /* code search */
     for (int index = 0; index < SEARCH_COUNT; index++) {
         int search = search_order[index];
-        if (!search_register(&trainer, &ranges[search], code_of(&result, search))) {
+        if (in_use(&trainer, search) && !search_register(&trainer, &ranges[search], code_of(&result, search))) {
             result.status = TRAIN_NO_COUNT;
             read_trims(&trainer, &result);
             return result;
@@ -311,7 +332,8 @@ struct train_result train_lane(const struct lane_bus *bus, unsigned window, int 
 
     /* Centre SCAN on the winning run and keep it, so a path offset after the taps is taken out. */
     for (int search = 0; search < RANGE_COUNT; search++)
-        write_register(&trainer, ranges[search].address, *code_of(&result, search));
+        if (in_use(&trainer, search))
+            write_register(&trainer, ranges[search].address, *code_of(&result, search));
     struct scan final;
     if (!scan_thresholds(&trainer, &final)) {
         result.status = TRAIN_NO_COUNT;
@@ -326,8 +348,15 @@ struct train_result train_lane(const struct lane_bus *bus, unsigned window, int 
     write_register(&trainer, REGISTER_SCAN, result.scan);
     report(&trainer, "SCAN", result.scan, result.scan_width);
 
-    /* room around every operating threshold */
+    /* The codes only hold if the mode stayed as it was through calibration and search. */
     read_trims(&trainer, &result);
+    status = read_register(&trainer, REGISTER_STATUS);
+    if ((status & STATUS_RECAL) || !(status & STATUS_CAL_DONE)) {
+        result.status = TRAIN_RECAL;
+        return result;
+    }
+
+    /* room around every operating threshold */
     for (int slicer = 0; slicer < SLICER_COUNT; slicer++) {
         int threshold = result.trims[slicer] + slicer_sign[slicer] * result.h1 + result.scan;
         if (threshold < 0)
@@ -336,6 +365,6 @@ struct train_result train_lane(const struct lane_bus *bus, unsigned window, int 
             result.status = TRAIN_TRIM_RANGE;
     }
 
-    write_register(&trainer, REGISTER_CONTROL, CONTROL_FREEZE);
+    write_control(&trainer, CONTROL_FREEZE);
     return result;
 }

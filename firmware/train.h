@@ -21,6 +21,7 @@ enum {
     CONTROL_CAL_START = 1u << 0,
     CONTROL_COUNT_START = 1u << 1,
     CONTROL_FREEZE = 1u << 2,
+    CONTROL_SHORT_CHANNEL = 1u << 3,
 };
 
 enum {
@@ -31,6 +32,7 @@ enum {
     STATUS_COUNT_DONE = 1u << 4,
     STATUS_PRBS_LOCKED = 1u << 5,
     STATUS_CLAMPED = 1u << 6,
+    STATUS_RECAL = 1u << 7,
 };
 
 #define TAP_COUNT 5
@@ -55,6 +57,7 @@ enum train_status {
     TRAIN_TRIM_RANGE,
     TRAIN_NO_COUNT,
     TRAIN_STOPPED,
+    TRAIN_RECAL,
 };
 
 struct train_result {
@@ -72,7 +75,9 @@ const char *train_status_name(enum train_status status);
 /* address of a searched register (H1, TAP0..TAP4, DELAY) by name, or -1 for any other name */
 int train_search_address(const char *name);
 
-/* Training ends after the first search pass over the register at stop_after, or runs whole for -1.
+/* Training keeps the mode that CONTROL holds when it starts. In the short-channel mode TAP3 and TAP4
+   are not searched and come back as 0, and a stop after either of them comes where its pass would be.
+   Training ends after the first search pass over the register at stop_after, or runs whole for -1.
    trace may be NULL. */
 struct train_result train_lane(const struct lane_bus *bus, unsigned window, int stop_after,
                                const struct train_trace *trace);

@@ -32,6 +32,8 @@ module rx_digital #(
 
   logic        cal_start;
   logic        count_start;
+  logic        short_channel;
+  logic        mode_change;
   logic [29:0] taps;
   logic [4:0]  delay;
   logic [27:0] trims;
@@ -51,9 +53,6 @@ module rx_digital #(
   logic        count_done;
   logic        prbs_locked;
   logic        window_clamped;
-
-  // Short-channel mode is reserved, so delay cells 3 and 4 stay enabled.
-  assign en_long = 1'b1;
 
   rx_speculation speculation (
       .ck250,
@@ -89,6 +88,8 @@ module rx_digital #(
       .errors,
       .cal_start,
       .count_start,
+      .short_channel,
+      .mode_change,
       .taps,
       .delay,
       .trims,
@@ -105,6 +106,7 @@ module rx_digital #(
       .ck250,
       .rst_n,
       .cal_start,
+      .cal_stop  (mode_change),
       .decisions,
       .cal_busy,
       .cal_done,
@@ -137,6 +139,7 @@ module rx_digital #(
       .ck250,
       .rst_n,
       .cal_busy,
+      .short_channel,
       .taps,
       .delay,
       .trims,
@@ -145,6 +148,7 @@ module rx_digital #(
       .tap_dac,
       .thr_dac,
       .delay_code,
+      .en_long,
       .clamped
   );
 

@@ -16,6 +16,7 @@ package rx_map_pkg;
   localparam int CAL_START = 0;
   localparam int COUNT_START = 1;
   localparam int FREEZE = 2;
+  localparam int SHORT_CHANNEL = 3;
 
   // STATUS bits
   localparam int CAL_BUSY = 0;
@@ -25,5 +26,6 @@ package rx_map_pkg;
   localparam int COUNT_DONE = 4;
   localparam int PRBS_LOCKED = 5;
   localparam int CLAMPED = 6;
+  localparam int RECAL = 7;
 
 endpackage

@@ -2,7 +2,8 @@
 // Each step loads a trial trim, waits SETTLE_CAL cycles and takes the majority of DECISIONS
 // decisions of that slicer's own stream, retaking the step on an exact tie. The two ends of the
 // trim range are tried first and must disagree, then a successive approximation on trim + 64
-// finds the trim where the slicer turns over. A cycle counter stops a calibration at TIMEOUT.
+// finds the trim where the slicer turns over. A cycle counter stops a calibration at TIMEOUT, and
+// cal_stop (a change of mode) ends one without cal_done and clears the flags of the last.
 module rx_offset_cal #(
     parameter int SETTLE_CAL = 4,
     parameter int DECISIONS = 32,
@@ -11,6 +12,7 @@ module rx_offset_cal #(
     input  logic        ck250,
     input  logic        rst_n,
     input  logic        cal_start,
+    input  logic        cal_stop,
     input  logic [15:0] decisions,
     output logic        cal_busy,
     output logic        cal_done,
@@ -107,7 +109,7 @@ module rx_offset_cal #(
     trim_value = {4{TRIM_LOW}};
     if (cal_start) begin
       trim_write[0] = 1'b1;
-    end else if (cal_busy && step_end && !tie) begin
+    end else if (cal_busy && !cal_stop && step_end && !tie) begin
       trim_write[slicer] = 1'b1;
       trim_value[7 * slicer +: 7] = next_trial;
       if (slicer_end && slicer != 2'd3) trim_write[slicer + 2'd1] = 1'b1;
@@ -138,6 +140,11 @@ module rx_offset_cal #(
       step_cycle  <= '0;
       ones        <= '0;
       cycles      <= '0;
+    end else if (cal_stop) begin
+      cal_busy    <= 1'b0;
+      cal_done    <= 1'b0;
+      cal_fail    <= 1'b0;
+      cal_timeout <= 1'b0;
     end else if (cal_busy) begin
       cycles <= cycles + 1'b1;
 

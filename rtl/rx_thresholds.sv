@@ -1,7 +1,9 @@
 // DAC codes for the taps, the delay bias and the four slicer thresholds, registered at the pins.
 // Each threshold is TRIM + sign * H1 + SCAN clamped to +-255, with sign +1 for the +h1 slicers
 // (0 and 2) and -1 for the -h1 slicers (1 and 3). The DACs take sign and magnitude. While the
-// offset calibration runs, the taps, H1 and SCAN are applied as zero.
+// offset calibration runs, the taps, H1 and SCAN are applied as zero. en_long is registered with
+// the tap pins, so it falls on the same edge as the pins of the TAP3 and TAP4 that entering the
+// short-channel mode clears.
 module rx_thresholds #(
     parameter logic [29:0] TAP_RESET = '0,
     parameter logic [4:0]  DELAY_RESET = 5'd16
@@ -9,6 +11,7 @@ module rx_thresholds #(
     input  logic        ck250,
     input  logic        rst_n,
     input  logic        cal_busy,
+    input  logic        short_channel,
     input  logic [29:0] taps,
     input  logic [4:0]  delay,
     input  logic [27:0] trims,
@@ -17,6 +20,7 @@ module rx_thresholds #(
     output logic [29:0] tap_dac,
     output logic [35:0] thr_dac,
     output logic [4:0]  delay_code,
+    output logic        en_long,
     output logic        clamped
 );
 
@@ -61,11 +65,13 @@ module rx_thresholds #(
       tap_dac    <= encode_taps(TAP_RESET);
       thr_dac    <= '0;
       delay_code <= DELAY_RESET;
+      en_long    <= 1'b1;
       clamped    <= 1'b0;
     end else begin
       tap_dac    <= tap_next;
       thr_dac    <= thr_next;
       delay_code <= delay;
+      en_long    <= !short_channel;
       clamped    <= clamped_next;
     end
   end

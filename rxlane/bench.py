@@ -1,7 +1,7 @@
 """Lane benches: block characterisation, the first-cut model and the transistor lane.
 
-    python3 -m rxlane.bench blocks|lane              under signoff (a command bench)
-    python3 -m rxlane.bench blocks|lane --local tt   a designer's run outside signoff
+    python3 -m rxlane.bench blocks|lane|lane_long|lane_short              under signoff (a command bench)
+    python3 -m rxlane.bench blocks|lane|lane_long|lane_short --local tt   a designer's run outside signoff
 """
 
 import argparse
@@ -82,7 +82,14 @@ def code_sources(pins: dict[str, int], vdd: float) -> str:
                      for name, level in pins.items()) + "\n"
 
 
-def lane_instance(pins: dict[str, int], vdd: float) -> str:
+def enable_source(en_long: int, vdd: float) -> str:
+    """en_long of delay cells 3 and 4 through its source impedance."""
+    if en_long not in (0, 1):
+        raise ValueError(f"en_long {en_long!r} is neither 0 nor 1")
+    return f"ven enl_s 0 {vdd * en_long}\nren enl_s enl {CODE_SOURCE_OHM}\n"
+
+
+def lane_instance(pins: dict[str, int], vdd: float, en_long: int = 1) -> str:
     """The analog path (rx_analog) with its code levels, reference current and supply, for small-signal
     runs with the slicer clocks held low: nothing of the clocking or demultiplexers loads an analog net."""
     ports = " ".join(["padp padn ck0in ck180in iref enl"] + LANE_CODE_PORTS + ["s0 s1 s2 s3 tiap tian vdd 0"])
@@ -92,9 +99,7 @@ vvdd vdd 0 {vdd}
 * reference current, 1 Mohm source impedance
 iref vdd iref 100u
 rref vdd iref 1meg
-ven enl_s 0 {vdd}
-ren enl_s enl {CODE_SOURCE_OHM}
-{code_sources(pins, vdd)}
+{enable_source(en_long, vdd)}{code_sources(pins, vdd)}
 xana {ports} rx_analog
 """
 
@@ -116,13 +121,20 @@ cpadn padn 0 200f
 
 # block figures at the corner
 
-def chain_response(corner: spice.Corner, codes: dict, channel: str = "channel_14db") -> tuple[np.ndarray, np.ndarray, str]:
-    """Transmitter EMF to each tap input (32, 5, nf) and to the TIA output (32, nf), in place in the
-    lane at the given taps, at every delay code; also the lane's operating point as nodesets."""
+def chain_circuit(corner: spice.Corner, codes: dict, channel: str, en_long: int) -> str:
+    """Transmitter, channel and analog path at the given taps, with the slicer clocks held low."""
     pins = code_pins(codes["taps"], codes["thresholds"], 16)
     emf = f"vtxp txsp 0 dc {TX_COMMON_MODE} ac 0.5\nvtxn txsn 0 dc {TX_COMMON_MODE} ac 0.5 180"
     clocks = f"vck0 ck0s 0 0\nrck0 ck0s ck0in 50\nvck180 ck180s 0 0\nrck180 ck180s ck180in 50"
-    circuit = front_end(channel, emf) + clocks + lane_instance(pins, corner.vdd)
+    return front_end(channel, emf) + clocks + lane_instance(pins, corner.vdd, en_long)
+
+
+def chain_response(corner: spice.Corner, codes: dict, channel: str = "channel_14db",
+                   en_long: int = 1) -> tuple[np.ndarray, np.ndarray, str, dict]:
+    """Transmitter EMF to each tap input (32, 5, nf) and to the TIA output (32, nf), in place in the
+    lane at the given taps, at every delay code; also the lane's operating point, as nodesets and as
+    node voltages."""
+    circuit = chain_circuit(corner, codes, channel, en_long)
     point = spice.operating_point(corner, "chain_op", circuit)
     guess = spice.nodesets(point)
     nodes = " ".join(f"v(xana.{p}p)-v(xana.{p}n)" for p in ("x1", "x2", "x3", "x4"))
@@ -149,7 +161,7 @@ def chain_response(corner: spice.Corner, codes: dict, channel: str = "channel_14
     # the analog path's operating point, named as it sits inside the whole lane
     lane_guess = spice.nodesets({f"xlane.{node}": value for node, value in point.items()
                                  if node.startswith("xana.")})
-    return response, tia, lane_guess
+    return response, tia, lane_guess, point
 
 
 def resample(freq_hz, response, grid) -> np.ndarray:
@@ -162,18 +174,22 @@ def resample(freq_hz, response, grid) -> np.ndarray:
     return magnitude * np.exp(1j * phase)
 
 
-def inplace_delays(response: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    """Delay (s) and ripple (%) of each cell in place, from neighbouring tap inputs (32, 4)."""
-    delays = np.zeros((32, 4))
-    ripples = np.zeros((32, 4))
+def inplace_delays(response: np.ndarray, cells: int = 4) -> tuple[np.ndarray, np.ndarray]:
+    """Delay (s) and ripple (%) of the first cells in place, from neighbouring tap inputs (32, cells)."""
+    delays = np.zeros((32, cells))
+    ripples = np.zeros((32, cells))
     for code in range(32):
-        for cell in range(4):
+        for cell in range(cells):
             ratio = response[code, cell + 1] / response[code, cell]
             delays[code, cell], ripples[code, cell] = measure.delay_and_ripple(FREQ, ratio, f_max_hz=1e9)
     return delays, ripples
 
 
-def characterise(corner: spice.Corner) -> tuple[model.LaneData, dict]:
+def characterise(corner: spice.Corner, channel: str = "channel_14db", en_long: int = 1,
+                  linearity: bool = True) -> tuple[model.LaneData, dict]:
+    """Block figures at the corner and the model's data over the given channel, with delay cells 3 and
+    4 enabled (en_long 1) or powered down (0). linearity False leaves out the delay cell's large-signal
+    run, which only the block figures print."""
     log(f"[{corner.name}] summer and tap DACs")
     summed = summer.characterise(corner)
     log(f"[{corner.name}] slicer and threshold DAC")
@@ -183,22 +199,25 @@ def characterise(corner: spice.Corner) -> tuple[model.LaneData, dict]:
     step = sliced["threshold_step_mv"] * 1e-3
     offset = sliced["offset_mv"] * 1e-3
     reset = {"taps": list(model.RESET_CODES["taps"]), "thresholds": [0, 0, 0, 0]}
-    log(f"[{corner.name}] delay line in place, 32 codes")
-    response, tia, guess = chain_response(corner, reset)
-    delays, ripples = inplace_delays(response)
+    log(f"[{corner.name}] delay line in place over {channel}, en_long {en_long}, 32 codes")
+    response, tia, guess, point = chain_response(corner, reset, channel, en_long)
+    # with en_long low, cells 3 and 4 hold their outputs and have no delay to measure
+    delays, ripples = inplace_delays(response, 4 if en_long else 2)
     nearest = int(np.argmin(np.abs(delays.mean(axis=1) - 250e-12)))
-    log(f"[{corner.name}] delay cell linearity at code {nearest}")
-    delayed = delay.characterise(corner, codes=[nearest])
+    delayed = None
+    if linearity:
+        log(f"[{corner.name}] delay cell linearity at code {nearest}")
+        delayed = delay.characterise(corner, codes=[nearest])
     data = model.LaneData(
         corner=corner.name, freq_hz=FREQ, tap_inputs=response,
         tap_weight=np.asarray(summed["tap_weight"]),
         summer_shape=resample(summed["freq_hz"], summed["shape"], FREQ),
         threshold_step_v=step, slicer_offset_v=np.full(4, offset),
         sampling_delay_s={phase: clocked["sampling_delay_ps"][phase] * 1e-12 for phase in ("ck0", "ck180")},
-        bit_rate=1 / UI, tx_swing_v=TX_SWING, tx_edge_s=TX_EDGE)
+        bit_rate=1 / UI, tx_swing_v=TX_SWING, tx_edge_s=TX_EDGE, en_long=en_long)
     return data, {"summer": summed, "slicer": sliced, "clocking": clocked, "delay": delayed,
-                  "response": response, "tia": tia, "nodesets": guess,
-                  "delays": delays, "ripples": ripples, "nearest": nearest}
+                  "response": response, "tia": tia, "nodesets": guess, "point": point,
+                  "delays": delays, "ripples": ripples, "nearest": nearest, "channel": channel}
 
 
 def block_figures(data: model.LaneData, blocks: dict) -> None:
@@ -305,7 +324,8 @@ def run_lane(corner: spice.Corner, data: model.LaneData, codes: dict, bits: np.n
         f"vrst rsts 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {corner.vdd})\n")
     (folder / "lane_codes.spice").write_text(
         f"* written by rxlane/bench.py: taps {codes['taps']}, thresholds {codes['thresholds']}, "
-        f"delay {codes['delay']}\n" + code_sources(pins, corner.vdd))
+        f"delay {codes['delay']}, en_long {data.en_long}\n"
+        + enable_source(data.en_long, corner.vdd) + code_sources(pins, corner.vdd))
     (folder / "lane_nodesets.spice").write_text("* written by rxlane/bench.py: operating point of the analog path\n"
                                                 + guess + "\n")
     folder = spice.run(corner, name, deck.split("\n", 1)[1])
@@ -413,9 +433,39 @@ def trained(corner: spice.Corner, data: model.LaneData, blocks: dict, plots: Pat
     return codes
 
 
+# channel and en_long of each bench
+SETUPS = {"blocks": ("channel_14db", 1), "lane": ("channel_14db", 1),
+          "lane_long": ("channel_18db", 1), "lane_short": ("channel_6db", 0)}
+TAP_INPUT_NODES = {3: ("xana.x3p", "xana.x3n"), 4: ("xana.x4p", "xana.x4n")}
+
+
+def common_mode_shifts(low: dict, high: dict) -> dict:
+    """How the short-channel mode moves the operating point (mV): the TIA output common mode, and the
+    worst of the common modes at the inputs of taps 3 and 4, each with en_long low minus high."""
+    def common_mode(point, pair):
+        missing = [node for node in pair if node not in point]
+        if missing:
+            raise spice.SimulationError(f"operating point lacks {', '.join(missing)}")
+        return (point[pair[0]] + point[pair[1]]) / 2
+
+    tia = common_mode(low, ("tiap", "tian")) - common_mode(high, ("tiap", "tian"))
+    taps = [common_mode(low, pair) - common_mode(high, pair) for pair in TAP_INPUT_NODES.values()]
+    return {"tia_cm_shift_mv": tia * 1e3, "tap_input_cm_shift_mv": max(taps, key=abs) * 1e3}
+
+
+def short_mode_figures(corner: spice.Corner, blocks: dict) -> None:
+    """DR-8 at block level: the operating point with cells 3 and 4 powered down against enabled."""
+    reset = {"taps": list(model.RESET_CODES["taps"]), "thresholds": [0, 0, 0, 0]}
+    log(f"[{corner.name}] operating point with en_long high, for the mode's shifts")
+    high = spice.operating_point(corner, "chain_op_enabled", chain_circuit(corner, reset, blocks["channel"], 1))
+    shifts = common_mode_shifts(blocks["point"], high)
+    figure("short_tia_cm_shift_mv", shifts["tia_cm_shift_mv"])
+    figure("short_tap_input_cm_shift_mv", shifts["tap_input_cm_shift_mv"])
+
+
 def main() -> None:
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["blocks", "lane"])
+    parser.add_argument("bench", choices=list(SETUPS))
     parser.add_argument("--local", metavar="CORNER", help="run outside signoff at this corner")
     parser.add_argument("--save-data", type=Path, metavar="NPZ",
                         help="also write the corner's block figures for the model to this file")
@@ -427,22 +477,32 @@ def main() -> None:
     else:
         corner = spice.Corner.from_signoff()
 
-    data, blocks = characterise(corner)
+    # The lanes over the other channels print only their own figures, and their plots would
+    # overwrite those of the 14 dB lane.
+    channel, en_long = SETUPS[args.bench]
+    main_lane = args.bench in ("blocks", "lane")
+    plots = args.plots if main_lane else None
+    data, blocks = characterise(corner, channel, en_long, linearity=main_lane)
     if args.save_data:
         data.save(args.save_data)
-    block_figures(data, blocks)
-    codes = trained(corner, data, blocks, args.plots)
+    if main_lane:
+        block_figures(data, blocks)
+    if not en_long:
+        short_mode_figures(corner, blocks)
+    codes = trained(corner, data, blocks, plots)
+    if codes["en_long"] != data.en_long:
+        raise RuntimeError(f"training left en_long {codes['en_long']} on a lane characterised with {data.en_long}")
     if args.bench == "blocks":
         return
 
     bits = sent_bits()
-    log(f"[{corner.name}] transistor lane, {len(bits)} bits")
-    wave = run_lane(corner, data, codes, bits, blocks["nodesets"])
-    result = lane_figures(corner, data, codes, wave, bits)
-    if args.plots:
-        from rxlane import plots
-        plots.tia_eye(wave, codes, bits, Path(args.plots) / "eye_tia.png", corner.name,
-                      step_v=data.threshold_step_v)
+    log(f"[{corner.name}] transistor lane over {channel}, en_long {en_long}, {len(bits)} bits")
+    wave = run_lane(corner, data, codes, bits, blocks["nodesets"], channel)
+    lane_figures(corner, data, codes, wave, bits)
+    if plots:
+        from rxlane import plots as drawing
+        drawing.tia_eye(wave, codes, bits, Path(plots) / "eye_tia.png", corner.name,
+                        step_v=data.threshold_step_v)
 
 
 if __name__ == "__main__":

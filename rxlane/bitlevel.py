@@ -27,9 +27,9 @@ CONTROL, STATUS = 0x00, 0x01
 TAP0, DELAY, TRIM0, H1, SCAN, ERRORS, WINDOW = 0x02, 0x07, 0x08, 0x0C, 0x0D, 0x0E, 0x0F
 ADDRESSES = range(32)
 
-CAL_START, COUNT_START, FREEZE = 1 << 0, 1 << 1, 1 << 2
+CAL_START, COUNT_START, FREEZE, SHORT_CHANNEL = 1 << 0, 1 << 1, 1 << 2, 1 << 3
 CAL_BUSY, CAL_DONE, CAL_FAIL, CAL_TIMEOUT = 1 << 0, 1 << 1, 1 << 2, 1 << 3
-COUNT_DONE, PRBS_LOCKED, CLAMPED = 1 << 4, 1 << 5, 1 << 6
+COUNT_DONE, PRBS_LOCKED, CLAMPED, RECAL = 1 << 4, 1 << 5, 1 << 6, 1 << 7
 
 DELAY_RANGE = (0, 31)
 H1_RANGE = (0, 127)
@@ -48,7 +48,7 @@ def _integer(value, name: str, low: int, high: int) -> int:
 
 @dataclass(frozen=True)
 class LaneCodes:
-    """Codes at the lane's pins: tap and delay codes, signed threshold DAC codes of slicers 0..3."""
+    """Codes at the lane's pins: tap and delay codes, signed threshold DAC codes of slicers 0..3, en_long."""
 
     taps: tuple
     delay: int
@@ -56,19 +56,18 @@ class LaneCodes:
     en_long: int = 1
 
     def __post_init__(self):
+        en_long = _integer(self.en_long, "en_long", 0, 1)
         try:
-            taps, delay, _ = model._check_codes(self.taps, self.delay)
+            taps, delay, _ = model._check_codes(self.taps, self.delay, en_long=en_long)
             thresholds = [_integer(code, "threshold code", *model.THRESHOLD_RANGE) for code in self.thresholds]
         except TypeError:
             raise ValueError(f"codes: taps and thresholds must be sequences, got {self!r}") from None
         if len(thresholds) != 4:
             raise ValueError(f"expected 4 threshold codes, got {len(thresholds)}")
-        if _integer(self.en_long, "en_long", 0, 1) != 1:
-            raise ValueError("en_long = 0 (the short-channel mode) is not modelled")
         object.__setattr__(self, "taps", tuple(taps))
         object.__setattr__(self, "delay", delay)
         object.__setattr__(self, "thresholds", tuple(thresholds))
-        object.__setattr__(self, "en_long", 1)
+        object.__setattr__(self, "en_long", en_long)
 
 
 class BitLane:
@@ -127,7 +126,7 @@ class BitLane:
         """Noiseless samples of bits 0..126 of the PRBS period, tap input offset included."""
         key = (tuple(taps), delay)
         if key not in self._periods:
-            model._check_codes(taps, delay)
+            model._check_codes(taps, delay, en_long=self.data.en_long)
             weights = model._weights(self.data, list(taps))
             pulse = weights @ self._table[delay]
             folded = np.bincount(self._fold, weights=pulse, minlength=PRBS_PERIOD)
@@ -159,6 +158,9 @@ class BitLane:
         """Noiseless sample less threshold (127, 4, 4) for slicer k at q_b in cycle c, at index c mod 127."""
         if not isinstance(codes, LaneCodes):
             raise ValueError(f"codes: expected LaneCodes, got {type(codes).__name__}")
+        if codes.en_long != self.data.en_long:
+            raise ValueError(f"codes with en_long {codes.en_long} on lane data taken with en_long "
+                             f"{self.data.en_long}: the short-channel mode must match the data")
         thresholds = np.asarray(codes.thresholds) * self.data.threshold_step_v + self.slicer_offset_v
         return self.period(codes.taps, codes.delay)[self._cycle_bits] - thresholds[:, None]
 
@@ -235,7 +237,8 @@ class RegisterBlock:
     """rx_digital's registers, checker and offset calibration on a BitLane.
 
     A count window or a calibration runs to its end inside the write that starts it, with the
-    lane advancing by exactly the cycles that the logic would take.
+    lane advancing by exactly the cycles that the logic would take. A change of mode therefore
+    never meets a running calibration here, which the logic stops.
     """
 
     def __init__(self, lane: BitLane):
@@ -250,6 +253,7 @@ class RegisterBlock:
         self.errors = 0
         self.window = 127
         self.freeze = False
+        self.short_channel = False
         self.status = 0
         self.calibrating = False
         self.calibration_cycles = 0
@@ -258,7 +262,8 @@ class RegisterBlock:
 
     def read(self, address) -> int:
         address = _integer(address, "address", ADDRESSES.start, ADDRESSES.stop - 1)
-        registers = {CONTROL: FREEZE if self.freeze else 0, STATUS: self.status, DELAY: self.delay,
+        control = (FREEZE if self.freeze else 0) | (SHORT_CHANNEL if self.short_channel else 0)
+        registers = {CONTROL: control, STATUS: self.status, DELAY: self.delay,
                      H1: self.h1, SCAN: self.scan, ERRORS: self.errors, WINDOW: self.window}
         registers.update({TAP0 + k: tap for k, tap in enumerate(self.taps)})
         registers.update({TRIM0 + k: trim for k, trim in enumerate(self.trims)})
@@ -271,6 +276,7 @@ class RegisterBlock:
 
         if address == CONTROL:
             self.freeze = bool(data & FREEZE)
+            self._set_mode(bool(data & SHORT_CHANNEL))
             if data & CAL_START:
                 self._calibrate()
             if data & COUNT_START:
@@ -280,7 +286,8 @@ class RegisterBlock:
         elif self.freeze:
             return
         elif TAP0 <= address < TAP0 + model.TAPS:
-            self.taps[address - TAP0] = _clamp(value, -31, 31)
+            if not (self.short_channel and address - TAP0 in model.LONG_TAPS):
+                self.taps[address - TAP0] = _clamp(value, -31, 31)
         elif address == DELAY:
             self.delay = _clamp(value, *DELAY_RANGE)
         elif TRIM0 <= address < TRIM0 + 4:
@@ -289,6 +296,16 @@ class RegisterBlock:
             self.h1 = _clamp(value, *H1_RANGE)
         elif address == SCAN:
             self.scan = _clamp(value, *SCAN_RANGE)
+
+    def _set_mode(self, short_channel: bool) -> None:
+        """Entering clears TAP3 and TAP4, and either change drops the last calibration's flags for recal."""
+        if short_channel == self.short_channel:
+            return
+        self.short_channel = short_channel
+        if short_channel:
+            for k in model.LONG_TAPS:
+                self.taps[k] = 0
+        self.status = (self.status & ~(CAL_BUSY | CAL_DONE | CAL_FAIL | CAL_TIMEOUT)) | RECAL
 
     # codes as applied
 
@@ -300,7 +317,7 @@ class RegisterBlock:
     def codes(self) -> LaneCodes:
         taps = [0] * model.TAPS if self.calibrating else self.taps
         thresholds = [_clamp(total, *model.THRESHOLD_RANGE) for total in self.sums()]
-        return LaneCodes(taps=taps, delay=self.delay, thresholds=thresholds)
+        return LaneCodes(taps=taps, delay=self.delay, thresholds=thresholds, en_long=0 if self.short_channel else 1)
 
     def clamped(self) -> bool:
         low, high = model.THRESHOLD_RANGE
@@ -337,7 +354,7 @@ class RegisterBlock:
     # offset calibration
 
     def _calibrate(self) -> None:
-        self.status = (self.status & ~(CAL_DONE | CAL_FAIL | CAL_TIMEOUT)) | CAL_BUSY
+        self.status = (self.status & ~(CAL_DONE | CAL_FAIL | CAL_TIMEOUT | RECAL)) | CAL_BUSY
         self.calibrating = True
         self.calibration_cycles = 0
         try:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PROGRAM = ROOT / "build" / "firmware" / "rxfw"
-STATUSES = ("trained", "cal_fail", "cal_timeout", "trim_range", "no_count")
+STATUSES = ("trained", "cal_fail", "cal_timeout", "trim_range", "no_count", "recal")
 STOPPED = "stopped"
 ADDRESS_LIMIT = 0x1F
 MAX_ACCESSES = 5_000_000

@@ -15,14 +15,15 @@ from rxlane.bitlevel import BitLane, RegisterBlock
 
 ROOT = Path(__file__).resolve().parent.parent
 DATA = ROOT / "tests" / "cases" / "lane_data_tt.npz"
+SHORT_DATA = ROOT / "tests" / "cases" / "lane_data_short_tt.npz"
 RESET_TEST = ROOT / "tests" / "logic" / "rx_digital_reset_tb.sv"
 COCOTB_MODULE = "cocotb_rx_digital"
 TOP = "rx_digital"
 RESET_TOP = "rx_digital_reset_tb"
 
 CASES = ("train_rtl", "cal_fail", "cal_timeout", "quiet_input", "tap_saturation", "path_offset", "phase",
-         "word_output")
-MODEL_CASES = ("path_offset", "phase")
+         "word_output", "short_mode", "short_train")
+MODEL_CASES = ("path_offset", "phase", "short_train")
 RTL_CASES = tuple(name for name in CASES if name not in MODEL_CASES)
 
 NOISE_V = 1.5e-3
@@ -31,7 +32,8 @@ TAP_INPUT_OFFSET_V = 50e-3
 CENTRE_TOLERANCE_STEPS = 3
 PHASE_OFFSET_S = 100e-12
 CONTROL, STATUS, ERRORS = 0x00, 0x01, 0x0E
-COUNT_START, FREEZE, COUNT_DONE = 2, 4, 16
+CAL_START, COUNT_START, FREEZE, SHORT_CHANNEL = 1, 2, 4, 8
+CAL_DONE, COUNT_DONE, RECAL = 2, 16, 128
 
 UNKNOWN_LINE = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
 
@@ -103,7 +105,8 @@ def simulate(folder: Path) -> None:
     # The runner hands its own sys.path to the simulator's Python.
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
-    environment = {"LOGIC_RUN_DIR": str(folder), "LOGIC_FIRMWARE": str(firmware.PROGRAM), "LOGIC_DATA": str(DATA)}
+    environment = {"LOGIC_RUN_DIR": str(folder), "LOGIC_FIRMWARE": str(firmware.PROGRAM), "LOGIC_DATA": str(DATA),
+                   "LOGIC_SHORT_DATA": str(SHORT_DATA)}
     try:
         simulator.test(test_module=COCOTB_MODULE, hdl_toplevel=TOP, build_dir=build,
                        test_dir=ROOT / "tests" / "logic", extra_env=environment,
@@ -121,18 +124,58 @@ def rtl_results(folder: Path) -> tuple[dict, dict]:
     return {name: entries.get(name) for name in RTL_CASES}, entries.get("cal_fail_flagged")
 
 
+# short-channel lane
+
+def short_data(path: Path) -> model.LaneData:
+    """The stored lane at path, which must have been taken with en_long low."""
+    if not path.exists():
+        raise BenchError(f"short-channel lane figures {path} are missing")
+    try:
+        short = model.LaneData.load(path)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    if short.en_long != 0:
+        raise BenchError(f"{path} holds a lane taken with en_long {short.en_long}, not in the short-channel mode")
+    return short
+
+
 # model cases
 
-class Training:
-    """The firmware from the reset codes on the model alone, and a frozen window after it."""
+class ControlRecorder:
+    """A register block whose CONTROL writes are kept."""
 
-    def __init__(self, data: model.LaneData, phase_offset_s: float = 0.0, **lane_options):
+    def __init__(self, block: RegisterBlock):
+        self.block = block
+        self.controls = []
+
+    def read(self, address):
+        return self.block.read(address)
+
+    def write(self, address, data):
+        if address == CONTROL:
+            self.controls.append(data)
+        self.block.write(address, data)
+
+
+class Training:
+    """The firmware from the reset codes on the model alone, and a frozen window after it.
+
+    With short_channel the mode is set before the firmware starts, and kept in the frozen window.
+    """
+
+    def __init__(self, data: model.LaneData, phase_offset_s: float = 0.0, short_channel: bool = False,
+                 **lane_options):
         reset = model.RESET_CODES
         self.phase_s = model.peak_phase(data, reset["taps"], reset["delay"]) + phase_offset_s
-        block = RegisterBlock(BitLane(data, self.phase_s, noise_v=NOISE_V, **lane_options))
-        self.result = firmware.run_firmware(block, program=firmware.PROGRAM)
-        block.write(CONTROL, FREEZE | COUNT_START)
-        self.status, self.errors = block.read(STATUS), block.read(ERRORS)
+        self.block = RegisterBlock(BitLane(data, self.phase_s, noise_v=NOISE_V, **lane_options))
+        mode = SHORT_CHANNEL if short_channel else 0
+        if mode:
+            self.block.write(CONTROL, mode)
+        self.status_before = self.block.read(STATUS)
+        self.bus = ControlRecorder(self.block)
+        self.result = firmware.run_firmware(self.bus, program=firmware.PROGRAM, trace=True)
+        self.block.write(CONTROL, FREEZE | COUNT_START | mode)
+        self.status, self.errors = self.block.read(STATUS), self.block.read(ERRORS)
 
     @property
     def good(self) -> bool:
@@ -164,12 +207,44 @@ def phase(data: model.LaneData, nominal: Training) -> tuple[bool, str]:
         f"{nominal.text()}; {PHASE_OFFSET_S * 1e12:.0f} ps after it {late.text()}")
 
 
+def short_train(short: model.LaneData) -> tuple[bool, str]:
+    run = Training(short, short_channel=True)
+    result = run.result
+    searched = sorted({name for name, _, _ in result.trace})
+    problems = []
+    if not run.good:
+        problems.append("training or its frozen window failed")
+    if result.taps[3:] != [0, 0] or {"TAP3", "TAP4"} & set(searched):
+        problems.append(f"TAP3 or TAP4 searched or nonzero (searched {searched})")
+    if not {"H1", "TAP0", "TAP1", "TAP2", "DELAY"} <= set(searched):
+        problems.append(f"only {searched} searched")
+    if not all(control & SHORT_CHANNEL for control in run.bus.controls):
+        problems.append(f"CONTROL writes without short_channel: {sorted(set(run.bus.controls))}")
+    if not run.bus.controls or run.bus.controls[0] != CAL_START | SHORT_CHANNEL:
+        problems.append("calibration was not started first")
+    if not run.status_before & RECAL or run.status & (RECAL | CAL_DONE) != CAL_DONE:
+        problems.append(f"STATUS {run.status_before:#04x} before training and {run.status:#04x} after it")
+    if run.block.codes().en_long != 0:
+        problems.append("en_long high after training")
+    kept = sum(1 for control in run.bus.controls if control & SHORT_CHANNEL)
+    return not problems, (f"model alone, noise {NOISE_V * 1e3:.1f} mV rms: STATUS {run.status_before:#04x} "
+                          f"on entering the mode and {run.status:#04x} after the frozen window, {kept} of "
+                          f"{len(run.bus.controls)} CONTROL writes with short_channel, searched {', '.join(searched)}; "
+                          f"{run.text()}" + "".join(f"; {problem}" for problem in problems)
+                          + f"; lane {SHORT_DATA.name} at {short.corner}")
+
+
 def model_cases(results: dict) -> None:
     data = model.LaneData.load(DATA)
     nominal = Training(data)
     for name, case in (("path_offset", path_offset), ("phase", phase)):
         passed, note = case(data, nominal)
         results[name] = {"passed": bool(passed), "note": note}
+    try:
+        passed, note = short_train(short_data(SHORT_DATA))
+        results["short_train"] = {"passed": bool(passed), "note": note}
+    except (BenchError, ValueError, RuntimeError) as error:
+        results["short_train"] = {"error": f"{type(error).__name__}: {error}"}
 
 
 # report
@@ -203,6 +278,7 @@ def main() -> int:
     try:
         if not DATA.exists():
             raise BenchError(f"lane figures {DATA} are missing")
+        short_data(SHORT_DATA)
         command(["make", "firmware"], folder / "firmware_build.log", "firmware build")
         unknown = reset_test(folder)
     except BenchError as error:

@@ -23,6 +23,9 @@ RETRAIN_S = 25e-12
 
 RESET_CODES = {"taps": [0, 24, 0, 0, 0], "delay": 16, "h1": 0}
 
+# taps behind delay cells 3 and 4, which en_long powers
+LONG_TAPS = (3, 4)
+
 
 @dataclass
 class LaneData:
@@ -37,6 +40,7 @@ class LaneData:
     bit_rate: float = 2e9
     tx_swing_v: float = 0.9
     tx_edge_s: float = 60e-12
+    en_long: int = 1                # tap inputs taken with cells 3 and 4 enabled (1) or powered down (0)
 
     def __post_init__(self):
         self.validate()
@@ -85,6 +89,10 @@ class LaneData:
             if isinstance(value, bool) or not np.isscalar(value) or not np.isfinite(value):
                 raise ValueError(f"sampling_delay_s[{name!r}]: not a finite number ({value!r})")
 
+        flag = self.en_long
+        if isinstance(flag, bool) or not isinstance(flag, (int, np.integer)) or flag not in (0, 1):
+            raise ValueError(f"en_long: expected 0 or 1, got {self.en_long!r}")
+        self.en_long = int(self.en_long)
 
     def save(self, path) -> None:
         """Writes the block figures to an .npz file (generated; the bench's --save-data makes it)."""
@@ -94,16 +102,22 @@ class LaneData:
                             threshold_step_v=self.threshold_step_v, slicer_offset_v=self.slicer_offset_v,
                             sampling_delay_ck0_s=self.sampling_delay_s["ck0"],
                             sampling_delay_ck180_s=self.sampling_delay_s["ck180"], bit_rate=self.bit_rate,
-                            tx_swing_v=self.tx_swing_v, tx_edge_s=self.tx_edge_s)
+                            tx_swing_v=self.tx_swing_v, tx_edge_s=self.tx_edge_s, en_long=self.en_long)
 
     @classmethod
     def load(cls, path) -> "LaneData":
-        """Block figures written by save(); a missing field or a bad value raises ValueError."""
+        """Block figures written by save(); a missing field or a bad value raises ValueError.
+
+        Files written before the short-channel mode have no en_long and were all taken with it high.
+        """
         try:
             with np.load(path) as stored:
                 fields = {name: stored[name] for name in stored.files}
         except (OSError, ValueError) as error:
             raise ValueError(f"{path}: not a stored lane ({error})") from None
+        en_long = np.asarray(fields.pop("en_long", 1))
+        if en_long.shape != () or en_long.dtype.kind not in "iu":
+            raise ValueError(f"{path}: en_long {en_long!r} is not a whole number")
         try:
             return cls(corner=str(fields.pop("corner")), freq_hz=fields.pop("freq_hz"),
                        tap_inputs=fields.pop("tap_inputs"), tap_weight=fields.pop("tap_weight"),
@@ -113,7 +127,7 @@ class LaneData:
                        sampling_delay_s={"ck0": float(fields.pop("sampling_delay_ck0_s")),
                                          "ck180": float(fields.pop("sampling_delay_ck180_s"))},
                        bit_rate=float(fields.pop("bit_rate")), tx_swing_v=float(fields.pop("tx_swing_v")),
-                       tx_edge_s=float(fields.pop("tx_edge_s")))
+                       tx_edge_s=float(fields.pop("tx_edge_s")), en_long=int(en_long))
         except KeyError as error:
             raise ValueError(f"{path}: field {error} missing") from None
 
@@ -128,7 +142,8 @@ def _finite(value, name: str, kind) -> np.ndarray:
     return array
 
 
-def _check_codes(taps, delay, h1=0) -> tuple[list[int], int, int]:
+def _check_codes(taps, delay, h1=0, en_long=1) -> tuple[list[int], int, int]:
+    """Codes as integers; with en_long 0 taps 3 and 4 have no signal, and a code on them is an error."""
     taps = list(taps)
     if len(taps) != TAPS:
         raise ValueError(f"expected {TAPS} tap codes, got {len(taps)}")
@@ -136,13 +151,18 @@ def _check_codes(taps, delay, h1=0) -> tuple[list[int], int, int]:
         for value in values:
             if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value not in valid:
                 raise ValueError(f"{name} code {value!r} outside {valid.start}..{valid.stop - 1}")
+    if en_long == 0 and any(taps[k] != 0 for k in LONG_TAPS):
+        raise ValueError(f"taps {taps}: taps 3 and 4 must be 0 with en_long 0 (the short-channel mode)")
     return [int(tap) for tap in taps], int(delay), int(h1)
 
 
-def _unpack(codes: dict, keys=("taps", "delay", "h1")) -> tuple[list[int], int, int]:
+def _unpack(codes: dict, data: LaneData, keys=("taps", "delay", "h1")) -> tuple[list[int], int, int]:
+    """Codes for the lane of data; a code set that names its en_long must name the lane's."""
     if not isinstance(codes, dict) or any(key not in codes for key in keys):
         raise ValueError(f"codes: expected a dict with {', '.join(keys)}, got {codes!r}")
-    return _check_codes(codes["taps"], codes["delay"], codes.get("h1", 0))
+    if codes.get("en_long", data.en_long) != data.en_long:
+        raise ValueError(f"codes for en_long {codes['en_long']!r} on lane data taken with en_long {data.en_long}")
+    return _check_codes(codes["taps"], codes["delay"], codes.get("h1", 0), data.en_long)
 
 
 def _check_phase(phase_s) -> float:
@@ -210,7 +230,7 @@ def pulse_response(data: LaneData, taps, delay) -> tuple[np.ndarray, np.ndarray]
     the window is periodic and a precursor before time zero shows up at its far end.
     """
     data.validate()
-    taps, delay, _ = _check_codes(taps, delay)
+    taps, delay, _ = _check_codes(taps, delay, en_long=data.en_long)
     spectrum = _weights(data, taps) @ _tap_spectra(data)[delay]
     return _inverse_fft(data, spectrum)
 
@@ -241,7 +261,7 @@ def peak_phase(data: LaneData, taps, delay) -> float:
 def cursors(data: LaneData, taps, delay, phase_s) -> np.ndarray:
     """The pulse at phase_s + n UI for n = -4 .. +12, so index 4 is the main cursor."""
     data.validate()
-    taps, delay, _ = _check_codes(taps, delay)
+    taps, delay, _ = _check_codes(taps, delay, en_long=data.en_long)
     phase_s = _check_phase(phase_s)
     return _weights(data, taps) @ _synthesise(data, _tap_spectra(data)[delay], _cursor_times(data, phase_s))
 
@@ -291,7 +311,7 @@ def samples(data: LaneData, codes: dict, bits, phase_s) -> np.ndarray:
     bench transmitter does. The pulse is kept for MEMORY_UI, inside the 1 / freq_step window.
     """
     data.validate()
-    taps, delay, _ = _unpack(codes, ("taps", "delay"))
+    taps, delay, _ = _unpack(codes, data, ("taps", "delay"))
     phase_s = _check_phase(phase_s)
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
@@ -310,7 +330,8 @@ def samples(data: LaneData, codes: dict, bits, phase_s) -> np.ndarray:
 def noiseless_eye(data: LaneData, codes: dict, bits, phase_s, count: int | None = None) -> float:
     """Conditional eye against +-h1 over the bits after the lead-in (the next count bits, or all)."""
     bits = np.asarray(bits)
-    _, _, h1 = _unpack(codes)
+    data.validate()
+    _, _, h1 = _unpack(codes, data)
     if bits.ndim != 1 or bits.size < LEAD_IN + 2:
         raise ValueError(f"bits: expected the {LEAD_IN}-bit lead-in and at least two more, got shape {bits.shape}")
     stop = bits.size if count is None else LEAD_IN + count

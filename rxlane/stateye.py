@@ -47,7 +47,7 @@ def cursors_and_slopes(data: model.LaneData, taps, delay, phase_s, memory_ui=MEM
     Index 4 holds the main cursor, as in model.cursors.
     """
     data.validate()
-    taps, delay, _ = model._check_codes(taps, delay)
+    taps, delay, _ = model._check_codes(taps, delay, en_long=data.en_long)
     phase_s = model._check_phase(phase_s)
     times = phase_s + _offsets(data, memory_ui) * data.ui
     return _pulse_and_slope(data, taps, delay, times)
@@ -198,7 +198,7 @@ def statistical_eye(data: model.LaneData, codes: dict, phase_s, noise_v=NOISE_V,
     falls below the centre threshold.
     """
     data.validate()
-    taps, delay, h1 = model._unpack(codes)
+    taps, delay, h1 = model._unpack(codes, data)
     phase_s = model._check_phase(phase_s)
     _check_assumptions(noise_v, jitter_s, ber)
     offsets = _offsets(data, memory_ui)

@@ -11,6 +11,9 @@ def train(data: model.LaneData, noise_v=1.5e-3, seed=1, phase_offset_s=0.0, **la
     The phase is picked again at the trained codes, and where it moved by more than 25 ps the
     firmware runs once more from the trained codes at the new phase. The trace holds the lines of
     every run in order. Any status other than trained raises RuntimeError.
+
+    Data taken with en_long 0 is trained in the short-channel mode, set before the firmware starts,
+    so taps 3 and 4 come back 0. The codes carry en_long for the lane deck.
     """
     reset = model.RESET_CODES
     reset_phase = model.peak_phase(data, reset["taps"], reset["delay"]) + model._check_phase(phase_offset_s)
@@ -28,11 +31,13 @@ def train(data: model.LaneData, noise_v=1.5e-3, seed=1, phase_offset_s=0.0, **la
             "trims": result.trims, "thresholds": [int(np.clip(total, *model.THRESHOLD_RANGE)) for total in sums],
             "status": result.status, "phase_s": phase, "reset_phase_s": reset_phase, "retrained": retrained,
             "scan_width": result.scan_width, "trace": [line for run in runs for line in run],
-            "trace_runs": runs, "block": block}
+            "trace_runs": runs, "block": block, "en_long": data.en_long}
 
 
 def _train_at(data, phase_s, start, noise_v, seed, lane_options):
     block = bitlevel.RegisterBlock(bitlevel.BitLane(data, phase_s, noise_v=noise_v, seed=seed, **lane_options))
+    if data.en_long == 0:
+        block.write(bitlevel.CONTROL, bitlevel.SHORT_CHANNEL)
     if start is not None:
         for k, tap in enumerate(start.taps):
             block.write(bitlevel.TAP0 + k, tap & 0xFFFF)
@@ -43,4 +48,6 @@ def _train_at(data, phase_s, start, noise_v, seed, lane_options):
     if result.status != "trained":
         raise RuntimeError(f"training at {phase_s * 1e12:.1f} ps ended with status {result.status}: "
                            f"taps {result.taps}, delay {result.delay}, h1 {result.h1}, trims {result.trims}")
+    if data.en_long == 0 and any(result.taps[k] for k in model.LONG_TAPS):
+        raise RuntimeError(f"training in the short-channel mode returned taps {result.taps}")
     return block, result

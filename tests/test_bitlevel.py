@@ -7,9 +7,9 @@ import pytest
 from scipy.special import ndtr
 
 from rxlane import bitlevel, measure, model
-from rxlane.bitlevel import (CAL_DONE, CAL_FAIL, CAL_START, CAL_TIMEOUT, CLAMPED, CONTROL, COUNT_DONE, COUNT_START,
-                             DELAY, ERRORS, FREEZE, H1, PRBS_LOCKED, SCAN, STATUS, TAP0, TRIM0, WINDOW, BitLane,
-                             LaneCodes, RegisterBlock)
+from rxlane.bitlevel import (CAL_BUSY, CAL_DONE, CAL_FAIL, CAL_START, CAL_TIMEOUT, CLAMPED, CONTROL, COUNT_DONE,
+                             COUNT_START, DELAY, ERRORS, FREEZE, H1, PRBS_LOCKED, RECAL, SCAN, SHORT_CHANNEL, STATUS,
+                             TAP0, TRIM0, WINDOW, BitLane, LaneCodes, RegisterBlock)
 from test_model import BULK, delay, lane, low_pass
 
 RESET_TAPS = [0, 24, 0, 0, 0]
@@ -260,7 +260,8 @@ def test_reset_values_and_unmapped_addresses():
     (H1, 127, 127), (H1, 200, 127), (H1, word(-3), 0),
     (SCAN, 255, 255), (SCAN, 300, 255), (SCAN, word(-255), word(-255)), (SCAN, word(-300), word(-255)),
     (WINDOW, 0, 1), (WINDOW, 0xFFFF, 0xFFFF), (WINDOW, 8, 8),
-    (CONTROL, 0xFFF8 | FREEZE, FREEZE), (ERRORS, 5, 0), (STATUS, 0x7F, 0),
+    (CONTROL, 0xFFF0 | FREEZE, FREEZE), (CONTROL, 0xFFF0 | SHORT_CHANNEL, SHORT_CHANNEL), (ERRORS, 5, 0),
+    (STATUS, 0x7F, 0),
 ])
 def test_writes_saturate(address, data, expected):
     block = block_on(ideal_lane())
@@ -397,6 +398,120 @@ def test_cal_start_clears_the_last_calibration_flags():
     assert block.read(STATUS) == CAL_DONE
 
 
+# short-channel mode
+
+def short_lane(**changes):
+    """Taps 3 and 4 see nothing, as with delay cells 3 and 4 powered down."""
+    return lane(delay(BULK), signs=(1, 1, 1, 0, 0), en_long=0, **changes)
+
+
+def long_taps_set(block):
+    block.write(TAP0 + 3, 9)
+    block.write(TAP0 + 4, word(-7))
+    block.write(TAP0 + 2, 5)
+
+
+def test_entering_the_short_channel_mode():
+    block = block_on(short_lane())
+    long_taps_set(block)
+    block.write(CONTROL, SHORT_CHANNEL)
+    assert block.read(CONTROL) == SHORT_CHANNEL
+    assert block.read(STATUS) == RECAL
+    assert [block.read(TAP0 + k) for k in range(5)] == [0, 24, 5, 0, 0]
+
+    block.write(TAP0 + 3, 12)
+    block.write(TAP0 + 4, word(-12))
+    block.write(TAP0 + 2, word(-6))
+    assert [block.read(TAP0 + k) for k in range(5)] == [0, 24, word(-6), 0, 0]
+    assert block.codes() == LaneCodes(taps=(0, 24, -6, 0, 0), delay=16, thresholds=(0, 0, 0, 0), en_long=0)
+
+
+def test_short_channel_calibration_clears_recal_and_keeps_the_mode():
+    block = block_on(short_lane(slicer_offset_v=np.full(4, 0.0204)))
+    block.write(CONTROL, SHORT_CHANNEL)
+    seen = []
+    run = block.lane.run
+
+    def recording(lane_codes, cycles):
+        seen.append(lane_codes)
+        return run(lane_codes, cycles)
+
+    block.lane.run = recording
+    block.write(CONTROL, SHORT_CHANNEL | CAL_START)
+    assert block.read(STATUS) == CAL_DONE
+    assert block.trims == [-21] * 4
+    assert {(codes.taps, codes.en_long) for codes in seen} == {((0, 0, 0, 0, 0), 0)}
+
+    # writes that carry the mode keep the calibration
+    block.write(CONTROL, SHORT_CHANNEL | COUNT_START)
+    block.write(CONTROL, SHORT_CHANNEL | FREEZE)
+    assert block.read(STATUS) & (CAL_DONE | RECAL) == CAL_DONE
+    assert block.read(CONTROL) == SHORT_CHANNEL | FREEZE
+    assert block.codes().en_long == 0
+
+
+def test_short_lane_counts_clean_in_the_mode():
+    block = block_on(short_lane(), noise_v=1.5e-3)
+    block.write(CONTROL, SHORT_CHANNEL)
+    block.write(SCAN, 0)
+    block.write(CONTROL, SHORT_CHANNEL | COUNT_START)
+    assert block.read(ERRORS) == 0
+    assert block.read(STATUS) == RECAL | COUNT_DONE | PRBS_LOCKED
+
+
+@pytest.mark.parametrize("control", [0, FREEZE, COUNT_START])
+def test_leaving_the_mode_asks_for_calibration_again(control):
+    block = block_on(short_lane())
+    block.write(CONTROL, SHORT_CHANNEL | CAL_START)
+    assert block.read(STATUS) == CAL_DONE
+    block.lane = BitLane(lane(delay(BULK)), ideal_phase(lane(delay(BULK))), noise_v=0.0)
+    block.write(CONTROL, control)
+    assert block.read(STATUS) & (CAL_BUSY | CAL_DONE | CAL_FAIL | CAL_TIMEOUT | RECAL) == RECAL
+    assert block.codes().en_long == 1
+    assert block.read(TAP0 + 3) == 0
+    if not control & FREEZE:
+        block.write(TAP0 + 3, 9)
+        assert block.read(TAP0 + 3) == 9
+
+
+def test_entering_the_mode_frozen_clears_taps_3_and_4():
+    block = block_on(short_lane())
+    long_taps_set(block)
+    block.write(CONTROL, FREEZE)
+    block.write(CONTROL, FREEZE | SHORT_CHANNEL)
+    assert [block.read(TAP0 + k) for k in range(5)] == [0, 24, 5, 0, 0]
+
+
+def test_a_change_of_mode_clears_the_last_calibration_flags():
+    block = calibrated([0.0, 0.0, 0.1, 0.0])
+    assert block.read(STATUS) == CAL_DONE | CAL_FAIL
+    block.write(CONTROL, SHORT_CHANNEL)
+    assert block.read(STATUS) == RECAL
+
+
+def test_cal_start_in_the_write_that_changes_the_mode_calibrates_in_the_new_mode():
+    block = block_on(short_lane())
+    block.write(CONTROL, SHORT_CHANNEL | CAL_START)
+    assert block.read(STATUS) == CAL_DONE
+    assert block.read(CONTROL) == SHORT_CHANNEL
+
+
+@pytest.mark.parametrize("data, control", [(lane(delay(BULK)), SHORT_CHANNEL), (short_lane(), 0)])
+def test_mode_and_lane_data_must_agree(data, control):
+    block = block_on(data)
+    block.write(CONTROL, control)
+    with pytest.raises(ValueError, match="short-channel mode must match"):
+        block.write(CONTROL, control | COUNT_START)
+    with pytest.raises(ValueError, match="short-channel mode must match"):
+        block.write(CONTROL, control | CAL_START)
+
+
+def test_short_lane_period_refuses_taps_3_and_4():
+    data = short_lane()
+    with pytest.raises(ValueError, match="taps 3 and 4"):
+        BitLane(data, ideal_phase(data)).period([0, 24, 0, 3, 0], 16)
+
+
 # bad input
 
 def test_bad_bus_access_raises():
@@ -415,7 +530,8 @@ def test_bad_bus_access_raises():
     ({"taps": (0, 32, 0, 0, 0)}, "tap code"), ({"taps": (0, 0, 0, 0)}, "5 tap codes"),
     ({"delay": 32}, "delay code"), ({"thresholds": (0, 0, 256, 0)}, "threshold code"),
     ({"thresholds": (0, 0, 0)}, "4 threshold codes"), ({"thresholds": 5}, "sequences"),
-    ({"en_long": 0}, "short-channel"), ({"en_long": 2}, "en_long"),
+    ({"en_long": 0, "taps": (0, 24, 0, 1, 0)}, "taps 3 and 4"), ({"en_long": 0, "taps": (0, 24, 0, 0, -1)}, "taps 3"),
+    ({"en_long": 2}, "en_long"), ({"en_long": True}, "en_long"),
 ])
 def test_bad_codes_raise(changes, message):
     fields = {"taps": RESET_TAPS, "delay": 16, "thresholds": (0, 0, 0, 0), **changes}

@@ -9,8 +9,8 @@ import pytest
 from rxlane import firmware
 
 CONTROL, STATUS, TAP0, DELAY, TRIM0, H1, SCAN, ERRORS, WINDOW = 0x00, 0x01, 0x02, 0x07, 0x08, 0x0C, 0x0D, 0x0E, 0x0F
-CAL_START, COUNT_START, FREEZE = 1, 2, 4
-CAL_BUSY, CAL_DONE, CAL_FAIL, CAL_TIMEOUT, COUNT_DONE, PRBS_LOCKED, CLAMPED = (1 << bit for bit in range(7))
+CAL_START, COUNT_START, FREEZE, SHORT_CHANNEL = 1, 2, 4, 8
+CAL_BUSY, CAL_DONE, CAL_FAIL, CAL_TIMEOUT, COUNT_DONE, PRBS_LOCKED, CLAMPED, RECAL = (1 << bit for bit in range(8))
 SIGNS = (+1, -1, +1, -1)
 RESET_TAPS = [0, 24, 0, 0, 0]
 ERRORS_PER_STEP = 50
@@ -41,14 +41,18 @@ class FakeLane:
     """The lane's register map, with a calibration and count windows that end within the write.
 
     eye(codes) gives the SCAN range (low, high) with no errors, and low > high for a closed eye.
-    ERRORS grows by ERRORS_PER_STEP for every SCAN step outside that range.
+    ERRORS grows by ERRORS_PER_STEP for every SCAN step outside that range. With short_channel the
+    lane starts in that mode, as just after it was entered. mode_flip_window flips the mode, as
+    another write to CONTROL would, when that count window starts.
     """
 
-    def __init__(self, eye, trims=(0, 0, 0, 0), calibration="done", counts=True):
+    def __init__(self, eye, trims=(0, 0, 0, 0), calibration="done", counts=True, short_channel=False,
+                 mode_flip_window=None):
         self.eye = eye
         self.calibrated_trims = list(trims)
         self.calibration = calibration
         self.counts = counts
+        self.mode_flip_window = mode_flip_window
         self.control = 0
         self.status = 0
         self.taps = list(RESET_TAPS)
@@ -60,17 +64,31 @@ class FakeLane:
         self.window = 127
         self.windows = 0
         self.accesses = []
+        if short_channel:
+            self.set_mode(SHORT_CHANNEL)
 
     @property
     def frozen(self) -> bool:
         return bool(self.control & FREEZE)
+
+    @property
+    def short(self) -> bool:
+        return bool(self.control & SHORT_CHANNEL)
+
+    def set_mode(self, mode: int) -> None:
+        if mode == self.control & SHORT_CHANNEL:
+            return
+        self.control ^= SHORT_CHANNEL
+        if mode:
+            self.taps[3:] = [0, 0]
+        self.status = (self.status & ~(CAL_BUSY | CAL_DONE | CAL_FAIL | CAL_TIMEOUT)) | RECAL
 
     def read(self, address: int) -> int:
         self.accesses.append(("r", address, None))
         if not 0 <= address <= 31:
             raise ValueError(f"address {address} outside the 5-bit bus")
         if address == CONTROL:
-            value = self.control & FREEZE
+            value = self.control
         elif address == STATUS:
             value = self.status
         elif TAP0 <= address < TAP0 + 5:
@@ -97,7 +115,8 @@ class FakeLane:
             raise ValueError(f"write of {data} to {address} outside the bus")
         value = signed(data)
         if address == CONTROL:
-            self.control = data & FREEZE
+            self.set_mode(data & SHORT_CHANNEL)
+            self.control = data & (FREEZE | SHORT_CHANNEL)
             if data & CAL_START:
                 self.calibrate()
             if data & COUNT_START:
@@ -107,7 +126,8 @@ class FakeLane:
         elif self.frozen:
             return
         elif TAP0 <= address < TAP0 + 5:
-            self.taps[address - TAP0] = clamp(value, -31, 31)
+            if not (self.short and address - TAP0 >= 3):
+                self.taps[address - TAP0] = clamp(value, -31, 31)
         elif address == DELAY:
             self.delay = clamp(value, 0, 31)
         elif TRIM0 <= address < TRIM0 + 4:
@@ -118,9 +138,15 @@ class FakeLane:
             self.scan = clamp(value, -255, 255)
 
     def calibrate(self) -> None:
-        self.status &= ~(CAL_BUSY | CAL_DONE | CAL_FAIL | CAL_TIMEOUT)
+        """"mode_change" stands for a change of mode while the calibration runs, which stops it, and
+        "stale" for a block whose calibration ends with recal still set."""
+        self.status &= ~(CAL_BUSY | CAL_DONE | CAL_FAIL | CAL_TIMEOUT | RECAL)
+        if self.calibration == "mode_change":
+            self.set_mode(self.control & SHORT_CHANNEL ^ SHORT_CHANNEL)
+            return
         outcome = {"done": CAL_DONE, "fail": CAL_DONE | CAL_FAIL, "timeout": CAL_DONE | CAL_TIMEOUT,
-                   "timeout_fail": CAL_DONE | CAL_FAIL | CAL_TIMEOUT, "never": CAL_BUSY}[self.calibration]
+                   "timeout_fail": CAL_DONE | CAL_FAIL | CAL_TIMEOUT, "never": CAL_BUSY,
+                   "stale": CAL_DONE | RECAL}[self.calibration]
         self.status |= outcome
         if outcome & CAL_DONE:
             self.trims = list(self.calibrated_trims)
@@ -128,6 +154,8 @@ class FakeLane:
     def count(self) -> None:
         self.status &= ~(COUNT_DONE | PRBS_LOCKED | CLAMPED)
         self.windows += 1
+        if self.windows == self.mode_flip_window:
+            self.set_mode(self.control & SHORT_CHANNEL ^ SHORT_CHANNEL)
         if not self.counts:
             return
         clamped = any(abs(trim + sign * self.h1 + self.scan) > 255 for trim, sign in zip(self.trims, SIGNS))
@@ -423,6 +451,76 @@ def test_count_that_never_ends_gives_no_count(program):
     assert lane.status_reads() == 1 + POLL_LIMIT
 
 
+# short-channel mode
+
+@pytest.fixture(scope="module")
+def trained_short(program):
+    lane = FakeLane(lambda codes: eye_around(0, 150 - penalty(codes)), trims=(5, -7, 2, 0), short_channel=True)
+    return lane, firmware.run_firmware(lane, trace=True, program=program)
+
+
+def control_writes(lane) -> list[int]:
+    return [data for kind, address, data in lane.accesses if kind == "w" and address == CONTROL]
+
+
+def test_short_channel_search_skips_tap3_and_tap4(trained_short):
+    lane, result = trained_short
+    assert result.status == "trained"
+    assert registers_in_order(result.trace) == ["H1", "TAP1", "TAP0", "TAP2", "DELAY", "H1"]
+    assert result.taps == [*BEST_TAPS[:3], 0, 0]
+    assert (result.delay, result.h1, result.trims) == (BEST_DELAY, BEST_H1, [5, -7, 2, 0])
+    assert not [access for access in lane.accesses if access[1] in (TAP0 + 3, TAP0 + 4)]
+    assert lane.taps == [*BEST_TAPS[:3], 0, 0]
+
+
+def test_short_channel_mode_kept_in_every_control_write(trained_short, trained):
+    lane, _ = trained_short
+    writes = control_writes(lane)
+    assert writes[0] == CAL_START | SHORT_CHANNEL
+    assert writes[-1] == FREEZE | SHORT_CHANNEL == lane.accesses[-1][2]
+    assert set(writes[1:-1]) == {COUNT_START | SHORT_CHANNEL}
+    assert lane.short and lane.frozen and not lane.status & RECAL
+
+    long_lane, _ = trained
+    assert not any(data & SHORT_CHANNEL for data in control_writes(long_lane))
+    assert not long_lane.status & RECAL
+
+
+@pytest.mark.parametrize("name", ["TAP3", "TAP4"])
+def test_stop_after_a_skipped_tap_stops_where_its_pass_would_be(program, trained_short, name):
+    _, whole = trained_short
+    lane = FakeLane(lambda codes: eye_around(0, 150 - penalty(codes)), trims=(5, -7, 2, 0), short_channel=True)
+    result = firmware.run_firmware(lane, trace=True, program=program, stop_after=name)
+    assert result.status == "stopped"
+    assert registers_in_order(result.trace) == ["H1", "TAP1", "TAP0", "TAP2"]
+    assert result.trace == whole.trace[:len(result.trace)]
+    assert result.taps == [*BEST_TAPS[:3], 0, 0]
+    assert not lane.frozen
+
+
+@pytest.mark.parametrize("short_channel", [False, True])
+@pytest.mark.parametrize("calibration", ["mode_change", "stale"])
+def test_calibration_without_recal_cleared_gives_recal(program, short_channel, calibration):
+    lane = FakeLane(lambda codes: (-60, 60), calibration=calibration, short_channel=short_channel)
+    result = firmware.run_firmware(lane, program=program)
+    assert result.status == "recal"
+    assert lane.status_reads() == 1
+    assert lane.windows == 0
+    assert FREEZE not in {data & FREEZE for data in control_writes(lane)}
+
+
+@pytest.mark.parametrize("short_channel", [False, True])
+def test_mode_change_during_the_search_gives_recal_unfrozen(program, short_channel):
+    lane = FakeLane(lambda codes: eye_around(0, 150 - penalty(codes)), short_channel=short_channel,
+                    mode_flip_window=300)
+    result = firmware.run_firmware(lane, program=program)
+    assert result.status == "recal"
+    assert lane.windows > 300
+    # the firmware's own writes put its mode back, and recal stays set
+    assert lane.short == short_channel and lane.status & RECAL
+    assert not any(data & FREEZE for data in control_writes(lane))
+
+
 # host program
 
 @pytest.mark.parametrize("answers", ["zz\n", "12345\n", "-1\n", "\n", "0x1f\n", "1f", "", "0\n" * 7 + "ok\n"])
@@ -433,11 +531,15 @@ def test_malformed_or_missing_answer_exits_2(program, answers):
     assert "done" not in run.stdout
 
 
-def test_request_lines(program):
-    run = start(program, answers="1F\n" * 7 + ".\n" * 2 + "6\n" + "fffe\n" * 4)
-    assert run.stdout.splitlines() == ["r 02", "r 03", "r 04", "r 05", "r 06", "r 07", "r 0c", "w 0f 007f",
-                                       "w 00 0001", "r 01", "r 08", "r 09", "r 0a", "r 0b",
-                                       "done cal_fail 31 31 31 31 31 31 31 0 -2 -2 -2 -2"]
+@pytest.mark.parametrize("control, code_reads, cal_start, taps", [
+    ("4", ["r 02", "r 03", "r 04", "r 05", "r 06"], "w 00 0001", "31 31 31 31 31"),
+    ("c", ["r 02", "r 03", "r 04"], "w 00 0009", "31 31 31 0 0"),
+])
+def test_request_lines(program, control, code_reads, cal_start, taps):
+    answers = control + "\n" + "1F\n" * (len(code_reads) + 2) + ".\n" * 2 + "6\n" + "fffe\n" * 4
+    run = start(program, answers=answers)
+    assert run.stdout.splitlines() == ["r 00", *code_reads, "r 07", "r 0c", "w 0f 007f", cal_start, "r 01",
+                                       "r 08", "r 09", "r 0a", "r 0b", f"done cal_fail {taps} 31 31 0 -2 -2 -2 -2"]
     assert run.returncode == 0
 
 

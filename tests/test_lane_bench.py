@@ -145,3 +145,48 @@ def test_resample_keeps_a_delay():
     assert np.allclose(resampled, 0.5 * np.exp(-2j * np.pi * grid * 300e-12), atol=1e-3)
     with pytest.raises(ValueError):
         bench.resample(freq[:100], response[:100], grid)
+
+
+def operating_point(tia=(0.70, 0.60), tap3=(0.55, 0.55), tap4=(0.50, 0.52)):
+    return {"tiap": tia[0], "tian": tia[1], "xana.x3p": tap3[0], "xana.x3n": tap3[1],
+            "xana.x4p": tap4[0], "xana.x4n": tap4[1]}
+
+
+def test_short_mode_shifts_are_low_minus_high():
+    high = operating_point()
+    low = operating_point(tia=(0.66, 0.62), tap3=(0.56, 0.56), tap4=(0.48, 0.50))
+    shifts = bench.common_mode_shifts(low, high)
+    assert shifts["tia_cm_shift_mv"] == pytest.approx(-10.0)
+    assert shifts["tap_input_cm_shift_mv"] == pytest.approx(-20.0)
+    assert bench.common_mode_shifts(high, low)["tap_input_cm_shift_mv"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("worst", [3, 4])
+def test_short_mode_shift_takes_the_worse_tap_in_either_place(worst):
+    high = operating_point()
+    moved = {3: (0.60, 0.60), 4: (0.51, 0.53)} if worst == 3 else {3: (0.56, 0.56), 4: (0.40, 0.42)}
+    low = operating_point(tap3=moved[3], tap4=moved[4])
+    expected = {3: 50.0, 4: -100.0}[worst]
+    assert bench.common_mode_shifts(low, high)["tap_input_cm_shift_mv"] == pytest.approx(expected)
+
+
+def test_short_mode_shift_needs_every_node():
+    high = operating_point()
+    low = operating_point()
+    del low["xana.x4n"]
+    with pytest.raises(bench.spice.SimulationError, match="xana.x4n"):
+        bench.common_mode_shifts(low, high)
+
+
+def test_enable_level_follows_the_mode():
+    assert "ven enl_s 0 0.0" in bench.enable_source(0, VDD)
+    assert "ven enl_s 0 1.2" in bench.enable_source(1, VDD)
+    with pytest.raises(ValueError, match="en_long"):
+        bench.enable_source(2, VDD)
+
+
+def test_each_bench_has_its_channel_and_mode():
+    assert bench.SETUPS["lane_long"] == ("channel_18db", 1)
+    assert bench.SETUPS["lane_short"] == ("channel_6db", 0)
+    for channel, _ in bench.SETUPS.values():
+        assert (bench.ROOT / "channel" / f"{channel}.spice").exists()

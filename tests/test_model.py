@@ -310,3 +310,88 @@ def test_bad_bits_and_phase_are_refused():
         model.clock_edges(data, float("nan"), 0.0)
     with pytest.raises(ValueError):
         model.cursors(data, codes["taps"], 16, None)
+
+
+# short-channel mode
+
+def short_lane(**changes):
+    """Taps 3 and 4 see nothing, as with delay cells 3 and 4 powered down."""
+    return lane(gaussian(5e9) * delay(BULK), signs=(1, 1, 1, 0, 0), en_long=0, **changes)
+
+
+@pytest.mark.parametrize("value", [2, -1, True, 0.0, 1.0, "1", None, np.array([0])])
+def test_bad_en_long_is_refused(value):
+    bad = fields()
+    bad["en_long"] = value
+    with pytest.raises(ValueError, match="en_long"):
+        model.LaneData(**bad)
+
+
+def test_en_long_defaults_to_1_and_takes_numpy_integers():
+    assert lane(delay(BULK)).en_long == 1
+    data = lane(delay(BULK), en_long=np.int64(0))
+    assert data.en_long == 0 and type(data.en_long) is int
+
+
+@pytest.mark.parametrize("en_long", [0, 1])
+def test_en_long_survives_the_npz(tmp_path, en_long):
+    data = lane(gaussian(5e9) * delay(BULK), en_long=en_long)
+    data.save(tmp_path / "lane.npz")
+    loaded = model.LaneData.load(tmp_path / "lane.npz")
+    assert loaded.en_long == en_long
+    assert np.array_equal(loaded.tap_inputs, data.tap_inputs)
+
+
+def stored_fields(tmp_path):
+    lane(delay(BULK), en_long=0).save(tmp_path / "lane.npz")
+    with np.load(tmp_path / "lane.npz") as stored:
+        return {name: stored[name] for name in stored.files}
+
+
+def test_a_file_without_en_long_loads_as_1(tmp_path):
+    stored = stored_fields(tmp_path)
+    del stored["en_long"]
+    np.savez(tmp_path / "old.npz", **stored)
+    assert model.LaneData.load(tmp_path / "old.npz").en_long == 1
+
+
+@pytest.mark.parametrize("value", [0.5, 2, [0, 1], "0"])
+def test_a_garbled_en_long_in_a_file_is_refused(tmp_path, value):
+    stored = stored_fields(tmp_path)
+    stored["en_long"] = value
+    np.savez(tmp_path / "bad.npz", **stored)
+    with pytest.raises(ValueError, match="en_long"):
+        model.LaneData.load(tmp_path / "bad.npz")
+
+
+@pytest.mark.parametrize("taps", [[0, 24, 0, 1, 0], [0, 24, 0, 0, -31], [0, 0, 0, 31, 31]])
+def test_short_lane_refuses_a_code_on_tap_3_or_4(taps):
+    data = short_lane()
+    phase = BULK + UI / 2
+    codes = {"taps": taps, "delay": 16, "h1": 0}
+    for call in (lambda: model.pulse_response(data, taps, 16), lambda: model.peak_phase(data, taps, 16),
+                 lambda: model.cursors(data, taps, 16, phase), lambda: model.samples(data, codes, sent_bits(), phase),
+                 lambda: model.noiseless_eye(data, codes, sent_bits(), phase)):
+        with pytest.raises(ValueError, match="taps 3 and 4"):
+            call()
+
+    # the same codes are fine where cells 3 and 4 run
+    assert model.cursors(lane(gaussian(5e9) * delay(BULK)), taps, 16, phase).shape == (17,)
+
+
+def test_short_lane_takes_the_three_taps():
+    data = short_lane()
+    phase = BULK + UI / 2
+    c = model.cursors(data, [0, 0, 31, 0, 0], 16, phase)
+    assert c[5] == pytest.approx(0.25 * AMPLITUDE, abs=1e-5)
+    eye = model.noiseless_eye(data, {"taps": main_tap(0), "delay": 16, "h1": 0, "en_long": 0}, sent_bits(), phase)
+    assert eye == pytest.approx(2 * 0.25 * AMPLITUDE, abs=1e-5)
+
+
+@pytest.mark.parametrize("data, en_long", [(lane(gaussian(5e9) * delay(BULK)), 0), (short_lane(), 1)])
+def test_codes_for_the_other_mode_are_refused(data, en_long):
+    codes = {"taps": main_tap(0), "delay": 16, "h1": 0, "en_long": en_long}
+    with pytest.raises(ValueError, match="en_long"):
+        model.noiseless_eye(data, codes, sent_bits(), BULK + UI / 2)
+    with pytest.raises(ValueError, match="en_long"):
+        model.samples(data, codes, sent_bits(), BULK + UI / 2)

@@ -300,6 +300,24 @@ def test_statistical_eye_refuses_bad_arguments(change):
         stateye.statistical_eye(**arguments)
 
 
+def test_short_channel_lane_refuses_taps_3_and_4_and_keeps_the_eye_of_the_rest():
+    data = gaussian_lane(1.5e9)
+    data.en_long = 0
+    codes = {"taps": MAIN_TAP, "delay": 16, "h1": 0}
+    short = stateye.statistical_eye(data, codes, BULK + UI / 2)
+    data.en_long = 1
+    assert short["height_v"] == stateye.statistical_eye(data, codes, BULK + UI / 2)["height_v"]
+
+    data.en_long = 0
+    for taps in ([31, 0, 0, 1, 0], [31, 0, 0, 0, -1]):
+        with pytest.raises(ValueError, match="taps 3 and 4"):
+            stateye.statistical_eye(data, {**codes, "taps": taps}, BULK + UI / 2)
+        with pytest.raises(ValueError, match="taps 3 and 4"):
+            stateye.cursors_and_slopes(data, taps, 16, BULK + UI / 2)
+    with pytest.raises(ValueError, match="en_long"):
+        stateye.statistical_eye(data, {**codes, "en_long": 1}, BULK + UI / 2)
+
+
 def test_bathtub_png_is_written(tmp_path):
     data = gaussian_lane(1.5e9)
     result = stateye.statistical_eye(data, {"taps": MAIN_TAP, "delay": 16, "h1": 0}, BULK + UI / 2)

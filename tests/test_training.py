@@ -1,5 +1,6 @@
 """Training runs of the firmware on the bit-level model of synthetic lanes."""
 
+import dataclasses
 import subprocess
 from pathlib import Path
 
@@ -7,7 +8,8 @@ import numpy as np
 import pytest
 
 from rxlane import bitlevel, firmware, measure, model, training
-from rxlane.bitlevel import CLAMPED, COUNT_DONE, COUNT_START, CONTROL, ERRORS, FREEZE, PRBS_LOCKED, STATUS
+from rxlane.bitlevel import (CAL_DONE, CLAMPED, COUNT_DONE, COUNT_START, CONTROL, ERRORS, FREEZE, PRBS_LOCKED, RECAL,
+                             SHORT_CHANNEL, STATUS)
 from test_model import BULK, STEP, AMPLITUDE, delay, gaussian, lane, low_pass, tunable_cell
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,8 +34,9 @@ def eye(data, result):
 
 def frozen_window(result):
     block = result["block"]
-    assert block.read(CONTROL) == FREEZE
-    block.write(CONTROL, FREEZE | COUNT_START)
+    mode = 0 if result["en_long"] else SHORT_CHANNEL
+    assert block.read(CONTROL) == FREEZE | mode
+    block.write(CONTROL, FREEZE | COUNT_START | mode)
     return block.read(ERRORS), block.read(STATUS) & (COUNT_DONE | PRBS_LOCKED | CLAMPED)
 
 
@@ -65,6 +68,7 @@ def test_training_result_holds_the_applied_thresholds(lossy):
     assert not result["retrained"]
     assert result["trace"][0][0] == "H1"
     assert result["block"].codes().thresholds == tuple(result["thresholds"])
+    assert result["en_long"] == 1 and result["block"].codes().en_long == 1
 
 
 def test_scan_centres_a_path_offset():
@@ -120,6 +124,89 @@ def test_eye_wider_than_the_threshold_range_keeps_h1_inside_it():
 def test_failed_training_raises(options, status):
     with pytest.raises(RuntimeError, match=status):
         training.train(lossy_lane(), **options)
+
+
+# short-channel mode
+
+def short_trace_lane(**changes):
+    """A shorter trace than lossy_lane, with nothing on taps 3 and 4 as with delay cells 3 and 4 powered down.
+
+    The three taps open its eye from about 30 to 160 mV.
+    """
+    return lane(0.4 * low_pass(250e6) * delay(BULK), gain=1.5, signs=(1, 1, 1, 0, 0), en_long=0, **changes)
+
+
+def passes(result):
+    names = [name for name, _, _ in result["trace"]]
+    return [name for k, name in enumerate(names) if k == 0 or names[k - 1] != name]
+
+
+@pytest.fixture(scope="module")
+def short_trace():
+    data = short_trace_lane()
+    return data, training.train(data)
+
+
+def test_short_channel_training_searches_three_taps(short_trace):
+    data, result = short_trace
+    assert result["status"] == "trained"
+    assert result["en_long"] == 0
+    assert result["taps"][3:] == [0, 0]
+    assert passes(result) == ["H1", "TAP1", "TAP0", "TAP2", "DELAY", "H1"]
+    assert eye(data, result) > 0.12
+    assert frozen_window(result) == (0, COUNT_DONE | PRBS_LOCKED)
+
+
+def test_short_channel_training_leaves_the_block_calibrated_in_the_mode(short_trace):
+    _, result = short_trace
+    block = result["block"]
+    assert block.read(STATUS) & (CAL_DONE | RECAL) == CAL_DONE
+    assert block.codes().en_long == 0
+    assert block.codes().taps[3:] == (0, 0)
+
+
+def test_short_channel_retraining_keeps_the_mode(short_trace):
+    data, _ = short_trace
+    result = training.train(data, phase_offset_s=100e-12)
+    assert result["retrained"]
+    assert passes(result) == 2 * ["H1", "TAP1", "TAP0", "TAP2", "DELAY"] + ["H1"]
+    assert result["taps"][3:] == [0, 0]
+    assert frozen_window(result) == (0, COUNT_DONE | PRBS_LOCKED)
+
+
+def synthetic_short_tt():
+    """Synthetic: the stored tt lane, taken with en_long high, with the inputs of taps 3 and 4 scaled by 1e-3."""
+    data = model.LaneData.load(ROOT / "tests" / "cases" / "lane_data_tt.npz")
+    short = dataclasses.replace(data, tap_inputs=data.tap_inputs.copy(), en_long=0)
+    short.tap_inputs[:, list(model.LONG_TAPS)] *= 1e-3
+    return short
+
+
+def test_short_channel_training_on_the_synthetic_tt_lane():
+    data = synthetic_short_tt()
+    result = training.train(data)
+    assert result["status"] == "trained"
+    assert result["taps"][3:] == [0, 0] and result["en_long"] == 0
+    assert eye(data, {**result, "en_long": 0}) > 0.05
+    assert frozen_window(result) == (0, COUNT_DONE | PRBS_LOCKED)
+
+
+def test_short_channel_training_on_the_stored_short_lane():
+    data = model.LaneData.load(ROOT / "tests" / "cases" / "lane_data_short_tt.npz")
+    assert data.en_long == 0
+    result = training.train(data)
+    assert result["taps"][3:] == [0, 0] and result["en_long"] == 0
+    assert passes(result)[:6] == ["H1", "TAP1", "TAP0", "TAP2", "DELAY", "H1"]
+    assert eye(data, result) > 0.1
+    assert frozen_window(result) == (0, COUNT_DONE | PRBS_LOCKED)
+
+
+def test_firmware_in_the_wrong_mode_for_the_data_raises():
+    data = short_trace_lane()
+    phase = model.peak_phase(data, model.RESET_CODES["taps"], model.RESET_CODES["delay"])
+    block = bitlevel.RegisterBlock(bitlevel.BitLane(data, phase))
+    with pytest.raises(ValueError, match="short-channel mode must match"):
+        firmware.run_firmware(block)
 
 
 # search behaviour on lanes with a known answer

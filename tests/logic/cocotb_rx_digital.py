@@ -15,6 +15,7 @@ from cocotb.triggers import Event, Timer
 from cocotb_pins import pin_codes, prbs_mismatches, signed16
 from rxlane import firmware, model
 from rxlane.bitlevel import BitLane, LaneCodes, RegisterBlock
+from rxlane.logic_bench import short_data
 
 PERIOD_NS = 4
 # The demux outputs change 0.4 to 0.8 ns after the rising edge of ck250. We drive them, and the
@@ -27,9 +28,10 @@ RESET_CYCLES = 4
 # register map
 CONTROL, STATUS = 0x00, 0x01
 TAP0, DELAY, TRIM0, H1, SCAN, ERRORS = 0x02, 0x07, 0x08, 0x0C, 0x0D, 0x0E
-CAL_START, COUNT_START, FREEZE = 1, 2, 4
+CAL_START, COUNT_START, FREEZE, SHORT_CHANNEL = 1, 2, 4, 8
 CAL_BUSY, CAL_DONE, CAL_FAIL, CAL_TIMEOUT = 1, 2, 4, 8
-COUNT_DONE, PRBS_LOCKED, CLAMPED = 16, 32, 64
+COUNT_DONE, PRBS_LOCKED, CLAMPED, RECAL = 16, 32, 64, 128
+CAL_FLAGS = CAL_BUSY | CAL_DONE | CAL_FAIL | CAL_TIMEOUT | RECAL
 SATURATED = 0xFFFF
 CODE_REGISTERS = (*range(TAP0, TAP0 + 5), DELAY, H1, SCAN, *range(TRIM0, TRIM0 + 4))
 
@@ -48,6 +50,7 @@ ALTERNATING_SLICER = 1
 TAP_WRITES = ((32, 31), (-32, -31), (100, 31), (-100, -31))
 WORD_CYCLES = 200
 SEARCH_STOP = "TAP1"
+LONG_TAP_WRITES = ((3, 9), (4, -7), (2, 5))
 
 
 class CaseFailure(Exception):
@@ -294,6 +297,24 @@ class FirmwareRun:
         self.trace = self.result.trace
 
 
+class ModeLanes:
+    """The lane as its two characterisations, en_long high and low, on one PRBS time line.
+
+    Each cycle is made by the lane of the en_long that the pins hold, so the logic's mode picks the
+    data, and each lane only sees codes of its own mode.
+    """
+
+    def __init__(self, long_lane: BitLane, short_lane: BitLane):
+        self.lanes = {1: long_lane, 0: short_lane}
+        self.cycles = 0
+
+    def cycle(self, codes: LaneCodes) -> int:
+        lane = self.lanes[codes.en_long]
+        lane.cycles = self.cycles
+        self.cycles += 1
+        return lane.cycle(codes)
+
+
 # shared setup
 
 def setting(name: str) -> str:
@@ -509,6 +530,73 @@ async def tap_saturation(dut):
     return "TAP writes of +-32 and +-100 read and drive +-31; TRIM0 50, H1 60, SCAN 150 sets clamped"
 
 
+async def calibration(harness: Harness, mode: int) -> int:
+    await harness.write(CONTROL, CAL_START | mode)
+    return await harness.wait_status(CAL_DONE | CAL_TIMEOUT)
+
+
+def long_pins(harness: Harness) -> list[int]:
+    taps, _ = pin_codes(harness.sample("tap_dac"), 0)
+    return taps[3:]
+
+
+async def short_mode(dut):
+    path = Path(setting("LOGIC_SHORT_DATA"))
+    short = short_data(path)
+    phase = model.peak_phase(short, model.RESET_CODES["taps"], model.RESET_CODES["delay"])
+    harness = Harness(dut, ModeLanes(lane(), BitLane(short, phase, noise_v=0.0)))
+    await harness.start()
+    for k, code in LONG_TAP_WRITES:
+        await harness.write(TAP0 + k, code)
+    status = await calibration(harness, 0)
+    check(status & CAL_FLAGS == CAL_DONE, f"STATUS {status:#04x} after calibration before the mode")
+    check(long_pins(harness) == [9, -7] and harness.sample("en_long") == 1, "TAP3 and TAP4 pins before the mode")
+
+    # entering
+    await harness.write(CONTROL, SHORT_CHANNEL)
+    await harness.cycles(2)
+    check(harness.sample("en_long") == 0, "en_long high in the short-channel mode")
+    check(long_pins(harness) == [0, 0], f"TAP3 and TAP4 pins {long_pins(harness)} in the mode")
+    control, status = await harness.read(CONTROL), await harness.read(STATUS)
+    check(control == SHORT_CHANNEL, f"CONTROL reads {control:#06x} in the mode")
+    check(status & CAL_FLAGS == RECAL, f"STATUS {status:#04x} on entering the mode, not recal alone")
+    for k, code in LONG_TAP_WRITES:
+        await harness.write(TAP0 + k, -code)
+    held = [signed16(await harness.read(TAP0 + k)) for k in range(5)]
+    check(held == [0, 24, -5, 0, 0], f"taps read {held} after writes in the mode")
+    check(long_pins(harness) == [0, 0], f"TAP3 and TAP4 pins {long_pins(harness)} after writes in the mode")
+
+    # calibration again, in the mode, against the model alone on the same lane
+    status = await calibration(harness, SHORT_CHANNEL)
+    check(status & CAL_FLAGS == CAL_DONE, f"STATUS {status:#04x} after calibration in the mode")
+    trims = [signed16(await harness.read(TRIM0 + k)) for k in range(4)]
+    block = RegisterBlock(BitLane(short, phase, noise_v=0.0))
+    block.write(CONTROL, SHORT_CHANNEL | CAL_START)
+    model_trims = [signed16(block.read(TRIM0 + k)) for k in range(4)]
+    check(all(abs(a - b) <= 1 for a, b in zip(trims, model_trims)),
+          f"trims {trims} in the mode on the logic, {model_trims} on the model")
+    status, _ = await harness.count_window(SHORT_CHANNEL)
+    check(status & CAL_FLAGS == CAL_DONE and harness.sample("en_long") == 0,
+          f"STATUS {status:#04x} after a count window that keeps the mode")
+
+    # leaving
+    await harness.write(CONTROL, 0)
+    await harness.cycles(2)
+    status = await harness.read(STATUS)
+    check(harness.sample("en_long") == 1, "en_long low after the mode")
+    check(status & CAL_FLAGS == RECAL, f"STATUS {status:#04x} on leaving the mode, not recal alone")
+    status = await calibration(harness, 0)
+    check(status & CAL_FLAGS == CAL_DONE, f"STATUS {status:#04x} after calibration back in the long mode")
+    await harness.write(TAP0 + 3, 9)
+    check(signed16(await harness.read(TAP0 + 3)) == 9, "TAP3 not writable after the mode")
+    return (f"entering the mode sets en_long low and the TAP3 and TAP4 pins to 0, which read 0 and ignore "
+            f"writes, and leaves STATUS at recal; calibration in the mode gives trims {trims} against "
+            f"{model_trims} on the model and clears recal, and a count window with short_channel keeps it; leaving "
+            f"sets en_long high and recal again, and calibration clears it; noiseless lanes, the stored tt lane "
+            f"while en_long is high and while it is low {path.name} at {short.corner}, at its reset-code "
+            f"phase of {phase * 1e12:.1f} ps")
+
+
 async def word_output(dut):
     codes = reference()
     harness = Harness(dut, lane())
@@ -558,3 +646,8 @@ async def case_tap_saturation(dut):
 @cocotb.test()
 async def case_word_output(dut):
     await run_case("word_output", word_output, dut)
+
+
+@cocotb.test()
+async def case_short_mode(dut):
+    await run_case("short_mode", short_mode, dut)

@@ -58,6 +58,12 @@ module rx_digital_reset_tb;
     repeat (40) bus_read(STATUS, value);
     bus_write(CONTROL, 16'(1) << COUNT_START);
     repeat (40) bus_read(ERRORS, value);
+    bus_write(CONTROL, 16'(1) << SHORT_CHANNEL);
+    bus_write(TAP0 + 5'd3, 16'd5);
+    bus_write(CONTROL, 16'(1) << CAL_START);
+    repeat (10) bus_read(STATUS, value);
+    bus_write(CONTROL, 16'(1) << SHORT_CHANNEL);
+    bus_read(CONTROL, value);
     bus_read(5'h1F, value);
   end
 

@@ -146,10 +146,11 @@ module rx_digital_selftest_tb;
   // Calibration with a read of STATUS on every cycle. The write lands on edge T0 and the read on
   // edge T0 + n shows the state after edge T0 + n - 1, so the calibration took n - 1 cycles. The
   // alternating slicer can be stopped during the settling cycles of a given step.
-  task automatic calibrate(output int cycles, output logic [15:0] status, input int last_tie = -1);
+  task automatic calibrate(output int cycles, output logic [15:0] status, input int last_tie = -1,
+                           input logic [15:0] mode = '0);
     int reads;
     logic [15:0] first;
-    bus_write(CONTROL, 16'(1) << CAL_START);
+    bus_write(CONTROL, 16'(1) << CAL_START | mode);
     address = STATUS;
     read = 1'b1;
     reads = 0;
@@ -235,9 +236,9 @@ module rx_digital_selftest_tb;
     expect_read(5'h10, 16'h0000, "unmapped 0x10");
     expect_read(5'h1F, 16'h0000, "unmapped 0x1F");
 
-    // freeze and the reserved short-channel bit
-    bus_write(CONTROL, 16'h000C);
-    expect_read(CONTROL, 16'h0004, "CONTROL with freeze and short_channel");
+    // freeze
+    bus_write(CONTROL, 16'hFFF4);
+    expect_read(CONTROL, 16'h0004, "CONTROL with freeze and the unused bits");
     bus_write(TAP0 + 5'd3, 16'd9);
     bus_write(DELAY, 16'd3);
     bus_write(TRIM0 + 5'd1, 16'd9);
@@ -352,6 +353,83 @@ module rx_digital_selftest_tb;
     expect_value(cycles, 1728, "cycles with 109 ties");
     expect_value(int'(status[3:0]), 4'b1010, "STATUS with 109 ties");
     expect_trims(-21, 10, -1, 41, "109 ties");
+
+    // short-channel mode from a calibrated lane with TAP3 and TAP4 set
+    offset = '{20.3, -10.6, 0.4, -40.2};
+    alternating = -1;
+    calibrate(cycles, status);
+    expect_value(int'(status[3:0]), 4'b0010, "calibration before the mode");
+    bus_write(TAP0 + 5'd2, 16'd5);
+    bus_write(TAP0 + 5'd3, 16'd9);
+    bus_write(TAP0 + 5'd4, -16'sd7);
+    @(posedge ck250);
+    #1 check(tap_dac[29:12] == {6'b100111, 6'b001001, 6'b000101}, "TAP2 to TAP4 pins before the mode");
+
+    bus_write(CONTROL, 16'(1) << SHORT_CHANNEL);
+    check(en_long && tap_dac[29:18] != '0, "en_long and the tap pins wait for the next edge");
+    @(posedge ck250);
+    #1 check(!en_long && tap_dac[29:18] == '0, "en_long low and TAP3, TAP4 pins zero on one edge");
+    check(tap_dac[17:0] == {6'b000101, 6'b011000, 6'b011111}, "TAP0 to TAP2 pins kept");
+    expect_read(CONTROL, 16'h0008, "CONTROL in the short-channel mode");
+    bus_read(STATUS, value);
+    check(value[3:0] == 4'b0000 && value[RECAL], "entering the mode clears cal_done and sets recal");
+    expect_read(TAP0 + 5'd3, 16'h0000, "TAP3 in the mode");
+    expect_read(TAP0 + 5'd4, 16'h0000, "TAP4 in the mode");
+    bus_write(TAP0 + 5'd3, 16'd12);
+    bus_write(TAP0 + 5'd4, -16'sd12);
+    bus_write(TAP0 + 5'd2, -16'sd6);
+    expect_read(TAP0 + 5'd3, 16'h0000, "TAP3 written in the mode");
+    expect_read(TAP0 + 5'd4, 16'h0000, "TAP4 written in the mode");
+    expect_read(TAP0 + 5'd2, -16'sd6, "TAP2 written in the mode");
+    check(tap_dac[29:18] == '0 && tap_dac[17:12] == 6'b100110, "tap pins after writes in the mode");
+
+    calibrate(cycles, status, -1, 16'(1) << SHORT_CHANNEL);
+    expect_value(cycles, 432, "calibration cycles in the mode");
+    expect_value(int'(status[3:0]), 4'b0010, "calibration STATUS in the mode");
+    check(!status[RECAL], "cal_start clears recal");
+    check(!en_long, "en_long low after calibration in the mode");
+    expect_trims(-21, 10, -1, 40, "short-channel");
+
+    bus_write(CONTROL, 16'(1) << COUNT_START | 16'(1) << SHORT_CHANNEL);
+    bus_write(CONTROL, 16'(1) << FREEZE | 16'(1) << SHORT_CHANNEL);
+    expect_read(CONTROL, 16'h000C, "CONTROL with freeze in the mode");
+    bus_read(STATUS, value);
+    check(value[3:0] == 4'b0010 && !value[RECAL], "writes that keep the mode keep cal_done");
+    check(!en_long, "en_long low while the mode is kept");
+
+    // leaving the mode
+    bus_write(CONTROL, 16'h0000);
+    @(posedge ck250);
+    #1 check(en_long && tap_dac[29:18] == '0, "en_long high after the mode, TAP3 and TAP4 still zero");
+    bus_read(STATUS, value);
+    check(value[3:0] == 4'b0000 && value[RECAL], "leaving the mode clears cal_done and sets recal");
+    expect_read(TAP0 + 5'd3, 16'h0000, "TAP3 after the mode");
+    bus_write(TAP0 + 5'd3, 16'd9);
+    expect_read(TAP0 + 5'd3, 16'd9, "TAP3 written after the mode");
+
+    // a change of mode stops a running calibration
+    bus_write(CONTROL, 16'(1) << CAL_START);
+    repeat (50) @(posedge ck250);
+    bus_read(STATUS, value);
+    check(value[CAL_BUSY] && !value[RECAL], "calibration running");
+    bus_write(CONTROL, 16'(1) << SHORT_CHANNEL);
+    bus_read(STATUS, value);
+    check(value[3:0] == 4'b0000 && value[RECAL], "a change of mode stops the calibration");
+    check(tap_dac[23:18] == '0 && tap_dac[17:12] == 6'b100110, "taps applied again in the mode");
+
+    // cal_start in the write that leaves the mode calibrates in the long mode
+    calibrate(cycles, status);
+    expect_value(cycles, 432, "calibration cycles leaving the mode");
+    expect_value(int'(status[3:0]), 4'b0010, "STATUS of a calibration that leaves the mode");
+    check(!status[RECAL] && en_long, "no recal and en_long high");
+
+    // entering while frozen
+    bus_write(TAP0 + 5'd4, 16'd3);
+    bus_write(CONTROL, 16'(1) << FREEZE);
+    bus_write(CONTROL, 16'(1) << FREEZE | 16'(1) << SHORT_CHANNEL);
+    expect_read(TAP0 + 5'd4, 16'h0000, "TAP4 after entering the mode frozen");
+    check(!en_long && tap_dac[29:24] == '0, "TAP4 pins zero after entering the mode frozen");
+    bus_write(CONTROL, 16'h0000);
 
     $display("selftest_failures = %0d", failures);
     $finish;

@@ -1,11 +1,13 @@
-"""Known answers for the logic bench's pin decoding, word check and reset-test reading."""
+"""Known answers for the logic bench's pin decoding, word check, reset-test reading and short-channel lane input."""
+
+import dataclasses
 
 import numpy as np
 import pytest
 
 from cocotb_pins import from_sign_magnitude, pin_codes, prbs_mismatches, signed16
-from rxlane import measure
-from rxlane.logic_bench import BenchError, unknown_outputs
+from rxlane import measure, model
+from rxlane.logic_bench import DATA, SHORT_DATA, BenchError, short_data, unknown_outputs
 
 
 def sign_magnitude(value, width):
@@ -61,3 +63,40 @@ def test_unknown_outputs_line():
                  "unknown_outputs = 1\nunknown_outputs = 0\n"):
         with pytest.raises(BenchError):
             unknown_outputs(text)
+
+
+
+# short-channel lane
+
+@pytest.fixture(scope="module")
+def stored():
+    return model.LaneData.load(DATA)
+
+
+def test_short_data_takes_the_stored_short_lane():
+    short = short_data(SHORT_DATA)
+    assert short.en_long == 0 and short.corner == "tt"
+
+
+def test_short_data_takes_a_lane_taken_with_en_long_low(tmp_path, stored):
+    path = tmp_path / "short.npz"
+    dataclasses.replace(stored, en_long=0).save(path)
+    short = short_data(path)
+    assert short.en_long == 0
+    assert np.array_equal(short.tap_inputs, stored.tap_inputs)
+
+
+def test_short_data_refuses_a_lane_taken_with_en_long_high(tmp_path, stored):
+    path = tmp_path / "long.npz"
+    stored.save(path)
+    with pytest.raises(BenchError, match="en_long 1"):
+        short_data(path)
+
+
+@pytest.mark.parametrize("content", [None, b"not a lane"])
+def test_short_data_refuses_a_missing_or_garbled_file(tmp_path, content):
+    path = tmp_path / "short.npz"
+    if content is not None:
+        path.write_bytes(content)
+    with pytest.raises(BenchError, match="missing" if content is None else "not a stored lane"):
+        short_data(path)

@@ -3,6 +3,7 @@
 | File | What it holds | Made by |
 |---|---|---|
 | `lane_data_tt.npz` | the model's block figures at the typical corner (channel and delay line in place at all 32 delay codes, tap weights, summer shape, threshold step, slicer offset, sampling delays), schematic, from one `blocks` run of commit 3c7e2cb | `python3 -m rxlane.bench blocks --local tt --save-data tests/cases/lane_data_tt.npz` (generated; rxlane.model.LaneData.save) |
+| `lane_data_short_tt.npz` | the same figures with delay cells 3 and 4 powered down (`en_long` low) over the 6 dB trace, schematic summer, from one `lane_short` run outside signoff on the commit that adds the file | `python3 -m rxlane.bench lane_short --local tt --save-data tests/cases/lane_data_short_tt.npz` (generated; rxlane.model.LaneData.save) |
 
 The logic bench and the model's tests load the stored lane, because an RTL run has no transistor corner and a
 new characterisation takes about eight CPU minutes.
