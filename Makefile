@@ -8,7 +8,7 @@ GDS := build/gds/summer.gds
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb gdstk klayout
 SETUP := build/setup.done
 
-.PHONY: check setup sources test signoff lane lane-long lane-short blocks channel tables phase-sweep firmware crossed-corners rtl reset-test rtl-selftest layout layout-plot clean
+.PHONY: check setup sources test signoff lane lane-long lane-short blocks channel tables phase-sweep firmware crossed-corners rtl reset-test rtl-selftest layout layout-plot flow flow-plot clean
 
 check: sources test signoff
 
@@ -102,6 +102,16 @@ rtl-selftest:
 	$(IVERILOG) -I tests/logic -o build/rtl/selftest_tb.vvp -s rx_digital_selftest_tb $(RTL) tests/logic/rx_digital_selftest_tb.sv
 	vvp -n build/rtl/selftest_tb.vvp > build/rtl/selftest.log; status=$$?; cat build/rtl/selftest.log; \
 	  test $$status -eq 0 && grep -qx 'selftest_failures = 0' build/rtl/selftest.log
+
+# Lane logic through the kit's ORFS flow to a routed block in build/flow/; python3 -m rxlane.flow --routed then times it
+flow:
+	flow/run.sh
+
+FLOW_GDS := build/flow/results/ihp-sg13g2/rx_digital/base/6_final.gds
+
+# Picture of the block that the last make flow routed
+flow-plot: $(SETUP)
+	$(PYTHON) flow/plot_routed.py $(FLOW_GDS) doc/plots/flow_routed.png --flow-home $(FLOW_HOME)
 
 clean:
 	rm -rf build

@@ -153,5 +153,6 @@ stands in ``signoff/pending`` under the key given.
      - ``demux_clk_to_q_min_ps`` and ``demux_clk_to_q_max_ps`` printed by the ``blocks`` bench at every
        corner. At fast the outputs change about 125 ps after the ck250 edge at the demultiplexers, which
        confirms the case. ``rx_speculation`` captures the demultiplexer words on the falling edge of ck250, and
-       the logic bench drives them that way (cases ``train_rtl`` and ``word_output``). The flow's input delays
-       come with the flow (pending ``review2_demux_capture``).
+       the logic bench drives them that way (cases ``train_rtl`` and ``word_output``). The flow's SDC
+       (``flow/constraint.sdc``) takes its minimum and maximum demultiplexer input delays from the fast and
+       slow figures.

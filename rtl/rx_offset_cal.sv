@@ -46,14 +46,21 @@ module rx_offset_cal #(
 
   logic [3:0]            stream;
   logic [ONES_WIDTH-1:0] ones_next;
+  logic [4:0]            count_is;
+  logic [4:0]            tie_at;
+  logic [4:0]            result_at;
   logic                  collecting;
   logic                  step_end;
   logic                  tie;
   logic                  result;
   logic                  timed_out;
+  logic [1:0][6:0]       kept_for;
+  logic [1:0][6:0]       kept_trim_for;
+  logic [1:0][6:0]       probe_trim_for;
+  logic [1:0][6:0]       trial_for;
+  logic [1:0]            end_for;
+  logic [1:0]            fail_for;
   logic [6:0]            kept;
-  logic [6:0]            kept_trim;
-  logic [6:0]            probe_trim;
   logic [6:0]            next_trial;
   logic                  slicer_end;
   logic                  fail_now;
@@ -65,43 +72,63 @@ module rx_offset_cal #(
     trim_of = {~u[6], u[5:0]};
   endfunction
 
+  // The majority is decided for each count this cycle can add (0 to 4) alongside the count itself,
+  // which then only selects, so the decision does not wait for the sum.
+  always_comb begin
+    for (int count = 0; count <= 4; count++) begin
+      count_is[count]  = (collecting ? ONES_WIDTH'($countones(stream)) : '0) == ONES_WIDTH'(count);
+      tie_at[count]    = ONES_WIDTH'(ones + ONES_WIDTH'(count)) == ONES_WIDTH'(DECISIONS / 2);
+      result_at[count] = ONES_WIDTH'(ones + ONES_WIDTH'(count)) > ONES_WIDTH'(DECISIONS / 2);
+    end
+  end
+
   // majority of the step
   assign stream     = decisions[4 * slicer +: 4];
   assign collecting = step_cycle >= STEP_WIDTH'(SETTLE_CAL);
   assign ones_next  = ones + (collecting ? ONES_WIDTH'($countones(stream)) : '0);
   assign step_end   = step_cycle == STEP_WIDTH'(STEP_CYCLES - 1);
-  assign tie        = ones_next == ONES_WIDTH'(DECISIONS / 2);
-  assign result     = ones_next > ONES_WIDTH'(DECISIONS / 2);
+  assign tie        = |(count_is & tie_at);
+  assign result     = |(count_is & result_at);
   assign timed_out  = cycles == CYCLE_WIDTH'(TIMEOUT - 1);
   assign finished   = step_end && !tie && slicer_end && slicer == 2'd3;
 
-  // approximation after the step, and the trim of its next trial bit
-  assign kept       = approximation | (result ? 7'(1) << bit_index : 7'd0);
-  assign kept_trim  = trim_of(kept);
-  assign probe_trim = trim_of(kept | 7'(1) << (bit_index - 3'd1));
-
-  // next trim of the slicer after a decided step
-  always_comb begin
-    next_trial = '0;
-    slicer_end = 1'b0;
-    fail_now   = 1'b0;
-    case (stage)
-      LOW_END: next_trial = TRIM_HIGH;
-      HIGH_END: begin
-        if (result == low_result) begin
-          fail_now   = 1'b1;
-          slicer_end = 1'b1;
-          next_trial = result ? TRIM_HIGH : TRIM_LOW;
-        end else begin
-          next_trial = 7'h00;  // u = 64
-        end
-      end
-      default: begin
-        slicer_end = bit_index == 3'd0;
-        next_trial = slicer_end ? kept_trim : probe_trim;
-      end
-    endcase
+  // The step's result comes last, through the majority count, so the approximation and the next
+  // trim are worked out for both results ahead of it and the result only selects (index 1 is a
+  // result of 1).
+  for (genvar outcome = 0; outcome < 2; outcome++) begin : per_result
+    assign kept_for[outcome]       = approximation | (outcome == 1 ? 7'(1) << bit_index : 7'd0);
+    assign kept_trim_for[outcome]  = trim_of(kept_for[outcome]);
+    assign probe_trim_for[outcome] = trim_of(kept_for[outcome] | 7'(1) << (bit_index - 3'd1));
   end
+
+  always_comb begin
+    for (int outcome = 0; outcome < 2; outcome++) begin
+      trial_for[outcome] = '0;
+      end_for[outcome]   = 1'b0;
+      fail_for[outcome]  = 1'b0;
+      case (stage)
+        LOW_END: trial_for[outcome] = TRIM_HIGH;
+        HIGH_END: begin
+          if ((outcome == 1) == low_result) begin
+            fail_for[outcome]  = 1'b1;
+            end_for[outcome]   = 1'b1;
+            trial_for[outcome] = outcome == 1 ? TRIM_HIGH : TRIM_LOW;
+          end else begin
+            trial_for[outcome] = 7'h00;  // u = 64
+          end
+        end
+        default: begin
+          end_for[outcome]   = bit_index == 3'd0;
+          trial_for[outcome] = end_for[outcome] ? kept_trim_for[outcome] : probe_trim_for[outcome];
+        end
+      endcase
+    end
+  end
+
+  assign kept       = kept_for[result];
+  assign next_trial = trial_for[result];
+  assign slicer_end = end_for[result];
+  assign fail_now   = fail_for[result];
 
   // trim loads into the register block; every slicer starts at the low end
   always_comb begin

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import measure, model, spice
+from rxlane import measure, model, reuse, spice
 from rxlane.blocks import clocking, delay, slicer, summer
 
 ROOT = spice.ROOT
@@ -191,16 +191,16 @@ def characterise(corner: spice.Corner, channel: str = "channel_14db", en_long: i
     4 enabled (en_long 1) or powered down (0). linearity False leaves out the delay cell's large-signal
     run, which only the block figures print."""
     log(f"[{corner.name}] summer and tap DACs")
-    summed = summer.characterise(corner)
+    summed = reuse.once(corner, "summer", summer.characterise)
     log(f"[{corner.name}] slicer and threshold DAC")
-    sliced = slicer.characterise(corner, input_cm_v=summed["out_cm_v"])
+    sliced = reuse.once(corner, "slicer", slicer.characterise, summed["out_cm_v"])
     log(f"[{corner.name}] clocking and demultiplexers")
-    clocked = clocking.characterise(corner)
+    clocked = reuse.once(corner, "clocking", clocking.characterise)
     step = sliced["threshold_step_mv"] * 1e-3
     offset = sliced["offset_mv"] * 1e-3
     reset = {"taps": list(model.RESET_CODES["taps"]), "thresholds": [0, 0, 0, 0]}
     log(f"[{corner.name}] delay line in place over {channel}, en_long {en_long}, 32 codes")
-    response, tia, guess, point = chain_response(corner, reset, channel, en_long)
+    response, tia, guess, point = reuse.once(corner, "chain", chain_response, reset, channel, en_long)
     # with en_long low, cells 3 and 4 hold their outputs and have no delay to measure
     delays, ripples = inplace_delays(response, 4 if en_long else 2)
     nearest = int(np.argmin(np.abs(delays.mean(axis=1) - 250e-12)))

@@ -49,3 +49,17 @@ errors on the wrong data. In the logic bench's ``short_mode`` case the demultipl
 of two noiseless lanes picked by the ``en_long`` pin each cycle, the stored tt lane while it is high and
 the stored short-channel lane while it is low, on one PRBS time line. The bench fails when the
 short-channel lane is missing or was taken with ``en_long`` high.
+
+Calibration majority at the slow corner
+---------------------------------------
+Cause: the calibration step's result went through the stream select, the count of ones, the 6-bit sum and
+its comparison with 16, and only then through the next trial and the trim registers' write select. On the
+kit's slow Liberty (1.08 V, 125 C) with the 5% derate this missed 4 ns by 0.24 ns on the routed block
+(``trims`` and ``cal_busy``, first flow run), and neither a denser placement (65% utilisation) nor the
+flow's repair recovered it.
+Fix: ``rx_offset_cal`` now compares the count so far plus each possible count of the cycle (0 to 4) with 16
+alongside the count itself, and works out the next trial for both results, so the result only selects at
+the end. The registers and their next values are unchanged, which Yosys proved (``equiv_make``,
+``equiv_simple`` and ``equiv_induct`` against the previous module, 104 equivalences), and the reset test
+and the self-test pass. In the flow bench of 2026-12-20 the routed slow setup slack became +0.15 ns,
+with the threshold sums as the worst paths.
