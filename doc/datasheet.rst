@@ -83,8 +83,8 @@ Lane logic
 ----------
 
 ``rx_digital`` (``rtl/``, synthesisable SystemVerilog) runs on ck250 alone. It captures the demultiplexer
-words on the falling edge of ck250, because they change 0.4 to 0.8 ns after its rising edge, resolves the
-speculation over the eight bits of each cycle, and delivers 16-bit words at 125 MHz. It also holds the
+words on the falling edge of ck250, because they change 125 ps (fast) to 260 ps (slow) after its rising
+edge at the demultiplexers, resolves the speculation over the eight bits of each cycle, and delivers 16-bit words at 125 MHz. It also holds the
 registers, the offset calibration and the PRBS7 checker, and drives the code pins of ``rx_lane``. The
 register bus is synchronous to ck250.
 

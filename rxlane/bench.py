@@ -7,6 +7,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -190,17 +191,25 @@ def characterise(corner: spice.Corner, channel: str = "channel_14db", en_long: i
     """Block figures at the corner and the model's data over the given channel, with delay cells 3 and
     4 enabled (en_long 1) or powered down (0). linearity False leaves out the delay cell's large-signal
     run, which only the block figures print."""
-    log(f"[{corner.name}] summer and tap DACs")
-    summed = reuse.once(corner, "summer", summer.characterise)
-    log(f"[{corner.name}] slicer and threshold DAC")
-    sliced = reuse.once(corner, "slicer", slicer.characterise, summed["out_cm_v"])
-    log(f"[{corner.name}] clocking and demultiplexers")
-    clocked = reuse.once(corner, "clocking", clocking.characterise)
+    reset = {"taps": list(model.RESET_CODES["taps"]), "thresholds": [0, 0, 0, 0]}
+
+    def summer_and_slicer():
+        summed = reuse.once(corner, "summer", summer.characterise)
+        return summed, reuse.once(corner, "slicer", slicer.characterise, summed["out_cm_v"])
+
+    # Three chains of single-threaded ngspice runs side by side: the slicer runs at the summer's
+    # output common mode, and the clocking and the delay line in place need neither.
+    log(f"[{corner.name}] summer then slicer, clocking, and the delay line in place over {channel} "
+        f"with en_long {en_long} at 32 codes, side by side")
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        front = pool.submit(summer_and_slicer)
+        clocks = pool.submit(reuse.once, corner, "clocking", clocking.characterise)
+        chain = pool.submit(reuse.once, corner, "chain", chain_response, reset, channel, en_long)
+        summed, sliced = front.result()
+        clocked = clocks.result()
+        response, tia, guess, point = chain.result()
     step = sliced["threshold_step_mv"] * 1e-3
     offset = sliced["offset_mv"] * 1e-3
-    reset = {"taps": list(model.RESET_CODES["taps"]), "thresholds": [0, 0, 0, 0]}
-    log(f"[{corner.name}] delay line in place over {channel}, en_long {en_long}, 32 codes")
-    response, tia, guess, point = reuse.once(corner, "chain", chain_response, reset, channel, en_long)
     # with en_long low, cells 3 and 4 hold their outputs and have no delay to measure
     delays, ripples = inplace_delays(response, 4 if en_long else 2)
     nearest = int(np.argmin(np.abs(delays.mean(axis=1) - 250e-12)))
