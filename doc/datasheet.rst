@@ -476,8 +476,65 @@ figures at tt with ``en_long`` low), whose tap 0 input falls by 4.9 dB from 10 M
 11.5 dB in the stored 14 dB lane. On it the firmware in the mode trained taps -4, +31, -3, 0, 0, delay code
 18, H1 21 and SCAN -1 (model alone, 1.5 mV rms noise), and the frozen window was error-free.
 
-The Yosys synthesis check (``make rtl``, with the short-channel mode) maps the logic to 2131 generic
-cells, 371 of them flip-flops. Timing through the kit's flow comes later.
+The Yosys synthesis check (``make rtl``) maps the logic to 2191 generic cells.
+
+Place and route
+~~~~~~~~~~~~~~~
+
+``flow/run.sh`` takes ``rtl/`` through the kit's stock ORFS flow for ihp-sg13g2 (``$FLOW_HOME``), from
+Yosys with its slang front end to a routed block in ``build/flow/``, and the ``flow`` bench
+(``python3 -m rxlane.flow``) then times the routed database with OpenSTA twice, with the slow Liberty
+(1.08 V, 125 C) alone and then with the fast one (1.32 V, -40 C), each with the block's SPEF. The flow
+repairs at both corners (``CORNERS = slow fast``) with 50 ps of setup and hold margin, and repairs timing
+again once the clock tree is built, against the SDC read with propagated clocks.
+
+The SDC (``flow/constraint.sdc``) has ck250 at 4 ns and a derate of 5% early and late on cell and net
+delays. The demultiplexer words arrive 125 ps (minimum, fast) to 260 ps (maximum, slow) after the rising
+edge of ck250, from the block figures (the demultiplexer outputs after their ck180 source edge, less
+ck250's own delay after that edge), and the logic takes them on the falling edge. The register bus and the
+release of ``rst_n`` come from a master on ck250 with 1.6 ns of clock to output and wiring, and
+``read_data`` and ``word`` leave 1.6 ns for wiring and the next register's setup. The DAC codes must settle
+within the cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Specification
+   * - worst setup slack, slow / fast, ns
+     - 0.103 / 0.437
+     - at least 0
+   * - worst hold slack, slow / fast, ns
+     - 0.073 / 0.065
+     - at least 0
+   * - violations left by the detailed router
+     - 0
+     - 0
+   * - derate, early and late
+     - 5%
+     - at least 5%
+   * - clock
+     - 250 MHz
+     - at least 250 MHz
+   * - standard cells, fill excluded
+     - 3562
+     -
+   * - core area, um2, and utilisation
+     - 104 564, 49.9%
+     -
+   * - run time of the flow, wall and CPU, minutes
+     - 10.8, 18.1
+     -
+
+The figures come from ``python3 -m rxlane.flow`` on the RTL of this release (2026-12-20), the same command
+that the ``flow`` bench runs. The worst setup path at slow runs from the resolved bits of
+``rx_speculation`` to the PRBS checker's error count, and the worst hold path at both corners from the
+register bus (``write_data``) to the ``recal`` flag. Only the router's own
+checks were run on the block. Its DRC, LVS and antenna rules were not checked, because the flow's
+``make lvs`` fails as installed, and one RC extraction (nominal) serves both Liberty corners.
+
+.. image:: plots/flow_routed.png
 
 Blocks
 ~~~~~~
@@ -719,9 +776,48 @@ commit with C3 at 10.6 um, each with the codes that the firmware found on the mo
 The extracted summer also loads each delay cell's port B more than its schematic, which moved C3 of the
 delay cell from 11.2 to 10.6 um to keep the group-delay ripple within its row.
 
-Not built yet
-~~~~~~~~~~~~~
+Planted faults
+~~~~~~~~~~~~~~
 
-The 18 dB lane, the flow, the short-channel mode's transistor bench (``lane_short``) and two of the four
-planted faults (both in circuits) are not built yet. They stand in ``signoff/pending`` with the
-rows that they will carry.
+Four slips that a designer could make are planted, each as a patch to a copy of the project (in
+``tests/faults/``, whose first lines say that it is a deliberate test bug), and each must turn a passing
+item of sign-off into a failing one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``logic_speculation`` (``rx_speculation``)
+     - the speculation select takes the first resolved bit of the previous cycle as the bit before the next
+       cycle's first bit, where it must take the last one
+     - the logic bench (row ``logic_bench``)
+   * - ``layout_open_via`` (summing node layout)
+     - the Via2s that join tap 3's summing-node trunk to its tracks are left out
+     - LVS of ``signoff/summer.toml`` (tap 3's quad drains open)
+   * - ``summer_r1_swapped`` (``circuits/tia.spice``)
+     - both R1 feedback resistors entered with width and length exchanged (w=3.25u l=1u), about 100 ohm
+       instead of 0.9 kohm, close to 1/gm3
+     - row ``model_eye`` at every corner: the summer's full-scale gain falls to 0.06 at tt, 0.04 at slow and
+       0.07 at fast, tap 1 is already near full scale in the clean training, and the model's eye at 1e-12
+       closes (-14.0 mVppd at tt, -14.1 at slow, -13.2 at fast, against 140, 114 and 142)
+   * - ``tia_cascode_length`` (``circuits/tia.spice``)
+     - the M3 cascodes entered with L=1.3u in place of 0.13u
+     - row ``sum_bw`` at slow: the cascodes' own pole and the lost headroom of M3 take the summing node's
+       bandwidth to 1.28 GHz (limit 1.4), with 3.6 dB of peaking
+
+Both circuit faults in the summing node are redrawn from the patched netlist by the fault's build, so the
+layout still matches its schematic and the extracted netlist carries the slip.
+
+Other slips were tried and not planted. A tap DAC's magnitude bits in the wrong order (reversed, or bit 4
+with bit 0 or bit 3) are won back by the firmware's search, and the model's eye stays at 88 to 137 mVppd
+(the stored typical lane with the weights permuted). R1 at a tenth of its length is below the kit's 0.5 um
+minimum for rppd, so the PCell would not draw what the netlist says. A degeneration resistor ten times too
+long leaves the model's eye at 34 mVppd at tt, too close to its row. The slicer's input pair with L=2.6u or
+W=80u in place of 0.26u and 8u takes the summing node's bandwidth at slow to 0.85 and 0.89 GHz (``sum_ac``
+on the extracted summer), but the slicer then never decides within the clocking bench's sampling search,
+and a bench that stops is no catch. The threshold DAC's sign switches with their gates exchanged are
+caught by ``offset_trimmed`` (62.7 to 93.7 mV in every one of the 20 samples at tt, against 0.03 to 1.09),
+but a fault runs its row's samples one after another, which took 30 minutes, beyond the time that CI aims
+at, so it is not among the four.
