@@ -10,7 +10,9 @@ SETUP := build/setup.done
 
 .PHONY: check setup sources test signoff lane lane-long lane-short blocks channel tables phase-sweep firmware crossed-corners rtl reset-test rtl-selftest layout layout-plot flow flow-plot clean
 
-check: sources test signoff
+# The pytest suite and the sign-off runs go side by side once the sources are built.
+check: sources
+	$(MAKE) --no-print-directory -j2 test signoff
 
 # Python packages that the benches, the model and the tests import
 setup: $(SETUP)

@@ -277,8 +277,9 @@ mode on figures of the other.
 Results
 -------
 
-Every lane and block figure in this section comes from the ``lane`` bench of the CI run of commit 7ac7b9f
-(``signoff run signoff/rxlane.toml``, 2026-12-20), on the extracted summing node with every other block
+Every lane and block figure in this section comes from the ``lane`` bench of the CI run of commit e33ea1d
+(``signoff run signoff/rxlane.toml``, 2026-12-20; the runs of 7ac7b9f and 33378ee on the same circuits gave
+the same figures), on the extracted summing node with every other block
 schematic (junction areas and estimated wire loads), unless its row says otherwise. The corners are tt
 (1.2 V, 27 C), slow (ss, 1.14 V, 100 C, resistors and capacitors at their worst case) and fast (ff, 1.26 V,
 -20 C). The plots come from ``make lane`` on the same commit (the lane bench at tt, extracted summer).
@@ -371,6 +372,57 @@ The model's bathtub at tt, at the trained codes, gives the width at 1e-12:
 
 .. image:: plots/bathtub_tt.png
 
+Other traces
+~~~~~~~~~~~~
+
+The same transistor lane, with the firmware's codes found on the model at the same corner, also runs over
+the 18 dB channel (bench ``lane_long``) and, in the short-channel mode, over a 6 dB trace (bench
+``lane_short``). The 6 dB trace is the same 12 cm trace model as the other two, fitted at a lower loss.
+In the short-channel mode delay cells 3 and 4 are powered down (``en_long`` low) and the firmware trains
+TAP0 to TAP2, H1 and DELAY. Both run at tt, on the extracted summer, in the CI run of commit e33ea1d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 18 dB channel
+     - 6 dB trace, short-channel mode
+   * - PRBS7 errors, 127 bits compared (lane, extracted summer)
+     - 0 (stretch row ``prbs_18db``, met)
+     - 0 (row ``lane_short``)
+   * - TIA eye against +-h1, mVppd (lane, extracted summer)
+     - 64.7
+     - 266.8
+   * - noiseless eye on the same bits and phase, mVppd (model), and agreement
+     - 98.7, 52.6%
+     - 325.7, 22.1%
+   * - energy, pJ/bit (lane, extracted summer)
+     - 12.2
+     - 12.3
+   * - trained taps 0 to 4 (firmware on the model)
+     - -10, +28, 0, -9, -2
+     - -5, +31, -3, 0, 0
+   * - trained delay code, and the cells' delay there, ps
+     - 4, 397 to 398 (ripple 17%)
+     - 18, 244 to 254 (cells 1 and 2)
+   * - h1, SCAN, sampling phase (ps)
+     - 19, 0, 1722
+     - 19, -1, 1524
+   * - eye height and width at an estimated 1e-12 (model, 1.5 mV rms noise, 8 ps rms jitter)
+     - 73.4 mVppd, 0.65 UI
+     - 291.1 mVppd, 0.78 UI
+
+Over the 18 dB channel the firmware widens the tap spacing further, to delay code 4 (about 400 ps a
+cell), where the cells' group-delay ripple reaches 17%, and the lane is still error-free with 65 mV of
+eye. The model's noiseless eye is 53% above the transistors' there, the widest gap of any run. The
+``model_agreement`` row is missed on the 14 dB lane too, and the cause at this code has not been looked
+into. The short-channel lane opens a far wider eye on its lower loss with three taps.
+
+Entering the mode moves the TIA output common mode by -0.04 mV and the common mode at the inputs of taps 3
+and 4 by -3.2 mV (``short_tia_cm_shift_mv`` and ``short_tap_input_cm_shift_mv``, the lane's operating
+point with ``en_long`` low against high), so the powered-down cells keep taps 3 and 4 biased and the TIA
+where calibration left it.
+
 Slicer offset
 ~~~~~~~~~~~~~
 
@@ -413,8 +465,8 @@ quarters of it in the nine 33 ns calibration transients.
 Lane logic and firmware
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The logic bench (``python3 -m rxlane.logic_bench``, run on commit fecb279, RTL on Verilator through cocotb
-and the reset test on Icarus) drives the RTL's register bus from the firmware and its demultiplexer
+The logic bench (``python3 -m rxlane.logic_bench``, in the CI run of commit e33ea1d, RTL on Verilator
+through cocotb and the reset test on Icarus) drives the RTL's register bus from the firmware and its demultiplexer
 input, every ck250 cycle, from the model's bit-level lane at the codes that the RTL outputs. The lane is
 the stored tt block set (``tests/cases/lane_data_tt.npz``). Every case passed: 0 failures, the calibration
 failure flagged, and no unknown output after reset.
@@ -469,9 +521,8 @@ failure flagged, and no unknown output after reset.
        window in the mode
      - model alone, 1.5 mV rms noise
 
-The two short-channel cases came after that run. The run of the whole bench that added them passed every
-case (``python3 -m rxlane.logic_bench``, 10 cases, 0 failures, the calibration failure flagged, no unknown
-output, 83 s CPU). They take the stored short-channel lane (``tests/cases/lane_data_short_tt.npz``, block
+The whole bench, with its 10 cases, took 105 s of CPU in that run. The two short-channel cases take the
+stored short-channel lane (``tests/cases/lane_data_short_tt.npz``, block
 figures at tt with ``en_long`` low), whose tap 0 input falls by 4.9 dB from 10 MHz to 1 GHz against
 11.5 dB in the stored 14 dB lane. On it the firmware in the mode trained taps -4, +31, -3, 0, 0, delay code
 18, H1 21 and SCAN -1 (model alone, 1.5 mV rms noise), and the frozen window was error-free.
@@ -808,7 +859,9 @@ item of sign-off into a failing one.
        bandwidth to 1.28 GHz (limit 1.4), with 3.6 dB of peaking
 
 Both circuit faults in the summing node are redrawn from the patched netlist by the fault's build, so the
-layout still matches its schematic and the extracted netlist carries the slip.
+layout still matches its schematic and the extracted netlist carries the slip. The figures of the faults
+come from their own runs in the CI run of commit e33ea1d (blocks bench, model, extracted summer), where
+every fault was caught. ``tia_cascode_length`` also takes the model's eye at slow to 21.3 mVppd.
 
 Other slips were tried and not planted. A tap DAC's magnitude bits in the wrong order (reversed, or bit 4
 with bit 0 or bit 3) are won back by the firmware's search, and the model's eye stays at 88 to 137 mVppd

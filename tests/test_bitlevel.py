@@ -368,11 +368,8 @@ def test_alternating_slicer_times_out_after_exactly_1728_cycles():
     assert abs(block.trims[0]) <= 1
 
 
-def test_calibration_forces_taps_h1_and_scan_to_zero():
-    block = block_on(ideal_lane(), noise_v=1.5e-3)
-    block.write(H1, 30)
-    block.write(SCAN, 100)
-    block.write(TAP0 + 3, word(-9))
+def recorded_codes(block):
+    """The list that every code set the lane runs from now on is appended to."""
     seen = []
     run = block.lane.run
 
@@ -381,6 +378,15 @@ def test_calibration_forces_taps_h1_and_scan_to_zero():
         return run(lane_codes, cycles)
 
     block.lane.run = recording
+    return seen
+
+
+def test_calibration_forces_taps_h1_and_scan_to_zero():
+    block = block_on(ideal_lane(), noise_v=1.5e-3)
+    block.write(H1, 30)
+    block.write(SCAN, 100)
+    block.write(TAP0 + 3, word(-9))
+    seen = recorded_codes(block)
     block.write(CONTROL, CAL_START)
     assert block.read(STATUS) == CAL_DONE
     assert all(abs(trim) <= 1 for trim in block.trims)
@@ -429,14 +435,7 @@ def test_entering_the_short_channel_mode():
 def test_short_channel_calibration_clears_recal_and_keeps_the_mode():
     block = block_on(short_lane(slicer_offset_v=np.full(4, 0.0204)))
     block.write(CONTROL, SHORT_CHANNEL)
-    seen = []
-    run = block.lane.run
-
-    def recording(lane_codes, cycles):
-        seen.append(lane_codes)
-        return run(lane_codes, cycles)
-
-    block.lane.run = recording
+    seen = recorded_codes(block)
     block.write(CONTROL, SHORT_CHANNEL | CAL_START)
     assert block.read(STATUS) == CAL_DONE
     assert block.trims == [-21] * 4

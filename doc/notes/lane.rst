@@ -39,3 +39,13 @@ at 0.7 Vppd against a -30 dB budget, and the pads carry about 260 fF of circuit 
 budget.
 Fix: not yet. The delay cells need a wider linear range (degenerated pairs at about three times the
 current), and the tap 0 and cell 1 inputs need less capacitance.
+
+Delay of powered-down cells
+---------------------------
+Cause: the first lane in the short-channel mode stopped in its block characterisation, because the
+in-place delay of every cell was read from the ratio of neighbouring tap inputs, and with ``en_long`` low
+cells 3 and 4 hold their outputs at the common mode, so that ratio has no delay (the measurement refused
+a negative group delay at 40 MHz).
+Fix: with ``en_long`` low the bench reads the delay and ripple of cells 1 and 2 alone, and the mode's
+operating point is compared with the enabled one instead (``short_tia_cm_shift_mv`` and
+``short_tap_input_cm_shift_mv``).

@@ -1,6 +1,6 @@
 # skyward-taps
 
-Receive lane IP for a 2 Gb/s NRZ host link in IHP SG13G2, at transistor level on 1.2 V `sg13_lv` devices. It takes the pads of a 12 cm board trace (14 dB at 1 GHz) to 16-bit words at 125 MHz. The equaliser is an inductorless five-tap T/2 continuous-time transversal filter: four third-order OTA-C delay cells of 250 ps, with active-inductor emulation and gm-load terminations, and five Gilbert-cell taps summed into an M3/R1 transimpedance load. Two half-rate pairs of StrongARM slicers follow, with the first DFE tap unrolled through their threshold DACs, and CMOS 1:4 demultiplexers to 250 MHz. The lane logic (`rtl/`, SystemVerilog) resolves the speculation, assembles the words, checks PRBS7, calibrates the slicer offsets and holds the registers, and C firmware (`firmware/`) trains the codes through those registers.
+Receive lane IP for a 2 Gb/s NRZ host link in IHP SG13G2, at transistor level on 1.2 V `sg13_lv` devices. It takes the pads of a 12 cm board trace (14 dB at 1 GHz) to 16-bit words at 125 MHz. The equaliser is an inductorless five-tap T/2 continuous-time transversal filter: four third-order OTA-C delay cells of 250 ps, with active-inductor emulation and gm-load terminations, and five Gilbert-cell taps summed into an M3/R1 transimpedance load. Two half-rate pairs of StrongARM slicers follow, with the first DFE tap unrolled through their threshold DACs, and CMOS 1:4 demultiplexers to 250 MHz. The lane logic (`rtl/`, SystemVerilog) resolves the speculation, assembles the words, checks PRBS7, calibrates the slicer offsets and holds the registers, and C firmware (`firmware/`) trains the codes through those registers. On a short trace a short-channel mode (CONTROL bit 3) powers down the last two delay cells and trains the three remaining taps.
 
 ```
  pad p/n ── rx_term ─┬─ delay_cell ─┬─ delay_cell ─┬─ delay_cell ─┬─ delay_cell ─┐
@@ -15,7 +15,7 @@ Receive lane IP for a 2 Gb/s NRZ host link in IHP SG13G2, at transistor level on
 
 ## Results
 
-The lane and block figures below come from the CI runs of commits 7ac7b9f and 33378ee (2026-12-20, `signoff run signoff/rxlane.toml` and `signoff run signoff/summer.toml`, the same figures in both), in which every bench simulates the extracted layout of the summing node and the schematics of the other blocks, with junction areas and estimated wire loads. The schematic column repeats the figures that the summing node moves with its schematic in its place (`python3 -m rxlane.bench lane --local CORNER` and `signoff sim signoff/summer.toml sum_ac --schematic`, same circuits). The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from the same CI run (the row's 20 fixed-seed samples at tt, where signoff runs them) and the logic figures from its logic bench.
+The lane and block figures below come from the CI run of commit e33ea1d (2026-12-20, `signoff run signoff/rxlane.toml` and `signoff run signoff/summer.toml`; the runs of 7ac7b9f and 33378ee gave the same figures on the same circuits), in which every bench simulates the extracted layout of the summing node and the schematics of the other blocks, with junction areas and estimated wire loads. The schematic column repeats the figures that the summing node moves with its schematic in its place (`python3 -m rxlane.bench lane --local CORNER` and `signoff sim signoff/summer.toml sum_ac --schematic`, same circuits). The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from the same CI run (the row's 20 fixed-seed samples at tt, where signoff runs them) and the logic figures from its logic bench.
 
 | Figure | tt | slow | fast | Schematic tt, slow, fast | Specification | Source |
 |---|---|---|---|---|---|---|
@@ -34,27 +34,33 @@ The lane and block figures below come from the CI runs of commits 7ac7b9f and 33
 | Worst slicer offset after trim, 20 mismatch samples (mV) | 1.09 | | | | at most 10 | offset bench, schematic |
 | Worst raw slicer offset, same samples (mV) | 29.5 (sigma 8.3) | | | | printed | offset bench, schematic |
 | Logic bench: failed cases, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | | | | 0, 1, 0 | logic bench, RTL |
+| PRBS7 errors over the 18 dB channel, 127 bits (TIA eye, mVppd) | 0 (64.7) | | | | 0 at tt (stretch) | lane_long, extracted summer |
+| PRBS7 errors in the short-channel mode over a 6 dB trace, 127 bits (TIA eye, mVppd; energy, pJ/bit) | 0 (266.8; 12.3) | | | | 0 at tt (project row) | lane_short, extracted summer |
+| Routed logic: worst setup and hold slack, 5% derate, 250 MHz (ns) | | 0.103, 0.073 | 0.437, 0.065 | | at least 0 | flow, OpenSTA on the routed block |
+| Routed logic: router violations, cells, core area (um2) | 0, 3562, 104 564 | | | | 0 violations | flow |
 
 The firmware's codes at tt are taps -10, +31, -4, -1, -8, delay code 9 (325 ps), h1 22 steps, SCAN 0 and trims 0, with the sampling phase at 1626 ps; the datasheet (`doc/datasheet.rst`) lists every corner's codes, the block figures and the drawn summing node. Every unmet row and every part not built yet is listed in `signoff/pending`. The summing node is the one block drawn (`layout/summer.py`, DRC and LVS clean, capacitance extracted). The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate; the 1e-12 figures are the model's estimate with the noise and jitter named.
 
-The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_tia.png`, extracted summer), the model's bathtub at tt (`bathtub_tt.png`) and the firmware's training trace on the model at tt (`training_tt.png`), all from `make lane` on commit 7ac7b9f; the summing node's layout (`summer_layout.png`, `make layout-plot`); and the channel's target and fitted ladder (`channel_loss.png`, `make channel`).
+The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_tia.png`, extracted summer), the model's bathtub at tt (`bathtub_tt.png`) and the firmware's training trace on the model at tt (`training_tt.png`), all from `make lane` on commit 7ac7b9f (the lane's circuits and codes at tt are unchanged since); the summing node's layout (`summer_layout.png`, `make layout-plot`); the routed logic (`flow_routed.png`, `make flow-plot`); and the channels' targets and fitted ladders (`channel_loss.png`, `make channel`).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make lane` | installs the Python packages it imports, builds the firmware, runs the typical-corner lane through `signoff sim` and writes the plots of `doc/plots/`; it exits non-zero while a row of the lane is missed |
-| `make check` | what CI runs: installs the Python packages, builds the firmware, the logic (with its lint, synthesis, reset test and self-check) and the summing node's GDS from source, runs the pytest suite, then `signoff run signoff/summer.toml` (the drawn summing node: DRC, LVS, extraction, its AC bench and its layout fault) and `signoff run signoff/rxlane.toml` whole, then prints `signoff/pending` |
+| `make check` | what CI runs: installs the Python packages, builds the firmware, the logic (with its lint, synthesis, reset test and self-check) and the summing node's GDS from source, then runs the pytest suite beside `signoff run signoff/summer.toml` (the drawn summing node: DRC, LVS, extraction, its AC bench and its layout fault) followed by `signoff run signoff/rxlane.toml` whole (every bench, the flow and three planted faults), then prints `signoff/pending` |
 
-`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit and the tools, and calls `make check`. On 8 cores the whole run took 22.5 minutes and about 121 CPU minutes (clean clone with an empty HOME, 2026-12-20, commit 33378ee): pytest 1.8 minutes, the summing node's configuration under a minute, then the lane's benches side by side, where each `lane` bench took 18.3 to 18.9 minutes (the longest), each `blocks` bench 9 to 10, the 20 offset samples about 10 and the logic bench 1.5 with its planted fault. An earlier run of commit 7ac7b9f, with the same circuits, layout and figures, took 19.4 minutes and about 95 CPU minutes. On 2 cores the same work would take an estimated 60 minutes (121 CPU minutes over two cores); that was not run.
+`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit, the flow and the tools, and calls `make check`. On 8 cores the whole run of commit e33ea1d took 43.0 minutes and 200 CPU minutes (clean clone with an empty HOME, 2026-12-20), against the 30 minutes aimed at (pending row `ci_time`): pytest 4.9 minutes, the summing node's configuration about 1, then the lane's benches side by side for 27 minutes, where each 14 dB `lane` bench took 17.4 minutes (the longest), `lane_short` 15.7, `lane_long` 13.5, the flow 10.7, each `blocks` bench 6.2 and the logic bench 1.6, with the 20 offset samples alongside, and then the three planted faults of the lane for 10.5 minutes. `make check` now runs pytest beside the sign-off runs, which that run did not yet do. On 2 cores the same work would take an estimated 100 minutes (200 CPU minutes over two cores); that was not run.
 
-The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT` (with its KLayout PCells), and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows and of parts not built yet. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest, cocotb (the logic bench), gdstk and klayout (the layout script), all from PyPI.
+The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT` (with its KLayout PCells), and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows and of parts not built yet. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest, cocotb (the logic bench), gdstk and klayout (the layout script), all from PyPI.
 
-Other targets: `make layout` (the summing node's GDS in `build/gds/`), `make layout-plot` (redraws `doc/plots/summer_layout.png`), `make blocks` (block bench at typical), `make firmware` (the firmware's host program in `build/firmware/`), `make rtl` (lint and synthesis of the logic), `make reset-test` and `make rtl-selftest` (Icarus runs of the logic), `make channel` (refits the channel and redraws its plot), `make tables` (gm/ID tables), `make phase-sweep` (the lane's phase swept by +-100 ps at typical, recorded in `doc/records/`), `make crossed-corners` (every block's characterisation at four crossings of the corners, recorded in `doc/records/`).
+The benches of one corner share their block characterisations. Each is simulated once, by the first bench that asks, and stored in `build/reuse/` under a digest of the corner's models and cells, the circuits, channels, decks and the `rxlane` sources; deleting that folder makes the next run simulate them again.
+
+Other targets: `make layout` (the summing node's GDS in `build/gds/`), `make layout-plot` (redraws `doc/plots/summer_layout.png`), `make flow` (the logic through the kit's ORFS flow into `build/flow/`), `make flow-plot` (redraws `doc/plots/flow_routed.png` from the last routed block), `make blocks` (block bench at typical), `make lane-long` and `make lane-short` (the lane over the 18 dB channel, and in the short-channel mode over the 6 dB trace, at typical), `make firmware` (the firmware's host program in `build/firmware/`), `make rtl` (lint and synthesis of the logic), `make reset-test` and `make rtl-selftest` (Icarus runs of the logic), `make channel` (refits the channel and redraws its plot), `make tables` (gm/ID tables), `make phase-sweep` (the lane's phase swept by +-100 ps at typical, recorded in `doc/records/`), `make crossed-corners` (every block's characterisation at four crossings of the corners, recorded in `doc/records/`).
 
 ## Training firmware
 
-The training firmware (`firmware/train.c`) first starts the offset calibration. It then searches H1, TAP1, TAP0, TAP2, TAP3, TAP4, DELAY and H1 again, one register at a time, and scores each code by a threshold scan of PRBS7 errors. Finally it freezes the best codes, with SCAN left at the centre of the widest error-free run. The firmware reaches the lane only through a read and a write callback. `make firmware` builds the host program `build/firmware/rxfw`, and `build/firmware/rxfw --window 127 --trace` then prints each register access as a line on stdout (`r 0d`, `w 0d fff0`) and reads the answer on stdin. With `--stop-after REGISTER` (H1, TAP0 to TAP4 or DELAY) the search ends after the first pass over that register, and the program reports the status `stopped` with SCAN not centred and the codes not frozen. From Python, `rxlane.firmware.run_firmware(bus)` answers these lines from any object with `read` and `write`. We chose a line protocol over a shared library called through ctypes because of the logic bench. It answers the accesses from a cocotb coroutine, which has to let simulated time pass between a request and its answer, and a blocking C callback can't do that. The same program serves the bit-level model over pipes.
+The training firmware (`firmware/train.c`) first starts the offset calibration. It then searches H1, TAP1, TAP0, TAP2, TAP3, TAP4, DELAY and H1 again, one register at a time, and scores each code by a threshold scan of PRBS7 errors. Finally it freezes the best codes, with SCAN left at the centre of the widest error-free run. It trains in the mode that it finds in CONTROL, and in the short-channel mode it skips TAP3 and TAP4, which the register block holds at 0. The firmware reaches the lane only through a read and a write callback. `make firmware` builds the host program `build/firmware/rxfw`, and `build/firmware/rxfw --window 127 --trace` then prints each register access as a line on stdout (`r 0d`, `w 0d fff0`) and reads the answer on stdin. With `--stop-after REGISTER` (H1, TAP0 to TAP4 or DELAY) the search ends after the first pass over that register, and the program reports the status `stopped` with SCAN not centred and the codes not frozen. From Python, `rxlane.firmware.run_firmware(bus)` answers these lines from any object with `read` and `write`. We chose a line protocol over a shared library called through ctypes because of the logic bench. It answers the accesses from a cocotb coroutine, which has to let simulated time pass between a request and its answer, and a blocking C callback can't do that. The same program serves the bit-level model over pipes.
 
 ## Layout of the repository
 
@@ -65,7 +71,8 @@ The training firmware (`firmware/train.c`) first starts the offset calibration. 
 | `firmware/` | the training firmware in C and its host program |
 | `benches/` | ngspice decks: the offset bench, the summing node's AC bench and the lane's transient deck |
 | `layout/` | the summing node's layout script (gdstk, with the kit's PCells through KLayout) |
-| `channel/` | board channel fit and its generated ladder netlists |
+| `flow/` | the logic's run through the kit's ORFS flow: its script, configuration, SDC and the OpenSTA session of the `flow` bench |
+| `channel/` | board channel fit and its generated ladder netlists (the 6, 14 and 18 dB traces) |
 | `rxlane/` | bench scripts, measurements, block characterisation, the model with its statistical eye and bit-level mode, and the logic bench |
 | `sizing/` | gm/ID and delay table sweeps that the sizes come from |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
