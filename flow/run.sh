@@ -11,5 +11,9 @@ work=build/flow
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/time.log"
 mkdir -p "$work"
 
+# The flow's Makefile runs its steps in order, and the jobserver of an outer make -j (make check) breaks
+# its dependencies, so none is passed on.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 /usr/bin/time -v -o "$work/time.log" \
   make -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" DESIGN_CONFIG=flow/config.mk WORK_HOME="$work" finish

@@ -39,7 +39,7 @@ The lane and block figures below come from the CI run of commit e33ea1d (2026-12
 | Routed logic: worst setup and hold slack, 5% derate, 250 MHz (ns) | | 0.103, 0.073 | 0.437, 0.065 | | at least 0 | flow, OpenSTA on the routed block |
 | Routed logic: router violations, cells, core area (um2) | 0, 3562, 104 564 | | | | 0 violations | flow |
 
-The firmware's codes at tt are taps -10, +31, -4, -1, -8, delay code 9 (325 ps), h1 22 steps, SCAN 0 and trims 0, with the sampling phase at 1626 ps; the datasheet (`doc/datasheet.rst`) lists every corner's codes, the block figures and the drawn summing node. Every unmet row and every part not built yet is listed in `signoff/pending`. The summing node is the one block drawn (`layout/summer.py`, DRC and LVS clean, capacitance extracted). The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate; the 1e-12 figures are the model's estimate with the noise and jitter named.
+The firmware's codes at tt are taps -10, +31, -4, -1, -8, delay code 9 (325 ps), h1 22 steps, SCAN 0 and trims 0, with the sampling phase at 1626 ps; the datasheet (`doc/datasheet.rst`) lists every corner's codes, the block figures and the drawn summing node. Every part of the specification is built, and every unmet row and plan budget is listed in `signoff/pending` with its measured figure. The summing node is the one block drawn (`layout/summer.py`, DRC and LVS clean, capacitance extracted). The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate; the 1e-12 figures are the model's estimate with the noise and jitter named.
 
 The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_tia.png`, extracted summer), the model's bathtub at tt (`bathtub_tt.png`) and the firmware's training trace on the model at tt (`training_tt.png`), all from `make lane` on commit 7ac7b9f (the lane's circuits and codes at tt are unchanged since); the summing node's layout (`summer_layout.png`, `make layout-plot`); the routed logic (`flow_routed.png`, `make flow-plot`); and the channels' targets and fitted ladders (`channel_loss.png`, `make channel`).
 
@@ -52,7 +52,7 @@ The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_
 
 `.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit, the flow and the tools, and calls `make check`. On 8 cores the whole run of commit e33ea1d took 43.0 minutes and 200 CPU minutes (clean clone with an empty HOME, 2026-12-20), against the 30 minutes aimed at (pending row `ci_time`): pytest 4.9 minutes, the summing node's configuration about 1, then the lane's benches side by side for 27 minutes, where each 14 dB `lane` bench took 17.4 minutes (the longest), `lane_short` 15.7, `lane_long` 13.5, the flow 10.7, each `blocks` bench 6.2 and the logic bench 1.6, with the 20 offset samples alongside, and then the three planted faults of the lane for 10.5 minutes. `make check` now runs pytest beside the sign-off runs, which that run did not yet do. On 2 cores the same work would take an estimated 100 minutes (200 CPU minutes over two cores); that was not run.
 
-The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT` (with its KLayout PCells), and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows and of parts not built yet. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest, cocotb (the logic bench), gdstk and klayout (the layout script), all from PyPI.
+The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT` (with its KLayout PCells), and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest, cocotb (the logic bench), gdstk and klayout (the layout script), all from PyPI.
 
 The benches of one corner share their block characterisations. Each is simulated once, by the first bench that asks, and stored in `build/reuse/` under a digest of the corner's models and cells, the circuits, channels, decks and the `rxlane` sources; deleting that folder makes the next run simulate them again.
 
