@@ -379,7 +379,8 @@ The same transistor lane, with the firmware's codes found on the model at the sa
 the 18 dB channel (bench ``lane_long``) and, in the short-channel mode, over a 6 dB trace (bench
 ``lane_short``). The 6 dB trace is the same 12 cm trace model as the other two, fitted at a lower loss.
 In the short-channel mode delay cells 3 and 4 are powered down (``en_long`` low) and the firmware trains
-TAP0 to TAP2, H1 and DELAY. Both run at tt, on the extracted summer, in the CI run of commit e33ea1d.
+TAP0 to TAP2, H1 and DELAY. Both run at tt, on the extracted summer, in the CI runs of commits e33ea1d and
+920fa04 (the same figures in both).
 
 .. list-table::
    :header-rows: 1
@@ -575,11 +576,11 @@ within the cycle.
      - 104 564, 49.9%
      -
    * - run time of the flow, wall and CPU, minutes
-     - 10.8, 18.1
+     - 9.7, 15.9
      -
 
-The figures come from ``python3 -m rxlane.flow`` on the RTL of this release (2026-12-20), the same command
-that the ``flow`` bench runs. The worst setup path at slow runs from the resolved bits of
+The figures come from the ``flow`` bench in the CI run of commit 920fa04 (2026-12-20; the run of e33ea1d and
+a run of ``python3 -m rxlane.flow`` on the same RTL gave the same slacks and counts). The worst setup path at slow runs from the resolved bits of
 ``rx_speculation`` to the PRBS checker's error count, and the worst hold path at both corners from the
 register bus (``write_data``) to the ``recal`` flag. Only the router's own
 checks were run on the block. Its DRC, LVS and antenna rules were not checked, because the flow's

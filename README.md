@@ -15,7 +15,7 @@ Receive lane IP for a 2 Gb/s NRZ host link in IHP SG13G2, at transistor level on
 
 ## Results
 
-The lane and block figures below come from the CI run of commit e33ea1d (2026-12-20, `signoff run signoff/rxlane.toml` and `signoff run signoff/summer.toml`; the runs of 7ac7b9f and 33378ee gave the same figures on the same circuits), in which every bench simulates the extracted layout of the summing node and the schematics of the other blocks, with junction areas and estimated wire loads. The schematic column repeats the figures that the summing node moves with its schematic in its place (`python3 -m rxlane.bench lane --local CORNER` and `signoff sim signoff/summer.toml sum_ac --schematic`, same circuits). The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from the same CI run (the row's 20 fixed-seed samples at tt, where signoff runs them) and the logic figures from its logic bench.
+The lane and block figures below come from the CI runs of commits e33ea1d and 920fa04 (2026-12-20, the same figures in both, `signoff run signoff/rxlane.toml` and `signoff run signoff/summer.toml`; the runs of 7ac7b9f and 33378ee gave the same figures on the same circuits), in which every bench simulates the extracted layout of the summing node and the schematics of the other blocks, with junction areas and estimated wire loads. The schematic column repeats the figures that the summing node moves with its schematic in its place (`python3 -m rxlane.bench lane --local CORNER` and `signoff sim signoff/summer.toml sum_ac --schematic`, same circuits). The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from the same CI run (the row's 20 fixed-seed samples at tt, where signoff runs them) and the logic figures from its logic bench.
 
 | Figure | tt | slow | fast | Schematic tt, slow, fast | Specification | Source |
 |---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_
 | `make lane` | installs the Python packages it imports, builds the firmware, runs the typical-corner lane through `signoff sim` and writes the plots of `doc/plots/`; it exits non-zero while a row of the lane is missed |
 | `make check` | what CI runs: installs the Python packages, builds the firmware, the logic (with its lint, synthesis, reset test and self-check) and the summing node's GDS from source, then runs the pytest suite beside `signoff run signoff/summer.toml` (the drawn summing node: DRC, LVS, extraction, its AC bench and its layout fault) followed by `signoff run signoff/rxlane.toml` whole (every bench, the flow and three planted faults), then prints `signoff/pending` |
 
-`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit, the flow and the tools, and calls `make check`. On 8 cores the whole run of commit e33ea1d took 43.0 minutes and 200 CPU minutes (clean clone with an empty HOME, 2026-12-20), against the 30 minutes aimed at (pending row `ci_time`): pytest 4.9 minutes, the summing node's configuration about 1, then the lane's benches side by side for 27 minutes, where each 14 dB `lane` bench took 17.4 minutes (the longest), `lane_short` 15.7, `lane_long` 13.5, the flow 10.7, each `blocks` bench 6.2 and the logic bench 1.6, with the 20 offset samples alongside, and then the three planted faults of the lane for 10.5 minutes. `make check` now runs pytest beside the sign-off runs, which that run did not yet do. On 2 cores the same work would take an estimated 100 minutes (200 CPU minutes over two cores); that was not run.
+`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit, the flow and the tools, and calls `make check`. On 8 cores the whole run of commit 920fa04 took 34.3 minutes and 180 CPU minutes (clean clone with an empty HOME, 2026-12-20), against the 30 minutes aimed at (pending row `ci_time`): the sources 1 minute, then pytest (3.6 minutes) and the summing node's configuration beside the lane's benches, which ran side by side for 24.5 minutes, where each 14 dB `lane` bench took 16 minutes (the longest), `lane_short` 13.6, `lane_long` 12.8, the flow 9.8, each `blocks` bench 5.7 and the logic bench 1.9, with the 20 offset samples alongside, and then the three planted faults of the lane for 9 minutes. The run of commit e33ea1d, with pytest before the sign-off runs, took 43.0 minutes and 200 CPU minutes. On 2 cores the same work would take an estimated 90 minutes (180 CPU minutes over two cores); that was not run.
 
 The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT` (with its KLayout PCells), and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest, cocotb (the logic bench), gdstk and klayout (the layout script), all from PyPI.
 
