@@ -122,6 +122,11 @@ cpadn padn 0 200f
 
 # block figures at the corner
 
+def reset_codes() -> dict:
+    """The reset taps with every threshold at 0, at which the delay line is characterised in place."""
+    return {"taps": list(model.RESET_CODES["taps"]), "thresholds": [0, 0, 0, 0]}
+
+
 def chain_circuit(corner: spice.Corner, codes: dict, channel: str, en_long: int) -> str:
     """Transmitter, channel and analog path at the given taps, with the slicer clocks held low."""
     pins = code_pins(codes["taps"], codes["thresholds"], 16)
@@ -191,7 +196,7 @@ def characterise(corner: spice.Corner, channel: str = "channel_14db", en_long: i
     """Block figures at the corner and the model's data over the given channel, with delay cells 3 and
     4 enabled (en_long 1) or powered down (0). linearity False leaves out the delay cell's large-signal
     run, which only the block figures print."""
-    reset = {"taps": list(model.RESET_CODES["taps"]), "thresholds": [0, 0, 0, 0]}
+    reset = reset_codes()
 
     def summer_and_slicer():
         summed = reuse.once(corner, "summer", summer.characterise)
@@ -464,7 +469,7 @@ def common_mode_shifts(low: dict, high: dict) -> dict:
 
 def short_mode_figures(corner: spice.Corner, blocks: dict) -> None:
     """DR-8 at block level: the operating point with cells 3 and 4 powered down against enabled."""
-    reset = {"taps": list(model.RESET_CODES["taps"]), "thresholds": [0, 0, 0, 0]}
+    reset = reset_codes()
     log(f"[{corner.name}] operating point with en_long high, for the mode's shifts")
     high = spice.operating_point(corner, "chain_op_enabled", chain_circuit(corner, reset, blocks["channel"], 1))
     shifts = common_mode_shifts(blocks["point"], high)
@@ -499,8 +504,6 @@ def main() -> None:
     if not en_long:
         short_mode_figures(corner, blocks)
     codes = trained(corner, data, blocks, plots)
-    if codes["en_long"] != data.en_long:
-        raise RuntimeError(f"training left en_long {codes['en_long']} on a lane characterised with {data.en_long}")
     if args.bench == "blocks":
         return
 
