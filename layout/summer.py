@@ -156,8 +156,16 @@ class Variant:
 def evaluate_pcells(requests: dict[str, tuple[str, dict]], folder: Path) -> tuple[gdstk.Library, dict[str, Variant]]:
     """Builds every PCell variant once with KLayout and reads the result into gdstk."""
     sys.path[:0] = kit_python_path()
-    import pya  # noqa: E402  (the kit's PCells need KLayout's module and paths set first)
-    import sg13g2_pycell_lib  # noqa: F401,E402  (registers the SG13_dev library)
+    # On import the kit's library writes each PCell module it preprocesses to <temp dir>/<module>_pre.py,
+    # a name shared by every process, and deletes it once loaded, so two layouts built at the same time
+    # take each other's file away. The import runs with this build's own folder as Python's temp dir.
+    shared_temp = tempfile.tempdir
+    tempfile.tempdir = str(folder)
+    try:
+        import pya  # noqa: E402  (the kit's PCells need KLayout's module and paths set first)
+        import sg13g2_pycell_lib  # noqa: F401,E402  (registers the SG13_dev library)
+    finally:
+        tempfile.tempdir = shared_temp
 
     layout = pya.Layout()
     layout.dbu = 0.001

@@ -1,4 +1,5 @@
 import importlib.util
+import subprocess
 import sys
 
 import gdstk
@@ -77,3 +78,30 @@ def test_gds_has_every_port(tmp_path):
     top = next(cell for cell in gdstk.read_gds(str(gds)).top_level() if cell.name == "summer")
     labels = {label.text for label in top.labels}
     assert labels == set(PORTS)
+
+
+def test_pcells_preprocessed_in_own_folder(tmp_path):
+    """The kit's library preprocesses some PCell modules into <temp dir>/<module>_pre.py, a name every
+    process shares. A directory of each such name in the shared temp dir makes a write there fail, so the
+    build passes only if it preprocesses in its own folder (two layouts built at once, as two planted
+    faults are, otherwise delete each other's file)."""
+    shared = tmp_path / "shared"
+    own = tmp_path / "own"
+    shared.mkdir()
+    own.mkdir()
+    kit = layout.Path(layout.kit_python_path()[0]) / "sg13g2_pycell_lib" / "ihp"
+    for module in kit.glob("*_code.py"):
+        (shared / f"{module.stem}_pre.py").mkdir()
+    script = ("import importlib.util, sys, pathlib\n"
+              f"spec = importlib.util.spec_from_file_location('summer_layout', {str(spice.ROOT / 'layout' / 'summer.py')!r})\n"
+              "module = importlib.util.module_from_spec(spec)\n"
+              "spec.loader.exec_module(module)\n"
+              "_, variants = module.evaluate_pcells({'probe': ('nmos', {'w': '1u', 'l': '0.13u', 'ng': 1})}, "
+              f"pathlib.Path({str(own)!r}))\n"
+              "print(sorted(variants))\n")
+    env = dict(layout.os.environ, TMPDIR=str(shared))
+    result = subprocess.run([sys.executable, "-c", script], env=env, capture_output=True, text=True,
+                            cwd=spice.ROOT, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "['probe']" in result.stdout
+    assert not list(own.glob("*_pre.py"))

@@ -88,3 +88,14 @@ Lone PCell variants missing from the GDS
 Cause: KLayout wrote only the first PCell variant of a layout to GDS when none of them was instantiated.
 Fix: the layout script places every variant in a holder cell before writing, and drops the holder
 when it reads the variants back.
+
+Two layout builds at once deleting each other's PCell module
+------------------------------------------------------------
+Cause: on import the kit's PCell library preprocesses some of its modules (``via_stack_code`` among
+them) into ``<temp dir>/<module>_pre.py``, a name that every process shares, loads it and deletes it.
+The two planted summer faults of the lane configuration are built side by side, and in the CI run of
+commit 5302dc9 one build loaded a file that the other had just deleted (FileNotFoundError), so the
+fault ``tia_cascode_length`` counted as not caught. The three whole CI runs before it had not hit the
+race.
+Fix: the layout script imports the kit's library with its own temporary folder as Python's temp dir.
+A test puts a directory of each shared name in the temp dir, so a write there fails, and builds a PCell.
