@@ -3,9 +3,10 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from rxlane.logged import run_logged
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
@@ -181,22 +182,10 @@ def read_file(path: Path, what: str) -> str:
     return path.read_text()
 
 
-def command(arguments: list[str], log: Path, what: str, environment: dict | None = None) -> str:
-    try:
-        finished = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True,
-                                  env={**os.environ, **(environment or {})})
-    except FileNotFoundError as error:
-        raise FlowError(f"{what}: {error}") from None
-    log.write_text(finished.stdout + finished.stderr)
-    if finished.returncode != 0:
-        raise FlowError(f"{what} failed with exit {finished.returncode}, see {log}")
-    return finished.stdout
-
-
 def run_flow(folder: Path) -> None:
     if not os.environ.get("FLOW_HOME"):
         raise FlowError("FLOW_HOME is not set")
-    command(["bash", str(RUN_SCRIPT)], folder / "flow.log", "flow/run.sh")
+    run_logged(["bash", str(RUN_SCRIPT)], folder / "flow.log", "flow/run.sh", FlowError)
 
 
 def time_corner(corner: str, folder: Path, results: Path) -> dict:
@@ -211,8 +200,8 @@ def time_corner(corner: str, folder: Path, results: Path) -> dict:
     written_sdc.unlink(missing_ok=True)
     environment = {"STA_CORNER": corner, "STA_LIBERTY": str(liberty), "STA_RESULTS": str(results),
                    "STA_SDC": str(SDC), "STA_WRITTEN_SDC": str(written_sdc)}
-    text = command(["openroad", "-no_init", "-threads", "1", "-exit", str(STA_SCRIPT)],
-                   folder / f"sta_{corner}.log", f"OpenSTA at {corner}", environment)
+    text = run_logged(["openroad", "-no_init", "-threads", "1", "-exit", str(STA_SCRIPT)],
+                      folder / f"sta_{corner}.log", f"OpenSTA at {corner}", FlowError, environment)
 
     one_match(rf"^corner {corner}\s*$", text, f"'corner {corner}' line")
     unannotated = unannotated_loaded_drivers(text)

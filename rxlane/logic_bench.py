@@ -12,6 +12,7 @@ from pathlib import Path
 
 from rxlane import firmware, model
 from rxlane.bitlevel import BitLane, RegisterBlock
+from rxlane.logged import run_logged
 
 ROOT = Path(__file__).resolve().parent.parent
 DATA = ROOT / "tests" / "cases" / "lane_data_tt.npz"
@@ -48,17 +49,6 @@ def run_directory() -> Path:
     return folder
 
 
-def command(arguments, log: Path, what: str) -> str:
-    try:
-        finished = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise BenchError(f"{what}: {error}") from None
-    log.write_text(finished.stdout + finished.stderr)
-    if finished.returncode != 0:
-        raise BenchError(f"{what} failed with exit {finished.returncode}, see {log}")
-    return finished.stdout
-
-
 def rtl_sources() -> list[Path]:
     """The logic's files with the packages first, as Verilator and Icarus need a package before its import."""
     sources = sorted((ROOT / "rtl").glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name))
@@ -79,10 +69,10 @@ def unknown_outputs(text: str) -> int:
 
 def reset_test(folder: Path) -> int:
     program = folder / "reset_tb.vvp"
-    command(["iverilog", "-g2012", "-I", str(RESET_TEST.parent), "-s", RESET_TOP, "-o", str(program),
-             *map(str, rtl_sources()), str(RESET_TEST)],
-            folder / "reset_build.log", "reset test build")
-    return unknown_outputs(command(["vvp", "-n", str(program)], folder / "reset_test.log", "reset test"))
+    run_logged(["iverilog", "-g2012", "-I", str(RESET_TEST.parent), "-s", RESET_TOP, "-o", str(program),
+                *map(str, rtl_sources()), str(RESET_TEST)],
+               folder / "reset_build.log", "reset test build", BenchError)
+    return unknown_outputs(run_logged(["vvp", "-n", str(program)], folder / "reset_test.log", "reset test", BenchError))
 
 
 # logic in cocotb
@@ -279,7 +269,7 @@ def main() -> int:
         if not DATA.exists():
             raise BenchError(f"lane figures {DATA} are missing")
         short_data(SHORT_DATA)
-        command(["make", "firmware"], folder / "firmware_build.log", "firmware build")
+        run_logged(["make", "firmware"], folder / "firmware_build.log", "firmware build", BenchError)
         unknown = reset_test(folder)
     except BenchError as error:
         print(f"error: {error}")
