@@ -10,7 +10,7 @@
 + d4 d3 d2 d1 d0 s0 s1 s2 s3 tiap tian vdd vss
 
 * termination
-xterm padp padn vdd vss rx_term
+xterm padp padn x0p x0n vdd vss rx_term
 
 * bias and delay tune
 xbias iref d4 d3 d2 d1 d0 ib_dly0 ib_dly1 ib_dly2 ib_dly3 ib_sum ib_tap0 ib_tap1 ib_tap2 ib_tap3 ib_tap4
@@ -18,13 +18,15 @@ xbias iref d4 d3 d2 d1 d0 ib_dly0 ib_dly1 ib_dly2 ib_dly3 ib_sum ib_tap0 ib_tap1
 
 * delay line
 * Cells 3 and 4 are the ones that the short-channel mode will power down.
-xdly1 padp padn x1p x1n vdd ib_dly0 itune0 vdd vss delay_cell
+xdly1 x0p x0n x1p x1n vdd ib_dly0 itune0 vdd vss delay_cell
 xdly2 x1p x1n x2p x2n vdd ib_dly1 itune1 vdd vss delay_cell
 xdly3 x2p x2n x3p x3n en_long ib_dly2 itune2 vdd vss delay_cell
 xdly4 x3p x3n x4p x4n en_long ib_dly3 itune3 vdd vss delay_cell
 
 * tap lines
-* About 60 um of wire from each cell to its Gilbert cell at 0.2 fF/um.
+* About 60 um of wire from the termination and each cell to its Gilbert cell at 0.2 fF/um.
+xwire0p x0p vss cparasitic c=12f
+xwire0n x0n vss cparasitic c=12f
 xwire1p x1p vss cparasitic c=12f
 xwire1n x1n vss cparasitic c=12f
 xwire2p x2p vss cparasitic c=12f
@@ -48,7 +50,7 @@ xtapdac3 t3s t3m4 t3m3 t3m2 t3m1 t3m0 w3p w3n ib_tap3 vdd vss tap_dac
 xtapdac4 t4s t4m4 t4m3 t4m2 t4m1 t4m0 w4p w4n ib_tap4 vdd vss tap_dac
 
 * summing node and TIA
-xsum padp padn x1p x1n x2p x2n x3p x3n x4p x4n w0p w0n w1p w1n w2p w2n w3p w3n w4p w4n
+xsum x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n w0p w0n w1p w1n w2p w2n w3p w3n w4p w4n
 + tiap tian ib_sum vdd vss summer
 
 * TIA output to the slicers

@@ -1,12 +1,15 @@
-* Receive termination with pad ESD
+* Receive termination with pad ESD, halving the pad signal at x0
 
-.subckt rx_term padp padn vdd vss
+.subckt rx_term padp padn x0p x0n vdd vss
 
-* 50 ohm per side
-* Width 6 um carries the 2 mA signal current with room to spare. The length is set by simulation
-* (49.9 ohm at tt), because the two heads add 12 ohm to the 39 ohm of the sheet alone.
-xrtp padp cm vss rppd w=6e-6 l=0.885e-6 b=0
-xrtn padn cm vss rppd w=6e-6 l=0.885e-6 b=0
+* 50 ohm per side as two 25 ohm halves, x0 at the middle
+* x0 sees half the pad signal from 18.75 ohm (25 ohm beside 25 ohm plus the 50 ohm line).
+* Width 12 um at L 0.885 um is 25.0 ohm at tt in simulation, with the heads about a third of it;
+* twice the width of a single 50 ohm leg keeps the same head share and current density.
+xrtpa padp x0p vss rppd w=12e-6 l=0.885e-6 b=0
+xrtpb x0p cm vss rppd w=12e-6 l=0.885e-6 b=0
+xrtna padn x0n vss rppd w=12e-6 l=0.885e-6 b=0
+xrtnb x0n cm vss rppd w=12e-6 l=0.885e-6 b=0
 
 * Common-mode divider
 * 2.99 k over 4.18 k puts cm at 0.70 V and draws 0.17 mA at 1.2 V.

@@ -15,9 +15,11 @@ from rxlane.blocks import front  # noqa: E402
 
 # A termination with known values: 40 ohm and 100 fF per side, common mode at vdd / 2
 KNOWN_TERMINATION = """
-.subckt rx_term padp padn vdd vss
-rp padp cm 40
-rn padn cm 40
+.subckt rx_term padp padn x0p x0n vdd vss
+rpa padp x0p 20
+rpb x0p cm 20
+rna padn x0n 20
+rnb x0n cm 20
 cp padp vss 100f
 cn padn vss 100f
 rtop vdd cm 5k

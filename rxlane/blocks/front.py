@@ -42,10 +42,10 @@ cpadp padp 0 {PAD_FF}f
 cpadn padn 0 {PAD_FF}f
 xloadp padp 0 cparasitic c={CIRCUIT_LOAD_FF}f
 xloadn padn 0 cparasitic c={CIRCUIT_LOAD_FF}f
-xterm padp padn vdd 0 rx_term
+xterm padp padn x0p x0n vdd 0 rx_term
 
 * termination alone, driven by a differential current
-xprobe probep proben vdd 0 rx_term
+xprobe probep proben probex0p probex0n vdd 0 rx_term
 iprobe proben probep dc 0 ac 1
 
 .control
