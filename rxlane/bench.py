@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from rxlane import measure, model, reuse, spice
-from rxlane.blocks import clocking, delay, slicer, summer
+from rxlane.blocks import clocking, delay, large_signal, noise, padload, slicer, summer
 
 ROOT = spice.ROOT
 UI = 500e-12
@@ -194,8 +194,8 @@ def inplace_delays(response: np.ndarray, cells: int = 4) -> tuple[np.ndarray, np
 def characterise(corner: spice.Corner, channel: str = "channel_14db", en_long: int = 1,
                   linearity: bool = True) -> tuple[model.LaneData, dict]:
     """Block figures at the corner and the model's data over the given channel, with delay cells 3 and
-    4 enabled (en_long 1) or powered down (0). linearity False leaves out the delay cell's large-signal
-    run, which only the block figures print."""
+    4 enabled (en_long 1) or powered down (0). linearity False leaves out the delay cell's fixture and
+    the in-place large-signal, noise and pad-load runs, which only the block figures print."""
     reset = reset_codes()
 
     def summer_and_slicer():
@@ -218,10 +218,16 @@ def characterise(corner: spice.Corner, channel: str = "channel_14db", en_long: i
     # with en_long low, cells 3 and 4 hold their outputs and have no delay to measure
     delays, ripples = inplace_delays(response, 4 if en_long else 2)
     nearest = int(np.argmin(np.abs(delays.mean(axis=1) - 250e-12)))
-    delayed = None
+    delayed = inplace = None
     if linearity:
         log(f"[{corner.name}] delay cell linearity at code {nearest}")
         delayed = delay.characterise(corner, codes=[nearest])
+        log(f"[{corner.name}] large-signal gains, TIA noise and pad load in place at the reset codes")
+        circuit = chain_circuit(corner, reset, channel, en_long)
+        analog = lane_instance(code_pins(reset["taps"], reset["thresholds"], 16), corner.vdd, en_long)
+        inplace = {"large_signal": large_signal.characterise(corner, circuit, point),
+                   "noise": noise.characterise(corner, circuit, point),
+                   "pad": padload.characterise(corner, analog, point)}
     data = model.LaneData(
         corner=corner.name, freq_hz=FREQ, tap_inputs=response,
         tap_weight=np.asarray(summed["tap_weight"]),
@@ -231,7 +237,8 @@ def characterise(corner: spice.Corner, channel: str = "channel_14db", en_long: i
         bit_rate=1 / UI, tx_swing_v=TX_SWING, tx_edge_s=TX_EDGE, en_long=en_long)
     return data, {"summer": summed, "slicer": sliced, "clocking": clocked, "delay": delayed,
                   "response": response, "tia": tia, "nodesets": guess, "point": point,
-                  "delays": delays, "ripples": ripples, "nearest": nearest, "channel": channel}
+                  "delays": delays, "ripples": ripples, "nearest": nearest, "channel": channel,
+                  "inplace": inplace}
 
 
 def block_figures(data: model.LaneData, blocks: dict) -> None:
@@ -247,8 +254,17 @@ def block_figures(data: model.LaneData, blocks: dict) -> None:
     figure("delay_gain_db", max(gains, key=abs))
     delayed = blocks["delay"]
     figure("delay_im3_db", delayed["im3_db"])
+    figure("delay_im3_input_vppd", delayed["im3_input_vppd"])
+    figure("delay_im3_0p3_db", delayed["im3_0p3_db"])
+    figure("delay_im3_0p3_input_vppd", delayed["im3_0p3_input_vppd"])
     figure("delay_large_signal_gain_db", delayed["large_signal_gain_db"])
     figure("delay_cell_ma", delayed["supply_ma"])
+    inplace = blocks["inplace"]
+    for name, value in large_signal.figures(inplace["large_signal"]).items():
+        figure(name, value)
+    figure("tia_noise_mv", inplace["noise"]["tia_noise_v"] * 1e3)
+    figure("pad_load_ff", inplace["pad"]["pad_load_ff"])
+    figure("pad_esd_ff", inplace["pad"]["pad_esd_ff"])
 
     # the model's composition against the lane's own small-signal response at the reset codes
     taps = model.RESET_CODES["taps"]
@@ -440,6 +456,9 @@ def trained(corner: spice.Corner, data: model.LaneData, blocks: dict, plots: Pat
     eye = stateye.statistical_eye(data, codes, codes["phase_s"])
     figure("model_eye_mv", eye["height_v"] * 1e3)
     figure("model_eye_width_ui", eye["width_ui"])
+    if blocks.get("inplace"):
+        measured = blocks["inplace"]["noise"]["tia_noise_v"]
+        figure("model_eye_measured_noise_mv", noise.model_eye_v(data, codes, measured) * 1e3)
     if plots:
         from rxlane import plots as drawing
         drawing.bathtub_png(eye, Path(plots) / f"bathtub_{corner.name}.png", corner.name)

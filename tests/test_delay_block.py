@@ -1,5 +1,7 @@
 """Known answers for the delay block's own measurement and deck checks."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -173,3 +175,86 @@ def test_step_deck_drives_the_sides_apart():
     assert f" {-half:g} " in negative
     assert f"tran {delay.STEP_TRAN_S} {delay._step_times()[-1]} " in deck
     assert "vd2 d2s 0 1.2" in deck and "vd4 d4s 0 1.2" in deck
+
+
+# two-tone levels
+
+def sin_sources(deck):
+    """(plus node, minus node, amplitude, frequency) of every sine source in a deck."""
+    found = []
+    for line in deck.splitlines():
+        match = re.match(r"v\w+ (\w+) (\w+) sin\(0 (\S+) (\S+)\)", line)
+        if match:
+            found.append((match[1], match[2], float(match[3]), float(match[4])))
+    return found
+
+
+def differential_amplitudes(found, gains=None):
+    """Differential amplitude of each tone: the sources in series from sp down to the common mode,
+    less those from sn, each tone scaled by its gain to the cell's input."""
+    amplitudes = {}
+    for start, sign in (("sp", 1), ("sn", -1)):
+        node = start
+        while node != "cm":
+            plus, minus, amplitude, freq = next(source for source in found if source[0] == node)
+            amplitudes[freq] = amplitudes.get(freq, 0.0) + sign * amplitude * (gains or {}).get(freq, 1.0)
+            node = minus
+    return amplitudes
+
+
+@pytest.mark.parametrize("name, level", [("im3", 0.35), ("im3_0p3", 0.3)])
+def test_two_tone_deck_drives_the_level_named_by_its_figure(name, level):
+    # delay_im3_db at 0.35 Vppd and delay_im3_0p3_db at 0.3 Vppd: two equal tones of level / 4 each,
+    # whose envelope swings the level peak to peak (0.7 Vppd would be 0.175 V a tone)
+    assert delay.IM3_LEVELS_VPPD[name] == level
+    amplitudes = differential_amplitudes(sin_sources(delay._im3_deck(1.2, 16, level)))
+    assert sorted(amplitudes) == sorted(delay.TONES_HZ)
+    for amplitude in amplitudes.values():
+        assert amplitude == pytest.approx(level / 4, rel=1e-4)
+
+
+def test_source_makes_up_for_the_input_loss_of_each_tone():
+    gains = (0.98, 0.95)
+    found = sin_sources(delay._im3_deck(1.2, 16, 0.35, gains))
+    for amplitude in differential_amplitudes(found, dict(zip(delay.TONES_HZ, gains))).values():
+        assert amplitude == pytest.approx(0.35 / 4, rel=1e-4)
+
+
+def test_tone_amplitude_on_each_side_is_an_eighth_of_the_level():
+    assert delay.tone_amplitudes(0.35) == pytest.approx((0.04375, 0.04375))
+    assert delay.tone_amplitudes(0.3, (0.5, 1.0)) == pytest.approx((0.075, 0.0375))
+
+
+@pytest.mark.parametrize("level, gains", [(0, (1, 1)), (-0.35, (1, 1)), (np.nan, (1, 1)), (0.35, (1, 0)),
+                                          (0.35, (1,)), (0.35, (1, np.nan))])
+def test_bad_level_or_gains_fail(level, gains):
+    with pytest.raises(ValueError):
+        delay.tone_amplitudes(level, gains)
+
+
+def test_level_of_two_known_tones():
+    # 0.0875 V a tone is 0.35 Vppd together; a level read as the peak would give 0.175
+    time, wave = two_tone(low_gain=0.875, high_gain=0.875)
+    assert delay.two_tone_level_vppd(time, wave, 0, WINDOW, TONES) == pytest.approx(0.35, rel=1e-3)
+    time, wave = two_tone(low_gain=0.5, high_gain=1.0)
+    assert delay.two_tone_level_vppd(time, wave, 0, WINDOW, TONES) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_level_ignores_what_lies_before_the_window_and_off_the_tones():
+    time = np.linspace(-WINDOW, WINDOW, 16000)
+    wave = 0.0875 * (np.cos(2 * np.pi * TONES[0] * time) + np.sin(2 * np.pi * TONES[1] * time))
+    wave += 0.05 * np.cos(2 * np.pi * 300e6 * time)
+    wave[time < 0] = 1.0
+    assert delay.two_tone_level_vppd(time, wave, 0, WINDOW, TONES) == pytest.approx(0.35, rel=2e-3)
+
+
+def test_level_with_bad_input_fails():
+    time, wave = two_tone()
+    with pytest.raises(ValueError, match="outside"):
+        delay.two_tone_level_vppd(time, wave, 1e-9, WINDOW, TONES)
+    garbled = wave.copy()
+    garbled[5] = np.nan
+    with pytest.raises(ValueError):
+        delay.two_tone_level_vppd(time, garbled, 0, WINDOW, TONES)
+    with pytest.raises(ValueError):
+        delay.two_tone_level_vppd(time, wave[:-1], 0, WINDOW, TONES)

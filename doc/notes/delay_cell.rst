@@ -72,3 +72,15 @@ At the code nearest 250 ps the first cell's ripple rose from 9.7% to 10.1% at sl
 Fix: C3 trimmed from 11.2 to 10.6 um a side of MIM, which brings the ripple back to 9.2% at slow, 8.8% at
 tt and 7.8% at fast on the extracted summer (the delay line's in-place AC at the reset codes). The cell
 then runs one code lower for 250 ps at slow (27 against 28).
+
+Gain rising with the level in place (open)
+------------------------------------------
+Cause: with the line at half swing, the cells still expand. A DC sweep of the transmitter in the lane's
+analog path at the reset codes (``blocks`` bench at tt, schematics) gives each cell a large-signal gain
+5.8% (cell 1) to 7.9% (cell 4) above its small-signal gain at the top of its range, against the plan's
+2%. The expansion also raises the level down the line, so that at the pad's long-run 0.45 Vppd cell 4
+sees 0.265 Vppd and tap 4 0.286 Vppd, above the 0.25 Vppd that the plan allows for. The two-tone IM3 at
+0.35 Vppd is -30.3 dB at code 18, just inside the plan's -30 dB, and -33.9 dB at 0.3 Vppd. The taps'
+lower pairs compress by 1.0 to 1.5% over their ranges in the same sweep.
+Fix: not made yet. The figures are printed by the ``blocks`` bench at every corner
+(``delay_cell1_large_signal_pct`` to ``delay_cell4_large_signal_pct``, ``delay_im3_db``).

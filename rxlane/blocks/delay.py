@@ -14,12 +14,18 @@ LOAD_FF = 140
 SOURCE_OHM = 50
 IREF_UA = 100
 TONES_HZ = (400e6, 500e6)
-TONE_PEAK_V = 0.175
+# Two-tone levels, both tones together at the cell's input. 0.35 Vppd is 1.4 times the line's long-run
+# level, and "A CMOS 1Gb/s 5-Tap Transversal Equalizer Based on Inductorless 3rd-Order Delay Cells"
+# reports its cell's IM3 at 0.3 Vppd (-27 dB, results section).
+IM3_LEVELS_VPPD = {"im3": 0.35, "im3_0p3": 0.3}
+IM3_LEVEL_TOLERANCE = 0.02
 IM3_WINDOW_S = 10e-9
 IM3_SETTLE_S = 4e-9
 TARGET_PS = 250
-TRAN_STEP_S = 5e-12
-STEP_PEAK_V = 0.225
+# 10 ps gives the IM3 of 5 ps within 0.01 dB from 0.3 to 0.7 Vppd at tt, in 60% of the time
+TRAN_STEP_S = 10e-12
+# 0.25 Vppd, the long-run level of the line
+STEP_PEAK_V = 0.125
 STEP_EDGE_S = 50e-12
 STEP_HOLD_S = 4e-9
 STEP_DELAY_S = 0.5e-9
@@ -83,14 +89,32 @@ wrdata ac_{code}.txt v(outp)-v(outn) v(inp)-v(inn)
     return _fixture(vdd, codes[0]) + _unused_loads() + sources + ".control\n" + "".join(steps) + ".endc\n"
 
 
-def _im3_deck(vdd: float, code: int) -> str:
+def tone_amplitudes(level_vppd: float, input_gains=(1.0, 1.0)) -> tuple[float, float]:
+    """Amplitude on each side of the lower and the upper tone at the source, so that the two tones
+    reach the cell's input equal and swing level_vppd together there.
+
+    input_gains are |v(inp) - v(inn)| over the differential source voltage at the two tones. Each tone
+    is level / 4 differential at the input, so the pair's envelope peaks at level / 2, and each side
+    carries half.
+    """
+    if not np.isfinite(level_vppd) or level_vppd <= 0:
+        raise ValueError(f"two-tone level {level_vppd!r} Vppd must be positive")
+    gains = np.asarray(input_gains, dtype=float)
+    if gains.shape != (2,) or not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+        raise ValueError(f"input gains {input_gains!r}: expected two positive numbers")
+    low, high = level_vppd / 8 / gains
+    return float(low), float(high)
+
+
+def _im3_deck(vdd: float, code: int, level_vppd: float, input_gains=(1.0, 1.0)) -> str:
     low, high = TONES_HZ
-    half = TONE_PEAK_V / 2
-    sources = (f"vsp sp mp sin(0 {half} {low})\nvtp mp cm sin(0 {half} {high})\n"
-               f"vsn sn mn sin(0 {-half} {low})\nvtn mn cm sin(0 {-half} {high})\n")
+    low_side, high_side = tone_amplitudes(level_vppd, input_gains)
+    sources = (f"vsp sp mp sin(0 {low_side:.6g} {low:g})\nvtp mp cm sin(0 {high_side:.6g} {high:g})\n"
+               f"vsn sn mn sin(0 {-low_side:.6g} {low:g})\nvtn mn cm sin(0 {-high_side:.6g} {high:g})\n")
     stop = IM3_SETTLE_S + IM3_WINDOW_S
     return (_fixture(vdd, code) + _unused_loads() + sources +
-            f".control\ntran {TRAN_STEP_S} {stop} 0 {TRAN_STEP_S}\nwrdata tone.txt v(outp)-v(outn)\n.endc\n")
+            f".control\ntran {TRAN_STEP_S} {stop} 0 {TRAN_STEP_S}\n"
+            f"wrdata tone.txt v(outp)-v(outn) v(inp)-v(inn)\n.endc\n")
 
 
 def _step_deck(vdd: float, code: int) -> str:
@@ -141,8 +165,9 @@ def long_run_gain(time_s, wave_in, wave_out, high_window_s, low_window_s) -> flo
     return (level(waves[1], high_window_s) - level(waves[1], low_window_s)) / step_in
 
 
-def two_tone_im3_db(time_s, wave, start_s, window_s, tones_hz) -> float:
-    """Worst third-order product (2f1-f2 or 2f2-f1) against the mean of the two tones, in dB.
+def _tone_amplitudes(time_s, wave, start_s, window_s, tones_hz):
+    """Amplitude of the wave at any multiple of 1 / window_s, from an FFT over the window, and the
+    two tones in order.
 
     The window must hold a whole number of periods of both tones and of their spacing.
     """
@@ -166,17 +191,33 @@ def two_tone_im3_db(time_s, wave, start_s, window_s, tones_hz) -> float:
     # uniform resampling over exactly the window
     samples = 4096
     grid = start_s + np.arange(samples) * window_s / samples
-    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, wave))) / samples
+    spectrum = 2 * np.abs(np.fft.rfft(np.interp(grid, time, wave))) / samples
     bin_hz = 1 / window_s
 
     def amplitude(freq):
         return spectrum[int(round(freq / bin_hz))]
 
+    return amplitude, low, high
+
+
+def two_tone_im3_db(time_s, wave, start_s, window_s, tones_hz) -> float:
+    """Worst third-order product (2f1-f2 or 2f2-f1) against the mean of the two tones, in dB.
+
+    The window must hold a whole number of periods of both tones and of their spacing.
+    """
+    amplitude, low, high = _tone_amplitudes(time_s, wave, start_s, window_s, tones_hz)
     fundamental = (amplitude(low) + amplitude(high)) / 2
     if fundamental <= 0:
         raise ValueError("no signal at the tones")
     product = max(amplitude(2 * low - high), amplitude(2 * high - low))
     return float(20 * np.log10(max(product, 1e-15) / fundamental))
+
+
+def two_tone_level_vppd(time_s, wave, start_s, window_s, tones_hz) -> float:
+    """Level of two tones together, twice the sum of their amplitudes, as the envelope of equal tones
+    swings peak to peak. The wave itself swings a little less, since the tones' peaks need not meet."""
+    amplitude, low, high = _tone_amplitudes(time_s, wave, start_s, window_s, tones_hz)
+    return float(2 * (amplitude(low) + amplitude(high)))
 
 
 def characterise(corner: spice.Corner, codes=CODES) -> dict:
@@ -188,13 +229,14 @@ def characterise(corner: spice.Corner, codes=CODES) -> dict:
     names = [f"itune_{code}" for code in codes] + [f"supply_{code}" for code in codes]
     values = spice.measures(folder, names)
     freq = None
-    response = []
+    response, inputs = [], []
     for code in codes:
         data = spice.read_table(folder / f"ac_{code}.txt", 6)
         if data.shape[0] != F_POINTS:
             raise spice.SimulationError(f"ac_{code}.txt: {data.shape[0]} points, expected {F_POINTS}")
         freq = data[:, 0]
-        response.append((data[:, 1] + 1j * data[:, 2]) / (data[:, 4] + 1j * data[:, 5]))
+        inputs.append(data[:, 4] + 1j * data[:, 5])
+        response.append((data[:, 1] + 1j * data[:, 2]) / inputs[-1])
     response = np.array(response)
 
     delay_ps, ripple_pct, gain_db = [], [], []
@@ -206,9 +248,22 @@ def characterise(corner: spice.Corner, codes=CODES) -> dict:
     delay_ps = np.array(delay_ps)
 
     nearest = codes[int(np.argmin(np.abs(delay_ps - TARGET_PS)))]
-    tone = spice.run(corner, "delay_im3", _im3_deck(corner.vdd, nearest))
-    data = spice.read_table(tone / "tone.txt", 2)
-    im3_db = two_tone_im3_db(data[:, 0], data[:, 1], IM3_SETTLE_S, IM3_WINDOW_S, TONES_HZ)
+
+    # the tones are set at the cell's input, past the 50 ohm source (0.1% lower at tt)
+    tone_index = [int(np.argmin(np.abs(freq - tone))) for tone in TONES_HZ]
+    if not np.allclose(freq[tone_index], TONES_HZ, rtol=1e-6):
+        raise spice.SimulationError("delay_ac: the tones are not on the frequency grid")
+    input_gains = np.abs(inputs[codes.index(nearest)][tone_index])
+    im3 = {}
+    for name, level in IM3_LEVELS_VPPD.items():
+        tone = spice.run(corner, f"delay_{name}", _im3_deck(corner.vdd, nearest, level, input_gains))
+        data = spice.read_table(tone / "tone.txt", 4)
+        im3[f"{name}_db"] = two_tone_im3_db(data[:, 0], data[:, 1], IM3_SETTLE_S, IM3_WINDOW_S, TONES_HZ)
+        reached = two_tone_level_vppd(data[:, 0], data[:, 3], IM3_SETTLE_S, IM3_WINDOW_S, TONES_HZ)
+        if abs(reached / level - 1) > IM3_LEVEL_TOLERANCE:
+            raise spice.SimulationError(f"delay_{name} at {corner.name}: the input swings {reached:.4g} Vppd, "
+                                        f"not the {level:g} Vppd asked")
+        im3[f"{name}_input_vppd"] = reached
 
     step = spice.run(corner, "delay_step", _step_deck(corner.vdd, nearest))
     data = spice.read_table(step / "step.txt", 4)
@@ -229,13 +284,14 @@ def characterise(corner: spice.Corner, codes=CODES) -> dict:
         "supply_ma": values[f"supply_{middle}"] * 1e3,
         "supply_code": middle,
         "nearest_code": nearest,
-        "im3_db": im3_db,
+        **im3,
         "im3_code": nearest,
         "large_signal_gain_db": float(large_signal_gain_db),
         "large_signal_method": (f"{2 * STEP_PEAK_V:g} Vppd steps held {STEP_HOLD_S * 1e9:g} ns, mean of the last "
                                 f"{LEVEL_WINDOW_S * 1e9:g} ns of each level, less the small-signal DC gain"),
         "im3_method": (f"two tones at {TONES_HZ[0] / 1e6:g} and {TONES_HZ[1] / 1e6:g} MHz, "
-                       f"{2 * TONE_PEAK_V:g} Vppd together, FFT of the differential output over "
+                       f"{' and '.join(f'{level:g}' for level in IM3_LEVELS_VPPD.values())} Vppd together "
+                       f"at the cell's input, FFT of the differential output over "
                        f"{IM3_WINDOW_S * 1e9:g} ns after {IM3_SETTLE_S * 1e9:g} ns"),
         "load": f"next delay cell plus cparasitic {LOAD_FF} fF per side",
     }
