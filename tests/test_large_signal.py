@@ -233,3 +233,21 @@ def test_extracted_probes_take_every_finger_of_the_device():
 def test_extracted_summer_without_the_tap_fails():
     with pytest.raises(spice.SimulationError):
         large_signal.lower_pair_probes(EXTRACTED_SUMMER, 1)
+
+
+def test_saturation_past_the_range_is_left_out():
+    # the line rises to 0.35 Vppd and then falls back; the range ends at the long-run level, 0.3
+    levels = np.array([0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.34])
+    steps = levels * (1 + 0.4 * levels ** 2)
+    pad = np.linspace(0.2, 0.55, levels.size)
+    stage = large_signal.stage_figures(1e-3, 1e-3, levels, steps, pad)
+    assert stage["long_run_vppd"] == pytest.approx(0.3, rel=1e-6)
+    assert stage["large_signal_pct"] == pytest.approx(100 * 0.4 * 0.3 ** 2, rel=1e-3)
+    assert stage["swept_vppd"] == pytest.approx(0.35)
+
+
+def test_saturation_inside_the_range_fails():
+    levels = np.array([0.05, 0.1, 0.15, 0.2, 0.19, 0.3])
+    pad = np.linspace(0.15, 0.65, levels.size)
+    with pytest.raises(ValueError, match="covers"):
+        large_signal.stage_figures(1e-3, 1e-3, levels, levels, pad)

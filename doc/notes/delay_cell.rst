@@ -81,6 +81,9 @@ analog path at the reset codes (``blocks`` bench at tt, schematics) gives each c
 2%. The expansion also raises the level down the line, so that at the pad's long-run 0.45 Vppd cell 4
 sees 0.265 Vppd and tap 4 0.286 Vppd, above the 0.25 Vppd that the plan allows for. The two-tone IM3 at
 0.35 Vppd is -30.3 dB at code 18, just inside the plan's -30 dB, and -33.9 dB at 0.3 Vppd. The taps'
-lower pairs compress by 1.0 to 1.5% over their ranges in the same sweep.
+lower pairs compress by 1.0 to 1.5% over their ranges in the same sweep. The same sweep run on its own at
+the slow and fast corners gives the cells up to 2.0% and 18.2%, the taps -1.1% and -2.7%, and at fast
+cell 4 sees 0.318 Vppd on long runs and its output saturates near 0.49 Vppd, past the pad's long-run
+swing. The fixture's IM3 at 0.35 Vppd is -32.4 dB at slow (code 26) and -28.7 dB at fast (code 12).
 Fix: not made yet. The figures are printed by the ``blocks`` bench at every corner
 (``delay_cell1_large_signal_pct`` to ``delay_cell4_large_signal_pct``, ``delay_im3_db``).

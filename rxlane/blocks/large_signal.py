@@ -138,10 +138,13 @@ def stage_figures(slope_in, slope_out, levels_in, steps_out, pad_levels) -> dict
     levels = np.abs(np.asarray(levels_in, dtype=float))
     long_run = level_at(pad_levels, levels, PAD_LONG_RUN_VPPD)
     gains = np.asarray(steps_out, dtype=float) / np.asarray(levels_in, dtype=float)
-    # the slope pair itself is the reference at the smallest level
-    above = levels > abs(slope_in)
-    levels_all = np.concatenate([[abs(slope_in)], levels[above]])
-    gains_all = np.concatenate([[small], gains[above]])
+    # A line that saturates at the top of the sweep stops raising the level, so the points past the
+    # first one that does not rise are left out. The slope pair is the reference at the smallest level.
+    falls = np.flatnonzero(np.diff(levels) <= 0)
+    rising = np.arange(levels.size) <= (falls[0] if falls.size else levels.size)
+    kept = rising & (levels > abs(slope_in))
+    levels_all = np.concatenate([[abs(slope_in)], levels[kept]])
+    gains_all = np.concatenate([[small], gains[kept]])
     worst = worst_deviation_pct(levels_all, gains_all, small, LOW_VPPD, max(LONG_RUN_VPPD, long_run))
     return {"large_signal_pct": worst, "long_run_vppd": long_run, "swept_vppd": float(levels.max()),
             "small_signal_gain": small}
