@@ -147,7 +147,7 @@ def chain_response(corner: spice.Corner, codes: dict, channel: str = "channel_14
     sweeps = []
     for code in range(32):
         sweeps += [f"alter vc_d{bit} dc = {corner.vdd * ((code >> bit) & 1)}" for bit in range(5)]
-        sweeps += [f"ac lin {len(FREQ)} {FREQ[0]} {FREQ[-1]}", f"wrdata chain_{code}.txt v(padp)-v(padn) {nodes} v(tiap)-v(tian)"]
+        sweeps += [f"ac lin {len(FREQ)} {FREQ[0]} {FREQ[-1]}", f"wrdata chain_{code}.txt v(xana.x0p)-v(xana.x0n) {nodes} v(tiap)-v(tian)"]
     nodes_line = "\n".join(sweeps)
     body = circuit + guess + f"""
 .control
