@@ -28,7 +28,7 @@ def floorplan(devices):
 
 def test_netlist_sizes(devices):
     tail = devices["xtap2.xtailp"]
-    assert (tail.model, tail.w, tail.l, tail.ng) == ("sg13_lv_nmos", 240, 0.26, 24)
+    assert (tail.model, tail.w, tail.l, tail.ng) == ("sg13_lv_nmos", 480, 0.26, 48)
     assert tail.nets == ["xtap2.sp", "ibias", "vss", "vss"]
     assert devices["xtia.xccomp"].nets[:2] == ["xtia.vbp", "vdd"]
 
@@ -49,11 +49,11 @@ def test_missing_device_found(devices):
 
 def test_tails_interdigitated(devices):
     (tails,) = layout.common_source([devices["xtap0.xtailp"], devices["xtap0.xtailn"]])
-    assert tails.stripes[0::2] == ["vss"] * 25
+    assert tails.stripes[0::2] == ["vss"] * 49
     drains = tails.stripes[1::2]
     assert drains[:4] == ["xtap0.sp", "xtap0.sn", "xtap0.sn", "xtap0.sp"]
-    assert drains.count("xtap0.sp") == drains.count("xtap0.sn") == 12
-    assert tails.params == {"w": "480u", "l": "0.26u", "ng": 48}
+    assert drains.count("xtap0.sp") == drains.count("xtap0.sn") == 24
+    assert tails.params == {"w": "960u", "l": "0.26u", "ng": 96}
 
 
 def test_odd_split_refused(devices):

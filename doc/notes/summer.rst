@@ -1,6 +1,150 @@
 Summer and tap DAC
 ==================
 
+Taps for the half-swing line
+----------------------------
+
+The termination halves the pad signal, so the taps see about 0.225 Vppd on long runs and the Gilbert
+lower pairs make up the 6 dB. Each lower pair is twice as wide (352 um) on twice the tail current (1 mA
+a side, 10 mA for the five taps), and its degeneration is halved to 231 ohm, so gm*Rdeg/2 stays near 2
+and a long run at half swing steers half the share of the tail that the single-width pair steered at
+full swing. The quad doubles with
+its current (128 um), which keeps its density equal to the tap DAC's replica, so the weights and the
+quad source level are unchanged.
+
+The doubled quads load the summing node with twice their output conductance and overlap capacitance,
+so the TIA was resized around them. M3 keeps its width and current, R1 rises from 0.9 to 1.35 kohm,
+the M3 cascodes are halved to 80 um with their bias moved down, M4 is a little wider, and M5 supplies
+5 mA a side at L = 0.13 um. A 0.5 pF MIM capacitor across each degeneration resistor puts a zero near
+1.3 GHz in every tap's Gm, which lifts the response where the summing node rolls off. The zero follows
+the passive corner and lifts most at slow, where the TIA is slowest. Below the zero the degeneration
+is unchanged, so long runs stay as linear as before. Above it each tap input shows a small negative
+conductance (-0.37 mS at 1.6 GHz, -0.38 mS at 3.2 GHz, tt), which the delay cell driving port B sees.
+
+Figures from ``rxlane.blocks.summer.characterise`` on the schematics (junction areas, no summing-node
+wiring), each corner from ``spice.Corner.local`` or ``spice.Corner.crossed``; "before" is the netlist
+of commit 21bc3b7. The large-signal gain is a scratch DC sweep of tap 0 at code +31 (the others at 0),
+the differential drain current of the lower pair over a symmetric input step of 0.25 Vppd around
+0.7 V, against its slope at zero. The trained TAP1 is ``python3 -m rxlane.bench blocks --local CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - tt before
+     - tt
+     - slow before
+     - slow
+     - fast before
+     - fast
+   * - full-scale tap gain
+     - 1.49
+     - 3.07
+     - 1.37
+     - 2.72
+     - 1.56
+     - 3.31
+   * - summing-node bandwidth with four slicers, GHz
+     - 1.84
+     - 1.94
+     - 1.60
+     - 1.75
+     - 2.06
+     - 2.08
+   * - peaking, dB
+     - 0.70
+     - 0.42
+     - 0.42
+     - 0.30
+     - 0.84
+     - 0.40
+   * - Gilbert stack headroom above saturation, mV
+     - 86.8
+     - 81.5
+     - 51.1
+     - 50.9
+     - 83.0
+     - 78.1
+   * - TIA output common mode, V
+     - 0.63
+     - 0.59
+     - 0.67
+     - 0.64
+     - 0.60
+     - 0.56
+   * - summer supply (tap 1 at +24), mA
+     - 7.01
+     - 11.93
+     - 6.62
+     - 11.58
+     - 7.74
+     - 12.82
+   * - tap 0 input capacitance a side at 1 GHz, fF
+     - 139.5
+     - 317.9
+     - 132.3
+     - 305.7
+     - 147.7
+     - 332.6
+   * - lower pair's gain at 0.25 Vppd against small signal, %
+     - -1.04
+     - -1.05
+     - -1.00
+     - -1.03
+     - -1.20
+     - -1.21
+   * - trained TAP1
+     -
+     - +28
+     -
+     - +28
+     -
+     - +31
+
+The lower pair keeps its large-signal gain within 1.3% of its small-signal gain up to 0.25 Vppd at
+tt, slow, fast and at ss, 1.14 V, -20 C (1.9% at ss with fast passives, 0.7% at ff with slow
+passives). At ff, 1.14 V and 100 C it compresses by 2.4%, because the pair is in triode there (see
+the crossed corners below). The
+TIA output of the same sweep, 0.77 Vppd at full scale, compresses more (-2.6% at tt, -4.0% at slow),
+since M3 and its cascode share about 100 mV above saturation at slow. The supply rises by 4.9 mA, 5.9
+mW at tt.
+
+At the crossed corners (same characterisation):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - ss, 1.14 V, -20 C
+     - ff, 1.14 V, 100 C
+     - ss, 1.14 V, 100 C, fast passives
+     - ff, 1.26 V, -20 C, slow passives
+   * - full-scale tap gain
+     - 3.30
+     - 2.45
+     - 2.64
+     - 3.42
+   * - bandwidth, GHz
+     - 1.77
+     - 1.98
+     - 1.67
+     - 2.19
+   * - peaking, dB
+     - 0.65
+     - 0.03
+     - 0.09
+     - 0.84
+   * - headroom, mV (device)
+     - 53.5 (quad)
+     - -27.3 (lower pair)
+     - 14.5 (lower pair)
+     - 137.9 (tail)
+   * - TIA output common mode, V
+     - 0.58
+     - 0.65
+     - 0.64
+     - 0.56
+
 Kit resistor named as an ideal one
 ----------------------------------
 Cause: a kit resistor instance named ``rdeg`` was read by ngspice as an ideal resistor, which stopped on
@@ -54,19 +198,28 @@ Fix: a ``.nodeset`` near the typical operating point. The gain moves by 0.2% wit
 
 Input capacitance (open)
 ------------------------
-Cause: the lower pair was widened to 160 um to keep tail headroom at slow, which loads each tap input with
-about 140 fF a side, above the 100 fF that the plan allows at each pad.
-Fix: not yet. A narrower pair costs tail headroom at slow.
+Cause: each lower pair's gate overlap to its drain is not bootstrapped by the degeneration, because the
+drain is the low-impedance quad source, and it doubles with the pair's width. Half the degeneration also
+bootstraps less of the gate. Tap 0's input grew from 140 to 318 fF a side at tt (132 to 306 at slow,
+148 to 333 at fast), about 60 fF more than the 240 fF that the delay cell's fixture assumes, and the
+zero adds about 15 fF at 1 GHz.
+Fix: not yet. A narrower pair costs tail headroom at slow, which is at its 50 mV there already.
 
 Gilbert stack headroom at crossed corners (open)
 ------------------------------------------------
 Cause: the tap DAC's rppd replica resistor sets the level of the quad's sources. With fast resistors it
-drops 43 mV, and at ff and 100 C the lower pair's sources sit 83 mV higher, so the lower pair keeps 20 mV
-above saturation at ss with fast passives and is in triode (-22 mV) at ff, 1.14 V and 100 C, against the
-plan's 50 mV. The quad still has 104 to 131 mV there, so the stack has room and only the split is wrong.
-Fix: not made yet. A quad source level that tracks the lower pair in place of the resistor gives the lower
-pair the 30 to 72 mV it needs. The drawn summing node keeps the schematic's stack, so the change will need
-a redraw, which the layout script does from the netlists.
+drops 43 mV, and at ff and 100 C the lower pair's sources sit 83 mV higher, so the lower pair keeps
+14 mV above saturation at ss with fast passives and is in triode (-27 mV) at ff, 1.14 V and 100 C,
+against the plan's 50 mV (the single-width pair kept 20 and -22 mV). The quad still has 102 to 136 mV
+there, so the stack has room and only the split is wrong. Nothing in the Gilbert cell or the TIA moves
+that split at one corner alone: the quad's density is tied to the replica's, and a higher quad source
+level takes from the quad, which keeps 51 mV at slow.
+Fix: not made yet. The quad source level must track the lower pair's source (the input common mode less
+the pair's Vgs) in place of the resistor, which is a change to the tap DAC's replica. Note that the
+summer's characterisation holds every tap input at 0.7 V, while in the lane x0 sits at 0.583 times the
+supply (0.665 V at 1.14 V) and x1 to x4 at the delay cells' common mode, which follows the NMOS
+threshold, so the lane's split differs from these figures. The drawn summing node keeps the
+schematic's stack, so the change will need a redraw, which the layout script does from the netlists.
 
 Bandwidth lost to the first floorplan's wiring
 ----------------------------------------------
@@ -99,3 +252,73 @@ fault ``tia_cascode_length`` counted as not caught. The three whole CI runs befo
 race.
 Fix: the layout script imports the kit's library with its own temporary folder as Python's temp dir.
 A test puts a directory of each shared name in the temp dir, so a write there fails, and builds a PCell.
+
+Full-scale gain 2.33 with the doubled taps
+------------------------------------------
+Cause: doubling the lower pairs doubled the tap Gm (2.76 to 5.50 mS at tt), but the doubled quads also
+doubled their output conductance on the summing node (ten quad drains a side at L = 0.13 um, about 6 mS
+beside M5's), which took 21% of the TIA's transimpedance. The full-scale gain rose only from 1.49 to
+2.33 at tt.
+Fix: R1 from 0.9 to 1.35 kohm. A wider M3 (960 um at 1.7 mA) gave 2.95, but at the cost of bandwidth
+(next).
+
+Bandwidth 1.33 GHz at slow with the doubled taps
+------------------------------------------------
+Cause: most of the summing node's capacitance is overlap capacitance. At the operating point (tt) each
+quad drain adds about 78 fF with its gate overlap, M5's drain about 220 fF at L = 0.26 um, and M3 its
+gate and its drain overlap (390 fF at 960 um), the latter multiplied by the cascode node's swing, about
+twice the summing node's. Doubling the quads and M5 added about 0.5 pF, and the bandwidth at slow fell from 1.60 to 1.33
+GHz. A 960 um M3 brought its overlap with it and a doubled cascode loaded the output node, so slow fell
+to 1.21 GHz.
+Fix: M3 stays at 480 um. The cascode is halved to 80 um, since its drain is a large share of the output
+node. M5 moved to L = 0.13 um at the same W/L, which halves its drain capacitance. The 0.5 pF across each
+degeneration resistor lifts the response near 1 GHz. Slow reached 1.75 GHz.
+
+Error-amplifier offset with M5 at L = 0.13 um
+---------------------------------------------
+Cause: the amplifier's load diodes stayed at L = 0.26 um and M5's old density, so vbp no longer sat at
+their level. The summing node fell below its reference and the quad's margin at slow fell from 51 to
+47 mV.
+Fix: the load diodes moved to L = 0.13 um at M5's new density (0.38 um each), which restores 51 mV.
+
+M3 near triode behind the narrower cascode
+------------------------------------------
+Cause: a cascode at twice the density needs more Vsg, which the old vbc took from M3. M3 kept 8 mV above
+saturation at slow.
+Fix: vbc moved down (the cascode-bias diode from 0.5 to 0.35 um), and M4 was widened from 24 to 28 um to
+lower the output common mode by 30 mV. M3 and its cascode now keep 36 and 69 mV at slow, and the output
+common mode spans 0.56 (fast) to 0.65 V (ff, 1.14 V, 100 C).
+
+Peaking at ff with slow passives
+--------------------------------
+Cause: the degeneration zero follows the passives (rppd and MIM), while the TIA's poles follow the
+transistors. At ff, 1.26 V and -20 C with slow passives the lift comes early against a fast TIA: a
+21 um capacitor gave 1.42 dB there (0.79 dB at tt, R1 at l = 5.5 um), and 19.5 um gave 1.16 dB.
+Fix: 18.5 um, 0.84 dB there and 0.03 to 0.65 dB at the other six corners.
+
+Tail headroom at ss, 1.14 V and -20 C
+-------------------------------------
+Cause: with the lower pair at 320 um its Vgs left the tail 48 mV above saturation there.
+Fix: 352 um, 54 mV, for about 15 fF more input capacitance.
+
+Main tap code against the full-scale gain
+-----------------------------------------
+Cause: the main tap trained to +28 at tt and slow and +31 at fast on the half-swing line, against the
+plan's +27. The firmware's codes follow the ratios of the tap weights, not their scale: the model's
+training with the block data of one corner and every weight scaled gives +24 to +28 at tt for gains of
+2.2 to 3.4, +26 to +28 at slow for 2.7 to 3.6, and +31 at fast for 3.3, 3.6 and 4.5 (+28 at 4.0). At
+fast the first pass scores TAP1 from +25 to +31 within 69 to 74 steps, a flat ridge, and the taps found
+after it settle around +31.
+Fix: none in the summer. The gain was set by the bandwidth at slow instead (R1 1.35 kohm). With the tt
+block data scaled to the old gain of 1.49 the model eye is 41 mV, and the blocks bench gives 110 mV
+with the resized summer.
+
+Planted faults after the resize
+-------------------------------
+Cause: with the cascodes at 80 um, L = 1.3 um starves M3 rather than slowing it (half its current): the
+full-scale gain at slow falls to 0.22, the response rises 7.8 dB near 1 GHz and falls 3 dB below its
+low-frequency value only near 6 GHz, so the bandwidth row no longer fails. R1 with width and length
+exchanged is now 66 ohm, close to 1/gm3, and the full-scale gain changes sign, so the characterisation
+stops before the model is formed.
+Fix: none in the circuit, since a design is not weakened so that a fault gets caught. The patches say
+what each fault now does.
