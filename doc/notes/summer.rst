@@ -316,7 +316,7 @@ with the resized summer.
 Planted faults after the resize
 -------------------------------
 Cause: with the cascodes at 80 um, L = 1.3 um starves M3 rather than slowing it (half its current): the
-full-scale gain at slow falls to 0.22, the response rises 7.8 dB near 1 GHz and falls 3 dB below its
+full-scale gain at slow falls to 0.22, the response rises 7.9 dB near 1 GHz and falls 3 dB below its
 low-frequency value only near 6 GHz, so the bandwidth row no longer fails. R1 with width and length
 exchanged is now 66 ohm, close to 1/gm3, and the full-scale gain changes sign, so the characterisation
 stops before the model is formed.
