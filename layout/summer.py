@@ -5,14 +5,17 @@
 Every size comes from circuits/summer.spice and the files that it includes. Devices are the kit's
 PCells, evaluated through KLayout's Python; the placement and wiring below are drawn with gdstk.
 
-Each column is a stack of rows. A row is a line of devices with its source and drain tracks (Metal2)
-over the active area, or under it where the devices are short, its gate tracks above it, and a
-substrate or well tie at its foot. Each net of a column has one vertical Metal3 trunk that drops a via
-onto every track of that net. Nets shared between columns run on Metal4 at the height of their own
-tracks, and the two sides of each differential pair are kept apart to cut their coupling.
+The summing node is a pair of Metal4 lines across the middle of the block (the spine). Taps 0 to 2
+stand above it, and tap 3, the TIA's two mirrored halves round their bias, and tap 4 below it, each
+column drawn from the spine outward, so the quads and M5 and M3 lie next to the spine. A row is a line
+of devices with its source and drain tracks (Metal2) over the active area, or under it where the
+devices are short, its gate tracks above it, and a substrate or well tie at its foot. Each net of a
+column has one vertical Metal3 trunk, and the nets that leave a column run on Metal4 at the height of
+their own tracks. The MIM capacitors lie over the tails and over R2, away from the summing node.
 """
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -44,6 +47,7 @@ TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 NWELL = (31, 0)
 PSD = (14, 0)
+RESISTOR = (128, 0)     # rppd body marker, drawn by the PCell
 PIN = 2
 TEXT = 25
 
@@ -68,6 +72,13 @@ WELL_MARGIN = 0.40      # NWell beyond the PMOS PCells' own wells
 COLUMN_GAP = 2.00
 MIN_COLUMN = 12.0        # room for the trunks of a column of few devices
 PAIR_CLEARANCE = 2.40   # Metal4 lines of a differential pair, spaced to cut their coupling
+TRACK_END = 0.25        # Metal2 past the last via of a track
+METAL_SPACE = 0.21
+GRID = 0.005
+SPINE_Y = 1.20          # summing-node lines, sump above the block's centre line and sumn below it
+SPINE_GAP = 2.40        # centre line to the first row on either side
+CAP_STACK = 2.60        # MIM plate to the stacks that join it to its trunks
+CAP_CLEAR = 3.00        # outputs' last track to the compensation capacitor
 
 
 # netlists
@@ -312,58 +323,124 @@ def resistor(device: Device, flip: bool = False) -> Placed:
     return Placed("rppd", {"w": f"{device.w:.4g}u", "l": f"{device.l:.4g}u"}, ends=ends, parts=[(device.name, 1)])
 
 
-def interleave(groups: dict[str, list[Placed]], order: str) -> list[Placed]:
+def common_drain(first: Device, second: Device) -> Placed:
+    """Two devices on one drain in one PCell, their sources alternating between the drain stripes.
+
+    Each drain stripe takes one finger of each device, so no other drain lies beside it, and the PCell
+    starts and ends on the first device's source.
+    """
+    for device in (first, second):
+        check_bulk(device)
+    if (first.nets[0], first.l, first.finger, first.model, first.ng) != \
+            (second.nets[0], second.l, second.finger, second.model, second.ng):
+        raise SystemExit(f"{first.name} and {second.name} differ in drain, length, finger, kind or count")
+    owner = lambda index: first if index // 2 % 2 == 0 else second
+    stripes = [first.nets[0] if index % 2 else owner(index).nets[2] for index in range(2 * first.ng + 1)]
+    gates = [owner(finger + finger % 2).nets[1] for finger in range(2 * first.ng)]
+    return Placed(pcell_kind(first), mos_params(first, 2 * first.ng), stripes, gates,
+                  parts=[(first.name, first.ng), (second.name, second.ng)])
+
+
+def capacitor(device: Device) -> Placed:
+    """A MIM capacitor, top plate first."""
+    return Placed("cmim", {"w": f"{device.w:.4g}u", "l": f"{device.l:.4g}u"}, ends=(device.nets[0], device.nets[1]),
+                  parts=[(device.name, 1)])
+
+
+def rows_of(groups: dict[str, list[Placed]], *orders: str) -> list[list[Placed]]:
+    """Pieces dealt into rows, one letter of an order for each piece."""
     queues = {key: list(value) for key, value in groups.items()}
-    result = [queues[letter].pop(0) for letter in order]
+    rows = [[queues[letter].pop(0) for letter in order] for order in orders]
     left = [key for key, queue in queues.items() if queue]
     if left:
-        raise SystemExit(f"order {order!r} leaves pieces of {left} unplaced")
-    return result
+        raise SystemExit(f"orders {orders} leave pieces of {left} unplaced")
+    return rows
 
 
-def gilbert_column(devices: dict[str, Device], tap: int) -> list[tuple[str, list[Placed]]]:
+# floorplan
+
+@dataclass
+class Column:
+    """A stack of rows, drawn from the summing-node spine outward, above it (side 1) or mirrored below it."""
+    name: str
+    rows: list[tuple[str, list[Placed]]]
+    caps: list[Placed] = field(default_factory=list)    # MIM capacitors over the rows
+    side: int = 1
+    mirror: bool = False                                 # drawn mirrored left to right
+    x0: float = 0.0
+    width: float = 0.0
+    height: float = 0.0
+    starts: list[float] = field(default_factory=list)                   # local y of each row
+    local_trunks: dict[str, float] = field(default_factory=dict)        # net, local x
+    trunks: dict[str, float] = field(default_factory=dict)              # net, x
+    tracks: list[tuple[str, float]] = field(default_factory=list)       # net, y of the Metal2 tracks
+    segments: list[tuple[str, float, float, float]] = field(default_factory=list)   # net, y, x0, x1
+    landings: dict[str, list[float]] = field(default_factory=dict)      # net, y of capacitor stacks
+
+    def x(self, local: float) -> float:
+        return self.x0 + (self.width - local if self.mirror else local)
+
+    def y(self, local: float) -> float:
+        return self.side * (SPINE_GAP + local)
+
+
+def gilbert_column(devices: dict[str, Device], tap: int) -> Column:
     d = lambda name: devices[f"xtap{tap}.{name}"]
-    return [
-        ("nmos", common_source([d("xtailp"), d("xtailn")])),
+    tails = common_source([d("xtailp"), d("xtailn")], pieces=2)
+    lower = rows_of({"p": split(d("xlowp"), 5), "n": split(d("xlown"), 5)}, "pnpnp", "npnpn")
+    # The quad is drawn on its drains: quads 1 and 4 on sump beside quads 2 and 3 on sumn.
+    quads = [common_drain(d("xquad1"), d("xquad4")), common_drain(d("xquad2"), d("xquad3"))]
+    return Column(f"tap{tap}", [
+        ("nmos", quads),
+        ("nmos", lower[0]),
+        ("nmos", lower[1]),
         ("none", [resistor(d("xrdeg"))]),
-        ("nmos", interleave({"p": split(d("xlowp"), 5), "n": split(d("xlown"), 5)}, "pnnpnppnpn")),
-        ("nmos", interleave({"a": common_source([d("xquad1"), d("xquad2")], pieces=2),
-                             "b": common_source([d("xquad3"), d("xquad4")], pieces=2)}, "abba")),
-    ]
+        ("nmos", [tails[0]]),
+        ("nmos", [tails[1]]),
+    ], caps=[capacitor(d("xcdeg"))], side=1 if tap < 3 else -1)
 
 
-def tia_column(devices: dict[str, Device]) -> list[tuple[str, list[Placed]]]:
-    d = lambda name: devices[f"xtia.{name}"]
-    m3 = common_source([d("xm3p"), d("xm3n")], pieces=2)
-    # The output rows sit together below R1, and the summing-node rows together above it.
-    return [
-        ("nmos", split(d("xcasn"), 1) + split(d("xotat"), 1) + common_source([d("xotasum"), d("xotaref")])),
-        ("nmos", common_source([d("xm4p"), d("xm4n")]) + split(d("xbiasn"), 1) + split(d("xrefn"), 1)),
-        ("pmos", interleave({"p": split(d("xm3cp"), 2), "n": split(d("xm3cn"), 2)}, "pnnp")),
-        ("none", [resistor(d("xr1p"), flip=True), resistor(d("xr1n"), flip=True)]),
+def tia_column(devices: dict[str, Device], side: str) -> Column:
+    d = lambda name: devices[f"xtia.{name}{side}"]
+    m3 = split(d("xm3"), 2)
+    return Column(f"tia_{side}", [
+        ("pmos", split(d("xm5"), 1)),
         ("pmos", [m3[0]]),
         ("pmos", [m3[1]]),
-        ("pmos", common_source([d("xm5p"), d("xm5n")])),
+        ("none", [resistor(d("xr1"))]),
+        ("pmos", split(d("xm3c"), 1)),
+        ("nmos", split(d("xm4"), 1)),
+        ("none", [resistor(d("xr2"))]),
+    ], side=-1, mirror=side == "n")
+
+
+def bias_column(devices: dict[str, Device]) -> Column:
+    d = lambda name: devices[f"xtia.{name}"]
+    return Column("bias", [
+        ("none", [resistor(d("xr3p")), resistor(d("xr3n"))]),
+        ("nmos", split(d("xcasn"), 1) + split(d("xotat"), 1) + common_source([d("xotasum"), d("xotaref")])
+         + split(d("xbiasn"), 1) + split(d("xrefn"), 1)),
         ("pmos", split(d("xrefp"), 1) + split(d("xcasp"), 1) + common_source([d("xotadiode"), d("xotamir")])),
-    ]
+    ], side=-1)
 
 
-def resistor_column(devices: dict[str, Device]) -> list[tuple[str, list[Placed]]]:
-    d = lambda name: resistor(devices[f"xtia.{name}"])
-    return [
-        ("none", [d("xr2p"), d("xr2n")]),
-        ("none", [d("xr3p"), d("xr3n")]),
-    ]
+def compensation_column(devices: dict[str, Device]) -> Column:
+    return Column("compensation", [], caps=[capacitor(devices["xtia.xccomp"])], side=-1)
 
 
-def check_drawn(devices: dict[str, Device], columns: list) -> None:
+def floorplan(devices: dict[str, Device]) -> list[Column]:
+    """Taps 0 to 2 above the spine; tap 3, the TIA's two halves round its bias and tap 4 below it."""
+    return ([gilbert_column(devices, tap) for tap in range(5)]
+            + [tia_column(devices, "p"), bias_column(devices), tia_column(devices, "n"), compensation_column(devices)])
+
+
+def check_drawn(devices: dict[str, Device], columns: list[Column]) -> None:
     """Every device of the netlists is drawn once, with all of its fingers."""
     drawn = {}
-    for rows in columns:
-        for _, placed_row in rows:
-            for placed in placed_row:
-                for name, fingers in placed.parts:
-                    drawn[name] = drawn.get(name, 0) + fingers
+    for column in columns:
+        for placed in [placed for _, row in column.rows for placed in row] + column.caps:
+            for name, fingers in placed.parts:
+                drawn[name] = drawn.get(name, 0) + fingers
     for name, device in devices.items():
         expected = 1 if device.model in ("rppd", "cap_cmim") else device.ng
         if drawn.get(name, 0) != expected:
@@ -375,25 +452,46 @@ def check_drawn(devices: dict[str, Device], columns: list) -> None:
 
 # drawing
 
+def snap(value: float) -> float:
+    return round(value / GRID) * GRID
+
+
 class Drawing:
     def __init__(self, library: gdstk.Library, variants: dict[str, Variant]):
         self.library = library
         self.variants = variants
         self.cells = {cell.name: cell for cell in library.cells}
         self.top = gdstk.Cell("summer")
+        self.frame: Column | None = None      # column whose local coordinates are being drawn
+        self.shapes: list[tuple[tuple, str, tuple]] = []    # layer, net, box of the routing checked for shorts
 
-    def box(self, layer, x0, y0, x1, y1) -> None:
-        self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                                     layer=layer[0], datatype=layer[1]))
+    def at(self, x: float, y: float) -> tuple[float, float]:
+        if self.frame is None:
+            return x, y
+        return self.frame.x(x), self.frame.y(y)
 
-    def square(self, layer, x, y, size) -> None:
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    def box(self, layer, x0, y0, x1, y1, net: str = "") -> None:
+        (a, b), (c, d) = self.at(x0, y0), self.at(x1, y1)
+        corners = (snap(min(a, c)), snap(min(b, d)), snap(max(a, c)), snap(max(b, d)))
+        self.top.add(gdstk.rectangle(corners[:2], corners[2:], layer=layer[0], datatype=layer[1]))
+        if net:
+            self.shapes.append((layer, net, corners))
+
+    def square(self, layer, x, y, size, net: str = "") -> None:
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
 
     def place(self, name: str, x: float, y: float) -> None:
-        self.top.add(gdstk.Reference(self.cells[name], (x, y)))
+        flip_x = self.frame is not None and self.frame.mirror
+        flip_y = self.frame is not None and self.frame.side < 0
+        origin = tuple(snap(v) for v in self.at(x, y))
+        self.top.add(gdstk.Reference(self.cells[name], origin, rotation=math.pi if flip_x else 0,
+                                     x_reflection=flip_x != flip_y))
 
     def track(self, net: str, y: float, x0: float, x1: float) -> None:
         self.box(METAL2, x0, y - TRACK / 2, x1, y + TRACK / 2)
+        if self.frame is not None:
+            left, right = sorted((self.frame.x(x0), self.frame.x(x1)))
+            self.frame.segments.append((net, self.frame.y(y), left, right))
 
     def via1(self, x: float, y: float) -> None:
         self.box(METAL1, x - PATCH_X / 2, y - PATCH_Y / 2, x + PATCH_X / 2, y + PATCH_Y / 2)
@@ -401,17 +499,12 @@ class Drawing:
 
     def label(self, net: str, layer, x: float, y: float, size: float = TRACK) -> None:
         self.box((layer[0], PIN), x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        self.top.add(gdstk.Label(net, (x, y), layer=layer[0], texttype=TEXT))
+        self.top.add(gdstk.Label(net, (snap(x), snap(y)), layer=layer[0], texttype=TEXT))
 
-
-@dataclass
-class Column:
-    x0: float
-    width: float = 0.0
-    height: float = 0.0
-    nets: list[str] = field(default_factory=list)
-    tracks: list[tuple[str, float]] = field(default_factory=list)   # net, y of the Metal2 tracks
-    trunks: dict[str, float] = field(default_factory=dict)           # net, x
+    def stack(self, x: float, y: float, net: str) -> None:
+        """Vias from Metal3 up to Metal5 at one point, each metal 0.6 um square."""
+        for layer in (METAL3, VIA3, METAL4, VIA4, METAL5):
+            self.square(layer, x, y, VIA if layer in (VIA3, VIA4) else 0.6, net if layer in (METAL3, METAL4) else "")
 
 
 def pairs(nets: list[str]) -> list[tuple[str, str]]:
@@ -443,59 +536,117 @@ def tie_cell(tie: str, width: float) -> tuple[str, str, dict]:
     return f"{kind}_{width:.2f}".replace(".", "p"), kind, {"w": f"{width:.3f}u", "l": f"{height:.2f}u"}
 
 
-def lay_tracks(drawing: Drawing, nets: list[str], y: float, x0: float, x1: float) -> tuple[dict[str, float], float]:
-    """Metal2 tracks from height y up, one pitch apart, an empty name leaving its slot free.
-    Returns each net's track height and the height above the last slot."""
+def row_nets(tie: str, row: list[Placed]) -> tuple[str, list[str], list[str]]:
+    """The tie's net, and the source and drain (lower) and gate (upper) tracks of a row, in track order."""
+    tie_net = {"nmos": "vss", "pmos": "vdd"}.get(tie, "")
+    lower, upper = [], []
+    for placed in row:
+        for net in (placed.stripes if placed.kind != "rppd" else [placed.ends[0]]):
+            if net not in lower and net != tie_net:
+                lower.append(net)
+        for net in (placed.gates if placed.kind != "rppd" else [placed.ends[1]]):
+            if net not in upper:
+                upper.append(net)
+    return tie_net, apart(lower), apart(upper)
+
+
+def trunk_nets(column: Column, shared: set[str]) -> list[str]:
+    """The nets of a column that need a Metal3 trunk: two tracks or more, or a way out of the column."""
+    count: dict[str, int] = {}
+    for tie, row in column.rows:
+        tie_net, lower, upper = row_nets(tie, row)
+        for net in [tie_net] + lower + upper:
+            if net:
+                count[net] = count.get(net, 0) + 1
+    leaving = shared | {end for cap in column.caps for end in cap.ends}
+    return [net for net in apart(list(count)) if net and (count[net] > 1 or net in leaving)]
+
+
+def trunk_steps(nets: list[str]) -> list[float]:
+    """Trunk to trunk, with two pitches beside either side of a differential pair."""
+    paired = {net for pair in pairs(nets) for net in pair}
+    return [TRUNK_PITCH * (2 if net in paired or previous in paired else 1) for previous, net in zip(nets, nets[1:])]
+
+
+def plan_trunks(column: Column, shared: set[str]) -> None:
+    """Local x of every trunk, the band centred in the column."""
+    nets = trunk_nets(column, shared)
+    steps = trunk_steps(nets)
+    if sum(steps) + 4 * TRUNK_PITCH > column.width:
+        raise SystemExit(f"{column.name}: {len(nets)} trunks do not fit in {column.width:.1f} um")
+    offset = (column.width - sum(steps)) / 2
+    column.local_trunks = {net: snap(offset + sum(steps[:index])) for index, net in enumerate(nets)}
+
+
+def lay_tracks(drawing: Drawing, nets: list[str], y: float, spans: dict[str, list[float]],
+               trunks: dict[str, float]) -> tuple[dict[str, float], float]:
+    """Metal2 tracks from height y up, one pitch apart, an empty name leaving its slot free. Each track runs
+    over its own net's stripes and on to the net's trunk. Returns each net's track height and the height
+    above the last slot."""
     heights = {}
     for net in nets:
         if net:
             heights[net] = y + TRACK / 2
-            drawing.track(net, heights[net], x0, x1)
+            xs = spans[net] + ([trunks[net]] if net in trunks else [])
+            drawing.track(net, heights[net], min(xs) - TRACK_END, max(xs) + TRACK_END)
         y += TRACK_PITCH
     return heights, y
 
 
-def draw_row(drawing: Drawing, column: Column, tie: str, row: list[Placed], width: float, y: float) -> float:
+def draw_row(drawing: Drawing, column: Column, tie: str, row: list[Placed], y: float) -> float:
     """Draws one row from height y across the column; returns the row's top."""
     variants = drawing.variants
-    x0, x1 = column.x0, column.x0 + width
+    width = column.width
+    tie_net, lower, upper = row_nets(tie, row)
+    column.starts.append(y)
+
+    # stripes, gate heads and resistor ends, left to right
+    first_x = snap((width - row_width(row, variants)) / 2)
+    origins, x = [], first_x
+    spans: dict[str, list[float]] = {}
+    for placed in row:
+        variant = variants[placed.variant]
+        origins.append(x)
+        if placed.kind == "rppd":
+            centre = x + (variant.pads[0][0] + variant.pads[0][2]) / 2
+            for net in placed.ends:
+                spans.setdefault(net, []).append(centre)
+            x += variant.width + RESISTOR_GAP
+            continue
+        for net, stripe in zip(placed.stripes, variant.stripes):
+            spans.setdefault(net, []).append(x + stripe)
+        for net, (left, right) in zip(placed.gates, variant.gates):
+            spans.setdefault(net, []).append(x + (left + right) / 2)
+        x += variant.width + DEVICE_GAP
+    last_x = x - DEVICE_GAP
 
     # tie under the tracks
-    tracks: list[tuple[str, float]] = []
-    if tie in ("nmos", "pmos"):
+    tie_y = {}
+    if tie_net:
         height = PTAP if tie == "nmos" else NTAP
-        tie_net = "vss" if tie == "nmos" else "vdd"
-        drawing.place(tie_cell(tie, width)[0], x0, y)
-        centre = y + height / 2
-        drawing.track(tie_net, centre, x0, x1)
-        tracks.append((tie_net, centre))
-        for index in range(int((width - 0.6) / 2.0) + 1):
-            drawing.square(VIA1, x0 + 0.4 + 2.0 * index, centre, VIA)
+        drawing.place(tie_cell(tie, width)[0], 0, y)
+        tie_y[tie_net] = y + height / 2
+        drawing.track(tie_net, tie_y[tie_net], 0, width)
+        for index in range(int((width - 0.8) / 2.0) + 1):
+            drawing.square(VIA1, 0.4 + 2.0 * index, tie_y[tie_net], VIA)
         y += height + ROW_GAP
 
     # source and drain tracks
-    lower = []
-    tie_track = {tracks[0][0]: tracks[0][1]} if tracks else {}
-    for placed in row:
-        for net in (placed.stripes if placed.kind != "rppd" else [placed.ends[0]]):
-            if net not in lower and net not in tie_track:
-                lower.append(net)
-    lower_y = dict(tie_track)
     # Where every device is tall enough, the tracks run over the active area and no stripe leaves it.
     heights = [variants[placed.variant].height for placed in row if placed.kind != "rppd"]
-    over = len(heights) == len(row) and min(heights) >= len(apart(lower)) * TRACK_PITCH + 0.8
-    base = y + 0.40 if over else None
-    y = base + 0.40 if over else y
-    placed_y, y = lay_tracks(drawing, apart(lower), y, x0, x1)
-    lower_y |= placed_y
-    tracks += placed_y.items()
-    base = base if over else y + 0.40
+    over = len(heights) == len(row) and min(heights) >= len(lower) * TRACK_PITCH + 0.8
+    if over:
+        base = y + 0.40
+        lower_y, _ = lay_tracks(drawing, lower, base + 0.40, spans, column.local_trunks)
+    else:
+        lower_y, y = lay_tracks(drawing, lower, y, spans, column.local_trunks)
+        base = y + 0.40
+    lower_y |= tie_y
 
     # devices
-    first_x = x = x0 + (width - row_width(row, variants)) / 2
     tops = []
     heads = []      # (x, y from, net) of Metal1 lines that go up to a gate track
-    for placed in row:
+    for placed, x in zip(row, origins):
         variant = variants[placed.variant]
         if placed.kind == "rppd":
             bottom_pad, top_pad = variant.pads
@@ -508,14 +659,13 @@ def draw_row(drawing: Drawing, column: Column, tie: str, row: list[Placed], widt
             drawing.via1(centre, lower_y[placed.ends[0]])
             heads.append((centre, origin_y + top_pad[3] - 0.05, placed.ends[1]))
             tops.append(origin_y + top_pad[3])
-            x += variant.width + RESISTOR_GAP
             continue
         drawing.place(variant.cell, x, base)
         for net, stripe in zip(placed.stripes, variant.stripes):
             # a stripe on the tie's net reaches the tie's own Metal1, which has its vias already
-            if net in tie_track or not over:
+            if net in tie_y or not over:
                 drawing.box(METAL1, x + stripe - STRIPE / 2, lower_y[net] - PATCH_Y / 2, x + stripe + STRIPE / 2, base)
-            if net not in tie_track:
+            if net not in tie_y:
                 drawing.via1(x + stripe, lower_y[net])
         top = base + variant.height
         for net, (left, right) in zip(placed.gates, variant.gates):
@@ -526,154 +676,244 @@ def draw_row(drawing: Drawing, column: Column, tie: str, row: list[Placed], widt
             drawing.square(CONT, centre, top + HEAD_GAP + HEAD / 2, 0.16)
             heads.append((centre, top + HEAD_GAP + 0.02, net))
         tops.append(top + HEAD_GAP + HEAD)
-        x += variant.width + DEVICE_GAP
 
     # gate tracks, and the resistors' upper ends
-    upper_y, y = lay_tracks(drawing, apart(list(dict.fromkeys(net for _, _, net in heads))), max(tops) + 0.50, x0, x1)
-    tracks += upper_y.items()
+    upper_y, y = lay_tracks(drawing, upper, max(tops) + 0.50, spans, column.local_trunks)
     for centre, start, net in heads:
         drawing.box(METAL1, centre - GATE_LINE / 2, start, centre + GATE_LINE / 2, upper_y[net] + PATCH_Y / 2)
         drawing.via1(centre, upper_y[net])
 
     if tie == "pmos":
         # one pSD over the row, as the PCells' own pSD would leave gaps under 0.31 um (pSD.b)
-        drawing.box(PSD, first_x - 0.18, base - 0.30,
-                    x - DEVICE_GAP + 0.18, max(tops) - HEAD_GAP - HEAD + 0.30)
-        drawing.box(NWELL, x0 - WELL_MARGIN, tracks[0][1] - NTAP / 2 - WELL_MARGIN,
-                    x1 + WELL_MARGIN, max(tops) + WELL_MARGIN)
-    column.tracks += tracks
-    for net, _ in tracks:
-        if net not in column.nets:
-            column.nets.append(net)
+        drawing.box(PSD, first_x - 0.18, base - 0.30, last_x + 0.18, max(tops) - HEAD_GAP - HEAD + 0.30)
+        drawing.box(NWELL, -WELL_MARGIN, tie_y["vdd"] - NTAP / 2 - WELL_MARGIN, width + WELL_MARGIN,
+                    max(tops) + WELL_MARGIN)
+    for net, local_y in list(tie_y.items()) + list(lower_y.items() - tie_y.items()) + list(upper_y.items()):
+        column.tracks.append((net, column.y(local_y)))
     return y + ROW_GAP
+
+
+def draw_tap_capacitor(drawing: Drawing, column: Column, cap: Placed, variant: Variant) -> list[tuple[float, float, float]]:
+    """The tap's MIM capacitor over its tails, each plate joined to its net's trunk by a stack on the spine
+    side of the capacitor. Returns the Metal4 of the stacks as (y, x0, x1)."""
+    top_net, bottom_net = cap.ends
+    top_x, bottom_x = column.local_trunks[top_net], column.local_trunks[bottom_net]
+    cap_x = snap((column.width - variant.width) / 2)
+    cap_y = column.starts[4] + CAP_STACK + 0.6
+    if cap_y + variant.height + 0.6 > column.height:
+        raise SystemExit(f"{column.name}: the capacitor does not fit over the tails")
+    if not (cap_x + 1.0 <= bottom_x <= cap_x + variant.width - 1.0 and
+            cap_x + 1.5 <= top_x <= cap_x + variant.width - 1.5 and abs(top_x - bottom_x) >= 2.4):
+        raise SystemExit(f"{column.name}: trunks at {top_x:.2f} and {bottom_x:.2f} do not reach the capacitor plates")
+    stack_y = cap_y - CAP_STACK
+    drawing.place(cap.variant, cap_x, cap_y)
+
+    # bottom plate down to its stack
+    drawing.stack(bottom_x, stack_y, bottom_net)
+    drawing.box(METAL5, bottom_x - 0.6, stack_y - 0.3, bottom_x + 0.6, cap_y)
+
+    # top plate out on TopMetal1, down through TopVia1 to a Metal5 pad
+    drawing.stack(top_x, stack_y, top_net)
+    drawing.box(TOPMETAL1, top_x - 1.0, stack_y - 1.0, top_x + 1.0, cap_y + 2.0)
+    drawing.box(METAL5, top_x - 1.0, stack_y - 1.0, top_x + 1.0, stack_y + 1.0)
+    drawing.square(TOPVIA1, top_x, stack_y, 0.42)
+
+    for net in cap.ends:
+        column.landings.setdefault(net, []).append(column.y(stack_y))
+    return [(column.y(stack_y), column.x(x) - 0.3, column.x(x) + 0.3) for x in (top_x, bottom_x)]
+
+
+def channel_slot(wanted: float, span: tuple[float, float], clearance: float, taken: list, side: int) -> float:
+    """The Metal4 height nearest the one wanted that keeps clear of the lines already drawn and of the spine."""
+    for step in range(600):
+        y = snap(round((wanted + (step // 2 + 1) * TRACK_PITCH / 2 * (1 if step % 2 else -1)) / 0.05) * 0.05)
+        if y * side < SPINE_Y + TRACK_PITCH:
+            continue
+        if all(abs(y - other) >= max(clearance, reach) or span[1] < low or span[0] > high
+               for other, low, high, reach in taken):
+            return y
+    raise SystemExit(f"no channel slot near {wanted:.2f}")
 
 
 def build(output: Path) -> None:
     cells = summer_cells()
     devices = summer_devices(cells)
-    columns = [gilbert_column(devices, tap) for tap in range(5)] + [tia_column(devices), resistor_column(devices)]
-    capacitor = devices["xtia.xccomp"]
-    check_drawn({name: device for name, device in devices.items() if device.model != "cap_cmim"}, columns)
+    columns = floorplan(devices)
+    check_drawn(devices, columns)
+    by_name = {column.name: column for column in columns}
+    compensation = by_name["compensation"]
+    drawn = [column for column in columns if column.rows]
+    ports = cells["summer"].ports
+    owners: dict[str, set[str]] = {}
+    for column in drawn:
+        for tie, row in column.rows:
+            tie_net, lower, upper = row_nets(tie, row)
+            for net in [tie_net] + lower + upper:
+                owners.setdefault(net, set()).add(column.name)
+    shared = {net for net, names in owners.items() if len(names) > 1} | {"vdd", "vss", "ibias"}
 
     # every PCell variant; the ties follow once the column widths are known
     requests = {}
-    for rows in columns:
-        for _, row in rows:
-            for placed in row:
-                requests[placed.variant] = (placed.kind, placed.params)
-    requests["cmim_ccomp"] = ("cmim", {"w": f"{capacitor.w:.4g}u", "l": f"{capacitor.l:.4g}u"})
-
+    for column in columns:
+        for placed in [placed for _, row in column.rows for placed in row] + column.caps:
+            requests[placed.variant] = (placed.kind, placed.params)
     with tempfile.TemporaryDirectory() as folder:
         library, variants = evaluate_pcells(requests, Path(folder))
-        sizes = []
-        for rows in columns:
-            width = max(max(row_width(row, variants) for _, row in rows) + 1.0, MIN_COLUMN)
-            sizes.append(width)
         ties = {}
-        for rows, width in zip(columns, sizes):
-            for tie, _ in rows:
+        for column in drawn:
+            column.width = snap(max(max(row_width(row, variants) for _, row in column.rows) + 1.0, MIN_COLUMN,
+                                    sum(trunk_steps(trunk_nets(column, shared))) + 4 * TRUNK_PITCH))
+            for tie, _ in column.rows:
                 if tie in ("nmos", "pmos"):
-                    name, kind, params = tie_cell(tie, width)
+                    name, kind, params = tie_cell(tie, column.width)
                     ties[name] = (kind, params)
         tie_library, _ = evaluate_pcells(ties, Path(folder))
     for cell in tie_library.cells:
         library.add(cell)
     drawing = Drawing(library, variants)
 
-    # columns of rows
-    placed_columns = []
-    x = 0.0
-    for rows, width in zip(columns, sizes):
-        column = Column(x)
-        y = 0.0
-        for tie, row in rows:
-            y = draw_row(drawing, column, tie, row, width, y)
-        column.width, column.height = width, y
-        placed_columns.append(column)
-        x += width + COLUMN_GAP
-
-    # capacitor column: bottom plate to vdd, top plate to vbp
-    if capacitor.nets[:2] != ["xtia.vbp", "vdd"]:
-        raise SystemExit(f"{capacitor.name}: plates on {capacitor.nets[:2]}, drawn for top vbp and bottom vdd")
-    cap = variants["cmim_ccomp"]
-    cap_column = Column(x)
-    cap_x = x + 2.6
-    drawing.place("cmim_ccomp", cap_x, 0.6)
-    vdd_x, vdd_y = x + 1.2, 2.6
-    drawing.box(METAL5, vdd_x - 0.6, vdd_y - 0.6, cap_x, vdd_y + 0.6)
-    stack(drawing, vdd_x, vdd_y, METAL3, METAL5)
-    vbp_x, vbp_y = cap_x + cap.width + 2.6, 3.0
-    drawing.box(TOPMETAL1, cap_x + cap.width - 2.0, vbp_y - 1.0, vbp_x + 1.0, vbp_y + 1.0)
-    drawing.box(METAL5, vbp_x - 1.0, vbp_y - 1.0, vbp_x + 1.0, vbp_y + 1.0)
-    drawing.square(TOPVIA1, vbp_x, vbp_y, 0.42)
-    stack(drawing, vbp_x, vbp_y, METAL3, METAL5)
-    cap_column.nets = ["vdd", "xtia.vbp"]
-    cap_column.trunks = {"vdd": vdd_x, "xtia.vbp": vbp_x}
-    cap_column.width, cap_column.height = vbp_x + 1.0 - x, cap.height + 1.2
-    landing = {"vdd": vdd_y, "xtia.vbp": vbp_y}
-    stacks = [(vdd_x, vdd_y), (vbp_x, vbp_y)]
-
     # trunks of every column
-    ports = cells["summer"].ports
-    everywhere = placed_columns + [cap_column]
-    for column in placed_columns:
-        if (len(column.nets) + 4) * TRUNK_PITCH + 0.6 > column.width:
-            raise SystemExit(f"column at x={column.x0}: {len(column.nets)} trunks do not fit in {column.width:.1f} um")
-        nets = [net for net in apart(column.nets) if net]
-        paired = {net for pair in pairs(nets) for net in pair}
-        steps = [TRUNK_PITCH * (2 if net in paired or previous in paired else 1)
-                 for previous, net in zip(nets, nets[1:])]
-        offset = (column.width - sum(steps)) / 2
-        column.trunks = {net: column.x0 + offset + sum(steps[:index]) for index, net in enumerate(nets)}
-    shared = [net for net in dict.fromkeys(net for column in everywhere for net in column.nets)
-              if sum(net in column.nets for column in everywhere) > 1 or net in ("outp", "outn", "vdd", "vss", "ibias")]
+    for column in drawn:
+        plan_trunks(column, shared)
 
-    # Metal4 channel: each shared net runs at the height of its own tracks, on a free slot
-    channel = {}
-    taken: list[tuple[float, float, float]] = [(stack_y, x - 1.0, x + 1.0) for x, stack_y in stacks]
-    paired = {net for pair in pairs(shared) for net in pair}
-    for net in sorted(shared, key=lambda net: net not in paired):
-        xs = [column.trunks[net] for column in everywhere if net in column.trunks]
-        span = (min(xs) - 0.6, max(xs) + 0.6)
-        heights = sorted(y for column in everywhere for track_net, y in column.tracks if track_net == net)
-        wanted = heights[len(heights) // 2] if heights else landing[net]
-        clearance = PAIR_CLEARANCE if net in paired else TRACK_PITCH
-        for step in range(400):
-            y = round((wanted + (step // 2 + 1) * TRACK_PITCH / 2 * (1 if step % 2 else -1)) / 0.05) * 0.05
-            if all(abs(y - other) >= clearance or span[1] < low or span[0] > high
-                   for other, low, high in taken):
-                break
-        else:
-            raise SystemExit(f"no channel slot for {net}")
-        channel[net] = y
-        taken.append((y, span[0] - 0.3, span[1] + 0.3))
-        drawing.box(METAL4, span[0], y - TRACK / 2, span[1], y + TRACK / 2)
-    for column in everywhere:
+    # columns side by side, the lower row shifted until no trunk of the other side crosses the spine on
+    # the same track as one of its own
+    upper = [by_name[f"tap{tap}"] for tap in range(3)]
+    lower = [by_name[name] for name in ("tap3", "tia_p", "bias", "tia_n", "tap4")]
+    widths = {side: sum(column.width for column in group) + COLUMN_GAP * (len(group) - 1)
+              for side, group in ((1, upper), (-1, lower))}
+    x = (max(widths.values()) - widths[1]) / 2
+    for column in upper:
+        column.x0, x = snap(x), x + column.width + COLUMN_GAP
+
+    def crossing(shift: float) -> list[float]:
+        ups = [column.x0 + column.local_trunks["sumn"] for column in upper]
+        downs = []
+        x = (max(widths.values()) - widths[-1]) / 2 + shift
+        for column in lower:
+            if "sump" in column.local_trunks:
+                local = column.local_trunks["sump"]
+                downs.append(x + (column.width - local if column.mirror else local))
+            x += column.width + COLUMN_GAP
+        return [a for a in ups for b in downs if abs(a - b) < TRUNK + 0.25]
+
+    shift = next((shift for shift in (0.0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0) if not crossing(shift)), None)
+    if shift is None:
+        raise SystemExit("every shift of the lower row crosses a summing-node trunk of the other side")
+    x = (max(widths.values()) - widths[-1]) / 2 + shift
+    for column in lower:
+        column.x0, x = snap(x), x + column.width + COLUMN_GAP
+    for column in drawn:
+        column.trunks = {net: snap(column.x(local)) for net, local in column.local_trunks.items()}
+
+    # rows and the tap capacitors
+    stack_pads = []
+    for column in drawn:
+        drawing.frame = column
+        y = 0.0
+        for tie, row in column.rows:
+            y = draw_row(drawing, column, tie, row, y)
+        column.height = y
+        for cap in column.caps:
+            stack_pads += draw_tap_capacitor(drawing, column, cap, variants[cap.variant])
+    drawing.frame = None
+
+    # compensation capacitor over the far end of the TIA, below R2
+    halves = [by_name["tia_p"], by_name["tia_n"]]
+    cap = compensation.caps[0]
+    variant = variants[cap.variant]
+    if cap.ends != ("xtia.vbp", "vdd"):
+        raise SystemExit(f"{cap.parts[0][0]}: plates on {cap.ends}, drawn for top vbp and bottom vdd")
+    left, right = halves[0].x0, halves[1].x0 + halves[1].width
+    cap_x = snap((left + right - variant.width) / 2)
+    near = max(abs(halves[0].y(halves[0].starts[-1])) + CAP_CLEAR, max(column.height for column in lower) + SPINE_GAP
+               - variant.height - 0.6)
+    cap_y = -snap(near + variant.height)
+    drawing.place(cap.variant, cap_x, cap_y)
+    vdd_x, vbp_x = snap(cap_x + 1.0), snap(cap_x + variant.width + 2.6)
+    pad_y = snap(cap_y + variant.height - 1.0)
+    drawing.box(TOPMETAL1, cap_x + variant.width - 2.0, pad_y - 1.0, vbp_x + 1.0, pad_y + 1.0)
+    drawing.box(METAL5, vbp_x - 1.0, pad_y - 1.0, vbp_x + 1.0, pad_y + 1.0)
+    drawing.square(TOPVIA1, vbp_x, pad_y, 0.42)
+    compensation.trunks = {"vdd": vdd_x, "xtia.vbp": vbp_x}
+    compensation.width = vbp_x + 1.0 - cap_x
+    compensation.height = variant.height
+    if vbp_x + 1.0 > right:
+        raise SystemExit("the compensation capacitor's vbp pad reaches past the TIA")
+
+    # Metal4 lines: the spine for the summing node, and one line on each side for every other net that
+    # leaves its column, at the height of its own tracks
+    lines: dict[tuple[int, str], float] = {}
+    spans: dict[tuple[int, str], tuple[float, float]] = {}
+    taken = [(y, low, high, 0.66) for y, low, high in stack_pads]
+    sum_xs = [column.trunks[net] for column in drawn for net in ("sump", "sumn") if net in column.trunks]
+    for net, y in (("sump", SPINE_Y), ("sumn", -SPINE_Y)):
+        lines[(1, net)] = lines[(-1, net)] = y
+        spans[(1, net)] = spans[(-1, net)] = (min(sum_xs) - 0.6, max(sum_xs) + 0.6)
+        drawing.box(METAL4, min(sum_xs) - 0.6, y - TRACK / 2, max(sum_xs) + 0.6, y + TRACK / 2, net)
+    both = {net for net in owners if net not in ("sump", "sumn")
+            and {column.side for column in drawn if net in column.trunks} == {1, -1}}
+    block_left = min(column.x0 for column in drawn)
+    straps = {net: snap(block_left - 1.5 - 1.5 * index) for index, net in enumerate(sorted(both))}
+    for side in (1, -1):
+        group = [column for column in drawn if column.side == side] + ([compensation] if side < 0 else [])
+        nets = list(dict.fromkeys(net for column in group for net in column.trunks if net not in ("sump", "sumn")))
+        paired = {net for pair in pairs(nets) for net in pair}
+        for net in sorted(nets, key=lambda net: net not in paired):
+            holders = [column for column in group if net in column.trunks]
+            if len(holders) < 2 and net not in both and net not in ("vdd", "vss", "ibias"):
+                continue
+            xs = [column.trunks[net] for column in holders] + ([straps[net]] if net in straps else [])
+            span = (min(xs) - 0.6, max(xs) + 0.6)
+            heights = sorted(y for column in holders for track_net, y in column.tracks if track_net == net)
+            y = channel_slot(heights[len(heights) // 2], span, PAIR_CLEARANCE if net in paired else TRACK_PITCH,
+                             taken, side)
+            lines[(side, net)], spans[(side, net)] = y, span
+            taken.append((y, span[0] - 0.3, span[1] + 0.3, 0.0))
+            drawing.box(METAL4, span[0], y - TRACK / 2, span[1], y + TRACK / 2, net)
+
+    # straps from side to side for the nets on both, and the compensation capacitor's plates up to their lines
+    for net, x in straps.items():
+        ys = (lines[(1, net)], lines[(-1, net)])
+        drawing.box(METAL5, x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
+        for y in ys:
+            drawing.square(VIA4, x, y, VIA)
+    for net, x in compensation.trunks.items():
+        y = lines[(-1, net)]
+        start = pad_y if net == "xtia.vbp" else cap_y + variant.height
+        if y < start:
+            raise SystemExit(f"the {net} line at {y:.2f} runs under the compensation capacitor")
+        drawing.box(METAL5, x - 0.3, start - 0.3, x + 0.3, y + 0.3)
+        drawing.square(VIA4, x, y, VIA)
+
+    # trunks
+    for column in drawn:
         for net, x in column.trunks.items():
             ys = [y for track_net, y in column.tracks if track_net == net]
-            ys += [landing[net]] if column is cap_column else []
-            ends = list(ys)
-            if net in channel:
-                ends.append(channel[net])
-            elif net in ports:
-                # a port of one column is labelled on its first track, inside the block
-                drawing.label(net, METAL2, column.x0 + 0.3, min(ys))
+            ends = ys + column.landings.get(net, [])
+            if (column.side, net) in lines:
+                ends.append(lines[(column.side, net)])
             if len(ends) < 2:
-                continue    # one track already joins the whole net
-            drawing.box(METAL3, x - TRUNK / 2, min(ends) - TRACK / 2, x + TRUNK / 2, max(ends) + TRACK / 2)
+                continue
+            drawing.box(METAL3, x - TRUNK / 2, min(ends) - TRACK / 2, x + TRUNK / 2, max(ends) + TRACK / 2, net)
             for y in ys:
-                if not (column is cap_column and y == landing[net]):
-                    drawing.square(VIA2, x, y, VIA)
-            if net in channel:
-                drawing.square(VIA3, x, channel[net], VIA)
-    for net in ports:
-        if net in channel:
-            xs = [column.trunks[net] for column in everywhere if net in column.trunks]
-            drawing.label(net, METAL4, min(xs) - 0.3, channel[net])
-    missing = [net for net in ports if net not in channel and not any(net in column.trunks for column in everywhere)]
-    if missing:
-        raise SystemExit(f"ports with no wire: {missing}")
+                drawing.square(VIA2, x, y, VIA)
+            if (column.side, net) in lines:
+                drawing.square(VIA3, x, lines[(column.side, net)], VIA)
 
+    # ports: on a Metal4 line where the net has one, else on the first track of its column
+    for net in ports:
+        line = next(((side, net) for side in (1, -1) if (side, net) in lines), None)
+        if line:
+            drawing.label(net, METAL4, spans[line][0] + 0.3, lines[line])
+            continue
+        segments = [segment for column in drawn for segment in column.segments if segment[0] == net]
+        if not segments:
+            raise SystemExit(f"port {net} has no wire")
+        _, y, x0, _ = min(segments, key=lambda segment: (segment[1], segment[2]))
+        drawing.label(net, METAL2, x0 + 0.3, y)
+
+    check_shorts(drawing.shapes)
     library.add(drawing.top)
     output.parent.mkdir(parents=True, exist_ok=True)
     drawing.library.write_gds(str(output))
@@ -681,11 +921,20 @@ def build(output: Path) -> None:
     print(f"{output}: {maximum[0] - minimum[0]:.1f} x {maximum[1] - minimum[1]:.1f} um")
 
 
-def stack(drawing: Drawing, x: float, y: float, low, high) -> None:
-    """Vias from Metal3 up to Metal5 at one point, each metal 0.6 um square."""
-    order = [METAL3, VIA3, METAL4, VIA4, METAL5]
-    for layer in order[order.index(low):order.index(high) + 1]:
-        drawing.square(layer, x, y, VIA if layer in (VIA3, VIA4) else 0.6)
+def check_shorts(shapes: list[tuple[tuple, str, tuple]]) -> None:
+    """Trunks, lines and stacks of different nets on one metal must keep their spacing."""
+    by_layer: dict[tuple, list] = {}
+    for layer, net, box in shapes:
+        by_layer.setdefault(layer, []).append((net, box))
+    for layer, boxes in by_layer.items():
+        boxes.sort(key=lambda item: item[1][0])
+        for index, (net, (x0, y0, x1, y1)) in enumerate(boxes):
+            for other, (u0, v0, u1, v1) in boxes[index + 1:]:
+                if u0 >= x1 + METAL_SPACE:
+                    break
+                if other != net and v0 < y1 + METAL_SPACE and y0 < v1 + METAL_SPACE:
+                    raise SystemExit(f"layer {layer}: {net} at ({x0:.2f}, {y0:.2f}) comes within "
+                                     f"{METAL_SPACE} um of {other} at ({u0:.2f}, {v0:.2f})")
 
 
 def plot(gds: Path, png: Path) -> None:
@@ -698,8 +947,8 @@ def plot(gds: Path, png: Path) -> None:
     top = next(cell for cell in gdstk.read_gds(str(gds)).top_level() if cell.name == "summer")
     layers = [(NWELL, "#f0e0a0"), (ACTIV, "#60b060"), (GATPOLY, "#d04040"), (METAL1, "#4060d0"),
               (METAL2, "#a050c0"), (METAL3, "#30a0a0"), (METAL4, "#d08030"), (METAL5, "#808080"),
-              (TOPMETAL1, "#505050")]
-    figure, axes = plt.subplots(figsize=(7.5, 3.6), dpi=120)
+              (TOPMETAL1, "#505050"), (RESISTOR, "#c04080")]
+    figure, axes = plt.subplots(figsize=(5.4, 7.2), dpi=100)
     for (layer, datatype), colour in layers:
         polygons = top.get_polygons(layer=layer, datatype=datatype)
         axes.add_collection(PolyCollection([polygon.points for polygon in polygons], facecolors=colour,
@@ -710,7 +959,7 @@ def plot(gds: Path, png: Path) -> None:
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("summer: taps 0 to 4, TIA, R2 and R3, compensation capacitor")
+    axes.set_title("summer: taps 0 to 2 above the spine,\ntap 3, TIA and tap 4 below it", fontsize=10)
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)

@@ -21,39 +21,78 @@ def devices():
     return layout.summer_devices()
 
 
-def floorplan(devices):
-    return [layout.gilbert_column(devices, tap) for tap in range(5)] + [layout.tia_column(devices),
-                                                                       layout.resistor_column(devices)]
-
-
 def test_netlist_sizes(devices):
     tail = devices["xtap2.xtailp"]
     assert (tail.model, tail.w, tail.l, tail.ng) == ("sg13_lv_nmos", 480, 0.26, 48)
     assert tail.nets == ["xtap2.sp", "ibias", "vss", "vss"]
     assert devices["xtia.xccomp"].nets[:2] == ["xtia.vbp", "vdd"]
+    cap = devices["xtap4.xcdeg"]
+    assert (cap.model, cap.w, cap.l, cap.nets) == ("cap_cmim", 18.5, 18.5, ["xtap4.sp", "xtap4.sn"])
 
 
-def test_every_finger_drawn(devices):
-    drawn = {name: device for name, device in devices.items() if device.model != "cap_cmim"}
-    layout.check_drawn(drawn, floorplan(devices))
+def test_every_device_drawn(devices):
+    layout.check_drawn(devices, layout.floorplan(devices))
+    assert sum(device.model == "cap_cmim" for device in devices.values()) == 6
 
 
-def test_missing_device_found(devices):
-    columns = floorplan(devices)
-    columns[0] = [row for row in columns[0] if not any(part[0].endswith("xrdeg") for placed in row[1]
-                                                        for part in placed.parts)]
-    drawn = {name: device for name, device in devices.items() if device.model != "cap_cmim"}
-    with pytest.raises(SystemExit, match="xrdeg"):
-        layout.check_drawn(drawn, columns)
+@pytest.mark.parametrize("name", ["xtap0.xrdeg", "xtap3.xcdeg", "xtia.xccomp"])
+def test_missing_device_found(devices, name):
+    columns = layout.floorplan(devices)
+    for column in columns:
+        column.rows = [(tie, [placed for placed in row if name not in dict(placed.parts)]) for tie, row in column.rows]
+        column.caps = [cap for cap in column.caps if name not in dict(cap.parts)]
+    with pytest.raises(SystemExit, match=name.replace(".", r"\.")):
+        layout.check_drawn(devices, columns)
+
+
+def test_missing_fingers_found(devices):
+    columns = layout.floorplan(devices)
+    tap = columns[1]
+    tap.rows[1] = (tap.rows[1][0], tap.rows[1][1][1:])
+    with pytest.raises(SystemExit, match=r"xtap1\.xlowp: 32 of 40"):
+        layout.check_drawn(devices, columns)
 
 
 def test_tails_interdigitated(devices):
-    (tails,) = layout.common_source([devices["xtap0.xtailp"], devices["xtap0.xtailn"]])
-    assert tails.stripes[0::2] == ["vss"] * 49
-    drains = tails.stripes[1::2]
-    assert drains[:4] == ["xtap0.sp", "xtap0.sn", "xtap0.sn", "xtap0.sp"]
-    assert drains.count("xtap0.sp") == drains.count("xtap0.sn") == 24
-    assert tails.params == {"w": "960u", "l": "0.26u", "ng": 96}
+    pieces = layout.common_source([devices["xtap0.xtailp"], devices["xtap0.xtailn"]], pieces=2)
+    assert len(pieces) == 2
+    for tails in pieces:
+        assert tails.stripes[0::2] == ["vss"] * 25
+        drains = tails.stripes[1::2]
+        assert drains[:4] == ["xtap0.sp", "xtap0.sn", "xtap0.sn", "xtap0.sp"]
+        assert drains.count("xtap0.sp") == drains.count("xtap0.sn") == 12
+        assert tails.params == {"w": "480u", "l": "0.26u", "ng": 48}
+
+
+def test_quads_on_their_drains(devices):
+    piece = layout.common_drain(devices["xtap0.xquad1"], devices["xtap0.xquad4"])
+    assert piece.stripes[1::2] == ["sump"] * 16
+    assert piece.stripes[0::2] == ["xtap0.ap", "xtap0.an"] * 8 + ["xtap0.ap"]
+    # quad 1 (gate w0p) on either side of each ap stripe, quad 4 (gate w0n) round each an stripe
+    assert piece.gates[:4] == ["w0p", "w0n", "w0n", "w0p"]
+    assert piece.gates.count("w0p") == piece.gates.count("w0n") == 16
+    assert piece.params == {"w": "256u", "l": "0.13u", "ng": 32}
+    assert piece.parts == [("xtap0.xquad1", 16), ("xtap0.xquad4", 16)]
+
+    swapped = layout.common_drain(devices["xtap0.xquad4"], devices["xtap0.xquad1"])
+    assert swapped.stripes[:3] == ["xtap0.an", "sump", "xtap0.ap"]
+    assert swapped.gates[:2] == ["w0n", "w0p"]
+
+
+def test_quads_on_different_drains_refused(devices):
+    with pytest.raises(SystemExit, match="differ"):
+        layout.common_drain(devices["xtap0.xquad1"], devices["xtap0.xquad2"])
+
+
+def test_short_between_nets_found():
+    trunk = (layout.METAL3, "sump", (0.0, 0.0, 0.3, 5.0))
+    layout.check_shorts([trunk, (layout.METAL3, "sumn", (0.51, 0.0, 0.81, 5.0))])
+    layout.check_shorts([trunk, (layout.METAL3, "sump", (0.2, 0.0, 0.5, 5.0))])
+    layout.check_shorts([trunk, (layout.METAL4, "sumn", (0.0, 0.0, 0.3, 5.0))])
+    for near in ((0.4, 0.0, 0.7, 5.0), (0.0, 5.1, 0.3, 6.0)):
+        for order in (1, -1):
+            with pytest.raises(SystemExit, match="within"):
+                layout.check_shorts([trunk, (layout.METAL3, "sumn", near)][::order])
 
 
 def test_odd_split_refused(devices):
