@@ -365,6 +365,7 @@ class Column:
     name: str
     rows: list[tuple[str, list[Placed]]]
     caps: list[Placed] = field(default_factory=list)    # MIM capacitors over the rows
+    swapped: set[int] = field(default_factory=set)       # rows whose track order is reversed
     side: int = 1
     mirror: bool = False                                 # drawn mirrored left to right
     x0: float = 0.0
@@ -397,7 +398,7 @@ def gilbert_column(devices: dict[str, Device], tap: int) -> Column:
         ("none", [resistor(d("xrdeg"))]),
         ("nmos", [tails[0]]),
         ("nmos", [tails[1]]),
-    ], caps=[capacitor(d("xcdeg"))], side=1 if tap < 3 else -1)
+    ], caps=[capacitor(d("xcdeg"))], swapped={2, 5}, side=1 if tap < 3 else -1)
 
 
 def tia_column(devices: dict[str, Device], side: str) -> Column:
@@ -536,8 +537,9 @@ def tie_cell(tie: str, width: float) -> tuple[str, str, dict]:
     return f"{kind}_{width:.2f}".replace(".", "p"), kind, {"w": f"{width:.3f}u", "l": f"{height:.2f}u"}
 
 
-def row_nets(tie: str, row: list[Placed]) -> tuple[str, list[str], list[str]]:
-    """The tie's net, and the source and drain (lower) and gate (upper) tracks of a row, in track order."""
+def row_nets(tie: str, row: list[Placed], swapped: bool = False) -> tuple[str, list[str], list[str]]:
+    """The tie's net, and the source and drain (lower) and gate (upper) tracks of a row, in track order.
+    Of two rows that carry the same pairs, one is swapped, so each side of a pair gets the outer slot once."""
     tie_net = {"nmos": "vss", "pmos": "vdd"}.get(tie, "")
     lower, upper = [], []
     for placed in row:
@@ -547,14 +549,15 @@ def row_nets(tie: str, row: list[Placed]) -> tuple[str, list[str], list[str]]:
         for net in (placed.gates if placed.kind != "rppd" else [placed.ends[1]]):
             if net not in upper:
                 upper.append(net)
-    return tie_net, apart(lower), apart(upper)
+    order = -1 if swapped else 1
+    return tie_net, apart(lower)[::order], apart(upper)[::order]
 
 
 def trunk_nets(column: Column, shared: set[str]) -> list[str]:
     """The nets of a column that need a Metal3 trunk: two tracks or more, or a way out of the column."""
     count: dict[str, int] = {}
-    for tie, row in column.rows:
-        tie_net, lower, upper = row_nets(tie, row)
+    for index, (tie, row) in enumerate(column.rows):
+        tie_net, lower, upper = row_nets(tie, row, index in column.swapped)
         for net in [tie_net] + lower + upper:
             if net:
                 count[net] = count.get(net, 0) + 1
@@ -597,7 +600,7 @@ def draw_row(drawing: Drawing, column: Column, tie: str, row: list[Placed], y: f
     """Draws one row from height y across the column; returns the row's top."""
     variants = drawing.variants
     width = column.width
-    tie_net, lower, upper = row_nets(tie, row)
+    tie_net, lower, upper = row_nets(tie, row, len(column.starts) in column.swapped)
     column.starts.append(y)
 
     # stripes, gate heads and resistor ends, left to right
