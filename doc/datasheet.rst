@@ -716,35 +716,80 @@ run at slow, schematic), below the 150 ps that the plan asks.
 Summing node, drawn
 ~~~~~~~~~~~~~~~~~~~
 
-The summing node (``summer``: five Gilbert taps, the TIA with its bias and common-mode loop, and the
-2 pF compensation capacitor) is the one block drawn. ``layout/summer.py`` draws it with gdstk from the
-kit's PCells, which it evaluates through KLayout's Python, and reads every W, L and finger count from
-``circuits/summer.spice`` and the files that it includes, so a resize redraws without hand edits.
-``make layout`` writes ``build/gds/summer.gds``; the GDS is never committed.
+The summing node (``summer``: five Gilbert taps with their 0.5 pF degeneration capacitors, the TIA with
+its bias and common-mode loop, and the 2 pF compensation capacitor) is the one block drawn.
+``layout/summer.py`` draws it with gdstk from the kit's PCells, which it evaluates through KLayout's
+Python, and reads every W, L and finger count from ``circuits/summer.spice`` and the files that it
+includes, so a resize redraws without hand edits. The script stops unless every device of the netlists,
+the MIM capacitors included, is drawn once with all of its fingers. ``make layout`` writes
+``build/gds/summer.gds`` in about 2 s; the GDS is never committed.
 
-Each tap is one column: the two tails interdigitated on their shared ground source (drains in ABBA
-order), the degeneration resistor, the lower pair as ten 4-finger units in the order p n n p n p p n p n,
-and the quad as four 8-finger pieces, two on each source, in the order a b b a. The TIA, R2 and R3, and
-the capacitor each take a column of their own. Every row has its source and drain tracks (Metal2) over
-the active area or under it and its gate tracks above it, with a substrate or well tie. Each net of a
-column has one Metal3 trunk, and the nets that several columns share (the summing node, the outputs,
-bias and supplies) run on Metal4 at the height of their own tracks. The two sides of every differential
-pair keep an empty track and two trunk pitches between them. The tap inputs and weights are labelled on
-their gate tracks inside the block, and the shared ports on their Metal4 lines.
+The summing node is a pair of Metal4 lines across the middle of the block, sump 1.2 um above its centre
+line and sumn 1.2 um below it. We call this pair the spine. Taps 0 to 2 stand above the spine, and tap 3,
+the TIA and tap 4 below it, drawn as mirror images, so every column starts at the spine with the devices
+that load the summing node. A tap column holds, from the spine outward:
+
+- the quad, drawn on its drains: quads 1 and 4 share one 32-finger device on sump, their sources
+  alternating between ap and an, and quads 2 and 3 a second one on sumn, so no sump drain lies beside a
+  sumn drain;
+- the lower pair as ten 4.4 um units in two rows (p n p n p, then n p n p n);
+- the degeneration resistor;
+- the tails as two 48-finger pieces interdigitated on their shared ground source (drains in ABBA order),
+  with the degeneration capacitor over them.
+
+The TIA is split into two halves, mirror images of each other on either side of a bias column. Each
+half holds, from the spine outward, M5, M3 as two 30-finger rows, R1, the M3 cascode, M4 and R2, so
+the output node is confined to the last four rows. The bias column holds R3 next to the spine, then the
+tail-bias, replica and error-amplifier devices. The compensation capacitor lies over the R2 rows.
+
+Every row has its source and drain tracks (Metal2) over the active area or under it, its gate tracks
+above it and a substrate or well tie at its foot. A track runs only over its own net's devices and on
+to its net's trunk. Each net of a column has one Metal3 trunk, and the nets that leave a column (ibias,
+the supplies and the TIA's internal bias nets) run on Metal4 at the height of their own tracks. ibias
+and vss cross from one side of the spine to the other on Metal5 straps at the block's left edge. Of two
+rows that carry the same pairs, the second takes its tracks in reverse order, so each side of a pair
+gets the outer slot once. The tap inputs and weights and the outputs are labelled on their tracks
+inside the block, and ibias, vdd and vss on their Metal4 lines.
 
 .. image:: plots/summer_layout.png
 
-``signoff run signoff/summer.toml`` in the CI run of commit 7ac7b9f (2026-12-20): no DRC violation in
-the kit's KLayout deck (density and antenna rules are not run), an LVS match of 70 devices and 25 ports,
-and 1595 fF of wiring capacitance extracted (capacitance only, no wire resistance). The
-block measures 260.3 by 111.7 um (29 082 um2). The planted layout fault (a missing via row on tap 3's
+The figure is ``make layout-plot``, the drawn layers of the flattened top cell.
+
+``signoff run signoff/summer.toml`` on commit a6015ce finds no DRC violation in
+the kit's KLayout deck (density and antenna rules are not run), an LVS match of 75 devices and 25
+ports, and 2380 fF of wiring capacitance extracted (capacitance only, no wire resistance). The block
+measures 129.5 by 192.5 um (24 929 um2). The planted layout fault (a missing via row on tap 3's
 summing-node trunk) is caught by LVS.
+
+The extracted wiring on the nets that set the bandwidth (``signoff extract signoff/summer.toml``, the
+sum of the coupling capacitors on each net):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring, fF
+     - Largest parts, fF
+   * - sump, sumn
+     - 217.5, 217.1
+     - 149 to the quad sources (ap, an), 38 to vdd, 11 to vss, 3.3 between the two sides
+   * - outp, outn
+     - 15.2, 15.0
+     - 9.3 to the cascode sources (m3p, m3n), 3.2 to vss
+   * - x0p, x0n (tap input)
+     - 19.8, 19.5
+     -
+
+Most of this is the PCells' own Metal1, which no floorplan changes. Each finger's drain stripe couples
+about 0.82 fF to its source stripe across the gate (Magic on a lone pair of 8 um fingers), so the 160
+quad fingers on each side of the summing node carry about 131 fF to their sources, M5 about 20 fF to
+vdd, and the cascode about 8 fF from each output to its source.
 
 The deck ``benches/sum_ac.sp`` drives the tap inputs through 100 ohm a side, sets the weights through
 five tap DACs (tap 1 at +24, the others 0), and loads the output with 16 fF of wire a side and the four
 slicers. Figures from ``signoff sim signoff/summer.toml sum_ac`` at each corner, with ``--schematic`` for
-the schematic column, on the circuits and layout of commit 7ac7b9f (the CI run gives the same extracted
-figures):
+the schematic column, on the circuits and layout of commit a6015ce (the whole run gives the same
+extracted figure at slow):
 
 .. list-table::
    :header-rows: 1
@@ -757,38 +802,37 @@ figures):
      - fast schematic
      - fast extracted
    * - bandwidth, GHz (at least 1.4 at slow, extracted)
-     - 1.841
-     - 1.685
-     - 1.600
-     - 1.454
-     - 2.060
-     - 1.903
+     - 1.935
+     - 1.803
+     - 1.753
+     - 1.614
+     - 2.073
+     - 1.962
    * - peaking, dB
-     - 0.70
-     - 0.78
      - 0.42
-     - 0.49
-     - 0.84
-     - 0.94
+     - 0.47
+     - 0.30
+     - 0.34
+     - 0.40
+     - 0.46
    * - low-frequency gain, tap 1 at +24
-     - 0.945
-     - 0.945
-     - 0.840
-     - 0.840
-     - 0.998
-     - 0.998
+     - 1.925
+     - 1.925
+     - 1.642
+     - 1.642
+     - 2.088
+     - 2.088
 
 The row ``sum_bw_extracted`` stands open in ``signoff/pending`` with a reason that starts with ``tool:``.
 signoff judges it only when every cell of its bench is drawn, and the slicers and tap DACs of the load
 and drive are schematics, as the specification draws the summing node alone. Its own item
 ``sum_bw_extracted/schematic``, the extracted summer with those schematic cells, is the figure above.
 
-The schematic column has no wiring at all inside the summer, since the summing-node wire estimate
-(20 fF a side) left the schematic once the block was drawn. The summer's wiring takes about 10% of the
-bandwidth at every corner, mostly from the summing node (about 178 fF a side in all, 25 fF of it between
-the two sides) and the outputs (about 42 fF a side).
+The schematic column has no wiring at all inside the summer. The drawn summer's wiring takes 5 to 8%
+of the bandwidth, 8% at slow.
 
-The lane carries the summer's effect into the eye. Figures from ``signoff sim signoff/rxlane.toml lane``
+The lane carries the summer's effect into the eye. The lane figures below predate the half-swing
+taps and this drawing. They come from ``signoff sim signoff/rxlane.toml lane``
 at each corner (extracted summer; the CI run of commit 7ac7b9f gives the same figures) and
 ``python3 -m rxlane.bench lane --local CORNER`` (the summer's schematic), both on the circuits of that
 commit with C3 at 10.6 um, each with the codes that the firmware found on the model at that corner:

@@ -322,3 +322,29 @@ exchanged is now 66 ohm, close to 1/gm3, and the full-scale gain changes sign, s
 stops before the model is formed.
 Fix: none in the circuit, since a design is not weakened so that a fault gets caught. The patches say
 what each fault now does.
+
+Bandwidth lost to the old floorplan after the resize
+----------------------------------------------------
+Cause: the first floorplan, drawn with the doubled taps, put each tap in a column 62 um wide (set by
+its 96-finger tail row), so the five tap columns spread over 320 um, and it drew each quad pair with
+sump and sumn drains interleaved. Magic's extraction of that drawing (before the MIM capacitors were
+drawn) gave 286 and 291 fF on the two summing-node sides, 35 fF of it between them. A scratch run of
+the ``sum_ac`` deck at slow, with capacitors added to the schematic, showed what each node costs from
+1.753 GHz: 10 fF on each output took 4.3% of the bandwidth, 100 fF on each summing-node side 3.7%,
+and 35 fF between the two sides 2.6%. Part of the load comes with the PCells whatever the floorplan.
+Magic gives 0.82 fF from each drain stripe of an 8 um finger to its source stripe, which is about
+131 fF on each summing-node side from the quads, 20 fF from M5 and 8 fF on each output from the
+cascode.
+Fix: the block was redrawn round a summing-node spine (the datasheet's Summing node, drawn section).
+The quads are drawn on their drains, so sump and sumn drains never lie side by side (3.3 fF between
+the sides), the output node keeps to the last rows of each TIA half, and tracks run only over their
+own net's devices. Extraction gives 217 fF on each summing-node side and 15 fF on each output, and the
+bandwidth at slow is 1.614 GHz extracted against 1.753 GHz on the schematic. Note that a gradient
+across the quad row now shifts quads 1 and 4 against quads 2 and 3, which offsets the summing node but
+passes no tap signal at zero weight.
+
+Tie via outside its Metal1
+--------------------------
+Cause: the Via1 row on each tie ran in 2 um steps to within 0.6 um of the column's right edge, and in a
+16.6 um column the last via stood 0.055 um past the tie's Metal1 (V1.c1).
+Fix: the row stops 0.8 um from the edge.
