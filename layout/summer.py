@@ -366,6 +366,7 @@ class Column:
     rows: list[tuple[str, list[Placed]]]
     caps: list[Placed] = field(default_factory=list)    # MIM capacitors over the rows
     swapped: set[int] = field(default_factory=set)       # rows whose track order is reversed
+    cap_row: int = 0                                     # first row under the capacitors
     side: int = 1
     mirror: bool = False                                 # drawn mirrored left to right
     x0: float = 0.0
@@ -398,7 +399,7 @@ def gilbert_column(devices: dict[str, Device], tap: int) -> Column:
         ("none", [resistor(d("xrdeg"))]),
         ("nmos", [tails[0]]),
         ("nmos", [tails[1]]),
-    ], caps=[capacitor(d("xcdeg"))], swapped={2, 5}, side=1 if tap < 3 else -1)
+    ], caps=[capacitor(d("xcdeg"))], swapped={2, 5}, cap_row=4, side=1 if tap < 3 else -1)
 
 
 def tia_column(devices: dict[str, Device], side: str) -> Column:
@@ -702,7 +703,7 @@ def draw_tap_capacitor(drawing: Drawing, column: Column, cap: Placed, variant: V
     top_net, bottom_net = cap.ends
     top_x, bottom_x = column.local_trunks[top_net], column.local_trunks[bottom_net]
     cap_x = snap((column.width - variant.width) / 2)
-    cap_y = column.starts[4] + CAP_STACK + 0.6
+    cap_y = column.starts[column.cap_row] + CAP_STACK + 0.6
     if cap_y + variant.height + 0.6 > column.height:
         raise SystemExit(f"{column.name}: the capacitor does not fit over the tails")
     if not (cap_x + 1.0 <= bottom_x <= cap_x + variant.width - 1.0 and
@@ -821,7 +822,7 @@ def build(output: Path) -> None:
             stack_pads += draw_tap_capacitor(drawing, column, cap, variants[cap.variant])
     drawing.frame = None
 
-    # compensation capacitor over the far end of the TIA, below R2
+    # compensation capacitor over R2, at the far end of the TIA
     halves = [by_name["tia_p"], by_name["tia_n"]]
     cap = compensation.caps[0]
     variant = variants[cap.variant]
@@ -829,8 +830,9 @@ def build(output: Path) -> None:
         raise SystemExit(f"{cap.parts[0][0]}: plates on {cap.ends}, drawn for top vbp and bottom vdd")
     left, right = halves[0].x0, halves[1].x0 + halves[1].width
     cap_x = snap((left + right - variant.width) / 2)
-    near = max(abs(halves[0].y(halves[0].starts[-1])) + CAP_CLEAR, max(column.height for column in lower) + SPINE_GAP
-               - variant.height - 0.6)
+    r2_start = abs(halves[0].y(halves[0].starts[-1]))
+    far_end = max(column.height for column in lower) + SPINE_GAP
+    near = max(r2_start + CAP_CLEAR, far_end - variant.height - 0.6)
     cap_y = -snap(near + variant.height)
     drawing.place(cap.variant, cap_x, cap_y)
     vdd_x, vbp_x = snap(cap_x + 1.0), snap(cap_x + variant.width + 2.6)
@@ -839,8 +841,6 @@ def build(output: Path) -> None:
     drawing.box(METAL5, vbp_x - 1.0, pad_y - 1.0, vbp_x + 1.0, pad_y + 1.0)
     drawing.square(TOPVIA1, vbp_x, pad_y, 0.42)
     compensation.trunks = {"vdd": vdd_x, "xtia.vbp": vbp_x}
-    compensation.width = vbp_x + 1.0 - cap_x
-    compensation.height = variant.height
     if vbp_x + 1.0 > right:
         raise SystemExit("the compensation capacitor's vbp pad reaches past the TIA")
 
