@@ -732,7 +732,7 @@ that load the summing node. A tap column holds, from the spine outward:
 - the quad, drawn on its drains: quads 1 and 4 share one 32-finger device on sump, their sources
   alternating between ap and an, and quads 2 and 3 a second one on sumn, so no sump drain lies beside a
   sumn drain;
-- the lower pair as ten 4.4 um units in two rows (p n p n p, then n p n p n);
+- the lower pair as ten 8-finger units in two rows (p n p n p, then n p n p n);
 - the degeneration resistor;
 - the tails as two 48-finger pieces interdigitated on their shared ground source (drains in ABBA order),
   with the degeneration capacitor over them.
@@ -755,14 +755,14 @@ inside the block, and ibias, vdd and vss on their Metal4 lines.
 
 The figure is ``make layout-plot``, the drawn layers of the flattened top cell.
 
-``signoff run signoff/summer.toml`` on commit a6015ce finds no DRC violation in
-the kit's KLayout deck (density and antenna rules are not run), an LVS match of 75 devices and 25
-ports, and 2380 fF of wiring capacitance extracted (capacitance only, no wire resistance). The block
+``signoff run signoff/summer.toml`` on commit 3809b6d finds no DRC violation in the kit's KLayout deck
+(density and antenna rules are not run), an LVS match of 75 devices and 25 ports, and 2380 fF of
+wiring capacitance extracted (capacitance only, no wire resistance). The block
 measures 129.5 by 192.5 um (24 929 um2). The planted layout fault (a missing via row on tap 3's
 summing-node trunk) is caught by LVS.
 
-The extracted wiring on the nets that set the bandwidth (``signoff extract signoff/summer.toml``, the
-sum of the coupling capacitors on each net):
+The extracted wiring on the nets that set the bandwidth (``signoff extract signoff/summer.toml`` on the
+same commit, the sum of the capacitors on each net):
 
 .. list-table::
    :header-rows: 1
@@ -788,7 +788,7 @@ vdd, and the cascode about 8 fF from each output to its source.
 The deck ``benches/sum_ac.sp`` drives the tap inputs through 100 ohm a side, sets the weights through
 five tap DACs (tap 1 at +24, the others 0), and loads the output with 16 fF of wire a side and the four
 slicers. Figures from ``signoff sim signoff/summer.toml sum_ac`` at each corner, with ``--schematic`` for
-the schematic column, on the circuits and layout of commit a6015ce (the whole run gives the same
+the schematic column, on the circuits and layout of commit 3809b6d (the whole run gives the same
 extracted figure at slow):
 
 .. list-table::
