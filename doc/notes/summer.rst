@@ -348,3 +348,13 @@ Tie via outside its Metal1
 Cause: the Via1 row on each tie ran in 2 um steps to within 0.6 um of the column's right edge, and in a
 16.6 um column the last via stood 0.055 um past the tie's Metal1 (V1.c1).
 Fix: the row stops 0.8 um from the edge.
+
+Delay rows at slow with the drawn summer (open)
+-----------------------------------------------
+Cause: the drawn summer loads each tap input with about 20 fF more than its schematic (x1p: 10.5 fF to
+vss through the gate lines, tracks and trunk over the substrate, 3.3 to the tap's own sp, 2.6 to ap and
+2.3 to x1n). ``signoff sim signoff/rxlane.toml blocks --corner slow`` on commit 3809b6d gives a longest
+cell delay of 265.5 ps and a group-delay ripple of 10.46% with the extracted summer, against the
+limits of 262.5 ps and 10%, and 258.0 ps and 9.46% with ``--schematic``.
+Fix: not made yet. The delay cell's C3 was moved once before to take the drawn summer's load, and it
+needs the same for this drawing, unless the tap inputs' wiring can be cut by that much.
