@@ -38,13 +38,14 @@ xlane padp padn ck0in ck180in rst_n iref enl
 + q0b0 q0b1 q0b2 q0b3 q1b0 q1b1 q1b2 q1b3 q2b0 q2b1 q2b2 q2b3 q3b0 q3b1 q3b2 q3b3
 + tiap tian vdd 0 rx_lane
 
-* Looser tolerances cut the run by about a third and move the TIA output by 0.3 mV at most
-* against the defaults (40 bits at tt).
-.options reltol=2e-3 trtol=10
+* Against ngspice's defaults at tt (all 155 bits), KLU, a 40 ps step limit and the looser tolerances
+* cut the run's CPU time by 44% and move the TIA eye by 0.15 mV. KLU gives Sparse's waveform to 3 uV
+* here, as the deck has neither a noise analysis nor an HBT (doc/records/cpu_time.rst).
+.options reltol=2e-3 trtol=10 klu
 
 * 2 ns of settling, 155 bits (16 lead-in, 127 PRBS7, 12 flush) and 3 ns for the last words
 .control
-tran 2p 82.5n 0 20p
+tran 2p 82.5n 0 40p
 wrdata lane.txt v(tiap)-v(tian) i(vvdd) v(xlane.ck250)
 + v(q0b0) v(q0b1) v(q0b2) v(q0b3) v(q1b0) v(q1b1) v(q1b2) v(q1b3)
 + v(q2b0) v(q2b1) v(q2b2) v(q2b3) v(q3b0) v(q3b1) v(q3b2) v(q3b3)

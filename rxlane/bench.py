@@ -6,13 +6,14 @@
 
 import argparse
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from rxlane import measure, model, reuse, spice
+from rxlane import measure, model, spice
 from rxlane.blocks import clocking, delay, slicer, summer
 
 ROOT = spice.ROOT
@@ -191,37 +192,54 @@ def inplace_delays(response: np.ndarray, cells: int = 4) -> tuple[np.ndarray, np
     return delays, ripples
 
 
-def characterise(corner: spice.Corner, channel: str = "channel_14db", en_long: int = 1,
-                  linearity: bool = True) -> tuple[model.LaneData, dict]:
-    """Block figures at the corner and the model's data over the given channel, with delay cells 3 and
-    4 enabled (en_long 1) or powered down (0). linearity False leaves out the delay cell's large-signal
-    run, which only the block figures print."""
+def nearest_code(delays: np.ndarray) -> int:
+    """The delay code whose mean cell delay lies nearest 250 ps."""
+    return int(np.argmin(np.abs(np.asarray(delays).mean(axis=1) - 250e-12)))
+
+
+def characterise(corner: spice.Corner, channel: str = "channel_14db", en_long: int = 1, full: bool = False,
+                 jobs: int = 4) -> tuple[model.LaneData, dict]:
+    """The model's data at the corner over the given channel, with delay cells 3 and 4 enabled
+    (en_long 1) or powered down (0), and with full every block figure besides.
+
+    Without full only what training and the lane use is simulated: the summer whole (its headroom
+    points cost about 2 of its 60 CPU seconds at tt), the slicer's thresholds, the clocking's
+    sampling delay and the delay line in place. jobs is the most ngspice runs at once.
+    """
+    if jobs < 1:
+        raise ValueError(f"jobs must be at least 1, not {jobs}")
     reset = reset_codes()
 
     def summer_and_slicer():
-        summed = reuse.once(corner, "summer", summer.characterise)
-        return summed, reuse.once(corner, "slicer", slicer.characterise, summed["out_cm_v"])
+        summed = summer.characterise(corner)
+        return summed, slicer.characterise(corner, summed["out_cm_v"], full=full)
+
+    def chain_and_linearity():
+        found = chain_response(corner, reset, channel, en_long)
+        delayed = None
+        if full:
+            nearest = nearest_code(inplace_delays(found[0], 4 if en_long else 2)[0])
+            log(f"[{corner.name}] delay cell linearity at code {nearest}")
+            delayed = delay.characterise(corner, codes=[nearest])
+        return found, delayed
 
     # Three chains of single-threaded ngspice runs side by side: the slicer runs at the summer's
-    # output common mode, and the clocking and the delay line in place need neither.
+    # output common mode, and the clocking and the delay line in place need neither. A fourth
+    # run solves the clocking searches' starting state beside its first transient.
     log(f"[{corner.name}] summer then slicer, clocking, and the delay line in place over {channel} "
-        f"with en_long {en_long} at 32 codes, side by side")
-    with ThreadPoolExecutor(max_workers=3) as pool:
+        f"with en_long {en_long} at 32 codes, {jobs} runs at most at once")
+    with ThreadPoolExecutor(max_workers=min(jobs, 3)) as pool:
         front = pool.submit(summer_and_slicer)
-        clocks = pool.submit(reuse.once, corner, "clocking", clocking.characterise)
-        chain = pool.submit(reuse.once, corner, "chain", chain_response, reset, channel, en_long)
+        clocks = pool.submit(clocking.characterise, corner, full=full, side_by_side=jobs >= 4)
+        chain = pool.submit(chain_and_linearity)
         summed, sliced = front.result()
         clocked = clocks.result()
-        response, tia, guess, point = chain.result()
+        (response, tia, guess, point), delayed = chain.result()
     step = sliced["threshold_step_mv"] * 1e-3
     offset = sliced["offset_mv"] * 1e-3
     # with en_long low, cells 3 and 4 hold their outputs and have no delay to measure
     delays, ripples = inplace_delays(response, 4 if en_long else 2)
-    nearest = int(np.argmin(np.abs(delays.mean(axis=1) - 250e-12)))
-    delayed = None
-    if linearity:
-        log(f"[{corner.name}] delay cell linearity at code {nearest}")
-        delayed = delay.characterise(corner, codes=[nearest])
+    nearest = nearest_code(delays)
     data = model.LaneData(
         corner=corner.name, freq_hz=FREQ, tap_inputs=response,
         tap_weight=np.asarray(summed["tap_weight"]),
@@ -306,15 +324,35 @@ def transmitter_pwl(bits: np.ndarray, sign: int) -> str:
 LANE_DECK = ROOT / "benches" / "lane.sp"
 
 
+def deck_settings(deck: str, options: str | None = None, max_step: str | None = None) -> str:
+    """The deck with its .options line replaced by options (an empty string leaves ngspice's
+    defaults) and the largest step of its tran line by max_step. None keeps the deck's own."""
+    lines = deck.split("\n")
+    found = [k for k, line in enumerate(lines) if line.lower().startswith(".options ")]
+    if options is not None:
+        if len(found) != 1:
+            raise spice.SimulationError(f"the deck has {len(found)} .options lines, expected one")
+        lines[found[0]] = f".options {options}" if options.strip() else "* ngspice's default options"
+    if max_step is not None:
+        runs = [k for k, line in enumerate(lines) if re.fullmatch(r"tran \S+ \S+ \S+ \S+", line.strip())]
+        if len(runs) != 1:
+            raise spice.SimulationError(f"the deck has {len(runs)} tran lines with a largest step, expected one")
+        words = lines[runs[0]].split()
+        lines[runs[0]] = " ".join(words[:4] + [max_step])
+    return "\n".join(lines)
+
+
 def run_lane(corner: spice.Corner, data: model.LaneData, codes: dict, bits: np.ndarray, guess: str = "",
-             channel: str = "channel_14db", name: str = "lane") -> dict:
+             channel: str = "channel_14db", name: str = "lane", options: str | None = None,
+             max_step: str | None = None) -> dict:
     """The transistor lane of benches/lane.sp, with its circuits, stimulus, code levels and nodesets
-    written as files beside the deck."""
+    written as files beside the deck. options and max_step change the deck's solver settings
+    (deck_settings)."""
     pins = code_pins(codes["taps"], codes["thresholds"], codes["delay"])
     edges = model.clock_edges(data, codes["phase_s"], TX_START)
     half = 1e-9 / 2 - CLOCK_EDGE
     stop = TX_START + len(bits) * UI + 3e-9
-    deck = LANE_DECK.read_text()
+    deck = deck_settings(LANE_DECK.read_text(), options, max_step)
     if f"tran 2p {stop * 1e9:g}n " not in deck:
         raise spice.SimulationError(f"{LANE_DECK.name} does not run to {stop * 1e9:g} ns for {len(bits)} bits")
     channel_file = ROOT / "channel" / f"{channel}.spice"
@@ -485,21 +523,21 @@ def main() -> None:
                         help="also write the corner's block figures for the model to this file")
     parser.add_argument("--plots", type=Path, default=os.environ.get("RXLANE_PLOTS"),
                         help="write the lane's plots into this folder (default: $RXLANE_PLOTS)")
+    parser.add_argument("--jobs", type=int, default=4, help="most ngspice runs at once (default 4)")
     args = parser.parse_args()
     if args.local:
         corner = spice.Corner.local(args.local, ROOT / "build" / "work" / f"{args.bench}_{args.local}")
     else:
         corner = spice.Corner.from_signoff()
 
-    # The lanes over the other channels print only their own figures, and their plots would
-    # overwrite those of the 14 dB lane.
+    # Only blocks prints the block figures. The lanes over the other channels print only their own
+    # figures, and their plots would overwrite those of the 14 dB lane.
     channel, en_long = SETUPS[args.bench]
-    main_lane = args.bench in ("blocks", "lane")
-    plots = args.plots if main_lane else None
-    data, blocks = characterise(corner, channel, en_long, linearity=main_lane)
+    plots = args.plots if args.bench in ("blocks", "lane") else None
+    data, blocks = characterise(corner, channel, en_long, full=args.bench == "blocks", jobs=args.jobs)
     if args.save_data:
         data.save(args.save_data)
-    if main_lane:
+    if args.bench == "blocks":
         block_figures(data, blocks)
     if not en_long:
         short_mode_figures(corner, blocks)

@@ -190,3 +190,50 @@ def test_each_bench_has_its_channel_and_mode():
     assert bench.SETUPS["lane_short"] == ("channel_6db", 0)
     for channel, _ in bench.SETUPS.values():
         assert (bench.ROOT / "channel" / f"{channel}.spice").exists()
+
+
+DECK = """lane: test deck
+* Looser tolerances
+.options reltol=2e-3 trtol=10
+
+.control
+tran 2p 82.5n 0 20p
+wrdata lane.txt v(tiap)-v(tian)
+.endc"""
+
+
+def test_deck_settings_replace_the_options_and_the_step_limit():
+    changed = bench.deck_settings(DECK, "reltol=1e-3", "50p")
+    assert ".options reltol=1e-3\n" in changed
+    assert "trtol=10" not in changed
+    assert "tran 2p 82.5n 0 50p\n" in changed
+    assert bench.deck_settings(DECK) == DECK
+
+
+def test_deck_settings_leave_the_defaults_for_empty_options():
+    changed = bench.deck_settings(DECK, "")
+    assert ".options" not in changed
+    assert "tran 2p 82.5n 0 20p" in changed
+
+
+def test_deck_settings_fail_without_the_lines_they_change():
+    with pytest.raises(bench.spice.SimulationError, match="options"):
+        bench.deck_settings(DECK.replace(".options reltol=2e-3 trtol=10\n", ""), "reltol=1e-3")
+    with pytest.raises(bench.spice.SimulationError, match="tran"):
+        bench.deck_settings(DECK.replace(" 0 20p", ""), max_step="50p")
+
+
+def test_the_lane_deck_takes_the_settings():
+    deck = bench.LANE_DECK.read_text()
+    assert "tran 2p 82.5n 0 40p" in bench.deck_settings(deck, "", "40p")
+
+
+def test_nearest_code_picks_250ps_from_either_side():
+    delays = np.array([[200e-12] * 4, [240e-12] * 4, [262e-12] * 4, [300e-12] * 4])
+    assert bench.nearest_code(delays) == 1
+    assert bench.nearest_code(delays[::-1]) == 2
+
+
+def test_characterise_needs_a_run():
+    with pytest.raises(ValueError, match="jobs"):
+        bench.characterise(None, jobs=0)

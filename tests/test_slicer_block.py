@@ -278,3 +278,29 @@ def test_decisions_read_a_mid_level_by_its_side_when_not_strict():
     assert slicer.decisions(time, q, VDD, strict=False).tolist() == [True, True, False, True]
     q[(time > 2.5e-9) & (time < 3.3e-9)] = 0.55 * VDD
     assert slicer.decisions(time, q, VDD, strict=False).tolist() == [True, True, True, True]
+
+
+@pytest.fixture
+def fake_searches(monkeypatch):
+    """Thresholds of 1 mV a code with a 3 mV offset, and the timing runs counted."""
+    calls = []
+    monkeypatch.setattr(slicer, "threshold", lambda corner, code, cm: (code * 1e-3 + 3e-3, 0))
+    monkeypatch.setattr(slicer, "dynamics", lambda *arguments: calls.append("dynamics") or {"resolve_ps": 250.0})
+    monkeypatch.setattr(slicer, "input_capacitance",
+                        lambda *arguments: calls.append("capacitance") or {"input_cap_ff": 12.0})
+    return calls
+
+
+def test_lean_characterisation_searches_the_thresholds_only(fake_searches):
+    result = slicer.characterise(None, 0.63, full=False)
+    assert result["threshold_step_mv"] == pytest.approx(1.0)
+    assert result["offset_mv"] == pytest.approx(3.0)
+    assert result["threshold_range_mv"] == pytest.approx([258.0, -252.0])
+    assert "resolve_ps" not in result and "input_cap_ff" not in result
+    assert fake_searches == []
+
+
+def test_full_characterisation_adds_the_timing_and_load(fake_searches):
+    result = slicer.characterise(None, 0.63)
+    assert result["resolve_ps"] == 250.0 and result["input_cap_ff"] == 12.0
+    assert fake_searches == ["dynamics", "capacitance"]

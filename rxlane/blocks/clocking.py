@@ -28,6 +28,7 @@ The outputs change shortly after ck250 rises and hold for 4 ns, so reading them
 
 import argparse
 import json
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from typing import Callable
 
@@ -50,6 +51,10 @@ PHASE_OFFSET = {"ck0": 0.0, "ck180": 0.5e-9}
 # the searched windows and margins by at most 4.8 ps, near the searches' own resolution, since the
 # truncation error control still shortens the steps at every clock and data edge.
 STEP_LIMIT = 20e-12
+# KLU gives every delay, window and margin of the default solver within 0.2 ps at tt, for about 15%
+# less CPU time. Looser tolerances moved the searched windows by up to 2.3 ps and a 30 ps step limit
+# by up to 5.3 ps, so the defaults are kept otherwise.
+SOLVER_OPTIONS = "klu"
 
 # Bench edges. The first run carries no probes. It runs to STOP with ordinary data and gives the
 # clock figures at the late edges, the clock-to-output delay of every data node from STEADY on and
@@ -389,10 +394,11 @@ def vectors(probes: list[tuple[Probe, float]], operation: bool) -> list[str]:
 
 
 def simulate(corner: spice.Corner, name: str, stop: float, inputs: dict | None,
-             probes: list[tuple[Probe, float]], step: float = STEP_LIMIT, guess: str = "") -> dict[str, np.ndarray]:
+             probes: list[tuple[Probe, float]], step: float = STEP_LIMIT, guess: str = "",
+             options: str = SOLVER_OPTIONS) -> dict[str, np.ndarray]:
     operation = not probes
     wanted = vectors(probes, operation)
-    body = fixture(corner, stop, inputs, probes) + guess + f"""
+    body = fixture(corner, stop, inputs, probes) + guess + (f"\n.options {options}" if options else "") + f"""
 .control
 tran {step:.3e} {stop:.4e}
 wrdata waves.txt {' '.join(wanted)}
@@ -611,7 +617,26 @@ def supply_ua(waves: dict) -> dict[str, float]:
             for name in ("vclk", "vdiv", "vdemux")}
 
 
-def characterise(corner: spice.Corner, input_data_v: float = INPUT_DATA, step: float = STEP_LIMIT) -> dict:
+def search_state(corner: spice.Corner, slicers: bool, full: bool) -> list[str]:
+    """Nodesets of the state that every search run starts from: for the first run, with the reference
+    probes, and for the later ones.
+
+    The state takes many gmin steps to find, so it is solved once. The sources hold their first
+    levels until well after 0, so the state does not depend on where the searches put their points,
+    and it is solved beside the first run, at points of its own.
+    """
+    probes = [(probe, 0.0) for probe in REFERENCES] if full else []
+    if full:
+        probes += search_probes({name: [SEARCH_EDGE[GROUPS[name.rsplit("_", 2)[0]][0]]] * FLOP_POINTS
+                                 for name in SEARCHES})
+    stimuli = {stream: search_input(stream, [0.0] * len(SLICER_EDGES[STREAM_PHASE[stream]]))
+               for stream in range(4)} if slicers else None
+    state = spice.operating_point(corner, "clocking_state", fixture(corner, SEARCH_STOP, stimuli, probes))
+    return [spice.nodesets(state), spice.nodesets({node: value for node, value in state.items() if "_ref_" not in node})]
+
+
+def characterise(corner: spice.Corner, input_data_v: float = INPUT_DATA, step: float = STEP_LIMIT,
+                 full: bool = True, options: str = SOLVER_OPTIONS, side_by_side: bool = True) -> dict:
     """Clock buffer delays, demultiplexer margins and output delays, the slicers' sampling delay and
     the supply current.
 
@@ -627,11 +652,22 @@ def characterise(corner: spice.Corner, input_data_v: float = INPUT_DATA, step: f
     probe_clock_shift_ps is the most that the probes moved a clock edge. demux_clk_to_q_ps runs from
     the ck180 source edge that makes a ck250 load to each demux4 output crossing after that load.
     Without circuits/slicer.spice the figures that need it are None and named in 'not_measured'.
+
+    With full False the search runs carry no flop probes. They find the sampling delay alone, and
+    the flop windows and demultiplexer margins are None. options go to every transient. With
+    side_by_side the search runs' starting state is solved beside the first run, two ngspice runs
+    at once.
     """
     vdd = corner.vdd
     slicers = slicer_available()
+    if not (full or slicers):
+        raise spice.SimulationError("the sampling delay needs circuits/slicer.spice")
+    flops = SEARCHES if full else []
     inputs = {stream: ordinary_input(stream, STOP, input_data_v) for stream in range(4)} if slicers else None
-    operation = simulate(corner, "clocking_0", STOP, inputs, [], step)
+    with ThreadPoolExecutor(max_workers=2 if side_by_side else 1) as pool:
+        state = pool.submit(search_state, corner, slicers, full)
+        operation = simulate(corner, "clocking_0", STOP, inputs, [], step, options=options)
+        guess = state.result()
     runs = [operation]
     repeat = repeat_error(operation, vdd)
     if repeat > REPEAT_LIMIT:
@@ -643,7 +679,7 @@ def characterise(corner: spice.Corner, input_data_v: float = INPUT_DATA, step: f
     # load the clock nets a little differently from the lane, so each run places its points from
     # the first run's clock edges and reports them against its own.
     ranges, low_outcome, nets = {}, {}, {}
-    for name in SEARCHES:
+    for name in flops:
         group, kind, _ = name.rsplit("_", 2)
         ranges[name], low_outcome[name], nets[name] = FLOP_RANGE, LOW_OUTCOME[kind], GROUPS[group][0]
     if slicers:
@@ -652,15 +688,16 @@ def characterise(corner: spice.Corner, input_data_v: float = INPUT_DATA, step: f
             ranges[name], low_outcome[name], nets[name] = SAMPLING_RANGE, LOW_OUTCOME["slicer"], STREAM_PHASE[stream]
     references = {}
     shifts = []
-    guess = []
 
     def evaluate(points: dict[str, list[float]]) -> dict[str, list[tuple[float, bool]]]:
-        instants = {name: [SEARCH_EDGE[nets[name]] + delays[nets[name]][SEARCH_EDGE[nets[name]]] + offset
-                           for offset in points[name]] for name in SEARCHES}
-        probes = search_probes(instants)
-        first = not references
-        if first:
-            probes = [(probe, 0.0) for probe in REFERENCES] + probes
+        first = len(runs) == 1
+        probes = []
+        if full:
+            instants = {name: [SEARCH_EDGE[nets[name]] + delays[nets[name]][SEARCH_EDGE[nets[name]]] + offset
+                               for offset in points[name]] for name in flops}
+            probes = search_probes(instants)
+            if first:
+                probes = [(probe, 0.0) for probe in REFERENCES] + probes
         stimuli = None
         if slicers:
             stimuli = {}
@@ -668,14 +705,8 @@ def characterise(corner: spice.Corner, input_data_v: float = INPUT_DATA, step: f
                 phase = STREAM_PHASE[stream]
                 stimuli[stream] = search_input(stream, [delays[phase][edge] + offset for edge, offset in
                                                         zip(SLICER_EDGES[phase], points[f"slicer{stream}"])])
-        if first:
-            # Every search run starts from the same state, which takes many gmin steps to find, so
-            # it is solved once and given to each run as nodesets.
-            circuit = fixture(corner, SEARCH_STOP, stimuli, probes)
-            state = spice.operating_point(corner, "clocking_state", circuit)
-            guess.append(spice.nodesets(state))
-            guess.append(spice.nodesets({node: value for node, value in state.items() if "_ref_" not in node}))
-        waves = simulate(corner, f"clocking_{len(runs)}", SEARCH_STOP, stimuli, probes, step, guess[0 if first else 1])
+        waves = simulate(corner, f"clocking_{len(runs)}", SEARCH_STOP, stimuli, probes, step,
+                         guess[0 if first else 1], options)
         runs.append(waves)
 
         own = pin_delays(waves, vdd)
@@ -683,7 +714,7 @@ def characterise(corner: spice.Corner, input_data_v: float = INPUT_DATA, step: f
         shifts.extend(abs(value) for by_edge in shift.values() for value in by_edge.values())
         if max(shifts) > SHIFT_LIMIT:
             raise spice.SimulationError(f"the probes move a clock edge by {max(shifts) * 1e12:.1f} ps")
-        if first:
+        if full and first:
             references.update(reference_delays(waves, vdd))
         outcomes = probe_outcomes(waves, vdd, [entry for entry in probes if entry[0].kind != "ref"], references)
         if slicers:
@@ -699,13 +730,9 @@ def characterise(corner: spice.Corner, input_data_v: float = INPUT_DATA, step: f
     points = {name: len(SLICER_EDGES[nets[name]]) if name.startswith("slicer") else FLOP_POINTS for name in ranges}
     found = search(ranges, low_outcome, evaluate, points, SEARCH_RUNS, SPREAD)
     found = {name: offset + delays[nets[name]][SEARCH_EDGE[nets[name]]] for name, offset in found.items()}
-    window = {group: {kind: {v: found[f"{group}_{kind}_{v}"] for v in (0, 1)} for kind in ("setup", "hold")}
-              for group in GROUPS}
-    margins = stream_margins(operation, vdd, window, slicers)
     clocks = clock_figures(operation, vdd)
     currents = supply_ua(operation)
     outputs = {f"q{stream}{bit}": operation[f"q{stream}{bit}"] for stream in range(4) for bit in range(4)}
-    smallest = min(min(m["setup_ps"], m["hold_ps"]) for stream in margins.values() for m in stream.values())
     result = {
         "clk_buf_delay_ps": clocks["rise_delay_ps"],
         "clk_buf_fall_delay_ps": clocks["fall_delay_ps"],
@@ -714,28 +741,38 @@ def characterise(corner: spice.Corner, input_data_v: float = INPUT_DATA, step: f
         "clk_skew_ps": clocks["rise_delay_ps"]["ck180"] - clocks["rise_delay_ps"]["ck0"],
         "ck250_delay_ps": clocks["ck250_delay_ps"],
         "demux_clk_to_q_ps": clock_to_output(operation["time"], operation["ck250"], outputs, vdd),
-        "flop_window_ps": {group: {kind: {v: t * 1e12 for v, t in sides.items()} for kind, sides in kinds.items()}
-                           for group, kinds in window.items()},
-        "streams": margins,
+        "flop_window_ps": None,
+        "streams": None,
         "supply_detail_ua": {"clk_buf": currents["vclk"], "clk_div": currents["vdiv"],
                              "demux4": currents["vdemux"]},
         "supply_ua": sum(currents.values()),
         "input_data_mv": input_data_v * 1e3,
         "probe_clock_shift_ps": max(shifts) * 1e12,
         "runs": len(runs),
+        "sampling_delay_ps": None,
+        "demux_margin_ps": None,
         "not_measured": [],
     }
+    if full:
+        window = {group: {kind: {v: found[f"{group}_{kind}_{v}"] for v in (0, 1)} for kind in ("setup", "hold")}
+                  for group in GROUPS}
+        margins = stream_margins(operation, vdd, window, slicers)
+        smallest = min(min(m["setup_ps"], m["hold_ps"]) for stream in margins.values() for m in stream.values())
+        result["flop_window_ps"] = {group: {kind: {v: t * 1e12 for v, t in sides.items()}
+                                            for kind, sides in kinds.items()} for group, kinds in window.items()}
+        result["streams"] = margins
+    else:
+        result["not_measured"].append("flop windows and demultiplexer margins: searched only with full")
     if slicers:
         detail = {stream: found[f"slicer{stream}"] * 1e12 for stream in range(4)}
         result["sampling_detail_ps"] = detail
         result["sampling_delay_ps"] = {"ck0": (detail[0] + detail[1]) / 2, "ck180": (detail[2] + detail[3]) / 2}
-        result["demux_margin_ps"] = smallest
+        if full:
+            result["demux_margin_ps"] = smallest
     else:
-        result["sampling_delay_ps"] = None
-        result["demux_margin_ps"] = None
         result["demux_margin_without_slicers_ps"] = smallest
-        result["not_measured"] = ["sampling_delay_ps: circuits/slicer.spice is missing",
-                                  "slicer_retime margins: circuits/slicer.spice is missing"]
+        result["not_measured"] += ["sampling_delay_ps: circuits/slicer.spice is missing",
+                                   "slicer_retime margins: circuits/slicer.spice is missing"]
     return result
 
 

@@ -407,11 +407,12 @@ print current_reset current_evaluate
             "input_cap_evaluate_ff": evaluate}
 
 
-def characterise(corner: spice.Corner, input_cm_v: float = COMMON_MODE) -> dict:
+def characterise(corner: spice.Corner, input_cm_v: float = COMMON_MODE, full: bool = True) -> dict:
     """Step, offset, resolution, kickback and load at one corner and input common mode.
 
     The range is the fit at +-255 codes. A threshold that could not be found is NaN, and so is
-    every figure that depends on it.
+    every figure that depends on it. With full False only the thresholds are searched, which give
+    the step, range and offset.
     """
     searches = {code: threshold(corner, code, input_cm_v) for code in FIT_CODES}
     thresholds = {code: value for code, (value, _) in searches.items()}
@@ -429,6 +430,7 @@ def characterise(corner: spice.Corner, input_cm_v: float = COMMON_MODE) -> dict:
         "thresholds_mv": {code: value * 1e3 for code, value in thresholds.items()},
         "metastable_decisions": sum(count for _, count in searches.values()),
     }
-    result.update(dynamics(corner, offset if np.isfinite(offset) else 0.0, input_cm_v))
-    result.update(input_capacitance(corner, input_cm_v))
+    if full:
+        result.update(dynamics(corner, offset if np.isfinite(offset) else 0.0, input_cm_v))
+        result.update(input_capacitance(corner, input_cm_v))
     return result

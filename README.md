@@ -54,8 +54,6 @@ The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_
 
 The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT` (with its KLayout PCells), and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest, cocotb (the logic bench), gdstk and klayout (the layout script), all from PyPI.
 
-The benches of one corner share their block characterisations. Each is simulated once, by the first bench that asks, and stored in `build/reuse/` under a digest of the corner's models and cells, the circuits, channels, decks and the `rxlane` sources; deleting that folder makes the next run simulate them again.
-
 Other targets: `make layout` (the summing node's GDS in `build/gds/`), `make layout-plot` (redraws `doc/plots/summer_layout.png`), `make flow` (the logic through the kit's ORFS flow into `build/flow/`), `make flow-plot` (redraws `doc/plots/flow_routed.png` from the last routed block), `make blocks` (block bench at typical), `make lane-long` and `make lane-short` (the lane over the 18 dB channel, and in the short-channel mode over the 6 dB trace, at typical), `make firmware` (the firmware's host program in `build/firmware/`), `make rtl` (lint and synthesis of the logic), `make reset-test` and `make rtl-selftest` (Icarus runs of the logic), `make channel` (refits the channel and redraws its plot), `make tables` (gm/ID tables), `make phase-sweep` (the lane's phase swept by +-100 ps at typical, recorded in `doc/records/`), `make crossed-corners` (every block's characterisation at four crossings of the corners, recorded in `doc/records/`).
 
 ## Training firmware
