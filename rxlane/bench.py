@@ -227,7 +227,7 @@ def characterise(corner: spice.Corner, channel: str = "channel_14db", en_long: i
     # output common mode, and the clocking and the delay line in place need neither. A fourth
     # run solves the clocking searches' starting state beside its first transient.
     log(f"[{corner.name}] summer then slicer, clocking, and the delay line in place over {channel} "
-        f"with en_long {en_long} at 32 codes, {jobs} runs at most at once")
+        f"with en_long {en_long} at 32 codes, at most {jobs} ngspice {'run' if jobs == 1 else 'runs'} at once")
     with ThreadPoolExecutor(max_workers=min(jobs, 3)) as pool:
         front = pool.submit(summer_and_slicer)
         clocks = pool.submit(clocking.characterise, corner, full=full, side_by_side=jobs >= 4)

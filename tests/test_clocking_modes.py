@@ -60,3 +60,13 @@ def test_the_sampling_delay_needs_the_slicer(corner, monkeypatch):
     monkeypatch.setattr(clocking, "slicer_available", lambda: False)
     with pytest.raises(spice.SimulationError, match="slicer"):
         clocking.characterise(corner, full=False)
+
+
+def test_supplies_come_with_what_they_feed(corner):
+    inputs = {stream: clocking.ordinary_input(stream, clocking.STOP) for stream in range(4)}
+    plain = clocking.fixture(corner, clocking.STOP, inputs, [])
+    assert "vvslice vslice 0 1.2" in plain and "vvprobe" not in plain
+    stand_ins = clocking.fixture(corner, clocking.STOP, None, [])
+    assert "vvslice" not in stand_ins
+    probed = clocking.fixture(corner, clocking.SEARCH_STOP, inputs, [(clocking.REFERENCES[0], 0.0)])
+    assert "vvprobe vprobe 0 1.2" in probed

@@ -38,3 +38,10 @@ Edge matching in the bench
 --------------------------
 Cause: ``np.isclose`` with its default tolerance matched every clock edge as the one being measured.
 Fix: edges are matched within 1 ps.
+
+Nodesets under KLU in the search without probes
+-----------------------------------------------
+Cause: with KLU, the search runs that carry no flop probes stopped with "out of memory". The probes'
+supply still stood in the fixture and fed nothing, so its node had no diagonal entry, and KLU cannot add
+the entry that the node's nodeset needs.
+Fix: the slicers' and probes' supplies are placed only with the circuits that they feed.

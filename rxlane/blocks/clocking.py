@@ -321,7 +321,10 @@ def fixture(corner: spice.Corner, stop: float, inputs: dict[int, list[tuple[floa
     """
     vdd = corner.vdd
     half = PERIOD / 2 - CLOCK_EDGE
-    lines = [f"v{name} {name} 0 {vdd}" for name in ("vclk", "vdiv", "vdemux", "vslice", "vprobe")]
+    # A supply that feeds nothing leaves its node without a diagonal entry, where KLU cannot place a
+    # nodeset, so the slicers' and probes' supplies come with them.
+    supplies = ["vclk", "vdiv", "vdemux"] + ["vslice"] * (inputs is not None) + ["vprobe"] * bool(probes)
+    lines = [f"v{name} {name} 0 {vdd}" for name in supplies]
 
     # bench clocks, with their 50% points on the source edges
     for phase in ("ck0", "ck180"):
