@@ -70,3 +70,34 @@ def test_supplies_come_with_what_they_feed(corner):
     assert "vvslice" not in stand_ins
     probed = clocking.fixture(corner, clocking.SEARCH_STOP, inputs, [(clocking.REFERENCES[0], 0.0)])
     assert "vvprobe vprobe 0 1.2" in probed
+
+
+@pytest.mark.parametrize("side_by_side", [False, True])
+def test_the_state_goes_beside_the_first_run_only_when_asked(corner, monkeypatch, side_by_side):
+    import threading
+    import time
+
+    running, most = [], []
+    lock = threading.Lock()
+
+    def busy(name):
+        with lock:
+            running.append(name)
+            most.append(len(running))
+        time.sleep(0.2)
+        with lock:
+            running.remove(name)
+
+    class Stop(Exception):
+        pass
+
+    def simulate(*arguments, **options):
+        busy("first run")
+        return {}
+
+    monkeypatch.setattr(clocking, "simulate", simulate)
+    monkeypatch.setattr(clocking, "search_state", lambda *arguments: busy("state") or ["", ""])
+    monkeypatch.setattr(clocking, "repeat_error", lambda *arguments: (_ for _ in ()).throw(Stop()))
+    with pytest.raises(Stop):
+        clocking.characterise(corner, side_by_side=side_by_side)
+    assert max(most) == (2 if side_by_side else 1)

@@ -667,10 +667,14 @@ def characterise(corner: spice.Corner, input_data_v: float = INPUT_DATA, step: f
         raise spice.SimulationError("the sampling delay needs circuits/slicer.spice")
     flops = SEARCHES if full else []
     inputs = {stream: ordinary_input(stream, STOP, input_data_v) for stream in range(4)} if slicers else None
-    with ThreadPoolExecutor(max_workers=2 if side_by_side else 1) as pool:
-        state = pool.submit(search_state, corner, slicers, full)
+    if side_by_side:
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            state = pool.submit(search_state, corner, slicers, full)
+            operation = simulate(corner, "clocking_0", STOP, inputs, [], step, options=options)
+            guess = state.result()
+    else:
         operation = simulate(corner, "clocking_0", STOP, inputs, [], step, options=options)
-        guess = state.result()
+        guess = search_state(corner, slicers, full)
     runs = [operation]
     repeat = repeat_error(operation, vdd)
     if repeat > REPEAT_LIMIT:
