@@ -119,7 +119,8 @@ def check_lane(corner: spice.Corner, tries: list[str]) -> None:
                             options, step) for label, options, step in runs]
         results = [job.result() for job in jobs]
     instants = bench.TX_START + bench.EYE_WINDOW * bench.UI + codes["phase_s"]
-    start, stop = bench.TX_START + bench.LEAD_IN * bench.UI, bench.TX_START + (bench.LEAD_IN + bench.PRBS_BITS) * bench.UI
+    start = bench.TX_START + bench.LEAD_IN * bench.UI
+    stop = start + bench.PRBS_BITS * bench.UI
     reference_wave = results[0][0]
     table = []
     for (label, options, step), (wave, wall, cpu) in zip(runs, results):
@@ -127,7 +128,7 @@ def check_lane(corner: spice.Corner, tries: list[str]) -> None:
         figures = {"errors": compared["errors"], "tia_eye_mv": compared["eye"] * 1e3,
                    "tia_eye_plus_mv": compared["eyes"][0] * 1e3, "tia_eye_minus_mv": compared["eyes"][1] * 1e3,
                    "energy_pj_per_bit": measure.energy_per_bit(wave["time"], wave["supply"], corner.vdd,
-                                                                      start, stop, 1 / bench.UI),
+                                                               start, stop, 1 / bench.UI),
                    "tia_largest_difference_mv": largest_difference(reference_wave, wave, instants) * 1e3,
                    "time_points": len(wave["time"])}
         table.append(figures)

@@ -625,8 +625,8 @@ def search_state(corner: spice.Corner, slicers: bool, full: bool) -> list[str]:
     probes, and for the later ones.
 
     The state takes many gmin steps to find, so it is solved once. The sources hold their first
-    levels until well after 0, so the state does not depend on where the searches put their points,
-    and it is solved beside the first run, at points of its own.
+    levels until well after 0, so the state does not depend on where the searches put their points.
+    It is solved at points of its own, which lets it run beside the first run.
     """
     probes = [(probe, 0.0) for probe in REFERENCES] if full else []
     if full:
@@ -635,7 +635,8 @@ def search_state(corner: spice.Corner, slicers: bool, full: bool) -> list[str]:
     stimuli = {stream: search_input(stream, [0.0] * len(SLICER_EDGES[STREAM_PHASE[stream]]))
                for stream in range(4)} if slicers else None
     state = spice.operating_point(corner, "clocking_state", fixture(corner, SEARCH_STOP, stimuli, probes))
-    return [spice.nodesets(state), spice.nodesets({node: value for node, value in state.items() if "_ref_" not in node})]
+    later = {node: value for node, value in state.items() if "_ref_" not in node}
+    return [spice.nodesets(state), spice.nodesets(later)]
 
 
 def characterise(corner: spice.Corner, input_data_v: float = INPUT_DATA, step: float = STEP_LIMIT,
