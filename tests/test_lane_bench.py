@@ -237,3 +237,23 @@ def test_nearest_code_picks_250ps_from_either_side():
 def test_characterise_needs_a_run():
     with pytest.raises(ValueError, match="jobs"):
         bench.characterise(None, jobs=0)
+
+
+@pytest.mark.parametrize("name, full", [("blocks", True), ("lane", False), ("lane_long", False),
+                                        ("lane_short", False)])
+def test_only_blocks_characterises_in_full(monkeypatch, tmp_path, name, full):
+    asked = {}
+
+    class Stop(Exception):
+        pass
+
+    def characterise(corner, channel, en_long, full=False, jobs=4):
+        asked.update(channel=channel, en_long=en_long, full=full, jobs=jobs)
+        raise Stop
+
+    monkeypatch.setattr(bench, "characterise", characterise)
+    monkeypatch.setattr(bench.spice.Corner, "local", classmethod(lambda cls, *arguments: None))
+    monkeypatch.setattr("sys.argv", ["bench", name, "--local", "tt", "--jobs", "2"])
+    with pytest.raises(Stop):
+        bench.main()
+    assert asked == {"channel": bench.SETUPS[name][0], "en_long": bench.SETUPS[name][1], "full": full, "jobs": 2}
