@@ -17,11 +17,11 @@ Characterisations
 -----------------
 
 The table gives the CPU seconds of each characterisation at tt, run one after another. The first
-column was measured on commit 21bc3b7, before the lean modes and the solver settings, by the same steps
-that ``python3 -m rxlane.cpu_time tt`` now runs. The second column is that command on this branch,
-run later on a busier machine: the steps that did not change (summer, delay line, linearity) took 1 to
-35% longer there, which hides the 15% that KLU saves in the clocking. That saving comes from the paired
-runs below.
+column was measured on commit 21bc3b7, before the lean modes and the solver settings, by the steps that
+``python3 -m rxlane.cpu_time tt`` now runs, less the lean clocking. The second column is that command on
+this branch, run later on a busier machine: the steps that did not change (summer, delay line,
+linearity) took 1 to 35% longer there, which hides the 15% that KLU saves in the clocking. That saving
+comes from the paired runs below.
 
 .. list-table::
    :header-rows: 1
@@ -173,6 +173,13 @@ with its step limit set to 80 ps, by ``ngspice -b deck.cir``, compared with the 
 also agrees within the tolerance, but it saves only another 12% and doubles the eye's change, and the
 truncation error control already holds the step there, so the deck keeps 40 ps. Against the deck
 before, the lane's transient now costs 41% less CPU time.
+
+The deck's settings were also checked at slow, with ``python3 -m rxlane.settings_check lane --corner
+slow``, which tries the deck's own settings against the same reference. At the codes that training gave
+there (taps -5, +30, -4, -4, -5, delay code 8, h1 10, phase 1683.9 ps), both runs decided every bit
+correctly. The TIA eye moved from 53.906 to 54.029 mV (+0.12 mV), the largest difference at the
+sampling instants was 0.115 mV, and the CPU time fell from 875.4 to 568.9 s (-35%, 7249 against 5543
+time points). The fast corner was not checked.
 
 The clocking characterisation
 -----------------------------
