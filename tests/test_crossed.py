@@ -31,7 +31,7 @@ DATASHEET = """
 
 
 def passing_figures():
-    return {"delay_codes_meeting": 3, "delay_codes_collapsed": 0, "delay_range_low_ps": 500,
+    return {"delay_codes_meeting": 3, "delay_codes_collapsed": 0, "delay_tail_margin_mv": 12.0, "delay_range_low_ps": 500,
             "delay_range_high_ps": 180, "delay_gain_db": 0.1, "delay_im3_db": -35, "sum_bw_ghz": 1.8,
             "sum_peaking_db": 0.5, "sum_headroom_mv": 80, "tia_cm_v": 0.63, "threshold_step_mv": 1.0,
             "threshold_range_mv": 240, "slicer_resolves_1mv": 1, "slicer_resolve_ps": 300,
@@ -75,6 +75,20 @@ def test_delay_figures_read_the_code_nearest_250_ps():
     assert figures["delay_range_low_ps"] == 520 and figures["delay_range_high_ps"] == 218
     with pytest.raises(ValueError):
         crossed.delay_figures(dict(result, codes=np.arange(31)))
+
+
+def test_tail_figures_name_the_worst_tail():
+    result = {"codes": list(range(32)), "margin_mv": -3.2, "margin_code": 31, "margin_device": "xtail0"}
+    figures = crossed.tail_figures(result)
+    assert figures == {"delay_tail_margin_mv": -3.2, "delay_tail_margin_at": "31, xtail0"}
+    with pytest.raises(ValueError):
+        crossed.tail_figures(dict(result, codes=list(range(16))))
+
+
+def test_tail_out_of_saturation_is_a_miss():
+    found = crossed.misses(dict(passing_figures(), delay_tail_margin_mv=-0.4))
+    assert len(found) == 1 and found[0].startswith("delay_tail_margin_mv")
+    assert crossed.misses(dict(passing_figures(), delay_tail_margin_mv=0.4)) == []
 
 
 def test_threshold_range_is_the_smaller_side():

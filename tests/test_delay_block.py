@@ -1,10 +1,13 @@
 """Known answers for the delay block's own measurement and deck checks."""
 
+from dataclasses import replace
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from rxlane import spice
-from rxlane.blocks import delay
+from rxlane.blocks import delay, saturation
 
 WINDOW = 10e-9
 TONES = (400e6, 500e6)
@@ -173,3 +176,125 @@ def test_step_deck_drives_the_sides_apart():
     assert f" {-half:g} " in negative
     assert f"tran {delay.STEP_TRAN_S} {delay._step_times()[-1]} " in deck
     assert "vd2 d2s 0 1.2" in deck and "vd4 d4s 0 1.2" in deck
+
+
+# Tail margins: a stand-in cell whose tails sit at known drain voltages
+
+STAND_IN = """
+.subckt delay_cell inp inn outp outn en ibias itune vdd vss
+xref itune itune vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+vfirst first vss {first}
+xfirst first itune vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+vsecond second vss {second}
+xsecond second itune vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+vpair pair vss 0.02
+xpair pair inp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+rbias ibias vss 10k
+routp outp vss 10k
+routn outn vss 10k
+.ends delay_cell
+"""
+
+
+def stand_in_corner(first, second):
+    root = Path(__file__).resolve().parents[1] / "build" / "work" / "saturation" / f"tests_{first}_{second}"
+    corner = spice.Corner.local("tt", root, cells=["bias_gen"])
+    netlist = root / "stand_in.spice"
+    netlist.write_text(corner.netlist.read_text() + STAND_IN.format(first=first, second=second))
+    return replace(corner, netlist=netlist)
+
+
+@pytest.fixture(scope="module")
+def first_in_triode():
+    return saturation.characterise(stand_in_corner(0.05, 0.6), codes=[0, 31])
+
+
+def test_tail_in_triode_is_the_worst(first_in_triode):
+    result = first_in_triode
+    assert result["tails"] == ["xref", "xfirst", "xsecond"]
+    assert result["margin_device"] == "xfirst"
+    assert result["margin_mv"] < -20
+    for code in (0, 31):
+        vds, vdsat = result["table"][code]["xfirst"]
+        assert vds == pytest.approx(0.05, abs=1e-3)
+        assert 0.08 < vdsat < 0.4
+        vds, vdsat = result["table"][code]["xsecond"]
+        assert vds == pytest.approx(0.6, abs=1e-3)
+        assert vds - vdsat > 0.3
+
+
+def test_worst_code_is_the_larger_tune_current(first_in_triode):
+    # Vdsat grows with the tail current, so the same drain voltage leaves less margin at code 31
+    assert first_in_triode["margin_code"] == 31
+    table = first_in_triode["table"]
+    assert table[31]["xfirst"][1] > table[0]["xfirst"][1]
+
+
+def test_worst_tail_in_the_other_order():
+    result = saturation.characterise(stand_in_corner(0.6, 0.05), codes=[31, 0])
+    assert result["margin_device"] == "xsecond"
+    assert result["margin_code"] == 31
+    assert result["margin_mv"] < -20
+
+
+def test_worst_margin_known_answers():
+    table = {0: {"xa": (0.30, 0.20), "xb": (0.25, 0.20)}, 5: {"xa": (0.15, 0.20), "xb": (0.40, 0.20)}}
+    assert saturation.worst_margin(table) == (pytest.approx(-0.05), 5, "xa")
+    swapped = {0: {"xa": (0.25, 0.20), "xb": (0.30, 0.20)}, 5: {"xa": (0.40, 0.20), "xb": (0.15, 0.20)}}
+    assert saturation.worst_margin(swapped) == (pytest.approx(-0.05), 5, "xb")
+    reordered = {5: table[5], 0: table[0]}
+    assert saturation.worst_margin(reordered) == (pytest.approx(-0.05), 5, "xa")
+    with pytest.raises(ValueError):
+        saturation.worst_margin({})
+
+
+def log_for(values):
+    lines = []
+    for code, row in values.items():
+        lines.append(f"{saturation.MARKER} {code}")
+        for name, (vds, vdsat) in row.items():
+            lines.append(f"@n.xdut.{name}.nsg13_lv_nmos[vds] = {vds}")
+            lines.append(f"@n.xdut.{name}.nsg13_lv_nmos[vdss] = {vdsat}")
+    return "\n".join(lines) + "\n"
+
+
+DEVICES = [("xa", "sg13_lv_nmos"), ("xb", "sg13_lv_nmos")]
+
+
+def test_parse_reads_every_code_and_tail():
+    log = log_for({0: {"xa": (0.3, 0.2), "xb": (0.25, 0.2)}, 16: {"xa": (0.28, 0.21), "xb": (0.22, 0.21)}})
+    table = saturation.parse(log, [0, 16], DEVICES)
+    assert table[16]["xb"] == (0.22, 0.21)
+    assert table[0]["xa"] == (0.3, 0.2)
+
+
+@pytest.mark.parametrize("log, codes", [
+    (log_for({0: {"xa": (0.3, 0.2)}}), [0]),
+    (log_for({0: {"xa": (0.3, 0.2), "xb": (0.25, 0.2)}}), [0, 16]),
+    (log_for({0: {"xa": (0.3, 0.2), "xb": ("nan", 0.2)}}), [0]),
+    (log_for({0: {"xa": (0.3, 0.2), "xb": (0.25, 0.2)}}).replace("= 0.25", "= -"), [0]),
+])
+def test_parse_missing_or_garbled_fails(log, codes):
+    with pytest.raises(ValueError):
+        saturation.parse(log, codes, DEVICES)
+
+
+def test_tails_are_the_devices_on_the_tune_net():
+    netlist = STAND_IN.format(first=0.1, second=0.2)
+    assert saturation.tails(netlist) == [("xref", "sg13_lv_nmos"), ("xfirst", "sg13_lv_nmos"),
+                                         ("xsecond", "sg13_lv_nmos")]
+    with pytest.raises(ValueError, match="no transistor"):
+        saturation.tails(netlist.replace("itune vss vss", "inp vss vss"))
+    with pytest.raises(spice.SimulationError):
+        saturation.tails(netlist.replace("delay_cell", "other_cell"))
+
+
+def test_tail_codes_out_of_range_fail(tmp_path):
+    corner = spice.Corner("tt", 1.2, 27, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+    with pytest.raises(ValueError, match="0 to 31"):
+        saturation.characterise(corner, codes=[32])
+
+
+def test_fixture_load_is_the_resized_lower_pair():
+    deck = delay._ac_deck(1.2, [16])
+    assert "xgilp outp 0 cparasitic c=240f" in deck and "xgiln outn 0 cparasitic c=240f" in deck
