@@ -8,28 +8,28 @@ xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter
 
 * common-mode reference
-* Every port is held at vcm, one pair Vgs above a 0.19 V resistor drop, so each tail below a pair keeps
-* about that drop at every corner; two stacked diodes had left the tails 0.14 V at fast, hot and low supply.
+* Every port is held at vcm, one pair Vgs above a 0.22 V resistor drop, so each tail below a pair keeps
+* about that drop at every corner. Two stacked diodes had put the ports at 0.58 V at ff, 1.14 V and 100 C.
 xibd ibias ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ takes the 50 uA of ibias
 xibm1 pm0 ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ copy of xibd
 xibp0 pm0 pm0 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ turns the copy round
-xibp1 vcm pm0 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 50 uA into the reference stack
+xibp1 vcm pm0 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ about 60 uA into the reference stack
 xrefdio vcm vcm vcmlo vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ pair replica at the pairs' density near code 31
-xrref vcmlo vss vss rppd w=1e-6 l=13.8e-6 b=0 $ 3.8 kohm, 0.19 V at 50 uA
+xrref vcmlo vss vss rppd w=1e-6 l=13.8e-6 b=0 $ 3.6 kohm, 0.22 V at tt
 
 * tune mirror
 xtune itune itune vss vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ four tail units of 15 um, 100 uA at code 16
 xtuneoff itune enb vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ pulls the tune gate within 10 mV of vss when disabled, against the 100 uA of the tune DAC
 
 * source reference and cascode bias
-* A plain diode sets pbias; a cascoded one left its cascode out of saturation at fast, hot and low supply.
+* A plain diode sets pbias, because a cascoded one left its cascode out of saturation at ff, 1.14 V and 100 C.
 * The cascode gate sits one cascode Vsg below a resistor drop from vdd, which is the sources' Vds.
 xpbrep pbias vcm spb vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ pair replica, gives xpbias the tails' Vds
 xpbias spb itune vss vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ four tail units
 xpdiode pbias pbias vdd vdd sg13_lv_pmos w=192u l=0.5u ng=24 as=38.88p ad=36.48p ps=217.7u pd=201.1u $ four source units of 48 um
-xrpc vdd ypc vss rppd w=1e-6 l=7.0e-6 b=0 $ 2 kohm, the sources' Vds from 50 uA plus one tail unit
+xrpc vdd ypc vss rppd w=1e-6 l=7.0e-6 b=0 $ 1.9 kohm, 0.19 V at tt, the sources' Vds
 xpcdio pcas pcas ypc vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ one cascode unit at one tail unit
-xibm2 ypc ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ code-free 50 uA through xrpc
+xibm2 ypc ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ code-free current through xrpc, about 75 uA at its Vds
 xpcass pcas itune vss vss sg13_lv_nmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u $ one tail unit
 xpoff pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shuts the sources when disabled
 

@@ -1,6 +1,200 @@
 Delay cell and bias generator
 =============================
 
+The cell is the third-order OTA-C ladder of Fig. 12.6.3 of the equaliser paper. gm0 drives port A, the
+gm2 diode pairs terminate ports A and B, and gm3a with gm3b and C2 stand in for the inductor between
+them. Every tail is a multiple of one 15 um unit at L 0.5 um, mirrored from the tune current that
+``bias_gen`` delivers (36 to 160 uA over the 32 codes), so the code scales every transconductor together.
+Ports A, B and C each have cascoded PMOS sources and their own common-mode loop.
+
+The loops hold every port at vcm, which is one pair-replica Vgs above a 0.22 V drop across an rppd
+resistor fed with a copy of ibias. A tail under a pair whose gates sit at a port therefore keeps about
+that drop whatever the corner does to the pair's Vgs, and we read that margin at every code with
+``rxlane/blocks/saturation.py`` (Vds less the PSP saturation voltage ``vdss`` of every device whose gate is
+the tune net). The cascode gate sits one cascode Vsg below a second drop from vdd, carried by another copy
+of ibias and one tail unit, and that drop is the sources' Vds. The terminations carry about the current of
+gm0 at a higher density than gm0, so the two compress alike and the large-signal gain follows the
+small-signal gain.
+
+Figures of the cell's own fixture
+---------------------------------
+
+Schematic, from ``rxlane.blocks.delay.characterise`` (the next cell and 240 fF of tap input and wire on each
+side of port B) and ``python3 -m rxlane.blocks.saturation`` at each corner. The crossings are also in the
+crossed-corner record (``make crossed-corners``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code nearest 250 ps
+     - Delay, ps
+     - Ripple to 1 GHz, %
+     - DC gain, dB
+     - Codes at 250 ps +-5% with ripple at most 10%
+     - Delay at codes 0 and 31, ps
+     - Least tail margin, mV (code, device)
+     - Supply at that code, mA
+   * - tt
+     - 17
+     - 250.0
+     - 2.7
+     - -0.08
+     - 15-19
+     - 449, 200
+     - 46 (31, xtail0)
+     - 4.12
+   * - slow
+     - 27
+     - 249.2
+     - 7.0
+     - +0.17
+     - 24-31
+     - 512, 238
+     - 13 (31, xtail0)
+     - 5.07
+   * - fast
+     - 12
+     - 248.1
+     - 2.9
+     - -0.16
+     - 10-13
+     - 396, 175
+     - 80 (31, xtail0)
+     - 3.81
+   * - slow_cold
+     - 23
+     - 249.3
+     - 5.7
+     - +0.32
+     - 20-26
+     - 495, 223
+     - 9 (31, xtail0)
+     - 4.04
+   * - fast_hot_low
+     - 16
+     - 248.7
+     - 2.5
+     - -0.27
+     - 14-18
+     - 439, 196
+     - 28 (0, xtune)
+     - 4.53
+   * - slow_passives_fast
+     - 22
+     - 250.3
+     - 4.2
+     - +0.30
+     - 20-25
+     - 499, 220
+     - 8 (31, xtail2a)
+     - 4.37
+   * - fast_passives_slow
+     - 13
+     - 249.7
+     - 2.9
+     - -0.34
+     - 12-15
+     - 403, 185
+     - 83 (31, xtail0)
+     - 4.09
+
+At the code nearest 250 ps the two-tone IM3 (400 and 500 MHz, 0.35 Vppd together) is -31.4 dB at tt,
+-33.7 dB at slow and -30.5 dB at fast, and -35.1, -37.2 and -34.4 dB at 0.3 Vppd. Against the small-signal
+gain, steps of 0.05, 0.15 and 0.25 Vppd gain +0.003, +0.009 and -0.054 dB at tt, 0.000, -0.013 and -0.086 dB
+at slow, and +0.004, +0.024 and -0.008 dB at fast, within 1% everywhere. These were run with the fixture's
+two-tone and step decks at those amplitudes; the committed measurement still runs at 0.7 and 0.45 Vppd.
+
+At the code nearest 250 ps, each fF of tap input on port B adds about 0.17 ps of delay at every corner
+(0.16 ps at fast, 0.18 ps at slow), and each um of C3's side about 3.4 ps (3.2 to 3.6 ps) near today's
+3 um. Ripple moves by about 0.01 point per fF and 0.2 point per um. One code is about 5 ps at tt, so about
+30 fF of extra tap input moves the line one code. C3 is now a 3 um square, so removing it altogether would
+take back only about 27 fF a side.
+
+Tails off their saturation at high codes (fixed)
+------------------------------------------------
+Cause: the ports were held at two stacked NMOS diodes on ibias, 0.58 V at ff, 1.14 V and 100 C against
+0.88 V at ss, 1.14 V and -20 C, while the ports only need a pair Vgs plus a tail's Vdsat, which changes
+little with temperature. At the hot corner the tune reference (xtune, Vds 0.14 V) and the PMOS reference's
+tail (0.17 V) sat below their 0.2 V Vdsat, so every tail ran about 10% above the sources. Port A's loop ran
+out of range at code 16 and the port fell to 0.48 V, taking the gm3a and gm2 tails out of saturation by 91
+and 72 mV. At code 18 node C rose to 0.91 V with its PMOS cascodes 215 mV out of saturation, and the cell
+lost its gain (-10 to -37 dB). At ss and -20 C the high reference left the PMOS sources 70 mV in triode.
+Fix: vcm is a pair replica over a resistor drop, fed from a copy of ibias; the tails are three times as wide
+(Vdsat 0.15 to 0.16 V at 100 C at code 31); the sources are six times as wide and their cascode gate comes
+from a resistor drop; the tune and source references are plain diodes. Every tail now keeps 8 mV or more at
+every code at the three corners and the four crossings (table above).
+
+Reference cascode out of saturation (fixed)
+-------------------------------------------
+Cause: with wide sources, pbias is only about 0.4 V below vdd at ff and 100 C, and the cascode of the
+cascoded source reference sat 19 mV out of saturation at 1.14 V.
+Fix: the source reference is a plain diode. Its Vds differs from the sources', and the port loops take up
+the few percent of current that this costs.
+
+Operating point lost with the feedback under the cascode (fixed)
+----------------------------------------------------------------
+Cause: with the feedback sources joined to the sources under the cascode, the operating point at ss and
+-20 C failed gmin and source stepping at every code and was found only by ngspice's transient start, once
+not at all.
+Fix: the feedback sources drive the port directly, as narrow 8 um units, and every operating point now
+converges directly.
+
+Large-signal gain with terminations at gm0's density (fixed)
+------------------------------------------------------------
+Cause: terminations matched to gm0's inversion level (wider, at their old 18.8 units of current) brought
+the DC gain closer over corners but compressed long before gm0. The gain of a 0.25 Vppd step rose 24% above
+the small-signal gain at tt, against 5.5% for the earlier cell.
+Fix: the terminations carry 26.5 units beside gm0's 33.2, at a higher density, so both pairs reach the
+same share of their tail at the same swing. The step gains stay within 1% up to 0.25 Vppd.
+
+Port A below its reference at slow with fast passives (fixed)
+-------------------------------------------------------------
+Cause: at ss, 1.14 V, 100 C and the bcs resistors the loops left port A 35 mV below vcm, because the
+tails then carry about 3% less per unit than at tt and a loop of 0.4 unit per 20 mV needed that offset to
+make it up. The gm2 tail at A fell 23 mV out of saturation at code 31.
+Fix: the feedback mirrors 2:1 into eight units a side at A and B, and the fixed sources are trimmed for
+the ports to sit 5 mV above vcm at tt. Port A now sits 8 mV below vcm there.
+
+Disabled cell's hold level at fast, hot and low supply
+------------------------------------------------------
+Cause: a disabled cell holds its ports at vcm, which carries only 50 uA, while the tune DAC keeps driving
+100 uA into the tune gate. The 2 um pull-down left that gate at 45 mV, the wide tails leaked at ff and
+100 C, and vcm sagged to 0.47 V.
+Fix: the pull-down is 8 um wide and holds the gate within 10 mV of vss. vcm then sits at 0.58 V at that
+corner against 0.67 V when enabled, and at 0.75 V at tt as before; the lane's short-channel mode should
+be checked against this at fast, hot and low supply.
+
+DC gain over corners (open)
+---------------------------
+Cause: gm0's pairs and the terminations sit at different inversion levels (the terminations must, for the
+large-signal gain), so the ratio of their transconductances moves with process, about 0.4 dB from ss to
+ff. The gyrator's loss through the gm3a output conductance moves with temperature (-0.56 dB at ss and
+-20 C, -1.0 dB at ff and 100 C), and the fixture's input sits at a fixed 0.7 V while the ports follow the
+resistor corner, which moves the gain by about 0.15 dB between the resistor corners. The gain at the code
+nearest 250 ps spans -0.34 to +0.32 dB over the seven corners: the three locked corners hold 0 +-0.25 dB,
+slow_cold, fast_hot_low, slow_passives_fast and fast_passives_slow miss by up to 0.09 dB.
+Fix: not found by sizing. Terminations at gm0's density bring the spread to 0.56 dB but give back the
+large-signal gain (above).
+
+Delay range at code 31 (open)
+-----------------------------
+Cause: code 31 gives 175 to 238 ps over the corners against 187.5 ps for the plan's -25%, met at fast and
+fast_passives_slow only. At slow it would need about 1.4 times the tune current, and at code 31 the tails
+already keep only 8 to 13 mV at slow, slow_cold and slow_passives_fast (gm0's tail is set by the fixture's
+0.7 V input), and the port B cascodes sit 25 mV below their saturation voltage at slow. Code 0 gives 396 ps
+or more everywhere, above the +25% end.
+Fix: not found. Widening the tune range needs a lower-Vt pair or more supply at 1.14 V and 100 C.
+
+Sources and cascodes at the slow corners (open)
+-----------------------------------------------
+Cause: the sources' Vds is a resistor drop, so it moves with the resistor corner against the cascodes. At
+slow (wcs) the port B cascodes sit 10 to 25 mV below their saturation voltage from code 24 up (17 mV at
+the code nearest 250 ps), and at slow_passives_fast (bcs) the sources keep only 2 mV at code 0. Neither is
+a tail, and the cascodes still hide the sources, but the port's output conductance rises there.
+Fix: not yet. A drop that does not follow the resistor corner, or wider cascodes at the cost of port
+capacitance.
+
 Diode terminations cannot give unity gain
 -----------------------------------------
 Cause: with PMOS diodes alone as the terminations, gm0 = 2 gm2 would need the diodes at gm/ID near 4.
@@ -11,13 +205,16 @@ Tail currents off the tune current
 ----------------------------------
 Cause: the tune diode sat at Vds 0.38 V while the tails sat at 0.19 V, so the tails ran about 13% low and
 drifted with the code.
-Fix: a replica input device in the tune branch, so the mirror sees the tails' own Vds.
+Fix: a replica input device in the tune branch, so the mirror saw the tails' own Vds. That replica ran out
+of headroom at ff and 100 C and has gone with the new reference; the tails again run about 12% below their
+unit count, the sources with them, and the port loops take up what differs.
 
 Second operating point
 ----------------------
 Cause: the replica's gate bias was derived from itune, which allowed a second operating point with the
 itune pin at 6.4 V.
-Fix: the replica gate is fed from a diode on ibias.
+Fix: the replica gate was fed from a diode on ibias. The remaining replica (under the source reference)
+takes vcm.
 
 Ports following the supply
 --------------------------
@@ -25,8 +222,7 @@ Cause: the first cell's PMOS-diode ports sat at 0.60 V at slow, 0.71 V at tt and
 0.10 to 0.19 V for the NMOS tails at slow; from code 15 up the gyrator tails went into triode and the gain
 jumped to +9 dB.
 Fix: diode-connected NMOS pairs of gm0's devices as terminations, cascoded PMOS sources, and a common-mode
-loop at each of ports A, B and C to a reference from two stacked NMOS diodes on ibias. The ports now sit at
-0.71 to 0.76 V at every corner.
+loop at each of ports A, B and C.
 
 Common-mode loops off their reference
 -------------------------------------
@@ -39,36 +235,26 @@ Gain over corners
 -----------------
 Cause: the ports' output conductance is about 30% of gm2 at L 0.13 um and changes with the corner, which
 gave -2.7 dB of DC gain and then a 0.6 dB spread over corners.
-Fix: gm2 trimmed to 7.8 and 11 units, and the terminations moved to L 0.18 um (0.15 dB spread).
+Fix: gm2 trimmed against the port conductance, and the terminations moved to L 0.18 um (0.15 dB spread at
+the three locked corners then; see the open note above for the crossings).
 
 Bias outputs high
 -----------------
 Cause: the ib outputs of bias_gen sat at another Vds than their diode and gave 54.7 uA instead of 50.
 Fix: the outputs were narrowed by 6%, giving 49 to 51 uA at tt.
 
-Large-signal gain (open)
-------------------------
-Cause: at the transmitter's full swing the terminations compress faster than gm0, so the cell's gain rises
-with amplitude. IM3 is about -17 dB at 0.7 Vppd against a -30 dB budget. Three attempts are recorded in
-the delay-cell linearity record (doc/records).
-Fix: not found by sizing. A degenerated transconductor at about three times the current breaks the power
-and headroom of the cell at 1.14 V.
-
-High codes at fast process, hot and low supply (open)
------------------------------------------------------
-Cause: at ff, 1.14 V and 100 C the port common mode falls as the code raises the current. At code 16 the
-gm2 and gm3a tails are already 72 and 91 mV out of saturation, and from code 18 node C jumps to 0.91 V with
-its PMOS cascodes 215 mV out of saturation, so the cell loses its gain (-10 to -37 dB). The nearest working
-code gives 256.3 ps with 10.7% ripple, so the delay rows are missed there (block figures at crossed corners,
-doc/records).
-Fix: not made yet. Every tail must stay in saturation up to code 31 and node C's common-mode loop must hold
-over the whole tuning range; this goes with the delay line's change of architecture.
+Large-signal gain at the transmitter's full swing
+-------------------------------------------------
+Cause: at the transmitter's full swing the terminations compressed faster than gm0, so the cell's gain
+rose with amplitude, and IM3 was about -17 dB at 0.7 Vppd. Three attempts are recorded in the delay-cell
+linearity record (doc/records).
+Fix: the termination now halves the pad signal, so the line carries 0.225 Vppd on long runs, and the
+terminations carry about gm0's current (above).
 
 Ripple over the limit with the drawn summing node
 -------------------------------------------------
-Cause: the extracted summer loads each tap input (and so each cell's port B) with about 24 fF a side more
-than its schematic at slow, about half of it wiring inside the summer and half the devices as extracted.
-At the code nearest 250 ps the first cell's ripple rose from 9.7% to 10.1% at slow and to 9.9% at tt.
-Fix: C3 trimmed from 11.2 to 10.6 um a side of MIM, which brings the ripple back to 9.2% at slow, 8.8% at
-tt and 7.8% at fast on the extracted summer (the delay line's in-place AC at the reset codes). The cell
-then runs one code lower for 250 ps at slow (27 against 28).
+Cause: the extracted summer loaded each tap input (and so each cell's port B) with about 24 fF a side more
+than its schematic at slow, and the first cell's ripple rose from 9.7% to 10.1% at slow.
+Fix: C3 was trimmed from 11.2 to 10.6 um a side. With the resized lower pairs the fixture's load is 240 fF
+a side, and C2 and C3 are now 2.69 and 3.0 um for 250 ps near code 17 at tt with 2.7% ripple; the final
+trim in place follows with the resized summer.

@@ -122,3 +122,29 @@ def characterise(corner: spice.Corner, channel: str = "channel_14db") -> dict:
         "term_cm_v": levels["term_cm"],
         "x0_load_ff": X0_LOAD_FF,
     }
+
+
+def main() -> None:
+    """Termination figures at locked or crossed corners, for the termination's design note."""
+    import sys
+
+    from rxlane import crossed
+
+    names = sys.argv[1:] or ["tt", "slow", "fast"]
+    rows = []
+    for name in names:
+        workdir = ROOT / "build" / "work" / "front" / name
+        if name in crossed.CORNERS:
+            corner = spice.Corner.crossed(name, *crossed.CORNERS[name], workdir, cells=["rx_term"])
+        else:
+            corner = spice.Corner.local(name, workdir, cells=["rx_term"])
+        result = characterise(corner)
+        rows.append(f"{name:20s} {result['termination_ohm']:6.1f} {result['rx_term_ff']:6.1f} "
+                    f"{result['x0_ratio']:6.3f} {result['x0_load_at_pad_ff']:6.1f} {result['pad_loss_db_1ghz']:6.2f} "
+                    f"{result['term_cm_v']:6.3f}")
+    print("corner               ohm/side  fF/pad  x0/pad  x0 fF at pad  loss dB  cm V")
+    print("\n".join(rows))
+
+
+if __name__ == "__main__":
+    main()

@@ -92,3 +92,23 @@ def characterise(corner: spice.Corner, codes=delay.CODES) -> dict:
     margin, code, name = worst_margin(table)
     return {"codes": codes, "tails": [name for name, _ in devices], "table": table,
             "margin_mv": margin * 1e3, "margin_code": code, "margin_device": name}
+
+
+def main() -> None:
+    """Least tail margin at locked or crossed corners: python3 -m rxlane.blocks.saturation CORNER..."""
+    import sys
+
+    from rxlane import crossed
+
+    for name in sys.argv[1:] or ["tt", "slow", "fast"]:
+        workdir = spice.ROOT / "build" / "work" / "tails" / name
+        if name in crossed.CORNERS:
+            corner = spice.Corner.crossed(name, *crossed.CORNERS[name], workdir)
+        else:
+            corner = spice.Corner.local(name, workdir)
+        result = characterise(corner)
+        print(f"{name:20s} {result['margin_mv']:6.1f} mV at code {result['margin_code']}, {result['margin_device']}")
+
+
+if __name__ == "__main__":
+    main()
