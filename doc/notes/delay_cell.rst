@@ -103,7 +103,7 @@ At the code nearest 250 ps the two-tone IM3 (400 and 500 MHz, 0.35 Vppd together
 -33.7 dB at slow and -30.5 dB at fast, and -35.1, -37.2 and -34.4 dB at 0.3 Vppd. Against the small-signal
 gain, steps of 0.05, 0.15 and 0.25 Vppd gain +0.003, +0.009 and -0.054 dB at tt, 0.000, -0.013 and -0.086 dB
 at slow, and +0.004, +0.024 and -0.008 dB at fast, within 1% everywhere. These were run with the fixture's
-two-tone and step decks at those amplitudes; the committed measurement still runs at 0.7 and 0.45 Vppd.
+two-tone and step decks at those amplitudes. The committed measurement still runs at 0.7 and 0.45 Vppd.
 
 At the code nearest 250 ps, each fF of tap input on port B adds about 0.17 ps of delay at every corner
 (0.16 ps at fast, 0.18 ps at slow), and each um of C3's side about 3.4 ps (3.2 to 3.6 ps) near today's
@@ -120,9 +120,9 @@ tail (0.17 V) sat below their 0.2 V Vdsat, so every tail ran about 10% above the
 out of range at code 16 and the port fell to 0.48 V, taking the gm3a and gm2 tails out of saturation by 91
 and 72 mV. At code 18 node C rose to 0.91 V with its PMOS cascodes 215 mV out of saturation, and the cell
 lost its gain (-10 to -37 dB). At ss and -20 C the high reference left the PMOS sources 70 mV in triode.
-Fix: vcm is a pair replica over a resistor drop, fed from a copy of ibias; the tails are three times as wide
-(Vdsat 0.15 to 0.16 V at 100 C at code 31); the sources are six times as wide and their cascode gate comes
-from a resistor drop; the tune and source references are plain diodes. Every tail now keeps 8 mV or more at
+Fix: vcm is a pair replica over a resistor drop, fed from a copy of ibias. The tails are three times as wide
+(Vdsat 0.15 to 0.16 V at 100 C at code 31), the sources six times as wide with their cascode gate below a
+resistor drop, and the tune and source references are plain diodes. Every tail now keeps 8 mV or more at
 every code at the three corners and the four crossings (table above).
 
 Reference cascode out of saturation (fixed)
@@ -162,7 +162,7 @@ Cause: a disabled cell holds its ports at vcm, which carries only 50 uA, while t
 100 uA into the tune gate. The 2 um pull-down left that gate at 45 mV, the wide tails leaked at ff and
 100 C, and vcm sagged to 0.47 V.
 Fix: the pull-down is 8 um wide and holds the gate within 10 mV of vss. vcm then sits at 0.58 V at that
-corner against 0.67 V when enabled, and at 0.75 V at tt as before; the lane's short-channel mode should
+corner against 0.67 V when enabled, and at 0.75 V at tt as before. The lane's short-channel mode should
 be checked against this at fast, hot and low supply.
 
 DC gain over corners (open)
@@ -206,7 +206,7 @@ Tail currents off the tune current
 Cause: the tune diode sat at Vds 0.38 V while the tails sat at 0.19 V, so the tails ran about 13% low and
 drifted with the code.
 Fix: a replica input device in the tune branch, so the mirror saw the tails' own Vds. That replica ran out
-of headroom at ff and 100 C and has gone with the new reference; the tails again run about 12% below their
+of headroom at ff and 100 C and has gone with the new reference. The tails again run about 12% below their
 unit count, the sources with them, and the port loops take up what differs.
 
 Second operating point
@@ -236,7 +236,7 @@ Gain over corners
 Cause: the ports' output conductance is about 30% of gm2 at L 0.13 um and changes with the corner, which
 gave -2.7 dB of DC gain and then a 0.6 dB spread over corners.
 Fix: gm2 trimmed against the port conductance, and the terminations moved to L 0.18 um (0.15 dB spread at
-the three locked corners then; see the open note above for the crossings).
+the three locked corners then, and the open note above covers the crossings).
 
 Bias outputs high
 -----------------
@@ -256,5 +256,5 @@ Ripple over the limit with the drawn summing node
 Cause: the extracted summer loaded each tap input (and so each cell's port B) with about 24 fF a side more
 than its schematic at slow, and the first cell's ripple rose from 9.7% to 10.1% at slow.
 Fix: C3 was trimmed from 11.2 to 10.6 um a side. With the resized lower pairs the fixture's load is 240 fF
-a side, and C2 and C3 are now 2.69 and 3.0 um for 250 ps near code 17 at tt with 2.7% ripple; the final
+a side, and C2 and C3 are now 2.69 and 3.0 um for 250 ps near code 17 at tt with 2.7% ripple. The final
 trim in place follows with the resized summer.

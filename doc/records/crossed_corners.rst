@@ -7,7 +7,10 @@ from -20 to 100 C also allows crossings of these. We ran each block's shortest c
 four of them, outside CI, on schematics with junction areas and estimated wire loads. ``make
 crossed-corners`` runs them two corners at a time and writes every figure, with the datasheet's figures of
 the locked corners beside them, to the generated record ``doc/records/crossed_corners.txt``. The four
-took 26 minutes on two cores.
+took 27 minutes on two cores (46 CPU minutes) in the run of commit 66d0c94. The tt, slow and fast columns
+of that record are still the datasheet's figures of the earlier delay cell and termination, which were
+not rerun, and the summer in it is still today's. Its lower pairs are being resized, so its rows will
+move when the new summer lands.
 
 .. list-table::
    :header-rows: 1
@@ -23,33 +26,34 @@ took 26 minutes on two cores.
      - 1.14
      - -20
      - wcs
-     - 961
+     - 1041
    * - fast_hot_low
      - ff
      - 1.14
      - 100
      - bcs
-     - 575
+     - 558
    * - slow_passives_fast
      - ss
      - 1.14
      - 100
      - bcs
-     - 568
+     - 631
    * - fast_passives_slow
      - ff
      - 1.26
      - -20
      - wcs
-     - 568
+     - 541
 
 Each block runs in its own bench, as in the ``blocks`` bench: rx_term behind the channel, the summer with
 its five tap DACs and four slicers as load, the slicer with its threshold DAC at the summer's output common
 mode, and the clock buffers, divider and demultiplexers with the slicers. The delay cell is its own
-characterisation at all 32 codes (the next cell and a Gilbert pair as load), which also gives bias_gen's
-tune currents. It took 94 CPU seconds at slow_cold against 129 for the sweep of the four cells in place,
-and the in-place sweep, run once at slow_cold as a check, gave 250.0 to 251.2 ps at code 22 where the
-cell's own fixture gives 251.0 ps.
+characterisation at all 32 codes (the next cell and 240 fF a side for the resized Gilbert lower pair and
+its wire as load), which also gives bias_gen's tune currents, and the tail check reads Vds and the PSP
+saturation voltage of every tail of the cell at all 32 codes in the same fixture
+(``rxlane/blocks/saturation.py``). rx_term's bench now carries the circuits on x0 (360 fF a side) rather
+than on the pads.
 
 Results
 -------
@@ -69,59 +73,77 @@ Results
      - 45.8
      - 54.0
      - 50 (specification, no tolerance)
+   * - rx_term: x0 over the pad signal at 10 MHz
+     - 0.500
+     - 0.500
+     - 0.500
+     - 0.500
+     - 0.5 by design
+   * - rx_term: circuits on x0 seen at each pad at 1 GHz, fF
+     - 98.9
+     - 81.0
+     - 81.0
+     - 98.9
+     - at most 100 (plan, with the 360 fF stand-in)
    * - delay_cell: codes at 250 ps +-5% with ripple at most 10%
+     - 20 to 26
+     - 14 to 18
      - 20 to 25
-     - 29 only, missed
-     - 21 to 26
-     - 15 to 18
+     - 12 to 15
      - at least one (specification)
    * - delay_cell: delay and ripple at the code nearest 250 ps
-     - 251.0 ps, 9.5% (code 22)
-     - 256.3 ps, 10.7% (code 17)
-     - 249.5 ps, 9.6% (code 23)
-     - 248.2 ps, 8.5% (code 17)
+     - 249.3 ps, 5.7% (code 23)
+     - 248.7 ps, 2.5% (code 16)
+     - 250.3 ps, 4.2% (code 22)
+     - 249.7 ps, 2.9% (code 13)
      -
    * - delay_cell: codes whose DC gain falls below -3 dB
      - none
-     - 18 to 28, 30, 31
+     - none
      - none
      - none
      -
+   * - delay_cell: least tail Vds above Vdsat over the 32 codes, mV (code, device)
+     - 9.5 (31, xtail0)
+     - 28.0 (0, xtune)
+     - 8.4 (31, xtail2a)
+     - 83.0 (31, xtail0)
+     - at least 0 (plan, every tail in saturation)
    * - delay_cell: delay at codes 0 and 31, ps
-     - 522, 218
-     - 527, 284
-     - 538, 222
-     - 478, 191
+     - 495, 223, missed
+     - 439, 196, missed
+     - 499, 220, missed
+     - 403, 185
      - 312.5 and 187.5 (plan, +-25%)
    * - delay_cell: DC gain at that code, dB
-     - -0.43, missed
-     - -1.23, missed
-     - -0.10
-     - +0.08
+     - +0.32, missed
+     - -0.27, missed
+     - +0.30, missed
+     - -0.34, missed
      - 0 +-0.25 (plan)
    * - delay_cell: IM3 at 0.7 Vppd, dB
-     - -15.7
-     - -10.6
-     - -18.2
-     - -17.1
-     - below -30 (plan)
+     - -17.0
+     - -21.1
+     - -19.6
+     - -17.6
+     - below -30 at 0.35 Vppd (plan)
    * - bias_gen: tune current at codes 0, 16 and 31, uA
-     - 35.8, 92.8, 144.8
-     - 39.8, 103.9, 161.7
-     - 36.6, 95.5, 148.7
-     - 41.4, 107.5, 167.8
+     - 36.0, 93.4, 146.0
+     - 40.0, 104.6, 163.2
+     - 36.8, 96.1, 150.0
+     - 41.6, 108.1, 168.8
      - 36, 100, 160 by design
    * - summer: bandwidth with four slicers, GHz
-     - 1.63
-     - 1.91
-     - 1.73
-     - 1.88
+     - 1.65
+     - 1.92
+     - 1.74
+     - 1.90
      - at least 1.4 (specification)
    * - summer: peaking, dB
-     - 0.81
+     - 0.82
      - 0.24
-     - 0.54
-     - 0.73
+     - 0.55
+     - 0.74
      - at most 1 (plan)
    * - summer: Gilbert stack headroom above saturation, mV
      - 48.3 (tail), missed
@@ -184,10 +206,12 @@ Results
      - 412
      -
 
-The summing-node bandwidth, the threshold range and the demultiplexer margin hold at every crossing. The
-slicers' offset at code 0 lies within the threshold search's resolution of 0.4 mV at all four. The
-delay at code 31 misses the -25% end of the plan's range at every crossing, as it does at the locked tt
-(204 ps) and slow (240 ps) corners, and IM3 misses by 12 to 19 dB, as at every locked corner.
+The delay cell meets the specification's row at every crossing, with every tail in saturation at every
+code. The summing-node bandwidth, the threshold range and the demultiplexer margin hold at every crossing,
+and the slicers' offset at code 0 lies within the threshold search's resolution of 0.4 mV at all four.
+The delay at code 31 still misses the -25% end of the plan's range at three crossings, and the cell's DC
+gain misses the plan's 0 +-0.25 dB by 0.02 to 0.09 dB at all four. IM3 in this record is the committed
+measurement at 0.7 Vppd, which the plan no longer uses.
 
 Block by block
 --------------
@@ -197,34 +221,43 @@ rx_term
 
 rx_term works at every crossing. The termination follows the resistor corner alone (45.8 ohm at bcs and
 54.0 ohm at wcs), as it does at the locked corners, and no limit of the specification or the plan holds it
-to a tolerance.
+to a tolerance. x0 carries exactly half of the pad signal at every corner. With the 360 fF stand-in for
+the first delay cell's input and tap 0's resized lower pair on x0, each pad sees 81 to 99 fF of it, inside
+the plan's 100 fF by 1 fF at the wcs cap corner. The termination's design note gives the figures at the
+locked corners too.
 
 delay_cell
 ~~~~~~~~~~
 
-At fast_hot_low the cell stops working from code 18 up. Its DC gain drops from -1.23 dB at code 17 to
-between -9.8 and -37 dB, except at code 29, which lands on another operating point with the ports near
-0.63 V and gives 242.8 ps with 4.3% ripple. That one code is the only one that meets the specification's
-row, between collapsed neighbours, so we count the row as missed there. On the working codes the nearest
-to 250 ps is code 17 (256.3 ps), whose ripple of 10.7% misses, and code 16 gives 264.0 ps. Operating
-points of the cell's fixture at codes 16, 17, 18, 20 and 29, run once at this corner, show the cause. At
-code 16 the tails of gm2 at port A and of gm3a already sit 72 and 91 mV below saturation, because the
-port common mode falls as the tune current rises (port A at 0.48 V at code 16 and 0.46 V at code 17). At
-code 18 port A drops to 0.40 V, the gyrator node C jumps from 0.68 to 0.91 V (0.95 V at code 20) and its
-PMOS cascodes leave saturation by 215 mV. The ports' common mode must stay high enough to keep every tail
-in saturation at ff, 100 C and 1.14 V up to code 31 (the gm3a tails lack 91 mV at code 16 and 136 mV at
-code 18), and node C's loop must hold over the whole tune range. Then no code's DC gain falls below -3 dB,
-and a code near 17 can meet the row.
+The cell works at every crossing. No code's DC gain falls below -3 dB, every tail keeps at least 8.4 mV
+above its saturation voltage at all 32 codes (the gm2 tail at port A at code 31 at slow_passives_fast),
+and five to seven codes hold 250 ps +-5% with ripple at most 10% at each crossing. The fixture now loads
+port B with 240 fF a side for the resized Gilbert lower pair, and C2 and C3 were retrimmed against it.
 
-At slow_cold and fast_hot_low the DC gain misses the plan's 0 +-0.25 dB (-0.43 and -1.23 dB). The sweep in
-place at slow_cold reads -0.44 dB for the first cell and +0.09 dB for the three after it, so the loss sits
-in the cell driven from the pads. gm0 must rise against gm2 by about 0.2 dB at ss and -20 C.
+At fast_hot_low the earlier cell lost its gain from code 18 up (-10 to -37 dB) and missed the
+specification's row. Its ports were held at two stacked NMOS diodes, which fell to 0.58 V at ff, 1.14 V
+and 100 C, so the tune reference and the source reference's tail sat below their saturation voltage and the
+tails ran about 10% above the sources. Port A's loop ran out of range, the port fell to 0.48 V at code 16
+and took the gm3a and gm2 tails 91 and 72 mV out of saturation, and at code 18 node C rose to 0.91 V with
+its PMOS cascodes 215 mV out of saturation. The new cell holds the ports one pair-replica Vgs above a
+resistor drop and has three times wider tails and six times wider sources. It now gives 248.7 ps with 2.5%
+ripple at code 16 there, and its least tail margin at that crossing is 28 mV (the tune reference at code 0).
+
+Two of the plan's figures still miss. Code 31 gives 196 to 223 ps at slow_cold, fast_hot_low and
+slow_passives_fast against the -25% end of 187.5 ps (185 ps at fast_passives_slow): more tune current at
+1.14 V and 100 C would take the tails out of saturation, which keep only 8 to 13 mV at code 31 at the
+slow crossings. The DC gain at the code nearest 250 ps spans -0.34 to +0.32 dB, because gm0 and the
+terminations sit at different inversion levels (which the large-signal gain needs), the gyrator's loss
+moves with temperature, and the fixture's input stays at 0.7 V while the ports follow the resistor corner.
+The delay cell's design note gives both in detail. IM3 in the record is still measured at 0.7 Vppd
+(-17.0 to -21.1 dB). At the plan's 0.35 Vppd the same two-tone deck gave -31.4, -33.7 and -30.5 dB at tt,
+slow and fast in a separate run (not at the crossings).
 
 bias_gen
 ~~~~~~~~
 
-bias_gen works at every crossing. The tune current rises with every code and lies between 10% below and
-15% above its design value of 4 uA x (9 + code), the most at code 0 of fast_passives_slow (41.4 uA against
+bias_gen works at every crossing. The tune current rises with every code and lies between 9% below and
+16% above its design value of 4 uA x (9 + code), the most at code 0 of fast_passives_slow (41.6 uA against
 36 uA).
 
 summer and tap_dac
@@ -270,9 +303,9 @@ than at slow, because its Vgs is small at ff and 100 C with the bench's 0.7 V in
 keeps 104 and 131 mV there, so the stack has the room and only its split is wrong. The quad source level
 must follow the lower pair (a replica of the lower pair at the input common mode in place of the resistor),
 which must give the lower pair at least 30 mV more at slow_passives_fast and 72 mV more at fast_hot_low
-while the quad keeps 50 mV. The summer's bench drives its taps at 0.7 V, and at fast_hot_low the delay
-cells' outputs sit lower (0.55 V at code 16 in the cell's fixture), which in the lane moves the margin from
-the lower pair towards the tail. At slow_cold the tail misses by 1.7 mV.
+while the quad keeps 50 mV. The summer's bench drives its taps at 0.7 V, and at fast_hot_low the delay cells'
+outputs now sit at about 0.68 V (0.55 V with the earlier cell), close to the bench's level. At slow_cold
+the tail misses by 1.7 mV. These figures are today's summer, and the resized lower pairs will change them.
 
 The full-scale gain follows R1 with the resistor corner, from 1.28 at bcs to 1.66 at wcs, which moves the
 main cursor by 11 to 14% against tt. The plan gives no tolerance, so we record it without a miss.
