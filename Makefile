@@ -8,7 +8,7 @@ GDS := build/gds/summer.gds
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb gdstk klayout
 SETUP := build/setup.done
 
-.PHONY: check setup sources test signoff lane lane-long lane-short blocks channel tables phase-sweep firmware crossed-corners rtl reset-test rtl-selftest layout layout-plot flow flow-plot clean
+.PHONY: check setup sources test signoff lane lane-long lane-short blocks channel tables phase-sweep line-pulse firmware crossed-corners rtl reset-test rtl-selftest layout layout-plot flow flow-plot clean
 
 # The pytest suite and the sign-off runs go side by side once the sources are built.
 check: sources
@@ -58,6 +58,11 @@ tables: $(SETUP)
 # Lane phase against the model's pick, +-100 ps at typical; the result is recorded in doc/records/
 phase-sweep: $(SETUP) firmware
 	$(PYTHON) -m rxlane.phase_sweep tt doc/records/phase_sweep_tt.txt
+
+# The delay line's pulse in place at its operating level against its AC, at the slow lane's trained codes
+line-pulse: $(SETUP) firmware $(GDS)
+	signoff sim $(CONFIG) lane --corner slow --out build/signoff/line_pulse
+	$(PYTHON) -m rxlane.line_pulse build/signoff/line_pulse/spec/lane/slow
 
 # Summing node layout from its netlists and the kit's PCells; the GDS is never committed
 layout: $(GDS)

@@ -591,103 +591,145 @@ checks were run on the block. Its DRC, LVS and antenna rules were not checked, b
 Blocks
 ~~~~~~
 
+The block figures come from ``signoff sim signoff/rxlane.toml blocks --corner CORNER`` on the circuits and
+layout of this release (extracted summer, every other block schematic with junction areas and estimated
+wire loads), the same figures that the ``blocks`` bench prints in CI. The in-place figures are taken in the
+lane's analog path behind the 14 dB channel at the reset codes: the large-signal gains from a DC sweep of
+the transmitter (0.05 Vppd up to each stage's long-run level), the TIA output noise from ``.noise`` with
+KLU off, and the pad load from the pads' admittance at 1 GHz.
+
 .. list-table::
    :header-rows: 1
 
-   * - Figure (lane bench's block characterisation, extracted summer)
+   * - Figure (blocks bench, extracted summer)
      - tt
      - slow
      - fast
      - Plan
    * - code nearest 250 ps
-     - 19
-     - 27
-     - 14
+     - 21
+     - 31
+     - 16
      -
    * - delay of the four cells in place at that code, ps
-     - 247.8 to 248.9
-     - 249.5 to 251.7
-     - 244.0 to 248.0
+     - 250.1 to 251.5
+     - 249.9 to 252.5
+     - 246.0 to 250.0
      - 237.5 to 262.5
    * - delay at codes 0 and 31, ps
-     - 502, 201
-     - 580, 237
-     - 440, 176
+     - 489, 216
+     - 547, 251
+     - 439, 192
      - +-25% around 250
    * - group-delay ripple to 1 GHz, %
-     - 8.8
-     - 9.2
-     - 7.8
+     - 5.9
+     - 6.3
+     - 5.8
      - at most 10
-   * - cell DC gain, dB
-     - -0.04
-     - -0.14
-     - +0.06
+   * - cell DC gain in place, worst of the four, dB
+     - +0.16
+     - +0.38
+     - +0.12
      - 0 +-0.25
-   * - cell IM3 at 0.7 Vppd, dB
-     - -17.5
-     - -18.5
-     - -17.1
+   * - cell IM3 at 0.35 Vppd, dB
+     - -32.9
+     - -34.7
+     - -32.3
      - below -30
-   * - cell gain at 0.45 Vppd against small signal, dB
-     - +0.28
-     - -1.09
-     - +1.03
+   * - cell IM3 at 0.3 Vppd, dB
+     - -36.6
+     - -38.2
+     - -36.2
      -
+   * - cell gain at 0.25 Vppd against small signal, dB
+     - -0.03
+     - -0.08
+     - +0.01
+     -
+   * - cells in place, large-signal against small-signal gain, worst of the four, %
+     - +1.1
+     - -1.9
+     - +1.8
+     - within 2
+   * - tap lower pairs in place, large-signal against small-signal gain, worst of the five, %
+     - -1.3
+     - -1.5
+     - -1.2
+     - within 2
+   * - long-run level at tap 4's input for 0.45 Vppd at the pad, Vppd
+     - 0.237
+     - 0.246
+     - 0.244
+     - 0.25
    * - delay cell supply, mA
-     - 4.35
-     - 5.20
-     - 3.91
+     - 4.63
+     - 5.53
+     - 4.39
      - 5
+   * - circuit load on each pad at 1 GHz, beside the pad capacitor and the ESD diodes, fF
+     - 128.0
+     - 126.1
+     - 130.5
+     - at most 100
+   * - kit ESD diodes on each pad at 1 GHz, fF
+     - 51.9
+     - 54.3
+     - 49.9
+     -
+   * - TIA output noise, 1 MHz to 10 GHz, mV rms
+     - 1.81
+     - 1.78
+     - 1.82
+     - at most 1.5
    * - model's composition against the lane's own AC, % of peak
-     - 1.9
-     - 2.6
-     - 1.3
+     - 3.1
+     - 3.4
+     - 2.0
      -
    * - summing-node bandwidth with four slicers, GHz
-     - 1.68
-     - 1.45
-     - 1.90
+     - 1.80
+     - 1.61
+     - 1.96
      - at least 1.4
    * - summing-node peaking, dB
-     - 0.78
-     - 0.49
-     - 0.94
+     - 0.47
+     - 0.34
+     - 0.46
      - at most 1
    * - Gilbert stack headroom above saturation, mV
-     - 86.8
-     - 51.1
-     - 83.0
-     - at least 50 at slow
+     - 81.5
+     - 50.9
+     - 78.1
+     - at least 50
    * - full-scale tap gain
-     - 1.49
-     - 1.37
-     - 1.56
-     - about 1.5
+     - 3.07
+     - 2.72
+     - 3.31
+     - about 3
    * - TIA output common mode, V
-     - 0.63
-     - 0.67
-     - 0.60
+     - 0.59
+     - 0.64
+     - 0.56
      - 0.55 to 0.75
    * - threshold step, mV
-     - 0.97
-     - 1.04
-     - 0.91
+     - 0.99
+     - 1.05
+     - 0.92
      - 1 +-20%
    * - threshold at code 255 (fit), mV
-     - 247
-     - 265
-     - 232
+     - 253
+     - 268
+     - 235
      - about 185 needed
    * - slicer resolve time for 1 mV, ps
-     - 377
-     - 571
-     - 256
+     - 370
+     - 558
+     - 251
      - 350 at slow
    * - slicer kickback, single side, mV
-     - 8.7
-     - 4.9
-     - 13.4
+     - 9.0
+     - 5.1
+     - 13.9
      - 5
    * - sampling delay ck0 / ck180, ps
      - 28.3 / 21.4
@@ -707,7 +749,7 @@ Blocks
    * - demultiplexer outputs after the ck180 source edge, ps
      - 555 to 557
      - 787 to 791
-     - 404
+     - 404 to 404
      -
 
 With decisions of +-10 mV, the slicer to retiming setup margin at slow is 137 ps (clocking characterisation

@@ -71,11 +71,12 @@ stands in ``signoff/pending`` under the key given.
    * - DR-6
      - With +1 dB of gain per delay cell, tap 4 sees 0.71 Vppd on long runs, beyond the cell's linear range.
      - degrades margin
-     - DC gain 0 +-0.25 dB per cell (gm0 = 2 gm2 from matched devices), IM3 below -30 dB at 0.7 Vppd, and the
-       delay code scales every transconductor of the cell.
+     - DC gain 0 +-0.25 dB per cell, and the delay code scales every transconductor of the cell. Three
+       attempts at the cell itself failed at the pad's full swing, so the termination now halves the pad
+       signal and the line carries 0.225 Vppd on long runs, with IM3 below -30 dB at 0.35 Vppd.
      - ``delay_gain_db``, ``delay_im3_db`` and ``delay_large_signal_gain_db`` printed by the ``blocks``
-       bench at every corner. The gain holds, but IM3 is about -17 dB after three recorded attempts
-       (pending ``delay_im3``), which is why the model and the transistors disagree by more than 20%.
+       bench at every corner: IM3 at 0.35 Vppd is -32.9, -34.7 and -32.3 dB at tt, slow and fast; the DC
+       gain in place is +0.38 dB at slow (``signoff/pending``).
    * - DR-7
      - TAP code -32 has no tap DAC code, so full negative scale jumps to zero.
      - degrades margin
@@ -156,3 +157,36 @@ stands in ``signoff/pending`` under the key given.
        the logic bench drives them that way (cases ``train_rtl`` and ``word_output``). The flow's SDC
        (``flow/constraint.sdc``) takes its minimum and maximum demultiplexer input delays from the fast and
        slow figures.
+   * - R3-1
+     - Halving the lower pairs' degeneration alone (460 to 110 ohm) to double their Gm drops gm*Rdeg/2 from
+       1.8 to 0.4, and a long run at 0.225 Vppd still steers 63% of a pair's tail, so the taps would compress
+       by 4 to 12% and the model's eye would stay above the transistors'.
+     - costs model_agreement
+     - Lower pairs and tails twice as wide on twice the current (1 mA a side) at half the degeneration
+       (231 ohm), so gm*Rdeg/2 stays near 1.8. The delay cells' terminations carry about gm0's current, so they
+       compress with gm0 instead of against it.
+     - ``blocks`` bench at every corner: every tap's lower pair within 1.2 to 1.5% and every cell within 1.1
+       to 1.9% of its small-signal gain in place, from 0.05 Vppd to its long-run level (``tap_large_signal_pct``,
+       ``delay_large_signal_pct``); ``model_agreement`` at every corner (16.3% at tt and 11.1% at fast;
+       24.4% at slow, where the line's delay grows with the level, see ``signoff/pending``).
+   * - R3-2
+     - Less degeneration bootstraps less of each lower pair's gate capacitance, so every tap input grows and
+       loads port B of every cell and the x0 node.
+     - costs delay_ripple or model_agreement
+     - Tap input capacitance measured with the lower pairs' sizing (318 fF a side at tt on the schematic, with
+       the degeneration capacitor), and the delay cell's C2 and C3 retrimmed against 240 fF of tap load. The
+       pad load is read from the pads' admittance at every corner.
+     - ``delay_min``, ``delay_max`` and ``delay_ripple`` met at every corner on the extracted summer (5.8 to
+       6.3% ripple); ``pad_load_ff`` printed by the ``blocks`` bench (126 to 131 fF against the plan's 100 fF,
+       in ``signoff/pending``); at slow the code nearest 250 ps is the last one (31), so the tune range has
+       no margin there (``signoff/pending``).
+   * - R3-5
+     - The lanes cost 3.9 CPU seconds a bit and the benches shared their block characterisations, which the
+       project's rules forbid; without the sharing the CI run would grow past its budget.
+     - degrades margin (CI time)
+     - No bench reads another's results. Only ``blocks`` characterises in full; the lanes take the summer,
+       the slicer's thresholds, the clocking's sampling delay and the delay line in place. The lane transient
+       runs with KLU and a 40 ps step limit, and the clocking with KLU, each checked against ngspice's
+       defaults at tt (TIA eye within 0.15 mV, clocking figures within 0.2 ps).
+     - ``doc/records/cpu_time.rst``; the CI time and CPU minutes of each closing run (pending row
+       ``ci_time`` while above 30 minutes).
