@@ -42,13 +42,14 @@ xckbuf ckin ck vdd 0 clk_buf
 xwireck ck 0 cparasitic c=30f
 
 * TIA output, quiet
-* 0.629 V and 263 ohm a side are the typical TIA output common mode and low-frequency output
-* resistance, from an operating point and AC run of the summer bench (0.666 V and 329 ohm at slow,
-* 0.603 V and 210 ohm at fast). The control part moves the two sources apart for the input search.
-vinp inps 0 dc 0.629
-vinn inns 0 dc 0.629
-rinp inps inp 263
-rinn inns inn 263
+* 0.594 V and 519 ohm a side are the typical TIA output common mode and low-frequency output
+* resistance, from an operating point and AC run of the summer bench with tap 1 at +24 (0.636 V and
+* 623 ohm at slow, 0.564 V and 427 ohm at fast). The control part moves the two sources apart for the
+* input search.
+vinp inps 0 dc 0.594
+vinn inns 0 dc 0.594
+rinp inps inp 519
+rinn inns inn 519
 xwireinp inp 0 cparasitic c=16f
 xwireinn inn 0 cparasitic c=16f
 

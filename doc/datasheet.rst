@@ -429,7 +429,7 @@ Slicer offset
 
 The offset bench (``benches/offset.sp``) holds one slicer with its threshold DAC, biased from
 ``bias_gen``, clocked at 1 GHz through ``clk_buf`` from a 50 ohm source, with its input at the TIA's output
-common mode (0.629 V) through the TIA's output resistance (263 ohm a side) and its output loaded like the
+common mode (0.594 V) through the TIA's output resistance (519 ohm a side) and its output loaded like the
 retiming flip-flop's first stage. In one run, on the transistors of one mismatch sample, it finds the raw
 offset by bisection on the input, trims it with the calibration's own search (the two ends, then seven
 steps of successive approximation, each the majority of 32 decisions), and finds the residual offset the
