@@ -3,14 +3,17 @@ Block figures at crossed corners
 
 The locked corners pair slow transistors with slow passives, the low supply and the hot end, and fast
 transistors with fast passives, the high supply and the cold end. The specification's range of 1.2 V +-5%
-from -20 to 100 C also allows crossings of these. We ran each block's shortest characterisation once at
+from -20 to 100 C also allows crossings of these. We run each block's shortest characterisation once at
 four of them, outside CI, on schematics with junction areas and estimated wire loads. ``make
 crossed-corners`` runs them two corners at a time and writes every figure, with the datasheet's figures of
-the locked corners beside them, to the generated record ``doc/records/crossed_corners.txt``. The four
-took 27 minutes on two cores (46 CPU minutes) in the run of commit 66d0c94. The tt, slow and fast columns
-of that record are still the datasheet's figures of the earlier delay cell and termination, which were
-not rerun, and the summer in it is still today's. Its lower pairs are being resized, so its rows will
-move when the new summer lands.
+the locked corners beside them, to the generated record ``doc/records/crossed_corners.txt``.
+
+The figures below are from the run on the schematics of commit 782cf57, with the resized summer (Gilbert
+taps twice as wide on twice the tail current, half the degeneration with 0.5 pF across it, R1 at
+1.35 kohm) and the rebiased delay cell. The four corners took 2353 CPU seconds (39 CPU minutes). Where
+the text quotes tt, slow or fast, the figure is the datasheet's Blocks table, which comes from ``signoff
+sim signoff/rxlane.toml blocks --corner CORNER`` with the extracted summer, so its summer figures are not
+schematic like those of the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -26,34 +29,37 @@ move when the new summer lands.
      - 1.14
      - -20
      - wcs
-     - 1041
+     - 915
    * - fast_hot_low
      - ff
      - 1.14
      - 100
      - bcs
-     - 558
+     - 502
    * - slow_passives_fast
      - ss
      - 1.14
      - 100
      - bcs
-     - 631
+     - 475
    * - fast_passives_slow
      - ff
      - 1.26
      - -20
      - wcs
-     - 541
+     - 461
 
 Each block runs in its own bench, as in the ``blocks`` bench: rx_term behind the channel, the summer with
 its five tap DACs and four slicers as load, the slicer with its threshold DAC at the summer's output common
 mode, and the clock buffers, divider and demultiplexers with the slicers. The delay cell is its own
 characterisation at all 32 codes (the next cell and 240 fF a side for the resized Gilbert lower pair and
-its wire as load), which also gives bias_gen's tune currents, and the tail check reads Vds and the PSP
-saturation voltage of every tail of the cell at all 32 codes in the same fixture
-(``rxlane/blocks/saturation.py``). rx_term's bench now carries the circuits on x0 (360 fF a side) rather
-than on the pads.
+its wire as load), which also gives bias_gen's tune currents. Its IM3 is a two-tone run (400 and 500 MHz)
+at 0.35 Vppd and its large-signal gain a step of 0.25 Vppd against the small-signal gain, both at the code
+nearest 250 ps. The tail check reads Vds and the PSP saturation voltage of every tail of the cell at all
+32 codes in the same fixture (``rxlane/blocks/saturation.py``). rx_term's bench carries the circuits on x0
+(360 fF a side) rather than on the pads. Both stand-ins take 240 fF for a tap's lower pair and its wire,
+an estimate below the resized pair's input in the summer's design note, so the delays and the pad load in
+this record read low.
 
 Results
 -------
@@ -121,12 +127,18 @@ Results
      - +0.30, missed
      - -0.34, missed
      - 0 +-0.25 (plan)
-   * - delay_cell: IM3 at 0.7 Vppd, dB
-     - -17.0
-     - -21.1
-     - -19.6
-     - -17.6
-     - below -30 at 0.35 Vppd (plan)
+   * - delay_cell: IM3 at 0.35 Vppd, dB
+     - -27.9, missed
+     - -35.4
+     - -33.6
+     - -29.3, missed
+     - below -30 (plan)
+   * - delay_cell: gain of a 0.25 Vppd step against small signal, dB
+     - -0.13
+     - -0.01
+     - -0.03
+     - -0.16
+     -
    * - bias_gen: tune current at codes 0, 16 and 31, uA
      - 36.0, 93.4, 146.0
      - 40.0, 104.6, 163.2
@@ -134,58 +146,58 @@ Results
      - 41.6, 108.1, 168.8
      - 36, 100, 160 by design
    * - summer: bandwidth with four slicers, GHz
-     - 1.65
-     - 1.92
-     - 1.74
-     - 1.90
+     - 1.77
+     - 1.98
+     - 1.67
+     - 2.19
      - at least 1.4 (specification)
    * - summer: peaking, dB
-     - 0.82
-     - 0.24
-     - 0.55
-     - 0.74
+     - 0.65
+     - 0.03
+     - 0.09
+     - 0.84
      - at most 1 (plan)
    * - summer: Gilbert stack headroom above saturation, mV
-     - 48.3 (tail), missed
-     - -22.1 (lower pair), missed
-     - 20.1 (lower pair), missed
-     - 132.1
+     - 53.5 (quad)
+     - -27.3 (lower pair), missed
+     - 14.5 (lower pair), missed
+     - 137.9 (tail)
      - at least 50 (plan)
    * - summer: full-scale tap gain
-     - 1.56
-     - 1.29
-     - 1.28
-     - 1.66
-     - about 1.5 (plan)
+     - 3.30
+     - 2.45
+     - 2.64
+     - 3.42
+     - about 3 (plan)
    * - summer: TIA output common mode, V
-     - 0.60
-     - 0.71
-     - 0.66
-     - 0.60
+     - 0.58
+     - 0.65
+     - 0.64
+     - 0.56
      - 0.55 to 0.75 (plan)
    * - slicer: threshold step, mV
-     - 1.09
-     - 0.97
-     - 0.85
      - 1.11
+     - 0.89
+     - 0.87
+     - 1.13
      - 1 +-20% (plan)
    * - slicer: threshold range, smaller side, mV
-     - 277
-     - 247
-     - 218
      - 283
+     - 226
+     - 221
+     - 289
      - 100 (specification, h1 up to 60 mV plus 40), about 185 (plan)
    * - slicer: resolve time for 1 mV, ps
-     - 595, missed
-     - 399, missed
-     - 536, missed
-     - 268
-     - 350 (plan, at slow)
+     - 586, missed
+     - 359, missed
+     - 530, missed
+     - 262
+     - 350 (plan)
    * - slicer: kickback, single side, mV
-     - 6.8, missed
-     - 7.6, missed
-     - 5.6, missed
-     - 12.0, missed
+     - 7.0, missed
+     - 7.7, missed
+     - 5.8, missed
+     - 12.5, missed
      - 5 (plan)
    * - clocking: demultiplexer setup and hold margin, ps
      - 162
@@ -207,11 +219,12 @@ Results
      -
 
 The delay cell meets the specification's row at every crossing, with every tail in saturation at every
-code. The summing-node bandwidth, the threshold range and the demultiplexer margin hold at every crossing,
-and the slicers' offset at code 0 lies within the threshold search's resolution of 0.4 mV at all four.
-The delay at code 31 still misses the -25% end of the plan's range at three crossings, and the cell's DC
-gain misses the plan's 0 +-0.25 dB by 0.02 to 0.09 dB at all four. IM3 in this record is the committed
-measurement at 0.7 Vppd, which the plan no longer uses.
+code (8.4 mV above at least). The summing-node bandwidth and peaking, the threshold step and range and the demultiplexer margin
+hold at every crossing, and the slicers' offset at code 0 lies within the threshold search's resolution
+of 0.4 mV at all four. The record lists 18 misses of the plan: the delay at code 31 at three crossings,
+the cell's DC gain at all four, its IM3 at slow_cold and fast_passives_slow, the Gilbert stack's headroom
+at fast_hot_low and slow_passives_fast, the slicer's resolve time at three crossings and its kickback at
+all four.
 
 Block by block
 --------------
@@ -222,36 +235,36 @@ rx_term
 rx_term works at every crossing. The termination follows the resistor corner alone (45.8 ohm at bcs and
 54.0 ohm at wcs), as it does at the locked corners, and no limit of the specification or the plan holds it
 to a tolerance. x0 carries exactly half of the pad signal at every corner. With the 360 fF stand-in for
-the first delay cell's input and tap 0's resized lower pair on x0, each pad sees 81 to 99 fF of it, inside
-the plan's 100 fF by 1 fF at the wcs cap corner. The termination's design note gives the figures at the
-locked corners too.
+the first delay cell's input and tap 0's lower pair on x0, each pad sees 81.0 to 98.9 fF of it, inside
+the plan's 100 fF by about 1 fF at the wcs cap corner. The datasheet's in-place pad load, with the real
+cells on x0, is above 100 fF at the locked corners, so this row checks the termination rather than the
+pad load. The termination's design note gives the figures at the locked corners too.
 
 delay_cell
 ~~~~~~~~~~
 
 The cell works at every crossing. No code's DC gain falls below -3 dB, every tail keeps at least 8.4 mV
 above its saturation voltage at all 32 codes (the gm2 tail at port A at code 31 at slow_passives_fast),
-and five to seven codes hold 250 ps +-5% with ripple at most 10% at each crossing. The fixture now loads
-port B with 240 fF a side for the resized Gilbert lower pair, and C2 and C3 were retrimmed against it.
+and four to seven codes hold 250 ps +-5% with ripple at most 10% at each crossing. At fast_hot_low, where
+an earlier cell lost its gain from code 18 up, the cell gives 248.7 ps with 2.5% ripple at code 16, and its
+least tail margin there is 28.0 mV (the tune reference at code 0). The delay cell's design note describes
+that failure and the rebiasing that mended it.
 
-At fast_hot_low the earlier cell lost its gain from code 18 up (-10 to -37 dB) and missed the
-specification's row. Its ports were held at two stacked NMOS diodes, which fell to 0.58 V at ff, 1.14 V
-and 100 C, so the tune reference and the source reference's tail sat below their saturation voltage and the
-tails ran about 10% above the sources. Port A's loop ran out of range, the port fell to 0.48 V at code 16
-and took the gm3a and gm2 tails 91 and 72 mV out of saturation, and at code 18 node C rose to 0.91 V with
-its PMOS cascodes 215 mV out of saturation. The new cell holds the ports one pair-replica Vgs above a
-resistor drop and has three times wider tails and six times wider sources. It now gives 248.7 ps with 2.5%
-ripple at code 16 there, and its least tail margin at that crossing is 28 mV (the tune reference at code 0).
+Code 31 gives 223, 196 and 220 ps at slow_cold, fast_hot_low and slow_passives_fast, which misses the
+-25% end of the plan's range (187.5 ps) at all three, and 185 ps at fast_passives_slow. More tune current
+would take the tails out of saturation at the slow crossings, where they keep only 9.5 and 8.4 mV at
+code 31. The DC gain at the code nearest 250 ps spans -0.34 to +0.32 dB and misses the plan's
+0 +-0.25 dB by 0.02 to 0.09 dB at all four crossings. The datasheet's slow column misses it too (+0.38 dB,
+the worst of the four cells in place). The gain moves because gm0 and the terminations sit at different
+inversion levels (which the large-signal gain needs), the gyrator's loss moves with temperature, and the
+fixture's input stays at 0.7 V while the ports follow the resistor corner. The delay cell's design note
+gives both misses in detail.
 
-Two of the plan's figures still miss. Code 31 gives 196 to 223 ps at slow_cold, fast_hot_low and
-slow_passives_fast against the -25% end of 187.5 ps (185 ps at fast_passives_slow): more tune current at
-1.14 V and 100 C would take the tails out of saturation, which keep only 8 to 13 mV at code 31 at the
-slow crossings. The DC gain at the code nearest 250 ps spans -0.34 to +0.32 dB, because gm0 and the
-terminations sit at different inversion levels (which the large-signal gain needs), the gyrator's loss
-moves with temperature, and the fixture's input stays at 0.7 V while the ports follow the resistor corner.
-The delay cell's design note gives both in detail. IM3 in the record is still measured at 0.7 Vppd
-(-17.0 to -21.1 dB). At the plan's 0.35 Vppd the same two-tone deck gave -31.4, -33.7 and -30.5 dB at tt,
-slow and fast in a separate run (not at the crossings).
+IM3 at 0.35 Vppd is -35.4 dB at fast_hot_low and -33.6 dB at slow_passives_fast, below the plan's -30 dB,
+but -27.9 dB at slow_cold and -29.3 dB at fast_passives_slow. Both misses are at -20 C with the wcs
+passives. The datasheet gives -32.9, -34.7 and -32.3 dB at tt, slow and fast. A step of 0.25 Vppd, the
+line's long-run level, keeps its gain within 0.16 dB (1.8%) of the small-signal gain at every crossing,
+the most at fast_passives_slow.
 
 bias_gen
 ~~~~~~~~
@@ -263,68 +276,46 @@ bias_gen works at every crossing. The tune current rises with every code and lie
 summer and tap_dac
 ~~~~~~~~~~~~~~~~~~
 
-The Gilbert stack misses the plan's 50 mV of headroom at three crossings, and at fast_hot_low the lower
-pair of tap 0 is in triode at the full negative code (-22.1 mV). The plan states the budget at the slow
-corner, where it is met with 51.1 mV, but the crossings show that it depends on the passives. The quad
-source level is set by tap_dac's replica, whose source resistor is an rppd of about 4.5 kohm. Operating
-points of the summer's bench at full positive codes, run once at each corner, give these levels.
+The resized summer keeps its bandwidth and peaking at every crossing. The bandwidth is lowest at
+slow_passives_fast (1.67 GHz) against the specification's 1.4 GHz, and the peaking is highest at
+fast_passives_slow (0.84 dB) against the plan's 1 dB, because the degeneration zero follows the passives
+and comes early there against a fast TIA. Note that these are schematic figures with estimated wire loads,
+while the datasheet's locked corners are the extracted summer (1.61 GHz at slow).
 
-.. list-table::
-   :header-rows: 1
+The Gilbert stack keeps the plan's 50 mV at slow_cold (53.5 mV, on the quad of tap 1 at the main tap's
+code) and at fast_passives_slow (137.9 mV, on the tail), and misses it at two crossings. At fast_hot_low
+the lower pair of tap 0 is in triode at the full negative code (-27.3 mV), and at slow_passives_fast it
+keeps 14.5 mV at the full positive code. The locked slow corner gives 50.9 mV in the datasheet. The
+summer's design note gives the cause. The quad source level is set by the tap DAC's replica through a
+fixed rppd resistor, so it drops with the bcs resistors, while at ff and 100 C the lower pair's sources sit
+higher. The quad keeps its margin at both crossings, so the stack has the room and only its split between
+the quad and the lower pair is wrong. The quad source level must follow the lower pair's source in place of
+the resistor, which is a change to the tap DAC's replica and is not made yet. The summer's bench holds
+every tap input at 0.7 V, while in the lane x0 and the delay cells' outputs sit at their own common mode,
+so the split in the lane differs from these figures.
 
-   * - Corner
-     - Replica source, V
-     - Quad sources, V
-     - Lower-pair sources, V
-     - Lower pair above saturation, mV
-     - Quad above saturation, mV
-   * - slow
-     - 0.446
-     - 0.423
-     - 0.210
-     - 60
-     - 59
-   * - slow_passives_fast
-     - 0.393
-     - 0.380
-     - 0.207
-     - 20
-     - 104
-   * - fast_hot_low
-     - 0.451
-     - 0.440
-     - 0.293
-     - -22
-     - 131
-
-At slow_passives_fast the resistor at bcs drops the quad sources by 43 mV, and the lower pair loses 40 mV
-of its margin. At fast_hot_low the replica holds its level, but the lower pair's sources sit 83 mV higher
-than at slow, because its Vgs is small at ff and 100 C with the bench's 0.7 V input common mode. The quad
-keeps 104 and 131 mV there, so the stack has the room and only its split is wrong. The quad source level
-must follow the lower pair (a replica of the lower pair at the input common mode in place of the resistor),
-which must give the lower pair at least 30 mV more at slow_passives_fast and 72 mV more at fast_hot_low
-while the quad keeps 50 mV. The summer's bench drives its taps at 0.7 V, and at fast_hot_low the delay cells'
-outputs now sit at about 0.68 V (0.55 V with the earlier cell), close to the bench's level. At slow_cold
-the tail misses by 1.7 mV. These figures are today's summer, and the resized lower pairs will change them.
-
-The full-scale gain follows R1 with the resistor corner, from 1.28 at bcs to 1.66 at wcs, which moves the
-main cursor by 11 to 14% against tt. The plan gives no tolerance, so we record it without a miss.
+The full-scale tap gain is lowest at the bcs resistors (2.45 and 2.64) and highest at wcs (3.30 and 3.42),
+because R1 follows the resistor corner. Against 3.07 at tt this moves the main cursor from 20% below to
+11% above. The plan asks for about 3 with no tolerance, so we record it without a miss. The TIA output
+common mode stays within the plan's 0.55 to 0.75 V at every crossing, with the least room at
+fast_passives_slow (0.56 V).
 
 slicer and thr_dac
 ~~~~~~~~~~~~~~~~~~
 
-The slicer decides at every edge at every crossing, and its threshold step and range hold. It needs 595 ps
-to resolve 1 mV at slow_cold and 536 ps at slow_passives_fast against the plan's 350 ps, which the locked
-slow corner also misses (571 ps), and 399 ps at fast_hot_low. In the threshold searches, three decisions
-at slow_cold and one at slow_passives_fast were still between the logic levels a cycle after their clock
-edge. Regeneration must
-be about 1.7 times faster at 1.14 V and -20 C to meet 350 ps. Kickback misses the plan's 5 mV at every
-crossing, up to 12.0 mV at fast_passives_slow (13.4 mV at the locked fast corner), so the input pair's
-coupling to the TIA output must fall by 2.4 times at the fast transistors.
+The slicer decides at every edge at every crossing, and its threshold step and range hold. It needs 586 ps
+to resolve 1 mV at slow_cold, 530 ps at slow_passives_fast and 359 ps at fast_hot_low against the plan's
+350 ps, which the datasheet's tt and slow corners also miss (370 and 558 ps). In the threshold searches,
+one decision at slow_cold and one at slow_passives_fast were still between the logic levels a cycle after
+their clock edge. Regeneration must be about 1.7 times faster at 1.14 V and -20 C to meet 350 ps.
+Kickback misses the plan's 5 mV at every crossing, up to 12.5 mV at fast_passives_slow (13.9 mV at the
+locked fast corner), so the input pair's coupling to the TIA output must fall by 2.5 to 2.8 times at the
+fast transistors.
 
 clk_buf, clk_div and demux4
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The clocking works at every crossing. The demultiplexer margin is smallest at slow_cold (162 ps), 12 ps
 above the plan's 150 ps, as at the locked slow corner (161 ps). At fast_passives_slow the slicers sample
-3 to 8 ps before the bench clock source crosses half the supply, and the model takes that figure as it is.
+2.8 to 8.0 ps before the bench clock source crosses half the supply, and the model takes that figure as
+it is.
