@@ -277,12 +277,12 @@ mode on figures of the other.
 Results
 -------
 
-Every lane and block figure in this section comes from the ``lane`` bench of the CI run of commit e33ea1d
-(``signoff run signoff/rxlane.toml``, 2026-12-20; the runs of 7ac7b9f and 33378ee on the same circuits gave
-the same figures), on the extracted summing node with every other block
-schematic (junction areas and estimated wire loads), unless its row says otherwise. The corners are tt
-(1.2 V, 27 C), slow (ss, 1.14 V, 100 C, resistors and capacitors at their worst case) and fast (ff, 1.26 V,
--20 C). The plots come from ``make lane`` on the same commit (the lane bench at tt, extracted summer).
+Every lane figure in this section comes from ``signoff sim signoff/rxlane.toml lane --corner CORNER`` on
+commit 8a6d4c3, on the extracted summing node with every other block schematic (junction areas and
+estimated wire loads), unless its row says otherwise. The closing CI run on the same circuits gives the
+same codes and figures (README). The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 100 C, resistors and
+capacitors at their worst case) and fast (ff, 1.26 V, -20 C). The plots come from ``make lane`` (the lane
+bench at tt, extracted summer) on the same circuits.
 
 Lane
 ~~~~
@@ -304,67 +304,75 @@ with 1.5 mV rms of seeded noise on the model's samples, and the phase is the mod
      - 0
      - 0
    * - TIA eye against +-h1, mVppd (lane, extracted summer)
-     - 137.5
-     - 102.8
-     - 127.1
+     - 142.9
+     - 106.2
+     - 155.1
    * - eye after a one against +h1, and after a zero against -h1, mVppd (lane, extracted summer)
-     - 137.5, 138.0
-     - 116.2, 102.8
-     - 127.1, 134.9
+     - 144.9, 142.9
+     - 106.2, 109.5
+     - 155.1, 156.7
    * - noiseless eye on the same bits and phase, mVppd (model)
-     - 171.9
-     - 145.2
-     - 172.2
-   * - model against transistors, % (limit 20, missed at every corner)
-     - 25.0
-     - 41.3
-     - 35.5
+     - 166.2
+     - 132.1
+     - 172.3
+   * - model against transistors, % (limit 20, missed at slow)
+     - 16.3
+     - 24.4
+     - 11.1
    * - energy, pJ/bit, clock buffers included (lane, extracted summer)
-     - 14.0
-     - 12.4
-     - 16.2
+     - 17.6
+     - 15.6
+     - 21.0
    * - trained taps 0 to 4 (firmware on the model)
-     - -10, +31, -4, -1, -8
-     - -11, +30, -3, -6, -3
-     - -9, +31, -6, 0, -8
-   * - trained delay code, and the four cells' delay there, ps (firmware, blocks)
-     - 9, 324.7 to 325.2
-     - 9, 372.5 to 377.1
-     - 9, 283.7 to 288.0
-   * - group-delay ripple at the trained code, % (blocks)
-     - 8.6
-     - 11.8
-     - 7.6
+     - -10, +31, -5, -3, -5
+     - -11, +29, 0, -6, -3
+     - -9, +31, -6, 0, -7
+   * - trained delay code, and the four cells' delay there, ps (firmware, lane's characterisation)
+     - 9, 330.9 to 331.6
+     - 9, 370.7 to 374.6
+     - 10, 286.7 to 290.8
+   * - group-delay ripple at the trained code, % (lane's characterisation)
+     - 12.9
+     - 21.6
+     - 4.9
    * - h1, SCAN and trims 0 to 3, threshold steps (firmware on the model)
-     - 22, 0, 0 0 0 0
-     - 17, 1, -1 -2 0 -1
-     - 19, 0, 0 0 0 0
+     - 24, 0, 0 0 0 0
+     - 22, 0, -1 0 -1 -1
+     - 27, 0, 0 0 0 0
    * - sampling phase after the bit's transmit edge, ps (model, picked again after training)
-     - 1626
-     - 1718
-     - 1556
+     - 1608
+     - 1702
+     - 1551
    * - eye height at an estimated 1e-12, mVppd (model, 1.5 mV rms noise, 8 ps rms jitter; limit 25)
-     - 140.0
-     - 114.4
-     - 142.2
+     - 134.6
+     - 103.1
+     - 138.5
+   * - eye height at the same estimate with the measured TIA noise, mVppd (model, blocks)
+     - 131.9 (1.81 mV rms)
+     - 100.5 (1.78 mV rms)
+     - 135.7 (1.82 mV rms)
    * - eye width at an estimated 1e-12, UI (model, same assumptions; stretch limit 0.45)
-     - 0.75
-     - 0.71
-     - 0.76
+     - 0.73
+     - 0.69
+     - 0.74
 
 Training retrained once at every corner, because the phase at the trained codes moved by more than 25 ps
-from the phase at the reset codes. SCAN came back to 0 at tt and fast and to 1 at slow, because the
-model's two conditional eyes sit nearly symmetric about zero. The transistor lane's eyes after a one and
-after a zero differ by 0.5 mV at tt, 13 mV at slow and 8 mV at fast, an asymmetry that the model does not
-have, so the scan on the model has little to centre there. The centring itself is shown by the logic bench's ``path_offset``
-case below.
+from the phase at the reset codes. SCAN came back to 0 at every corner, because the model's two
+conditional eyes sit nearly symmetric about zero. The transistor lane's eyes after a one and after a zero
+differ by 2.0 mV at tt, 3.3 mV at slow and 1.6 mV at fast. The centring itself is shown by the logic
+bench's ``path_offset`` case below.
 
-The firmware settles on delay codes well above 250 ps (325 ps at tt, 372 to 377 ps at slow, 284 to 288 ps
-at fast). The training trace below shows the score against DELAY with its peak near code 9 at tt and a
-slow fall on either side. A wider tap spacing lets the four post-cursor taps reach further into the channel's
-long tail, which the 14 dB trace spreads over about 2 ns, so the eye opens further than at T/2. The delay
-rows of the specification are read at the code nearest 250 ps, as the plan sets, and the cells hold them
-there. At the trained code the ripple is 11.8% at slow, where the cells run at their lowest current.
+The firmware settles on delay codes well above 250 ps (331 ps at tt, 371 to 375 ps at slow, 287 to 291 ps
+at fast). A wider tap spacing lets the four post-cursor taps reach further into the channel's long tail,
+which the 14 dB trace spreads over about 2 ns, so the eye opens further than at T/2. The delay rows of the
+specification are read at the code nearest 250 ps, as the plan sets, and the cells hold them there. At the
+trained code the ripple is 21.6% at slow, where the cells run at their lowest current.
+
+The model agrees with the transistors within 20% at tt and fast and misses at slow (24.4%). At the long
+codes that training picks, the cells add 14 to 26 ps each to their small-signal delay when they carry the
+line's operating level, so the model's pulse leads the transistors' by about 30 ps at slow and the model's
+eye is read before the transistor pulse peaks. The measurement is recorded in
+``doc/records/model_agreement_attempts.rst``.
 
 .. image:: plots/training_tt.png
 
@@ -591,8 +599,8 @@ checks were run on the block. Its DRC, LVS and antenna rules were not checked, b
 Blocks
 ~~~~~~
 
-The block figures come from ``signoff sim signoff/rxlane.toml blocks --corner CORNER`` on the circuits and
-layout of this release (extracted summer, every other block schematic with junction areas and estimated
+The block figures come from ``signoff sim signoff/rxlane.toml blocks --corner CORNER`` on commit 2264576
+(extracted summer, every other block schematic with junction areas and estimated
 wire loads), the same figures that the ``blocks`` bench prints in CI. The in-place figures are taken in the
 lane's analog path behind the 14 dB channel at the reset codes: the large-signal gains from a DC sweep of
 the transmitter (0.05 Vppd up to each stage's long-run level), the TIA output noise from ``.noise`` with

@@ -274,3 +274,11 @@ swing. The fixture's IM3 at 0.35 Vppd is -32.4 dB at slow (code 26) and -28.7 dB
 Fix: the terminations now carry about gm0's current, so they compress with it (above); the figures of the
 resized cell are printed by the ``blocks`` bench at every corner
 (``delay_cell1_large_signal_pct`` to ``delay_cell4_large_signal_pct``, ``delay_im3_db``).
+
+IM3 at the cold crossings with slow passives (open)
+---------------------------------------------------
+Cause: at -20 C with the passives at their worst case the cell runs at a lower current for 250 ps (code 23
+at slow_cold, 13 at fast_passives_slow), and its pairs leave their linear range sooner. The two-tone IM3 at
+0.35 Vppd is -27.9 dB at slow_cold and -29.3 dB at fast_passives_slow against the plan's -30 dB, while the
+three locked corners give -32.3 to -34.7 dB (``make crossed-corners`` and the ``blocks`` bench).
+Fix: not made yet. The figures stand in ``signoff/pending`` (``delay_im3_crossed``).

@@ -29,7 +29,7 @@ the extracted summer gives:
      - 172.3
      - 11.1
 
-Figures from ``signoff sim signoff/rxlane.toml lane --corner CORNER`` on commit 512caac (the circuits of
+Figures from ``signoff sim signoff/rxlane.toml lane --corner CORNER`` on commit 8a6d4c3 (the circuits of
 the CI run that closes this work give the same codes and figures). The same runs on the summer's
 schematic with the delay cell before its rebias gave 12.4, 14.6 and 7.7%
 (``python3 -m rxlane.bench lane --local CORNER`` on commit 72f9de6). Slow misses.
