@@ -387,8 +387,10 @@ The same transistor lane, with the firmware's codes found on the model at the sa
 the 18 dB channel (bench ``lane_long``) and, in the short-channel mode, over a 6 dB trace (bench
 ``lane_short``). The 6 dB trace is the same 12 cm trace model as the other two, fitted at a lower loss.
 In the short-channel mode delay cells 3 and 4 are powered down (``en_long`` low) and the firmware trains
-TAP0 to TAP2, H1 and DELAY. Both run at tt, on the extracted summer, in the CI runs of commits e33ea1d and
-920fa04 (the same figures in both).
+TAP0 to TAP2, H1 and DELAY. Both run at tt on the extracted summer (``signoff sim signoff/rxlane.toml
+lane_long --corner tt`` on commit 8a6d4c3, and ``lane_short`` on the same circuits with the delay line's
+in-place AC run carrying a 1 Tohm shunt on every node, which its operating points need with cells 3 and 4
+powered down).
 
 .. list-table::
    :header-rows: 1
@@ -400,35 +402,33 @@ TAP0 to TAP2, H1 and DELAY. Both run at tt, on the extracted summer, in the CI r
      - 0 (stretch row ``prbs_18db``, met)
      - 0 (row ``lane_short``)
    * - TIA eye against +-h1, mVppd (lane, extracted summer)
-     - 64.7
-     - 266.8
+     - 81.4
+     - 304.5
    * - noiseless eye on the same bits and phase, mVppd (model), and agreement
-     - 98.7, 52.6%
-     - 325.7, 22.1%
+     - 92.8, 14.0%
+     - 329.1, 8.1%
    * - energy, pJ/bit (lane, extracted summer)
-     - 12.2
-     - 12.3
+     - 16.6
+     - 15.7
    * - trained taps 0 to 4 (firmware on the model)
-     - -10, +28, 0, -9, -2
+     - -11, +28, 2, -11, -1
      - -5, +31, -3, 0, 0
    * - trained delay code, and the cells' delay there, ps
-     - 4, 397 to 398 (ripple 17%)
-     - 18, 244 to 254 (cells 1 and 2)
+     - 6, 367 (ripple 23%)
+     - 18, 256 to 266 (cells 1 and 2)
    * - h1, SCAN, sampling phase (ps)
-     - 19, 0, 1722
-     - 19, -1, 1524
+     - 17, 0, 1719
+     - 25, 0, 1516
    * - eye height and width at an estimated 1e-12 (model, 1.5 mV rms noise, 8 ps rms jitter)
-     - 73.4 mVppd, 0.65 UI
-     - 291.1 mVppd, 0.78 UI
+     - 64.1 mVppd, 0.62 UI
+     - 291.9 mVppd, 0.78 UI
 
-Over the 18 dB channel the firmware widens the tap spacing further, to delay code 4 (about 400 ps a
-cell), where the cells' group-delay ripple reaches 17%, and the lane is still error-free with 65 mV of
-eye. The model's noiseless eye is 53% above the transistors' there, the widest gap of any run. The
-``model_agreement`` row is missed on the 14 dB lane too, and the cause at this code has not been looked
-into. The short-channel lane opens a far wider eye on its lower loss with three taps.
+Over the 18 dB channel the firmware widens the tap spacing further, to delay code 6 (about 367 ps a
+cell), where the cells' group-delay ripple reaches 23%, and the lane is error-free with 81 mV of eye. The
+short-channel lane opens a far wider eye on its lower loss with three taps.
 
-Entering the mode moves the TIA output common mode by -0.04 mV and the common mode at the inputs of taps 3
-and 4 by -3.2 mV (``short_tia_cm_shift_mv`` and ``short_tap_input_cm_shift_mv``, the lane's operating
+Entering the mode moves the TIA output common mode by -0.17 mV and the common mode at the inputs of taps 3
+and 4 by -11.7 mV (``short_tia_cm_shift_mv`` and ``short_tap_input_cm_shift_mv``, the lane's operating
 point with ``en_long`` low against high), so the powered-down cells keep taps 3 and 4 biased and the TIA
 where calibration left it.
 
@@ -444,8 +444,9 @@ steps of successive approximation, each the majority of 32 decisions), and finds
 same way. The transient is noiseless, so the 32 decisions agree unless the slicer sits within its own
 resolution.
 
-Figures from ``signoff sim signoff/rxlane.toml offset --corner tt --samples 20`` on commit fecb279
-(schematic, the kit's mismatch models, signoff's fixed seeds):
+Figures from ``signoff sim signoff/rxlane.toml offset --corner tt --samples 20`` on the circuits of commit
+8a6d4c3 with the TIA output level and resistance of the resized summer (schematic, the kit's mismatch
+models, signoff's fixed seeds):
 
 .. list-table::
    :header-rows: 1
@@ -454,17 +455,17 @@ Figures from ``signoff sim signoff/rxlane.toml offset --corner tt --samples 20``
      - Worst of 20 samples
      - Spread
      - Specification
-   * - raw offset, mV
-     - 29.5
-     - sigma 8.3
+   * - raw offset, mV (magnitude)
+     - 28.1
+     - standard deviation of the 20 magnitudes 8.1, their rms 13.5
      - printed
    * - offset after trim, mV
-     - 1.09
-     - 0.03 to 1.09
+     - 1.16
+     - 0.03 to 1.16
      - at most 10
    * - trim code
-     - -31
-     - -31 to +22
+     - -29
+     - -29 to +22
      - within -64 to +63
 
 No sample was out of the trim range. The trim lands on the highest code whose decisions are still 1, so
@@ -942,21 +943,26 @@ item of sign-off into a failing one.
    * - ``layout_open_via`` (summing node layout)
      - the Via2s that join tap 3's summing-node trunk to its tracks are left out
      - LVS of ``signoff/summer.toml`` (tap 3's quad drains open)
-   * - ``summer_r1_swapped`` (``circuits/tia.spice``)
-     - both R1 feedback resistors entered with width and length exchanged (w=3.25u l=1u), about 100 ohm
-       instead of 0.9 kohm, close to 1/gm3
-     - row ``model_eye`` at every corner: the summer's full-scale gain falls to 0.06 at tt, 0.04 at slow and
-       0.07 at fast, tap 1 is already near full scale in the clean training, and the model's eye at 1e-12
-       closes (-14.0 mVppd at tt, -14.1 at slow, -13.2 at fast, against 140, 114 and 142)
+   * - ``summer_r1_short`` (``circuits/tia.spice``)
+     - both R1 feedback resistors entered with l=0.5u in place of 5u, about 200 ohm instead of 1.35 kohm,
+       only a little above 1/gm3
+     - row ``model_eye``: the summer's full-scale gain falls from 3.07 to 0.35 at tt and the model's eye at
+       1e-12 closes (-8.1 mVppd at tt against 134.6; ``python3 -m rxlane.bench blocks --local tt`` on the
+       patched schematic)
    * - ``tia_cascode_length`` (``circuits/tia.spice``)
      - the M3 cascodes entered with L=1.3u in place of 0.13u
-     - row ``sum_bw`` at slow: the cascodes' own pole and the lost headroom of M3 take the summing node's
-       bandwidth to 1.28 GHz (limit 1.4), with 3.6 dB of peaking
+     - row ``model_eye``: the cascodes pass only about half of M3's current, the full-scale gain falls to
+       0.22 at slow and the model's eye to -10.6 mVppd (``python3 -m rxlane.bench blocks --local slow`` on
+       the patched schematic); the summing node's bandwidth rises instead of falling, so ``sum_bw`` no
+       longer catches it
 
 Both circuit faults in the summing node are redrawn from the patched netlist by the fault's build, so the
-layout still matches its schematic and the extracted netlist carries the slip. The figures of the faults
-come from their own runs in the CI run of commit e33ea1d (blocks bench, model, extracted summer), where
-every fault was caught. ``tia_cascode_length`` also takes the model's eye at slow to 21.3 mVppd.
+layout still matches its schematic and the extracted netlist carries the slip. The CI run checks each at
+every corner on the extracted summer.
+
+With the resized TIA, R1 with width and length exchanged (w=5u l=1u, the slip planted before) gives about
+66 ohm, below 1/gm3, so the TIA's gain changes sign and the summer's characterisation refuses the weights.
+A bench that stops is no catch, so that slip was replaced by the shortened R1.
 
 Other slips were tried and not planted. A tap DAC's magnitude bits in the wrong order (reversed, or bit 4
 with bit 0 or bit 3) are won back by the firmware's search, and the model's eye stays at 88 to 137 mVppd
@@ -966,6 +972,7 @@ long leaves the model's eye at 34 mVppd at tt, too close to its row. The slicer'
 W=80u in place of 0.26u and 8u takes the summing node's bandwidth at slow to 0.85 and 0.89 GHz (``sum_ac``
 on the extracted summer), but the slicer then never decides within the clocking bench's sampling search,
 and a bench that stops is no catch. The threshold DAC's sign switches with their gates exchanged are
-caught by ``offset_trimmed`` (62.7 to 93.7 mV in every one of the 20 samples at tt, against 0.03 to 1.09),
+caught by ``offset_trimmed`` (62.7 to 93.7 mV in every one of the 20 samples at tt, against 0.03 to 1.09 on the
+circuits of that time),
 but a fault runs its row's samples one after another, which took 30 minutes, beyond the time that CI aims
 at, so it is not among the four.

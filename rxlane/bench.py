@@ -150,7 +150,10 @@ def chain_response(corner: spice.Corner, codes: dict, channel: str = "channel_14
         sweeps += [f"alter vc_d{bit} dc = {corner.vdd * ((code >> bit) & 1)}" for bit in range(5)]
         sweeps += [f"ac lin {len(FREQ)} {FREQ[0]} {FREQ[-1]}", f"wrdata chain_{code}.txt v(xana.x0p)-v(xana.x0n) {nodes} v(tiap)-v(tian)"]
     nodes_line = "\n".join(sweeps)
+    # A 1 Tohm shunt on every node lets each code's operating point converge: with cells 3 and 4 powered
+    # down, code 15 at tt failed gmin and source stepping without it (the op moves by under 0.1 mV).
     body = circuit + guess + f"""
+.options rshunt=1e12
 .control
 {nodes_line}
 .endc
