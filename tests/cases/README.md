@@ -7,3 +7,5 @@
 
 The logic bench and the model's tests load the stored lane, because an RTL run has no transistor corner and a
 new characterisation takes about eight CPU minutes.
+
+Both stored lanes predate the attenuating termination and the resized taps, so they hold the earlier line at full swing; the benches at every corner characterise the circuits as they are.
