@@ -330,9 +330,15 @@ def sent_bits() -> np.ndarray:
 
 
 def transmitter_pwl(bits: np.ndarray, sign: int) -> str:
-    """One side of the transmitter EMF: linear edges of TX_EDGE centred on the bit boundaries."""
-    points = [(0.0, TX_COMMON_MODE - sign * TX_SWING / 4)]
-    level = -1
+    """One side of the transmitter EMF: linear edges of TX_EDGE centred on the bit boundaries.
+
+    Before the first bit both sides rest at the common mode, the mean of balanced data, where a running
+    link holds the board trace's slow memory (a 50 ns tail, longer than the model's 25 ns window). A
+    rest at a zero would start the lane with the trace charged to a long run of zeros, and that
+    baseline decays through the whole compared window (the model's design note, rest level).
+    """
+    points = [(0.0, TX_COMMON_MODE)]
+    level = 0
     for n, bit in enumerate(bits):
         new = 1 if bit else -1
         if new != level:

@@ -307,8 +307,9 @@ def clock_edges(data: LaneData, phase_s, t0_s) -> dict:
 def samples(data: LaneData, codes: dict, bits, phase_s) -> np.ndarray:
     """The TIA output at phase_s + n UI for every sent bit n.
 
-    The line rests at a zero before the first bit and holds the last bit after it, as the
-    bench transmitter does. The pulse is kept for MEMORY_UI, inside the 1 / freq_step window.
+    The line rests at the mean of balanced data (0) before the first bit and holds the last bit
+    after it, as the bench transmitter does. The pulse is kept for MEMORY_UI, inside the
+    1 / freq_step window.
     """
     data.validate()
     taps, delay, _ = _unpack(codes, data, ("taps", "delay"))
@@ -322,7 +323,7 @@ def samples(data: LaneData, codes: dict, bits, phase_s) -> np.ndarray:
     pulse = _weights(data, taps) @ _synthesise(data, _tap_spectra(data)[delay], phase_s + offsets * data.ui)
 
     symbols = 2 * bits.astype(float) - 1
-    line = np.concatenate([np.full(memory, -1.0), symbols, np.full(PRE_CURSORS, symbols[-1])])
+    line = np.concatenate([np.zeros(memory), symbols, np.full(PRE_CURSORS, symbols[-1])])
     wave = np.convolve(line, pulse)
     return wave[memory + PRE_CURSORS: memory + PRE_CURSORS + bits.size]
 

@@ -126,8 +126,10 @@ def test_transmitter_edges_sit_on_the_bit_boundaries():
     bits = np.array([1, 1, 0, 1])
     points = np.array(bench.transmitter_pwl(bits, +1).split(), float).reshape(-1, 2)
     level = bench.TX_COMMON_MODE + bench.TX_SWING / 4
-    crossing = np.interp(bench.TX_COMMON_MODE, points[1:3, 1], points[1:3, 0])
-    assert crossing == pytest.approx(bench.TX_START, abs=1e-15)
+    # from the rest at the common mode, the first edge is half a swing, centred on the first boundary
+    assert points[0, 1] == pytest.approx(bench.TX_COMMON_MODE)
+    assert points[1, 1] == pytest.approx(bench.TX_COMMON_MODE)
+    assert np.mean(points[1:3, 0]) == pytest.approx(bench.TX_START, abs=1e-15)
     assert points[2, 1] == pytest.approx(level)
     # the falling edge of bit 2, centred at its start
     falling = points[3:5]

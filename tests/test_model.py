@@ -231,13 +231,13 @@ def test_samples_follow_the_bits():
 
 
 def test_samples_of_a_step_from_the_resting_line():
-    # the line rests at a zero, so a run of ones is a step of twice the level through the low-pass
+    # the line rests at the mean of balanced data, so a run of ones is a step of the level through the low-pass
     fc = 150e6
     data = lane(low_pass(fc) * delay(BULK))
     level = 0.25 * AMPLITUDE
     values = model.samples(data, {"taps": main_tap(0), "delay": 16}, np.ones(40, int), BULK + 100e-12)
     step = low_pass_step(100e-12 + np.arange(40) * UI, fc)
-    assert values == pytest.approx(level * (2 * step - 1), abs=2e-5)
+    assert values == pytest.approx(level * step, abs=2e-5)
 
 
 def test_noiseless_eye_window():
