@@ -8,7 +8,7 @@ GDS := build/gds/summer.gds
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb gdstk klayout
 SETUP := build/setup.done
 
-.PHONY: check setup sources test signoff lane lane-long lane-short blocks channel tables phase-sweep line-pulse firmware crossed-corners rtl reset-test rtl-selftest layout layout-plot flow flow-plot clean
+.PHONY: check setup sources test signoff lane lane-long lane-short blocks channel tables phase-sweep line-pulse line-lag firmware crossed-corners rtl reset-test rtl-selftest layout layout-plot flow flow-plot clean
 
 # The pytest suite and the sign-off runs go side by side once the sources are built.
 check: sources
@@ -63,6 +63,10 @@ phase-sweep: $(SETUP) firmware
 line-pulse: $(SETUP) firmware $(GDS)
 	signoff sim $(CONFIG) lane --corner slow --out build/signoff/line_pulse
 	$(PYTHON) -m rxlane.line_pulse build/signoff/line_pulse/spec/lane/slow
+
+# The delay line's lag at its operating level against its own AC, every delay code, slow corner
+line-lag: $(SETUP)
+	$(PYTHON) -m rxlane.line_lag slow
 
 # Summing node layout from its netlists and the kit's PCells; the GDS is never committed
 layout: $(GDS)

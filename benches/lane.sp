@@ -38,10 +38,11 @@ xlane padp padn ck0in ck180in rst_n iref enl
 + q0b0 q0b1 q0b2 q0b3 q1b0 q1b1 q1b2 q1b3 q2b0 q2b1 q2b2 q2b3 q3b0 q3b1 q3b2 q3b3
 + tiap tian vdd 0 rx_lane
 
-* Against ngspice's defaults at tt (all 155 bits), KLU, a 40 ps step limit and the looser tolerances
-* cut the run's CPU time by 44% and move the TIA eye by 0.15 mV. KLU gives Sparse's waveform to 3 uV
-* here, as the deck has neither a noise analysis nor an HBT (doc/records/cpu_time.rst).
-.options reltol=2e-3 trtol=10 klu
+* KLU and a 40 ps step limit, against ngspice's defaults at 20 ps at tt (all 155 bits), move the TIA eye
+* by about 0.15 mV, and KLU gives Sparse's waveform to 3 uV here, as the deck has neither a noise analysis
+* nor an HBT. The tolerances stay ngspice's own: with reltol=2e-3 and trtol=10 the fast lane stopped on
+* a too-small step at 56 ns, with KLU or without it (record of the lane benches' CPU time).
+.options klu
 
 * 2 ns of settling, 155 bits (16 lead-in, 127 PRBS7, 12 flush) and 3 ns for the last words
 .control
