@@ -167,8 +167,8 @@ stands in ``signoff/pending`` under the key given.
        compress with gm0 instead of against it.
      - ``blocks`` bench at every corner: every tap's lower pair within 1.2 to 1.5% and every cell within 1.1
        to 1.9% of its small-signal gain in place, from 0.05 Vppd to its long-run level (``tap_large_signal_pct``,
-       ``delay_large_signal_pct``); ``model_agreement`` at every corner (16.3% at tt and 11.1% at fast;
-       24.4% at slow, where the line's delay grows with the level, see ``signoff/pending``).
+       ``delay_large_signal_pct``); ``model_agreement`` at every corner (5.6, 16.1 and 0.0% at tt, slow and
+       fast on the extracted summer, with the transmitter resting at the common mode before the first bit).
    * - R3-2
      - Less degeneration bootstraps less of each lower pair's gate capacitance, so every tap input grows and
        loads port B of every cell and the x0 node.

@@ -29,8 +29,8 @@ the extracted summer gives:
      - 172.3
      - 11.1
 
-Figures from ``signoff sim signoff/rxlane.toml lane --corner CORNER`` on commit 8a6d4c3 (the circuits of
-the CI run that closes this work give the same codes and figures). The same runs on the summer's
+Figures from ``signoff sim signoff/rxlane.toml lane --corner CORNER`` on commit 8a6d4c3, with the transmitter
+resting at a zero before the first bit (attempt 2 changed that). The same runs on the summer's
 schematic with the delay cell before its rebias gave 12.4, 14.6 and 7.7%
 (``python3 -m rxlane.bench lane --local CORNER`` on commit 72f9de6). Slow misses.
 
@@ -124,14 +124,91 @@ part is an offset of the comparison itself (its rest level or the composed pulse
 which was not tracked down. It does not affect the delays, which are read by fitting.
 
 Outcome: the cause at slow is the line's large-signal delay at the long codes that training picks, not its
-DC linearity. The row stays missed at slow with its best figure, 24.4%.
+DC linearity. The row stayed missed at slow, 24.4%.
 
-Next steps, not yet taken
--------------------------
+Attempt 2: the samples compared one by one, and the transmitter's rest level
+---------------------------------------------------------------------------
 
-Two changes follow from attempt 1. The model can take the line's responses at the operating level (its
-pulse from a transient in place at each delay code, in place of the AC), which costs about one analog-path
-transient a code and a corner, too much for the CI budget at 32 codes; a transient at the trained code
-alone would serve the comparison but not the training. The cell can slew less at the long codes, either
-with more current and capacitance for the same delay at low codes or with a tune range that keeps the
-current higher (the firmware picks 290 to 375 ps a cell, well above 250 ps).
+Before the line was changed, the TIA output's samples of the slow and tt lanes above, at their 128
+compared instants, were set against the model's samples at the same instants (a scratch fit on each lane
+run's waveform, with the model's data at that corner rebuilt from the same circuits by the lane bench's
+characterisation). The difference was fitted by least squares to an offset, a gain and a delay, and
+then also to a low-pass of the sent symbols:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+   * - mean of TIA less model, mV
+     - -6.44
+     - -5.00
+   * - gain of the TIA samples against the model's
+     - 0.961
+     - 0.938
+   * - delay of the TIA samples against the model's, ps
+     - 16.2
+     - 28.7
+   * - rms of what is left, mV (offset only; with gain and delay; with a 30 ns low-pass of the symbols too)
+     - 5.88; 3.91; 2.82
+     - 6.83; 3.23; 2.54
+
+The offset followed the low-pass of the symbols, and it came from the transmitter's rest level: the lane
+started with the board trace settled to a long run of zeros, whose 53 ns tail the model's 25 ns window
+does not hold, and that baseline decayed through the whole compared window (the model's design note, rest
+level before the first bit). Against thresholds at +-h1 such an offset costs up to twice itself in eye
+height. The transmitter and the model now rest at the common mode, the mean of balanced data, as a running
+link does.
+
+The line's own lag at its operating level was then measured at every delay code with a fixture
+(``python3 -m rxlane.line_lag slow``, ``make line-lag``): the transmitter, channel, pads, termination,
+bias generator and the four cells, each tap input loaded by its wire and 318 fF for its Gilbert lower pair,
+a transient of the lane's first 48 bits at full swing fitted with a free gain against the same wave from
+each node's own AC. At slow and code 9, x1 to x4 lag their AC by 5.7, 12.2, 20.4 and 29.4 ps (x0 by
+1.2 ps) with gains of 0.993 to 0.976; at code 0 by 9.7 to 51.8 ps, at code 31 by 3.5 to 14.4 ps. Weighted
+by the trained taps that is about 6 ps at the TIA output, a fifth of the 28.7 ps that the samples show.
+Attempt 1's pulse comparison read more (16 ps at x1) because it fitted an isolated pulse without a free
+gain after a rest at a zero. The model does not take this lag: at the model's own best phase it would
+move the phase by about 6 ps and not its eye height.
+
+With the rest at the common mode, ``signoff sim signoff/rxlane.toml lane --corner CORNER`` on commit
+f4f33bd (extracted summer; the lane deck at ngspice's own tolerances with KLU, since reltol=2e-3 and
+trtol=10 stopped the fast lane on a too-small step at 56 ns) gives, on the same codes as before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trained taps, delay code, h1
+     - TIA eye, mVppd
+     - Model's noiseless eye, mVppd
+     - Agreement, %
+   * - tt
+     - -10 +31 -5 -3 -5, 9, 24
+     - 157.4
+     - 166.2
+     - 5.6
+   * - slow
+     - -11 +29 0 -6 -3, 9, 22
+     - 115.2
+     - 133.8
+     - 16.1
+   * - fast
+     - -9 +31 -6 0 -7, 10, 27
+     - 171.8
+     - 171.8
+     - 0.0
+
+Every lane decided all 127 compared bits correctly. The 18 dB lane (``lane_long``, tt) gives 92.6 against
+94.5 mVppd (2.1%) and the short-channel lane (``lane_short``, tt) 320.1 against 328.8 mVppd (2.7%), on
+the same commit. The same scratch fit on the new lanes leaves a mean difference of -0.33, -0.23 and -0.39 mV,
+gains of 0.960, 0.937 and 0.980 and delays of 16.0, 28.4 and 6.6 ps at tt, slow and fast. At fast the
+two eyes stay within 1% of each other from 20 ps before to 60 ps after the model's phase.
+
+Outcome: ``model_agreement`` is met at tt, slow and fast. What is left of the difference is a delay of 7 ps
+(fast) to 28 ps (slow) of the TIA samples behind the model's, of which the line at its operating level
+gives about 6 ps at slow, and a gain 2 to 6% below the model's. Because the TIA eye is flat over about 50 ps at
+slow, the model's eye read later would agree closer still (within 2 to 7% from 20 to 60 ps later), and
+finding where the rest of that delay comes from (the summer and TIA at their operating level, the slicers'
+sampling instant) belongs with the model's timing, which the sampling phase search needs.

@@ -15,14 +15,14 @@ Receive lane IP for a 2 Gb/s NRZ host link in IHP SG13G2, at transistor level on
 
 ## Results
 
-The lane and block figures below come from `signoff sim signoff/rxlane.toml BENCH --corner CORNER` on the circuits and layout of commit 8a6d4c3 (2026-12-21), in which every bench simulates the extracted layout of the summing node and the schematics of the other blocks, with junction areas and estimated wire loads; the closing CI run gives the same figures (see below). The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from the row's 20 fixed-seed samples at tt (`signoff sim signoff/rxlane.toml offset --corner tt --samples 20`), the logic and flow figures from the CI run of commit 920fa04 (the logic and its flow are unchanged since).
+The lane figures below come from `signoff sim signoff/rxlane.toml BENCH --corner CORNER` on commit f4f33bd and the block figures from the same command on commit 8a6d4c3 (the circuits and layout are the same in both; f4f33bd changed the lane's stimulus and solver settings), in which every bench simulates the extracted layout of the summing node and the schematics of the other blocks, with junction areas and estimated wire loads; the closing CI run gives the same figures (see below). The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from the row's 20 fixed-seed samples at tt (`signoff sim signoff/rxlane.toml offset --corner tt --samples 20`), the logic and flow figures from the CI run of commit 920fa04 (the logic and its flow are unchanged since).
 
 | Figure | tt | slow | fast | Specification | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors, 127 bits compared | 0 | 0 | 0 | 0 | lane, extracted summer |
-| TIA eye against +-h1 (mVppd) | 142.9 | 106.2 | 155.1 | at least 60 at slow (extracted) | lane, extracted summer |
-| Noiseless eye, model (mVppd) | 166.2 | 132.1 | 172.3 | | lane, model |
-| Model against transistors (%) | 16.3 | 24.4 | 11.1 | at most 20, missed at slow | lane, model and extracted summer |
+| TIA eye against +-h1 (mVppd) | 157.4 | 115.2 | 171.8 | at least 60 at slow (extracted) | lane, extracted summer |
+| Noiseless eye, model (mVppd) | 166.2 | 133.8 | 171.8 | | lane, model |
+| Model against transistors (%) | 5.6 | 16.1 | 0.0 | at most 20 | lane, model and extracted summer |
 | Energy (pJ/bit), clock buffers included | 17.6 | 15.6 | 21.0 | at most 36 at tt | lane, extracted summer |
 | Delay of the four cells at the code nearest 250 ps (ps) | 250.1 to 251.5 (code 21) | 249.9 to 252.5 (code 31) | 246.0 to 250.0 (code 16) | 237.5 to 262.5 | blocks, extracted summer |
 | Group-delay ripple to 1 GHz (%) | 5.9 | 6.3 | 5.8 | at most 10 | blocks, extracted summer |
@@ -35,14 +35,14 @@ The lane and block figures below come from `signoff sim signoff/rxlane.toml BENC
 | Worst slicer offset after trim, 20 mismatch samples (mV) | 1.16 | | | at most 10 | offset bench, schematic |
 | Worst raw slicer offset, same samples (mV) | 28.1 | | | printed | offset bench, schematic |
 | Logic bench: failed cases, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | | | 0, 1, 0 | logic bench, RTL |
-| PRBS7 errors over the 18 dB channel, 127 bits (TIA eye, mVppd) | 0 (81.4) | | | 0 at tt (stretch) | lane_long, extracted summer |
-| PRBS7 errors in the short-channel mode over a 6 dB trace, 127 bits (TIA eye, mVppd; energy, pJ/bit) | 0 (304.5; 15.7) | | | 0 at tt (project row) | lane_short, extracted summer |
+| PRBS7 errors over the 18 dB channel, 127 bits (TIA eye, mVppd) | 0 (92.6) | | | 0 at tt (stretch) | lane_long, extracted summer |
+| PRBS7 errors in the short-channel mode over a 6 dB trace, 127 bits (TIA eye, mVppd; energy, pJ/bit) | 0 (320.1; 15.7) | | | 0 at tt (project row) | lane_short, extracted summer |
 | Routed logic: worst setup and hold slack, 5% derate, 250 MHz (ns) | | 0.103, 0.073 | 0.437, 0.065 | at least 0 | flow, OpenSTA on the routed block |
 | Routed logic: router violations, cells, core area (um2) | 0, 3562, 104 564 | | | 0 violations | flow |
 
 The termination halves the pad signal at x0, so the delay line carries about 0.225 Vppd on long runs, and the Gilbert taps make up the 6 dB with twice the transconductance at the same degeneration factor. The firmware's codes at tt are taps -10, +31, -5, -3, -5, delay code 9 (331 ps), h1 24 steps, SCAN 0 and trims 0, with the sampling phase at 1608 ps; the datasheet (`doc/datasheet.rst`) lists every corner's codes, the block figures and the drawn summing node. Every part of the specification is built, and every unmet row and plan budget is listed in `signoff/pending` with its measured figure. The summing node is the one block drawn (`layout/summer.py`, DRC and LVS clean, capacitance extracted). The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate; the 1e-12 figures are the model's estimate with the noise and jitter named.
 
-The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_tia.png`, extracted summer), the model's bathtub at tt (`bathtub_tt.png`) and the firmware's training trace on the model at tt (`training_tt.png`), all from `make lane` on commit 8a6d4c3's circuits; the summing node's layout (`summer_layout.png`, `make layout-plot`); the routed logic (`flow_routed.png`, `make flow-plot`); and the channels' targets and fitted ladders (`channel_loss.png`, `make channel`).
+The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_tia.png`, extracted summer, drawn by `rxlane.plots.tia_eye` from the tt lane run of commit f4f33bd), the model's bathtub at tt (`bathtub_tt.png`) and the firmware's training trace on the model at tt (`training_tt.png`), both from `make lane` on commit 8a6d4c3's circuits (the same codes); the summing node's layout (`summer_layout.png`, `make layout-plot`); the routed logic (`flow_routed.png`, `make flow-plot`); and the channels' targets and fitted ladders (`channel_loss.png`, `make channel`).
 
 ## Commands
 
@@ -55,7 +55,7 @@ The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_
 
 The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT` (with its KLayout PCells), and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest, cocotb (the logic bench), gdstk and klayout (the layout script), all from PyPI.
 
-Other targets: `make layout` (the summing node's GDS in `build/gds/`), `make layout-plot` (redraws `doc/plots/summer_layout.png`), `make flow` (the logic through the kit's ORFS flow into `build/flow/`), `make flow-plot` (redraws `doc/plots/flow_routed.png` from the last routed block), `make blocks` (block bench at typical), `make lane-long` and `make lane-short` (the lane over the 18 dB channel, and in the short-channel mode over the 6 dB trace, at typical), `make firmware` (the firmware's host program in `build/firmware/`), `make rtl` (lint and synthesis of the logic), `make reset-test` and `make rtl-selftest` (Icarus runs of the logic), `make channel` (refits the channel and redraws its plot), `make tables` (gm/ID tables), `make phase-sweep` (the lane's phase swept by +-100 ps at typical, recorded in `doc/records/`), `make crossed-corners` (every block's characterisation at four crossings of the corners, recorded in `doc/records/`), `make line-pulse` (the delay line's pulse in place at its operating level against its AC, at the slow lane's trained codes).
+Other targets: `make layout` (the summing node's GDS in `build/gds/`), `make layout-plot` (redraws `doc/plots/summer_layout.png`), `make flow` (the logic through the kit's ORFS flow into `build/flow/`), `make flow-plot` (redraws `doc/plots/flow_routed.png` from the last routed block), `make blocks` (block bench at typical), `make lane-long` and `make lane-short` (the lane over the 18 dB channel, and in the short-channel mode over the 6 dB trace, at typical), `make firmware` (the firmware's host program in `build/firmware/`), `make rtl` (lint and synthesis of the logic), `make reset-test` and `make rtl-selftest` (Icarus runs of the logic), `make channel` (refits the channel and redraws its plot), `make tables` (gm/ID tables), `make phase-sweep` (the lane's phase swept by +-100 ps at typical, recorded in `doc/records/`), `make crossed-corners` (every block's characterisation at four crossings of the corners, recorded in `doc/records/`), `make line-pulse` (the delay line's pulse in place at its operating level against its AC, at the slow lane's trained codes), `make line-lag` (the delay line's lag at its operating level against its own AC at every delay code, in a fixture at slow).
 
 ## Training firmware
 
