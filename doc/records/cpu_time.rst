@@ -149,7 +149,7 @@ Command (the first five rows, run two at a time)::
      - 0
      - 67.939
      - 0.104
-   * - reltol=2e-3 trtol=10 klu, 40 ps (the deck now)
+   * - reltol=2e-3 trtol=10 klu, 40 ps (the deck until commit f4f33bd)
      - 525.1
      - 5663
      - 0
@@ -180,6 +180,14 @@ there (taps -5, +30, -4, -4, -5, delay code 8, h1 10, phase 1683.9 ps), both run
 correctly. The TIA eye moved from 53.906 to 54.029 mV (+0.12 mV), the largest difference at the
 sampling instants was 0.115 mV, and the CPU time fell from 875.4 to 568.9 s (-35%, 7249 against 5543
 time points). The fast corner was not checked.
+
+The looser tolerances stopped the fast lane once the transmitter rested at the common mode before the
+first bit (commit db5d718): the fast lane bench failed with a too-small time step at 56.1 ns. Its deck,
+rerun by ``ngspice -b deck.cir`` in the lane's own folder, stopped at the same instant with
+``reltol=2e-3 trtol=10`` and no KLU (464.6 CPU s to there), and ran to its end with ``klu`` alone at the
+40 ps limit (630.6 CPU s, 6621 time points). The deck now keeps ngspice's own tolerances with KLU and the
+40 ps step limit. That setting was not compared with the reference at tt; the lanes of commit f4f33bd at
+tt, slow and fast decided every bit correctly with it.
 
 The clocking characterisation
 -----------------------------
