@@ -66,8 +66,9 @@ def deck(vdd: float, channel: str, en_long: int, codes) -> str:
     first = codes[0]
     bits = "".join(f"vd{bit} d{bit}s 0 {vdd if first >> bit & 1 else 0}\nrd{bit} d{bit}s d{bit} 1k\n"
                    for bit in range(5))
+    emf = (f"vtxp txsp 0 pwl({bench.transmitter_pwl(BITS, +1)}) ac 0.5\n"
+           f"vtxn txsn 0 pwl({bench.transmitter_pwl(BITS, -1)}) ac 0.5 180")
     return f"""
-.include {spice.ROOT / 'channel' / (channel + '.spice')}
 vvdd vdd 0 {vdd}
 iref vdd iref 100u
 rref vdd iref 1meg
@@ -76,16 +77,7 @@ ren enl_s enl 1k
 {bits}
 * transmitter (the lane's bits, resting at the common mode, and a 1 V differential EMF for the AC),
 * channel and pads as the lane bench has them
-vtxp txsp 0 pwl({bench.transmitter_pwl(BITS, +1)}) ac 0.5
-vtxn txsn 0 pwl({bench.transmitter_pwl(BITS, -1)}) ac 0.5 180
-rtxp txsp txp 50
-rtxn txsn txn 50
-ctxp txp 0 200f
-ctxn txn 0 200f
-xch txp txn padp padn {channel}
-cpadp padp 0 200f
-cpadn padn 0 200f
-
+{bench.front_end(channel, emf)}
 * termination, bias and the delay line as rx_analog holds them
 xterm padp padn x0p x0n vdd 0 rx_term
 xbias iref d4 d3 d2 d1 d0 ib_dly0 ib_dly1 ib_dly2 ib_dly3 ib_sum ib_tap0 ib_tap1 ib_tap2 ib_tap3 ib_tap4
