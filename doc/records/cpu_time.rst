@@ -324,3 +324,20 @@ about 17 to 20 minutes. The faults' blocks runs are about 28% shorter, about 6.5
 The whole CI run would then take about 25 to 28 minutes, which is within the 30 minutes aimed at but
 not by much. ``lane_short`` is the longest bench; its delay line in place and its operating points
 with gmin stepping are the next place to win time.
+
+The whole CI run
+----------------
+
+The CI run of commit bcae612 (``.ci/run`` on a clean clone with an empty HOME, 8 cores) passed in 60.6
+minutes and 305 CPU minutes (``/usr/bin/time``: user 17927 s, system 354 s). Three other workers'
+simulations shared the machine during it, at a load average of 10 to 12. The sign-off spec phase took
+42.6 minutes: the three 14 dB lane benches ran about 25 minutes each beside the three ``blocks`` benches
+(10 minutes each) and the 20 offset samples, then ``lane_long``, ``lane_short`` (18 minutes each), the
+flow (22 minutes) and the logic bench. The planted faults took 16.9 minutes, because each of the two
+circuit faults runs the ``blocks`` bench at all three corners, six ``blocks`` runs in all.
+
+The runs inside a bench slow down far more than their count of processes explains. In the CI's tt lane the
+delay line's in-place AC (32 codes) took 250 s from its deck to its log, and its lane transient 1035 s;
+the same AC deck rerun alone with ``ngspice -b`` took 81 CPU s, and the fast lane's transient alone 631
+CPU s. The CI starts three lane and three ``blocks`` benches at once, each with up to four ngspice runs,
+beside the offset samples, on 8 cores.

@@ -51,7 +51,7 @@ The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_
 | `make lane` | installs the Python packages it imports, builds the firmware, runs the typical-corner lane through `signoff sim` and writes the plots of `doc/plots/`; it exits non-zero while a row of the lane is missed |
 | `make check` | what CI runs: installs the Python packages, builds the firmware, the logic (with its lint, synthesis, reset test and self-check) and the summing node's GDS from source, then runs the pytest suite beside `signoff run signoff/summer.toml` (the drawn summing node: DRC, LVS, extraction, its AC bench and its layout fault) followed by `signoff run signoff/rxlane.toml` whole (every bench, the flow and three planted faults), then prints `signoff/pending` |
 
-`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit, the flow and the tools, and calls `make check`. On 8 cores the whole run of commit 920fa04 took 34.3 minutes and 180 CPU minutes (clean clone with an empty HOME, 2026-12-20), against the 30 minutes aimed at (pending row `ci_time`): the sources 1 minute, then pytest (3.6 minutes) and the summing node's configuration beside the lane's benches, which ran side by side for 24.5 minutes, where each 14 dB `lane` bench took 16 minutes (the longest), `lane_short` 13.6, `lane_long` 12.8, the flow 9.8, each `blocks` bench 5.7 and the logic bench 1.9, with the 20 offset samples alongside, and then the three planted faults of the lane for 9 minutes. The run of commit e33ea1d, with pytest before the sign-off runs, took 43.0 minutes and 200 CPU minutes. On 2 cores the same work would take an estimated 90 minutes (180 CPU minutes over two cores); that was not run.
+`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit, the flow and the tools, and calls `make check`. On 8 cores the whole run of commit bcae612 (clean clone with an empty HOME, 2026-12-21) passed in 60.6 minutes and 305 CPU minutes, while three other workers' simulations shared the machine (load average 10 to 12), against the 30 minutes and 200 CPU minutes aimed at (pending row `ci_time`): pytest (8.6 minutes) and the summing node's configuration beside the lane's sign-off runs, whose spec phase took 42.6 minutes (each 14 dB `lane` bench about 25 minutes, the longest; `lane_long` and `lane_short` 18 each, the flow 22, each `blocks` bench 10, the logic bench 4, with the 20 offset samples alongside), then the three planted faults of the lane for 16.9 minutes, where each circuit fault runs the `blocks` bench at all three corners. The landed run of commit 337a0b9 took 46.4 minutes on the landing machine. On 2 cores the same work would take an estimated 150 minutes (305 CPU minutes over two cores); that was not run.
 
 The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT` (with its KLayout PCells), and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest, cocotb (the logic bench), gdstk and klayout (the layout script), all from PyPI.
 
