@@ -6,20 +6,22 @@ Every size comes from circuits/slicer.spice. The devices are the kit's PCells, e
 KLayout's Python as for the summing node, and the placement and wiring are drawn with gdstk.
 
 The block is mirrored about a vertical axis. Every device pairs with its mirror image, found from the
-port pairs (inp/inn, refp/refn, q/qb) through the netlist, and devices that are their own mirror
-image sit on the axis. The rows are, from the bottom: the resistors; the pairs whose gates are the
-slicer's inputs, in two rows that hold each device half on the left and half on the right (A C | D B
-over B D | C A), so each pair shares its centroid; the clocked tail; the pair on the tail in two
-rows of one PCell each, drains swapped from one row to the other; then the remaining NMOS and PMOS,
-the regenerative core nearest the axis. Each row has its source and drain tracks (Metal2) under or
-over the active area and its gate tracks above it, the tracks of a net and its mirror nested round
-the middle of the row. A net that spans rows has a vertical Metal3 trunk on its own side, at the
-mirror place of its partner's, and the clock's trunk runs on the axis.
+port pairs (inp/inn, refp/refn, q/qb) through the netlist, and a device that is its own image sits
+on the axis. The rows are, from the bottom: the resistors; the pairs whose gates are the slicer's
+inputs, in two rows that hold each device half on the left and half on the right (A C | D B over
+B D | C A), so each pair shares its centroid; the clocked tail; the pair on the tail in two rows of
+one PCell each, drains exchanged from one row to the other; the regenerative core; the output logic.
+The last two rows hold both kinds, NMOS round the axis and PMOS outside them in wells of their own.
+
+Each row has its source and drain tracks (Metal2) under or over the active area and its gate tracks
+above it. A track slot holds a half-net on the left and its image at the same height on the right, so
+the two sides are mirror images down to the last via. A half-net that spans tracks has a vertical
+Metal3 trunk, at the mirror place of its image's, and the clock's trunk runs on the axis. A net with
+devices on both sides (the latch nodes, for one) crosses the axis once, on a Metal4 strap.
 """
 
 import argparse
 import math
-import re
 import sys
 import tempfile
 from collections import deque
@@ -52,7 +54,7 @@ HEAD_GAP = 0.18
 DEVICE_GAP = 0.60
 RESISTOR_GAP = 1.00
 AXIS_GAP = 0.60         # active to active across the axis where no device sits on it
-AXIS_CLEAR = 0.16       # a half-net's track to the axis
+AXIS_CLEAR = 0.105      # a half-net's track to the axis, half the Metal2 space
 STRAP_PITCH = 0.80
 ROW_GAP = 0.50
 PTAP = 0.60
@@ -131,8 +133,8 @@ def terminals(device: Device, swapped: bool = False) -> list[str]:
 def find_mirror(devices: dict[str, Device], ports: list[str]) -> Mirror:
     """Pairs every device with the one that mirrors it, from the port pairs inward.
 
-    A device is paired once exactly one other device (or itself) of the same model and size fits the
-    nets already paired; the pass repeats until nothing more pairs. A device left over has no mirror
+    A device is paired once exactly one other device (or itself), one way round, of the same model and
+    size fits the nets already paired; the pass repeats until nothing more pairs. A device left over has no mirror
     image, which this floorplan cannot place.
     """
     nets = port_pairs(ports)
@@ -158,17 +160,16 @@ def find_mirror(devices: dict[str, Device], ports: list[str]) -> Mirror:
             device = devices[name]
             if not any(net in nets for net in device.nets):
                 continue
-            candidates = []
+            candidates = {}
             for other in sorted(devices):
                 if other in partner and other != name:
                     continue
                 for swapped in (False, True):
                     found = fits(device, devices[other], swapped)
                     if found is not None:
-                        candidates.append((other, found))
-                        break
-            if len({other for other, _ in candidates}) == 1:
-                other, found = candidates[0]
+                        candidates[(other, tuple(sorted(found.items())))] = found
+            if len(candidates) == 1:
+                (other, _), found = next(iter(candidates.items()))
                 partner[name], partner[other] = other, name
                 nets.update(found)
                 progress = True
@@ -244,9 +245,15 @@ def mirrored(placed: Placed, mirror: Mirror) -> Placed:
 
 
 def on_axis(placed: Placed, mirror: Mirror) -> bool:
-    """True where a piece drawn on the axis is its own mirror image."""
+    """True where a piece drawn across the axis is its own mirror image."""
     return ([mirror.net(net) for net in reversed(placed.stripes)] == placed.stripes
             and [mirror.net(net) for net in reversed(placed.gates)] == placed.gates)
+
+
+def left_piece(pair: tuple[Device, Device]) -> Placed:
+    """The piece that a pair puts left of the axis: a whole device, or half of one that is its own image."""
+    first, second = pair
+    return whole(first, first.ng // 2) if first is second else whole(first)
 
 
 def pair_on_source(first: Device, second: Device, fingers: int) -> Placed:
@@ -360,6 +367,12 @@ def floorplan(devices: dict[str, Device], cells: dict, mirror: Mirror | None = N
     pairs = sorted({tuple(sorted((name, mirror.devices[name]))) for name in devices if mirror.paired(name)})
     pairs = [left_of((devices[a], devices[b]), left_nets, mirror) for a, b in pairs]
     singles = [devices[name] for name in sorted(devices) if not mirror.paired(name)]
+    # A device that is its own image with drain and source exchanged, and an even finger count, is
+    # drawn as two mirrored halves; on the axis its stripes would not mirror.
+    halved = [device for device in singles if device.model != "rppd" and device.ng % 2 == 0
+              and not on_axis(whole(device), mirror)]
+    pairs += [(device, device) for device in halved]
+    singles = [device for device in singles if device not in halved]
     placed: set[str] = set()
     rows: list[Row] = []
 
@@ -391,7 +404,9 @@ def floorplan(devices: dict[str, Device], cells: dict, mirror: Mirror | None = N
     shared = {}
     for first, second in pairs:
         source = first.nets[2]
-        if first.name in placed or first.model == "rppd" or source in SUPPLIES or mirror.net(source) != source:
+        if first is second or first.name in placed or first.model == "rppd":
+            continue
+        if source in SUPPLIES or mirror.net(source) != source:
             continue
         if first.nets[2] != second.nets[2]:
             continue
@@ -429,18 +444,19 @@ def floorplan(devices: dict[str, Device], cells: dict, mirror: Mirror | None = N
             touches = any(net in core for net in device.nets[:3])
             return device.model == model and device.name not in placed and touches == (stage == "core")
 
-        pieces, centres = [], {}
+        pieces, centres = {}, {}
         for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             rest = [pair for pair in pairs if wanted(pair[0], model)]
             rest.sort(key=lambda pair: (min(rank.get(net, 2) for net in pair[0].nets[:2]),
                                         rank.get(pair[0].nets[0], 2), depth.get(pair[0].nets[0], 99), pair[0].name))
-            pieces += [whole(first) for first, _ in rest]
-            centres[model] = [device for device in singles if wanted(device, model)]
-            placed |= {device.name for pair in rest for device in pair} | {device.name for device in centres[model]}
-        rows += fill_rows(f"{stage}_", "mixed", pieces, [whole(device) for device in centres["sg13_lv_nmos"]],
-                          MAX_HALF_MIXED)
+            pieces[model] = [left_piece(pair) for pair in rest]
+            centres[model] = [whole(device) for device in singles if wanted(device, model)]
+            placed |= {device.name for pair in rest for device in pair}
+            placed |= {device.name for device in singles if wanted(device, model)}
+        rows += fill_rows(f"{stage}_", "mixed", pieces["sg13_lv_nmos"] + pieces["sg13_lv_pmos"],
+                          centres["sg13_lv_nmos"], MAX_HALF_MIXED)
         # a PMOS on the axis would sit among the NMOS, so it gets a row of its own
-        rows += fill_rows(f"{stage}_pmos_", "pmos", [], [whole(device) for device in centres["sg13_lv_pmos"]])
+        rows += fill_rows(f"{stage}_pmos_", "pmos", [], centres["sg13_lv_pmos"])
 
     left = sorted(set(devices) - placed)
     if left:
@@ -599,8 +615,10 @@ def slot_of(item: Half, mirror: Mirror) -> Half:
 
 def order_slots(links: dict[Half, list[float]], mirror: Mirror, rank: dict[str, int], nearest_last: bool) -> list[Half]:
     """Slots of a band, the latch nodes nearest the devices."""
-    slots = sorted({slot_of(item, mirror) for item in links},
-                   key=lambda item: (-rank.get(item[0], rank.get(mirror.net(item[0]), 2)), item[1] != 0, item[0]))
+    def level(item: Half) -> int:
+        return rank.get(item[0], rank.get(mirror.net(item[0]), 2))
+
+    slots = sorted({slot_of(item, mirror) for item in links}, key=lambda item: (-level(item), item[1] != 0, item[0]))
     return slots if nearest_last else slots[::-1]
 
 
@@ -853,7 +871,6 @@ class Plan:
     cells: dict
     devices: dict[str, Device]
     mirror: Mirror
-    left: set[str]
     rows: list[Row]
 
 
@@ -861,7 +878,6 @@ def plan(netlist: Path = NETLIST) -> Plan:
     cells = slicer_cells(netlist)
     devices = slicer_devices(cells)
     mirror = find_mirror(devices, cells["slicer"].ports)
-    inputs = input_ports(cells, devices, mirror)
     rows = floorplan(devices, cells, mirror)
     check_drawn(devices, rows, mirror)
     # A PMOS row on an NMOS row has its well tie on top, so their tracks meet with no tie between,
@@ -871,7 +887,7 @@ def plan(netlist: Path = NETLIST) -> Plan:
             row.tie_at = "top"
         elif row.tie == "pmos" and below.tie == "pmos" and below.tie_at == "top":
             row.tie_at = "none"
-    return Plan(cells, devices, mirror, sides(devices, mirror, inputs), rows)
+    return Plan(cells, devices, mirror, rows)
 
 
 def build(output: Path, netlist: Path = NETLIST) -> Drawing:
@@ -921,7 +937,7 @@ def build(output: Path, netlist: Path = NETLIST) -> Drawing:
 
     # Metal4 straps join the two halves of a net that lies on both sides, each at a height where the
     # trunks of both halves (and of their images) run
-    straps: list[float] = []
+    straps: list[tuple[float, str]] = []
     extra: dict[Half, list[float]] = {}
     for net in sorted({item[0] for item in trunks if item[1] == -1 and (item[0], 1) in trunks}):
         left, right = (net, -1), (net, 1)
@@ -931,12 +947,12 @@ def build(output: Path, netlist: Path = NETLIST) -> Drawing:
         strap_y = None
         for step in range(400):
             candidate = snap(wanted + (step // 2) * 0.1 * (1 if step % 2 else -1))
-            if all(abs(candidate - other) >= STRAP_PITCH for other in straps):
+            if all(abs(candidate - other) >= STRAP_PITCH for other, _ in straps):
                 strap_y = candidate
                 break
         if strap_y is None:
             raise SystemExit(f"no room for the strap of {net}")
-        straps.append(strap_y)
+        straps.append((strap_y, net))
         (x0,), (x1,) = trunks[left], trunks[right]
         drawing.box(METAL4, x0 - 0.25, strap_y - TRACK / 2, x1 + 0.25, strap_y + TRACK / 2, net)
         for x in (x0, x1):
@@ -947,9 +963,25 @@ def build(output: Path, netlist: Path = NETLIST) -> Drawing:
 
     # trunks, each over the tracks of its half-net and of that half-net's image
     ends: dict[Half, tuple[float, float]] = {}
-    for item, xs in trunks.items():
+    for item in trunks:
         found = span(item) + extra.get(item, []) + extra.get(image(item, mirror), [])
         ends[item] = (min(found), max(found))
+    # A trunk that passes under the strap of a net but not under its image's would couple to one
+    # side only, so it is drawn on past both.
+    heights_of = {net: strap_y for strap_y, net in straps}
+    for _ in range(len(straps) + 1):
+        changed = False
+        for strap_y, net in straps:
+            other = heights_of[mirror.net(net)] if mirror.net(net) in heights_of else strap_y
+            for item in trunks:
+                low, high = ends[item]
+                inside = [low - TRACK <= y <= high + TRACK for y in (strap_y, other)]
+                if any(inside) and not all(inside):
+                    ends[item] = ends[image(item, mirror)] = (min(low, strap_y, other), max(high, strap_y, other))
+                    changed = True
+        if not changed:
+            break
+    for item, xs in trunks.items():
         for x in xs:
             drawing.box(METAL3, x - TRUNK / 2, ends[item][0] - TRACK / 2, x + TRUNK / 2, ends[item][1] + TRACK / 2, item[0])
             for track_y in heights.get(item, []):
