@@ -4,6 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/rxlane.toml
 DRAWN := signoff/summer.toml
 GDS := build/gds/summer.gds
+SLICER_GDS := build/gds/slicer.gds
 
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb gdstk klayout
 SETUP := build/setup.done
@@ -22,7 +23,7 @@ $(SETUP):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 	touch $@
 
-# Firmware, logic and the summing node's layout built from source, with the logic's lint, synthesis and Icarus checks
+# Firmware, logic and the summing node's and slicer's layouts built from source, with the logic's lint, synthesis and Icarus checks
 sources: firmware rtl reset-test rtl-selftest layout
 
 test: $(SETUP) firmware
@@ -68,15 +69,20 @@ line-pulse: $(SETUP) firmware $(GDS)
 line-lag: $(SETUP)
 	$(PYTHON) -m rxlane.line_lag slow
 
-# Summing node layout from its netlists and the kit's PCells; the GDS is never committed
-layout: $(GDS)
+# Summing node and slicer layouts from their netlists and the kit's PCells; the GDS is never committed
+layout: $(GDS) $(SLICER_GDS)
 
 $(GDS): layout/summer.py rxlane/spice.py circuits/summer.spice circuits/gilbert.spice circuits/tia.spice $(SETUP)
 	mkdir -p build/gds
 	$(PYTHON) layout/summer.py $@
 
+$(SLICER_GDS): layout/slicer.py layout/summer.py rxlane/spice.py circuits/slicer.spice $(SETUP)
+	mkdir -p build/gds
+	$(PYTHON) layout/slicer.py $@
+
 layout-plot: $(SETUP)
 	$(PYTHON) layout/summer.py $(GDS) --plot doc/plots/summer_layout.png
+	$(PYTHON) layout/slicer.py $(SLICER_GDS) --plot doc/plots/slicer_layout.png
 
 # Training firmware in its host program, which passes register accesses as lines on stdin and stdout
 firmware: build/firmware/rxfw

@@ -7,7 +7,7 @@ slicer_resolve: slicer resolving a 1 mV input of either sign under the lane's dr
 * refn at 0.649 V (0.701 at slow, 0.602 at fast) behind 2291 ohm each (2539, 2059) to a node shared
 * through 1209 ohm (1511, 1026), its DC output resistance. Its switches and decoupling capacitor add
 * 1.41 pF a side at 1 GHz (1.49, 1.36), which holds the threshold against the kickback: without them
-* a 1 mV input resolved 7 ps sooner at slow.
+* a 1 mV input resolved 6 ps sooner at slow.
 .param slow = {vdd < 1.17}
 .param fast = {vdd > 1.23}
 .param tia_cm = {slow ? 0.636 : fast ? 0.564 : 0.594}
@@ -24,7 +24,7 @@ vaux vdd_aux 0 {vdd}
 
 * 1 GHz clock, 50 ohm source with 30 ps edges
 * The blocks bench's inverter pair stands for the last stages of the clock buffer. A clock straight
-* from the source has a sharper edge at ck and resolved 7 ps sooner at slow.
+* from the source has a sharper edge at ck and resolved 8 ps sooner at slow.
 vck ck_src 0 pulse(0 {vdd} 0.2n 30p 30p 470p 1n)
 rck ck_src ck_in 50
 xck1n ck_mid ck_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

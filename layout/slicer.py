@@ -1022,7 +1022,7 @@ def plot(gds: Path, png: Path) -> None:
 
     top = next(cell for cell in gdstk.read_gds(str(gds)).top_level() if cell.name == "slicer")
     layers = [(NWELL, "#f0e0a0"), (ACTIV, "#60b060"), (GATPOLY, "#d04040"), (METAL1, "#4060d0"),
-              (METAL2, "#a050c0"), (METAL3, "#30a0a0"), (RESISTOR, "#c04080")]
+              (METAL2, "#a050c0"), (METAL3, "#30a0a0"), (METAL4, "#d08030"), (RESISTOR, "#c04080")]
     minimum, maximum = top.bounding_box()
     aspect = (maximum[1] - minimum[1]) / (maximum[0] - minimum[0])
     figure, axes = plt.subplots(figsize=(3.6, min(max(3.6 * aspect, 3.0), 8.0) + 0.8), dpi=100)
@@ -1035,7 +1035,7 @@ def plot(gds: Path, png: Path) -> None:
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("slicer: mirrored halves round the clock", fontsize=9)
+    axes.set_title("slicer from the bottom: resistors, input quads,\ntail, pair, core and logic", fontsize=9)
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)

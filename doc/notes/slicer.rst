@@ -1,6 +1,112 @@
 Slicer and threshold DAC
 ========================
 
+Layout
+------
+
+The slicer is drawn by ``layout/slicer.py`` from ``circuits/slicer.spice`` with the kit's PCells, as the
+summing node is, and signed off by ``signoff/slicer.toml``. The block is mirrored about a vertical
+axis. The script pairs every device with its mirror image, starting from the port pairs (inp/inn,
+refp/refn, q/qb) and working inward through the netlist, and puts a device that is its own image (the
+clocked tail) on the axis. From the bottom, the rows are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - resistors
+     - the six rppd, standing, each beside its image
+   * - input quads (two rows)
+     - the input and threshold pairs, each device halved: A C | D B over B D | C A, so both pairs
+       share their centroid on the axis
+   * - tail
+     - the clocked tail on the axis
+   * - pair (two rows)
+     - the latch's input pair in one PCell a row across the axis, drains exchanged from one row to
+       the other, so the pair shares its centroid too
+   * - core
+     - the cross-coupled pairs, resets and latch-node buffers: NMOS round the axis, PMOS outside them
+       in a well of their own on each side
+   * - logic
+     - the set-reset drivers and keepers, arranged as the core
+
+Each row has its source and drain tracks (Metal2) under or over the active area and its gate tracks
+above it. A track slot holds a net on the left and its image at the same height on the right, so the
+two halves are mirror images in every layer up to Metal3, vias included, which a test checks on the
+GDS. A net with tracks in more than one band has a Metal3 trunk, at the mirror place of its image's,
+and the clock's trunk runs on the axis and enters between the two halves. A net with devices on both
+sides (the latch nodes, the preamplifier outputs, the inputs of the quads) crosses the axis once, on a
+Metal4 strap. The two straps of a net and its image lie 0.8 um apart, and a trunk that passes under
+one of them is drawn on under the other. Ports are labelled on Metal3 trunks in the top cell.
+
+From ``signoff run signoff/slicer.toml`` on the netlist of commit bcae612, with ``layout/slicer.py``
+of this branch: DRC clean, LVS match of 37 devices and 9 ports, 24.4 x 83.4 um (2034 um2), and
+159.6 fF of extracted wiring capacitance (Magic, capacitance only). The nets that set the resolution
+time carry:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net (each side)
+     - Wiring, fF
+   * - latn, latp
+     - 7.4
+   * - dn, dp
+     - 7.2
+   * - setn, setp
+     - 5.9
+   * - setnb, setpb
+     - 4.5
+   * - q, qb
+     - 8.3
+   * - op, on
+     - 18.3
+   * - ck
+     - 7.6
+   * - tail
+     - 6.0
+
+The deck ``benches/slicer_resolve.sp`` drives the slicer as the blocks bench does. The inputs come from
+the TIA's output common mode through its output resistance, and the thresholds from the threshold
+DAC's DC output resistance at code 0 with its output capacitance at 1 GHz (its switches and
+decoupling capacitor). The clock comes from a 50 ohm source with 30 ps edges through the blocks
+bench's inverter pair, and each output drives the retiming flop's input stage and 5 fF of wire. The
+input steps between +1 mV and -1 mV in every reset phase, and ``resolve_ps`` is the later of the two
+delays from the clock's mid-swing to q's, q rising after the +1 mV edge and falling after the -1 mV
+edge. A wrong decision leaves q still, so the measure finds nothing and the run fails.
+
+From ``signoff sim signoff/slicer.toml slicer_resolve --corner CORNER`` (extracted) and with
+``--schematic``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - resolve_ps
+     - tt
+     - slow
+     - fast
+   * - schematic
+     - 356.3
+     - 550.9
+     - 243.7
+   * - extracted
+     - 472.8
+     - none
+     - 317.9
+
+At slow the extracted slicer does not resolve 1 mV before the clock falls: the latch nodes are 0.62
+and 0.39 V apart at the falling edge, q and qb stay near mid-rail, and the measure finds nothing.
+
+The deck agrees with the blocks bench on the schematic at slow. ``rxlane.blocks.slicer.dynamics``,
+the blocks bench's own measurement, with the input centred on 0 V (the symmetric schematic's
+threshold) at the TIA's slow common mode of 0.636 V, gives 551.6 and 532.6 ps for the +1 mV and -1 mV
+edges, against the deck's 550.9 and 532.7 ps. The blocks bench itself
+(``rxlane.blocks.slicer.characterise`` at slow) reports 557.6 ps, because its threshold search ends
+0.39 mV from the true threshold (its last bracket is 0.78 mV wide), which leaves one edge only 0.61 mV
+of input. Without the DAC's output capacitance the deck was 6 ps faster at slow, and with the clock
+straight from its source 8 ps faster.
+
 Threshold pair off the input common mode
 ----------------------------------------
 Cause: the first threshold pair (1.6/0.5 um, references at 0.85 V) drifted in gain from 0.63 to 0.46
@@ -54,3 +160,35 @@ balanced within a few microvolts, the time step grew to 190 ps, the next Newton 
 range and the device model returned NaN.
 Fix: the offset deck limits the step to 20 ps in the calibration transients and 10 ps in the input
 searches. A 20-sample run then had no failure, and 2, 5 and 10 ps steps give the same raw offset.
+
+Clock coupling unequal on the latch nodes
+-----------------------------------------
+Cause: the first drawn slicer gave each net and its image their own tracks at different heights, so
+Metal1 lines from the clock's devices crossed one latch node's track and not the other's. The clock
+coupled 0.07 fF more into one latch node than into the other (1.95 against 2.02 fF), the extracted
+slicer's threshold lay at -4.3 mV at tt, and a +-1 mV input always gave the same decision.
+Fix: track slots that hold a net on the left and its image on the right at the same height, one Metal4
+strap where a net crosses the axis, and trunks drawn on under both straps of a pair. The extracted
+slicer now resolves a +-0.1 mV input at tt (539 ps), and no mirrored pair of coupling capacitances of
+the latch nodes, their sources, the tail or the clock differs by more than 0.06 fF (latn and latp to
+vss).
+
+Latch nodes not restored in the reset phase
+-------------------------------------------
+Cause: the 1 um reset PMOS restore the latch nodes within the 500 ps reset phase only while their
+wiring stays small. Where it did not, a node that had fallen was still about 2 mV low at the next
+clock edge and the extracted slicer repeated its previous decision at tt. Drawings within about 1 fF
+of each other on the latch nodes differed in this way: the core in an NMOS row and a PMOS row (6.6 fF
+a latch node, but 9.1 fF on dn and dp and 8.0 fF on setn and setp), and the core in one row with a
+slot between the latn and latp tracks (7.6 fF, 1.5 fF of it to ck), gave no decision at tt, while the
+drawing kept resolves in 473 ps.
+Fix: the core in one row with both kinds, which keeps each latch node within one row. With the four
+reset PMOS doubled to 2 um in the extracted netlist (a scratch run, not a netlist of record) the slicer
+resolves at tt in 512 ps. The margin belongs to the netlist and is open.
+
+Extracted slicer unresolved at slow
+-----------------------------------
+Cause: on the schematic a 1 mV input resolves in 551 ps at slow, after the 500 ps evaluation phase has
+ended, and the layout adds about 100 ps (117 at tt, 74 at fast), so at slow the latch is still far
+from resolved when the clock falls.
+Fix: none in the layout; the resolution time is the netlist's (see the open item above).
