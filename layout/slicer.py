@@ -650,9 +650,9 @@ def plan_trunks(layouts: list[Layout], mirror: Mirror, clocks: list[str], rank: 
     """x of the trunks of every half-net with tracks in more than one band, or on both sides.
 
     A half-net and its image take mirror places, and a net that is its own image takes the axis (the
-    clock) or two mirror places. Trunks whose rows do not overlap share a place. The clock goes
-    first, then the latch nodes with no trunk beside them, then the rest by their height, the
-    supplies last and outermost.
+    clock) or two mirror places. Trunks whose rows do not overlap share a place. Each trunk goes as
+    near its half-net's innermost stripe or gate as it can, which keeps the straps short; the clock
+    goes first, then the latch nodes, then the rest by their height, the supplies last and outermost.
     """
     count: dict[Half, int] = {}
     rows: dict[str, list[int]] = {}
@@ -680,9 +680,9 @@ def plan_trunks(layouts: list[Layout], mirror: Mirror, clocks: list[str], rank: 
         found = rows[item[0]] + rows[mirror.net(item[0])]
         return min(found), max(found)
 
-    def mean(item: Half) -> float:
+    def inner(item: Half) -> float:
         found = xs.get(item, [])
-        return abs(sum(found) / len(found)) if found else 0.0
+        return min(abs(x) for x in found) if found else 0.0
 
     def critical(item: Half) -> bool:
         return rank.get(item[0], rank.get(mirror.net(item[0]), 2)) == 0
@@ -699,17 +699,14 @@ def plan_trunks(layouts: list[Layout], mirror: Mirror, clocks: list[str], rank: 
 
     for item in axis + rest + supplies:
         low, high = extent(item)
-        alone = critical(item)
-        candidates = [slot for slot in range(0 if item in axis else 1, 400) if free(slot, low, high)
-                      and (not alone or (free(slot - 1, low, high) and free(slot + 1, low, high)))]
+        candidates = [slot for slot in range(0 if item in axis else 1, 400) if free(slot, low, high)]
         if item in axis and candidates[0] != 0:
             raise SystemExit(f"the clock {item[0]} cannot take the axis")
-        wanted = 0 if item in axis else round(mean(item) / TRUNK_PITCH)
+        wanted = 0 if item in axis else round(inner(item) / TRUNK_PITCH)
         if item in supplies:
             wanted = max(slots, default=0) + 1
         slot = min(candidates, key=lambda slot: (abs(slot - wanted), slot))
-        for taken in ((slot - 1, slot, slot + 1) if alone else (slot,)):
-            slots.setdefault(taken, []).append((low, high))
+        slots.setdefault(slot, []).append((low, high))
         x = slot * TRUNK_PITCH
         if item in axis:
             trunks[item] = [0.0]
