@@ -37,12 +37,12 @@ two halves are mirror images in every layer up to Metal3, vias included, which a
 GDS. A net with tracks in more than one band has a Metal3 trunk, at the mirror place of its image's,
 and the clock's trunk runs on the axis and enters between the two halves. A net with devices on both
 sides (the latch nodes, the preamplifier outputs, the inputs of the quads) crosses the axis once, on a
-Metal4 strap. The two straps of a net and its image lie 0.8 um apart, and a trunk that passes under
-one of them is drawn on under the other. Ports are labelled on Metal3 trunks in the top cell.
+Metal4 strap. Straps lie at least 0.8 um apart, and a trunk that passes under the strap of a net but
+not under its image's is drawn on under both. Ports are labelled on Metal3 trunks in the top cell.
 
 From ``signoff run signoff/slicer.toml`` on the netlist of commit bcae612, with ``layout/slicer.py``
 of this branch: DRC clean, LVS match of 37 devices and 9 ports, 24.4 x 83.4 um (2034 um2), and
-159.6 fF of extracted wiring capacitance (Magic, capacitance only). The nets that set the resolution
+156.2 fF of extracted wiring capacitance (Magic, capacitance only). The nets that set the resolution
 time carry:
 
 .. list-table::
@@ -51,21 +51,21 @@ time carry:
    * - Net (each side)
      - Wiring, fF
    * - latn, latp
-     - 7.4
+     - 7.0
    * - dn, dp
-     - 7.2
+     - 6.9
    * - setn, setp
-     - 5.9
+     - 5.7
    * - setnb, setpb
-     - 4.5
+     - 4.2
    * - q, qb
-     - 8.3
+     - 7.4
    * - op, on
-     - 18.3
+     - 17.5
    * - ck
-     - 7.6
+     - 8.6
    * - tail
-     - 6.0
+     - 6.5
 
 The deck ``benches/slicer_resolve.sp`` drives the slicer as the blocks bench does. The inputs come from
 the TIA's output common mode through its output resistance, and the thresholds from the threshold
@@ -91,12 +91,13 @@ From ``signoff sim signoff/slicer.toml slicer_resolve --corner CORNER`` (extract
      - 550.9
      - 243.7
    * - extracted
-     - 472.8
+     - 446.2
      - none
-     - 317.9
+     - 302.0
 
-At slow the extracted slicer does not resolve 1 mV before the clock falls: the latch nodes are 0.62
-and 0.39 V apart at the falling edge, q and qb stay near mid-rail, and the measure finds nothing.
+At slow the extracted slicer does not resolve 1 mV before the clock falls. At the falling edge the
+latch nodes stand at 0.34 and 0.66 V, q wanders between the levels (it crosses mid-swing 457 ps after
+the +1 mV edge) and never falls after the -1 mV edge, so the run gives no figure.
 
 The deck agrees with the blocks bench on the schematic at slow. ``rxlane.blocks.slicer.dynamics``,
 the blocks bench's own measurement, with the input centred on 0 V (the symmetric schematic's
@@ -169,9 +170,9 @@ coupled 0.07 fF more into one latch node than into the other (1.95 against 2.02 
 slicer's threshold lay at -4.3 mV at tt, and a +-1 mV input always gave the same decision.
 Fix: track slots that hold a net on the left and its image on the right at the same height, one Metal4
 strap where a net crosses the axis, and trunks drawn on under both straps of a pair. The extracted
-slicer now resolves a +-0.1 mV input at tt (539 ps), and no mirrored pair of coupling capacitances of
-the latch nodes, their sources, the tail or the clock differs by more than 0.06 fF (latn and latp to
-vss).
+slicer now resolves a +-0.5 mV input at tt (486 ps), though not +-0.2 mV, and no mirrored pair of
+coupling capacitances of the latch nodes, their sources, the tail or the clock differs by more than
+0.04 fF (the tail to op and on, and to dn and dp).
 
 Latch nodes not restored in the reset phase
 -------------------------------------------
@@ -180,15 +181,17 @@ wiring stays small. Where it did not, a node that had fallen was still about 2 m
 clock edge and the extracted slicer repeated its previous decision at tt. Drawings within about 1 fF
 of each other on the latch nodes differed in this way: the core in an NMOS row and a PMOS row (6.6 fF
 a latch node, but 9.1 fF on dn and dp and 8.0 fF on setn and setp), and the core in one row with a
-slot between the latn and latp tracks (7.6 fF, 1.5 fF of it to ck), gave no decision at tt, while the
-drawing kept resolves in 473 ps.
-Fix: the core in one row with both kinds, which keeps each latch node within one row. With the four
-reset PMOS doubled to 2 um in the extracted netlist (a scratch run, not a netlist of record) the slicer
-resolves at tt in 512 ps. The margin belongs to the netlist and is open.
+spare slot between the latn and latp tracks (7.6 fF, 1.5 fF of it to ck), gave no decision at tt, while the
+same row without that slot resolved in 473 ps.
+Fix: the core in one row with both kinds, which keeps each latch node within one row, and each trunk
+as near its innermost stripe or gate as it goes, which shortens the straps (7.0 fF a latch node, 446
+ps at tt). In a scratch run on the extracted netlist of the drawing with the spare slot, which gave no
+decision at tt, the four reset PMOS widened to 2 um made it resolve in 512 ps (a trial, not a netlist of
+record). The margin belongs to the netlist and is open.
 
 Extracted slicer unresolved at slow
 -----------------------------------
 Cause: on the schematic a 1 mV input resolves in 551 ps at slow, after the 500 ps evaluation phase has
-ended, and the layout adds about 100 ps (117 at tt, 74 at fast), so at slow the latch is still far
+ended, and the layout adds about 90 ps (90 at tt, 58 at fast), so at slow the latch is still far
 from resolved when the clock falls.
 Fix: none in the layout; the resolution time is the netlist's (see the open item above).
