@@ -134,12 +134,15 @@ def test_input_pairs_share_their_centroid(plan):
 
 
 def test_pair_on_tail_crossed_between_rows(plan):
-    centres = [row.centre for row in plan.rows if row.name.startswith("pair_")]
-    assert len(centres) == 2
-    first, second = centres
-    assert first.stripes == second.stripes[::-1]
-    assert first.gates == second.gates[::-1]
-    assert first.gates[0] != first.gates[-1]
+    """Each pair on a clocked source has two rows, the second the first drawn backwards."""
+    rows = {row.name: row.centre for row in plan.rows if row.name.startswith("pair_")}
+    assert rows and len(rows) % 2 == 0
+    for name, first in rows.items():
+        if name.endswith("_a"):
+            second = rows[name[:-2] + "_b"]
+            assert first.stripes == second.stripes[::-1]
+            assert first.gates == second.gates[::-1]
+            assert first.gates[0] != first.gates[-1]
 
 
 def test_rows_are_mirror_images(plan):
