@@ -4,11 +4,12 @@ PYTHON ?= python3
 CONFIG := signoff/rxlane.toml
 DRAWN := signoff/summer.toml
 GDS := build/gds/summer.gds
+TAP_GDS := build/gds/tap_dac.gds
 
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb gdstk klayout
 SETUP := build/setup.done
 
-.PHONY: check setup sources test signoff lane lane-long lane-short blocks channel tables phase-sweep line-pulse line-lag firmware crossed-corners rtl reset-test rtl-selftest layout layout-plot flow flow-plot clean
+.PHONY: check setup sources test signoff lane lane-long lane-short blocks channel tables phase-sweep line-pulse line-lag firmware crossed-corners rtl reset-test rtl-selftest layout layout-plot layout-tap-dac layout-tap-dac-plot flow flow-plot clean
 
 # The pytest suite and the sign-off runs go side by side once the sources are built.
 check: sources
@@ -77,6 +78,16 @@ $(GDS): layout/summer.py rxlane/spice.py circuits/summer.spice circuits/gilbert.
 
 layout-plot: $(SETUP)
 	$(PYTHON) layout/summer.py $(GDS) --plot doc/plots/summer_layout.png
+
+# Tap DAC layout from its netlist and the kit's PCells, drawn with the summing node's rows and trunks
+layout-tap-dac: $(TAP_GDS)
+
+$(TAP_GDS): layout/tap_dac.py layout/summer.py rxlane/spice.py circuits/tap_dac.spice $(SETUP)
+	mkdir -p build/gds
+	$(PYTHON) layout/tap_dac.py $@
+
+layout-tap-dac-plot: $(SETUP)
+	$(PYTHON) layout/tap_dac.py $(TAP_GDS) --plot doc/plots/tap_dac_layout.png
 
 # Training firmware in its host program, which passes register accesses as lines on stdin and stdout
 firmware: build/firmware/rxfw
