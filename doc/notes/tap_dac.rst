@@ -145,7 +145,11 @@ faster than linearly with its control voltage.
 The figures come from ``signoff sim signoff/tap_dac.toml tap_steps`` and the same with
 ``--schematic``. The summer and the tap DACs are extracted in the first, and the slicers are schematics
 in both. Extraction adds only capacitance, so at DC the two differ only by the drawn junctions, and the
-figures agree to the digits shown (step_min_lsb within 3e-6, the full-scale weight within 2e-5).
+figures agree to the digits shown (step_min_lsb within 3e-6, the full-scale weight within 2e-5). Until
+the slicer is drawn, ``signoff run signoff/tap_dac.toml`` judges the row only in its item
+``tap_step_extracted/schematic`` (the same run, 0.632 LSB at slow) and leaves the row itself failing.
+The whole run took 10.1 minutes with two cores (``-j 2``), 16.6 CPU minutes, most of it the three
+corners of the deck.
 
 On the schematics at tt we compared the deck's 63 weights with the blocks bench's tap 1 weights
 (``rxlane.blocks.summer.characterise`` on ``spice.Corner.local("tt", ...)``). They agree within
