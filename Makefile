@@ -2,9 +2,10 @@
 
 PYTHON ?= python3
 CONFIG := signoff/rxlane.toml
-DRAWN := signoff/summer.toml
+DRAWN := signoff/summer.toml signoff/slicer.toml signoff/tap_dac.toml
 GDS := build/gds/summer.gds
 SLICER_GDS := build/gds/slicer.gds
+TAP_GDS := build/gds/tap_dac.gds
 
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb gdstk klayout
 SETUP := build/setup.done
@@ -23,16 +24,16 @@ $(SETUP):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 	touch $@
 
-# Firmware, logic and the summing node's and slicer's layouts built from source, with the logic's lint, synthesis and Icarus checks
+# Firmware, logic and the drawn blocks' layouts built from source, with the logic's lint, synthesis and Icarus checks
 sources: firmware rtl reset-test rtl-selftest layout
 
 test: $(SETUP) firmware
 	$(PYTHON) -m pytest -q
 
-# Whole sign-off runs, the drawn summing node first, then the open items. Only SIGNOFF PASS is signed off.
-signoff: $(SETUP) firmware $(GDS)
+# Whole sign-off runs, the drawn blocks first, then the lane. Only SIGNOFF PASS is signed off.
+signoff: $(SETUP) firmware layout
 	signoff lock
-	signoff run $(DRAWN); drawn=$$?; \
+	drawn=0; for config in $(DRAWN); do signoff run $$config || drawn=1; done; \
 	  signoff run $(CONFIG); lane=$$?; \
 	  echo "--- signoff/pending"; cat signoff/pending; test $$drawn -eq 0 && test $$lane -eq 0
 
@@ -69,8 +70,8 @@ line-pulse: $(SETUP) firmware $(GDS)
 line-lag: $(SETUP)
 	$(PYTHON) -m rxlane.line_lag slow
 
-# Summing node and slicer layouts from their netlists and the kit's PCells; the GDS is never committed
-layout: $(GDS) $(SLICER_GDS)
+# Summing node, slicer and tap DAC layouts from their netlists and the kit's PCells; the GDS is never committed
+layout: $(GDS) $(SLICER_GDS) $(TAP_GDS)
 
 $(GDS): layout/summer.py rxlane/spice.py circuits/summer.spice circuits/gilbert.spice circuits/tia.spice $(SETUP)
 	mkdir -p build/gds
@@ -80,9 +81,14 @@ $(SLICER_GDS): layout/slicer.py layout/summer.py rxlane/spice.py circuits/slicer
 	mkdir -p build/gds
 	$(PYTHON) layout/slicer.py $@
 
+$(TAP_GDS): layout/tap_dac.py layout/summer.py rxlane/spice.py circuits/tap_dac.spice $(SETUP)
+	mkdir -p build/gds
+	$(PYTHON) layout/tap_dac.py $@
+
 layout-plot: $(SETUP)
 	$(PYTHON) layout/summer.py $(GDS) --plot doc/plots/summer_layout.png
 	$(PYTHON) layout/slicer.py $(SLICER_GDS) --plot doc/plots/slicer_layout.png
+	$(PYTHON) layout/tap_dac.py $(TAP_GDS) --plot doc/plots/tap_dac_layout.png
 
 # Training firmware in its host program, which passes register accesses as lines on stdin and stdout
 firmware: build/firmware/rxfw
