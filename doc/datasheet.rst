@@ -8,8 +8,10 @@ registers that the training firmware uses. It runs from one 1.2 V supply on ``sg
 SG13G2.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or an
-extracted layout. The summing node is the one block drawn, and the sign-off benches simulate its
-extracted netlist. Schematics are simulated with junction areas and estimated wire loads.
+extracted layout. The summing node, the slicer and the tap DAC are drawn. The lane's sign-off benches
+simulate the summing node's extracted netlist and the other blocks' schematics, and the drawn blocks'
+own benches simulate their extracted netlists. Schematics are simulated with junction areas and
+estimated wire loads.
 
 Pins of ``rx_lane``
 -------------------
@@ -770,7 +772,7 @@ Summing node, drawn
 ~~~~~~~~~~~~~~~~~~~
 
 The summing node (``summer``: five Gilbert taps with their 0.5 pF degeneration capacitors, the TIA with
-its bias and common-mode loop, and the 2 pF compensation capacitor) is the one block drawn.
+its bias and common-mode loop, and the 2 pF compensation capacitor) is drawn.
 ``layout/summer.py`` draws it with gdstk from the kit's PCells, which it evaluates through KLayout's
 Python, and reads every W, L and finger count from ``circuits/summer.spice`` and the files that it
 includes, so a resize redraws without hand edits. The script stops unless every device of the netlists,
@@ -840,9 +842,10 @@ vdd, and the cascode about 8 fF from each output to its source.
 
 The deck ``benches/sum_ac.sp`` drives the tap inputs through 100 ohm a side, sets the weights through
 five tap DACs (tap 1 at +24, the others 0), and loads the output with 16 fF of wire a side and the four
-slicers. Figures from ``signoff sim signoff/summer.toml sum_ac`` at each corner, with ``--schematic`` for
-the schematic column, on the circuits and layout of commit 3809b6d (the whole run gives the same
-extracted figure at slow):
+slicers. The extracted columns come from ``signoff run signoff/summer.toml`` on commit 300e300, where
+the slicers and tap DACs of the bench are drawn and extracted too, so the row ``sum_bw_extracted`` is
+judged on layouts alone and met. The schematic columns come from ``signoff sim signoff/summer.toml sum_ac
+--schematic`` on commit 3809b6d (the circuits are the same).
 
 .. list-table::
    :header-rows: 1
@@ -856,18 +859,18 @@ extracted figure at slow):
      - fast extracted
    * - bandwidth, GHz (at least 1.4 at slow, extracted)
      - 1.935
-     - 1.803
+     - 1.717
      - 1.753
-     - 1.614
+     - 1.532
      - 2.073
-     - 1.962
+     - 1.878
    * - peaking, dB
      - 0.42
-     - 0.47
+     - 0.41
      - 0.30
-     - 0.34
+     - 0.26
      - 0.40
-     - 0.46
+     - 0.44
    * - low-frequency gain, tap 1 at +24
      - 1.925
      - 1.925
@@ -876,13 +879,13 @@ extracted figure at slow):
      - 2.088
      - 2.088
 
-The row ``sum_bw_extracted`` stands open in ``signoff/pending`` with a reason that starts with ``tool:``.
-signoff judges it only when every cell of its bench is drawn, and the slicers and tap DACs of the load
-and drive are schematics, as the specification draws the summing node alone. Its own item
-``sum_bw_extracted/schematic``, the extracted summer with those schematic cells, is the figure above.
+With only the summer drawn (slicers and tap DACs schematic) the same bench gave 1.803, 1.614 and 1.962
+GHz, so the drawn slicers and tap DACs take another 5% at slow, which leaves 9% of margin over the row
+against the 10% that the summer's drawing aimed at. The lane benches still simulate the slicers and tap
+DACs as schematics (see the drawn slicer below).
 
-The schematic column has no wiring at all inside the summer. The drawn summer's wiring takes 5 to 8%
-of the bandwidth, 8% at slow.
+The schematic column has no wiring at all. The drawn summer's wiring takes 5 to 8% of the bandwidth, and
+the drawn slicers and tap DACs about 5% more, 13% at slow in all.
 
 The lane carries the summer's effect into the eye. The lane figures below predate the half-swing
 taps and this drawing. They come from ``signoff sim signoff/rxlane.toml lane``
@@ -925,10 +928,93 @@ commit with C3 at 10.6 um, each with the codes that the firmware found on the mo
 The extracted summer also loads each delay cell's port B more than its schematic, which moved C3 of the
 delay cell from 11.2 to 10.6 um to keep the group-delay ripple within its row.
 
+Slicer, drawn
+~~~~~~~~~~~~~
+
+``layout/slicer.py`` draws the slicer from ``circuits/slicer.spice`` with the kit's PCells, as the
+summing node is drawn. The two halves are mirror images about a vertical axis in every layer up to
+Metal3, the input and threshold pairs sit in two-row common-centroid quads, the latch's input pair in two
+crossed rows on the clocked tail, and the clock's trunk runs on the axis and enters between the halves.
+The drawing is 24.4 by 83.4 um (2034 um2), with 37 devices and 9 ports matched by LVS and 156.2 fF of
+extracted wiring. The slicer's design note gives the rows and the wiring of each latch net.
+
+The deck ``benches/slicer_resolve.sp`` drives the slicer as the blocks bench does: its inputs from the
+TIA's output common mode through the TIA's output resistance, its thresholds through the threshold DAC's
+output resistance and capacitance at code 0, its clock from a 50 ohm source with 30 ps edges through the
+bench's inverter pair, each output into the retiming flip-flop's input stage. It steps the input between
++1 and -1 mV in every reset phase and prints the later of the two delays from the clock's mid-swing to the
+output's. Figures from ``signoff sim signoff/slicer.toml slicer_resolve --corner CORNER``, with
+``--schematic`` for the schematic, on the circuits of commit bcae612 and the layout of commit 080f41a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (slicer_resolve)
+     - tt schematic
+     - tt extracted
+     - slow schematic
+     - slow extracted
+     - fast schematic
+     - fast extracted
+   * - 1 mV resolved, ps after the clock edge (at most 350, extracted)
+     - 356.4
+     - 446.2
+     - 550.9
+     - not resolved
+     - 243.7
+     - 302.0
+
+The row ``slicer_resolve_extracted`` is missed and stands in ``signoff/pending``. At slow the extracted
+latch has not resolved 1 mV when its clock falls, so the output never reaches the other level and the deck
+prints no figure. The schematic already misses the plan's 350 ps at tt and slow (row
+``slicer_resolve_slow`` of the pending list), so the latch must be resized before the drawing can meet its
+row. Until it does, the lane's benches keep the slicer's schematic. The drawing showed how little
+asymmetry this latch tolerates: a first drawing whose clock coupled 0.07 fF more into one latch node than
+into the other moved the threshold by 4.3 mV at tt.
+
+Tap DAC, drawn
+~~~~~~~~~~~~~~
+
+``layout/tap_dac.py`` draws the tap DAC from ``circuits/tap_dac.spice`` with the summing node's rows and
+trunks. The reference diode, the 32-unit source, the binary sources and the spare unit are 96 unit
+fingers (1 um, L 0.5 um) in two rows of 50 fingers with a dummy at each end, dealt in drain pairs
+mirrored about the centre, so every weight of two or more units has its centroid at the array's centre.
+One PMOS row holds the sign and steering switches and the code inverters' PMOS, one NMOS row the replica
+diodes, their resistor, the bias mirror and the inverters' NMOS. The drawing is 46.9 by 79.5 um (3730
+um2), with 39 devices and 11 ports matched by LVS and 364.7 fF of extracted wiring.
+
+The deck ``benches/tap_steps.sp`` holds the extracted tap DAC driving tap 1 of the extracted summer, with
+the other four tap DACs and the four slicers in place, all extracted, and steps tap 1 through its 63
+codes, taking each weight as the DC gain from the tap's input to the TIA output from two operating points
+at +-20 mV. It prints the smallest and the largest step between neighbouring codes against the mean step.
+Figures from ``signoff run signoff/tap_dac.toml`` on commit 300e300 (extracted), which equal those of
+``signoff sim signoff/tap_dac.toml tap_steps --schematic`` within 3e-6, since the extraction adds only
+capacitance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tap_steps)
+     - tt
+     - slow
+     - fast
+   * - smallest step against the mean step, LSB (at least 0.5)
+     - 0.686
+     - 0.632
+     - 0.694
+   * - largest step against the mean step, LSB
+     - 2.375
+     - 2.650
+     - 2.315
+
+The weight rises faster than linearly with the code, from steps of about 0.69 LSB near code 0 to 2.3 to
+2.6 LSB at the ends of the range, and stays monotonic. The row ``tap_step_extracted`` is met at every
+corner on layouts alone.
+
 Planted faults
 ~~~~~~~~~~~~~~
 
-Four slips that a designer could make are planted, each as a patch to a copy of the project (in
+Five slips that a designer could make are planted, each as a patch to a copy of the project (in
 ``tests/faults/``, whose first lines say that it is a deliberate test bug), and each must turn a passing
 item of sign-off into a failing one.
 
@@ -945,6 +1031,10 @@ item of sign-off into a failing one.
    * - ``layout_open_via`` (summing node layout)
      - the Via2s that join tap 3's summing-node trunk to its tracks are left out
      - LVS of ``signoff/summer.toml`` (tap 3's quad drains open)
+   * - ``slicer_pair_drains_crossed`` (slicer layout)
+     - the latch's input pair on the clocked tail is drawn with its drains crossed, each half on the other
+       half's drain
+     - LVS of ``signoff/slicer.toml``
    * - ``summer_r1_short`` (``circuits/tia.spice``)
      - both R1 feedback resistors entered with l=0.5u in place of 5u, about 200 ohm instead of 1.35 kohm,
        only a little above 1/gm3

@@ -40,8 +40,8 @@ sides (the latch nodes, the preamplifier outputs, the inputs of the quads) cross
 Metal4 strap. Straps lie at least 0.8 um apart, and a trunk that passes under the strap of a net but
 not under its image's is drawn on under both. Ports are labelled on Metal3 trunks in the top cell.
 
-From ``signoff run signoff/slicer.toml`` on the netlist of commit bcae612, with ``layout/slicer.py``
-of this branch: DRC clean, LVS match of 37 devices and 9 ports, 24.4 x 83.4 um (2034 um2), and
+From ``signoff run signoff/slicer.toml`` on the netlist of commit bcae612, with the layout
+of commit 080f41a: DRC clean, LVS match of 37 devices and 9 ports, 24.4 x 83.4 um (2034 um2), and
 156.2 fF of extracted wiring capacitance (Magic, capacitance only). The nets that set the resolution
 time carry:
 

@@ -40,22 +40,31 @@ The lane figures below come from `signoff sim signoff/rxlane.toml BENCH --corner
 | Routed logic: worst setup and hold slack, 5% derate, 250 MHz (ns) | | 0.103, 0.073 | 0.437, 0.065 | at least 0 | flow, OpenSTA on the routed block |
 | Routed logic: router violations, cells, core area (um2) | 0, 3562, 104 564 | | | 0 violations | flow |
 
-The termination halves the pad signal at x0, so the delay line carries about 0.225 Vppd on long runs, and the Gilbert taps make up the 6 dB with twice the transconductance at the same degeneration factor. The firmware's codes at tt are taps -10, +31, -5, -3, -5, delay code 9 (331 ps), h1 24 steps, SCAN 0 and trims 0, with the sampling phase at 1608 ps; the datasheet (`doc/datasheet.rst`) lists every corner's codes, the block figures and the drawn summing node. Every part of the specification is built, and every unmet row and plan budget is listed in `signoff/pending` with its measured figure. The summing node is the one block drawn (`layout/summer.py`, DRC and LVS clean, capacitance extracted). The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate; the 1e-12 figures are the model's estimate with the noise and jitter named.
+The termination halves the pad signal at x0, so the delay line carries about 0.225 Vppd on long runs, and the Gilbert taps make up the 6 dB with twice the transconductance at the same degeneration factor. The firmware's codes at tt are taps -10, +31, -5, -3, -5, delay code 9 (331 ps), h1 24 steps, SCAN 0 and trims 0, with the sampling phase at 1608 ps; the datasheet (`doc/datasheet.rst`) lists every corner's codes, the block figures and the drawn summing node. Every part of the specification is built, and every unmet row and plan budget is listed in `signoff/pending` with its measured figure. Three blocks are drawn, each by its own script with DRC and LVS clean and capacitance extracted:
 
-The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_tia.png`, extracted summer, drawn by `rxlane.plots.tia_eye` from the tt lane run of commit f4f33bd), the model's bathtub at tt (`bathtub_tt.png`) and the firmware's training trace on the model at tt (`training_tt.png`), both from `make lane` on commit 8a6d4c3's circuits (the same codes); the summing node's layout (`summer_layout.png`, `make layout-plot`); the routed logic (`flow_routed.png`, `make flow-plot`); and the channels' targets and fitted ladders (`channel_loss.png`, `make channel`).
+| Block | Netlist | Drawn | Its own sign-off |
+|---|---|---|---|
+| summing node (`summer`) | `circuits/summer.spice`, `gilbert.spice`, `tia.spice` | yes, `layout/summer.py` | `signoff/summer.toml`: `sum_bw_extracted` met (1.53 GHz at slow) |
+| slicer | `circuits/slicer.spice` | yes, `layout/slicer.py` | `signoff/slicer.toml`: `slicer_resolve_extracted` missed (pending) |
+| tap DAC | `circuits/tap_dac.spice` | yes, `layout/tap_dac.py` | `signoff/tap_dac.toml`: `tap_step_extracted` met (0.63 LSB at slow) |
+| termination, delay cell, threshold DAC, clock buffer, divider, demultiplexer, bias generator | `circuits/*.spice` | no | |
+
+The lane's benches simulate the extracted summing node and the other blocks' schematics; the drawn slicer and tap DAC enter them once the slicer resolves in time. The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate; the 1e-12 figures are the model's estimate with the noise and jitter named.
+
+The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_tia.png`, extracted summer, drawn by `rxlane.plots.tia_eye` from the tt lane run of commit f4f33bd), the model's bathtub at tt (`bathtub_tt.png`) and the firmware's training trace on the model at tt (`training_tt.png`), both from `make lane` on commit 8a6d4c3's circuits (the same codes); the drawn blocks' layouts (`summer_layout.png`, `slicer_layout.png`, `tap_dac_layout.png`, `make layout-plot`); the routed logic (`flow_routed.png`, `make flow-plot`); and the channels' targets and fitted ladders (`channel_loss.png`, `make channel`).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make lane` | installs the Python packages it imports, builds the firmware, runs the typical-corner lane through `signoff sim` and writes the plots of `doc/plots/`; it exits non-zero while a row of the lane is missed |
-| `make check` | what CI runs: installs the Python packages, builds the firmware, the logic (with its lint, synthesis, reset test and self-check) and the summing node's GDS from source, then runs the pytest suite beside `signoff run signoff/summer.toml` (the drawn summing node: DRC, LVS, extraction, its AC bench and its layout fault) followed by `signoff run signoff/rxlane.toml` whole (every bench, the flow and three planted faults), then prints `signoff/pending` |
+| `make check` | what CI runs: installs the Python packages, builds the firmware, the logic (with its lint, synthesis, reset test and self-check) and the three drawn blocks' GDS from source, then runs the pytest suite beside `signoff run` of `signoff/summer.toml`, `signoff/slicer.toml` and `signoff/tap_dac.toml` (the drawn blocks: DRC, LVS, extraction, their benches and the layout faults) followed by `signoff run signoff/rxlane.toml` whole (every bench, the flow and three planted faults), then prints `signoff/pending` |
 
 `.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit, the flow and the tools, and calls `make check`. On 8 cores the whole run of commit bcae612 (clean clone with an empty HOME, 2026-12-21) passed in 60.6 minutes and 305 CPU minutes, while three other workers' simulations shared the machine (load average 10 to 12), against the 30 minutes and 200 CPU minutes aimed at (pending row `ci_time`): pytest (8.6 minutes) and the summing node's configuration beside the lane's sign-off runs, whose spec phase took 42.6 minutes (each 14 dB `lane` bench about 25 minutes, the longest; `lane_long` and `lane_short` 18 each, the flow 22, each `blocks` bench 10, the logic bench 4, with the 20 offset samples alongside), then the three planted faults of the lane for 16.9 minutes, where each circuit fault runs the `blocks` bench at all three corners. The landed run of commit 337a0b9 took 46.4 minutes on the landing machine. On 2 cores the same work would take an estimated 150 minutes (305 CPU minutes over two cores); that was not run.
 
 The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT` (with its KLayout PCells), and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest, cocotb (the logic bench), gdstk and klayout (the layout script), all from PyPI.
 
-Other targets: `make layout` (the summing node's GDS in `build/gds/`), `make layout-plot` (redraws `doc/plots/summer_layout.png`), `make flow` (the logic through the kit's ORFS flow into `build/flow/`), `make flow-plot` (redraws `doc/plots/flow_routed.png` from the last routed block), `make blocks` (block bench at typical), `make lane-long` and `make lane-short` (the lane over the 18 dB channel, and in the short-channel mode over the 6 dB trace, at typical), `make firmware` (the firmware's host program in `build/firmware/`), `make rtl` (lint and synthesis of the logic), `make reset-test` and `make rtl-selftest` (Icarus runs of the logic), `make channel` (refits the channel and redraws its plot), `make tables` (gm/ID tables), `make phase-sweep` (the lane's phase swept by +-100 ps at typical, recorded in `doc/records/`), `make crossed-corners` (every block's characterisation at four crossings of the corners, recorded in `doc/records/`), `make line-pulse` (the delay line's pulse in place at its operating level against its AC, at the slow lane's trained codes), `make line-lag` (the delay line's lag at its operating level against its own AC at every delay code, in a fixture at slow).
+Other targets: `make layout` (the three drawn blocks' GDS in `build/gds/`), `make layout-plot` (redraws their plots in `doc/plots/`), `make flow` (the logic through the kit's ORFS flow into `build/flow/`), `make flow-plot` (redraws `doc/plots/flow_routed.png` from the last routed block), `make blocks` (block bench at typical), `make lane-long` and `make lane-short` (the lane over the 18 dB channel, and in the short-channel mode over the 6 dB trace, at typical), `make firmware` (the firmware's host program in `build/firmware/`), `make rtl` (lint and synthesis of the logic), `make reset-test` and `make rtl-selftest` (Icarus runs of the logic), `make channel` (refits the channel and redraws its plot), `make tables` (gm/ID tables), `make phase-sweep` (the lane's phase swept by +-100 ps at typical, recorded in `doc/records/`), `make crossed-corners` (every block's characterisation at four crossings of the corners, recorded in `doc/records/`), `make line-pulse` (the delay line's pulse in place at its operating level against its AC, at the slow lane's trained codes), `make line-lag` (the delay line's lag at its operating level against its own AC at every delay code, in a fixture at slow).
 
 ## Training firmware
 
