@@ -97,6 +97,7 @@ let low = 0
 let high = 0
 let middle = 0
 let raw_mv = 0
+let raw_signed_mv = 0
 let trimmed_mv = 0
 
 * quiet levels
@@ -203,13 +204,16 @@ repeat 2
     end
   end
 
+  * The signed raw offset is the differential input inp - inn at which q turns high, so it is
+  * positive when the slicer needs a positive input to flip.
   if pass eq 0
-    let raw_mv = 1e3 * abs(low + high) / 2
+    let raw_signed_mv = 1e3 * (low + high) / 2
+    let raw_mv = abs(raw_signed_mv)
   else
     let trimmed_mv = 1e3 * abs(low + high) / 2
   end
   let pass = pass + 1
 end
 
-print raw_mv trimmed_mv trim_code trim_fail input_cm_v
+print raw_mv raw_signed_mv trimmed_mv trim_code trim_fail input_cm_v
 .endc
