@@ -1012,30 +1012,13 @@ def build(output: Path, netlist: Path = NETLIST) -> Drawing:
 
 def plot(gds: Path, png: Path) -> None:
     """The drawn layers of the top cell, flattened, as a small picture for the datasheet."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
-
-    top = next(cell for cell in gdstk.read_gds(str(gds)).top_level() if cell.name == "slicer")
+    top = summer.top_cell(gds, "slicer")
     layers = [(NWELL, "#f0e0a0"), (ACTIV, "#60b060"), (GATPOLY, "#d04040"), (METAL1, "#4060d0"),
               (METAL2, "#a050c0"), (METAL3, "#30a0a0"), (METAL4, "#d08030"), (RESISTOR, "#c04080")]
     minimum, maximum = top.bounding_box()
     aspect = (maximum[1] - minimum[1]) / (maximum[0] - minimum[0])
-    figure, axes = plt.subplots(figsize=(3.6, min(max(3.6 * aspect, 3.0), 8.0) + 0.8), dpi=100)
-    for (layer, datatype), colour in layers:
-        polygons = top.get_polygons(layer=layer, datatype=datatype)
-        axes.add_collection(PolyCollection([polygon.points for polygon in polygons], facecolors=colour,
-                                           edgecolors="none", alpha=0.45))
-    axes.set_xlim(minimum[0], maximum[0])
-    axes.set_ylim(minimum[1], maximum[1])
-    axes.set_aspect("equal")
-    axes.set_xlabel("x (um)")
-    axes.set_ylabel("y (um)")
-    axes.set_title("slicer from the bottom: resistors, input quads,\ntail, pair, core and logic", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(png)
-    plt.close(figure)
+    summer.draw_png(top, png, layers, (3.6, min(max(3.6 * aspect, 3.0), 8.0) + 0.8),
+                    "slicer from the bottom: resistors, input quads,\ntail, pair, core and logic", fontsize=9)
 
 
 def main() -> None:

@@ -940,18 +940,22 @@ def check_shorts(shapes: list[tuple[tuple, str, tuple]]) -> None:
                                      f"{METAL_SPACE} um of {other} at ({u0:.2f}, {v0:.2f})")
 
 
-def plot(gds: Path, png: Path) -> None:
-    """The drawn layers of the top cell, flattened, as a small picture for the datasheet."""
+def top_cell(gds: Path, name: str) -> gdstk.Cell:
+    """The named top cell of a GDS file."""
+    found = [cell for cell in gdstk.read_gds(str(gds)).top_level() if cell.name == name]
+    if not found:
+        raise SystemExit(f"{gds}: no top cell {name}")
+    return found[0]
+
+
+def draw_png(top: gdstk.Cell, png: Path, layers, size, title: str, fontsize: float = 10) -> None:
+    """The given layers of a cell, flattened, as a small picture for the datasheet."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
 
-    top = next(cell for cell in gdstk.read_gds(str(gds)).top_level() if cell.name == "summer")
-    layers = [(NWELL, "#f0e0a0"), (ACTIV, "#60b060"), (GATPOLY, "#d04040"), (METAL1, "#4060d0"),
-              (METAL2, "#a050c0"), (METAL3, "#30a0a0"), (METAL4, "#d08030"), (METAL5, "#808080"),
-              (TOPMETAL1, "#505050"), (RESISTOR, "#c04080")]
-    figure, axes = plt.subplots(figsize=(5.4, 7.2), dpi=100)
+    figure, axes = plt.subplots(figsize=size, dpi=100)
     for (layer, datatype), colour in layers:
         polygons = top.get_polygons(layer=layer, datatype=datatype)
         axes.add_collection(PolyCollection([polygon.points for polygon in polygons], facecolors=colour,
@@ -962,10 +966,19 @@ def plot(gds: Path, png: Path) -> None:
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("summer: taps 0 to 2 above the spine,\ntap 3, TIA and tap 4 below it", fontsize=10)
+    axes.set_title(title, fontsize=fontsize)
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
+
+
+def plot(gds: Path, png: Path) -> None:
+    """The drawn layers of the top cell, flattened, as a small picture for the datasheet."""
+    layers = [(NWELL, "#f0e0a0"), (ACTIV, "#60b060"), (GATPOLY, "#d04040"), (METAL1, "#4060d0"),
+              (METAL2, "#a050c0"), (METAL3, "#30a0a0"), (METAL4, "#d08030"), (METAL5, "#808080"),
+              (TOPMETAL1, "#505050"), (RESISTOR, "#c04080")]
+    draw_png(top_cell(gds, "summer"), png, layers, (5.4, 7.2),
+             "summer: taps 0 to 2 above the spine,\ntap 3, TIA and tap 4 below it")
 
 
 def main() -> None:

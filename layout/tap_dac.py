@@ -257,30 +257,13 @@ def build(output: Path) -> dict:
 
 def plot(gds: Path, png: Path) -> None:
     """The drawn layers of the top cell, flattened, as a small picture."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
-
-    top = next(cell for cell in gdstk.read_gds(str(gds)).top_level() if cell.name == CELL)
+    top = kit.top_cell(gds, CELL)
     layers = [(kit.NWELL, "#f0e0a0"), (kit.ACTIV, "#60b060"), (kit.GATPOLY, "#d04040"), (kit.METAL1, "#4060d0"),
               (kit.METAL2, "#a050c0"), (kit.METAL3, "#30a0a0"), (kit.RESISTOR, "#c04080")]
     minimum, maximum = top.bounding_box()
     aspect = (maximum[1] - minimum[1]) / (maximum[0] - minimum[0])
-    figure, axes = plt.subplots(figsize=(4.2, min(4.2 * aspect + 0.8, 9.0)), dpi=100)
-    for (layer, datatype), colour in layers:
-        polygons = top.get_polygons(layer=layer, datatype=datatype)
-        axes.add_collection(PolyCollection([polygon.points for polygon in polygons], facecolors=colour,
-                                           edgecolors="none", alpha=0.45))
-    axes.set_xlim(minimum[0], maximum[0])
-    axes.set_ylim(minimum[1], maximum[1])
-    axes.set_aspect("equal")
-    axes.set_xlabel("x (um)")
-    axes.set_ylabel("y (um)")
-    axes.set_title("tap_dac: unit array at the foot,\nswitches, inverters and replica above", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(png)
-    plt.close(figure)
+    kit.draw_png(top, png, layers, (4.2, min(4.2 * aspect + 0.8, 9.0)),
+                 "tap_dac: unit array at the foot,\nswitches, inverters and replica above")
 
 
 def main() -> None:
