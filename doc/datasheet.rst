@@ -463,6 +463,10 @@ models, signoff's fixed seeds):
      - 28.1
      - standard deviation of the 20 magnitudes 8.1, their rms 13.5
      - printed
+   * - raw offset, signed, mV (``raw_signed_mv``, the input at which q turns high)
+     - -22.7 and +28.1
+     - mean -1.6, standard deviation 13.8 (CI run of commit 1d664ea)
+     - the plan's sigma 8, missed
    * - offset after trim, mV
      - 1.16
      - 0.03 to 1.16

@@ -341,3 +341,9 @@ delay line's in-place AC (32 codes) took 250 s from its deck to its log, and its
 the same AC deck rerun alone with ``ngspice -b`` took 81 CPU s, and the fast lane's transient alone 631
 CPU s. The CI starts three lane and three ``blocks`` benches at once, each with up to four ngspice runs,
 beside the offset samples, on 8 cores.
+
+The run of commit 1d664ea, with the slicer and tap DAC drawn and each drawn block signed off before the
+lane, passed in 62.1 minutes and 311 CPU minutes (user 18292 s, system 354 s), with another worker's
+simulations on the machine (load average 10 to 13). The drawn blocks' runs took 9 minutes, 7 of them
+the tap DAC's step bench (63 codes, two operating points each, on the extracted summer, tap DACs and
+slicers at three corners), the lane's spec phase 39.4 minutes and its faults 13.9 minutes.
