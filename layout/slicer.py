@@ -392,13 +392,35 @@ def floorplan(devices: dict[str, Device], cells: dict, mirror: Mirror | None = N
         group = [pair for pair in quads if KINDS[pair[0].model] == kind]
         if not group:
             continue
-        for first, _ in group:
-            if first.ng % 2:
-                raise SystemExit(f"cannot place {first.name}: {first.ng} fingers do not split into the two rows of "
+        lower = [first for first, _ in group]
+        upper = [second for _, second in group]
+
+        # A cascode on the quad's drains is halved the same way, each half at the outer end of the
+        # row whose left side holds its source, so the drains between them stay within one row.
+        drains = {device.nets[0] for device in lower}
+        cascodes = [pair for pair in pairs if pair[0] is not pair[1] and pair[0].name not in placed
+                    and pair not in group and KINDS.get(pair[0].model) == kind
+                    and {device.nets[2] for device in pair} <= drains | {mirror.net(net) for net in drains}]
+        for first, second in cascodes:
+            if first.nets[2] not in drains:
+                first, second = second, first
+            lower.insert(0, first)
+            upper.insert(0, second)
+        for device in lower:
+            if device.ng % 2:
+                raise SystemExit(f"cannot place {device.name}: {device.ng} fingers do not split into the two rows of "
                                  "its common-centroid quad")
-        rows.append(Row(f"inputs_{kind}_a", kind, [whole(first, first.ng // 2) for first, _ in group]))
-        rows.append(Row(f"inputs_{kind}_b", kind, [whole(second, second.ng // 2) for _, second in group]))
-        placed |= {device.name for pair in group for device in pair}
+        rows.append(Row(f"inputs_{kind}_a", kind, [whole(device, device.ng // 2) for device in lower]))
+        rows.append(Row(f"inputs_{kind}_b", kind, [whole(device, device.ng // 2) for device in upper]))
+        placed |= {device.name for device in lower + upper}
+
+        # a capacitor on the cascodes' gate, halved at the outer end of the second row
+        gates = {first.nets[1] for first, _ in cascodes}
+        for device in singles:
+            if (KINDS.get(device.model) == kind and device.nets[1] in gates and device.nets[0] in SUPPLIES
+                    and device.nets[2] in SUPPLIES and device.ng % 2 == 0):
+                rows[-1].left.insert(0, whole(device, device.ng // 2))
+                placed.add(device.name)
 
     # pairs on a shared source of their own, each under the clocked device(s) that feed it
     shared = {}
@@ -447,6 +469,11 @@ def floorplan(devices: dict[str, Device], cells: dict, mirror: Mirror | None = N
         pieces, centres = {}, {}
         for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             rest = [pair for pair in pairs if wanted(pair[0], model)]
+            if stage == "logic":
+                # Each logic device sits beside the net on its gate, so the inverters' outputs
+                # stay on their own side and only q and qb cross the axis.
+                rest = [pair if mirror.net(pair[0].nets[1]) == pair[0].nets[1] or pair[0].nets[1] in left_nets
+                        else pair[::-1] for pair in rest]
             rest.sort(key=lambda pair: (min(rank.get(net, 2) for net in pair[0].nets[:2]),
                                         rank.get(pair[0].nets[0], 2), depth.get(pair[0].nets[0], 99), pair[0].name))
             pieces[model] = [left_piece(pair) for pair in rest]
