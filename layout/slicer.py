@@ -279,6 +279,7 @@ class Row:
     left: list[Placed] = field(default_factory=list)
     centre: Placed | None = None
     tie_at: str = "bottom"                  # or "top", or "none" where the row below has its well tie on top
+    flipped: bool = False                   # drawn upside down, gate tracks under the devices
 
     def pieces(self, mirror: Mirror) -> list[tuple[Placed, int]]:
         """Every piece with its side: -1 left, 0 on the axis, 1 right (drawn reflected)."""
@@ -480,8 +481,13 @@ def floorplan(devices: dict[str, Device], cells: dict, mirror: Mirror | None = N
             centres[model] = [whole(device) for device in singles if wanted(device, model)]
             placed |= {device.name for pair in rest for device in pair}
             placed |= {device.name for device in singles if wanted(device, model)}
-        rows += fill_rows(f"{stage}_", "mixed", pieces["sg13_lv_nmos"] + pieces["sg13_lv_pmos"],
+        mixed = fill_rows(f"{stage}_", "mixed", pieces["sg13_lv_nmos"] + pieces["sg13_lv_pmos"],
                           centres["sg13_lv_nmos"], MAX_HALF_MIXED)
+        # These rows are drawn upside down. The core's drain tracks (the buffers' outputs) then lie
+        # on its top, right under the logic's gate tracks, and the core's clock gates face the tail.
+        for row in mixed:
+            row.flipped = True
+        rows += mixed
         # a PMOS on the axis would sit among the NMOS, so it gets a row of its own
         rows += fill_rows(f"{stage}_pmos_", "pmos", [], centres["sg13_lv_pmos"])
 
@@ -890,6 +896,25 @@ def draw_row(drawing: Drawing, layout: Layout, y: float, half_width: float, trun
     return top
 
 
+def draw_flipped(drawing: Drawing, layout: Layout, y: float, half_width: float, trunks: dict[Half, list[float]],
+                 mirror: Mirror) -> float:
+    """Draws one row from height y, reflected about its own middle; returns the row's top."""
+    counts = len(drawing.top.polygons), len(drawing.top.references), len(drawing.shapes)
+    top = draw_row(drawing, layout, y, half_width, trunks, mirror)
+    total = snap(y + top)
+    for polygon in drawing.top.polygons[counts[0]:]:
+        polygon.mirror((0, total / 2), (1, total / 2))
+    for reference in drawing.top.references[counts[1]:]:
+        reference.origin = (reference.origin[0], snap(total - reference.origin[1]))
+        reference.rotation = -reference.rotation
+        reference.x_reflection = not reference.x_reflection
+    drawing.shapes[counts[2]:] = [(layer, net, (x0, snap(total - y1), x1, snap(total - y0)))
+                                  for layer, net, (x0, y0, x1, y1) in drawing.shapes[counts[2]:]]
+    for item, heights in layout.tracks.items():
+        layout.tracks[item] = [total - height for height in heights]
+    return total - y
+
+
 @dataclass
 class Plan:
     cells: dict
@@ -949,7 +974,10 @@ def build(output: Path, netlist: Path = NETLIST) -> Drawing:
     for below, layout in zip([None] + layouts, layouts):
         if below is not None and below.row.tie_at == "top" and layout.row.tie == "nmos":
             y += WELL_MARGIN + ROW_GAP      # substrate tie clear of the well over the tie below
-        y = draw_row(drawing, layout, y, half_width, trunks, mirror)
+        if layout.row.flipped:
+            y = draw_flipped(drawing, layout, y, half_width, trunks, mirror)
+        else:
+            y = draw_row(drawing, layout, y, half_width, trunks, mirror)
 
     heights: dict[Half, list[float]] = {}
     for layout in layouts:
