@@ -477,6 +477,23 @@ def floorplan(devices: dict[str, Device], cells: dict, mirror: Mirror | None = N
                         else pair[::-1] for pair in rest]
             rest.sort(key=lambda pair: (min(rank.get(net, 2) for net in pair[0].nets[:2]),
                                         rank.get(pair[0].nets[0], 2), depth.get(pair[0].nets[0], 99), pair[0].name))
+            if stage == "logic":
+                # The inverters that drive gates within the row go next to the well boundary, the
+                # NMOS one outermost and the PMOS one innermost, with the devices they drive beside
+                # them and the keepers furthest off.
+                def keeper(device: Device) -> bool:
+                    return mirror.net(device.nets[1]) == device.nets[0]
+
+                gated = {device.nets[1] for pair in pairs for device in pair
+                         if device.name not in placed and device.model != "rppd" and not keeper(device)}
+
+                def feeds(device: Device) -> bool:
+                    return device.nets[0] in gated | {mirror.net(net) for net in gated}
+
+                if model == "sg13_lv_nmos":
+                    rest.sort(key=lambda pair: (not keeper(pair[0]), feeds(pair[0])))
+                else:
+                    rest.sort(key=lambda pair: (not feeds(pair[0]), keeper(pair[0])))
             pieces[model] = [left_piece(pair) for pair in rest]
             centres[model] = [whole(device) for device in singles if wanted(device, model)]
             placed |= {device.name for pair in rest for device in pair}
