@@ -9,9 +9,10 @@ The block is mirrored about a vertical axis. Every device pairs with its mirror 
 port pairs (inp/inn, refp/refn, q/qb) through the netlist, and a device that is its own image sits
 on the axis. The rows are, from the bottom: the resistors; the pairs whose gates are the slicer's
 inputs, in two rows that hold each device half on the left and half on the right (A C | D B over
-B D | C A), so each pair shares its centroid; the clocked tail; the pair on the tail in two rows of
-one PCell each, drains exchanged from one row to the other; the regenerative core; the output logic.
-The last two rows hold both kinds, NMOS round the axis and PMOS outside them in wells of their own.
+B D | C A), so each pair shares its centroid, with the cascodes on their drains halved the same way;
+the clocked tail; the pair on the tail in two rows of one PCell each, drains exchanged from one row
+to the other; the regenerative core; the output logic. The last two rows hold both kinds, NMOS round
+the axis and PMOS outside them in wells of their own, and are drawn upside down.
 
 Each row has its source and drain tracks (Metal2) under or over the active area and its gate tracks
 above it. A track slot holds a half-net on the left and its image at the same height on the right, so

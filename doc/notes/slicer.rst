@@ -8,18 +8,21 @@ The slicer is drawn by ``layout/slicer.py`` from ``circuits/slicer.spice`` with 
 summing node is, and signed off by ``signoff/slicer.toml``. The block is mirrored about a vertical
 axis. The script pairs every device with its mirror image, starting from the port pairs (inp/inn,
 refp/refn, q/qb) and working inward through the netlist, and puts a device that is its own image (the
-clocked tail) on the axis. From the bottom, the rows are:
+clocked tail, the vcas divider) on the axis. From the bottom, the rows are:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Devices
-   * - resistors
-     - the six rppd, standing, each beside its image
+   * - resistors (two rows)
+     - the six rppd, standing, each beside its image, with the vcas divider on the axis (its 60 um
+       lower resistor sets the height of the first row, the upper one has the second row to itself)
    * - input quads (two rows)
      - the input and threshold pairs, each device halved: A C | D B over B D | C A, so both pairs
-       share their centroid on the axis
+       share their centroid on the axis. The cascodes are halved the same way at the outer ends,
+       each half on the side that holds the quad devices on its source, so cp and cn stay within a
+       row. The vcas capacitor is halved at the outer ends of the second row.
    * - tail
      - the clocked tail on the axis
    * - pair (two rows)
@@ -29,43 +32,84 @@ clocked tail) on the axis. From the bottom, the rows are:
      - the cross-coupled pairs, resets and latch-node buffers: NMOS round the axis, PMOS outside them
        in a well of their own on each side
    * - logic
-     - the set-reset drivers and keepers, arranged as the core
+     - the inverters, set-reset drivers and keepers, arranged as the core
+
+The core and logic rows are drawn upside down, gate tracks under the devices. The buffers' outputs
+(setn, setp) then leave the core on its top tracks right under the logic's gate tracks, and the
+reset gates face the tail, which shortens the clock's trunk. In the logic row every device sits on
+the side of the net on its gate, so setnb and setpb stay on their own side and only q and qb cross
+the axis (q is already loaded by the retiming flop and its wire, so its wiring costs less delay per
+fF than setnb's). Each inverter sits at the well
+boundary next to the driver that it feeds, and the keepers are outermost.
 
 Each row has its source and drain tracks (Metal2) under or over the active area and its gate tracks
 above it. A track slot holds a net on the left and its image at the same height on the right, so the
 two halves are mirror images in every layer up to Metal3, vias included, which a test checks on the
 GDS. A net with tracks in more than one band has a Metal3 trunk, at the mirror place of its image's,
 and the clock's trunk runs on the axis and enters between the two halves. A net with devices on both
-sides (the latch nodes, the preamplifier outputs, the inputs of the quads) crosses the axis once, on a
-Metal4 strap. Straps lie at least 0.8 um apart, and a trunk that passes under the strap of a net but
-not under its image's is drawn on under both. Ports are labelled on Metal3 trunks in the top cell.
+sides (the latch nodes, q and qb, the preamplifier outputs, the inputs of the quads) crosses the axis
+once, on a Metal4 strap. Straps lie at least 0.8 um apart, and a trunk that passes under the strap of
+a net but not under its image's is drawn on under both. Ports are labelled on Metal3 trunks in the top
+cell.
 
-From ``signoff run signoff/slicer.toml`` on the netlist of commit bcae612, with the layout
-of commit 080f41a: DRC clean, LVS match of 37 devices and 9 ports, 24.4 x 83.4 um (2034 um2), and
-156.2 fF of extracted wiring capacitance (Magic, capacitance only). The nets that set the resolution
-time carry:
+From ``signoff run signoff/slicer.toml`` on the netlist of commit 404cc69, with the layout of this
+section: DRC clean, LVS match of 42 devices and 9 ports, 26.0 x 148.0 um (3848 um2), 257.2 fF of
+extracted wiring capacitance (Magic, capacitance only), and the planted fault (the pair's drains
+crossed) caught by LVS. The nets that set the resolution time carry the wiring below, each side
+summed over every coupling in the extracted netlist. The first column is the drawing of commit
+080f41a on the netlist before the cascode, and the second is the same script before these
+placement changes on the netlist of commit 404cc69.
 
 .. list-table::
    :header-rows: 1
 
    * - Net (each side)
-     - Wiring, fF
+     - Old drawing, fF
+     - Generic placement, fF
+     - Now, fF
    * - latn, latp
      - 7.0
-   * - dn, dp
-     - 6.9
+     - 7.6
+     - 7.1
    * - setn, setp
      - 5.7
+     - 7.2
+     - 5.1
    * - setnb, setpb
      - 4.2
+     - 6.4
+     - 3.1
    * - q, qb
      - 7.4
+     - 10.2
+     - 7.5
+   * - dn, dp
+     - 6.9
+     - 7.9
+     - 7.9
    * - op, on
      - 17.5
+     - 21.4
+     - 26.8
+   * - cp, cn
+     - none
+     - 17.1
+     - 10.4
    * - ck
      - 8.6
+     - 9.6
+     - 8.2
    * - tail
      - 6.5
+     - 9.3
+     - 9.1
+
+The latch nodes, their sources, the set nodes and q/qb match their images within 0.04 fF in every
+coupling. The preamplifier nodes match less well (op and on to vss 11.18 against 11.42 fF, the
+degeneration nodes up to 1 fF), because the Metal4 straps of the quad rows pass over one side's
+tracks. Those nodes are driven by the static preamplifier and do not regenerate. op and on are
+the longest nets, from the loads (whose upper tracks lie above the 60 um divider resistor) through
+both quad rows to the pair on the tail, and their wiring costs little at slow.
 
 The deck ``benches/slicer_resolve.sp`` drives the slicer as the blocks bench does. The inputs come from
 the TIA's output common mode through its output resistance, and the thresholds from the threshold
@@ -76,8 +120,8 @@ input steps between +1 mV and -1 mV in every reset phase, and ``resolve_ps`` is 
 delays from the clock's mid-swing to q's, q rising after the +1 mV edge and falling after the -1 mV
 edge. A wrong decision leaves q still, so the measure finds nothing and the run fails.
 
-From ``signoff sim signoff/slicer.toml slicer_resolve --corner CORNER`` (extracted) and with
-``--schematic``:
+From ``signoff sim signoff/slicer.toml slicer_resolve --corner CORNER`` (extracted, the layout of
+this section) and with ``--schematic``, both on the netlist of commit 404cc69:
 
 .. list-table::
    :header-rows: 1
@@ -87,26 +131,29 @@ From ``signoff sim signoff/slicer.toml slicer_resolve --corner CORNER`` (extract
      - slow
      - fast
    * - schematic
-     - 356.3
-     - 550.9
-     - 243.7
+     - 360.7
+     - 530.9
+     - 251.7
    * - extracted
-     - 446.2
-     - none
-     - 302.0
+     - 363.5
+     - 545.0
+     - 254.6
 
-At slow the extracted slicer does not resolve 1 mV before the clock falls. At the falling edge the
-latch nodes stand at 0.34 and 0.66 V, q wanders between the levels (it crosses mid-swing 457 ps after
-the +1 mV edge) and never falls after the -1 mV edge, so the run gives no figure.
+The layout adds 3 to 14 ps, against about 90 ps for the old drawing on the old netlist. The
+script of commit 404cc69 (the second column above) gave 611.7 ps at slow and no decision at tt,
+where the slicer repeated its last decision. At slow the row still misses its 350 ps by the
+netlist's own 531 ps. The extracted slicer at slow also decides a +-0.3 mV input both ways in the
+deck (``half_mv`` of 0.15 mV, a scratch copy of the deck), in 550.5 ps, so it shows no memory of its
+previous decision at that input.
 
-The deck agrees with the blocks bench on the schematic at slow. ``rxlane.blocks.slicer.dynamics``,
-the blocks bench's own measurement, with the input centred on 0 V (the symmetric schematic's
-threshold) at the TIA's slow common mode of 0.636 V, gives 551.6 and 532.6 ps for the +1 mV and -1 mV
-edges, against the deck's 550.9 and 532.7 ps. The blocks bench itself
-(``rxlane.blocks.slicer.characterise`` at slow) reports 557.6 ps, because its threshold search ends
-0.39 mV from the true threshold (its last bracket is 0.78 mV wide), which leaves one edge only 0.61 mV
-of input. Without the DAC's output capacitance the deck was 6 ps faster at slow, and with the clock
-straight from its source 8 ps faster.
+On the netlist before the cascode (commit bcae612) the deck agreed with the blocks bench on the
+schematic at slow. ``rxlane.blocks.slicer.dynamics``, the blocks bench's own measurement, with the
+input centred on 0 V (the symmetric schematic's threshold) at the TIA's slow common mode of 0.636 V,
+gave 551.6 and 532.6 ps for the +1 mV and -1 mV edges, against the deck's 550.9 and 532.7 ps. The
+blocks bench itself (``rxlane.blocks.slicer.characterise`` at slow) reported 557.6 ps, because its
+threshold search ends 0.39 mV from the true threshold (its last bracket is 0.78 mV wide), which
+leaves one edge only 0.61 mV of input. Without the DAC's output capacitance the deck was 6 ps faster
+at slow, and with the clock straight from its source 8 ps faster.
 
 Threshold pair off the input common mode
 ----------------------------------------
