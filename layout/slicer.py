@@ -9,9 +9,10 @@ The block is mirrored about a vertical axis. Every device pairs with its mirror 
 port pairs (inp/inn, refp/refn, q/qb) through the netlist, and a device that is its own image sits
 on the axis. The rows are, from the bottom: the resistors; the pairs whose gates are the slicer's
 inputs, in two rows that hold each device half on the left and half on the right (A C | D B over
-B D | C A), so each pair shares its centroid; the clocked tail; the pair on the tail in two rows of
-one PCell each, drains exchanged from one row to the other; the regenerative core; the output logic.
-The last two rows hold both kinds, NMOS round the axis and PMOS outside them in wells of their own.
+B D | C A), so each pair shares its centroid, with the cascodes on their drains halved the same way;
+the clocked tail; the pair on the tail in two rows of one PCell each, drains exchanged from one row
+to the other; the regenerative core; the output logic. The last two rows hold both kinds, NMOS round
+the axis and PMOS outside them in wells of their own, and are drawn upside down.
 
 Each row has its source and drain tracks (Metal2) under or over the active area and its gate tracks
 above it. A track slot holds a half-net on the left and its image at the same height on the right, so
@@ -279,6 +280,7 @@ class Row:
     left: list[Placed] = field(default_factory=list)
     centre: Placed | None = None
     tie_at: str = "bottom"                  # or "top", or "none" where the row below has its well tie on top
+    flipped: bool = False                   # drawn upside down, gate tracks under the devices
 
     def pieces(self, mirror: Mirror) -> list[tuple[Placed, int]]:
         """Every piece with its side: -1 left, 0 on the axis, 1 right (drawn reflected)."""
@@ -392,13 +394,35 @@ def floorplan(devices: dict[str, Device], cells: dict, mirror: Mirror | None = N
         group = [pair for pair in quads if KINDS[pair[0].model] == kind]
         if not group:
             continue
-        for first, _ in group:
-            if first.ng % 2:
-                raise SystemExit(f"cannot place {first.name}: {first.ng} fingers do not split into the two rows of "
+        lower = [first for first, _ in group]
+        upper = [second for _, second in group]
+
+        # A cascode on the quad's drains is halved the same way, each half at the outer end of the
+        # row whose left side holds its source, so the drains between them stay within one row.
+        drains = {device.nets[0] for device in lower}
+        cascodes = [pair for pair in pairs if pair[0] is not pair[1] and pair[0].name not in placed
+                    and pair not in group and KINDS.get(pair[0].model) == kind
+                    and {device.nets[2] for device in pair} <= drains | {mirror.net(net) for net in drains}]
+        for first, second in cascodes:
+            if first.nets[2] not in drains:
+                first, second = second, first
+            lower.insert(0, first)
+            upper.insert(0, second)
+        for device in lower:
+            if device.ng % 2:
+                raise SystemExit(f"cannot place {device.name}: {device.ng} fingers do not split into the two rows of "
                                  "its common-centroid quad")
-        rows.append(Row(f"inputs_{kind}_a", kind, [whole(first, first.ng // 2) for first, _ in group]))
-        rows.append(Row(f"inputs_{kind}_b", kind, [whole(second, second.ng // 2) for _, second in group]))
-        placed |= {device.name for pair in group for device in pair}
+        rows.append(Row(f"inputs_{kind}_a", kind, [whole(device, device.ng // 2) for device in lower]))
+        rows.append(Row(f"inputs_{kind}_b", kind, [whole(device, device.ng // 2) for device in upper]))
+        placed |= {device.name for device in lower + upper}
+
+        # a capacitor on the cascodes' gate, halved at the outer end of the second row
+        gates = {first.nets[1] for first, _ in cascodes}
+        for device in singles:
+            if (KINDS.get(device.model) == kind and device.nets[1] in gates and device.nets[0] in SUPPLIES
+                    and device.nets[2] in SUPPLIES and device.ng % 2 == 0):
+                rows[-1].left.insert(0, whole(device, device.ng // 2))
+                placed.add(device.name)
 
     # pairs on a shared source of their own, each under the clocked device(s) that feed it
     shared = {}
@@ -447,14 +471,41 @@ def floorplan(devices: dict[str, Device], cells: dict, mirror: Mirror | None = N
         pieces, centres = {}, {}
         for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             rest = [pair for pair in pairs if wanted(pair[0], model)]
+            if stage == "logic":
+                # Each logic device sits beside the net on its gate, so the inverters' outputs
+                # stay on their own side and only q and qb cross the axis.
+                rest = [pair if mirror.net(pair[0].nets[1]) == pair[0].nets[1] or pair[0].nets[1] in left_nets
+                        else pair[::-1] for pair in rest]
             rest.sort(key=lambda pair: (min(rank.get(net, 2) for net in pair[0].nets[:2]),
                                         rank.get(pair[0].nets[0], 2), depth.get(pair[0].nets[0], 99), pair[0].name))
+            if stage == "logic":
+                # The inverters that drive gates within the row go next to the well boundary, the
+                # NMOS one outermost and the PMOS one innermost, with the devices they drive beside
+                # them and the keepers furthest off.
+                def keeper(device: Device) -> bool:
+                    return mirror.net(device.nets[1]) == device.nets[0]
+
+                gated = {device.nets[1] for pair in pairs for device in pair
+                         if device.name not in placed and device.model != "rppd" and not keeper(device)}
+
+                def feeds(device: Device) -> bool:
+                    return device.nets[0] in gated | {mirror.net(net) for net in gated}
+
+                if model == "sg13_lv_nmos":
+                    rest.sort(key=lambda pair: (not keeper(pair[0]), feeds(pair[0])))
+                else:
+                    rest.sort(key=lambda pair: (not feeds(pair[0]), keeper(pair[0])))
             pieces[model] = [left_piece(pair) for pair in rest]
             centres[model] = [whole(device) for device in singles if wanted(device, model)]
             placed |= {device.name for pair in rest for device in pair}
             placed |= {device.name for device in singles if wanted(device, model)}
-        rows += fill_rows(f"{stage}_", "mixed", pieces["sg13_lv_nmos"] + pieces["sg13_lv_pmos"],
+        mixed = fill_rows(f"{stage}_", "mixed", pieces["sg13_lv_nmos"] + pieces["sg13_lv_pmos"],
                           centres["sg13_lv_nmos"], MAX_HALF_MIXED)
+        # These rows are drawn upside down. The core's drain tracks (the buffers' outputs) then lie
+        # on its top, right under the logic's gate tracks, and the core's clock gates face the tail.
+        for row in mixed:
+            row.flipped = True
+        rows += mixed
         # a PMOS on the axis would sit among the NMOS, so it gets a row of its own
         rows += fill_rows(f"{stage}_pmos_", "pmos", [], centres["sg13_lv_pmos"])
 
@@ -863,6 +914,25 @@ def draw_row(drawing: Drawing, layout: Layout, y: float, half_width: float, trun
     return top
 
 
+def draw_flipped(drawing: Drawing, layout: Layout, y: float, half_width: float, trunks: dict[Half, list[float]],
+                 mirror: Mirror) -> float:
+    """Draws one row from height y, reflected about its own middle; returns the row's top."""
+    counts = len(drawing.top.polygons), len(drawing.top.references), len(drawing.shapes)
+    top = draw_row(drawing, layout, y, half_width, trunks, mirror)
+    total = snap(y + top)
+    for polygon in drawing.top.polygons[counts[0]:]:
+        polygon.mirror((0, total / 2), (1, total / 2))
+    for reference in drawing.top.references[counts[1]:]:
+        reference.origin = (reference.origin[0], snap(total - reference.origin[1]))
+        reference.rotation = -reference.rotation
+        reference.x_reflection = not reference.x_reflection
+    drawing.shapes[counts[2]:] = [(layer, net, (x0, snap(total - y1), x1, snap(total - y0)))
+                                  for layer, net, (x0, y0, x1, y1) in drawing.shapes[counts[2]:]]
+    for item, heights in layout.tracks.items():
+        layout.tracks[item] = [total - height for height in heights]
+    return total - y
+
+
 @dataclass
 class Plan:
     cells: dict
@@ -922,7 +992,10 @@ def build(output: Path, netlist: Path = NETLIST) -> Drawing:
     for below, layout in zip([None] + layouts, layouts):
         if below is not None and below.row.tie_at == "top" and layout.row.tie == "nmos":
             y += WELL_MARGIN + ROW_GAP      # substrate tie clear of the well over the tie below
-        y = draw_row(drawing, layout, y, half_width, trunks, mirror)
+        if layout.row.flipped:
+            y = draw_flipped(drawing, layout, y, half_width, trunks, mirror)
+        else:
+            y = draw_row(drawing, layout, y, half_width, trunks, mirror)
 
     heights: dict[Half, list[float]] = {}
     for layout in layouts:
