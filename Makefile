@@ -38,17 +38,17 @@ signoff: $(SETUP) firmware layout
 	  echo "--- signoff/pending"; cat signoff/pending; test $$drawn -eq 0 && test $$lane -eq 0
 
 # Typical lane through signoff, with the TIA eye plot
-lane: $(SETUP) firmware $(GDS)
+lane: $(SETUP) firmware layout
 	RXLANE_PLOTS=$(CURDIR)/doc/plots signoff sim $(CONFIG) lane --corner tt
 
 # The lane over the 18 dB channel, and in the short-channel mode over the 6 dB trace, both at typical
-lane-long: $(SETUP) firmware $(GDS)
+lane-long: $(SETUP) firmware layout
 	signoff sim $(CONFIG) lane_long --corner tt
 
-lane-short: $(SETUP) firmware $(GDS)
+lane-short: $(SETUP) firmware layout
 	signoff sim $(CONFIG) lane_short --corner tt
 
-blocks: $(SETUP) firmware $(GDS)
+blocks: $(SETUP) firmware layout
 	signoff sim $(CONFIG) blocks --corner tt
 
 channel: $(SETUP)
@@ -62,7 +62,7 @@ phase-sweep: $(SETUP) firmware
 	$(PYTHON) -m rxlane.phase_sweep tt doc/records/phase_sweep_tt.txt
 
 # The delay line's pulse in place at its operating level against its AC, at the slow lane's trained codes
-line-pulse: $(SETUP) firmware $(GDS)
+line-pulse: $(SETUP) firmware layout
 	signoff sim $(CONFIG) lane --corner slow --out build/signoff/line_pulse
 	$(PYTHON) -m rxlane.line_pulse build/signoff/line_pulse/spec/lane/slow
 

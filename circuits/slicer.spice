@@ -7,21 +7,21 @@
 * is close to 1/R of the degeneration whatever the common mode of its gates. The threshold pair is a
 * copy of the input pair, which keeps the threshold equal to v(refp)-v(refn) within about 10% for an
 * input common mode of 0.55 to 0.75 V. A tail current source has no headroom under a 0.55 V input.
-xprein cn inp sin vss sg13_lv_nmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ gm/ID near 15 at 40 to 60 uA, 3.8 mV Pelgrom sigma per pair
+xprein cn inp sin vss sg13_lv_nmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 60 to 70 uA, 3.8 mV Pelgrom sigma per pair; 12 um added 5 fF of input load for nothing
 xpreinn cp inn sinn vss sg13_lv_nmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xprerefp cp refp srefp vss sg13_lv_nmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ copy of the input pair
 xprerefn cn refn srefn vss sg13_lv_nmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xdegin sin vss vss rppd w=1u l=15u b=0 $ about 4 kohm, gm R near 3 so the threshold gain stays within 0.93 to 1.12
-xdeginn sinn vss vss rppd w=1u l=15u b=0
-xdegrefp srefp vss vss rppd w=1u l=15u b=0
-xdegrefn srefn vss vss rppd w=1u l=15u b=0
-xloadp vdd op vss rppd w=1u l=19u b=0 $ about 5 kohm, op/on at 0.66 V (slow) to 0.85 V (fast) for the latch pair
-xloadn vdd on vss rppd w=1u l=19u b=0
+xdegin sin vss vss rppd w=2u l=15u b=0 $ about 2 kohm, half the first sizing for the bandwidth at op/on; the threshold gain stays within 0.96 to 1.11
+xdeginn sinn vss vss rppd w=2u l=15u b=0
+xdegrefp srefp vss vss rppd w=2u l=15u b=0
+xdegrefn srefn vss vss rppd w=2u l=15u b=0
+xloadp vdd op vss rppd w=2u l=19u b=0 $ about 2.5 kohm, op/on at 0.76 V (slow) to 0.92 V (fast); the previous decision's kick on op/on fades in half the time
+xloadn vdd on vss rppd w=2u l=19u b=0
 
 * cascode
 * The latch pair's tail pulls op and on down by about 0.3 V when the clock rises. Without the cascode
 * that step reached the inputs through the drain capacitance of the input pair as 9 to 18 mV of kickback.
-xcasp op vcas cp vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ as wide as the pair it covers; cp/cn sit 0.18 to 0.34 V above the degeneration
+xcasp op vcas cp vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ as wide as the pair it covers; cp/cn sit 0.19 to 0.34 V above the degeneration
 xcasn on vcas cn vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xcasbiast vdd vcas vss rppd w=0.5u l=10u b=0 $ vcas at six sevenths of vdd (0.97 to 1.07 V) for 33 uA at tt
 xcasbiasb vcas vss vss rppd w=0.5u l=60u b=0

@@ -1,6 +1,51 @@
 Slicer and threshold DAC
 ========================
 
+Slicer resize
+-------------
+
+The slicer is a static preamplifier, which adds the threshold DAC's difference to the input, in front
+of a StrongARM latch whose nodes drive q and qb through buffers. The last resize was made for the
+kickback and the speed at slow. We put a cascode on the preamplifier's drains, its gate at six sevenths
+of vdd from a divider with a MOS capacitor to hold it, and doubled the clocked tail (16 um) and the
+latch's input pair (12 um). The resets went from 1 to 2 um so the latch nodes are restored within the
+reset phase even with their wiring, and the buffers, inverters and drivers doubled because their
+wiring, not their gates, set their delay.
+
+Figures from the resolve deck (``benches/slicer_resolve.sp``, schematic) before and after, the supply
+current averaged over three clock periods:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - 1 mV resolved before, ps
+     - 356.3
+     - 550.9
+     - 243.7
+   * - 1 mV resolved after, ps
+     - 360.7
+     - 530.9
+     - 251.7
+   * - supply current before, uA
+     - 297.0
+     - 280.1
+     - 323.9
+   * - supply current after, uA
+     - 376.2
+     - 344.5
+     - 420.0
+
+The slow corner gained 20 ps and tt and fast lost 4 and 8 ps, because the doubled pair and buffers load
+the faster corners more than they help them. The four slicers draw 0.32 mA more at tt, about 0.2
+pJ/bit at 2 Gb/s. The kickback fell from 5.1 to 13.9 mV to at most 2 mV (blocks bench at slow and
+fast), and the demultiplexer's setup margin at slow with +-10 mV decisions rose from 137 to 154 ps
+(``python3 -m rxlane.blocks.clocking slow --input-mv 10``, schematic), as the slicer now samples 25 to
+33 ps earlier after its clock edge (36.0 and 25.5 ps for ck0 and ck180, against 60.7 and 58.1).
+
 Layout
 ------
 
@@ -183,23 +228,32 @@ Fix: the bits steer into a shared node that the sign bit sends to refp or refn (
 
 Double-tail latch
 -----------------
-Cause: a double-tail comparator took 415 to 467 ps to resolve 1 mV at tt, slower than the StrongARM,
-because its integrator nodes discharged in about 80 ps with little gain.
-Fix: none kept. The StrongARM stays behind the preamplifier.
+Cause: a double-tail comparator with NMOS integrator nodes took 415 to 467 ps to resolve 1 mV at tt,
+slower than the StrongARM. A second one, with a PMOS-tailed latch stage and its q pull-downs on the
+latch outputs, resolved 1 mV in 360 ps at slow on the schematic but decided repeated bits wrongly: the
+pull-downs loaded the two outputs differently with q high and q low while both rose together.
+Fix: none kept. The StrongARM stays behind the preamplifier. The record of the slicer's resolve-time
+attempts gives the figures.
 
 Kickback
 --------
 Cause: the clocked tail pulled the input pair's sources down by 0.4 V each cycle, and the gate capacitance
-coupled 33 to 43 mV onto each input through a few hundred ohm.
-Fix: the preamplifier isolates the latch. The single-side kickback is now 5.7 to 11.2 mV, still above
-the 5 mV budget, because the latch tail pulls the preamplifier outputs down by about 0.16 V.
+coupled 33 to 43 mV onto each input through a few hundred ohm. Behind the preamplifier the kickback was
+still 5.1 to 13.9 mV, because the latch tail pulls the preamplifier outputs down by about 0.3 V and the
+input devices' drain capacitance carried that step to the inputs.
+Fix: a cascode on the preamplifier's drains, its gate held at six sevenths of vdd by a divider and a
+MOS capacitor. The single-side kickback is now 0.9 mV at slow and 2.0 mV at fast in the blocks bench
+(schematic), and at most 2.8 mV in the resolve deck, whose source resistance is higher.
 
 Resolve time at the slow corner (open)
 --------------------------------------
 Cause: at 1.14 V, ss and 100 C both latch nodes hang near the inverter trip point with a regeneration
-time constant near 48 ps, so a 1 mV input takes 554 ps against a 350 ps budget. Resizing the latch
-stayed at 510 to 547 ps, and the preamplifier's gain of about 0.75 adds nothing to the initial imbalance.
-Fix: not found yet. A preamplifier gain of several, or more regeneration current, is the next attempt.
+time constant near 48 ps, and the latch's input pair pulls with its gate at only about 0.5 V. Even a
++-50 mV input takes 346 ps to reach q at slow on the schematic.
+Fix: partial. The cascoded preamplifier, twice the tail and latch pair and stronger output stages
+bring 1 mV to 531 ps at slow on the schematic and 545 ps drawn, against 551 and no decision before.
+The row needs a faster latch structure. The record of the slicer's resolve-time attempts holds the
+four attempts.
 
 Offset bench stopped in some mismatch samples
 ---------------------------------------------
@@ -234,11 +288,13 @@ Fix: the core in one row with both kinds, which keeps each latch node within one
 as near its innermost stripe or gate as it goes, which shortens the straps (7.0 fF a latch node, 446
 ps at tt). In a scratch run on the extracted netlist of the drawing with the spare slot, which gave no
 decision at tt, the four reset PMOS widened to 2 um made it resolve in 512 ps (a trial, not a netlist of
-record). The margin belongs to the netlist and is open.
+record). The netlist now has 2 um resets.
 
 Extracted slicer unresolved at slow
 -----------------------------------
-Cause: on the schematic a 1 mV input resolves in 551 ps at slow, after the 500 ps evaluation phase has
-ended, and the layout adds about 90 ps (90 at tt, 58 at fast), so at slow the latch is still far
-from resolved when the clock falls.
-Fix: none in the layout; the resolution time is the netlist's (see the open item above).
+Cause: on the schematic a 1 mV input resolved in 551 ps at slow, after the 500 ps evaluation phase had
+ended, and the first drawing added about 90 ps (90 at tt, 58 at fast), so at slow the latch was still
+far from resolved when the clock fell.
+Fix: the 2 um resets and the stronger buffers, which their wiring slows less, and a drawing with the
+core and logic rows flipped so the set nodes stay short. The drawn slicer now adds 3 to 14 ps and
+resolves 1 mV at slow in 545.0 ps.
