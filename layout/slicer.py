@@ -381,8 +381,9 @@ def floorplan(devices: dict[str, Device], cells: dict, mirror: Mirror | None = N
     # resistors
     resistors = [pair for pair in pairs if pair[0].model == "rppd"]
     resistors.sort(key=lambda pair: (depth.get(pair[0].nets[0], 99) + depth.get(pair[0].nets[1], 99), pair[0].name))
+    # The row of the paired resistors goes last, so their upper ends lie right under the quads.
     rows += fill_rows("resistors", "nmos", [resistor(first) for first, _ in resistors],
-                      [resistor(device) for device in singles if device.model == "rppd"])
+                      [resistor(device) for device in singles if device.model == "rppd"])[::-1]
     placed |= {device.name for pair in resistors for device in pair}
     placed |= {device.name for device in singles if device.model == "rppd"}
 
@@ -852,12 +853,16 @@ def draw_row(drawing: Drawing, layout: Layout, y: float, half_width: float, trun
     # devices
     tops = []
     heads = []      # x, y from, net of the Metal1 lines up to a gate track
+    # Resistors are aligned at the top, so the long Metal1 runs beside a taller resistor go to their
+    # lower ends (a supply where they have one) and the signal ends stay next to their tracks.
+    reach = max((variants[spot.placed.variant].pads[1][3] - variants[spot.placed.variant].pads[0][1]
+                 for spot in layout.spots if spot.placed.kind == "rppd"), default=0.0)
     for spot in layout.spots:
         placed = spot.placed
         variant = variants[placed.variant]
         if placed.kind == "rppd":
             bottom_pad, top_pad = variant.pads
-            origin_y = base - bottom_pad[1]
+            origin_y = base - bottom_pad[1] + snap(reach - (top_pad[3] - bottom_pad[1]))
             drawing.place(variant.cell, spot.origin, origin_y, spot.side > 0)
             bottom = half_net(placed.ends[0], spot.ends, mirror)
             drawing.box(METAL1, spot.ends - GATE_LINE / 2, lower_y[bottom] - PATCH_Y / 2, spot.ends + GATE_LINE / 2,
