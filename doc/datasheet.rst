@@ -937,18 +937,21 @@ Slicer, drawn
 
 ``layout/slicer.py`` draws the slicer from ``circuits/slicer.spice`` with the kit's PCells, as the
 summing node is drawn. The two halves are mirror images about a vertical axis in every layer up to
-Metal3, the input and threshold pairs sit in two-row common-centroid quads, the latch's input pair in two
-crossed rows on the clocked tail, and the clock's trunk runs on the axis and enters between the halves.
-The drawing is 24.4 by 83.4 um (2034 um2), with 37 devices and 9 ports matched by LVS and 156.2 fF of
-extracted wiring. The slicer's design note gives the rows and the wiring of each latch net.
+Metal3, the input and threshold pairs sit in two-row common-centroid quads with their cascodes at the
+outer ends, the latch's input pair in two crossed rows on the clocked tail, and the clock's trunk runs on
+the axis and enters between the halves. The core and logic rows are drawn upside down, so the latch
+nodes' buffers meet the logic's gates at the row boundary. The drawing is 26.0 by 148.0 um (3848 um2),
+with 42 devices and 9 ports matched by LVS and 254.4 fF of extracted wiring. The slicer's design note
+gives the rows and the wiring of each net.
 
 The deck ``benches/slicer_resolve.sp`` drives the slicer as the blocks bench does: its inputs from the
 TIA's output common mode through the TIA's output resistance, its thresholds through the threshold DAC's
 output resistance and capacitance at code 0, its clock from a 50 ohm source with 30 ps edges through the
 bench's inverter pair, each output into the retiming flip-flop's input stage. It steps the input between
 +1 and -1 mV in every reset phase and prints the later of the two delays from the clock's mid-swing to the
-output's. Figures from ``signoff sim signoff/slicer.toml slicer_resolve --corner CORNER``, with
-``--schematic`` for the schematic, on the circuits of commit bcae612 and the layout of commit 080f41a:
+output's. Figures from ``signoff run signoff/slicer.toml`` (extracted) and ``signoff sim
+signoff/slicer.toml slicer_resolve --corner CORNER --schematic``, on the netlist of commit 9a1df20 and the
+layout of commit 8a7aa34:
 
 .. list-table::
    :header-rows: 1
@@ -961,20 +964,20 @@ output's. Figures from ``signoff sim signoff/slicer.toml slicer_resolve --corner
      - fast schematic
      - fast extracted
    * - 1 mV resolved, ps after the clock edge (at most 350, extracted)
-     - 356.4
-     - 446.2
-     - 550.9
-     - not resolved
-     - 243.7
-     - 302.0
+     - 326.9
+     - 369.1
+     - 484.6
+     - 539.7
+     - 228.2
+     - 253.3
 
-The row ``slicer_resolve_extracted`` is missed and stands in ``signoff/pending``. At slow the extracted
-latch has not resolved 1 mV when its clock falls, so the output never reaches the other level and the deck
-prints no figure. The schematic already misses the plan's 350 ps at tt and slow (row
-``slicer_resolve_slow`` of the pending list), so the latch must be resized before the drawing can meet its
-row. Until it does, the lane's benches keep the slicer's schematic. The drawing showed how little
-asymmetry this latch tolerates: a first drawing whose clock coupled 0.07 fF more into one latch node than
-into the other moved the threshold by 4.3 mV at tt.
+The row ``slicer_resolve_extracted`` is missed at tt and slow and stands in ``signoff/pending``. At slow
+even a +-50 mV input takes about 346 ps on the schematic, so the row needs a faster latch than the
+StrongARM in this kit at 1.14 V and 100 C. The record of the slicer's resolve-time attempts holds four
+attempts, among them a double-tail latch that was faster but decided repeated bits wrongly. With the
+input held for two edges at a time (+, +, -, -), a scratch copy of the deck on the extracted netlists
+decided every +-0.5 mV bit correctly at every corner and every +-1 mV bit at slow. The lane's benches
+simulate the drawn slicer.
 
 Tap DAC, drawn
 ~~~~~~~~~~~~~~

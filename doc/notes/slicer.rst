@@ -6,14 +6,18 @@ Slicer resize
 
 The slicer is a static preamplifier, which adds the threshold DAC's difference to the input, in front
 of a StrongARM latch whose nodes drive q and qb through buffers. The last resize was made for the
-kickback and the speed at slow. We put a cascode on the preamplifier's drains, its gate at six sevenths
-of vdd from a divider with a MOS capacitor to hold it, and doubled the clocked tail (16 um) and the
-latch's input pair (12 um). The resets went from 1 to 2 um so the latch nodes are restored within the
-reset phase even with their wiring, and the buffers, inverters and drivers doubled because their
-wiring, not their gates, set their delay.
+kickback, the decision's memory and the speed at slow. We put a cascode on the preamplifier's drains,
+its gate at six sevenths of vdd from a divider with a MOS capacitor to hold it, and halved the
+preamplifier's load and degeneration resistances (2.5 and 2 kohm) at the same device sizes, which
+keeps its gain and headroom at about 1.6 times the current and lets the previous decision's kick on
+op and on fade in half the time. The latch's clocked tail (16 um) and input pair (12 um) doubled. The
+resets went from 1 to 2 um so the latch nodes are restored within the reset phase even with their
+wiring, and the buffers, inverters and drivers doubled because their wiring, not their gates, set
+their delay.
 
-Figures from the resolve deck (``benches/slicer_resolve.sp``, schematic) before and after, the supply
-current averaged over three clock periods:
+Figures from the resolve deck (``benches/slicer_resolve.sp``, schematic) before (commit 51dd412) and
+after (commit 9a1df20), the supply current averaged over three clock periods, and the input
+capacitance at 1 GHz (scratch AC runs at slow):
 
 .. list-table::
    :header-rows: 1
@@ -27,24 +31,26 @@ current averaged over three clock periods:
      - 550.9
      - 243.7
    * - 1 mV resolved after, ps
-     - 360.7
-     - 530.9
-     - 251.7
+     - 326.9
+     - 484.6
+     - 228.2
    * - supply current before, uA
      - 297.0
      - 280.1
      - 323.9
    * - supply current after, uA
-     - 376.2
-     - 344.5
-     - 420.0
+     - 493.6
+     - 463.2
+     - 545.6
 
-The slow corner gained 20 ps and tt and fast lost 4 and 8 ps, because the doubled pair and buffers load
-the faster corners more than they help them. The four slicers draw 0.32 mA more at tt, about 0.2
-pJ/bit at 2 Gb/s. The kickback fell from 5.1 to 13.9 mV to at most 2 mV (blocks bench at slow and
-fast), and the demultiplexer's setup margin at slow with +-10 mV decisions rose from 137 to 154 ps
-(``python3 -m rxlane.blocks.clocking slow --input-mv 10``, schematic), as the slicer now samples 25 to
-33 ps earlier after its clock edge (36.0 and 25.5 ps for ck0 and ck180, against 60.7 and 58.1).
+The four slicers draw 0.79 mA more at tt, about 0.5 pJ/bit at 2 Gb/s (the slow lane's energy went
+from 15.5 to 15.8 pJ/bit). The input load went from 10.5 to 12.0 fF a side. Twice the preamplifier's
+widths as well would have given 20.2 fF and took the summing node's bandwidth at slow from 1.77 to
+1.50 GHz on the schematic, so the widths stay. The kickback fell from 5.1 to 13.9 mV to at most 1.9 mV
+(blocks bench, schematic, slow and fast), and the demultiplexer's setup margin at slow with +-10 mV
+decisions rose from 137 to 158 ps (``python3 -m rxlane.blocks.clocking slow --input-mv 10``,
+schematic). The threshold gain (threshold over the reference difference) stays within 0.96 to 1.11 for
+an input common mode of 0.55 to 0.75 V at the three corners (DC sweeps of the preamplifier, scratch).
 
 Layout
 ------
@@ -61,8 +67,10 @@ clocked tail, the vcas divider) on the axis. From the bottom, the rows are:
    * - Row
      - Devices
    * - resistors (two rows)
-     - the six rppd, standing, each beside its image, with the vcas divider on the axis (its 60 um
-       lower resistor sets the height of the first row, the upper one has the second row to itself)
+     - the vcas divider's 10 um upper resistor on the axis in the first row, then the six rppd of the
+       preamplifier, standing, each beside its image, with the 60 um lower resistor of the divider on
+       the axis between them. Every resistor is aligned at the top of its row, so the signal ends of
+       the loads and the degeneration sit at their tracks under the quads
    * - input quads (two rows)
      - the input and threshold pairs, each device halved: A C | D B over B D | C A, so both pairs
        share their centroid on the axis. The cascodes are halved the same way at the outer ends,
@@ -97,13 +105,12 @@ once, on a Metal4 strap. Straps lie at least 0.8 um apart, and a trunk that pass
 a net but not under its image's is drawn on under both. Ports are labelled on Metal3 trunks in the top
 cell.
 
-From ``signoff run signoff/slicer.toml`` on the netlist of commit 404cc69, with the layout of this
-section: DRC clean, LVS match of 42 devices and 9 ports, 26.0 x 148.0 um (3848 um2), 257.2 fF of
+From ``signoff run signoff/slicer.toml`` on the netlist of commit 9a1df20, with the layout of commit
+8a7aa34: DRC clean, LVS match of 42 devices and 9 ports, 26.0 x 148.0 um (3848 um2), 254.4 fF of
 extracted wiring capacitance (Magic, capacitance only), and the planted fault (the pair's drains
-crossed) caught by LVS. The nets that set the resolution time carry the wiring below, each side
-summed over every coupling in the extracted netlist. The first column is the drawing of commit
-080f41a on the netlist before the cascode, and the second is the same script before these
-placement changes on the netlist of commit 404cc69.
+crossed) caught by LVS. The nets carry the wiring below, each side summed over every coupling in the
+extracted netlist. The first column is the drawing of commit 080f41a on the netlist before the cascode,
+and the second is the generic placement of the same script on the netlist of commit 404cc69.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +142,7 @@ placement changes on the netlist of commit 404cc69.
    * - op, on
      - 17.5
      - 21.4
-     - 26.8
+     - 21.4
    * - cp, cn
      - none
      - 17.1
@@ -149,12 +156,12 @@ placement changes on the netlist of commit 404cc69.
      - 9.3
      - 9.1
 
-The latch nodes, their sources, the set nodes and q/qb match their images within 0.04 fF in every
-coupling. The preamplifier nodes match less well (op and on to vss 11.18 against 11.42 fF, the
-degeneration nodes up to 1 fF), because the Metal4 straps of the quad rows pass over one side's
-tracks. Those nodes are driven by the static preamplifier and do not regenerate. op and on are
-the longest nets, from the loads (whose upper tracks lie above the 60 um divider resistor) through
-both quad rows to the pair on the tail, and their wiring costs little at slow.
+The inputs inp and inn carry 5.7 fF each, refp and refn 5.5 and 5.6 fF, and vcas 30.0 fF. The latch
+nodes, their sources, the set nodes and q/qb match their images within 0.04 fF in every coupling. The
+preamplifier nodes match less well (up to 1 fF on the degeneration nodes), because the Metal4 straps
+of the quad rows pass over one side's tracks. Those nodes are driven by the static preamplifier and do
+not regenerate. op and on are the longest nets, from the loads through both quad rows to the pair on
+the tail, and 5.8 fF of their 21.4 fF is to each other, as their trunks run side by side.
 
 The deck ``benches/slicer_resolve.sp`` drives the slicer as the blocks bench does. The inputs come from
 the TIA's output common mode through its output resistance, and the thresholds from the threshold
@@ -165,8 +172,10 @@ input steps between +1 mV and -1 mV in every reset phase, and ``resolve_ps`` is 
 delays from the clock's mid-swing to q's, q rising after the +1 mV edge and falling after the -1 mV
 edge. A wrong decision leaves q still, so the measure finds nothing and the run fails.
 
-From ``signoff sim signoff/slicer.toml slicer_resolve --corner CORNER`` (extracted, the layout of
-this section) and with ``--schematic``, both on the netlist of commit 404cc69:
+From ``signoff run signoff/slicer.toml`` (extracted, the layout of this section) and ``signoff sim
+signoff/slicer.toml slicer_resolve --corner CORNER --schematic``, on the netlist of commit 9a1df20,
+with the figures of the cascoded netlist before its preamplifier's resistors were halved (commit
+404cc69, drawn at commit aac0040) for comparison:
 
 .. list-table::
    :header-rows: 1
@@ -176,20 +185,35 @@ this section) and with ``--schematic``, both on the netlist of commit 404cc69:
      - slow
      - fast
    * - schematic
+     - 326.9
+     - 484.6
+     - 228.2
+   * - extracted
+     - 369.1
+     - 539.7
+     - 253.3
+   * - schematic, commit 404cc69
      - 360.7
      - 530.9
      - 251.7
-   * - extracted
+   * - extracted, commit 404cc69
      - 363.5
      - 545.0
      - 254.6
 
-The layout adds 3 to 14 ps, against about 90 ps for the old drawing on the old netlist. The
-script of commit 404cc69 (the second column above) gave 611.7 ps at slow and no decision at tt,
-where the slicer repeated its last decision. At slow the row still misses its 350 ps by the
-netlist's own 531 ps. The extracted slicer at slow also decides a +-0.3 mV input both ways in the
-deck (``half_mv`` of 0.15 mV, a scratch copy of the deck), in 550.5 ps, so it shows no memory of its
-previous decision at that input.
+The drawing adds 25 to 55 ps to the netlist of commit 9a1df20, against 3 to 14 ps for the netlist
+before it and about 90 ps for the old drawing on the old netlist. With every wiring capacitor taken
+out of the extracted netlist it resolves in 275 ps at tt, so the difference is all wiring: the latch
+nodes cost most (59 ps at tt), then setn/setp (30), dn/dp (20) and q/qb (17) (scratch runs of the
+deck on edited copies of the extracted netlist). The wiring of op and on, on the other hand, shortens
+the deck's figure: taken out alone, the deck took 375 against 367 ps at tt and 566 against 536 ps at
+slow, because the deck alternates its input and the previous decision's kick on op and on leans
+towards the next one. With the input held for two edges at a time (+, +, -, -, a scratch copy of the
+deck), the extracted slicer decided every +-0.5 mV bit correctly at tt, slow and fast and every +-1 mV
+bit at slow, with q at most 60 mV from its rail on a repeated bit. The drawing of commit aac0040 on the
+netlist of commit 404cc69, whose preamplifier had twice the resistance, decided repeated +-0.5 mV bits
+wrongly at slow, and in the lane's clocking search at slow its decisions changed back and forth over
+25 ps of input timing.
 
 On the netlist before the cascode (commit bcae612) the deck agreed with the blocks bench on the
 schematic at slow. ``rxlane.blocks.slicer.dynamics``, the blocks bench's own measurement, with the
@@ -249,9 +273,10 @@ Resolve time at the slow corner (open)
 --------------------------------------
 Cause: at 1.14 V, ss and 100 C both latch nodes hang near the inverter trip point with a regeneration
 time constant near 48 ps, and the latch's input pair pulls with its gate at only about 0.5 V. Even a
-+-50 mV input takes 346 ps to reach q at slow on the schematic.
-Fix: partial. The cascoded preamplifier, twice the tail and latch pair and stronger output stages
-bring 1 mV to 531 ps at slow on the schematic and 545 ps drawn, against 551 and no decision before.
++-50 mV input took 346 ps to reach q at slow on the schematic.
+Fix: partial. The cascoded preamplifier at half the resistance, twice the tail and latch pair and
+stronger output stages bring 1 mV to 485 ps at slow on the schematic and 540 ps drawn, against 551 and
+no decision before.
 The row needs a faster latch structure. The record of the slicer's resolve-time attempts holds the
 four attempts.
 
@@ -296,5 +321,5 @@ Cause: on the schematic a 1 mV input resolved in 551 ps at slow, after the 500 p
 ended, and the first drawing added about 90 ps (90 at tt, 58 at fast), so at slow the latch was still
 far from resolved when the clock fell.
 Fix: the 2 um resets and the stronger buffers, which their wiring slows less, and a drawing with the
-core and logic rows flipped so the set nodes stay short. The drawn slicer now adds 3 to 14 ps and
-resolves 1 mV at slow in 545.0 ps.
+core and logic rows flipped so the set nodes stay short. The drawn slicer resolves 1 mV at slow in
+539.7 ps.

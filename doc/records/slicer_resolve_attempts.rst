@@ -25,9 +25,9 @@ here. Figures name their run, and "schematic" or "extracted" says what was simul
      - not run; 415 to 467 at tt (schematic)
      - slower than the StrongARM at tt, dropped
    * - 3
-     - StrongARM with a cascoded preamplifier, twice the clocked tail and latch pair, 2 um resets and
-       stronger output stages (the netlist now committed)
-     - 530.9 (schematic), 545.0 (extracted)
+     - StrongARM with a cascoded preamplifier at half the resistance, twice the clocked tail and latch
+       pair, 2 um resets and stronger output stages (the netlist now committed)
+     - 484.6 (schematic), 539.7 (extracted)
      - kept: kickback and the demultiplexer margin are met, the row is not
    * - 4
      - double-tail latch with a PMOS-tailed second stage (Schinkel et al., "A Double-Tail Latch-Type
@@ -41,17 +41,22 @@ Attempt 3
 The cascode keeps the preamplifier's drains still when the latch's tail pulls op and on down by about
 0.3 V, so the kickback at each input fell from 9 to 18 mV to 1.7 to 2.8 mV in the resolve deck. The
 doubled tail and pair gained about 35 ps at slow, and the stronger buffers and drivers gained back what
-their wiring costs. The 2 um resets restore the latch nodes within the reset phase with margin. The
-redrawn block adds only 14 ps over the schematic at slow (545.0 against 530.9 ps, ``signoff run
-signoff/slicer.toml`` on the layout of commit aac0040), against about 90 ps for the first drawing.
+their wiring costs. With the preamplifier as before (4 kohm degeneration, 5 kohm loads) this gave 530.9
+ps at slow on the schematic and 545.0 ps drawn (commit 404cc69, layout of commit aac0040). That drawing
+decided repeated +-0.5 mV bits wrongly at slow, because the previous decision's kick on op and on
+faded too slowly through the 5 kohm loads. Halving the preamplifier's resistances at the same widths
+gave 484.6 ps on the schematic and 539.7 ps drawn (commit 9a1df20, layout of commit 8a7aa34), and the
+drawn slicer then decided repeated +-0.5 mV bits correctly at every corner. Halving the resistances
+and doubling the widths as well gave 493.7 ps, but twice the input load, which took the summing node's
+bandwidth at slow from 1.77 to 1.50 GHz on the schematic.
 
 The limit of the structure shows with a large input. In scratch copies of the resolve deck at slow on
-the netlist of attempt 3 (schematic), +-50 mV at the input resolved in 345.8 ps, +-5 mV in 442.4 ps and
-+-1 mV in 531.0 ps. Even a decision that needs no regeneration therefore takes the whole 350 ps. At slow
-the latch's input pair has its gate at about 0.5 V while the tail pulls, the latch nodes pass through
-about 0.53 V, where both kinds of device are barely on, and each of the two buffer stages takes about
-45 ps. The remaining 185 ps for 1 mV is regeneration from the small initial imbalance, about
-ln(50) time constants of 48 ps.
+the cascoded netlist with the 4 kohm degeneration (schematic), +-50 mV at the input resolved in 345.8
+ps, +-5 mV in 442.4 ps and +-1 mV in 531.0 ps. Even a decision that needs no regeneration therefore
+takes the whole 350 ps. At slow the latch's input pair has its gate at about 0.5 V while the tail
+pulls, the latch nodes pass through about 0.53 V, where both kinds of device are barely on, and each
+of the two buffer stages takes about 45 ps. The remaining 185 ps for 1 mV is regeneration from the
+small initial imbalance, about ln(50) time constants of 48 ps.
 
 Attempt 4
 ---------
@@ -69,14 +74,15 @@ the latch outputs differently with q high and q low, and while both outputs rise
 difference outweighs the input. Driving the pull-downs through an inverter cured the +-1 mV case but
 cost 50 ps (384.7 ps at slow with cross-coupled devices added to the first stage), and repeated +-0.3
 mV bits were still decided wrongly at slow. The same repeated-bit deck on the StrongARM of attempt 3
-keeps q within 91 mV of its rail at every corner for +-1 mV (schematic), and for +-0.3 mV at tt and
-fast. At slow a +-0.3 mV input is not resolved within the evaluation phase.
+(commit 9a1df20) decided every +-1 mV and +-0.3 mV bit correctly at every corner on the schematic, with
+q at most 109 mV from its rail on a repeated bit.
 
 Outcome
 -------
 
-The row stays unmet and pending with the figure of attempt 3, 545.0 ps extracted at slow. The
+The row stays unmet and pending with the figures of attempt 3: 369.1 ps at tt and 539.7 ps at slow,
+extracted (253.3 ps at fast meets it). The
 StrongARM's own large-signal delay at slow is about 350 ps on the schematic, so the row needs a faster
-latch structure, not sizing. Kickback (at most 2.0 mV in the blocks bench) and the demultiplexer margin
-at slow (154.4 ps with +-10 mV decisions, ``python3 -m rxlane.blocks.clocking slow --input-mv 10``,
-schematic) are met.
+latch structure, not sizing. Kickback (at most 1.9 mV in the blocks bench at slow and fast) and the
+demultiplexer margin at slow (158.2 ps with +-10 mV decisions, ``python3 -m rxlane.blocks.clocking slow
+--input-mv 10``, schematic) are met.
