@@ -448,9 +448,9 @@ steps of successive approximation, each the majority of 32 decisions), and finds
 same way. The transient is noiseless, so the 32 decisions agree unless the slicer sits within its own
 resolution.
 
-Figures from ``signoff sim signoff/rxlane.toml offset --corner tt --samples 20`` on the circuits of commit
-8a6d4c3 with the TIA output level and resistance of the resized summer (schematic, the kit's mismatch
-models, signoff's fixed seeds):
+Figures from ``signoff sim signoff/rxlane.toml offset --samples 20`` on the netlists of commit 9a1df20
+with the slicer extracted from the layout of commit 8a7aa34 (the kit's mismatch models, signoff's fixed
+seeds, tt):
 
 .. list-table::
    :header-rows: 1
@@ -460,25 +460,32 @@ models, signoff's fixed seeds):
      - Spread
      - Specification
    * - raw offset, mV (magnitude)
-     - 28.1
-     - standard deviation of the 20 magnitudes 8.1, their rms 13.5
+     - 26.8
+     - standard deviation of the 20 magnitudes 6.6, their rms 10.3
      - printed
    * - raw offset, signed, mV (``raw_signed_mv``, the input at which q turns high)
-     - -22.7 and +28.1
-     - mean -1.6, standard deviation 13.8 (CI run of commit 1d664ea)
+     - -26.8 and +17.7
+     - mean -2.9, standard deviation 10.1
      - the plan's sigma 8, missed
    * - offset after trim, mV
-     - 1.16
-     - 0.03 to 1.16
+     - 1.41
+     - 0.09 to 1.41
      - at most 10
    * - trim code
-     - -29
-     - -29 to +22
+     - +26
+     - -19 to +26
      - within -64 to +63
 
+Before the slicer's resize (schematic, commit 1d664ea) the signed raw offset had a standard deviation of
+13.8 mV. The preamplifier's input and threshold pairs set most of what is left. Twice their widths
+would add about 8 fF of input load a side to each of the four slicers, which took the summing node's
+bandwidth at slow from 1.77 to 1.50 GHz on the schematic, so the summing node's bandwidth, not the
+slicer's speed or kickback, bounds their area. The row ``slicer_offset_sigma`` of the pending list holds
+the miss.
+
 No sample was out of the trim range. The trim lands on the highest code whose decisions are still 1, so
-the residual stays below one threshold step (about 1 mV). One sample takes about 112 CPU seconds, three
-quarters of it in the nine 33 ns calibration transients.
+the residual stays below one threshold step (about 1 mV). The 20 samples above took 23 minutes on two
+cores beside two lane benches, about 140 CPU seconds a sample.
 
 Lane logic and firmware
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -769,8 +776,11 @@ KLU off, and the pad load from the pads' admittance at 1 GHz.
      - 404 to 404
      -
 
-With decisions of +-10 mV, the slicer to retiming setup margin at slow is 137 ps (clocking characterisation
-run at slow, schematic), below the 150 ps that the plan asks.
+With decisions of +-10 mV, the slicer to retiming setup margin at slow is 158.2 ps (``python3 -m
+rxlane.blocks.clocking slow --input-mv 10``, the slicer's schematic of commit 9a1df20), against 137 ps
+before the slicer's resize and the 150 ps that the plan asks. That run was not repeated on the extracted
+slicer; with +-30 mV decisions the blocks bench gave 158.3 ps on the schematics and 156.0 ps with the
+summer, slicer and tap DAC extracted.
 
 Summing node, drawn
 ~~~~~~~~~~~~~~~~~~~
