@@ -9,8 +9,8 @@ SG13G2.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. The summing node, the slicer and the tap DAC are drawn. The lane's sign-off benches
-simulate the summing node's extracted netlist and the other blocks' schematics, and the drawn blocks'
-own benches simulate their extracted netlists. Schematics are simulated with junction areas and
+simulate the extracted netlists of the summing node, the four slicers and the five tap DACs and the other
+blocks' schematics, and the drawn blocks' own benches simulate their extracted netlists. Schematics are simulated with junction areas and
 estimated wire loads.
 
 Pins of ``rx_lane``
@@ -279,13 +279,13 @@ mode on figures of the other.
 Results
 -------
 
-Every lane figure in this section comes from ``signoff sim signoff/rxlane.toml lane --corner CORNER`` on
-commit f4f33bd, on the extracted summing node with every other block schematic (junction areas and
-estimated wire loads), unless its row says otherwise. The closing CI run on the same circuits gives the
-same codes and figures (README). The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 100 C, resistors and
-capacitors at their worst case) and fast (ff, 1.26 V, -20 C). The training trace and bathtub come from ``make lane``
-(the lane bench at tt, extracted summer) on the same circuits, and the TIA eye (``doc/plots/eye_tia.png``)
-from ``rxlane.plots.tia_eye`` on the waveform of the tt lane run of commit f4f33bd.
+Every lane figure in this section comes from the CI run of commit 81fb5d7 (``signoff run
+signoff/rxlane.toml``; ``signoff sim signoff/rxlane.toml lane --corner CORNER`` runs the same bench), with
+the summing node, the four slicers and the five tap DACs extracted from their layouts and every other
+block schematic (junction areas and estimated wire loads), unless its row says otherwise. The corners are
+tt (1.2 V, 27 C), slow (ss, 1.14 V, 100 C, resistors and capacitors at their worst case) and fast (ff,
+1.26 V, -20 C). The training trace, the bathtub and the TIA eye (``doc/plots/eye_tia.png``) come from
+``make lane`` (the lane bench at tt) on the same circuits.
 
 Lane
 ~~~~
@@ -302,82 +302,88 @@ with 1.5 mV rms of seeded noise on the model's samples, and the phase is the mod
      - tt
      - slow
      - fast
-   * - PRBS7 errors, 127 bits compared (lane, extracted summer)
+   * - PRBS7 errors, 127 bits compared (lane)
      - 0
      - 0
      - 0
-   * - TIA eye against +-h1, mVppd (lane, extracted summer)
-     - 157.4
-     - 115.2
-     - 171.8
-   * - eye after a one against +h1, and after a zero against -h1, mVppd (lane, extracted summer)
-     - 161.2, 157.4
-     - 122.8, 115.2
-     - 171.8, 171.8
+   * - TIA eye against +-h1, mVppd (lane)
+     - 156.9
+     - 97.9
+     - 167.2
+   * - eye after a one against +h1, and after a zero against -h1, mVppd (lane)
+     - 159.7, 156.9
+     - 99.0, 97.9
+     - 175.3, 167.2
    * - noiseless eye on the same bits and phase, mVppd (model)
-     - 166.2
-     - 133.8
-     - 171.8
+     - 165.8
+     - 113.8
+     - 166.9
    * - model against transistors, % (limit 20)
      - 5.6
-     - 16.1
-     - 0.0
-   * - energy, pJ/bit, clock buffers included (lane, extracted summer)
-     - 17.6
-     - 15.6
-     - 21.0
+     - 16.2
+     - 0.2
+   * - energy, pJ/bit, clock buffers included (lane)
+     - 18.5
+     - 15.8
+     - 21.3
    * - trained taps 0 to 4 (firmware on the model)
-     - -10, +31, -5, -3, -5
-     - -11, +29, 0, -6, -3
-     - -9, +31, -6, 0, -7
+     - -11, +31, -4, -2, -6
+     - -11, +28, 0, -8, -1
+     - -9, +31, -6, -1, -6
    * - trained delay code, and the four cells' delay there, ps (firmware, lane's characterisation)
-     - 9, 330.9 to 331.6
-     - 9, 370.7 to 374.6
-     - 10, 286.7 to 290.8
+     - 10, 321.2 to 322.0
+     - 8, 382.3 to 386.5
+     - 9, 295.3 to 299.5
    * - group-delay ripple at the trained code, % (lane's characterisation)
-     - 12.9
-     - 21.6
-     - 4.9
+     - 10.3
+     - 25.2
+     - 6.3
    * - h1, SCAN and trims 0 to 3, threshold steps (firmware on the model)
-     - 24, 0, 0 0 0 0
-     - 22, 0, -1 0 -1 -1
-     - 27, 0, 0 0 0 0
+     - 23, 0, 0 0 0 0
+     - 19, 0, 0 0 0 0
+     - 23, -1, 0 0 0 0
    * - sampling phase after the bit's transmit edge, ps (model, picked again after training)
-     - 1608
-     - 1702
-     - 1551
+     - 1626
+     - 1719
+     - 1574
    * - eye height at an estimated 1e-12, mVppd (model, 1.5 mV rms noise, 8 ps rms jitter; limit 25)
-     - 134.6
-     - 103.1
-     - 138.5
+     - 134.0
+     - 85.5
+     - 134.2
    * - eye height at the same estimate with the measured TIA noise, mVppd (model, blocks)
-     - 131.9 (1.81 mV rms)
-     - 100.5 (1.78 mV rms)
-     - 135.7 (1.82 mV rms)
+     - 132.0 (1.74 mV rms)
+     - 83.6 (1.70 mV rms)
+     - 132.0 (1.76 mV rms)
    * - eye width at an estimated 1e-12, UI (model, same assumptions; stretch limit 0.45)
-     - 0.73
-     - 0.69
+     - 0.72
+     - 0.66
      - 0.74
 
 Training retrained once at every corner, because the phase at the trained codes moved by more than 25 ps
-from the phase at the reset codes. SCAN came back to 0 at every corner, because the model's two
-conditional eyes sit nearly symmetric about zero. The transistor lane's eyes after a one and after a zero
-differ by 3.9 mV at tt, 7.6 mV at slow and 0.0 mV at fast. The centring itself is shown by the logic
-bench's ``path_offset`` case below.
+from the phase at the reset codes. SCAN came back to 0 at tt and slow and to -1 at fast, because the
+model's two conditional eyes sit nearly symmetric about zero. The transistor lane's eyes after a one and
+after a zero differ by 2.7 mV at tt, 1.1 mV at slow and 8.1 mV at fast. The centring itself is shown by
+the logic bench's ``path_offset`` case below.
 
-The firmware settles on delay codes well above 250 ps (331 ps at tt, 371 to 375 ps at slow, 287 to 291 ps
+The firmware settles on delay codes well above 250 ps (322 ps at tt, 382 to 387 ps at slow, 295 to 299 ps
 at fast). A wider tap spacing lets the four post-cursor taps reach further into the channel's long tail,
 which the 14 dB trace spreads over about 2 ns, so the eye opens further than at T/2. The delay rows of the
 specification are read at the code nearest 250 ps, as the plan sets, and the cells hold them there. At the
-trained code the ripple is 21.6% at slow, where the cells run at their lowest current.
+trained code the ripple is 25.2% at slow, where the cells run at their lowest current.
 
-The model agrees with the transistors within 20% at every corner (5.6, 16.1 and 0.0%). The transmitter
+The model agrees with the transistors within 20% at every corner (5.6, 16.2 and 0.2%). The transmitter
 rests at the common mode before the first bit, as a running link's data does: a rest at a zero left the
 board trace's slow tail, which the model's 25 ns window does not hold, decaying through the compared bits
-and cost the TIA eye about 9 mV at slow. The TIA output's samples still lag the model's by 16 ps at tt, 28 ps
-at slow and 7 ps at fast and are 2 to 6% smaller; the delay line at its operating level gives about 6 ps
-of the lag at slow.
-Both attempts are in the record of the model-agreement attempts.
+and cost the TIA eye about 9 mV at slow. Before the slicer and tap DAC were drawn, the TIA output's
+samples lagged the model's by 16 ps at tt, 28 ps at slow and 7 ps at fast and were 2 to 6% smaller (a fit
+on the lane runs of commit bcae612); the delay line at its operating level gives about 6 ps of the lag at
+slow. That fit was not repeated on the present lane. Both attempts are in the record of the
+model-agreement attempts.
+
+Drawing the slicers and tap DACs lowered the slow corner most. Their extracted loads take the summing
+node's bandwidth at slow from 1.61 to 1.45 GHz (blocks bench), the TIA eye at slow from 115.2 to 97.9
+mVppd and the model's eye at 1e-12 from 103.1 to 85.5 mVppd (CI runs of commits 1d664ea and 81fb5d7,
+which also differ in the slicer's resize). At tt and fast the eyes moved by less than 5 mV.
 
 .. image:: plots/training_tt.png
 
@@ -392,9 +398,10 @@ The same transistor lane, with the firmware's codes found on the model at the sa
 the 18 dB channel (bench ``lane_long``) and, in the short-channel mode, over a 6 dB trace (bench
 ``lane_short``). The 6 dB trace is the same 12 cm trace model as the other two, fitted at a lower loss.
 In the short-channel mode delay cells 3 and 4 are powered down (``en_long`` low) and the firmware trains
-TAP0 to TAP2, H1 and DELAY. Both run at tt on the extracted summer (``signoff sim signoff/rxlane.toml
-lane_long --corner tt`` and ``lane_short`` on commit f4f33bd; the delay line's in-place AC run carries a
-1 Tohm shunt on every node, which its operating points need with cells 3 and 4 powered down).
+TAP0 to TAP2, H1 and DELAY. Both run at tt with the summing node, slicers and tap DACs extracted (the CI
+run of commit 81fb5d7; ``signoff sim signoff/rxlane.toml lane_long --corner tt`` and ``lane_short`` run
+the same benches; the delay line's in-place AC run carries a 1 Tohm shunt on every node, which its
+operating points need with cells 3 and 4 powered down).
 
 .. list-table::
    :header-rows: 1
@@ -402,33 +409,33 @@ lane_long --corner tt`` and ``lane_short`` on commit f4f33bd; the delay line's i
    * - Figure
      - 18 dB channel
      - 6 dB trace, short-channel mode
-   * - PRBS7 errors, 127 bits compared (lane, extracted summer)
+   * - PRBS7 errors, 127 bits compared (lane)
      - 0 (stretch row ``prbs_18db``, met)
      - 0 (row ``lane_short``)
-   * - TIA eye against +-h1, mVppd (lane, extracted summer)
-     - 92.6
-     - 320.1
+   * - TIA eye against +-h1, mVppd (lane)
+     - 74.9
+     - 306.1
    * - noiseless eye on the same bits and phase, mVppd (model), and agreement
-     - 94.5, 2.1%
-     - 328.8, 2.7%
-   * - energy, pJ/bit (lane, extracted summer)
-     - 16.6
-     - 15.7
+     - 79.8, 6.6%
+     - 315.5, 3.1%
+   * - energy, pJ/bit (lane)
+     - 16.9
+     - 16.0
    * - trained taps 0 to 4 (firmware on the model)
-     - -11, +28, 2, -11, -1
-     - -5, +31, -3, 0, 0
+     - -9, +25, 2, -9, -1
+     - -6, +31, -4, 0, 0
    * - trained delay code, and the cells' delay there, ps
-     - 6, 367 (ripple 23%)
-     - 18, 256 to 266 (cells 1 and 2)
+     - 5, 381 (ripple 28%)
+     - 16, 267 to 277 (cells 1 and 2)
    * - h1, SCAN, sampling phase (ps)
-     - 17, 0, 1719
-     - 25, 0, 1516
+     - 18, 0, 1731
+     - 24, 0, 1545
    * - eye height and width at an estimated 1e-12 (model, 1.5 mV rms noise, 8 ps rms jitter)
-     - 64.1 mVppd, 0.62 UI
-     - 291.9 mVppd, 0.78 UI
+     - 53.7 mVppd, 0.59 UI
+     - 280.2 mVppd, 0.77 UI
 
-Over the 18 dB channel the firmware widens the tap spacing further, to delay code 6 (about 367 ps a
-cell), where the cells' group-delay ripple reaches 23%, and the lane is error-free with 93 mV of eye. The
+Over the 18 dB channel the firmware widens the tap spacing further, to delay code 5 (about 381 ps a
+cell), where the cells' group-delay ripple reaches 28%, and the lane is error-free with 75 mV of eye. The
 short-channel lane opens a far wider eye on its lower loss with three taps.
 
 Entering the mode moves the TIA output common mode by -0.17 mV and the common mode at the inputs of taps 3
@@ -615,9 +622,9 @@ checks were run on the block. Its DRC, LVS and antenna rules were not checked, b
 Blocks
 ~~~~~~
 
-The block figures come from ``signoff sim signoff/rxlane.toml blocks --corner CORNER`` on commit 2264576
-(extracted summer, every other block schematic with junction areas and estimated
-wire loads), the same figures that the ``blocks`` bench prints in CI. The in-place figures are taken in the
+The block figures come from the ``blocks`` bench of the CI run of commit 81fb5d7 (``signoff sim
+signoff/rxlane.toml blocks --corner CORNER`` runs the same bench), with the summing node, slicers and tap
+DACs extracted and every other block schematic with junction areas and estimated wire loads. The in-place figures are taken in the
 lane's analog path behind the 14 dB channel at the reset codes: the large-signal gains from a DC sweep of
 the transmitter (0.05 Vppd up to each stage's long-run level), the TIA output noise from ``.noise`` with
 KLU off, and the pad load from the pads' admittance at 1 GHz.
@@ -625,7 +632,7 @@ KLU off, and the pad load from the pads' admittance at 1 GHz.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (blocks bench, extracted summer)
+   * - Figure (blocks bench)
      - tt
      - slow
      - fast
@@ -701,24 +708,24 @@ KLU off, and the pad load from the pads' admittance at 1 GHz.
      - 49.9
      -
    * - TIA output noise, 1 MHz to 10 GHz, mV rms
-     - 1.81
-     - 1.78
-     - 1.82
+     - 1.74
+     - 1.70
+     - 1.76
      - at most 1.5
    * - model's composition against the lane's own AC, % of peak
      - 3.1
-     - 3.4
+     - 3.5
      - 2.0
      -
    * - summing-node bandwidth with four slicers, GHz
+     - 1.64
+     - 1.45
      - 1.80
-     - 1.61
-     - 1.96
      - at least 1.4
    * - summing-node peaking, dB
-     - 0.47
-     - 0.34
-     - 0.46
+     - 0.49
+     - 0.29
+     - 0.54
      - at most 1
    * - Gilbert stack headroom above saturation, mV
      - 81.5
@@ -737,43 +744,43 @@ KLU off, and the pad load from the pads' admittance at 1 GHz.
      - 0.55 to 0.75
    * - threshold step, mV
      - 0.99
-     - 1.05
-     - 0.92
+     - 0.99
+     - 0.94
      - 1 +-20%
    * - threshold at code 255 (fit), mV
      - 253
-     - 268
-     - 235
+     - 251
+     - 238
      - about 185 needed
    * - slicer resolve time for 1 mV, ps
-     - 370
-     - 558
+     - 369
+     - 551
      - 251
      - 350 at slow
    * - slicer kickback, single side, mV
-     - 9.0
-     - 5.1
-     - 13.9
+     - 2.0
+     - 1.3
+     - 3.0
      - 5
    * - sampling delay ck0 / ck180, ps
-     - 28.3 / 21.4
-     - 60.7 / 58.1
-     - 5.9 / 1.2
+     - 9.2 / 4.3
+     - 28.5 / 21.8
+     - -3.2 / -11.4
      -
    * - demultiplexer margin (decisions +-30 mV), ps
      - 245
-     - 161
-     - 177
+     - 156
+     - 180
      - at least 150
    * - ck250 after its ck180 source edge, ps
-     - 379
-     - 531
-     - 279
+     - 395
+     - 553
+     - 289
      -
    * - demultiplexer outputs after the ck180 source edge, ps
-     - 555 to 557
-     - 787 to 791
-     - 404 to 404
+     - 571 to 573
+     - 809 to 813
+     - 415 to 416
      -
 
 With decisions of +-10 mV, the slicer to retiming setup margin at slow is 158.2 ps (``python3 -m
@@ -856,10 +863,10 @@ vdd, and the cascode about 8 fF from each output to its source.
 
 The deck ``benches/sum_ac.sp`` drives the tap inputs through 100 ohm a side, sets the weights through
 five tap DACs (tap 1 at +24, the others 0), and loads the output with 16 fF of wire a side and the four
-slicers. The extracted columns come from ``signoff run signoff/summer.toml`` on commit 300e300, where
-the slicers and tap DACs of the bench are drawn and extracted too, so the row ``sum_bw_extracted`` is
-judged on layouts alone and met. The schematic columns come from ``signoff sim signoff/summer.toml sum_ac
---schematic`` on commit 3809b6d (the circuits are the same).
+slicers. The extracted columns come from ``signoff run signoff/summer.toml`` in the CI run of commit
+81fb5d7, where the slicers and tap DACs of the bench are drawn and extracted too, so the row
+``sum_bw_extracted`` is judged on layouts alone and met. The schematic columns come from ``signoff sim
+signoff/summer.toml sum_ac --schematic`` on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -872,19 +879,19 @@ judged on layouts alone and met. The schematic columns come from ``signoff sim s
      - fast schematic
      - fast extracted
    * - bandwidth, GHz (at least 1.4 at slow, extracted)
-     - 1.935
-     - 1.717
-     - 1.753
-     - 1.532
-     - 2.073
-     - 1.878
+     - 1.916
+     - 1.640
+     - 1.716
+     - 1.450
+     - 2.066
+     - 1.803
    * - peaking, dB
-     - 0.42
-     - 0.41
-     - 0.30
-     - 0.26
-     - 0.40
-     - 0.44
+     - 0.53
+     - 0.49
+     - 0.37
+     - 0.29
+     - 0.52
+     - 0.53
    * - low-frequency gain, tap 1 at +24
      - 1.925
      - 1.925
@@ -893,13 +900,13 @@ judged on layouts alone and met. The schematic columns come from ``signoff sim s
      - 2.088
      - 2.088
 
-With only the summer drawn (slicers and tap DACs schematic) the same bench gave 1.803, 1.614 and 1.962
-GHz, so the drawn slicers and tap DACs take another 5% at slow, which leaves 9% of margin over the row
-against the 10% that the summer's drawing aimed at. The lane benches still simulate the slicers and tap
-DACs as schematics (see the drawn slicer below).
+The row is met with 3.5% of margin at slow, against the 10% that the summer's drawing aimed at. With the
+slicer before its resize, drawn smaller (24.4 by 83.4 um), the same run gave 1.532 GHz at slow (commit
+1d664ea). The resized slicer's input load went from 10.5 to 12.0 fF a side and its drawing puts 5.7 fF of
+wiring on each input, and the lane's benches now simulate the drawn slicers and tap DACs too.
 
-The schematic column has no wiring at all. The drawn summer's wiring takes 5 to 8% of the bandwidth, and
-the drawn slicers and tap DACs about 5% more, 13% at slow in all.
+The schematic column has no wiring at all. The drawn summer, slicers and tap DACs take 13 to 16% of the
+bandwidth, 15.5% at slow.
 
 The lane carries the summer's effect into the eye. The lane figures below predate the half-swing
 taps and this drawing. They come from ``signoff sim signoff/rxlane.toml lane``
@@ -1004,7 +1011,8 @@ The deck ``benches/tap_steps.sp`` holds the extracted tap DAC driving tap 1 of t
 the other four tap DACs and the four slicers in place, all extracted, and steps tap 1 through its 63
 codes, taking each weight as the DC gain from the tap's input to the TIA output from two operating points
 at +-20 mV. It prints the smallest and the largest step between neighbouring codes against the mean step.
-Figures from ``signoff run signoff/tap_dac.toml`` on commit 300e300 (extracted), which equal those of
+Figures from ``signoff run signoff/tap_dac.toml`` in the CI run of commit 81fb5d7 (extracted, with the
+resized slicer drawn), the same to three decimals as on commit 300e300, where they equalled those of
 ``signoff sim signoff/tap_dac.toml tap_steps --schematic`` within 3e-6, since the extraction adds only
 capacitance:
 

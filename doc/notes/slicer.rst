@@ -46,8 +46,8 @@ capacitance at 1 GHz (scratch AC runs at slow):
 The four slicers draw 0.79 mA more at tt, about 0.5 pJ/bit at 2 Gb/s (the slow lane's energy went
 from 15.5 to 15.8 pJ/bit). The input load went from 10.5 to 12.0 fF a side. Twice the preamplifier's
 widths as well would have given 20.2 fF and took the summing node's bandwidth at slow from 1.77 to
-1.50 GHz on the schematic, so the widths stay. The kickback fell from 5.1 to 13.9 mV to at most 1.9 mV
-(blocks bench, schematic, slow and fast), and the demultiplexer's setup margin at slow with +-10 mV
+1.50 GHz on the schematic, so the widths stay. The kickback fell from 5.1 to 13.9 mV to 2.0, 1.3 and 3.0 mV
+at tt, slow and fast (blocks bench of the CI run of commit 81fb5d7, slicer extracted), and the demultiplexer's setup margin at slow with +-10 mV
 decisions rose from 137 to 158 ps (``python3 -m rxlane.blocks.clocking slow --input-mv 10``,
 schematic). The threshold gain (threshold over the reference difference) stays within 0.96 to 1.11 for
 an input common mode of 0.55 to 0.75 V at the three corners (DC sweeps of the preamplifier, scratch).
@@ -266,8 +266,9 @@ coupled 33 to 43 mV onto each input through a few hundred ohm. Behind the preamp
 still 5.1 to 13.9 mV, because the latch tail pulls the preamplifier outputs down by about 0.3 V and the
 input devices' drain capacitance carried that step to the inputs.
 Fix: a cascode on the preamplifier's drains, its gate held at six sevenths of vdd by a divider and a
-MOS capacitor. The single-side kickback is now 0.9 mV at slow and 2.0 mV at fast in the blocks bench
-(schematic), and at most 2.8 mV in the resolve deck, whose source resistance is higher.
+MOS capacitor. The single-side kickback is now 2.0, 1.3 and 3.0 mV at tt, slow and fast in the blocks
+bench (CI run of commit 81fb5d7, slicer extracted), and at most 2.4 mV in the resolve deck on the
+schematic, whose source resistance is higher.
 
 Resolve time at the slow corner (open)
 --------------------------------------

@@ -347,3 +347,10 @@ lane, passed in 62.1 minutes and 311 CPU minutes (user 18292 s, system 354 s), w
 simulations on the machine (load average 10 to 13). The drawn blocks' runs took 9 minutes, 7 of them
 the tap DAC's step bench (63 codes, two operating points each, on the extracted summer, tap DACs and
 slicers at three corners), the lane's spec phase 39.4 minutes and its faults 13.9 minutes.
+
+The run of commit 81fb5d7, with the slicer resized and every lane and ``blocks`` bench simulating the
+drawn summing node, slicers and tap DACs, passed in 48.7 minutes and 283.4 CPU minutes (user 16727 s,
+system 274 s) with nothing else running on the machine. The drawn blocks' runs took 8.5 minutes (the tap
+DAC's step bench 7), the lane's spec phase 30.3 minutes and its faults 9.8 minutes, with pytest (3.7
+minutes) beside the drawn blocks. This run and the one of commit 1d664ea differ in the machine's load as
+well as in the circuits, so the two CPU figures do not tell what the extracted slicers and tap DACs cost.

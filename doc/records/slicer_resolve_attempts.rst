@@ -39,7 +39,7 @@ Attempt 3
 ---------
 
 The cascode keeps the preamplifier's drains still when the latch's tail pulls op and on down by about
-0.3 V, so the kickback at each input fell from 9 to 18 mV to 1.7 to 2.8 mV in the resolve deck. The
+0.3 V, so the kickback at each input fell from 9 to 18 mV to 1.7 to 2.4 mV in the resolve deck. The
 doubled tail and pair gained about 35 ps at slow, and the stronger buffers and drivers gained back what
 their wiring costs. With the preamplifier as before (4 kohm degeneration, 5 kohm loads) this gave 530.9
 ps at slow on the schematic and 545.0 ps drawn (commit 404cc69, layout of commit aac0040). That drawing
@@ -83,6 +83,6 @@ Outcome
 The row stays unmet and pending with the figures of attempt 3: 369.1 ps at tt and 539.7 ps at slow,
 extracted (253.3 ps at fast meets it). The
 StrongARM's own large-signal delay at slow is about 350 ps on the schematic, so the row needs a faster
-latch structure, not sizing. Kickback (at most 1.9 mV in the blocks bench at slow and fast) and the
+latch structure, not sizing. Kickback (at most 3.0 mV in the blocks bench of the CI run of commit 81fb5d7, slicer extracted) and the
 demultiplexer margin at slow (158.2 ps with +-10 mV decisions, ``python3 -m rxlane.blocks.clocking slow
 --input-mv 10``, schematic) are met.

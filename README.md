@@ -15,32 +15,32 @@ Receive lane IP for a 2 Gb/s NRZ host link in IHP SG13G2, at transistor level on
 
 ## Results
 
-The lane figures below come from `signoff sim signoff/rxlane.toml BENCH --corner CORNER` on commit f4f33bd and the block figures from the same command on commit 8a6d4c3 (the circuits and layout are the same in both; f4f33bd changed the lane's stimulus and solver settings), in which every bench simulates the extracted layout of the summing node and the schematics of the other blocks, with junction areas and estimated wire loads; the closing CI run gives the same figures (see below). The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from the row's 20 fixed-seed samples at tt (`signoff sim signoff/rxlane.toml offset --corner tt --samples 20`), the logic and flow figures from the CI run of commit 920fa04 (the logic and its flow are unchanged since).
+The lane and block figures below come from the CI run of commit 81fb5d7 (`signoff run signoff/rxlane.toml`; `signoff sim signoff/rxlane.toml BENCH --corner CORNER` runs the same benches), in which every bench simulates the extracted layouts of the summing node, the four slicers and the five tap DACs and the schematics of the other blocks, with junction areas and estimated wire loads. The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from the row's 20 fixed-seed samples at tt on the extracted slicer (the same run), the logic and flow figures from the CI run of commit 920fa04 (the logic and its flow are unchanged since).
 
 | Figure | tt | slow | fast | Specification | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors, 127 bits compared | 0 | 0 | 0 | 0 | lane, extracted summer |
-| TIA eye against +-h1 (mVppd) | 157.4 | 115.2 | 171.8 | at least 60 at slow (extracted) | lane, extracted summer |
-| Noiseless eye, model (mVppd) | 166.2 | 133.8 | 171.8 | | lane, model |
-| Model against transistors (%) | 5.6 | 16.1 | 0.0 | at most 20 | lane, model and extracted summer |
-| Energy (pJ/bit), clock buffers included | 17.6 | 15.6 | 21.0 | at most 36 at tt | lane, extracted summer |
-| Delay of the four cells at the code nearest 250 ps (ps) | 250.1 to 251.5 (code 21) | 249.9 to 252.5 (code 31) | 246.0 to 250.0 (code 16) | 237.5 to 262.5 | blocks, extracted summer |
-| Group-delay ripple to 1 GHz (%) | 5.9 | 6.3 | 5.8 | at most 10 | blocks, extracted summer |
-| Summing-node bandwidth, four slicers on it (GHz) | 1.80 | 1.61 | 1.96 | at least 1.4 at slow (extracted) | blocks and sum_ac, extracted summer |
-| Summing-node peaking (dB) | 0.47 | 0.34 | 0.46 | at most 1 (stretch) | blocks and sum_ac, extracted summer |
+| PRBS7 errors, 127 bits compared | 0 | 0 | 0 | 0 | lane |
+| TIA eye against +-h1 (mVppd) | 156.9 | 97.9 | 167.2 | at least 60 at slow (extracted) | lane |
+| Noiseless eye, model (mVppd) | 165.8 | 113.8 | 166.9 | | lane, model |
+| Model against transistors (%) | 5.6 | 16.2 | 0.2 | at most 20 | lane, model |
+| Energy (pJ/bit), clock buffers included | 18.5 | 15.8 | 21.3 | at most 36 at tt | lane |
+| Delay of the four cells at the code nearest 250 ps (ps) | 250.1 to 251.5 (code 21) | 249.9 to 252.5 (code 31) | 246.0 to 250.0 (code 16) | 237.5 to 262.5 | blocks |
+| Group-delay ripple to 1 GHz (%) | 5.9 | 6.3 | 5.8 | at most 10 | blocks |
+| Summing-node bandwidth, four slicers on it (GHz) | 1.64 | 1.45 | 1.80 | at least 1.4 at slow (extracted) | blocks and sum_ac |
+| Summing-node peaking (dB) | 0.49 | 0.29 | 0.54 | at most 1 (stretch) | blocks and sum_ac |
 | Summing node area (um2) | 24 929 | | | | layout, 129.5 by 192.5 um |
-| Eye at an estimated 1e-12, 1.5 mV rms noise, 8 ps rms jitter (mVppd) | 134.6 | 103.1 | 138.5 | at least 25 | blocks, model |
-| Eye width at an estimated 1e-12 (UI) | 0.73 | 0.69 | 0.74 | at least 0.45 (stretch) | blocks, model |
-| TIA output noise, 1 MHz to 10 GHz (mV rms), and the model eye at it (mVppd) | 1.81, 131.9 | 1.78, 100.5 | 1.82, 135.7 | | blocks, extracted summer and model |
-| Worst slicer offset after trim, 20 mismatch samples (mV) | 1.16 | | | at most 10 | offset bench, schematic |
-| Worst raw slicer offset, same samples (mV) | 28.1 | | | printed | offset bench, schematic |
+| Eye at an estimated 1e-12, 1.5 mV rms noise, 8 ps rms jitter (mVppd) | 134.0 | 85.5 | 134.2 | at least 25 | blocks, model |
+| Eye width at an estimated 1e-12 (UI) | 0.72 | 0.66 | 0.74 | at least 0.45 (stretch) | blocks, model |
+| TIA output noise, 1 MHz to 10 GHz (mV rms), and the model eye at it (mVppd) | 1.74, 132.0 | 1.70, 83.6 | 1.76, 132.0 | | blocks and model |
+| Worst slicer offset after trim, 20 mismatch samples (mV) | 1.41 | | | at most 10 | offset bench, extracted slicer |
+| Worst raw slicer offset, same samples (mV); signed mean and standard deviation | 26.8; -2.9, 10.1 | | | printed | offset bench, extracted slicer |
 | Logic bench: failed cases, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | | | 0, 1, 0 | logic bench, RTL |
-| PRBS7 errors over the 18 dB channel, 127 bits (TIA eye, mVppd) | 0 (92.6) | | | 0 at tt (stretch) | lane_long, extracted summer |
-| PRBS7 errors in the short-channel mode over a 6 dB trace, 127 bits (TIA eye, mVppd; energy, pJ/bit) | 0 (320.1; 15.7) | | | 0 at tt (project row) | lane_short, extracted summer |
+| PRBS7 errors over the 18 dB channel, 127 bits (TIA eye, mVppd) | 0 (74.9) | | | 0 at tt (stretch) | lane_long |
+| PRBS7 errors in the short-channel mode over a 6 dB trace, 127 bits (TIA eye, mVppd; energy, pJ/bit) | 0 (306.1; 16.0) | | | 0 at tt (project row) | lane_short |
 | Routed logic: worst setup and hold slack, 5% derate, 250 MHz (ns) | | 0.103, 0.073 | 0.437, 0.065 | at least 0 | flow, OpenSTA on the routed block |
 | Routed logic: router violations, cells, core area (um2) | 0, 3562, 104 564 | | | 0 violations | flow |
 
-The termination halves the pad signal at x0, so the delay line carries about 0.225 Vppd on long runs, and the Gilbert taps make up the 6 dB with twice the transconductance at the same degeneration factor. The firmware's codes at tt are taps -10, +31, -5, -3, -5, delay code 9 (331 ps), h1 24 steps, SCAN 0 and trims 0, with the sampling phase at 1608 ps; the datasheet (`doc/datasheet.rst`) lists every corner's codes, the block figures and the drawn summing node. Every part of the specification is built, and every unmet row and plan budget is listed in `signoff/pending` with its measured figure. Three blocks are drawn, each by its own script with DRC and LVS clean and capacitance extracted:
+The termination halves the pad signal at x0, so the delay line carries about 0.225 Vppd on long runs, and the Gilbert taps make up the 6 dB with twice the transconductance at the same degeneration factor. The firmware's codes at tt are taps -11, +31, -4, -2, -6, delay code 10 (322 ps), h1 23 steps, SCAN 0 and trims 0, with the sampling phase at 1626 ps; the datasheet (`doc/datasheet.rst`) lists every corner's codes, the block figures and the drawn summing node. Every part of the specification is built, and every unmet row and plan budget is listed in `signoff/pending` with its measured figure. Three blocks are drawn, each by its own script with DRC and LVS clean and capacitance extracted:
 
 | Block | Netlist | Drawn | Its own sign-off |
 |---|---|---|---|
@@ -51,7 +51,7 @@ The termination halves the pad signal at x0, so the delay line carries about 0.2
 
 The lane's benches simulate the extracted summing node, slicers and tap DACs and the other blocks' schematics. The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate; the 1e-12 figures are the model's estimate with the noise and jitter named.
 
-The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_tia.png`, extracted summer, drawn by `rxlane.plots.tia_eye` from the tt lane run of commit f4f33bd), the model's bathtub at tt (`bathtub_tt.png`) and the firmware's training trace on the model at tt (`training_tt.png`), both from `make lane` on commit 8a6d4c3's circuits (the same codes); the drawn blocks' layouts (`summer_layout.png`, `slicer_layout.png`, `tap_dac_layout.png`, `make layout-plot`); the routed logic (`flow_routed.png`, `make flow-plot`); and the channels' targets and fitted ladders (`channel_loss.png`, `make channel`).
+The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_tia.png`, summer, slicers and tap DACs extracted, drawn by `rxlane.plots.tia_eye`), the model's bathtub at tt (`bathtub_tt.png`) and the firmware's training trace on the model at tt (`training_tt.png`), all three from `make lane` on the circuits of commit 81fb5d7; the drawn blocks' layouts (`summer_layout.png`, `slicer_layout.png`, `tap_dac_layout.png`, `make layout-plot`); the routed logic (`flow_routed.png`, `make flow-plot`); and the channels' targets and fitted ladders (`channel_loss.png`, `make channel`).
 
 ## Commands
 
@@ -60,7 +60,7 @@ The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_
 | `make lane` | installs the Python packages it imports, builds the firmware, runs the typical-corner lane through `signoff sim` and writes the plots of `doc/plots/`; it exits non-zero while a row of the lane is missed |
 | `make check` | what CI runs: installs the Python packages, builds the firmware, the logic (with its lint, synthesis, reset test and self-check) and the three drawn blocks' GDS from source, then runs the pytest suite beside `signoff run` of `signoff/summer.toml`, `signoff/slicer.toml` and `signoff/tap_dac.toml` (the drawn blocks: DRC, LVS, extraction, their benches and the layout faults) followed by `signoff run signoff/rxlane.toml` whole (every bench, the flow and three planted faults), then prints `signoff/pending` |
 
-`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit, the flow and the tools, and calls `make check`. On 8 cores the whole run of commit 1d664ea (clean clone with an empty HOME, 2026-12-21) passed in 62.1 minutes and 311 CPU minutes, while another worker's simulations shared the machine (load average 10 to 13), against the 30 minutes and 200 CPU minutes aimed at (pending row `ci_time`): the sources 1 minute, then pytest (4.8 minutes) beside the sign-off runs, first the three drawn blocks (9 minutes, of which the tap DAC's step bench takes 7), then the lane's spec phase (39.4 minutes; each 14 dB `lane` bench about 25 minutes, the longest, beside the three `blocks` benches and the 20 offset samples, then `lane_long`, `lane_short`, the flow and the logic bench) and its three planted faults (13.9 minutes, where each circuit fault runs the `blocks` bench at all three corners). The run of commit bcae612, before the slicer and tap DAC were drawn, took 60.6 minutes and 305 CPU minutes on the same shared machine, and the landed run of commit 337a0b9 took 46.4 minutes on the landing machine. On 2 cores the same work would take an estimated 155 minutes (311 CPU minutes over two cores), beyond the 120 minutes a run may take; that was not run.
+`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit, the flow and the tools, and calls `make check`. On 8 cores the whole run of commit 81fb5d7 (clean clone with an empty HOME, 2026-12-21, nothing else running on the machine) passed in 48.7 minutes and 283.4 CPU minutes, against the 30 minutes and 200 CPU minutes aimed at (pending row `ci_time`): the sources 1 minute, then pytest (3.7 minutes) beside the sign-off runs, first the three drawn blocks (8.5 minutes, of which the tap DAC's step bench takes 7), then the lane's spec phase (30.3 minutes; the three 14 dB `lane` benches the longest, beside the three `blocks` benches and the 20 offset samples, then `lane_long`, `lane_short`, the flow and the logic bench) and its three planted faults (9.8 minutes, where each circuit fault runs the `blocks` bench at all three corners). The run of commit 1d664ea, before the slicer's resize and with the lane's benches on the slicer's and tap DAC's schematics, took 62.1 minutes and 311 CPU minutes while another worker's simulations shared the machine. On 2 cores the same work would take at least 142 minutes (283 CPU minutes over two cores), beyond the 120 minutes a run may take; that was not run.
 
 The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT` (with its KLayout PCells), and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest, cocotb (the logic bench), gdstk and klayout (the layout script), all from PyPI.
 
