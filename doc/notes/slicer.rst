@@ -316,6 +316,17 @@ ps at tt). In a scratch run on the extracted netlist of the drawing with the spa
 decision at tt, the four reset PMOS widened to 2 um made it resolve in 512 ps (a trial, not a netlist of
 record). The netlist now has 2 um resets.
 
+Decision memory of the drawn slicer at slow
+-------------------------------------------
+Cause: with the cascode and 5 kohm preamplifier loads (commit 404cc69), the drawn slicer at slow decided
+repeated +-0.5 mV bits wrongly, and the lane bench at slow stopped in the clocking's sampling search,
+whose outcomes changed back and forth over 25 ps of input timing. Each decision kicks op and on apart,
+and through 5 kohm and their wiring that kick had not faded by the next clock edge. The resolve deck
+alternates its input, so it hid the lean.
+Fix: the preamplifier's load and degeneration resistances halved at the same device sizes (commit
+9a1df20). The drawn slicer then decided repeated +-0.5 mV bits at every corner, and the lane at slow ran
+with every bit correct.
+
 Extracted slicer unresolved at slow
 -----------------------------------
 Cause: on the schematic a 1 mV input resolved in 551 ps at slow, after the 500 ps evaluation phase had
