@@ -354,3 +354,8 @@ system 274 s) with nothing else running on the machine. The drawn blocks' runs t
 DAC's step bench 7), the lane's spec phase 30.3 minutes and its faults 9.8 minutes, with pytest (3.7
 minutes) beside the drawn blocks. This run and the one of commit 1d664ea differ in the machine's load as
 well as in the circuits, so the two CPU figures do not tell what the extracted slicers and tap DACs cost.
+
+A second run on the same circuits (commit d328199, which changed only documents) took 56.4 minutes and
+326.8 CPU minutes (user 19277 s, system 331 s), the lane's spec phase 34.9 minutes and its faults 12.0
+minutes, with no other run of ours on the machine. The 15% between the two runs is the spread of this
+machine, not of the project.
