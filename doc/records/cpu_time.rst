@@ -357,5 +357,5 @@ well as in the circuits, so the two CPU figures do not tell what the extracted s
 
 A second run on the same circuits (commit d328199, which changed only documents) took 56.4 minutes and
 326.8 CPU minutes (user 19277 s, system 331 s), the lane's spec phase 34.9 minutes and its faults 12.0
-minutes, with no other run of ours on the machine. The 15% between the two runs is the spread of this
-machine, not of the project.
+minutes, with no other run of ours on the machine. Nothing that the benches simulate differs between
+the two runs, so the 15% between them comes from the machine; its cause was not looked into.
