@@ -1,7 +1,7 @@
 """Lane benches: block characterisation, the first-cut model and the transistor lane.
 
-    python3 -m rxlane.bench blocks|lane|lane_long|lane_short              under signoff (a command bench)
-    python3 -m rxlane.bench blocks|lane|lane_long|lane_short --local tt   a designer's run outside signoff
+    python3 -m rxlane.bench blocks|lane|lane_long|lane_short                       under signoff (a command bench)
+    python3 -m rxlane.bench blocks|lane|lane_long|lane_short --local tt [--jobs 4] a designer's run outside signoff
 """
 
 import argparse
@@ -201,7 +201,7 @@ def nearest_code(delays: np.ndarray) -> int:
 
 
 def characterise(corner: spice.Corner, channel: str = "channel_14db", en_long: int = 1, full: bool = False,
-                 jobs: int = 4) -> tuple[model.LaneData, dict]:
+                 jobs: int = 1) -> tuple[model.LaneData, dict]:
     """The model's data at the corner over the given channel, with delay cells 3 and 4 enabled
     (en_long 1) or powered down (0), and with full every block figure besides.
 
@@ -554,7 +554,9 @@ def main() -> None:
                         help="also write the corner's block figures for the model to this file")
     parser.add_argument("--plots", type=Path, default=os.environ.get("RXLANE_PLOTS"),
                         help="write the lane's plots into this folder (default: $RXLANE_PLOTS)")
-    parser.add_argument("--jobs", type=int, default=4, help="most ngspice runs at once (default 4)")
+    # signoff hands each command bench one core and already runs benches and corners side by side on
+    # every core, so only a designer's run asks for more
+    parser.add_argument("--jobs", type=int, default=1, help="most ngspice runs at once (default 1)")
     args = parser.parse_args()
     if args.local:
         corner = spice.Corner.local(args.local, ROOT / "build" / "work" / f"{args.bench}_{args.local}")

@@ -241,6 +241,49 @@ def test_characterise_needs_a_run():
         bench.characterise(None, jobs=0)
 
 
+@pytest.mark.parametrize("jobs, most_at_once", [(1, 1), (2, 2), (4, 4)])
+def test_characterise_runs_at_most_jobs_simulations_at_once(monkeypatch, jobs, most_at_once):
+    import threading
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+    from types import SimpleNamespace
+
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    class Stop(Exception):
+        pass
+
+    class Figures(dict):
+        def __getitem__(self, key):
+            raise Stop
+
+    def busy(result):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.1)
+        with lock:
+            running[0] -= 1
+        return result
+
+    def clocks(corner, full=False, side_by_side=True):
+        if side_by_side:
+            # the searches' starting state beside the first run
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                pool.submit(busy, None)
+                pool.submit(busy, None)
+        return busy(Figures())
+
+    monkeypatch.setattr(bench.summer, "characterise", lambda corner: busy(Figures()))
+    monkeypatch.setattr(bench.slicer, "characterise", lambda corner, common_mode, full=False: busy(Figures()))
+    monkeypatch.setattr(bench.clocking, "characterise", clocks)
+    monkeypatch.setattr(bench, "chain_response", lambda *arguments: busy((None, None, None, None)))
+    with pytest.raises(Stop):
+        bench.characterise(SimpleNamespace(name="tt", vdd=1.2), jobs=jobs)
+    assert most[0] == most_at_once
+
+
 @pytest.mark.parametrize("name, full", [("blocks", True), ("lane", False), ("lane_long", False),
                                         ("lane_short", False)])
 def test_only_blocks_characterises_in_full(monkeypatch, tmp_path, name, full):
@@ -259,3 +302,22 @@ def test_only_blocks_characterises_in_full(monkeypatch, tmp_path, name, full):
     with pytest.raises(Stop):
         bench.main()
     assert asked == {"channel": bench.SETUPS[name][0], "en_long": bench.SETUPS[name][1], "full": full, "jobs": 2}
+
+
+@pytest.mark.parametrize("name", list(bench.SETUPS))
+def test_under_signoff_a_bench_runs_one_simulation_at_a_time(monkeypatch, name):
+    asked = {}
+
+    class Stop(Exception):
+        pass
+
+    def characterise(corner, channel, en_long, full=False, jobs=4):
+        asked["jobs"] = jobs
+        raise Stop
+
+    monkeypatch.setattr(bench, "characterise", characterise)
+    monkeypatch.setattr(bench.spice.Corner, "from_signoff", classmethod(lambda cls: None))
+    monkeypatch.setattr("sys.argv", ["bench", name])
+    with pytest.raises(Stop):
+        bench.main()
+    assert asked == {"jobs": 1}
