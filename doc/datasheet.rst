@@ -1060,12 +1060,11 @@ item of sign-off into a failing one.
      - the latch's input pair on the clocked tail is drawn with its drains crossed, each half on the other
        half's drain
      - LVS of ``signoff/slicer.toml``
-   * - ``summer_r1_short`` (``circuits/tia.spice``)
-     - both R1 feedback resistors entered with l=0.5u in place of 5u, about 200 ohm instead of 1.35 kohm,
-       only a little above 1/gm3
-     - row ``model_eye``: the summer's full-scale gain falls from 3.07 to 0.35 at tt and the model's eye at
-       1e-12 closes (-8.1 mVppd at tt against 134.6; ``python3 -m rxlane.bench blocks --local tt`` on the
-       patched schematic)
+   * - ``summer_r1_long`` (``circuits/tia.spice``)
+     - both R1 feedback resistors entered with l=50u in place of 5u, about 13 kohm instead of 1.35 kohm
+     - row ``sum_bw_extracted`` of ``signoff/summer.toml``: the summing node's band falls to 0.42, 0.36 and
+       0.49 GHz at tt, slow and fast against at least 1.4 (``signoff run signoff/summer.toml --only spec`` on
+       a patched copy with the summer redrawn, extracted)
    * - ``tia_cascode_length`` (``circuits/tia.spice``)
      - the M3 cascodes entered with L=1.3u in place of 0.13u
      - row ``model_eye``: the cascodes pass only about half of M3's current, the full-scale gain falls to
@@ -1075,7 +1074,13 @@ item of sign-off into a failing one.
 
 Both circuit faults in the summing node are redrawn from the patched netlist by the fault's build, so the
 layout still matches its schematic and the extracted netlist carries the slip. The CI run checks each at
-every corner on the extracted summer.
+every corner on the extracted summer. ``summer_r1_long`` is aimed at the summer's own AC deck, the
+shortest bench whose row it moves, and ``tia_cascode_length`` at the ``blocks`` bench, which the lane's
+configuration reruns at three corners for it. Both slips that were planted before in the lane's
+configuration widened the band (R1 at a tenth of its length, ``summer_r1_short``, and the longer
+cascodes), so neither could have been aimed at ``sum_bw_extracted``. The cascodes at a tenth of their
+width (w=8u) widen it too (2.58, 5.75 and 1.58 GHz at tt, slow and fast, same run), because they starve
+M3 like the longer ones.
 
 With the resized TIA, R1 with width and length exchanged (w=5u l=1u, the slip planted before) gives about
 66 ohm, below 1/gm3, so the TIA's gain changes sign and the summer's characterisation refuses the weights.
