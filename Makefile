@@ -12,9 +12,10 @@ SETUP := build/setup.done
 
 .PHONY: check setup sources test signoff lane lane-long lane-short blocks channel tables phase-sweep line-pulse line-lag firmware crossed-corners rtl reset-test rtl-selftest layout layout-plot flow flow-plot clean
 
-# The pytest suite and the sign-off runs go side by side once the sources are built.
+# Once the sources are built, the pytest suite and the drawn blocks' sign-off runs go one after another
+# beside the lane's sign-off run, each side on its own share of the cores.
 check: sources
-	$(MAKE) --no-print-directory -j2 test signoff
+	$(MAKE) --no-print-directory signoff
 
 # Python packages that the benches, the model and the tests import
 setup: $(SETUP)
@@ -30,11 +31,27 @@ sources: firmware rtl reset-test rtl-selftest layout
 test: $(SETUP) firmware
 	$(PYTHON) -m pytest -q
 
-# Whole sign-off runs, the drawn blocks first, then the lane. Only SIGNOFF PASS is signed off.
+# Whole sign-off runs. signoff runs its benches and corners side by side on the cores that -j gives it,
+# so the drawn blocks' chain (pytest, then each drawn block's configuration) takes DRAWN_CORES and the
+# lane's run the rest, and the machine never carries more runs than it has cores. The drawn chain is
+# short, and the lane's run ends with a phase of only four planted-fault runs, so one core serves it on
+# any machine. Its log is printed once it ends. Only SIGNOFF PASS is signed off.
+CORES ?= $(shell nproc)
+DRAWN_CORES ?= 1
+DRAWN_LOG := build/signoff/drawn_and_pytest.log
+
 signoff: $(SETUP) firmware layout
+	@test "$(CORES)" -ge 2 2>/dev/null && test "$(DRAWN_CORES)" -ge 1 && test "$(DRAWN_CORES)" -lt "$(CORES)" || \
+	  { echo "signoff: CORES=$(CORES) and DRAWN_CORES=$(DRAWN_CORES) leave no core for the lane's run (at least 2 cores needed)" >&2; exit 2; }
 	signoff lock
-	drawn=0; for config in $(DRAWN); do signoff run $$config || drawn=1; done; \
-	  signoff run $(CONFIG); lane=$$?; \
+	mkdir -p build/signoff
+	echo "--- pytest and the drawn blocks on $(DRAWN_CORES) of $(CORES) cores (log printed when they end), the lane on $$(( $(CORES) - $(DRAWN_CORES) ))"
+	( status=0; $(PYTHON) -m pytest -q || status=1; \
+	  for config in $(DRAWN); do signoff run $$config -j $(DRAWN_CORES) || status=1; done; exit $$status ) \
+	  > $(DRAWN_LOG) 2>&1 & drawn_pid=$$!; \
+	  signoff run $(CONFIG) -j $$(( $(CORES) - $(DRAWN_CORES) )); lane=$$?; \
+	  wait $$drawn_pid; drawn=$$?; \
+	  echo "--- pytest and the drawn blocks' sign-off runs ($(DRAWN_LOG))"; cat $(DRAWN_LOG); \
 	  echo "--- signoff/pending"; cat signoff/pending; test $$drawn -eq 0 && test $$lane -eq 0
 
 # Typical lane through signoff, with the TIA eye plot
