@@ -190,3 +190,14 @@ stands in ``signoff/pending`` under the key given.
        defaults at tt (TIA eye within 0.15 mV, clocking figures within 0.2 ps).
      - ``doc/records/cpu_time.rst``; the CI time and CPU minutes of each closing run (pending row
        ``ci_time`` while above 30 minutes).
+   * - R4-3
+     - Both circuit faults widened the summer's band (R1 at a tenth of its length lowers the summing node's
+       impedance, and the longer M3 cascodes starve M3), so neither could fail ``sum_bw_extracted`` if it were
+       aimed at the summer's AC deck, and each reran the ``blocks`` bench at three corners.
+     - fails CI; misses the CI budget
+     - ``tia_cascode_length`` stays on ``model_eye`` in the ``blocks`` bench. The other circuit fault is now
+       ``summer_r1_long`` (both R1 at ten times their length), aimed at ``sum_bw_extracted`` in the summer's
+       own configuration, which it narrows to 0.42, 0.36 and 0.49 GHz at tt, slow and fast. The drawn blocks'
+       configurations run beside the lane's, and no command bench runs more than one ngspice at a time under
+       signoff.
+     - Each fault caught in the CI log (CI_RUNS); the record of the CI run's load.
