@@ -359,3 +359,88 @@ A second run on the same circuits (commit d328199, which changed only documents)
 326.8 CPU minutes (user 19277 s, system 331 s), the lane's spec phase 34.9 minutes and its faults 12.0
 minutes, with no other run of ours on the machine. Nothing that the benches simulate differs between
 the two runs, so the 15% between them comes from the machine; its cause was not looked into.
+
+Where a lane bench's time goes
+------------------------------
+
+Since commit eda0c08 a lane bench runs its ngspice runs one after another under signoff, so the file times
+of its run folders give each part's share. In the first whole CI run of that commit (the record of the CI
+run's load), on the extracted summer, slicers and tap DACs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Whole run, minutes
+     - Transient
+     - Summer
+     - Clocking (sampling delay)
+     - Delay line in place (32 codes)
+     - Slicer, training and Python
+   * - ``lane``, tt
+     - 16.2
+     - 10.2
+     - 1.8
+     - 1.4
+     - 1.1
+     - 1.7
+   * - ``lane``, slow
+     - 16.1
+     - 10.0
+     - 1.9
+     - 1.2
+     - 1.2
+     - 1.8
+   * - ``lane``, fast
+     - 17.2
+     - 11.2
+     - 2.0
+     - 1.4
+     - 1.1
+     - 1.5
+   * - ``lane_long``, tt
+     - 15.5
+     - 10.5
+     - 1.5
+     - 1.2
+     - 1.0
+     - 1.3
+   * - ``lane_short``, tt
+     - 15.7
+     - 10.5
+     - 1.4
+     - 1.3
+     - 1.2
+     - 1.3
+
+The transient is about two thirds of every lane bench, and the characterisation less than a third. The
+slicer's threshold runs reuse one folder, so their time is counted in the last column with training.
+
+The tt lane deck of the run before the change (commit 4c74206, same circuits and codes) was rerun by hand
+with ``rusage all`` after its ``tran`` line (``ngspice -b deck.cir`` in a copy of its run folder, one
+other simulation on the machine). It took 743 CPU seconds: 623 s loading the devices, 27 s factoring and
+8 s solving, with 6245 accepted and 417 rejected time points and 26 204 Newton iterations (3.9 a point).
+KLU therefore leaves little to gain in the solver. The time goes into evaluating the PSP devices, once an
+iteration, and the number of time points sets it.
+
+Of those time points, 857 steps reach the 40 ps limit (the least that the limit allows is 2063 points)
+and the median step is 6.9 ps. The step is set by the sources' breakpoints. The transmitter's PWL has
+155 corners and the two 1 GHz clock pulses 641, 796 breakpoints in 82.5 ns or one every 101 ps, and
+after each one ngspice restarts at a tenth of the step before it. 4713 of the 6245 points (5.9 a
+breakpoint) lie within 100 ps after a breakpoint. The ck0 and ck180 sources start their edges 5 ps
+apart (each phase's source carries its own sampling delay from the model, 27.1 and 21.7 ps at tt), so
+320 pairs of breakpoints lie under 10 ps apart, and the second of each pair restarts from about 0.5 ps.
+A bench that forwards both phases exactly 500 ps apart would put those pairs on one instant; that
+changes the stimulus, so it was not tried here.
+
+The bits outside the compared window cost about a fifth of the points: 664 time points lie before the
+first sample that the comparison uses (2 ns of settling and 15 lead-in bits) and 642 after the last
+compared bit (the flush bits and the last words), against 4939 in the window. The lead-in sets the
+channel's memory at the first compared bits and the flush carries the last decisions through the
+demultiplexers, so neither was shortened.
+
+Nothing in the transient was changed: every setting that would cut its time points (a longer step
+limit, looser tolerances) either has not been checked against ngspice's defaults on the present lane or
+stopped the fast lane before (above). What was won is the schedule: with one ngspice a run and nothing
+oversubscribed, a 14 dB lane took 16.1 to 17.2 minutes in the CI run against 19.6 to 20.0 minutes before,
+when it ran four ngspice at a time on a machine carrying up to 26.

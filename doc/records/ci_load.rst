@@ -1,0 +1,177 @@
+Load of a whole CI run
+======================
+
+signoff runs the benches and corners of a configuration side by side, one run on each core that ``-j``
+gives it. Until commit 4c74206 the ``lane`` and ``blocks`` benches each ran up to four ngspice at once
+inside their one run, and ``make check`` ran the three drawn blocks' configurations before the lane's,
+each on every core, with pytest beside them. The CI run then carried up to three times as many
+simulations as the machine has cores, and an offset sample that takes 3.4 minutes alone ran past its
+10-minute time-out in one run of commit e7b0d57.
+
+Since commit eda0c08 a command bench runs one ngspice at a time under signoff (``--jobs`` is 1 unless a
+designer asks for more by hand), and ``make check`` runs pytest and then the summer, slicer and tap DAC
+configurations one after another on one core, beside the lane's configuration on the other cores
+(``signoff run ... -j 1`` and ``-j 7`` on 8 cores). The machine then carries at most one simulation a
+core. The flow's router still uses two threads inside its one run.
+
+How the load was sampled
+------------------------
+
+Each run below is ``.ci/run`` on a fresh clone of the commit with a copy of shared/ beside it, CI=true,
+an empty HOME and ``/usr/bin/time -v``, on the 8-core machine. Beside it a shell loop read, every 10
+seconds, the number of ngspice processes (``pgrep -c -x ngspice``), the load averages and the count of
+running tasks (``/proc/loadavg``), and in the runs after the change also the age of every bench process
+(the ``rxlane`` commands and signoff's ngspice runs of the deck benches), whose last age is that run's
+length to within 10 seconds.
+
+Before: commit 4c74206
+----------------------
+
+This is commit e7b0d57 with this session's copy of the lock, which changes only the slicer's locked row
+(its records of attempts) and adds the delay cell's limits, which no configuration includes yet. Four
+scratch runs of ours overlapped it: two runs of the summer's configuration at ``-j 3`` from minute 3.6
+to 5.5 (up to six ngspice, during the tap DAC's step bench), a run of the slicer's configuration at ``-j
+1`` from minute 23 to 25, pytest from minute 31.6 to 35.1, and one ngspice run (a lane deck rerun by
+hand) from minute 40.3 to the end. They add at most one process to the lane's phases.
+
+The run passed in 51.4 minutes and 291.3 CPU minutes (user 17189 s, system 290 s). The sources took
+about 1 minute, then the drawn blocks' runs with pytest beside them 10.1 minutes, the lane's spec phase
+31.4 minutes and its planted faults 9.9 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Minutes
+     - ngspice at once, most (mean)
+     - Load average over 1 minute, highest (mean)
+     - Samples with more than 8 ngspice
+   * - sources, drawn blocks and pytest
+     - 10.1
+     - 9 (3.2), of which six were the scratch runs
+     - 8.6 (4.3)
+     - 7 of 61
+   * - lane, spec
+     - 31.4
+     - 26 (8.5)
+     - 20.0 (9.6)
+     - 65 of 187
+   * - lane, planted faults
+     - 9.9
+     - 17 (9.7)
+     - 13.7 (10.0)
+     - 32 of 59
+
+The first 10 minutes of the lane's spec phase carried 16.2 ngspice on average (26 at most, load average
+15.8 on average), with the three ``lane`` and three ``blocks`` benches at up to four each beside the
+offset samples, and the remaining 21 minutes 4.9. The offset samples that started
+then took 7.9 and 8.5 minutes against their 10-minute time-out; those that started once the ``blocks``
+benches had ended took 2.0 to 3.1 minutes.
+
+After: commit eda0c08
+---------------------
+
+RUN_2_BEFORE
+The first run passed in 43.1 minutes and 236.4 CPU minutes (user 13979 s, system 203 s). The sources took
+0.2 minutes. The lane's spec phase took 34.0 minutes and its planted faults 8.9 minutes, while pytest
+(3.9 minutes) and the summer, slicer and tap DAC configurations (25.4 minutes, 19.6 of them the tap
+DAC's step bench at three corners one after another) ran beside it on one core and ended at minute 29.3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase, first run
+     - Minutes
+     - ngspice at once, most (mean)
+     - Load average over 1 minute, highest (mean)
+     - Samples with more than 8 ngspice
+   * - lane, spec, with pytest and the drawn blocks beside it
+     - 34.0
+     - 8 (5.2)
+     - 8.8 (6.4)
+     - 0 of 198
+   * - lane, planted faults
+     - 8.9
+     - 3 (2.9)
+     - 3.5 (3.1)
+     - 0 of 53
+RUN_2_TABLE
+
+Every figure of the lane's rows in the first run equals that of the run before the change, value for
+value.
+
+Each bench's longest run against its time-out
+---------------------------------------------
+
+A bench's ``minutes`` is at least three times its longest run in a whole CI run. The fault runs are
+those of the planted faults, each in its own copy of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (configuration)
+     - Runs in a CI run
+     - Longest before, minutes
+     - Longest after, first run (second run)
+     - ``minutes``
+   * - ``lane`` (rxlane)
+     - 3
+     - 20.0
+     - 17.1 (RUN2_LANE)
+     - 105
+   * - ``lane_long`` (rxlane)
+     - 1
+     - 13.1
+     - 15.3 (RUN2_LANE_LONG)
+     - 105
+   * - ``lane_short`` (rxlane)
+     - 1
+     - 12.4
+     - 15.6 (RUN2_LANE_SHORT)
+     - 105
+   * - ``blocks`` (rxlane)
+     - 3, and 3 under ``tia_cascode_length``
+     - 9.6 (the fault runs were not timed)
+     - 9.8 (RUN2_BLOCKS), fault runs 8.6 (RUN2_BLOCKS_FAULT)
+     - 75
+   * - ``offset`` (rxlane)
+     - 20
+     - 8.5
+     - 3.0 (RUN2_OFFSET)
+     - 20
+   * - ``flow`` (rxlane)
+     - 1
+     - 12.2
+     - 12.4 (RUN2_FLOW)
+     - 60
+   * - ``logic`` (rxlane)
+     - 1, and 1 under ``logic_speculation``
+     - 2.1
+     - 1.5 (RUN2_LOGIC)
+     - 15
+   * - ``sum_ac`` (summer)
+     - 3, and 3 under ``summer_r1_long``
+     - not timed
+     - 0.4 (RUN2_SUM_AC)
+     - 30 (signoff's default)
+   * - ``slicer_resolve`` (slicer)
+     - 3
+     - not timed
+     - 0.2 (RUN2_RESOLVE)
+     - 30 (signoff's default)
+   * - ``tap_steps`` (tap DAC)
+     - 3
+     - about 7 (the phase's length)
+     - 6.5 (RUN2_TAP_STEPS)
+     - 45
+
+Where the time goes now
+-----------------------
+
+With one simulation a core, the lane's spec phase follows the order in which signoff starts its runs,
+which is the order of the rows: the three 14 dB lanes and the three ``blocks`` runs start at once, the
+20 offset samples take the seventh core and then the cores that the ``blocks`` runs free at minute 10,
+and ``lane_long``, the logic bench, the flow and ``lane_short`` start only after the last offset sample,
+at minutes 17.4 to 18.5 of the first run. ``lane_short`` then ends the phase at minute 34.1. The planted
+faults' three ``blocks`` runs follow for 8.6 minutes on three cores. The 14 dB lanes themselves take
+about 17 minutes, 10 to 11 of them in their transient (the record of the lane benches' CPU time).
