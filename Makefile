@@ -32,10 +32,10 @@ test: $(SETUP) firmware
 	$(PYTHON) -m pytest -q
 
 # Whole sign-off runs. signoff runs its benches and corners side by side on the cores that -j gives it,
-# so on four cores or more the drawn blocks' chain (pytest, then each drawn block's configuration) takes
-# DRAWN_CORES and the lane's run the rest, and the machine never carries more runs than it has cores.
-# The chain is short, so one core serves it; its log is printed once it ends. On two or three cores the
-# lane's run would be left too few, so the chain goes first on every core. Only SIGNOFF PASS is signed off.
+# so the drawn blocks' chain (pytest, then each drawn block's configuration) takes DRAWN_CORES and the
+# lane's run the rest, and the machine never carries more runs than it has cores. The drawn chain is
+# short, and the lane's run ends with a phase of only four planted-fault runs, so one core serves it on
+# any machine. Its log is printed once it ends. Only SIGNOFF PASS is signed off.
 CORES ?= $(shell nproc)
 DRAWN_CORES ?= 1
 DRAWN_LOG := build/signoff/drawn_and_pytest.log
@@ -45,15 +45,12 @@ signoff: $(SETUP) firmware layout
 	  { echo "signoff: CORES=$(CORES) and DRAWN_CORES=$(DRAWN_CORES) leave no core for the lane's run (at least 2 cores needed)" >&2; exit 2; }
 	signoff lock
 	mkdir -p build/signoff
-	if [ $(CORES) -ge 4 ]; then drawn_cores=$(DRAWN_CORES); lane_cores=$$(( $(CORES) - $(DRAWN_CORES) )); \
-	  else drawn_cores=$(CORES); lane_cores=$(CORES); fi; \
-	  echo "--- pytest and the drawn blocks on $$drawn_cores of $(CORES) cores (log printed when they end), the lane on $$lane_cores"; \
-	  ( status=0; $(PYTHON) -m pytest -q || status=1; \
-	    for config in $(DRAWN); do signoff run $$config -j $$drawn_cores || status=1; done; exit $$status ) \
-	    > $(DRAWN_LOG) 2>&1 & drawn_pid=$$!; \
-	  if [ $(CORES) -lt 4 ]; then wait $$drawn_pid; drawn=$$?; fi; \
-	  signoff run $(CONFIG) -j $$lane_cores; lane=$$?; \
-	  if [ $(CORES) -ge 4 ]; then wait $$drawn_pid; drawn=$$?; fi; \
+	echo "--- pytest and the drawn blocks on $(DRAWN_CORES) of $(CORES) cores (log printed when they end), the lane on $$(( $(CORES) - $(DRAWN_CORES) ))"
+	( status=0; $(PYTHON) -m pytest -q || status=1; \
+	  for config in $(DRAWN); do signoff run $$config -j $(DRAWN_CORES) || status=1; done; exit $$status ) \
+	  > $(DRAWN_LOG) 2>&1 & drawn_pid=$$!; \
+	  signoff run $(CONFIG) -j $$(( $(CORES) - $(DRAWN_CORES) )); lane=$$?; \
+	  wait $$drawn_pid; drawn=$$?; \
 	  echo "--- pytest and the drawn blocks' sign-off runs ($(DRAWN_LOG))"; cat $(DRAWN_LOG); \
 	  echo "--- signoff/pending"; cat signoff/pending; test $$drawn -eq 0 && test $$lane -eq 0
 

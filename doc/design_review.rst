@@ -200,4 +200,6 @@ stands in ``signoff/pending`` under the key given.
        own configuration, which it narrows to 0.42, 0.36 and 0.49 GHz at tt, slow and fast. The drawn blocks'
        configurations run beside the lane's, and no command bench runs more than one ngspice at a time under
        signoff.
-     - Each fault caught in the CI log (CI_RUNS); the record of the CI run's load.
+     - Each fault caught in the CI log of two whole runs of commit eda0c08: ``summer_r1_long`` by
+       ``sum_bw_extracted`` (0.36 GHz at slow), ``tia_cascode_length`` by ``model_eye`` (-9.8 mVppd at slow),
+       in 43.1 and 54.8 minutes against 51.4 before (the record of the CI run's load).

@@ -71,7 +71,6 @@ benches had ended took 2.0 to 3.1 minutes.
 After: commit eda0c08
 ---------------------
 
-RUN_2_BEFORE
 The first run passed in 43.1 minutes and 236.4 CPU minutes (user 13979 s, system 203 s). The sources took
 0.2 minutes. The lane's spec phase took 34.0 minutes and its planted faults 8.9 minutes, while pytest
 (3.9 minutes) and the summer, slicer and tap DAC configurations (25.4 minutes, 19.6 of them the tap
@@ -95,7 +94,33 @@ DAC's step bench at three corners one after another) ran beside it on one core a
      - 3 (2.9)
      - 3.5 (3.1)
      - 0 of 53
-RUN_2_TABLE
+
+The second run, on the same commit straight after the first, passed in 54.8 minutes and 296.6 CPU
+minutes (user 17477 s, system 318 s). The lane's spec phase took 41.6 minutes and its planted faults
+13.0 minutes, and the drawn blocks' chain ended at minute 35.2. It simulated the same work, every figure
+of the lane's rows again equal to the first run's, with nothing else of ours on the machine, yet the
+same simulations cost 25% more CPU time, and every run took longer in about that proportion (the 14 dB
+lanes 18.6 to 20.0 minutes against 16.3 to 17.5). The cause was not looked into. Its load stayed within
+the cores as in the first run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase, second run
+     - Minutes
+     - ngspice at once, most (mean)
+     - Load average over 1 minute, highest (mean)
+     - Samples with more than 8 ngspice
+   * - lane, spec, with pytest and the drawn blocks beside it
+     - 41.6
+     - 8 (5.2)
+     - 8.7 (6.4)
+     - 0 of 242
+   * - lane, planted faults
+     - 13.0
+     - 3 (2.9)
+     - 4.5 (3.4)
+     - 0 of 76
 
 Every figure of the lane's rows in the first run equals that of the run before the change, value for
 value.
@@ -117,52 +142,52 @@ those of the planted faults, each in its own copy of the project.
    * - ``lane`` (rxlane)
      - 3
      - 20.0
-     - 17.1 (RUN2_LANE)
+     - 17.1 (19.7)
      - 105
    * - ``lane_long`` (rxlane)
      - 1
      - 13.1
-     - 15.3 (RUN2_LANE_LONG)
+     - 15.3 (19.6)
      - 105
    * - ``lane_short`` (rxlane)
      - 1
      - 12.4
-     - 15.6 (RUN2_LANE_SHORT)
+     - 15.6 (20.0)
      - 105
    * - ``blocks`` (rxlane)
      - 3, and 3 under ``tia_cascode_length``
      - 9.6 (the fault runs were not timed)
-     - 9.8 (RUN2_BLOCKS), fault runs 8.6 (RUN2_BLOCKS_FAULT)
+     - 9.8 (10.4), fault runs 8.6 (12.6)
      - 75
    * - ``offset`` (rxlane)
      - 20
      - 8.5
-     - 3.0 (RUN2_OFFSET)
+     - 3.0 (3.9)
      - 20
    * - ``flow`` (rxlane)
      - 1
      - 12.2
-     - 12.4 (RUN2_FLOW)
+     - 12.4 (16.6)
      - 60
    * - ``logic`` (rxlane)
      - 1, and 1 under ``logic_speculation``
      - 2.1
-     - 1.5 (RUN2_LOGIC)
+     - 1.5, fault run 1.2 (2.4, fault run 3.9)
      - 15
    * - ``sum_ac`` (summer)
      - 3, and 3 under ``summer_r1_long``
      - not timed
-     - 0.4 (RUN2_SUM_AC)
+     - 0.4 (0.7)
      - 30 (signoff's default)
    * - ``slicer_resolve`` (slicer)
      - 3
      - not timed
-     - 0.2 (RUN2_RESOLVE)
+     - 0.2 (0.2)
      - 30 (signoff's default)
    * - ``tap_steps`` (tap DAC)
      - 3
      - about 7 (the phase's length)
-     - 6.5 (RUN2_TAP_STEPS)
+     - 6.5 (8.2)
      - 45
 
 Where the time goes now
@@ -172,6 +197,9 @@ With one simulation a core, the lane's spec phase follows the order in which sig
 which is the order of the rows: the three 14 dB lanes and the three ``blocks`` runs start at once, the
 20 offset samples take the seventh core and then the cores that the ``blocks`` runs free at minute 10,
 and ``lane_long``, the logic bench, the flow and ``lane_short`` start only after the last offset sample,
-at minutes 17.4 to 18.5 of the first run. ``lane_short`` then ends the phase at minute 34.1. The planted
-faults' three ``blocks`` runs follow for 8.6 minutes on three cores. The 14 dB lanes themselves take
+at minutes 17.4 to 18.5 of the first run (21.1 to 21.9 of the second). ``lane_short`` then ends the phase
+at minute 34.1 (41.8). The planted faults' three ``blocks`` runs follow for 8.6 minutes (12.6) on three
+cores, while the other cores stay idle. Against the run before the change, the CI run has three
+``blocks`` runs fewer (the circuit fault moved to the summer's AC deck), and no run waits for a core
+inside another run. The 14 dB lanes themselves take
 about 17 minutes, 10 to 11 of them in their transient (the record of the lane benches' CPU time).
