@@ -34,9 +34,9 @@ to 5.5 (up to six ngspice, during the tap DAC's step bench), a run of the slicer
 1`` from minute 23 to 25, pytest from minute 31.6 to 35.1, and one ngspice run (a lane deck rerun by
 hand) from minute 40.3 to the end. They add at most one process to the lane's phases.
 
-The run passed in 51.4 minutes and 291.3 CPU minutes (user 17189 s, system 290 s). The sources took
-about 1 minute, then the drawn blocks' runs with pytest beside them 10.1 minutes, the lane's spec phase
-31.4 minutes and its planted faults 9.9 minutes.
+The run passed in 51.4 minutes and 291.3 CPU minutes (user 17189 s, system 290 s). The sources and the
+drawn blocks' runs, with pytest beside them, took 10.1 minutes, the lane's spec phase 31.4 minutes and
+its planted faults 9.9 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ After: commit eda0c08
 
 The first run passed in 43.1 minutes and 236.4 CPU minutes (user 13979 s, system 203 s). The sources took
 0.2 minutes. The lane's spec phase took 34.0 minutes and its planted faults 8.9 minutes, while pytest
-(3.9 minutes) and the summer, slicer and tap DAC configurations (25.4 minutes, 19.6 of them the tap
+(3.9 minutes) and the summer, slicer and tap DAC configurations (about 25 minutes, 19.6 of them the tap
 DAC's step bench at three corners one after another) ran beside it on one core and ended at minute 29.3.
 
 .. list-table::
@@ -99,7 +99,7 @@ The second run, on the same commit straight after the first, passed in 54.8 minu
 minutes (user 17477 s, system 318 s). The lane's spec phase took 41.6 minutes and its planted faults
 13.0 minutes, and the drawn blocks' chain ended at minute 35.2. It simulated the same work, every figure
 of the lane's rows again equal to the first run's, with nothing else of ours on the machine, yet the
-same simulations cost 25% more CPU time, and every run took longer in about that proportion (the 14 dB
+same simulations cost 25% more CPU time, and most runs took longer in about that proportion (the 14 dB
 lanes 18.6 to 20.0 minutes against 16.3 to 17.5). The cause was not looked into. Its load stayed within
 the cores as in the first run.
 
