@@ -1,0 +1,92 @@
+import importlib.util
+import sys
+
+import gdstk
+import pytest
+
+from rxlane import spice
+
+spec = importlib.util.spec_from_file_location("layout_kit", spice.ROOT / "layout" / "kit.py")
+kit = importlib.util.module_from_spec(spec)
+sys.modules["layout_kit"] = kit
+spec.loader.exec_module(kit)
+
+PAIR = spice.ROOT / "tests" / "cases" / "layout_kit_pair.spice"
+
+
+def test_sizes_in_um():
+    assert kit.value("480u") == 480
+    assert kit.value("130n") == pytest.approx(0.13)
+    assert kit.value("2") == 2
+    with pytest.raises(SystemExit, match="unreadable size"):
+        kit.value("5meg")
+
+
+def test_devices_flat_with_top_nets():
+    ports, devices = kit.read_devices(PAIR, "block")
+    assert ports == ["inp", "inn", "outp", "outn", "bias", "vdd", "vss"]
+    assert sorted(devices) == ["xcc", "xpair.xm1", "xpair.xm2", "xrl", "xtail"]
+    left = devices["xpair.xm1"]
+    assert (left.nets, left.w, left.l, left.ng, left.finger) == (["outp", "inp", "tail", "vss"], 4, 0.13, 4, 1)
+    assert devices["xtail"].nets[0] == "tail"
+    assert devices["xcc"].nets == ["outp", "outn"]
+
+
+def test_unknown_subcircuit_refused():
+    with pytest.raises(SystemExit, match="no subcircuit nokit"):
+        kit.read_devices(PAIR, "nokit")
+
+
+def test_every_finger_placed():
+    _, devices = kit.read_devices(PAIR, "block")
+    drawn = {"xpair.xm1": 4, "xpair.xm2": 4, "xtail": 2, "xrl": 1, "xcc": 1}
+    kit.check_placed(devices, drawn)
+    with pytest.raises(SystemExit, match=r"xpair\.xm2: 3 of 4 fingers drawn"):
+        kit.check_placed(devices, drawn | {"xpair.xm2": 3})
+    with pytest.raises(SystemExit, match=r"xtail: 0 of 2"):
+        kit.check_placed(devices, {name: count for name, count in drawn.items() if name != "xtail"})
+    with pytest.raises(SystemExit, match="not in the netlist: \\['xspare'\\]"):
+        kit.check_placed(devices, drawn | {"xspare": 1})
+
+
+def test_bulk_rule():
+    device = kit.Device("xm", "sg13_lv_pmos", ["d", "g", "s", "vss"], 1, 0.13, 1)
+    with pytest.raises(SystemExit, match="bulk on vss"):
+        kit.check_bulk(device)
+
+
+def test_frame_mirrors_boxes():
+    drawing = kit.Drawing("frame", gdstk.Library(), {})
+    drawing.frame = (10.0, 0.0, -1, -1)
+    assert drawing.box(kit.METAL2, 1.0, 2.0, 3.0, 2.3, "a") == pytest.approx((7.0, -2.3, 9.0, -2.0))
+
+
+def test_stack_draws_every_layer_between():
+    drawing = kit.Drawing("stack", gdstk.Library(), {})
+    drawing.stack(0, 0, kit.METAL2, kit.METAL4)
+    layers = {(polygon.layer, polygon.datatype) for polygon in drawing.top.polygons}
+    assert layers == {kit.METAL2, kit.VIA2, kit.METAL3, kit.VIA3, kit.METAL4}
+
+
+def test_spacing_between_nets():
+    drawing = kit.Drawing("spacing", gdstk.Library(), {})
+    drawing.box(kit.METAL3, 0, 0, 1, 1, "a")
+    drawing.box(kit.METAL3, 1.2, 0, 2, 1, "a")
+    drawing.check_spacing()
+    drawing.box(kit.METAL3, 0, 1.1, 1, 2, "b")
+    with pytest.raises(SystemExit, match="b at .* comes within 0.21 um of a|a at .* comes within 0.21 um of b"):
+        drawing.check_spacing()
+
+
+def test_variant_names_are_gds_safe():
+    assert kit.variant_name("nmos", {"w": "4u", "l": "0.13u", "ng": 4}) == "nmos_l0p13u_ng4_w4u"
+
+
+def test_pcell_read_back():
+    device = kit.Device("xm", "sg13_lv_nmos", ["d", "g", "s", "vss"], 4, 0.26, 1)
+    library, variants = kit.evaluate_pcells([kit.mos(device, 1), kit.tie("ptap1", 5.0, 0.6)])
+    variant = variants["nmos_l0p26u_ng1_w4u"]
+    assert (variant.width, variant.height) == pytest.approx((0.94, 4.0))
+    assert variant.stripes == pytest.approx([0.15, 0.79])
+    assert variant.gates == [pytest.approx((0.34, 0.60))]
+    assert {cell.name for cell in library.cells} == {"nmos_l0p26u_ng1_w4u", "ptap1_l0p60u_w5p000u"}

@@ -9,3 +9,5 @@ The logic bench and the model's tests load the stored lane, because an RTL run h
 new characterisation takes about eight CPU minutes.
 
 Both stored lanes predate the attenuating termination and the resized taps, so they hold the earlier line at full swing; the benches at every corner characterise the circuits as they are.
+
+`layout_kit_pair.spice` is a small hand-written netlist (a pair on a tail in a wrapper subcircuit, with a resistor and a MIM capacitor) that `tests/test_layout_kit.py` reads through `layout/kit.py`.
