@@ -16,38 +16,19 @@ sys.path.insert(0, str(ROOT))
 from rxlane import spice  # noqa: E402  (the project's netlist reader, from the repository root)
 
 # layers (GDS layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-NWELL = (31, 0)
-PSD = (14, 0)
+ACTIV, GATPOLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+VIA1, VIA2, VIA3, VIA4, TOPVIA1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
 MIM = (36, 0)
 RESISTOR = (128, 0)     # rppd body marker, drawn by the PCell
-PIN = 2                 # datatype of a pin shape
-TEXT = 25               # texttype of a label
+PIN, TEXT = 2, 25       # datatype of a pin shape, texttype of a label
 
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
 VIAS = [VIA1, VIA2, VIA3, VIA4, TOPVIA1]
 
 # rules (um)
-GRID = 0.005
-VIA = 0.19              # Via1 to Via4
-TOP_VIA = 0.42
-PATCH_X = 0.26          # Metal1 round a Via1: 0.035 a side across, 0.06 along (V1.c, V1.c1)
-PATCH_Y = 0.31
-METAL_SPACE = 0.21
-CONTACT = 0.16
+GRID, VIA, TOP_VIA, CONTACT, METAL_SPACE = 0.005, 0.19, 0.42, 0.16, 0.21
+PATCH_X, PATCH_Y = 0.26, 0.31   # Metal1 round a Via1: 0.035 a side across, 0.06 along (V1.c, V1.c1)
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
 
 
@@ -155,19 +136,12 @@ def variant_name(kind: str, params: dict) -> str:
     return re.sub(r"[^A-Za-z0-9_]", "p", f"{kind}_{size}")
 
 
-def kit_python_path() -> list[str]:
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SystemExit("PDK_ROOT is not set")
-    base = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-    if not base.is_dir():
-        raise SystemExit(f"no KLayout PCells of ihp-sg13g2 under {base}")
-    return [str(base), str(base / "pycell4klayout-api" / "source" / "python")]
-
-
 def evaluate_pcells(requests: list[tuple[str, dict]]) -> tuple[gdstk.Library, dict[str, Variant]]:
     """Builds every PCell variant once with KLayout and reads the result into gdstk, keyed by variant_name."""
-    sys.path[:0] = kit_python_path()
+    base = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    if "PDK_ROOT" not in os.environ or not base.is_dir():
+        raise SystemExit(f"no KLayout PCells of ihp-sg13g2 under {base} (is PDK_ROOT set?)")
+    sys.path[:0] = [str(base), str(base / "pycell4klayout-api" / "source" / "python")]
     with tempfile.TemporaryDirectory() as folder:
         # On import the kit's library writes each PCell module it preprocesses to <temp dir>/<module>_pre.py,
         # a name shared by every process, and deletes it once loaded, so two builds at once take each
@@ -180,7 +154,7 @@ def evaluate_pcells(requests: list[tuple[str, dict]]) -> tuple[gdstk.Library, di
             tempfile.tempdir = shared_temp
 
         layout = pya.Layout()
-        layout.dbu = 0.001
+        layout.dbu = um = 0.001
         holder = layout.create_cell("pcell_holder")     # a lone variant is written only when instantiated
         variants = {}
         for kind, params in requests:
@@ -197,7 +171,6 @@ def evaluate_pcells(requests: list[tuple[str, dict]]) -> tuple[gdstk.Library, di
                 info = layout.get_info(index)
                 boxes[(info.layer, info.datatype)] = [shape.bbox() for shape in cell.each_shape(index)
                                                       if shape.is_box() or shape.is_polygon()]
-            um = layout.dbu
             variant = variants[name] = Variant(name, kind)
             if kind in ("nmos", "pmos"):
                 active = max(boxes[ACTIV], key=lambda box: box.area())
@@ -218,11 +191,10 @@ def evaluate_pcells(requests: list[tuple[str, dict]]) -> tuple[gdstk.Library, di
             elif kind == "cmim":
                 plate = boxes[MIM][0]
                 variant.width, variant.height = plate.width() * um, plate.height() * um
-        path = Path(folder) / "pcells.gds"
         options = pya.SaveLayoutOptions()
         options.write_context_info = False
-        layout.write(str(path), options)
-        library = gdstk.read_gds(str(path))
+        layout.write(str(Path(folder) / "pcells.gds"), options)
+        library = gdstk.read_gds(str(Path(folder) / "pcells.gds"))
     library.remove(*[cell for cell in library.cells if cell.name == "pcell_holder"])
     return library, variants
 
@@ -233,10 +205,8 @@ class Drawing:
     """A top cell drawn in a frame: local (x, y) goes to (x0 + sx x, y0 + sy y), sx and sy each 1 or -1."""
 
     def __init__(self, name: str, library: gdstk.Library, variants: dict[str, Variant]):
-        self.library = library
-        self.variants = variants
+        self.library, self.variants, self.top = library, variants, gdstk.Cell(name)
         self.cells = {cell.name: cell for cell in library.cells}
-        self.top = gdstk.Cell(name)
         self.frame = (0.0, 0.0, 1, 1)
         self.shapes: list[tuple[tuple, str, tuple]] = []    # layer, net, box of wiring checked for spacing
 
@@ -257,9 +227,7 @@ class Drawing:
 
     def place(self, variant: str, x: float, y: float, flip_x: bool = False) -> None:
         """A PCell with its origin at local (x, y), reflected left to right where asked, and as the frame is."""
-        _, _, sx, sy = self.frame
-        mirror_x = flip_x != (sx < 0)
-        mirror_y = sy < 0
+        mirror_x, mirror_y = flip_x != (self.frame[2] < 0), self.frame[3] < 0
         self.top.add(gdstk.Reference(self.cells[variant], tuple(snap(v) for v in self.at(x, y)),
                                      rotation=math.pi if mirror_x else 0, x_reflection=mirror_x != mirror_y))
 
@@ -326,21 +294,16 @@ def plot(gds: Path, name: str, png: Path, title: str, width: float = 4.2, fontsi
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
 
-    found = [cell for cell in gdstk.read_gds(str(gds)).top_level() if cell.name == name]
-    if not found:
+    top = next((cell for cell in gdstk.read_gds(str(gds)).top_level() if cell.name == name), None)
+    if top is None:
         raise SystemExit(f"{gds}: no top cell {name}")
-    top = found[0]
     (x0, y0), (x1, y1) = top.bounding_box()
     figure, axes = plt.subplots(figsize=(width, min(max(width * (y1 - y0) / (x1 - x0), 3.0), 8.0) + 0.8), dpi=100)
     for (layer, datatype), colour in PLOT_LAYERS:
         polygons = top.get_polygons(layer=layer, datatype=datatype)
         axes.add_collection(PolyCollection([polygon.points for polygon in polygons], facecolors=colour,
                                            edgecolors="none", alpha=0.45))
-    axes.set_xlim(x0, x1)
-    axes.set_ylim(y0, y1)
-    axes.set_aspect("equal")
-    axes.set_xlabel("x (um)")
-    axes.set_ylabel("y (um)")
+    axes.set(xlim=(x0, x1), ylim=(y0, y1), aspect="equal", xlabel="x (um)", ylabel="y (um)")
     axes.set_title(title, fontsize=fontsize)
     figure.tight_layout()
     figure.savefig(png)
