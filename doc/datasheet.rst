@@ -999,8 +999,9 @@ simulate the drawn slicer.
 Tap DAC, drawn
 ~~~~~~~~~~~~~~
 
-``layout/tap_dac.py`` draws the tap DAC from ``circuits/tap_dac.spice`` with the summing node's rows and
-trunks. The reference diode, the 32-unit source, the binary sources and the spare unit are 96 unit
+``layout/tap_dac.py`` draws the tap DAC from ``circuits/tap_dac.spice`` on the shared primitives of
+``layout/kit.py``, with its floorplan, the array's deal, its track order and its trunks written as tables
+in the script. The reference diode, the 32-unit source, the binary sources and the spare unit are 96 unit
 fingers (1 um, L 0.5 um) in two rows of 50 fingers with a dummy at each end, dealt in drain pairs
 mirrored about the centre, so every weight of two or more units has its centroid at the array's centre.
 One PMOS row holds the sign and steering switches and the code inverters' PMOS, one NMOS row the replica
