@@ -285,7 +285,7 @@ def build(output: Path) -> dict:
     requests = [(placed.kind, placed.params) for row in pieces for placed in row]
     library, variants = kit.evaluate_pcells(requests)
     width = kit.snap(max(row_width(row, variants) for row in pieces) + 2 * EDGE)
-    ties = [kit.tie(tie, width, TIES[tie][1]) for tie in {row[0] for row in ROWS}]
+    ties = [kit.tie(tie, width, TIES[tie][1]) for tie in sorted({row[0] for row in ROWS})]
     tie_library, tie_variants = kit.evaluate_pcells(ties)
     for cell in tie_library.cells:
         library.add(cell)
