@@ -11,7 +11,8 @@ switches pass plus to wp and minus to wn while s is low, and swap them while s i
 wp and wn each flow into an NMOS diode that is a replica of the tap's quad devices at their current
 density. The two diodes share the source node rep, which the rppd resistor xrrep (about 4.5 kohm) holds
 near 0.45 V, the level of the quad's sources. The diode voltages drive the quad gates, so the difference
-between the two sides' units steers the quad's current, and the tap weight follows m with the sign of s. At magnitude 0 both sides carry 32 units and the weight is exactly zero for either sign.
+between the two sides' units steers the quad's current, and the tap weight follows m with the sign of
+s. At magnitude 0 both sides carry 32 units and the weight is exactly zero for either sign.
 
 Ports
 -----
@@ -53,9 +54,9 @@ Rows and budgets
 
 The tap DAC has one row, ``tap_step_extracted``: the smallest step of tap 1's weight from code to code,
 over -31 to +31, must be at least 0.5 of the mean step. The extracted figures come from ``signoff run
-signoff/tap_dac.toml -j 3`` on the layout of commit c27aeb8 (SIGNOFF PASS), and the schematic figures from
-``signoff sim signoff/tap_dac.toml tap_steps --schematic`` on the same commit. The area and the wiring
-are the run's LVS and extraction figures.
+signoff/tap_dac.toml -j 3`` on the layout of commit c480c12 (SIGNOFF PASS), and the schematic figures
+from ``signoff sim signoff/tap_dac.toml tap_steps --schematic`` on commit c27aeb8, whose circuits and
+benches are the same.
 
 .. list-table::
    :header-rows: 1
@@ -85,20 +86,11 @@ are the run's LVS and extraction figures.
      - 3.072
      - 2.719
      - 3.314
-   * - area (um2)
-     -
-     - 3730
-     -
-     -
-   * - extracted wiring (fF)
-     -
-     - 364.7
-     -
-     -
 
 The schematic and the extracted figures agree to the digits shown (step_min_lsb within 3e-6, the
 full-scale weight within 2e-5), because extraction adds only capacitance and at DC the two differ only
-by the drawn junctions.
+by the drawn junctions. The same run gives the block's budgets, which have no bar: an area of 3730
+um2 (46.9 x 79.5 um) from LVS and 364.7 fF of wiring from the extraction.
 
 The deck can be rerun by hand from the project's root, once ``build/gds`` holds the summer, the slicer
 and the tap DAC (``python3 layout/tap_dac.py build/gds/tap_dac.gds``):
@@ -257,7 +249,7 @@ script (which drew with the summing node's rows and trunks) written down as tabl
 hold the same shapes, moved by (0.4, -2.0) um so that the block starts at the origin. The figures
 before are those of the CI run of commit eda0c08, and the largest step before is from a rerun of
 ``signoff run signoff/tap_dac.toml -j 3`` on the layout of that commit. The figures after are from the
-run of commit c27aeb8 named above.
+run of commit c480c12 named above.
 
 .. list-table::
    :header-rows: 1
