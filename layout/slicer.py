@@ -60,8 +60,11 @@ class Row:
 
 
 # floorplan from the bottom
-# The quad rows hold each input device half left and half right (A C | D B over B D | C A), so every
-# pair shares its centroid. The pair on the tail swaps its drains from one row to the next.
+# The paired resistors come second, so their upper ends lie right under the quads. The quad rows hold
+# each input device half left and half right (A C | D B over B D | C A), so every pair shares its
+# centroid, and the cascodes on their drains are halved the same way. The pair on the tail swaps its
+# drains from one row to the next. The core and logic rows are drawn upside down: the buffers' outputs
+# then lie on the core's top, right under the logic's gate tracks, and the core's clock gates face the tail.
 ROWS = [
     Row("bias", "nmos", centre="xcasbiast", lower="vdd", upper="vcas"),
     Row("resistors", "nmos", [("xloadn", "xloadp"), ("xdegin", "xdeginn"), ("xdegrefn", "xdegrefp")],
@@ -102,17 +105,13 @@ def image(net: str) -> str:
     return IMAGES.get(net, net)
 
 
-def half_net(net: str, x: float) -> tuple[str, int]:
-    """A net and its side: -1 left, 1 right, 0 for a net that is its own image."""
+def half_net(net: str, x: float = -1.0) -> tuple[str, int]:
+    """A net and its side (-1 left, 1 right), or side 0 for a net that is its own image."""
     return (net, 0) if image(net) == net else (net, -1 if x <= 0 else 1)
 
 
 def mirror_half(half: tuple[str, int]) -> tuple[str, int]:
     return (image(half[0]), -half[1])
-
-
-def slot_name(net: str) -> tuple[str, int]:
-    return (net, 0) if image(net) == net else (net, -1)
 
 
 # pieces
@@ -134,9 +133,6 @@ class Piece:
     @property
     def variant(self) -> str:
         return kit.variant_name(self.kind, self.params)
-
-    def nets(self) -> list:
-        return list(self.ends) if self.kind == "rppd" else self.stripes + self.gates
 
 
 def whole(device: kit.Device, fingers: int) -> Piece:
@@ -165,12 +161,6 @@ def pair_on_source(first: kit.Device, second: kit.Device, fingers: int) -> Piece
                  [first.nets[1]] * fingers + [second.nets[1]] * fingers)
 
 
-def piece(device: kit.Device, row: Row) -> Piece:
-    if device.model == "rppd":
-        return resistor(device)
-    return whole(device, device.ng // 2 if row.half else device.ng)
-
-
 def check_image(left: kit.Device, right: kit.Device) -> None:
     if (left.model, left.w, left.l, left.ng) != (right.model, right.w, right.l, right.ng) \
             or [image(net) for net in left.nets] != right.nets:
@@ -179,20 +169,24 @@ def check_image(left: kit.Device, right: kit.Device) -> None:
 
 def row_pieces(row: Row, devices: dict) -> list[Piece]:
     """The row's pieces from the axis outward, each right one the image of the left one before it."""
+    def piece(device: kit.Device) -> Piece:
+        if device.model == "rppd":
+            return resistor(device)
+        return whole(device, device.ng // 2 if row.half else device.ng)
+
     found = []
     if isinstance(row.centre, tuple):
         first, second = (devices[name] for name in row.centre)
         check_image(first, second)
         found.append(pair_on_source(first, second, first.ng // 2))
     elif row.centre:
-        device = devices[row.centre]
-        check_image(device, device)
-        found.append(piece(device, row))
+        check_image(devices[row.centre], devices[row.centre])
+        found.append(piece(devices[row.centre]))
     for left, right in row.pairs:
         check_image(devices[left], devices[right])
         if row.half and devices[left].ng % 2:
             raise SystemExit(f"{left}: {devices[left].ng} fingers do not split into the two rows of its quad")
-        found += [piece(devices[left], row), piece(devices[right], row)]
+        found += [piece(devices[left]), piece(devices[right])]
         found[-2].side, found[-1].side = -1, 1
     return found
 
@@ -254,10 +248,13 @@ def links(row: Row, pieces: list[Piece]) -> tuple[dict, dict]:
         for net, (a, b) in zip(item.gates, item.gate_xs):
             upper.setdefault(half_net(net, (a + b) / 2), []).append((a + b) / 2)
     for band, found in (("lower", lower), ("upper", upper)):
-        slots = [slot_name(net) for net in getattr(row, band).split()]
+        slots = [half_net(net) for net in getattr(row, band).split()]
         for half in found:
             if (half if half[1] <= 0 else mirror_half(half)) not in slots:
                 raise SystemExit(f"row {row.name}: {half[0]} has no {band} track")
+        for slot in slots:
+            if slot not in found and mirror_half(slot) not in found:
+                raise SystemExit(f"row {row.name}: nothing in the row is on the {band} track of {slot[0]}")
     return lower, upper
 
 
@@ -268,7 +265,7 @@ def lay_tracks(drawing: kit.Drawing, slots: str, found: dict, y: float, trunks: 
     middles = {}
     for net in slots.split():
         middle = y + TRACK / 2
-        slot = slot_name(net)
+        slot = half_net(net)
         for half in [slot] if slot[1] == 0 else [slot, mirror_half(slot)]:
             if half not in found:
                 continue
@@ -287,28 +284,31 @@ def lay_tracks(drawing: kit.Drawing, slots: str, found: dict, y: float, trunks: 
     return middles, y
 
 
+def ties(row: Row, pieces: list[Piece], block: float) -> list[tuple]:
+    """The row's substrate tie, or in a mixed row a substrate tie round the axis and a well tie each side,
+    as (PCell, x, y above the row's bottom)."""
+    if row.tie == "nmos":
+        return [(kit.tie("ptap1", 2 * block, PTAP), -block, 0.0)]
+    well = well_edge(pieces)
+    reach = well - WELL_TO_PTAP
+    outer = kit.tie("ntap1", block - well - WELL_TO_NTAP, NTAP)
+    return [(kit.tie("ptap1", 2 * reach, PTAP), -reach, (NTAP - PTAP) / 2), (outer, well + WELL_TO_NTAP, 0.0),
+            (outer, -block, 0.0)]
+
+
 def draw_tie(drawing: kit.Drawing, row: Row, pieces: list[Piece], y: float, block: float, heights: dict) -> dict:
-    """The substrate tie (and in a mixed row the well ties) under the row, with a vss strip on Metal2."""
-    height = PTAP if row.tie == "nmos" else NTAP
-    middle = y + height / 2
-    reach = block
-    down = {("vss", 0): middle}
-    if row.tie == "mixed":
-        well = well_edge(pieces)
-        reach = well - WELL_TO_PTAP
-        drawing.place(kit.variant_name(*kit.tie("ptap1", 2 * reach, PTAP)), -reach, middle - PTAP / 2)
-        outer = kit.variant_name(*kit.tie("ntap1", block - well - WELL_TO_NTAP, NTAP))
-        drawing.place(outer, well + WELL_TO_NTAP, y)
-        drawing.place(outer, -block, y)
-        down[("vdd", 0)] = middle
-    else:
-        drawing.place(kit.variant_name(*kit.tie("ptap1", 2 * block, PTAP)), -block, y)
+    """Ties with a vss strip over them; returns where the stripes of each supply end."""
+    found = ties(row, pieces, block)
+    for request, x, rise in found:
+        drawing.place(kit.variant_name(*request), x, y + rise)
+    middle = y + (PTAP if row.tie == "nmos" else NTAP) / 2
     drawing.box(METAL2, -block, middle - TRACK / 2, block, middle + TRACK / 2, "vss")
     heights.setdefault(("vss", 0), []).append(middle)
+    reach = -found[0][1]
     for index in range(int((reach - 0.4) / 2.0) + 1):
         for x in {-2.0 * index, 2.0 * index}:
             drawing.square(VIA1, x, middle, VIA)
-    return down
+    return {("vss", 0): middle, ("vdd", 0): middle} if row.tie == "mixed" else {("vss", 0): middle}
 
 
 def draw_row(drawing: kit.Drawing, row: Row, pieces: list[Piece], y: float, block: float, trunks: dict,
@@ -412,12 +412,12 @@ def draw_flipped(drawing: kit.Drawing, row: Row, pieces: list[Piece], y: float, 
 # trunks, straps and ports
 
 def trunk_places() -> dict:
-    trunks = {("ck", 0): [0.0]}
-    for slot, nets in enumerate(TRUNK_SLOTS[1:], start=1):
+    trunks = {}
+    for slot, nets in enumerate(TRUNK_SLOTS):
+        x = slot * TRUNK_PITCH
         for net in nets.split():
-            x = slot * TRUNK_PITCH
             if image(net) == net:
-                trunks[(net, 0)] = [-x, x]
+                trunks[(net, 0)] = [-x, x] if x else [0.0]
             else:
                 trunks[(net, -1)], trunks[(image(net), 1)] = [-x], [x]
     return trunks
@@ -454,19 +454,25 @@ def draw_trunks(drawing: kit.Drawing, trunks: dict, heights: dict, bottoms: dict
     return ends
 
 
-def build(output: Path, netlist: Path = NETLIST) -> kit.Drawing:
+def floorplan(netlist: Path = NETLIST, rows: list[Row] = ROWS) -> tuple[list, dict, list]:
+    """Ports, devices and the rows with their pieces, every device placed once with all its fingers."""
     ports, devices = kit.read_devices(netlist, CELL)
-    named = {name for row in ROWS for pair in row.pairs + [row.centre] for name in
+    named = {name for row in rows for pair in row.pairs + [row.centre] for name in
              (pair if isinstance(pair, tuple) else [pair]) if name}
     if named - set(devices):
         raise SystemExit(f"the floorplan places {sorted(named - set(devices))}, which the netlist does not hold")
-    rows = [(row, row_pieces(row, devices)) for row in ROWS]
+    placed = [(row, row_pieces(row, devices)) for row in rows]
     drawn = {}
-    for _, pieces in rows:
+    for _, pieces in placed:
         for item in pieces:
             for name, fingers in item.parts:
                 drawn[name] = drawn.get(name, 0) + fingers
     kit.check_placed(devices, drawn)
+    return ports, devices, placed
+
+
+def build(output: Path, netlist: Path = NETLIST) -> kit.Drawing:
+    ports, _, rows = floorplan(netlist)
 
     # PCells, then the ties once the block's width is known
     library, variants = kit.evaluate_pcells([(item.kind, item.params) for _, pieces in rows for item in pieces])
@@ -475,14 +481,8 @@ def build(output: Path, netlist: Path = NETLIST) -> kit.Drawing:
     trunks = trunk_places()
     outermost = max(abs(x) for xs in trunks.values() for x in xs)
     block = snap(max(max(half_width(pieces, variants) for _, pieces in rows), outermost) + EDGE)
-    ties = []
-    for row, pieces in rows:
-        if row.tie == "mixed":
-            well = well_edge(pieces)
-            ties += [kit.tie("ptap1", 2 * (well - WELL_TO_PTAP), PTAP), kit.tie("ntap1", block - well - WELL_TO_NTAP, NTAP)]
-        else:
-            ties.append(kit.tie("ptap1", 2 * block, PTAP))
-    tie_library, tie_variants = kit.evaluate_pcells(ties)
+    requests = [request for row, pieces in rows for request, _, _ in ties(row, pieces, block)]
+    tie_library, tie_variants = kit.evaluate_pcells(requests)
     for cell in tie_library.cells:
         if cell.name not in {known.name for known in library.cells}:
             library.add(cell)
