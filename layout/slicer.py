@@ -247,28 +247,34 @@ def links(row: Row, pieces: list[Piece]) -> tuple[dict, dict]:
                 lower.setdefault(half_net(net, x), []).append(x)
         for net, (a, b) in zip(item.gates, item.gate_xs):
             upper.setdefault(half_net(net, (a + b) / 2), []).append((a + b) / 2)
-    for band, found in (("lower", lower), ("upper", upper)):
-        slots = [half_net(net) for net in getattr(row, band).split()]
-        for half in found:
-            if (half if half[1] <= 0 else mirror_half(half)) not in slots:
-                raise SystemExit(f"row {row.name}: {half[0]} has no {band} track")
-        for slot in slots:
-            if slot not in found and mirror_half(slot) not in found:
-                raise SystemExit(f"row {row.name}: nothing in the row is on the {band} track of {slot[0]}")
     return lower, upper
+
+
+def slots(row: Row, band: str, found: dict) -> list[list]:
+    """The half-nets of each track slot of a band. A slot holds the half-net named in the table on the
+    left, or its image where the row has that on the left, and the image of the left one on the right."""
+    taken = []
+    for net in getattr(row, band).split():
+        left = half_net(net)
+        if left not in found and mirror_half(left) not in found:
+            left = half_net(image(net))
+        taken.append([half for half in {left, mirror_half(left)} if half in found])
+        if not taken[-1]:
+            raise SystemExit(f"row {row.name}: nothing in the row is on the {band} track of {net}")
+    missing = set(found) - {half for slot in taken for half in slot}
+    if missing:
+        raise SystemExit(f"row {row.name}: {sorted(missing)} have no {band} track")
+    return taken
 
 
 # drawing
 
-def lay_tracks(drawing: kit.Drawing, slots: str, found: dict, y: float, trunks: dict, heights: dict):
-    """Metal2 tracks from y up, a slot a pitch; each half-net runs over its links and on to its trunk."""
+def lay_tracks(drawing: kit.Drawing, taken: list, found: dict, y: float, trunks: dict, heights: dict):
+    """Metal2 tracks from y up, a slot a pitch, each half-net over its links and on to its trunk."""
     middles = {}
-    for net in slots.split():
+    for slot in taken:
         middle = y + TRACK / 2
-        slot = half_net(net)
-        for half in [slot] if slot[1] == 0 else [slot, mirror_half(slot)]:
-            if half not in found:
-                continue
+        for half in sorted(slot, key=lambda half: half[1]):
             xs = found[half] + trunks.get(half, [])
             left, right = min(xs) - TRACK_END, max(xs) + TRACK_END
             if half[1] < 0:
@@ -327,9 +333,9 @@ def draw_row(drawing: kit.Drawing, row: Row, pieces: list[Piece], y: float, bloc
         base = y + 0.40
         if min(variants[item.variant].height for item in pieces) < len(row.lower.split()) * TRACK_PITCH + 0.8:
             raise SystemExit(f"row {row.name}: its devices are too short for the tracks over them")
-        lower_y, _ = lay_tracks(drawing, row.lower, lower, base + 0.40, trunks, heights)
+        lower_y, _ = lay_tracks(drawing, slots(row, "lower", lower), lower, base + 0.40, trunks, heights)
     else:
-        lower_y, y = lay_tracks(drawing, row.lower, lower, y, trunks, heights)
+        lower_y, y = lay_tracks(drawing, slots(row, "lower", lower), lower, y, trunks, heights)
         base = y + 0.40
     lower_y[("vss", 0)] = down[("vss", 0)]
 
@@ -372,7 +378,7 @@ def draw_row(drawing: kit.Drawing, row: Row, pieces: list[Piece], y: float, bloc
         tops.append(top + HEAD_GAP + HEAD)
 
     # gate tracks
-    upper_y, y = lay_tracks(drawing, row.upper, upper, max(tops) + 0.50, trunks, heights)
+    upper_y, y = lay_tracks(drawing, slots(row, "upper", upper), upper, max(tops) + 0.50, trunks, heights)
     for centre, start, half in heads:
         drawing.box(METAL1, centre - GATE_LINE / 2, start, centre + GATE_LINE / 2, upper_y[half] + PATCH_Y / 2, half[0])
         drawing.via1(centre, upper_y[half])
