@@ -14,30 +14,15 @@ NETLIST = kit.CIRCUITS / "slicer.spice"
 CELL = "slicer"
 
 # wiring (um)
-TRACK = 0.30
-TRACK_PITCH = 0.80
-TRACK_END = 0.25
+TRACK, TRACK_PITCH, TRACK_END = 0.30, 0.80, 0.25
+TRUNK, TRUNK_PITCH, EDGE = 0.30, 0.80, 0.60
+STRIPE, GATE_LINE, HEAD, HEAD_GAP = 0.16, 0.26, 0.30, 0.18
 AXIS_CLEAR = 0.105      # half the Metal2 space, so a half-net and its image keep the space across the axis
-TRUNK = 0.30
-TRUNK_PITCH = 0.80
-STRIPE = 0.16
-GATE_LINE = 0.26
-HEAD = 0.30
-HEAD_GAP = 0.18
-EDGE = 0.60
 
 # placement (um)
-DEVICE_GAP = 0.60
-RESISTOR_GAP = 1.00
-AXIS_GAP = 0.60
-ROW_GAP = 0.50
-PTAP = 0.60
-NTAP = 1.00
-NMOS_TO_WELL = 0.80
-WELL_TO_PMOS = 0.60
-WELL_TO_PTAP = 0.60
-WELL_TO_NTAP = 0.40
-WELL_MARGIN = 0.40
+DEVICE_GAP, RESISTOR_GAP, AXIS_GAP, ROW_GAP = 0.60, 1.00, 0.60, 0.50
+PTAP, NTAP = 0.60, 1.00
+NMOS_TO_WELL, WELL_TO_PMOS, WELL_TO_PTAP, WELL_TO_NTAP, WELL_MARGIN = 0.80, 0.60, 0.60, 0.40, 0.40
 
 # mirror images across the axis; every other net is its own image
 IMAGES = {}
