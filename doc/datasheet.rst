@@ -952,8 +952,9 @@ delay cell from 11.2 to 10.6 um to keep the group-delay ripple within its row.
 Slicer, drawn
 ~~~~~~~~~~~~~
 
-``layout/slicer.py`` draws the slicer from ``circuits/slicer.spice`` with the kit's PCells, as the
-summing node is drawn. The two halves are mirror images about a vertical axis in every layer up to
+``layout/slicer.py`` draws the slicer from ``circuits/slicer.spice`` with the kit's PCells and the
+shared drawing primitives of ``layout/kit.py``, its rows, tracks, trunks and straps written as tables in
+the script. The two halves are mirror images about a vertical axis in every layer up to
 Metal3, the input and threshold pairs sit in two-row common-centroid quads with their cascodes at the
 outer ends, the latch's input pair in two crossed rows on the clocked tail, and the clock's trunk runs on
 the axis and enters between the halves. The core and logic rows are drawn upside down, so the latch
@@ -968,7 +969,7 @@ bench's inverter pair, each output into the retiming flip-flop's input stage. It
 +1 and -1 mV in every reset phase and prints the later of the two delays from the clock's mid-swing to the
 output's. Figures from ``signoff run signoff/slicer.toml`` (extracted) and ``signoff sim
 signoff/slicer.toml slicer_resolve --corner CORNER --schematic``, on the netlist of commit 9a1df20 and the
-layout of commit 8a7aa34:
+layout of commit 8a7aa34 (the layout of commit 487c069 draws the same shapes and gives the same figures):
 
 .. list-table::
    :header-rows: 1

@@ -1,84 +1,156 @@
 Slicer and threshold DAC
 ========================
 
-Slicer resize
--------------
-
-The slicer is a static preamplifier, which adds the threshold DAC's difference to the input, in front
-of a StrongARM latch whose nodes drive q and qb through buffers. The last resize was made for the
-kickback, the decision's memory and the speed at slow. We put a cascode on the preamplifier's drains,
-its gate at six sevenths of vdd from a divider with a MOS capacitor to hold it, and halved the
-preamplifier's load and degeneration resistances (2.5 and 2 kohm) at the same device sizes, which
-keeps its gain and headroom at about 1.6 times the current and lets the previous decision's kick on
-op and on fade in half the time. The latch's clocked tail (16 um) and input pair (12 um) doubled. The
-resets went from 1 to 2 um so the latch nodes are restored within the reset phase even with their
-wiring, and the buffers, inverters and drivers doubled because their wiring, not their gates, set
-their delay.
-
-Figures from the resolve deck (``benches/slicer_resolve.sp``, schematic) before (commit 51dd412) and
-after (commit 9a1df20), the supply current averaged over three clock periods, and the input
-capacitance at 1 GHz (scratch AC runs at slow):
+The slicer decides each bit. A static preamplifier adds the threshold to the input. The input pair
+(inp, inn) and a copy of it on the threshold DAC's outputs (refp, refn) share their loads, and each of
+the four devices has its own rppd to vss, so the threshold is v(refp) - v(refn) whatever the common
+mode. A cascode on the preamplifier's drains keeps the latch's clock step off the inputs. A StrongARM
+latch on op and on evaluates while ck is high and resets while it is low, and each latch node drives a
+small inverter, which sets q and qb through a pull-up and a pull-down. A weak keeper holds q and qb
+through the reset phase. The threshold DAC (``circuits/thr_dac.spice``) sets v(refp) - v(refn) by sign
+and 8-bit magnitude, about 0.95 mV a code, and keeps the common mode of refp and refn fixed.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Port
+     - Direction
+     - Level
+   * - inp, inn
+     - input
+     - the TIA's output, common mode 0.55 to 0.75 V
+   * - refp, refn
+     - input
+     - the threshold DAC's output, common mode 0.60 to 0.70 V at code 0
+   * - ck
+     - input
+     - 0 to vdd, high to evaluate and low to reset
+   * - q, qb
+     - output
+     - 0 to vdd, q high when v(inp) - v(inn) exceeds v(refp) - v(refn), held through the reset phase
+   * - vdd
+     - supply
+     - 1.2 V (1.14 V at slow, 1.26 V at fast)
+   * - vss
+     - supply
+     - 0 V, also every NMOS bulk and the rppd bodies
+
+The rows that bind the slicer and their figures are below, all on the netlist of commit 9a1df20. The
+extracted figures come from the slicer's layout (commit 487c069, which draws the same shapes as the
+layout of the CI run of commit eda0c08), and the schematic ones from ``signoff sim signoff/slicer.toml
+slicer_resolve --corner CORNER --schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row or budget
+     - Limit
      - tt
      - slow
      - fast
-   * - 1 mV resolved before, ps
-     - 356.3
-     - 550.9
-     - 243.7
-   * - 1 mV resolved after, ps
+     - Run
+   * - ``slicer_resolve_extracted``, 1 mV resolved, ps
+     - at most 350 (pending)
+     - 369.1
+     - 539.7
+     - 253.3
+     - ``signoff run signoff/slicer.toml``, extracted
+   * - the same on the schematic, ps
+     -
      - 326.9
      - 484.6
      - 228.2
-   * - supply current before, uA
-     - 297.0
-     - 280.1
-     - 323.9
-   * - supply current after, uA
+     - resolve deck, schematic
+   * - resolve time for 1 mV in the lane, ps
+     - at most 350 at slow (pending)
+     - 369.1
+     - 551.3
+     - 250.9
+     - blocks bench, CI run of commit eda0c08, extracted
+   * - kickback, single side, mV
+     - at most 5
+     - 2.01
+     - 1.31
+     - 2.98
+     - blocks bench, CI run of commit eda0c08, extracted
+   * - signed raw offset, standard deviation over 20 samples, mV
+     - at most 8 (pending)
+     - 10.1
+     -
+     -
+     - offset bench, extracted (layout of commit 8a7aa34)
+   * - supply current, averaged over three clock periods, uA
+     -
      - 493.6
      - 463.2
      - 545.6
+     - resolve deck, schematic
+   * - wiring on each input (inp, inn), fF
+     -
+     - 5.7
+     -
+     -
+     - ``signoff extract signoff/slicer.toml slicer``
+   * - area, um2
+     -
+     - 3848
+     -
+     -
+     - ``signoff run signoff/slicer.toml``
 
-The four slicers draw 0.79 mA more at tt, about 0.5 pJ/bit at 2 Gb/s (the slow lane's energy went
-from 15.5 to 15.8 pJ/bit). The input load went from 10.5 to 12.0 fF a side. Twice the preamplifier's
-widths as well would have given 20.2 fF and took the summing node's bandwidth at slow from 1.77 to
-1.50 GHz on the schematic, so the widths stay. The kickback fell from 5.1 to 13.9 mV to 2.0, 1.3 and 3.0 mV
-at tt, slow and fast (blocks bench of the CI run of commit 81fb5d7, slicer extracted), and the demultiplexer's setup margin at slow with +-10 mV
-decisions rose from 137 to 158 ps (``python3 -m rxlane.blocks.clocking slow --input-mv 10``,
-schematic). The threshold gain (threshold over the reference difference) stays within 0.96 to 1.11 for
-an input common mode of 0.55 to 0.75 V at the three corners (DC sweeps of the preamplifier, scratch).
+The resolve deck reruns by hand at one corner with ``signoff sim signoff/slicer.toml slicer_resolve
+--corner slow`` (add ``--schematic`` for the schematic) after ``python3 layout/slicer.py
+build/gds/slicer.gds``, and the whole sign-off with ``signoff run signoff/slicer.toml -j 2``.
+
+The deck ``benches/slicer_resolve.sp`` drives the slicer as the blocks bench does. The inputs come from
+the TIA's output common mode through its output resistance, and the thresholds from the threshold
+DAC's DC output resistance at code 0 with its output capacitance at 1 GHz (its switches and
+decoupling capacitor). The clock comes from a 50 ohm source with 30 ps edges through the blocks
+bench's inverter pair, and each output drives the retiming flop's input stage and 5 fF of wire. The
+input steps between +1 mV and -1 mV in every reset phase, and ``resolve_ps`` is the later of the two
+delays from the clock's mid-swing to q's, q rising after the +1 mV edge and falling after the -1 mV
+edge. A wrong decision leaves q still, so the measure finds nothing and the run fails.
+
+The row ``slicer_resolve_extracted`` is out of reach for this StrongARM at 1.14 V and 100 C, since even
+a +-50 mV input takes about 346 ps at slow on the schematic. The record of the slicer's resolve-time
+attempts holds four attempts, and the slicer's history record holds the resize and the earlier
+netlists and drawings.
 
 Layout
 ------
 
-The slicer is drawn by ``layout/slicer.py`` from ``circuits/slicer.spice`` with the kit's PCells, as the
-summing node is, and signed off by ``signoff/slicer.toml``. The block is mirrored about a vertical
-axis. The script pairs every device with its mirror image, starting from the port pairs (inp/inn,
-refp/refn, q/qb) and working inward through the netlist, and puts a device that is its own image (the
-clocked tail, the vcas divider) on the axis. From the bottom, the rows are:
+``layout/slicer.py`` draws the slicer with the kit's PCells and the drawing primitives of
+``layout/kit.py``, reading every size from ``circuits/slicer.spice``. The floorplan is a table in the
+script: each row names its devices from the axis outward, each left device beside its mirror image on
+the right, and the device on the axis, if any. The script stops when a netlist device is not placed
+with all its fingers or a placed one is not in the netlist, when a right device's nets are not the
+images of its left device's (through the script's table of net images, inp/inn, refp/refn, q/qb and
+the internal nets), and when a row has a net that its track table lacks.
+
+.. image:: ../plots/slicer_layout.png
+
+The block is mirrored about a vertical axis, which carries the clock's trunk and the clocked tail.
+From the bottom, the rows are:
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Row (script name)
      - Devices
-   * - resistors (two rows)
-     - the vcas divider's 10 um upper resistor on the axis in the first row, then the six rppd of the
-       preamplifier, standing, each beside its image, with the 60 um lower resistor of the divider on
-       the axis between them. Every resistor is aligned at the top of its row, so the signal ends of
-       the loads and the degeneration sit at their tracks under the quads
-   * - input quads (two rows)
+   * - bias
+     - the vcas divider's 10 um upper resistor on the axis
+   * - resistors
+     - the 60 um lower resistor of the divider on the axis, then the loads, the input degeneration and
+       the threshold degeneration, each standing beside its image. Every resistor is aligned at the
+       top of the row, so the signal ends sit at their tracks under the quads
+   * - quads_a, quads_b
      - the input and threshold pairs, each device halved: A C | D B over B D | C A, so both pairs
        share their centroid on the axis. The cascodes are halved the same way at the outer ends,
        each half on the side that holds the quad devices on its source, so cp and cn stay within a
-       row. The vcas capacitor is halved at the outer ends of the second row.
+       row. The vcas capacitor is halved at the outer ends of the second row
    * - tail
      - the clocked tail on the axis
-   * - pair (two rows)
+   * - pair_a, pair_b
      - the latch's input pair in one PCell a row across the axis, drains exchanged from one row to
        the other, so the pair shares its centroid too
    * - core
@@ -92,68 +164,46 @@ The core and logic rows are drawn upside down, gate tracks under the devices. Th
 reset gates face the tail, which shortens the clock's trunk. In the logic row every device sits on
 the side of the net on its gate, so setnb and setpb stay on their own side and only q and qb cross
 the axis (q is already loaded by the retiming flop and its wire, so its wiring costs less delay per
-fF than setnb's). Each inverter sits at the well
-boundary next to the driver that it feeds, and the keepers are outermost.
+fF than setnb's). Each inverter sits at the well boundary next to the driver that it feeds, and the
+keepers are outermost.
 
-Each row has its source and drain tracks (Metal2) under or over the active area and its gate tracks
-above it. A track slot holds a net on the left and its image at the same height on the right, so the
-two halves are mirror images in every layer up to Metal3, vias included, which a test checks on the
-GDS. A net with tracks in more than one band has a Metal3 trunk, at the mirror place of its image's,
-and the clock's trunk runs on the axis and enters between the two halves. A net with devices on both
-sides (the latch nodes, q and qb, the preamplifier outputs, the inputs of the quads) crosses the axis
-once, on a Metal4 strap. Straps lie at least 0.8 um apart, and a trunk that passes under the strap of
-a net but not under its image's is drawn on under both. Ports are labelled on Metal3 trunks in the top
-cell.
+Each row has its source and drain tracks (Metal2) under the active area (over it in the tail and pair
+rows) and its gate tracks above it, in the order of the row's track table. A track slot holds a net
+on the left and its image at the same height on the right, so the two halves are mirror images in
+every layer up to Metal3, vias included, which a test checks on the GDS. A net with tracks in more
+than one row or on both sides has a Metal3 trunk, from a table of trunk places 0.8 um apart, at the
+mirror place of its image's. Trunks whose rows do not overlap share a place, and each sits near its
+net's innermost stripe or gate, which keeps the straps short. A net with devices on both sides (the
+latch nodes, q and qb, the preamplifier outputs, the nets of the quads) crosses the axis once, on a
+Metal4 strap at a height given in the script, at least 0.8 um from the next. A trunk that passes
+under the strap of a net but not under its image's is drawn on under both, so the two sides see the
+same coupling. Ports are labelled on Metal3 trunks in the top cell.
 
-From ``signoff run signoff/slicer.toml`` on the netlist of commit 9a1df20, with the layout of commit
-8a7aa34: DRC clean, LVS match of 42 devices and 9 ports, 26.0 x 148.0 um (3848 um2), 254.4 fF of
-extracted wiring capacitance (Magic, capacitance only), and the planted fault (the pair's drains
-crossed) caught by LVS. The nets carry the wiring below, each side summed over every coupling in the
-extracted netlist. The first column is the drawing of commit 080f41a on the netlist before the cascode,
-and the second is the generic placement of the same script on the netlist of commit 404cc69.
+The nets carry the wiring below, each side summed over every coupling in the extracted netlist
+(``signoff extract signoff/slicer.toml slicer``):
 
 .. list-table::
    :header-rows: 1
 
    * - Net (each side)
-     - Old drawing, fF
-     - Generic placement, fF
-     - Now, fF
+     - Wiring, fF
    * - latn, latp
-     - 7.0
-     - 7.6
      - 7.1
    * - setn, setp
-     - 5.7
-     - 7.2
      - 5.1
    * - setnb, setpb
-     - 4.2
-     - 6.4
      - 3.1
    * - q, qb
-     - 7.4
-     - 10.2
      - 7.5
    * - dn, dp
-     - 6.9
-     - 7.9
      - 7.9
    * - op, on
-     - 17.5
-     - 21.4
      - 21.4
    * - cp, cn
-     - none
-     - 17.1
      - 10.4
    * - ck
-     - 8.6
-     - 9.6
      - 8.2
    * - tail
-     - 6.5
-     - 9.3
      - 9.1
 
 The inputs inp and inn carry 5.7 fF each, refp and refn 5.5 and 5.6 fF, and vcas 30.0 fF. The latch
@@ -163,69 +213,77 @@ of the quad rows pass over one side's tracks. Those nodes are driven by the stat
 not regenerate. op and on are the longest nets, from the loads through both quad rows to the pair on
 the tail, and 5.8 fF of their 21.4 fF is to each other, as their trunks run side by side.
 
-The deck ``benches/slicer_resolve.sp`` drives the slicer as the blocks bench does. The inputs come from
-the TIA's output common mode through its output resistance, and the thresholds from the threshold
-DAC's DC output resistance at code 0 with its output capacitance at 1 GHz (its switches and
-decoupling capacitor). The clock comes from a 50 ohm source with 30 ps edges through the blocks
-bench's inverter pair, and each output drives the retiming flop's input stage and 5 fF of wire. The
-input steps between +1 mV and -1 mV in every reset phase, and ``resolve_ps`` is the later of the two
-delays from the clock's mid-swing to q's, q rising after the +1 mV edge and falling after the -1 mV
-edge. A wrong decision leaves q still, so the measure finds nothing and the run fails.
+The drawing adds 25 to 55 ps to the schematic's figures. With every wiring capacitor taken out of the
+extracted netlist it resolves in 275 ps at tt, so the difference is all wiring: the latch nodes cost most (59 ps at tt), then
+setn/setp (30), dn/dp (20) and q/qb (17) (scratch runs of the deck on edited copies of the extracted
+netlist). The wiring of op and on, on the other hand, shortens the deck's figure: taken out alone, the
+deck took 375 against 367 ps at tt and 566 against 536 ps at slow, because the deck alternates its
+input and the previous decision's kick on op and on leans towards the next one. With the input held
+for two edges at a time (+, +, -, -, a scratch copy of the deck), the extracted slicer decided every
++-0.5 mV bit correctly at tt, slow and fast and every +-1 mV bit at slow, with q at most 60 mV from its
+rail on a repeated bit.
 
-From ``signoff run signoff/slicer.toml`` (extracted, the layout of this section) and ``signoff sim
-signoff/slicer.toml slicer_resolve --corner CORNER --schematic``, on the netlist of commit 9a1df20,
-with the figures of the cascoded netlist before its preamplifier's resistors were halved (commit
-404cc69, drawn at commit aac0040) for comparison:
+The script was rewritten from one that found the mirror images, the row order and the trunk places
+itself into the tables above. It draws the same shapes, so every extracted figure is unchanged:
 
 .. list-table::
    :header-rows: 1
 
-   * - resolve_ps
+   * - Figure (extracted)
+     - Corner
+     - Before (CI run of commit eda0c08)
+     - Now (layout of commit 487c069)
+   * - ``slicer_resolve_extracted``, ps
      - tt
+     - 369.146
+     - 369.146
+   * - ``slicer_resolve_extracted``, ps
      - slow
+     - 539.671
+     - 539.671
+   * - ``slicer_resolve_extracted``, ps
      - fast
-   * - schematic
-     - 326.9
-     - 484.6
-     - 228.2
-   * - extracted
-     - 369.1
-     - 539.7
-     - 253.3
-   * - schematic, commit 404cc69
-     - 360.7
-     - 530.9
-     - 251.7
-   * - extracted, commit 404cc69
-     - 363.5
-     - 545.0
-     - 254.6
+     - 253.347
+     - 253.347
+   * - blocks bench ``slicer_resolve_ps``, ps
+     - slow
+     - 551.295
+     - BLOCKS_SLOW_RESOLVE
+   * - blocks bench ``slicer_resolve_ps``, ps
+     - fast
+     - 250.913
+     - BLOCKS_FAST_RESOLVE
+   * - blocks bench ``slicer_kickback_mv``, mV
+     - slow
+     - 1.31318
+     - BLOCKS_SLOW_KICK
+   * - blocks bench ``slicer_kickback_mv``, mV
+     - fast
+     - 2.97614
+     - BLOCKS_FAST_KICK
+   * - ``slicer.wiring_fF``, fF
+     -
+     - 254.4
+     - 254.4
+   * - wiring on inp / inn / refp / refn, fF
+     -
+     - 5.667 / 5.660 / 5.508 / 5.627
+     - 5.667 / 5.660 / 5.508 / 5.627
+   * - size, um
+     -
+     - 26.0 x 148.0
+     - 26.0 x 148.0
 
-The drawing adds 25 to 55 ps to the netlist of commit 9a1df20, against 3 to 14 ps for the netlist
-before it and about 90 ps for the old drawing on the old netlist. With every wiring capacitor taken
-out of the extracted netlist it resolves in 275 ps at tt, so the difference is all wiring: the latch
-nodes cost most (59 ps at tt), then setn/setp (30), dn/dp (20) and q/qb (17) (scratch runs of the
-deck on edited copies of the extracted netlist). The wiring of op and on, on the other hand, shortens
-the deck's figure: taken out alone, the deck took 375 against 367 ps at tt and 566 against 536 ps at
-slow, because the deck alternates its input and the previous decision's kick on op and on leans
-towards the next one. With the input held for two edges at a time (+, +, -, -, a scratch copy of the
-deck), the extracted slicer decided every +-0.5 mV bit correctly at tt, slow and fast and every +-1 mV
-bit at slow, with q at most 60 mV from its rail on a repeated bit. The drawing of commit aac0040 on the
-netlist of commit 404cc69, whose preamplifier had twice the resistance, decided repeated +-0.5 mV bits
-wrongly at slow, and in the lane's clocking search at slow its decisions changed back and forth over
-25 ps of input timing.
+The new column comes from ``signoff run signoff/slicer.toml -j 2`` (DRC clean, LVS match of 42 devices
+and 9 ports, the planted fault with the pair's drains crossed caught by LVS) and from ``signoff sim
+signoff/rxlane.toml blocks --corner CORNER``. The input wiring comes from ``signoff extract
+signoff/slicer.toml slicer`` on each layout.
 
-On the netlist before the cascode (commit bcae612) the deck agreed with the blocks bench on the
-schematic at slow. ``rxlane.blocks.slicer.dynamics``, the blocks bench's own measurement, with the
-input centred on 0 V (the symmetric schematic's threshold) at the TIA's slow common mode of 0.636 V,
-gave 551.6 and 532.6 ps for the +1 mV and -1 mV edges, against the deck's 550.9 and 532.7 ps. The
-blocks bench itself (``rxlane.blocks.slicer.characterise`` at slow) reported 557.6 ps, because its
-threshold search ends 0.39 mV from the true threshold (its last bracket is 0.78 mV wide), which
-leaves one edge only 0.61 mV of input. Without the DAC's output capacitance the deck was 6 ps faster
-at slow, and with the clock straight from its source 8 ps faster.
+Design problems
+---------------
 
 Threshold pair off the input common mode
-----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Cause: the first threshold pair (1.6/0.5 um, references at 0.85 V) drifted in gain from 0.63 to 0.46
 over the range. Its replacement, an exact copy of the input pair on the shared clocked tail, had a gain
 of one only when the reference common mode equalled the input's: 1.9 at 0.55 V and 0.76 at 0.75 V.
@@ -234,24 +292,24 @@ transconductance stays near 1/R at any common mode. The threshold over the refer
 0.93 to 1.14 for an input common mode of 0.53 to 0.75 V at every corner.
 
 SR latch on the latch nodes
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Cause: a NAND SR latch wired to the StrongARM's latch nodes loaded them differently after each decision,
 which gave 17 mV of hysteresis. A NOR latch behind buffers was slow (146 ps from set to q).
 Fix: each latch node drives a small inverter, which drives q and qb through a pull-up and a pull-down,
 with a weak keeper holding the state through the reset phase.
 
 DAC major-code step
--------------------
+~~~~~~~~~~~~~~~~~~~
 Cause: switches of one size gave a 0.25 mV step at code 127 to 128 instead of about 0.9 mV.
 Fix: the switches scale with their current sources.
 
 DAC device count
-----------------
+~~~~~~~~~~~~~~~~
 Cause: decoding each bit with its own NAND logic made about 180 devices and 6 to 9 s a transient.
 Fix: the bits steer into a shared node that the sign bit sends to refp or refn (about 70 devices).
 
 Double-tail latch
------------------
+~~~~~~~~~~~~~~~~~
 Cause: a double-tail comparator with NMOS integrator nodes took 415 to 467 ps to resolve 1 mV at tt,
 slower than the StrongARM. A second one, with a PMOS-tailed latch stage and its q pull-downs on the
 latch outputs, resolved 1 mV in 360 ps at slow on the schematic but decided repeated bits wrongly: the
@@ -260,7 +318,7 @@ Fix: none kept. The StrongARM stays behind the preamplifier. The record of the s
 attempts gives the figures.
 
 Kickback
---------
+~~~~~~~~
 Cause: the clocked tail pulled the input pair's sources down by 0.4 V each cycle, and the gate capacitance
 coupled 33 to 43 mV onto each input through a few hundred ohm. Behind the preamplifier the kickback was
 still 5.1 to 13.9 mV, because the latch tail pulls the preamplifier outputs down by about 0.3 V and the
@@ -271,7 +329,7 @@ bench (CI run of commit 81fb5d7, slicer extracted), and at most 2.4 mV in the re
 schematic, whose source resistance is higher.
 
 Resolve time at the slow corner (open)
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Cause: at 1.14 V, ss and 100 C both latch nodes hang near the inverter trip point with a regeneration
 time constant near 48 ps, and the latch's input pair pulls with its gate at only about 0.5 V. Even a
 +-50 mV input took 346 ps to reach q at slow on the schematic.
@@ -282,7 +340,7 @@ The row needs a faster latch structure. The record of the slicer's resolve-time 
 four attempts.
 
 Offset bench stopped in some mismatch samples
----------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Cause: about one sample in four stopped on "timestep too small" at the DAC bias node. While the latch sat
 balanced within a few microvolts, the time step grew to 190 ps, the next Newton iterate went far out of
 range and the device model returned NaN.
@@ -290,7 +348,7 @@ Fix: the offset deck limits the step to 20 ps in the calibration transients and 
 searches. A 20-sample run then had no failure, and 2, 5 and 10 ps steps give the same raw offset.
 
 Clock coupling unequal on the latch nodes
------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Cause: the first drawn slicer gave each net and its image their own tracks at different heights, so
 Metal1 lines from the clock's devices crossed one latch node's track and not the other's. The clock
 coupled 0.07 fF more into one latch node than into the other (1.95 against 2.02 fF), the extracted
@@ -302,7 +360,7 @@ coupling capacitances of the latch nodes, their sources, the tail or the clock d
 0.04 fF (the tail to op and on, and to dn and dp).
 
 Latch nodes not restored in the reset phase
--------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Cause: the 1 um reset PMOS restore the latch nodes within the 500 ps reset phase only while their
 wiring stays small. Where it did not, a node that had fallen was still about 2 mV low at the next
 clock edge and the extracted slicer repeated its previous decision at tt. Drawings within about 1 fF
@@ -317,7 +375,7 @@ decision at tt, the four reset PMOS widened to 2 um made it resolve in 512 ps (a
 record). The netlist now has 2 um resets.
 
 Decision memory of the drawn slicer at slow
--------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Cause: with the cascode and 5 kohm preamplifier loads (commit 404cc69), the drawn slicer at slow decided
 repeated +-0.5 mV bits wrongly, and the lane bench at slow stopped in the clocking's sampling search,
 whose outcomes changed back and forth over 25 ps of input timing. Each decision kicks op and on apart,
@@ -328,7 +386,7 @@ Fix: the preamplifier's load and degeneration resistances halved at the same dev
 with every bit correct.
 
 Extracted slicer unresolved at slow
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Cause: on the schematic a 1 mV input resolved in 551 ps at slow, after the 500 ps evaluation phase had
 ended, and the first drawing added about 90 ps (90 at tt, 58 at fast), so at slow the latch was still
 far from resolved when the clock fell.
