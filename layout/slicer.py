@@ -269,7 +269,7 @@ def lay_tracks(drawing: kit.Drawing, taken: list, found: dict, y: float, trunks:
             if left > min(xs) - VIA / 2 - 0.05 or right < max(xs) + VIA / 2 + 0.05:
                 raise SystemExit(f"{half[0]}: a stripe or gate lies too near the axis for its track")
             drawing.box(METAL2, left, middle - TRACK / 2, right, middle + TRACK / 2, half[0])
-            heights.setdefault(half, []).append(middle)
+            heights.setdefault(half, []).append(drawing.at(0, middle)[1])
             middles[half] = middle
         y += TRACK_PITCH
     return middles, y
@@ -294,7 +294,7 @@ def draw_tie(drawing: kit.Drawing, row: Row, pieces: list[Piece], y: float, bloc
         drawing.place(kit.variant_name(*request), x, y + rise)
     middle = y + (PTAP if row.tie == "nmos" else NTAP) / 2
     drawing.box(METAL2, -block, middle - TRACK / 2, block, middle + TRACK / 2, "vss")
-    heights.setdefault(("vss", 0), []).append(middle)
+    heights.setdefault(("vss", 0), []).append(drawing.at(0, middle)[1])
     reach = -found[0][1]
     for index in range(int((reach - 0.4) / 2.0) + 1):
         for x in {-2.0 * index, 2.0 * index}:
@@ -383,21 +383,12 @@ def draw_row(drawing: kit.Drawing, row: Row, pieces: list[Piece], y: float, bloc
 
 def draw_flipped(drawing: kit.Drawing, row: Row, pieces: list[Piece], y: float, block: float, trunks: dict,
                  heights: dict) -> float:
-    """One row drawn from height y and then reflected about its own middle."""
-    counts = len(drawing.top.polygons), len(drawing.top.references), len(drawing.shapes)
-    own: dict = {}
-    total = snap(y + draw_row(drawing, row, pieces, y, block, trunks, own))
-    for polygon in drawing.top.polygons[counts[0]:]:
-        polygon.mirror((0, total / 2), (1, total / 2))
-    for reference in drawing.top.references[counts[1]:]:
-        reference.origin = (reference.origin[0], snap(total - reference.origin[1]))
-        reference.rotation = -reference.rotation
-        reference.x_reflection = not reference.x_reflection
-    drawing.shapes[counts[2]:] = [(layer, net, (x0, snap(total - y1), x1, snap(total - y0)))
-                                  for layer, net, (x0, y0, x1, y1) in drawing.shapes[counts[2]:]]
-    for half, found in own.items():
-        heights.setdefault(half, []).extend(total - middle for middle in found)
-    return total - y
+    """One row drawn upside down in the band that it takes from height y up."""
+    height = draw_row(kit.Drawing(CELL, drawing.library, drawing.variants), row, pieces, 0.0, block, trunks, {})
+    drawing.frame = (0.0, snap(2 * y + height), 1, -1)
+    draw_row(drawing, row, pieces, y, block, trunks, heights)
+    drawing.frame = (0.0, 0.0, 1, 1)
+    return y + height
 
 
 # trunks, straps and ports
