@@ -48,8 +48,8 @@ class Row:
 # The paired resistors come second, so their upper ends lie right under the quads. The quad rows hold
 # each input device half left and half right (A C | D B over B D | C A), so every pair shares its
 # centroid, and the cascodes on their drains are halved the same way. The pair on the tail swaps its
-# drains from one row to the next. The core and logic rows are drawn upside down: the buffers' outputs
-# then lie on the core's top, right under the logic's gate tracks, and the core's clock gates face the tail.
+# drains from one row to the next. The core and logic rows are drawn upside down, so the buffers' outputs
+# lie on the core's top, right under the logic's gate tracks, and the core's clock gates face the tail.
 ROWS = [
     Row("bias", "nmos", centre="xcasbiast", lower="vdd", upper="vcas"),
     Row("resistors", "nmos", [("xloadn", "xloadp"), ("xdegin", "xdeginn"), ("xdegrefn", "xdegrefp")],
