@@ -248,19 +248,19 @@ itself into the tables above. It draws the same shapes, so every extracted figur
    * - blocks bench ``slicer_resolve_ps``, ps
      - slow
      - 551.295
-     - BLOCKS_SLOW_RESOLVE
+     - 551.295
    * - blocks bench ``slicer_resolve_ps``, ps
      - fast
      - 250.913
-     - BLOCKS_FAST_RESOLVE
+     - 250.913
    * - blocks bench ``slicer_kickback_mv``, mV
      - slow
      - 1.31318
-     - BLOCKS_SLOW_KICK
+     - 1.31318
    * - blocks bench ``slicer_kickback_mv``, mV
      - fast
      - 2.97614
-     - BLOCKS_FAST_KICK
+     - 2.97614
    * - ``slicer.wiring_fF``, fF
      -
      - 254.4
