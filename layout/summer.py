@@ -45,6 +45,7 @@ class Resistor(NamedTuple):
 
 
 # floorplan
+# Trunk tables give each trunk's x in its column, with two pitches round either side of a pair.
 # A row is its tie, its pieces from left to right, its source and drain tracks from the tie up, and its
 # gate tracks above the devices, where "-" leaves a slot empty between the two sides of a pair. Rows run
 # from the spine outward. {t} stands for the tap's index and {s} for the TIA's half (p or n).
@@ -99,7 +100,8 @@ BELOW = [("tap3", GILBERT, GILBERT_TRUNKS, 34.84, "xtap{t}.xcdeg", False, {"t": 
          ("tap4", GILBERT, GILBERT_TRUNKS, 34.84, "xtap{t}.xcdeg", False, {"t": 4})]
 COMPENSATION = "xtia.xccomp"        # over R2 between the TIA's halves, top plate vbp
 
-# Metal4 lines by side and net. Each runs beside its own tracks, a pair's two sides 2.4 um apart or more.
+# Metal4 lines of the nets that leave their columns, by side, each near the height of its own tracks. The
+# spine's two lines, which join every summing-node trunk, are 2.4 um apart to cut their coupling.
 SPINE = {"sump": SPINE_Y, "sumn": -SPINE_Y}
 LINES = {(1, "vss"): 29.85, (1, "ibias"): 77.30, (-1, "xtia.vbp"): -13.85, (-1, "vdd"): -27.65,
          (-1, "vss"): -30.65, (-1, "xtia.vbc"): -59.25, (-1, "ibias"): -64.35, (-1, "xtia.cmout"): -70.00}
@@ -165,9 +167,16 @@ def floorplan(devices: dict[str, kit.Device]) -> tuple[list[Column], dict[str, i
     columns, drawn = [], {}
     for side, group in ((1, ABOVE), (-1, BELOW)):
         for name, rows, trunks, width, capacitor, mirrored, fields in group:
-            resolved = [(tie, [resolve(piece, fields, devices, drawn) for piece in pieces],
-                         lower.format(**fields).split(), upper.format(**fields).split())
-                        for tie, pieces, lower, upper in rows]
+            resolved = []
+            for tie, pieces, lower, upper in rows:
+                pieces = [resolve(piece, fields, devices, drawn) for piece in pieces]
+                lower, upper = lower.format(**fields).split(), upper.format(**fields).split()
+                stripes = {net for piece in pieces for net in piece.stripes} - {TIES.get(tie, ("", ""))[1]}
+                gates = {net for piece in pieces for net in piece.gates}
+                if stripes != set(lower) - {"-"} or gates != set(upper) - {"-"}:
+                    raise SystemExit(f"{name}: a row's devices are on {sorted(stripes)} and gates {sorted(gates)}, "
+                                     f"drawn on tracks {lower} and {upper}")
+                resolved.append((tie, pieces, lower, upper))
             columns.append(Column(name, side, width, mirrored, resolved,
                                   {net.format(**fields): x for net, x in trunks.items()}, capacitor.format(**fields)))
     for name in [column.capacitor for column in columns if column.capacitor] + [COMPENSATION]:
@@ -185,6 +194,8 @@ def draw_row(drawing: kit.Drawing, column: Column, row: tuple, y: float) -> floa
     # pieces left to right, centred
     gaps = [RESISTOR_GAP if variant.kind == "rppd" else DEVICE_GAP for variant in variants]
     x = first_x = snap((column.width - sum(variant.width for variant in variants) - sum(gaps[1:])) / 2)
+    if first_x < 0.5:
+        raise SystemExit(f"{column.name}: a row of {pieces[0].variant} is too wide for the column")
     origins, reach = [], {}
     for piece, variant, gap in zip(pieces, variants, gaps):
         origins.append(x)
@@ -196,13 +207,6 @@ def draw_row(drawing: kit.Drawing, column: Column, row: tuple, y: float) -> floa
             reach.setdefault(net, []).append(point)
         x += variant.width + gap
     last_x = x - gaps[-1]
-
-    # every net of the row on a track of the table, and every track on a net of the row
-    names = ", ".join(sorted({piece.variant for piece in pieces}))
-    for nets, tracks in (([net for piece in pieces for net in piece.stripes if net != tie_net], lower),
-                         ([net for piece in pieces for net in piece.gates], upper)):
-        if set(nets) != set(tracks) - {"-"}:
-            raise SystemExit(f"{column.name}, row of {names}: nets {sorted(set(nets))} on tracks {tracks}")
 
     def track(net: str, y: float, x0: float, x1: float) -> None:
         drawing.box(METAL2, x0, y - TRACK / 2, x1, y + TRACK / 2)
@@ -284,6 +288,8 @@ def draw_tap_capacitor(drawing: kit.Drawing, column: Column, device: kit.Device)
     """The degeneration capacitor over the tails, its plates down to their trunks on the spine side."""
     variant = drawing.variants[kit.variant_name(*kit.passive(device))]
     top_net, bottom_net = device.nets[:2]
+    if top_net not in column.trunks or bottom_net not in column.trunks:
+        raise SystemExit(f"{device.name}: plates on {top_net} and {bottom_net}, which have no trunk in {column.name}")
     top_x, bottom_x = column.trunks[top_net], column.trunks[bottom_net]
     cap_x = snap((column.width - variant.width) / 2)
     cap_y = column.starts[TAP_CAP_ROW] + CAP_STACK + 0.6
@@ -406,7 +412,7 @@ def main() -> None:
     build(arguments.output)
     if arguments.plot:
         kit.plot(arguments.output, "summer", arguments.plot,
-                 "summer: taps 0 to 2 above the spine,\ntap 3, TIA and tap 4 below it", width=5.4)
+                 "summer: taps 0 to 2 above the spine,\ntap 3, TIA and tap 4 below it")
 
 
 if __name__ == "__main__":
