@@ -794,10 +794,12 @@ Summing node, drawn
 
 The summing node (``summer``: five Gilbert taps with their 0.5 pF degeneration capacitors, the TIA with
 its bias and common-mode loop, and the 2 pF compensation capacitor) is drawn.
-``layout/summer.py`` draws it with gdstk from the kit's PCells, which it evaluates through KLayout's
-Python, and reads every W, L and finger count from ``circuits/summer.spice`` and the files that it
-includes, so a resize redraws without hand edits. The script stops unless every device of the netlists,
-the MIM capacitors included, is drawn once with all of its fingers. ``make layout`` writes
+``layout/summer.py`` draws it with gdstk from the kit's PCells, which ``layout/kit.py`` evaluates
+through KLayout's Python, and reads every W, L and finger count from ``circuits/summer.spice`` and the
+files that it includes. Its floorplan, track orders, trunk positions and Metal4 line heights are tables
+in the script, so a resize that keeps every finger count redraws without hand edits. The script stops
+unless every device of the netlists, the MIM capacitors included, is drawn once with all of its
+fingers, and unless each device's nets are those that its row's tracks carry. ``make layout`` writes
 ``build/gds/summer.gds`` in about 2 s; the GDS is never committed.
 
 The summing node is a pair of Metal4 lines across the middle of the block, sump 1.2 um above its centre
@@ -821,17 +823,17 @@ tail-bias, replica and error-amplifier devices. The compensation capacitor lies 
 Every row has its source and drain tracks (Metal2) over the active area or under it, its gate tracks
 above it and a substrate or well tie at its foot. A track runs only over its own net's devices and on
 to its net's trunk. Each net of a column has one Metal3 trunk, and the nets that leave a column (ibias,
-the supplies and the TIA's internal bias nets) run on Metal4 at the height of their own tracks. ibias
-and vss cross from one side of the spine to the other on Metal5 straps at the block's left edge. Of two
-rows that carry the same pairs, the second takes its tracks in reverse order, so each side of a pair
-gets the outer slot once. The tap inputs and weights and the outputs are labelled on their tracks
-inside the block, and ibias, vdd and vss on their Metal4 lines.
+the supplies and the TIA's internal bias nets) run on Metal4 lines at fixed heights near their own
+tracks. ibias and vss cross from one side of the spine to the other on Metal5 straps at the block's
+left edge. Of two rows that carry the same pairs, the second takes its tracks in reverse order, so each
+side of a pair gets the outer slot once. The tap inputs and weights and the outputs are labelled on
+their tracks inside the block, and ibias, vdd and vss on their Metal4 lines.
 
 .. image:: plots/summer_layout.png
 
 The figure is ``make layout-plot``, the drawn layers of the flattened top cell.
 
-``signoff run signoff/summer.toml`` on commit 3809b6d finds no DRC violation in the kit's KLayout deck
+``signoff run signoff/summer.toml`` on commit 117f586 finds no DRC violation in the kit's KLayout deck
 (density and antenna rules are not run), an LVS match of 75 devices and 25 ports, and 2380 fF of
 wiring capacitance extracted (capacitance only, no wire resistance). The block
 measures 129.5 by 192.5 um (24 929 um2). The planted layout fault (a missing via row on tap 3's
