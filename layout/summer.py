@@ -33,7 +33,7 @@ CAP_CLEAR = 3.00        # R2 row to the compensation capacitor
 class Mos(NamedTuple):
     fingers: str            # a letter per finger, left to right, naming the device that owns it
     devices: tuple
-    drain_first: bool = False
+    drain_first: bool = False   # two lone fingers on one source stripe start on a drain
 
 
 def mos(fingers: str, *devices: str, drain_first: bool = False) -> Mos:
