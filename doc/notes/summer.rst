@@ -60,7 +60,7 @@ lane's blocks bench (``signoff/rxlane.toml``) characterises the extracted summer
      - 1.640
      - 1.450
      - 1.803
-     - ``signoff run signoff/summer.toml`` on commit 117f586, extracted
+     - ``signoff run signoff/summer.toml`` on commit 0ad91a7, extracted
    * - ``sum_bw`` (slow) and ``sum_bw_all`` (stretch), GHz
      - at least 1.4
      - 1.640
@@ -150,7 +150,7 @@ The script was rewritten in this form from one that planned its track order, tru
 heights itself. The tables hold the decisions that the old script made, so the drawing is the same on
 every layer. The shapes differ only at each tap capacitor's top-plate stack, where two overlapping pads
 merge into the same metal either way. The figures below compare the CI run of commit eda0c08,
-drawn by the old script, with ``signoff run signoff/summer.toml`` on commit 117f586. The wiring on the
+drawn by the old script, with ``signoff run signoff/summer.toml`` on commit 0ad91a7. The wiring on the
 summing node is the sum of the capacitors on each net in ``build/extracted/summer.spice`` (``signoff
 extract signoff/summer.toml summer``).
 
@@ -159,7 +159,7 @@ extract signoff/summer.toml summer``).
 
    * - Figure (extracted)
      - eda0c08
-     - 117f586
+     - 0ad91a7
    * - ``sum_bw_extracted`` at tt, GHz
      - 1.639695
      - 1.639695
