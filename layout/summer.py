@@ -45,7 +45,7 @@ class Resistor(NamedTuple):
 
 
 # floorplan
-# Trunk tables give each trunk's x in its column, with two pitches round either side of a pair.
+# Trunk tables give each trunk's x from its column's centre line, two pitches round either side of a pair.
 # A row is its tie, its pieces from left to right, its source and drain tracks from the tie up, and its
 # gate tracks above the devices, where "-" leaves a slot empty between the two sides of a pair. Rows run
 # from the spine outward. {t} stands for the tap's index and {s} for the TIA's half (p or n).
@@ -63,8 +63,8 @@ GILBERT = [
     ("nmos", [TAILS], "xtap{t}.sp - xtap{t}.sn", "ibias"),
     ("nmos", [TAILS], "xtap{t}.sn - xtap{t}.sp", "ibias"),
 ]
-GILBERT_TRUNKS = {"xtap{t}.ap": 8.92, "sump": 10.92, "xtap{t}.sp": 12.92, "x{t}p": 14.92, "vss": 16.92,
-                  "ibias": 17.92, "x{t}n": 19.92, "xtap{t}.sn": 21.92, "sumn": 23.92, "xtap{t}.an": 25.92}
+GILBERT_TRUNKS = {"xtap{t}.ap": -8.5, "sump": -6.5, "xtap{t}.sp": -4.5, "x{t}p": -2.5, "vss": -0.5, "ibias": 0.5,
+                  "x{t}n": 2.5, "xtap{t}.sn": 4.5, "sumn": 6.5, "xtap{t}.an": 8.5}
 TAP_CAP_ROW = 4         # the degeneration capacitor lies over the tails
 
 TIA = [
@@ -76,8 +76,8 @@ TIA = [
     ("nmos", [mos("AAAA", "xtia.xm4{s}")], "out{s}", "xtia.cmout"),
     ("", [Resistor("xtia.xr2{s}")], "out{s}", "xtia.cmout"),
 ]
-TIA_TRUNKS = {"vdd": 4.8, "sum{s}": 5.8, "xtia.vbp": 6.8, "xtia.m3{s}": 7.8, "out{s}": 8.8, "xtia.vbc": 9.8,
-              "vss": 10.8, "xtia.cmout": 11.8}
+TIA_TRUNKS = {"vdd": -3.5, "sum{s}": -2.5, "xtia.vbp": -1.5, "xtia.m3{s}": -0.5, "out{s}": 0.5, "xtia.vbc": 1.5,
+              "vss": 2.5, "xtia.cmout": 3.5}
 
 BIAS = [
     ("", [Resistor("xtia.xr3p"), Resistor("xtia.xr3n")], "sump - sumn", "xtia.cmsum"),
@@ -87,11 +87,11 @@ BIAS = [
     ("pmos", [mos("A", "xtia.xrefp"), mos("A", "xtia.xcasp"), mos("AB", "xtia.xotadiode", "xtia.xotamir", drain_first=True)],
      "xtia.vref xtia.vbc xtia.otad xtia.vbp", "xtia.vref xtia.vbc xtia.otad"),
 ]
-BIAS_TRUNKS = {"sump": 2.0, "xtia.cmsum": 4.0, "vss": 5.0, "xtia.vbc": 6.0, "xtia.otad": 7.0, "xtia.vbp": 8.0,
-               "ibias": 9.0, "xtia.vref": 10.0, "vdd": 11.0, "sumn": 13.0}
+BIAS_TRUNKS = {"sump": -5.5, "xtia.cmsum": -3.5, "vss": -2.5, "xtia.vbc": -1.5, "xtia.otad": -0.5, "xtia.vbp": 0.5,
+               "ibias": 1.5, "xtia.vref": 2.5, "vdd": 3.5, "sumn": 5.5}
 
-# Columns from left to right above the spine (side 1) and below it (side -1): name, rows, trunks, width,
-# capacitor over the tails, mirrored, fields. The TIA's n half is its p half mirrored round the bias.
+# Columns from left to right above the spine (side 1) and below it (side -1): name, rows, trunks, least
+# width, capacitor over the tails, mirrored, fields. The TIA's n half is its p half mirrored round the bias.
 ABOVE = [(f"tap{t}", GILBERT, GILBERT_TRUNKS, 34.84, "xtap{t}.xcdeg", False, {"t": t}) for t in range(3)]
 BELOW = [("tap3", GILBERT, GILBERT_TRUNKS, 34.84, "xtap{t}.xcdeg", False, {"t": 3}),
          ("tia_p", TIA, TIA_TRUNKS, 16.6, "", False, {"s": "p"}),
@@ -122,8 +122,9 @@ class Column:
     width: float
     mirrored: bool
     rows: list
-    trunks: dict[str, float]        # net, local x
+    offsets: dict[str, float]       # net, trunk x from the centre line
     capacitor: str
+    trunks: dict[str, float] = field(default_factory=dict)     # net, local x
     x0: float = 0.0
     height: float = 0.0
     starts: list[float] = field(default_factory=list)
@@ -184,6 +185,11 @@ def floorplan(devices: dict[str, kit.Device]) -> tuple[list[Column], dict[str, i
     return columns, drawn
 
 
+def row_width(variants: list) -> float:
+    return sum(variant.width for variant in variants) + sum(RESISTOR_GAP if variant.kind == "rppd" else DEVICE_GAP
+                                                            for variant in variants[1:])
+
+
 def draw_row(drawing: kit.Drawing, column: Column, row: tuple, y: float) -> float:
     """One row from height y across its column, in the column's frame; returns the height above it."""
     tie, pieces, lower, upper = row
@@ -193,9 +199,7 @@ def draw_row(drawing: kit.Drawing, column: Column, row: tuple, y: float) -> floa
 
     # pieces left to right, centred
     gaps = [RESISTOR_GAP if variant.kind == "rppd" else DEVICE_GAP for variant in variants]
-    x = first_x = snap((column.width - sum(variant.width for variant in variants) - sum(gaps[1:])) / 2)
-    if first_x < 0.5:
-        raise SystemExit(f"{column.name}: a row of {pieces[0].variant} is too wide for the column")
+    x = first_x = snap((column.width - row_width(variants)) / 2)
     origins, reach = [], {}
     for piece, variant, gap in zip(pieces, variants, gaps):
         origins.append(x)
@@ -315,11 +319,20 @@ def build(output: Path) -> None:
         raise SystemExit(f"{COMPENSATION}: plates on {compensation.nets[:2]}, drawn for top vbp and bottom vdd")
 
     requests = [piece.request for column in columns for _, pieces, _, _ in column.rows for piece in pieces]
-    requests += [kit.tie(TIES[tie][0], column.width, TIES[tie][2]) for column in columns for tie, *_ in column.rows if tie]
     requests += [kit.passive(devices[name]) for name in [column.capacitor for column in columns if column.capacitor]
                  + [COMPENSATION]]
     library, variants = kit.evaluate_pcells(requests)
-    drawing = kit.Drawing("summer", library, variants)
+
+    # A column is as wide as its table says, or as its widest row and 0.5 um a side, which the ties follow.
+    for column in columns:
+        rows = [row_width([variants[piece.variant] for piece in pieces]) + 1.0 for _, pieces, _, _ in column.rows]
+        column.width = snap(max([column.width] + rows))
+        column.trunks = {net: snap(column.width / 2 + offset) for net, offset in column.offsets.items()}
+    ties, tie_variants = kit.evaluate_pcells([kit.tie(TIES[tie][0], column.width, TIES[tie][2])
+                                              for column in columns for tie, *_ in column.rows if tie])
+    for cell in ties.cells:
+        library.add(cell)
+    drawing = kit.Drawing("summer", library, variants | tie_variants)
 
     # columns left to right, the row above centred over the one below
     widths = {side: sum(column.width + COLUMN_GAP for column in columns if column.side == side) - COLUMN_GAP
