@@ -122,6 +122,19 @@ def test_every_port_labelled(gds):
     assert labels["vss"].layer == kit.METAL4[0] and labels["outp"].layer == kit.METAL2[0]
 
 
+def test_longer_cascode_widens_its_column(tmp_path, monkeypatch):
+    # The planted fault tia_cascode_length draws the cascodes at L = 1.3 um, which widens their row.
+    ports, devices = kit.read_devices(kit.CIRCUITS / "summer.spice", "summer")
+    for name in ("xtia.xm3cp", "xtia.xm3cn"):
+        devices[name] = replace(devices[name], l=1.3)
+    monkeypatch.setattr(kit, "read_devices", lambda netlist, top: (ports, devices))
+    layout.build(tmp_path / "summer.gds")
+    top = next(cell for cell in gdstk.read_gds(str(tmp_path / "summer.gds")).top_level() if cell.name == "summer")
+    (x0, _), (x1, _) = top.bounding_box()
+    assert x1 - x0 > 130.0
+    assert {label.text for label in top.labels} == set(PORTS)
+
+
 def test_pcells_preprocessed_in_own_folder(tmp_path):
     """The kit's library preprocesses some PCell modules into <temp dir>/<module>_pre.py, a name every
     process shares. A directory of each such name in the shared temp dir makes a write there fail, so the
