@@ -136,16 +136,22 @@ class Column:
         return self.x0 + (self.width if self.mirrored else 0), self.side * SPINE_GAP, -1 if self.mirrored else 1, self.side
 
 
+def find(devices: dict[str, kit.Device], name: str) -> kit.Device:
+    if name not in devices:
+        raise SystemExit(f"{name}: drawn but not in the netlist")
+    return devices[name]
+
+
 def resolve(piece, fields: dict, devices: dict[str, kit.Device], drawn: dict[str, int]) -> Piece:
     """A piece's PCell and the net of each stripe and gate, from the netlist."""
     if isinstance(piece, Resistor):
-        device = devices[piece.device.format(**fields)]
+        device = find(devices, piece.device.format(**fields))
         if device.nets[2] != "vss":
             raise SystemExit(f"{device.name}: body on {device.nets[2]}, drawn on vss")
         drawn[device.name] = drawn.get(device.name, 0) + 1
         request = kit.passive(device)
         return Piece(kit.variant_name(*request), request, [device.nets[0]], [device.nets[1]])
-    owners = [devices[piece.devices[ord(letter) - ord("A")].format(**fields)] for letter in piece.fingers]
+    owners = [find(devices, piece.devices[ord(letter) - ord("A")].format(**fields)) for letter in piece.fingers]
     first = owners[0]
     stripes = [""] * (len(owners) + 1)
     for index, device in enumerate(owners):

@@ -58,6 +58,12 @@ def test_missing_fingers_found(devices, monkeypatch):
         kit.check_placed(devices, layout.floorplan(devices)[1])
 
 
+def test_device_missing_from_netlist_found(devices):
+    fewer = {name: device for name, device in devices.items() if name != "xtap2.xrdeg"}
+    with pytest.raises(SystemExit, match=r"xtap2\.xrdeg: drawn but not in the netlist"):
+        layout.floorplan(fewer)
+
+
 def test_changed_drain_found(devices):
     changed = dict(devices)
     quad = changed["xtap1.xquad4"]

@@ -99,11 +99,14 @@ Floorplan
 ``layout/summer.py`` draws the block from the kit's PCells through ``layout/kit.py``. Every W, L and
 finger count comes from the netlists, and the floorplan is a set of tables in the script. They give
 each column's rows from the spine outward, the pieces of each row from left to right with the device
-that owns each finger, each row's track order, and each column's trunk positions. The script stops
-with the device's name when a device of the netlists is not drawn with all of its fingers, when the
-tables draw a device that the netlists lack, and when a device's nets are not those that its row's
-tracks carry. A resize that keeps every finger count therefore redraws from the netlists, and one that
-changes a finger count stops the script until the table follows.
+that owns each finger, each row's track order, each column's trunk positions and the heights of the
+Metal4 lines. The script stops with the device's name when a device of the netlists is not drawn with
+all of its fingers, when the tables draw a device that the netlists lack, and when a device's nets are
+not those that its row's tracks carry. A column is as wide as its table says, or as its widest row
+where that is wider, and its trunks keep their places about its centre line. A resize that keeps every
+finger count therefore redraws from the netlists (the planted fault ``tia_cascode_length`` draws its
+longer cascodes in wider TIA columns), and one that changes a finger count stops the script until the
+table follows.
 
 The summing node is a pair of Metal4 lines across the middle of the block, sump 1.2 um above the
 centre line and sumn 1.2 um below it. We call this pair the spine. Taps 0 to 2 stand above it, and tap
