@@ -833,7 +833,7 @@ their tracks inside the block, and ibias, vdd and vss on their Metal4 lines.
 
 The figure is ``make layout-plot``, the drawn layers of the flattened top cell.
 
-``signoff run signoff/summer.toml`` on commit 0ad91a7 finds no DRC violation in the kit's KLayout deck
+``signoff run signoff/summer.toml`` on commit 3ea3215 finds no DRC violation in the kit's KLayout deck
 (density and antenna rules are not run), an LVS match of 75 devices and 25 ports, and 2380 fF of
 wiring capacitance extracted (capacitance only, no wire resistance). The block
 measures 129.5 by 192.5 um (24 929 um2). The planted layout fault (a missing via row on tap 3's

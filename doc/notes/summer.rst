@@ -60,7 +60,7 @@ lane's blocks bench (``signoff/rxlane.toml``) characterises the extracted summer
      - 1.640
      - 1.450
      - 1.803
-     - ``signoff run signoff/summer.toml`` on commit 0ad91a7, extracted
+     - ``signoff run signoff/summer.toml`` on commit 3ea3215, extracted
    * - ``sum_bw`` (slow) and ``sum_bw_all`` (stretch), GHz
      - at least 1.4
      - 1.640
@@ -70,7 +70,7 @@ lane's blocks bench (``signoff/rxlane.toml``) characterises the extracted summer
    * - ``sum_peaking`` (stretch), dB
      - at most 1
      - 0.49
-     - 0.30
+     - 0.29
      - 0.54
      - same run
    * - Gilbert stack headroom above saturation, mV
@@ -153,7 +153,7 @@ The script was rewritten in this form from one that planned its track order, tru
 heights itself. The tables hold the decisions that the old script made, so the drawing is the same on
 every layer. The shapes differ only at each tap capacitor's top-plate stack, where two overlapping pads
 merge into the same metal either way. The figures below compare the CI run of commit eda0c08,
-drawn by the old script, with ``signoff run signoff/summer.toml`` on commit 0ad91a7. The wiring on the
+drawn by the old script, with ``signoff run signoff/summer.toml`` on commit 3ea3215. The wiring on the
 summing node is the sum of the capacitors on each net in ``build/extracted/summer.spice`` (``signoff
 extract signoff/summer.toml summer``).
 
@@ -162,7 +162,7 @@ extract signoff/summer.toml summer``).
 
    * - Figure (extracted)
      - eda0c08
-     - 0ad91a7
+     - 3ea3215
    * - ``sum_bw_extracted`` at tt, GHz
      - 1.639695
      - 1.639695
@@ -183,7 +183,10 @@ extract signoff/summer.toml summer``).
      - 129.5 by 192.5 (24 929 um2)
 
 DRC and LVS are clean in both runs, and the planted layout fault ``layout_open_via`` (the Via2s of tap
-3's sump trunk left out) is caught by LVS in both.
+3's sump trunk left out) is caught by LVS in both. The lane's blocks bench at slow on the rewritten
+script (``signoff sim signoff/rxlane.toml blocks --corner slow`` on commit 0ad91a7, which draws the
+same shapes) gives the same figures as the CI run: 1.450 GHz of bandwidth, 0.29 dB of peaking, 50.9 mV
+of headroom and 126.1 fF of circuit load on each pad.
 
 The resizes that led to these sizes are kept in the record "Summing node: resize for the half-swing
 line".
