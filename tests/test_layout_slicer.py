@@ -176,7 +176,7 @@ def test_halves_mirror_images_down_to_the_last_via(gds):
 def test_each_strap_joins_the_two_halves_of_its_net(gds):
     straps = [polygon.bounding_box() for polygon in gds.polygons if (polygon.layer, polygon.datatype) == kit.METAL4]
     assert len(straps) == len(layout.STRAPS)
-    trunks = layout.trunk_places()
+    trunks = layout.TRUNKS
     for net in layout.STRAPS:
         (left,), (right,) = trunks[(net, -1)], trunks[(net, 1)]
         assert any(x0 < min(left, right) and x1 > max(left, right) for (x0, _), (x1, _) in straps), net
