@@ -969,7 +969,7 @@ bench's inverter pair, each output into the retiming flip-flop's input stage. It
 +1 and -1 mV in every reset phase and prints the later of the two delays from the clock's mid-swing to the
 output's. Figures from ``signoff run signoff/slicer.toml`` (extracted) and ``signoff sim
 signoff/slicer.toml slicer_resolve --corner CORNER --schematic``, on the netlist of commit 9a1df20 and the
-layout of commit 8a7aa34 (the layout of commit 926d2d3 draws the same shapes and gives the same figures):
+layout of commit 8a7aa34 (the layout of commit 8613a1c draws the same shapes and gives the same figures):
 
 .. list-table::
    :header-rows: 1

@@ -36,7 +36,7 @@ and 8-bit magnitude, about 0.95 mV a code, and keeps the common mode of refp and
      - 0 V, also every NMOS bulk and the rppd bodies
 
 The rows that bind the slicer and their figures are below, all on the netlist of commit 9a1df20. The
-extracted figures come from the slicer's layout (commit 926d2d3, which draws the same shapes as the
+extracted figures come from the slicer's layout (commit 8613a1c, which draws the same shapes as the
 layout of the CI run of commit eda0c08), and the schematic ones from ``signoff sim signoff/slicer.toml
 slicer_resolve --corner CORNER --schematic``.
 
@@ -232,7 +232,7 @@ itself into the tables above. It draws the same shapes, so every extracted figur
    * - Figure (extracted)
      - Corner
      - Before (CI run of commit eda0c08)
-     - Now (layout of commit 926d2d3)
+     - Now (layout of commit 8613a1c)
    * - ``slicer_resolve_extracted``, ps
      - tt
      - 369.146
