@@ -90,15 +90,15 @@ line-lag: $(SETUP)
 # Summing node, slicer and tap DAC layouts from their netlists and the kit's PCells; the GDS is never committed
 layout: $(GDS) $(SLICER_GDS) $(TAP_GDS)
 
-$(GDS): layout/summer.py rxlane/spice.py circuits/summer.spice circuits/gilbert.spice circuits/tia.spice $(SETUP)
+$(GDS): layout/summer.py layout/kit.py rxlane/spice.py circuits/summer.spice circuits/gilbert.spice circuits/tia.spice $(SETUP)
 	mkdir -p build/gds
 	$(PYTHON) layout/summer.py $@
 
-$(SLICER_GDS): layout/slicer.py layout/summer.py rxlane/spice.py circuits/slicer.spice $(SETUP)
+$(SLICER_GDS): layout/slicer.py layout/kit.py rxlane/spice.py circuits/slicer.spice $(SETUP)
 	mkdir -p build/gds
 	$(PYTHON) layout/slicer.py $@
 
-$(TAP_GDS): layout/tap_dac.py layout/summer.py rxlane/spice.py circuits/tap_dac.spice $(SETUP)
+$(TAP_GDS): layout/tap_dac.py layout/kit.py rxlane/spice.py circuits/tap_dac.spice $(SETUP)
 	mkdir -p build/gds
 	$(PYTHON) layout/tap_dac.py $@
 

@@ -77,8 +77,8 @@ The training firmware (`firmware/train.c`) first starts the offset calibration. 
 | `circuits/` | one block a file, hand-written SPICE; `rx_analog.spice` (pads to slicer decisions) and `rx_lane.spice` (with clocking and demultiplexers) are the levels above the leaf cells |
 | `rtl/` | the lane logic, one SystemVerilog module a file, `rx_digital` at the top, and the register map as a package |
 | `firmware/` | the training firmware in C and its host program |
-| `benches/` | ngspice decks: the offset bench, the summing node's AC bench and the lane's transient deck |
-| `layout/` | the summing node's layout script (gdstk, with the kit's PCells through KLayout) |
+| `benches/` | ngspice decks: the lane's transient deck, the offset bench, the summing node's AC bench (`sum_ac.sp`), the slicer's resolve deck (`slicer_resolve.sp`) and the tap DAC's step deck (`tap_steps.sp`) |
+| `layout/` | one short script a drawn block (`summer.py`, `slicer.py`, `tap_dac.py`), each holding its block's floorplan as a table and wiring each net by name, on `kit.py` (the layer table, the kit's PCells through KLayout and drawing primitives, shared by every block) |
 | `flow/` | the logic's run through the kit's ORFS flow: its script, configuration, SDC and the OpenSTA session of the `flow` bench |
 | `channel/` | board channel fit and its generated ladder netlists (the 6, 14 and 18 dB traces) |
 | `rxlane/` | bench scripts, measurements, block characterisation, the model with its statistical eye and bit-level mode, and the logic bench |
