@@ -11,19 +11,13 @@ from kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, P
 
 # wiring (um)
 TRACK = 0.30            # Metal2 track, Via1 and Via2 with 0.05 um on two sides (Mn.c1)
-PITCH = 0.80
-TRACK_END = 0.25
-TRUNK = 0.30
-STRIPE = 0.16
-GATE_LINE = 0.26
+PITCH, TRACK_END, TRUNK, STRIPE, GATE_LINE = 0.80, 0.25, 0.30, 0.16, 0.26
 HEAD = 0.30             # poly head round a 0.16 contact (Cnt.a, Cnt.d)
 HEAD_GAP = 0.18         # active edge to the poly head (Gat.d, Cnt.e)
-DEVICE_GAP = 0.60
-RESISTOR_GAP = 1.00
-ROW_GAP = 0.50
+
+# placement (um)
+DEVICE_GAP, RESISTOR_GAP, ROW_GAP, WELL_MARGIN, COLUMN_GAP = 0.60, 1.00, 0.50, 0.40, 2.00
 TIES = {"nmos": ("ptap1", "vss", 0.60), "pmos": ("ntap1", "vdd", 1.00)}    # ntap1 1 um high for NBL.a
-WELL_MARGIN = 0.40
-COLUMN_GAP = 2.00
 SPINE_Y = 1.20          # sump this far above the centre line, sumn as far below
 SPINE_GAP = 2.40        # centre line to the first row of every column
 CAP_STACK = 2.60        # tap capacitor's plate to the stacks that join it to its trunks
@@ -32,12 +26,8 @@ CAP_CLEAR = 3.00        # R2 row to the compensation capacitor
 
 class Mos(NamedTuple):
     fingers: str            # a letter per finger, left to right, naming the device that owns it
-    devices: tuple
+    devices: str            # the owning devices, A first
     drain_first: bool = False   # two lone fingers on one source stripe start on a drain
-
-
-def mos(fingers: str, *devices: str, drain_first: bool = False) -> Mos:
-    return Mos(fingers, devices, drain_first)
 
 
 class Resistor(NamedTuple):
@@ -50,12 +40,11 @@ class Resistor(NamedTuple):
 # gate tracks above the devices, where "-" leaves a slot empty between the two sides of a pair. Rows run
 # from the spine outward. {t} stands for the tap's index and {s} for the TIA's half (p or n).
 
-LOW_P = mos("A" * 8, "xtap{t}.xlowp")
-LOW_N = mos("A" * 8, "xtap{t}.xlown")
-TAILS = mos("AABBBBAA" * 6, "xtap{t}.xtailp", "xtap{t}.xtailn")      # drains ABBA, half of each tail
+LOW_P, LOW_N = Mos("A" * 8, "xtap{t}.xlowp"), Mos("A" * 8, "xtap{t}.xlown")
+TAILS = Mos("AABBBBAA" * 6, "xtap{t}.xtailp xtap{t}.xtailn")      # drains ABBA, half of each tail
 
 GILBERT = [
-    ("nmos", [mos("ABBA" * 8, "xtap{t}.xquad1", "xtap{t}.xquad4"), mos("ABBA" * 8, "xtap{t}.xquad2", "xtap{t}.xquad3")],
+    ("nmos", [Mos("ABBA" * 8, "xtap{t}.xquad1 xtap{t}.xquad4"), Mos("ABBA" * 8, "xtap{t}.xquad2 xtap{t}.xquad3")],
      "xtap{t}.ap sump - sumn xtap{t}.an", "w{t}p - w{t}n"),
     ("nmos", [LOW_P, LOW_N, LOW_P, LOW_N, LOW_P], "xtap{t}.sp xtap{t}.ap - xtap{t}.an xtap{t}.sn", "x{t}p - x{t}n"),
     ("nmos", [LOW_N, LOW_P, LOW_N, LOW_P, LOW_N], "xtap{t}.sn xtap{t}.an - xtap{t}.ap xtap{t}.sp", "x{t}n - x{t}p"),
@@ -68,12 +57,11 @@ GILBERT_TRUNKS = {"xtap{t}.ap": -8.5, "sump": -6.5, "xtap{t}.sp": -4.5, "x{t}p":
 TAP_CAP_ROW = 4         # the degeneration capacitor lies over the tails
 
 TIA = [
-    ("pmos", [mos("A" * 24, "xtia.xm5{s}")], "sum{s}", "xtia.vbp"),
-    ("pmos", [mos("A" * 30, "xtia.xm3{s}")], "xtia.m3{s}", "sum{s}"),
-    ("pmos", [mos("A" * 30, "xtia.xm3{s}")], "xtia.m3{s}", "sum{s}"),
+    ("pmos", [Mos("A" * 24, "xtia.xm5{s}")], "sum{s}", "xtia.vbp"),
+    *[("pmos", [Mos("A" * 30, "xtia.xm3{s}")], "xtia.m3{s}", "sum{s}")] * 2,
     ("", [Resistor("xtia.xr1{s}")], "sum{s}", "out{s}"),
-    ("pmos", [mos("A" * 10, "xtia.xm3c{s}")], "xtia.m3{s} out{s}", "xtia.vbc"),
-    ("nmos", [mos("AAAA", "xtia.xm4{s}")], "out{s}", "xtia.cmout"),
+    ("pmos", [Mos("A" * 10, "xtia.xm3c{s}")], "xtia.m3{s} out{s}", "xtia.vbc"),
+    ("nmos", [Mos("AAAA", "xtia.xm4{s}")], "out{s}", "xtia.cmout"),
     ("", [Resistor("xtia.xr2{s}")], "out{s}", "xtia.cmout"),
 ]
 TIA_TRUNKS = {"vdd": -3.5, "sum{s}": -2.5, "xtia.vbp": -1.5, "xtia.m3{s}": -0.5, "out{s}": 0.5, "xtia.vbc": 1.5,
@@ -81,10 +69,10 @@ TIA_TRUNKS = {"vdd": -3.5, "sum{s}": -2.5, "xtia.vbp": -1.5, "xtia.m3{s}": -0.5,
 
 BIAS = [
     ("", [Resistor("xtia.xr3p"), Resistor("xtia.xr3n")], "sump - sumn", "xtia.cmsum"),
-    ("nmos", [mos("A", "xtia.xcasn"), mos("A", "xtia.xotat"), mos("AB", "xtia.xotasum", "xtia.xotaref", drain_first=True),
-              mos("AA", "xtia.xbiasn"), mos("A", "xtia.xrefn")],
+    ("nmos", [Mos("A", "xtia.xcasn"), Mos("A", "xtia.xotat"), Mos("AB", "xtia.xotasum xtia.xotaref", drain_first=True),
+              Mos("AA", "xtia.xbiasn"), Mos("A", "xtia.xrefn")],
      "xtia.vbc xtia.otas xtia.otad xtia.vbp ibias xtia.vref", "ibias xtia.cmsum xtia.vref"),
-    ("pmos", [mos("A", "xtia.xrefp"), mos("A", "xtia.xcasp"), mos("AB", "xtia.xotadiode", "xtia.xotamir", drain_first=True)],
+    ("pmos", [Mos("A", "xtia.xrefp"), Mos("A", "xtia.xcasp"), Mos("AB", "xtia.xotadiode xtia.xotamir", drain_first=True)],
      "xtia.vref xtia.vbc xtia.otad xtia.vbp", "xtia.vref xtia.vbc xtia.otad"),
 ]
 BIAS_TRUNKS = {"sump": -5.5, "xtia.cmsum": -3.5, "vss": -2.5, "xtia.vbc": -1.5, "xtia.otad": -0.5, "xtia.vbp": 0.5,
@@ -122,37 +110,31 @@ class Column:
     width: float
     mirrored: bool
     rows: list
-    offsets: dict[str, float]       # net, trunk x from the centre line
+    trunks: dict[str, float]        # net, x from the centre line until the width is known, then local x
     capacitor: str
-    trunks: dict[str, float] = field(default_factory=dict)     # net, local x
     x0: float = 0.0
     height: float = 0.0
     starts: list[float] = field(default_factory=list)
     tracks: list[tuple[str, float, float]] = field(default_factory=list)    # net, y, left end
     landings: dict[str, list[float]] = field(default_factory=dict)
 
-    @property
-    def frame(self) -> tuple:
-        return self.x0 + (self.width if self.mirrored else 0), self.side * SPINE_GAP, -1 if self.mirrored else 1, self.side
-
-
-def find(devices: dict[str, kit.Device], name: str) -> kit.Device:
-    if name not in devices:
-        raise SystemExit(f"{name}: drawn but not in the netlist")
-    return devices[name]
-
 
 def resolve(piece, fields: dict, devices: dict[str, kit.Device], drawn: dict[str, int]) -> Piece:
-    """A piece's PCell and the net of each stripe and gate, from the netlist."""
-    if isinstance(piece, Resistor):
-        device = find(devices, piece.device.format(**fields))
-        if device.nets[2] != "vss":
-            raise SystemExit(f"{device.name}: body on {device.nets[2]}, drawn on vss")
-        drawn[device.name] = drawn.get(device.name, 0) + 1
-        request = kit.passive(device)
-        return Piece(kit.variant_name(*request), request, [device.nets[0]], [device.nets[1]])
-    owners = [find(devices, piece.devices[ord(letter) - ord("A")].format(**fields)) for letter in piece.fingers]
+    resistor = isinstance(piece, Resistor)
+    names = [piece.device] if resistor else [piece.devices.split()[ord(letter) - ord("A")] for letter in piece.fingers]
+    owners = []
+    for name in names:
+        name = name.format(**fields)
+        if name not in devices:
+            raise SystemExit(f"{name}: drawn but not in the netlist")
+        owners.append(devices[name])
+        drawn[name] = drawn.get(name, 0) + 1
     first = owners[0]
+    if resistor:
+        if first.nets[2] != "vss":
+            raise SystemExit(f"{first.name}: body on {first.nets[2]}, drawn on vss")
+        request = kit.passive(first)
+        return Piece(kit.variant_name(*request), request, [first.nets[0]], [first.nets[1]])
     stripes = [""] * (len(owners) + 1)
     for index, device in enumerate(owners):
         kit.check_bulk(device)
@@ -164,13 +146,11 @@ def resolve(piece, fields: dict, devices: dict[str, kit.Device], drawn: dict[str
             if stripes[stripe] not in ("", net):
                 raise SystemExit(f"{device.name}: finger {index} puts {net} on a stripe of {stripes[stripe]}")
             stripes[stripe] = net
-        drawn[device.name] = drawn.get(device.name, 0) + 1
     request = kit.mos(first, len(owners))
     return Piece(kit.variant_name(*request), request, stripes, [device.nets[1] for device in owners])
 
 
 def floorplan(devices: dict[str, kit.Device]) -> tuple[list[Column], dict[str, int]]:
-    """The columns with their rows resolved against the netlist, and the fingers drawn of each device."""
     columns, drawn = [], {}
     for side, group in ((1, ABOVE), (-1, BELOW)):
         for name, rows, trunks, width, capacitor, mirrored, fields in group:
@@ -196,44 +176,19 @@ def row_width(variants: list) -> float:
                                                             for variant in variants[1:])
 
 
-def draw_row(drawing: kit.Drawing, column: Column, row: tuple, y: float) -> float:
-    """One row from height y across its column, in the column's frame; returns the height above it."""
+def draw_row(drawing: kit.Drawing, column: Column, row: tuple) -> None:
     tie, pieces, lower, upper = row
     variants = [drawing.variants[piece.variant] for piece in pieces]
     tie_kind, tie_net, tie_height = TIES.get(tie, ("", "", 0.0))
+    y = column.height
     column.starts.append(y)
 
-    # pieces left to right, centred
-    gaps = [RESISTOR_GAP if variant.kind == "rppd" else DEVICE_GAP for variant in variants]
-    x = first_x = snap((column.width - row_width(variants)) / 2)
-    origins, reach = [], {}
-    for piece, variant, gap in zip(pieces, variants, gaps):
-        origins.append(x)
-        if variant.kind == "rppd":
-            points = [x + (variant.pads[0][0] + variant.pads[0][2]) / 2] * 2
-        else:
-            points = [x + stripe for stripe in variant.stripes] + [x + (a + b) / 2 for a, b in variant.gates]
-        for net, point in zip(piece.stripes + piece.gates, points):
-            reach.setdefault(net, []).append(point)
-        x += variant.width + gap
-    last_x = x - gaps[-1]
-
     def track(net: str, y: float, x0: float, x1: float) -> None:
-        drawing.box(METAL2, x0, y - TRACK / 2, x1, y + TRACK / 2)
-        (left, top), (right, _) = drawing.at(x0, y), drawing.at(x1, y)
-        column.tracks.append((net, top, min(left, right)))
-
-    def lay(nets: list[str], y: float, heights: dict[str, float]) -> float:
-        for net in nets:
-            if net != "-":
-                heights[net] = y + TRACK / 2
-                ends = reach[net] + ([column.trunks[net]] if net in column.trunks else [])
-                track(net, heights[net], min(ends) - TRACK_END, max(ends) + TRACK_END)
-            y += PITCH
-        return y
+        left, bottom, _, top = drawing.box(METAL2, x0, y - TRACK / 2, x1, y + TRACK / 2)
+        column.tracks.append((net, (bottom + top) / 2, left))
 
     # tie under the tracks
-    lower_y, upper_y = {}, {}
+    lower_y = {}
     if tie:
         drawing.place(kit.variant_name(*kit.tie(tie_kind, column.width, tie_height)), 0, y)
         lower_y[tie_net] = y + tie_height / 2
@@ -242,127 +197,122 @@ def draw_row(drawing: kit.Drawing, column: Column, row: tuple, y: float) -> floa
             drawing.square(VIA1, 0.4 + 2.0 * index, lower_y[tie_net], VIA)
         y += tie_height + ROW_GAP
 
-    # source and drain tracks, over the active area where every device is tall enough
+    # source and drain tracks over the active area where every device is tall enough, else under it
     tall = all(variant.kind != "rppd" and variant.height >= len(lower) * PITCH + 0.8 for variant in variants)
-    if tall:
-        base = y + 0.40
-        lay(lower, base + 0.40, lower_y)
-    else:
-        y = lay(lower, y, lower_y)
-        base = y + 0.40
+    start, base = (y + 0.80, y + 0.40) if tall else (y, y + len(lower) * PITCH + 0.40)
+    lower_y |= {net: start + index * PITCH + TRACK / 2 for index, net in enumerate(lower) if net != "-"}
 
-    # devices and gate heads
-    tops, heads = [], []
-    for piece, variant, x in zip(pieces, variants, origins):
+    # devices left to right, centred, with their gate heads and their stripes or lower ends down to the tracks
+    span = row_width(variants)
+    x = first = snap((column.width - span) / 2)
+    tops, heads, reach = [], [], {}
+    for piece, variant in zip(pieces, variants):
         if variant.kind == "rppd":
             bottom, top = variant.pads
-            origin = base - bottom[1]
-            centre = x + (bottom[0] + bottom[2]) / 2
+            origin, stripes, width, foot = base - bottom[1], [(bottom[0] + bottom[2]) / 2], GATE_LINE, base + 0.05
             drawing.place(piece.variant, x, origin)
-            drawing.box(METAL1, centre - GATE_LINE / 2, lower_y[piece.stripes[0]] - PATCH_Y / 2, centre + GATE_LINE / 2,
-                        base + 0.05)
-            drawing.via1(centre, lower_y[piece.stripes[0]])
-            heads.append((centre, origin + top[3] - 0.05, piece.gates[0]))
+            heads.append((x + stripes[0], origin + top[3] - 0.05, piece.gates[0]))
             tops.append(origin + top[3])
-            continue
-        drawing.place(piece.variant, x, base)
-        for net, stripe in zip(piece.stripes, variant.stripes):
+        else:
+            stripes, width, foot, top = variant.stripes, STRIPE, base, base + variant.height
+            drawing.place(piece.variant, x, base)
+            for net, (left, right) in zip(piece.gates, variant.gates):
+                centre, half = x + (left + right) / 2, max(HEAD, right - left) / 2
+                drawing.box(GATPOLY, x + left, top, x + right, top + HEAD_GAP)
+                drawing.box(GATPOLY, centre - half, top + HEAD_GAP, centre + half, top + HEAD_GAP + HEAD)
+                drawing.square(CONT, centre, top + HEAD_GAP + HEAD / 2, 0.16)
+                heads.append((centre, top + HEAD_GAP + 0.02, net))
+            tops.append(top + HEAD_GAP + HEAD)
+        for net, stripe in zip(piece.stripes, stripes):
+            reach.setdefault(net, []).append(x + stripe)
             if net == tie_net or not tall:
-                drawing.box(METAL1, x + stripe - STRIPE / 2, lower_y[net] - PATCH_Y / 2, x + stripe + STRIPE / 2, base)
+                drawing.box(METAL1, x + stripe - width / 2, lower_y[net] - PATCH_Y / 2, x + stripe + width / 2, foot)
             if net != tie_net:
                 drawing.via1(x + stripe, lower_y[net])
-        top = base + variant.height
-        for net, (left, right) in zip(piece.gates, variant.gates):
-            centre, half = x + (left + right) / 2, max(HEAD, right - left) / 2
-            drawing.box(GATPOLY, x + left, top, x + right, top + HEAD_GAP)
-            drawing.box(GATPOLY, centre - half, top + HEAD_GAP, centre + half, top + HEAD_GAP + HEAD)
-            drawing.square(CONT, centre, top + HEAD_GAP + HEAD / 2, 0.16)
-            heads.append((centre, top + HEAD_GAP + 0.02, net))
-        tops.append(top + HEAD_GAP + HEAD)
+        x += variant.width + (RESISTOR_GAP if variant.kind == "rppd" else DEVICE_GAP)
 
-    # gate tracks
-    y = lay(upper, max(tops) + 0.50, upper_y)
-    for centre, start, net in heads:
-        drawing.box(METAL1, centre - GATE_LINE / 2, start, centre + GATE_LINE / 2, upper_y[net] + PATCH_Y / 2)
+    # gate tracks above the devices
+    upper_y = {net: max(tops) + 0.50 + index * PITCH + TRACK / 2 for index, net in enumerate(upper) if net != "-"}
+    for centre, head_y, net in heads:
+        reach.setdefault(net, []).append(centre)
+        drawing.box(METAL1, centre - GATE_LINE / 2, head_y, centre + GATE_LINE / 2, upper_y[net] + PATCH_Y / 2)
         drawing.via1(centre, upper_y[net])
+
+    # every track over its own net's devices and on to its trunk
+    for nets, heights in ((lower, lower_y), (upper, upper_y)):
+        for net in [net for net in nets if net != "-"]:
+            ends = reach[net] + ([column.trunks[net]] if net in column.trunks else [])
+            track(net, heights[net], min(ends) - TRACK_END, max(ends) + TRACK_END)
 
     # One pSD covers the whole row, because the PCells' own leave gaps under 0.31 um (pSD.b).
     if tie == "pmos":
-        drawing.box(PSD, first_x - 0.18, base - 0.30, last_x + 0.18, max(tops) - HEAD_GAP - HEAD + 0.30)
+        drawing.box(PSD, first - 0.18, base - 0.30, first + span + 0.18, max(tops) - HEAD_GAP - HEAD + 0.30)
         drawing.box(NWELL, -WELL_MARGIN, lower_y["vdd"] - tie_height / 2 - WELL_MARGIN, column.width + WELL_MARGIN,
                     max(tops) + WELL_MARGIN)
-    return y + ROW_GAP
-
-
-def draw_tap_capacitor(drawing: kit.Drawing, column: Column, device: kit.Device) -> None:
-    """The degeneration capacitor over the tails, its plates down to their trunks on the spine side."""
-    variant = drawing.variants[kit.variant_name(*kit.passive(device))]
-    top_net, bottom_net = device.nets[:2]
-    if top_net not in column.trunks or bottom_net not in column.trunks:
-        raise SystemExit(f"{device.name}: plates on {top_net} and {bottom_net}, which have no trunk in {column.name}")
-    top_x, bottom_x = column.trunks[top_net], column.trunks[bottom_net]
-    cap_x = snap((column.width - variant.width) / 2)
-    cap_y = column.starts[TAP_CAP_ROW] + CAP_STACK + 0.6
-    if cap_y + variant.height + 0.6 > column.height:
-        raise SystemExit(f"{column.name}: {device.name} does not fit over the tails")
-    stack_y = cap_y - CAP_STACK
-    drawing.place(variant.cell, cap_x, cap_y)
-    drawing.stack(bottom_x, stack_y, METAL3, METAL5, bottom_net)
-    drawing.box(METAL5, bottom_x - 0.6, stack_y - 0.3, bottom_x + 0.6, cap_y)
-    drawing.stack(top_x, stack_y, METAL3, TOPMETAL1, top_net)
-    drawing.box(TOPMETAL1, top_x - 1.0, stack_y - 1.0, top_x + 1.0, cap_y + 2.0)
-    for net in (top_net, bottom_net):
-        column.landings.setdefault(net, []).append(drawing.at(0, stack_y)[1])
+    column.height = max(tops) + 0.50 + len(upper) * PITCH + ROW_GAP
 
 
 def build(output: Path) -> None:
     ports, devices = kit.read_devices(kit.CIRCUITS / "summer.spice", "summer")
     columns, drawn = floorplan(devices)
     kit.check_placed(devices, drawn)
-    by_name = {column.name: column for column in columns}
     compensation = devices[COMPENSATION]
     if compensation.nets[:2] != ["xtia.vbp", "vdd"]:
         raise SystemExit(f"{COMPENSATION}: plates on {compensation.nets[:2]}, drawn for top vbp and bottom vdd")
 
     requests = [piece.request for column in columns for _, pieces, _, _ in column.rows for piece in pieces]
-    requests += [kit.passive(devices[name]) for name in [column.capacitor for column in columns if column.capacitor]
-                 + [COMPENSATION]]
-    library, variants = kit.evaluate_pcells(requests)
+    passives = [kit.passive(devices[column.capacitor]) for column in columns if column.capacitor]
+    library, variants = kit.evaluate_pcells(requests + passives + [kit.passive(compensation)])
 
     # A column is as wide as its table says, or as its widest row and 0.5 um a side, which the ties follow.
     for column in columns:
         rows = [row_width([variants[piece.variant] for piece in pieces]) + 1.0 for _, pieces, _, _ in column.rows]
         column.width = snap(max([column.width] + rows))
-        column.trunks = {net: snap(column.width / 2 + offset) for net, offset in column.offsets.items()}
+        column.trunks = {net: snap(column.width / 2 + offset) for net, offset in column.trunks.items()}
     ties, tie_variants = kit.evaluate_pcells([kit.tie(TIES[tie][0], column.width, TIES[tie][2])
                                               for column in columns for tie, *_ in column.rows if tie])
-    for cell in ties.cells:
-        library.add(cell)
+    library.add(*ties.cells)
     drawing = kit.Drawing("summer", library, variants | tie_variants)
 
     # columns left to right, the row above centred over the one below
     widths = {side: sum(column.width + COLUMN_GAP for column in columns if column.side == side) - COLUMN_GAP
               for side in (1, -1)}
-    for side in (1, -1):
-        x = (max(widths.values()) - widths[side]) / 2
-        for column in [column for column in columns if column.side == side]:
-            column.x0, x = snap(x), x + column.width + COLUMN_GAP
-
-    # rows, each column from the spine outward, and the tap capacitors
+    lefts = {side: (max(widths.values()) - width) / 2 for side, width in widths.items()}
     for column in columns:
-        drawing.frame = column.frame
-        y = 0.0
+        column.x0, lefts[column.side] = snap(lefts[column.side]), lefts[column.side] + column.width + COLUMN_GAP
+
+    # rows, each column from the spine outward, and its trunks' x in the block
+    trunks = []
+    for column in columns:
+        drawing.frame = (column.x0 + (column.width if column.mirrored else 0), column.side * SPINE_GAP,
+                         -1 if column.mirrored else 1, column.side)
         for row in column.rows:
-            y = draw_row(drawing, column, row, y)
-        column.height = y
-        if column.capacitor:
-            draw_tap_capacitor(drawing, column, devices[column.capacitor])
+            draw_row(drawing, column, row)
+        trunks.append((column.side, {net: snap(drawing.at(x, 0)[0]) for net, x in column.trunks.items()}))
+        if not column.capacitor:
+            continue
+
+        # degeneration capacitor over the tails, its plates down to their trunks on the spine side
+        device = devices[column.capacitor]
+        variant = variants[kit.variant_name(*kit.passive(device))]
+        top_net, bottom_net = device.nets[:2]
+        if not {top_net, bottom_net} <= column.trunks.keys():
+            raise SystemExit(f"{device.name}: plates on {top_net} and {bottom_net}, one with no trunk in {column.name}")
+        top_x, bottom_x = column.trunks[top_net], column.trunks[bottom_net]
+        cap_y = column.starts[TAP_CAP_ROW] + CAP_STACK + 0.6
+        if cap_y + variant.height + 0.6 > column.height:
+            raise SystemExit(f"{column.name}: {device.name} does not fit over the tails")
+        stack_y = cap_y - CAP_STACK
+        drawing.place(variant.cell, snap((column.width - variant.width) / 2), cap_y)
+        drawing.stack(bottom_x, stack_y, METAL3, METAL5, bottom_net)
+        drawing.box(METAL5, bottom_x - 0.6, stack_y - 0.3, bottom_x + 0.6, cap_y)
+        drawing.stack(top_x, stack_y, METAL3, TOPMETAL1, top_net)
+        drawing.box(TOPMETAL1, top_x - 1.0, stack_y - 1.0, top_x + 1.0, cap_y + 2.0)
+        column.landings = {net: [drawing.at(0, stack_y)[1]] for net in (top_net, bottom_net)}
     drawing.frame = (0.0, 0.0, 1, 1)
-    trunks = {column.name: {net: snap(column.frame[0] + column.frame[2] * x) for net, x in column.trunks.items()}
-              for column in columns}
 
     # compensation capacitor over R2, its outer edge just inside the TIA's far end
-    halves = by_name["tia_p"], by_name["tia_n"]
+    halves = [column for column in columns if column.name in ("tia_p", "tia_n")]
     variant = variants[kit.variant_name(*kit.passive(compensation))]
     cap_x = snap((halves[0].x0 + halves[1].x0 + halves[1].width - variant.width) / 2)
     cap_y = -snap(SPINE_GAP + halves[0].height - 0.6)
@@ -373,23 +323,21 @@ def build(output: Path) -> None:
     drawing.box(TOPMETAL1, cap_x + variant.width - 2.0, pad_y - 1.0, vbp_x + 1.0, pad_y + 1.0)
     drawing.box(METAL5, vbp_x - 1.0, pad_y - 1.0, vbp_x + 1.0, pad_y + 1.0)
     drawing.square(TOPVIA1, vbp_x, pad_y, 0.42)
-    trunks["compensation"] = {"vdd": vdd_x, "xtia.vbp": vbp_x}
+    trunks.append((-1, {"vdd": vdd_x, "xtia.vbp": vbp_x}))
     for net, x, start in (("vdd", vdd_x, cap_y + variant.height), ("xtia.vbp", vbp_x, pad_y)):
         drawing.box(METAL5, x - 0.3, start - 0.3, x + 0.3, LINES[(-1, net)] + 0.3)
         drawing.square(VIA4, x, LINES[(-1, net)], VIA)
 
-    # Metal4 lines: the spine across every summing-node trunk, and each other line across its net's trunks
-    # on its side
-    spine = [x for held in trunks.values() for net, x in held.items() if net in SPINE]
+    # Metal4 lines: the spine across every summing-node trunk, each other line across its net's trunks on its side
+    spine = [x for _, held in trunks for net, x in held.items() if net in SPINE]
     for net, y in SPINE.items():
         drawing.box(METAL4, min(spine) - 0.6, y - TRACK / 2, max(spine) + 0.6, y + TRACK / 2, net)
-    sides = {column.name: column.side for column in columns} | {"compensation": -1}
-    spans = {}
+    labels = {}
     for (side, net), y in LINES.items():
-        xs = [held[net] for name, held in trunks.items() if sides[name] == side and net in held]
+        xs = [held[net] for held_side, held in trunks if held_side == side and net in held]
         xs += [STRAPS[net]] if net in STRAPS else []
-        spans[(side, net)] = left, right = min(xs) - 0.6, max(xs) + 0.6
-        drawing.box(METAL4, left, y - TRACK / 2, right, y + TRACK / 2, net)
+        drawing.box(METAL4, min(xs) - 0.6, y - TRACK / 2, max(xs) + 0.6, y + TRACK / 2, net)
+        labels.setdefault(net, (METAL4, min(xs) - 0.3, y))
     for net, x in STRAPS.items():
         ends = LINES[(1, net)], LINES[(-1, net)]
         drawing.box(METAL5, x - 0.3, min(ends) - 0.3, x + 0.3, max(ends) + 0.3)
@@ -397,8 +345,8 @@ def build(output: Path) -> None:
             drawing.square(VIA4, x, y, VIA)
 
     # Metal3 trunks from every track of their net to its landings and its line
-    for column in columns:
-        for net, x in trunks[column.name].items():
+    for column, (_, held) in zip(columns, trunks):
+        for net, x in held.items():
             ys = [y for track_net, y, _ in column.tracks if track_net == net]
             line = SPINE.get(net, LINES.get((column.side, net)))
             ends = ys + column.landings.get(net, []) + ([line] if line is not None else [])
@@ -410,20 +358,16 @@ def build(output: Path) -> None:
             if line is not None:
                 drawing.square(VIA3, x, line, VIA)
 
-    # ports on their Metal4 line, else on their lowest track
+    # ports on the first Metal4 line of their net, else on their lowest track
     for net in ports:
-        line = next(((side, net) for side in (1, -1) if (side, net) in LINES), None)
-        if line:
-            drawing.label(net, METAL4, spans[line][0] + 0.3, LINES[line])
-            continue
         tracks = sorted((y, left) for column in columns for track_net, y, left in column.tracks if track_net == net)
-        if not tracks:
+        if net not in labels and not tracks:
             raise SystemExit(f"port {net} has no wire")
-        drawing.label(net, METAL2, tracks[0][1] + 0.3, tracks[0][0])
+        drawing.label(net, *(labels.get(net) or (METAL2, tracks[0][1] + 0.3, tracks[0][0])))
     drawing.write(output)
 
 
-def main() -> None:
+if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", type=Path)
     parser.add_argument("--plot", type=Path, help="also draw the layout into this PNG")
@@ -432,7 +376,3 @@ def main() -> None:
     if arguments.plot:
         kit.plot(arguments.output, "summer", arguments.plot,
                  "summer: taps 0 to 2 above the spine,\ntap 3, TIA and tap 4 below it")
-
-
-if __name__ == "__main__":
-    main()
