@@ -1,4 +1,5 @@
 import importlib.util
+import subprocess
 import sys
 
 import gdstk
@@ -90,3 +91,22 @@ def test_pcell_read_back():
     assert variant.stripes == pytest.approx([0.15, 0.79])
     assert variant.gates == [pytest.approx((0.34, 0.60))]
     assert {cell.name for cell in library.cells} == {"nmos_l0p26u_ng1_w4u", "ptap1_l0p60u_w5p000u"}
+
+
+def test_pcells_preprocessed_in_own_folder(tmp_path):
+    """The kit's library preprocesses some PCell modules into <temp dir>/<module>_pre.py, a name every
+    process shares. A directory of each such name in the shared temp dir makes a write there fail, so the
+    build passes only if it preprocesses in its own folder (two layouts built at once, as two planted
+    faults are, otherwise delete each other's file)."""
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    library = kit.Path(kit.os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "ihp"
+    for module in library.glob("*_code.py"):
+        (shared / f"{module.stem}_pre.py").mkdir()
+    script = (f"import sys; sys.path.insert(0, {str(spice.ROOT / 'layout')!r}); import kit\n"
+              "_, variants = kit.evaluate_pcells([('nmos', {'w': '1u', 'l': '0.13u', 'ng': 1})])\n"
+              "print(sorted(variants))\n")
+    result = subprocess.run([sys.executable, "-c", script], env=dict(kit.os.environ, TMPDIR=str(shared)),
+                            capture_output=True, text=True, cwd=spice.ROOT, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "nmos_l0p13u_ng1_w1u" in result.stdout

@@ -1,5 +1,4 @@
 import importlib.util
-import subprocess
 import sys
 from dataclasses import replace
 
@@ -139,22 +138,3 @@ def test_longer_cascode_widens_its_column(tmp_path, monkeypatch):
     (x0, _), (x1, _) = top.bounding_box()
     assert x1 - x0 > 130.0
     assert {label.text for label in top.labels} == set(PORTS)
-
-
-def test_pcells_preprocessed_in_own_folder(tmp_path):
-    """The kit's library preprocesses some PCell modules into <temp dir>/<module>_pre.py, a name every
-    process shares. A directory of each such name in the shared temp dir makes a write there fail, so the
-    build passes only if it preprocesses in its own folder (two layouts built at once, as two planted
-    faults are, otherwise delete each other's file)."""
-    shared = tmp_path / "shared"
-    shared.mkdir()
-    library = kit.Path(kit.kit_python_path()[0]) / "sg13g2_pycell_lib" / "ihp"
-    for module in library.glob("*_code.py"):
-        (shared / f"{module.stem}_pre.py").mkdir()
-    script = (f"import sys; sys.path.insert(0, {str(spice.ROOT / 'layout')!r}); import kit\n"
-              "_, variants = kit.evaluate_pcells([('nmos', {'w': '1u', 'l': '0.13u', 'ng': 1})])\n"
-              "print(sorted(variants))\n")
-    result = subprocess.run([sys.executable, "-c", script], env=dict(kit.os.environ, TMPDIR=str(shared)),
-                            capture_output=True, text=True, cwd=spice.ROOT, timeout=300)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    assert "nmos_l0p13u_ng1_w1u" in result.stdout
