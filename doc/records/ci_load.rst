@@ -125,6 +125,21 @@ the cores as in the first run.
 Every figure of the lane's rows in the first run equals that of the run before the change, value for
 value.
 
+A third run, of commit b4d97b1, whose layout scripts are rewritten but draw the same shapes, passed in 58.7 minutes and 313.9 CPU minutes (user 18559 s, system 278 s),
+with nothing else of ours on the machine. The lane's spec phase took 45.4 minutes and its planted faults
+13.0 minutes, the drawn blocks' chain ended at minute 36.7, and the 14 dB lanes took 20.6 to 22.0
+minutes. Every figure of the drawn blocks' rows equals the second run's, and so does every figure of the
+lane's rows but three in the last digits: the TIA eye at slow (97.8923 against 97.8918 mVppd) and the
+model agreement at slow and fast (16.2262 against 16.2269% and 0.169913 against 0.169912%). The tap
+DAC's drawing now starts at the origin, 0.4 um right of and 2.0 um below the old one, so its extracted
+netlist lists the same devices and capacitances in another order and with other internal net names.
+That is the only difference found between the two runs' extracted netlists (compared with the element
+names dropped and the lines sorted), so the last digits follow the order in which ngspice takes the
+elements. The same work again cost more CPU time, about 6% more than in the
+second run. At most 8 ngspice ran at once (4.7 on
+average), the load average over 1 minute stayed at or below 9.2, and none of the 343 samples held more
+than 8 ngspice.
+
 Each bench's longest run against its time-out
 ---------------------------------------------
 
