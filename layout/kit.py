@@ -29,6 +29,8 @@ VIAS = [VIA1, VIA2, VIA3, VIA4, TOPVIA1]
 # rules (um)
 GRID, VIA, TOP_VIA, CONTACT, METAL_SPACE = 0.005, 0.19, 0.42, 0.16, 0.21
 PATCH_X, PATCH_Y = 0.26, 0.31   # Metal1 round a Via1: 0.035 a side across, 0.06 along (V1.c, V1.c1)
+HEAD = 0.30             # poly head round a 0.16 contact (Cnt.a, Cnt.d)
+HEAD_GAP = 0.18         # active edge to the poly head (Gat.d, Cnt.e)
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
 
 
@@ -87,9 +89,12 @@ def read_devices(netlist: Path, top: str) -> tuple[list[str], dict[str, Device]]
 
 
 def check_bulk(device: Device) -> None:
-    expected = {"sg13_lv_nmos": "vss", "sg13_lv_pmos": "vdd"}.get(device.model)
-    if expected and device.nets[3] != expected:
-        raise SystemExit(f"{device.name}: bulk on {device.nets[3]}, but the layouts tie every {device.model} to {expected}")
+    """Every MOS bulk and resistor body on the supply that the layouts tie it to."""
+    terminal, index, expected = {"sg13_lv_nmos": ("bulk", 3, "vss"), "sg13_lv_pmos": ("bulk", 3, "vdd"),
+                                 "rppd": ("body", 2, "vss")}.get(device.model, ("", 0, ""))
+    if expected and device.nets[index] != expected:
+        raise SystemExit(f"{device.name}: {terminal} on {device.nets[index]}, but the layouts tie every "
+                         f"{device.model} to {expected}")
 
 
 def check_placed(devices: dict[str, Device], drawn: dict[str, int]) -> None:
@@ -230,6 +235,13 @@ class Drawing:
         mirror_x, mirror_y = flip_x != (self.frame[2] < 0), self.frame[3] < 0
         self.top.add(gdstk.Reference(self.cells[variant], tuple(snap(v) for v in self.at(x, y)),
                                      rotation=math.pi if mirror_x else 0, x_reflection=mirror_x != mirror_y))
+
+    def gate_head(self, left: float, right: float, top: float) -> None:
+        """Poly from a finger's edges at the active's top up to a head with its contact."""
+        centre, half = (left + right) / 2, max(HEAD, right - left) / 2
+        self.box(GATPOLY, left, top, right, top + HEAD_GAP)
+        self.box(GATPOLY, centre - half, top + HEAD_GAP, centre + half, top + HEAD_GAP + HEAD)
+        self.square(CONT, centre, top + HEAD_GAP + HEAD / 2, CONTACT)
 
     def via1(self, x: float, y: float) -> None:
         self.box(METAL1, x - PATCH_X / 2, y - PATCH_Y / 2, x + PATCH_X / 2, y + PATCH_Y / 2)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
-from kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PATCH_Y, PSD, VIA, VIA1, VIA2, VIA3,  # noqa: E402
+from kit import (HEAD, HEAD_GAP, METAL1, METAL2, METAL3, METAL4, NWELL, PATCH_Y, PSD, VIA, VIA1, VIA2, VIA3,  # noqa: E402
                  snap)
 
 NETLIST = kit.CIRCUITS / "slicer.spice"
@@ -16,7 +16,7 @@ CELL = "slicer"
 # wiring (um)
 TRACK, TRACK_PITCH, TRACK_END = 0.30, 0.80, 0.25
 TRUNK, TRUNK_PITCH, EDGE = 0.30, 0.80, 0.60
-STRIPE, GATE_LINE, HEAD, HEAD_GAP = 0.16, 0.26, 0.30, 0.18
+STRIPE, GATE_LINE = 0.16, 0.26
 AXIS_CLEAR = 0.105      # half the Metal2 space, so a half-net and its image keep the space across the axis
 
 # placement (um)
@@ -134,10 +134,10 @@ def floorplan(netlist: Path = NETLIST, rows: list[Row] = ROWS) -> tuple[list, di
     ports, devices = kit.read_devices(netlist, CELL)
 
     def piece(device: kit.Device, halved: bool, side: int = 0) -> Piece:
+        kit.check_bulk(device)
         if device.model == "rppd":
             ends = sorted(device.nets[:2], key=lambda net: net not in ("vdd", "vss"))     # supply end at the bottom
             return Piece(*kit.passive(device), [(device.name, 1)], ends=tuple(ends), side=side)
-        kit.check_bulk(device)
         fingers = device.ng // 2 if halved else device.ng
         drain, gate, source = device.nets[:3]
         stripes = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
@@ -294,10 +294,7 @@ def draw_row(drawing: kit.Drawing, row: Row, pieces: list[Piece], y: float, bloc
         top = base + variant.height
         for net, (left, right) in zip(item.gates, item.gate_xs):
             centre = (left + right) / 2
-            head = max(HEAD, right - left) / 2
-            drawing.box(GATPOLY, left, top, right, top + HEAD_GAP)
-            drawing.box(GATPOLY, centre - head, top + HEAD_GAP, centre + head, top + HEAD_GAP + HEAD)
-            drawing.square(CONT, centre, top + HEAD_GAP + HEAD / 2, 0.16)
+            drawing.gate_head(left, right, top)
             heads.append((centre, top + HEAD_GAP + 0.02, half_net(net, centre)))
         tops.append(top + HEAD_GAP + HEAD)
 

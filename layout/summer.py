@@ -6,14 +6,12 @@ from pathlib import Path
 from typing import NamedTuple
 
 import kit
-from kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PATCH_Y, PSD, TOPMETAL1, TOPVIA1,
+from kit import (HEAD, HEAD_GAP, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PATCH_Y, PSD, TOPMETAL1, TOPVIA1,
                  VIA, VIA1, VIA2, VIA3, VIA4, snap)
 
 # wiring (um)
 TRACK = 0.30            # Metal2 track, Via1 and Via2 with 0.05 um on two sides (Mn.c1)
 PITCH, TRACK_END, TRUNK, STRIPE, GATE_LINE = 0.80, 0.25, 0.30, 0.16, 0.26
-HEAD = 0.30             # poly head round a 0.16 contact (Cnt.a, Cnt.d)
-HEAD_GAP = 0.18         # active edge to the poly head (Gat.d, Cnt.e)
 
 # placement (um)
 DEVICE_GAP, RESISTOR_GAP, ROW_GAP, WELL_MARGIN, COLUMN_GAP = 0.60, 1.00, 0.50, 0.40, 2.00
@@ -131,8 +129,7 @@ def resolve(piece, fields: dict, devices: dict[str, kit.Device], drawn: dict[str
         drawn[name] = drawn.get(name, 0) + 1
     first = owners[0]
     if resistor:
-        if first.nets[2] != "vss":
-            raise SystemExit(f"{first.name}: body on {first.nets[2]}, drawn on vss")
+        kit.check_bulk(first)
         request = kit.passive(first)
         return Piece(kit.variant_name(*request), request, [first.nets[0]], [first.nets[1]])
     stripes = [""] * (len(owners) + 1)
@@ -217,11 +214,8 @@ def draw_row(drawing: kit.Drawing, column: Column, row: tuple) -> None:
             stripes, width, foot, top = variant.stripes, STRIPE, base, base + variant.height
             drawing.place(piece.variant, x, base)
             for net, (left, right) in zip(piece.gates, variant.gates):
-                centre, half = x + (left + right) / 2, max(HEAD, right - left) / 2
-                drawing.box(GATPOLY, x + left, top, x + right, top + HEAD_GAP)
-                drawing.box(GATPOLY, centre - half, top + HEAD_GAP, centre + half, top + HEAD_GAP + HEAD)
-                drawing.square(CONT, centre, top + HEAD_GAP + HEAD / 2, 0.16)
-                heads.append((centre, top + HEAD_GAP + 0.02, net))
+                drawing.gate_head(x + left, x + right, top)
+                heads.append((x + (left + right) / 2, top + HEAD_GAP + 0.02, net))
             tops.append(top + HEAD_GAP + HEAD)
         for net, stripe in zip(piece.stripes, stripes):
             reach.setdefault(net, []).append(x + stripe)

@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
+from kit import HEAD, HEAD_GAP  # noqa: E402
 
 CELL = "tap_dac"
 NETLIST = kit.CIRCUITS / "tap_dac.spice"
@@ -19,8 +20,6 @@ TRUNK = 0.30            # Metal3 trunk
 TRUNK_PITCH = 1.00
 STRIPE = 0.16           # Metal1 stripes of the PCells
 GATE_LINE = 0.26        # Metal1 from a gate contact up to its track
-HEAD = 0.30             # poly head round a 0.16 contact (Cnt.a, Cnt.d)
-HEAD_GAP = 0.18         # active edge to poly head (Gat.d, Cnt.e)
 DEVICE_GAP = 0.60
 RESISTOR_GAP = 1.00
 ROW_GAP = 0.50
@@ -117,8 +116,7 @@ def piece(devices: dict[str, kit.Device], entry: tuple) -> Piece:
         return array_row(devices, *names)
     if form == "resistor":
         resistor = devices[names[0]]
-        if resistor.nets[2] != "vss":
-            raise SystemExit(f"{resistor.name}: body on {resistor.nets[2]}, expected vss")
+        kit.check_bulk(resistor)
         return Piece(*kit.passive(resistor), resistor.nets[:2], [], {resistor.name: 1})
     if form == "pairs":
         order = names.pop()
@@ -254,11 +252,8 @@ def draw_row(drawing: kit.Drawing, row: tuple, pieces: list[Piece], width: float
                 drawing.via1(x + stripe, lower[net])
         top = base + cell.height
         for net, (left, right) in zip(placed.gates, cell.gates):
-            centre, half = x + (left + right) / 2, max(HEAD, right - left) / 2
-            drawing.box(kit.GATPOLY, x + left, top, x + right, top + HEAD_GAP)
-            drawing.box(kit.GATPOLY, centre - half, top + HEAD_GAP, centre + half, top + HEAD_GAP + HEAD)
-            drawing.square(kit.CONT, centre, top + HEAD_GAP + HEAD / 2, kit.CONTACT)
-            heads.append((centre, top + HEAD_GAP + 0.02, net))
+            drawing.gate_head(x + left, x + right, top)
+            heads.append((x + (left + right) / 2, top + HEAD_GAP + 0.02, net))
         tops.append(top + HEAD_GAP + HEAD)
 
     # gate tracks over the devices

@@ -54,6 +54,20 @@ def test_bulk_rule():
     device = kit.Device("xm", "sg13_lv_pmos", ["d", "g", "s", "vss"], 1, 0.13, 1)
     with pytest.raises(SystemExit, match="bulk on vss"):
         kit.check_bulk(device)
+    kit.check_bulk(kit.Device("xr", "rppd", ["a", "b", "vss"], 1, 5, 1))
+    with pytest.raises(SystemExit, match="xr: body on vdd"):
+        kit.check_bulk(kit.Device("xr", "rppd", ["a", "b", "vdd"], 1, 5, 1))
+
+
+def test_gate_head_over_a_finger():
+    drawing = kit.Drawing("head", gdstk.Library(), {})
+    drawing.gate_head(1.0, 1.13, 4.0)
+    boxes = sorted((polygon.layer, tuple(polygon.bounding_box()[0]) + tuple(polygon.bounding_box()[1]))
+                   for polygon in drawing.top.polygons)
+    assert [layer for layer, _ in boxes] == [5, 5, 6]
+    assert boxes[0][1] == pytest.approx((0.915, 4.18, 1.215, 4.48))      # head, 0.30 wide
+    assert boxes[1][1] == pytest.approx((1.0, 4.0, 1.13, 4.18))          # poly up from the finger
+    assert boxes[2][1] == pytest.approx((0.985, 4.25, 1.145, 4.41))      # contact in the head
 
 
 def test_frame_mirrors_boxes():
