@@ -393,3 +393,12 @@ far from resolved when the clock fell.
 Fix: the 2 um resets and the stronger buffers, which their wiring slows less, and a drawing with the
 core and logic rows flipped so the set nodes stay short. The drawn slicer resolves 1 mV at slow in
 539.7 ps.
+
+Planted crossed drains stopped by the track check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause: in the first table-driven script each track slot took the left half of the net that the table
+names. The planted fault ``slicer_pair_drains_crossed`` puts the tail pair's left half on dp where the
+table says dn, so the script's own check stopped the build, and a fault whose build stops is not caught.
+Fix: a slot takes the named net's left half, or its image's where only that is in the row, and the
+mirror half on the right. A net that no slot of the row holds still stops the build, and the fault now
+reaches LVS, which finds dn and dp wired differently.

@@ -407,3 +407,12 @@ cell delay of 265.5 ps and a group-delay ripple of 10.46% with the extracted sum
 limits of 262.5 ps and 10%, and 258.0 ps and 9.46% with ``--schematic``.
 Fix: not made yet. The delay cell's C3 was moved once before to take the drawn summer's load, and it
 needs the same for this drawing, unless the tap inputs' wiring can be cut by that much.
+
+Planted cascode fault that no longer built
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause: the first table-driven script drew each column at the width its table gives. The planted circuit
+fault ``tia_cascode_length`` lengthens the M3 cascodes, so their row no longer fitted the TIA column and
+the build stopped, and a fault whose build stops is not caught.
+Fix: a column is as wide as its table says or as its widest row with 0.5 um a side, whichever is wider,
+and its trunks keep their places about its centre line. The patched netlist draws 132.5 um wide and
+matches in LVS, and the CI run of commit b4d97b1 caught the fault on ``model_eye``.
