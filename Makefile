@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 CONFIG := signoff/rxlane.toml
-DRAWN := signoff/summer.toml signoff/slicer.toml signoff/tap_dac.toml
+DRAWN := signoff/summer.toml signoff/slicer.toml signoff/tap_dac.toml signoff/delay_cell.toml
 GDS := build/gds/summer.gds
 SLICER_GDS := build/gds/slicer.gds
 TAP_GDS := build/gds/tap_dac.gds
+DELAY_GDS := build/gds/delay_cell.gds
 
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb gdstk klayout
 SETUP := build/setup.done
@@ -87,8 +88,8 @@ line-pulse: $(SETUP) firmware layout
 line-lag: $(SETUP)
 	$(PYTHON) -m rxlane.line_lag slow
 
-# Summing node, slicer and tap DAC layouts from their netlists and the kit's PCells; the GDS is never committed
-layout: $(GDS) $(SLICER_GDS) $(TAP_GDS)
+# Summing node, slicer, tap DAC and delay cell layouts from their netlists and the kit's PCells; the GDS is never committed
+layout: $(GDS) $(SLICER_GDS) $(TAP_GDS) $(DELAY_GDS)
 
 $(GDS): layout/summer.py layout/kit.py rxlane/spice.py circuits/summer.spice circuits/gilbert.spice circuits/tia.spice $(SETUP)
 	mkdir -p build/gds
@@ -102,10 +103,15 @@ $(TAP_GDS): layout/tap_dac.py layout/kit.py rxlane/spice.py circuits/tap_dac.spi
 	mkdir -p build/gds
 	$(PYTHON) layout/tap_dac.py $@
 
+$(DELAY_GDS): layout/delay_cell.py layout/kit.py rxlane/spice.py circuits/delay_cell.spice $(SETUP)
+	mkdir -p build/gds
+	$(PYTHON) layout/delay_cell.py $@
+
 layout-plot: $(SETUP)
 	$(PYTHON) layout/summer.py $(GDS) --plot doc/plots/summer_layout.png
 	$(PYTHON) layout/slicer.py $(SLICER_GDS) --plot doc/plots/slicer_layout.png
 	$(PYTHON) layout/tap_dac.py $(TAP_GDS) --plot doc/plots/tap_dac_layout.png
+	$(PYTHON) layout/delay_cell.py $(DELAY_GDS) --plot doc/plots/delay_cell_layout.png
 
 # Training firmware in its host program, which passes register accesses as lines on stdin and stdout
 firmware: build/firmware/rxfw

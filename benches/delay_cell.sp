@@ -45,7 +45,8 @@ rsp sp x0p 18.75
 rsn sn x0n 18.75
 
 * cell under test and the next cell, each output on its tap input
-xdut x0p x0n x1p x1n vdd ibdly0 itn0 vdd 0 delay_cell
+vdut vdd vddut 0
+xdut x0p x0n x1p x1n vdd ibdly0 itn0 vddut 0 delay_cell
 xnext x1p x1n x2p x2n vdd ibdly1 itn1 vdd 0 delay_cell
 
 * taps 3 and 4 held at x0's common mode through 100 ohm a side
@@ -163,6 +164,7 @@ setplot const
 let delays = vector(32)
 let ripples = vector(32)
 let currents = vector(32)
+let gains = vector(32)
 let code = 0
 while code lt 32
   alterparam delay_code = $&code
@@ -174,13 +176,16 @@ while code lt 32
   let low = group[0]
   let spread = 100 * (vecmax(band) - vecmin(band)) / low
   let current = @itune0[dc]
+  let gain = db(ratio[0])
   set low_s = "$&low"
+  set gain_db = "$&gain"
   set spread_pct = "$&spread"
   set current_a = "$&current"
   setplot const
   let delays[code] = $low_s
   let ripples[code] = $spread_pct
   let currents[code] = $current_a
+  let gains[code] = $gain_db
   let code = code + 1
 end
 
@@ -200,6 +205,16 @@ let tune_ua = currents[best] * 1e6
 let delay_code = best
 let delay_code0_ps = delays[0] * 1e12
 let delay_code31_ps = delays[31] * 1e12
+let gain_db = gains[best]
 print delays
-print delay_ps delay_code tune_ua ripple_pct delay_code0_ps delay_code31_ps
+
+* the cell's own supply at that code: its vdd pin, its tune current and its 50 uA bias
+alterparam delay_code = $&best
+reset
+op
+let supply = i(vdut) + @itune0[dc] + 50e-6
+set supply_a = "$&supply"
+setplot const
+let supply_ma = $supply_a * 1e3
+print delay_ps delay_code tune_ua ripple_pct gain_db supply_ma delay_code0_ps delay_code31_ps
 .endc
