@@ -140,7 +140,8 @@ xslice1 outp outn refp refn ck q1 qb1 vdd 0 slicer
 xslice2 outp outn refp refn ck q2 qb2 vdd 0 slicer
 xslice3 outp outn refp refn ck q3 qb3 vdd 0 slicer
 
-* starting levels near the typical operating point, the blocks bench's, which spare each op the gmin steps
+* starting levels near the typical operating point, the blocks bench's and the line's ports, which spare
+* each op the gmin steps
 .nodeset v(outp)=0.63 v(outn)=0.63 v(ibsum)=0.34 v(xsum.sump)=0.73 v(xsum.sumn)=0.73
 + v(xsum.xtia.vref)=0.73 v(xsum.xtia.cmsum)=0.73 v(xsum.xtia.vbp)=0.51 v(xsum.xtia.otas)=0.36
 + v(xsum.xtia.otad)=0.53 v(xsum.xtia.vbc)=0.42 v(xsum.xtia.cmout)=0.63 v(xsum.xtia.m3p)=0.99
@@ -155,18 +156,28 @@ xslice3 outp outn refp refn ck q3 qb3 vdd 0 slicer
 + v(xdac2.rep)=0.46 v(xdac2.vbp)=0.71 v(w2p)=0.965 v(w2n)=0.965
 + v(xdac3.rep)=0.46 v(xdac3.vbp)=0.71 v(w3p)=0.965 v(w3n)=0.965
 + v(xdac4.rep)=0.46 v(xdac4.vbp)=0.71 v(w4p)=0.965 v(w4n)=0.965
++ v(x1p)=0.76 v(x1n)=0.76 v(x2p)=0.76 v(x2n)=0.76
++ v(xdut.ap)=0.76 v(xdut.an)=0.76 v(xdut.cp)=0.76 v(xdut.cn)=0.76 v(xdut.vcm)=0.76
++ v(xnext.ap)=0.76 v(xnext.an)=0.76 v(xnext.cp)=0.76 v(xnext.cn)=0.76 v(xnext.vcm)=0.76
 
-* Each code sets both cells' tune current and reads the group delay of x1 over x0 on a 10 MHz grid to
-* 2 GHz, the grid of the cell's own fixture. The delay is the one at 10 MHz and the ripple is its spread
-* up to 1 GHz (the first 100 points) against it.
+* KLU solves the extracted cells' operating points in seconds where the default solver took minutes. On
+* the schematic at tt both solvers pick the same code, 248.09 against 247.91 ps, with the same ripple.
+.option klu
+
+* The delay falls as the code rises, so after codes 0 and 31 a bisection finds the two codes around
+* 250 ps. Each code sets both cells' tune current and reads the group delay of x1 over x0 on a 10 MHz
+* grid to 2 GHz, the grid of the cell's own fixture. The delay is the one at 10 MHz and the ripple is
+* its spread up to 1 GHz (the first 100 points) against it.
 .control
 setplot const
 let delays = vector(32)
 let ripples = vector(32)
-let currents = vector(32)
 let gains = vector(32)
+let low_code = 0
+let high_code = 31
 let code = 0
-while code lt 32
+let step = 0
+while step lt 7
   alterparam delay_code = $&code
   reset
   ac lin 200 10meg 2g
@@ -175,46 +186,68 @@ while code lt 32
   let band = group[0,99]
   let low = group[0]
   let spread = 100 * (vecmax(band) - vecmin(band)) / low
-  let current = @itune0[dc]
   let gain = db(ratio[0])
   set low_s = "$&low"
-  set gain_db = "$&gain"
   set spread_pct = "$&spread"
-  set current_a = "$&current"
+  set gain_db = "$&gain"
   setplot const
   let delays[code] = $low_s
   let ripples[code] = $spread_pct
-  let currents[code] = $current_a
   let gains[code] = $gain_db
-  let code = code + 1
+  echo "code $&code: $low_s s"
+
+  if step eq 0
+    let code = 31
+  else
+    if step gt 1
+      if delays[code] gt 250e-12
+        let low_code = code
+      else
+        let high_code = code
+      end
+    end
+    let code = floor((low_code + high_code) / 2)
+    if delays[0] le 250e-12
+      let step = 7
+    end
+    if delays[31] ge 250e-12
+      let step = 7
+    end
+    if high_code - low_code le 1
+      let step = 7
+    end
+  end
+  let step = step + 1
 end
 
-* the current nearest 250 ps
-let error = abs(delays - 250e-12)
-let best = 0
-let index = 1
-while index lt 32
-  if error[index] lt error[best]
-    let best = index
-  end
-  let index = index + 1
+* the nearer of the two codes around 250 ps, or an end of the range
+let best = low_code
+if abs(delays[high_code] - 250e-12) lt abs(delays[low_code] - 250e-12)
+  let best = high_code
+end
+if delays[0] le 250e-12
+  let best = 0
+end
+if delays[31] ge 250e-12
+  let best = 31
 end
 let delay_ps = delays[best] * 1e12
 let ripple_pct = ripples[best]
-let tune_ua = currents[best] * 1e6
+let gain_db = gains[best]
 let delay_code = best
 let delay_code0_ps = delays[0] * 1e12
 let delay_code31_ps = delays[31] * 1e12
-let gain_db = gains[best]
-print delays
 
 * the cell's own supply at that code: its vdd pin, its tune current and its 50 uA bias
 alterparam delay_code = $&best
 reset
 op
-let supply = i(vdut) + @itune0[dc] + 50e-6
+let tune = @itune0[dc]
+let supply = i(vdut) + tune + 50e-6
+set tune_a = "$&tune"
 set supply_a = "$&supply"
 setplot const
+let tune_ua = $tune_a * 1e6
 let supply_ma = $supply_a * 1e3
 print delay_ps delay_code tune_ua ripple_pct gain_db supply_ma delay_code0_ps delay_code31_ps
 .endc
