@@ -52,43 +52,46 @@ class Resistor(NamedTuple):
 
 
 # Floorplan from the foot up: name, tie, pieces (or one Array or Quad), source and drain tracks from the
-# tie up, gate tracks (resistors: upper ends) above the devices. The port nets meet only in the rows from
-# the sense pairs to the feedback sources, so their trunks stay short, and every pair is drawn with its p
-# half and n half in one PCell or in mirrored places. The cascodes hide the source arrays' drains from the
-# ports, so the arrays can sit at the top, above the rows that set the biases.
+# tie up, gate tracks (resistors: upper ends) above the devices. Tracks after "|" run over the active area,
+# where the stripes take their vias directly, so a port's stripes get no Metal1 beyond the device; "-"
+# leaves a slot empty, and a quiet net or a slot keeps each port's p and n tracks apart where their devices
+# are interleaved. The port nets meet only in the rows from the sense pairs to the cascodes, so their
+# trunks stay short. The cascodes hide the source arrays' drains from the ports, so the arrays sit at the
+# top, above the rows that set the biases.
 ROWS = [
-    ("tail3c", "ptap1", Array("xtail3ca xtail3cb", 72), "s3ca s3cb", "itune"),
-    ("tail0", "ptap1", Array("xtail0", 72), "s0", "itune"),
-    ("tail2a", "ptap1", Array("xtail2a", 72), "s2a", "itune"),
-    ("tail2b", "ptap1", Array("xtail2b", 72), "s2b", "itune"),
+    ("tail3c", "ptap1", Array("xtail3ca xtail3cb", 96), "| s3ca s3cb", "itune"),
+    ("tail0", "ptap1", Array("xtail0", 96), "| s0", "itune"),
+    ("tail2a", "ptap1", Array("xtail2a", 96), "| s2a", "itune"),
+    ("tail2b", "ptap1", Array("xtail2b", 96), "| s2b", "itune"),
     ("tail3", "ptap1", [Run("xcmtap xcmtan"), Run("xtail3ap xtail3an"), Run("xcmtbp xcmtbn")],
-     "scmap scman s3ap s3an scmbp scmbn", "itune"),
+     "scmap scman | s3ap s3an scmbp scmbn", "itune"),
     ("mirrors", "ptap1", [Run("xcmtcp xcmtcn"), Run("xtune xpbias xpcass"), Run("xibd xibm1 xibm2")],
-     "scmcp scmcn itune spb pcas ibias pm0 ypc", "itune ibias"),
+     "scmcp scmcn itune spb | pcas ibias pm0 ypc", "itune ibias"),
     ("reference", "ptap1", [Resistor("xrref"), Run("xrefdio"), Run("xpbrep"), Run("xtuneoff"), Run("xenbn"),
                             Resistor("xrpc")],
      "vcmlo vcm pbias spb itune enb vdd", "vcm enb en vcmlo ypc"),
     ("sense", "ptap1", [Run("xcmscp xcmrcp"), Run("xcmsbp xcmrbp"), Run("xcmsap xcmrap"), Run("xcmsan xcmran"),
                         Run("xcmsbn xcmrbn"), Run("xcmscn xcmrcn")],
-     "scmcp scmbp scmap scman scmbn scmcn dcmc dcmb dcma pcma pcmb pcmc", "cp outp ap vcm an outn cn"),
-    ("gm0", "ptap1", [Run("xholdoutp xholdap"), Run("xin0p xin0n"), Run("xholdan xholdoutn")],
-     "vcm s0 outp ap an outn", "enb inp inn"),
-    ("gm3b", "ptap1", Quad("xin3cap xin3can", "xin3cbp xin3cbn"), "s3ca s3cb ap an outp outn", "cp cn"),
-    ("gm3a", "ptap1", Quad("xin3ap xin3bp", "xin3an xin3bn"), "s3ap s3an cp cn", "ap outp an outn"),
-    ("gm2", "ptap1", [Run("xt2ap xt2an"), Run("xt2bp xt2bn")], "s2a s2b ap an outp outn", "ap an outp outn"),
-    ("cascodes", "ntap1", [Run("xcascp", True), Run("xcasbp", True), Run("xcasap", True), Run("xcasan", True),
-                           Run("xcasbn", True), Run("xcascn", True)],
-     "ycp ybp yap yan ybn ycn cp outp ap an outn cn", "pcas"),
-    ("feedback", "ntap1", [Run("xfbcp xfbcn", True), Run("xfbap xfban", True), Run("xfbbp xfbbn", True)],
-     "cp cn ap an outp outn", "pcmc pcma pcmb"),
+     "scmcp scmbp scmap scman scmbn scmcn dcmc dcmb dcma pcma pcmb pcmc", "vcm cp cn ap an outp outn"),
+    ("gm0", "ptap1", [Run("xin0p xin0n")], "| ap s0 an", "inp inn"),
+    ("gm3b", "ptap1", Quad("xin3cap xin3can", "xin3cbp xin3cbn"), "s3ca s3cb | ap outn an outp", "cp - - cn"),
+    ("gm3a", "ptap1", Quad("xin3ap xin3bp", "xin3an xin3bn"), "s3ap cp s3an | cn", "ap an outp outn"),
+    ("gm2", "ptap1", [Run("xholdoutp xholdap"), Run("xt2ap xt2an"), Run("xt2bp xt2bn"), Run("xholdan xholdoutn")],
+     "vcm s2a s2b ap an outp outn", "enb ap an outp outn"),
+    ("port_c", "ntap1", [Run("xcascp", True), Run("xfbcp xfbcn", True), Run("xcascn", True)], "| ycp cp - cn ycn",
+     "pcas pcmc"),
+    ("feedback", "ntap1", [Run("xfbap xfban", True), Run("xfbbp xfbbn", True)], "| ap - an - outp - outn",
+     "pcma pcmb"),
+    ("cascodes_a", "ntap1", [Run("xcasap", True), Run("xcasan", True)], "| yap ap an yan", "pcas"),
+    ("cascodes_b", "ntap1", [Run("xcasbp", True), Run("xcasbn", True)], "| ybp outp outn ybn", "pcas"),
     ("diodes", "ntap1", [Run("xcmoffc xpoff"), Run("xcmdc xcmddc", True), Run("xcmda xcmdda", True),
                          Run("xcmdb xcmddb", True), Run("xcmoffa xcmoffb"), Run("xenbp")],
      "pcmc dcmc pcma dcma pcmb dcmb pbias enb", "en pcmc dcmc pcma dcma pcmb dcmb"),
-    ("bias", "ntap1", [Run("xpcdio"), Run("xibp0 xibp1"), Run("xpdiode", True)], "pcas ypc pm0 vcm pbias",
+    ("bias", "ntap1", [Run("xpcdio"), Run("xibp0 xibp1"), Run("xpdiode", True)], "| pcas ypc pm0 vcm pbias",
      "pcas pm0 pbias"),
-    ("sources_c", "ntap1", Array("xsrccp xsrccn", 84), "ycp ycn", "pbias"),
-    ("sources_b", "ntap1", Array("xsrcbp xsrcbn", 84), "ybp ybn", "pbias"),
-    ("sources_a", "ntap1", Array("xsrcap xsrcan", 84), "yap yan", "pbias"),
+    ("sources_c", "ntap1", Array("xsrccp xsrccn", 96), "| ycp ycn", "pbias"),
+    ("sources_b", "ntap1", Array("xsrcbp xsrcbn", 96), "| ybp ybn", "pbias"),
+    ("sources_a", "ntap1", Array("xsrcap xsrcan", 96), "| yap yan", "pbias"),
 ]
 
 # Metal3 trunks one pitch apart across the block, each port's p and n mirrored round the centre. The free
@@ -98,7 +101,11 @@ TRUNKS = ("vss itune s3ca s0 s2a scmap scmbp scmcp s3ap dcmc dcmb dcma pcmc pcma
           "vcmlo pbias vdd")
 
 # ladder capacitors: the row each one lies over, its top plate's trunk left of its bottom plate's
-CAPS = {"xc1": "gm3b_a", "xc2": "gm0", "xc3": "gm2"}
+CAPS = {"xc1": "gm3b_a", "xc2": "gm3a_a", "xc3": "gm3b_b"}
+
+# each port's halves, which trade places on the tracks of a quad's second row
+IMAGES = {"ap": "an", "cp": "cn", "outp": "outn"}
+IMAGES |= {right: left for left, right in IMAGES.items()}
 
 
 class Piece(NamedTuple):
@@ -133,9 +140,6 @@ def deal(names: list[str], counts: list[int]) -> tuple[str, list[str], str]:
 
 def resolve(devices: dict[str, kit.Device], owners: list[str], drain_first: bool, dummies: bool) -> Piece:
     """Stripes and gates of fingers in a row, each finger turned to share its neighbours' stripes."""
-    for name in owners:
-        if name not in devices:
-            raise SystemExit(f"{name}: placed by the floorplan but not in the netlist")
     first = devices[owners[0]]
     stripes = [""] * (len(owners) + 1)
     for index, name in enumerate(owners):
@@ -156,6 +160,13 @@ def resolve(devices: dict[str, kit.Device], owners: list[str], drain_first: bool
     return Piece(*kit.mos(first, len(owners)), stripes, gates, owners, dummies)
 
 
+def known(devices: dict[str, kit.Device], names: str) -> list[str]:
+    for name in names.split():
+        if name not in devices:
+            raise SystemExit(f"{name}: placed by the floorplan but not in the netlist")
+    return names.split()
+
+
 def run(devices: dict[str, kit.Device], names: list[str], dummies: bool, counts: list[int] | None = None) -> Piece:
     left, pairs, right = deal(names, counts or [devices[name].ng for name in names])
     owners = [left] * bool(left) + [name for name in pairs for _ in range(2)] + [right] * bool(right)
@@ -166,10 +177,7 @@ def expand(devices: dict[str, kit.Device], entry: tuple) -> list[tuple]:
     """A floorplan row as drawn rows: name, tie, pieces, lower tracks, upper tracks."""
     name, tie, content, lower, upper = entry
     if isinstance(content, Array):
-        names = content.devices.split()
-        for device in names:
-            if device not in devices:
-                raise SystemExit(f"{device}: placed by the floorplan but not in the netlist")
+        names = known(devices, content.devices)
         left, pairs, right = deal(names, [devices[device].ng for device in names])
         count = ceil((2 * len(pairs) + bool(left) + bool(right)) / content.fingers)
         rows = []
@@ -183,26 +191,25 @@ def expand(devices: dict[str, kit.Device], entry: tuple) -> list[tuple]:
     if isinstance(content, Quad):
         halves = []
         for pair in (content.left, content.right):
-            names = pair.split()
+            names = known(devices, pair)
             for device in names:
-                if device not in devices or devices[device].ng % 4:
+                if devices[device].ng % 4:
                     raise SystemExit(f"{device}: the quad {pair} needs the fingers of each device in drain "
                                      f"pairs, half in each row")
             halves.append(run(devices, names, False, [devices[device].ng // 2 for device in names]).owners)
         turned = [resolve(devices, owners[::-1], False, False) for owners in halves[::-1]]
+        image = lambda nets: " ".join(IMAGES.get(net, net) for net in nets.split())
         return [(f"{name}_a", tie, [resolve(devices, owners, False, False) for owners in halves], lower, upper),
-                (f"{name}_b", tie, turned, lower, upper)]
+                (f"{name}_b", tie, turned, image(lower), image(upper))]
     pieces = []
     for item in content:
         if isinstance(item, Resistor):
-            device = devices.get(item.device)
-            if device is None:
-                raise SystemExit(f"{item.device}: placed by the floorplan but not in the netlist")
+            device = devices[known(devices, item.device)[0]]
             kit.check_bulk(device)
             ends = sorted(device.nets[:2], key=lambda net: net not in ("vdd", "vss"))
             pieces.append(Piece(*kit.passive(device), ends, [], [device.name]))
         else:
-            pieces.append(run(devices, item.devices.split(), item.dummies))
+            pieces.append(run(devices, known(devices, item.devices), item.dummies))
     return [(name, tie, pieces, lower, upper)]
 
 
@@ -228,14 +235,15 @@ def check_tracks(rows: list[tuple], ports: list[str]) -> None:
     seen: dict[str, int] = {}
     for name, tie, pieces, lower, upper in rows:
         tie_net = TIES[tie][0]
+        lower = lower.replace("|", " ")
         wanted_lower = {net for piece in pieces for net in (piece.stripes[:1] if piece.kind == "rppd" else piece.stripes)}
         wanted_upper = {net for piece in pieces for net in (piece.stripes[1:] if piece.kind == "rppd" else
                                                              [gate for gate, owner in zip(piece.gates, piece.owners) if owner])}
         for listed, wanted, where in ((lower, wanted_lower - {tie_net}, "source and drain"), (upper, wanted_upper, "gate")):
-            if set(listed.split()) != wanted:
+            if set(listed.split()) - {"-"} != wanted:
                 raise SystemExit(f"row {name}: {where} tracks {sorted(set(listed.split()))} "
                                  f"but the devices wire {sorted(wanted)}")
-        for net in [tie_net] + lower.split() + upper.split():
+        for net in [tie_net] + [net for net in lower.split() + upper.split() if net != "-"]:
             seen[net] = seen.get(net, 0) + 1
     loose = sorted(net for net, count in seen.items() if count > 1 and net not in trunks)
     missing = sorted(set(ports) - trunks)
@@ -259,6 +267,9 @@ def lay_tracks(drawing: kit.Drawing, nets: str, y: float, spans: dict[str, list[
     trunk. Returns the height of each and the height above the last."""
     heights = {}
     for net in nets.split():
+        if net == "-":
+            y += TRACK_PITCH
+            continue
         heights[net] = y + TRACK / 2
         xs = spans[net] + ([trunks[net]] if net in trunks else [])
         drawing.box(METAL2, min(xs) - TRACK_END, y, max(xs) + TRACK_END, y + TRACK, net)
@@ -308,10 +319,17 @@ def draw_row(drawing: kit.Drawing, row: tuple, width: float, y: float, trunks: d
         drawing.square(kit.VIA1, 0.4 + 2.0 * index, rail, VIA)
     tracks.append((tie_net, rail))
 
-    # source and drain tracks under the devices
-    lower, y = lay_tracks(drawing, below, y + tie_height + ROW_GAP, spans, trunks)
-    lower[tie_net] = rail
+    # source and drain tracks under the devices, then those over their active area
+    under, _, over = below.partition("|")
+    low = [cell.height for piece, cell in zip(pieces, cells) if piece.kind != "rppd"]
+    if over.split() and (len(low) < len(pieces) or min(low) < len(over.split()) * TRACK_PITCH + 0.80):
+        raise SystemExit(f"row {row[0]}: {len(over.split())} tracks do not fit over its devices")
+    y += tie_height + ROW_GAP
+    lower, y = lay_tracks(drawing, under, y, spans, trunks)
     base = y + 0.40
+    lower |= lay_tracks(drawing, over, base + 0.40, spans, trunks)[0]
+    lower[tie_net] = rail
+    hanging = set(under.split()) | {tie_net}
 
     # devices, their gate heads and dummy straps
     tops, heads = [], []
@@ -331,7 +349,8 @@ def draw_row(drawing: kit.Drawing, row: tuple, width: float, y: float, trunks: d
             continue
         drawing.place(cell.cell, x, base)
         for net, stripe in zip(piece.stripes, cell.stripes):
-            drawing.box(METAL1, x + stripe - STRIPE / 2, lower[net] - PATCH_Y / 2, x + stripe + STRIPE / 2, base)
+            if net in hanging:
+                drawing.box(METAL1, x + stripe - STRIPE / 2, lower[net] - PATCH_Y / 2, x + stripe + STRIPE / 2, base)
             if net != tie_net:
                 drawing.via1(x + stripe, lower[net])
         top = base + cell.height
@@ -355,7 +374,8 @@ def draw_row(drawing: kit.Drawing, row: tuple, width: float, y: float, trunks: d
         drawing.box(kit.PSD, origins[0] - 0.18, base - 0.30, last_x + 0.18, max(tops) - HEAD_GAP - HEAD + 0.30)
         drawing.box(kit.NWELL, -WELL_MARGIN, rail - tie_height / 2 - WELL_MARGIN, width + WELL_MARGIN,
                     max(tops) + WELL_MARGIN)
-    tracks += [(net, lower[net]) for net in below.split()] + [(net, upper[net]) for net in above.split()]
+    tracks += [(net, lower[net]) for net in below.replace("|", " ").split() if net != "-"]
+    tracks += [(net, upper[net]) for net in above.split() if net != "-"]
     return y + ROW_GAP
 
 
@@ -429,18 +449,21 @@ def build(output: Path) -> dict:
         fingers[name] = [(trunks[devices[name].nets[0]], starts[row])]
 
     # trunks, and the ports at their top ends
+    spans = {}
     for net, x in trunks.items():
         heights = [height for track_net, height in tracks if track_net == net]
         ends = heights + landings.get(net, [])
         low, high = min(ends) - TRACK / 2, max(max(ends) + TRACK / 2, min(ends) + 0.40)     # M3.d
         drawing.box(METAL3, x - TRUNK / 2, low, x + TRUNK / 2, high, net)
+        spans[net] = (x, low, high)
         for height in heights:
             drawing.square(kit.VIA2, x, height, VIA)
         if net in ports:
             drawing.label(net, METAL3, x, max(heights))
 
     width, height = drawing.write(output)
-    return {"width_um": width, "height_um": height, "fingers": fingers, "rows": [row[0] for row in rows]}
+    return {"width_um": width, "height_um": height, "fingers": fingers, "trunks": spans,
+            "rows": {name: start for name, start in starts.items()}}
 
 
 def main() -> None:
