@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import sys
 from dataclasses import replace
 
@@ -74,7 +75,8 @@ def test_arrays_follow_the_netlist(devices):
         grown[name] = replace(devices[name], w=devices[name].w * 350 / 219, ng=350)
     rows = layout.floorplan(grown)
     assert counts(rows)["xsrcap"] == 350
-    assert len([row for row in rows if row[0].startswith("sources_a")]) == 9
+    (array,) = [entry[2] for entry in layout.ROWS if entry[0] == "sources_a"]
+    assert len([row for row in rows if row[0].startswith("sources_a")]) == math.ceil(700 / array.fingers)
     for row in rows:
         if row[0].startswith("sources_a"):
             (piece,) = row[2]
@@ -111,7 +113,7 @@ def test_quads_common_centroid(built):
 
 def test_pairs_interleaved(devices):
     (_, _, pieces, _, _), = [row for row in layout.floorplan(devices) if row[0] == "gm0"]
-    pair = pieces[1].owners
+    pair = pieces[0].owners
     assert pair[:8] == ["xin0p"] * 2 + ["xin0n"] * 4 + ["xin0p"] * 2
     assert pair == pair[::-1]
 
