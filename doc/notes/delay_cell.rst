@@ -111,6 +111,126 @@ At the code nearest 250 ps, each fF of tap input on port B adds about 0.17 ps of
 30 fF of extra tap input moves the line one code. C3 is now a 3 um square, so removing it altogether would
 take back only about 27 fF a side.
 
+Layout
+------
+
+``layout/delay_cell.py`` draws the cell from ``circuits/delay_cell.spice`` with the kit's PCells and the
+shared primitives of ``layout/kit.py``. The block is one column of full-width rows. Each row has its
+substrate or well tie at its foot, its source and drain tracks on Metal2 under the devices or over their
+active area, and its gate tracks above them. One vertical Metal3 trunk per net joins its tracks from row to
+row, and the ports are labelled on Metal3 at the top track of their trunks. Sizes are read from the
+netlist: a long device fills as many rows of 96 fingers as it needs, and the script stops, naming the
+device, if a device of the netlist has no place in the floorplan table, if a placed name has left the
+netlist, or if a quad's fingers no longer split into drain pairs over its two rows. The block is
+83.1 x 394.6 um (32 788 um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows (from the foot)
+     - Tie
+     - Contents
+   * - 1 to 10
+     - ptap1
+     - the tune-gated tails (xtail3ca with xtail3cb, xtail0, xtail2a, xtail2b in arrays of 96 fingers, then
+       the gm3a and common-mode tails), the tune mirror, the ibias mirrors, xrref, xrpc and the replicas
+   * - 11
+     - ptap1
+     - the six common-mode sense pairs, their port gate tracks at the top of the row
+   * - 12 to 17
+     - ptap1
+     - gm0, the gm3b quad (two rows), the gm3a quad (two rows), gm2 with the four hold switches
+   * - 18 to 21
+     - ntap1
+     - port C's cascodes and feedback sources, the feedback sources of ports A and B, A's cascodes,
+       B's cascodes
+   * - 22 to 32
+     - ntap1
+     - the common-mode diodes and off switches, the PMOS bias (xpdiode, xibp0, xibp1, xpcdio), the
+       source arrays of ports C, B and A
+
+.. image:: ../plots/delay_cell_layout.png
+
+The port nets meet only in rows 11 to 21, so their trunks are 78 um (C) to 111 um (B) long. The
+cascodes hide the source arrays' drains from the ports, so the arrays sit at the top and their
+yap to ycn trunks take the length instead. Each pair is interleaved ABBA in one PCell, and each gyrator
+quad is common-centroid: the two pairs lie side by side, and the second row is the first turned round the
+quad's centre, with the p and n tracks of every port trading places. The source arrays, cascodes,
+feedback sources and common-mode diodes have a dummy finger at each end whose gate and both stripes are
+on the end stripe's net, so LVS drops it. Where a row's devices are tall enough, its tracks run over the
+active area with their vias straight on the stripes, so a port's stripes carry no Metal1 beyond the
+device. Where a port's p and n devices are interleaved, a quiet net or an empty slot lies between its two
+tracks. C1 to C3 lie over the quads, each top plate on a stack from the p trunk and each bottom plate
+joined by Metal5 to the n trunk. The picture is drawn by
+``python3 layout/delay_cell.py build/gds/delay_cell.gds --plot doc/plots/delay_cell_layout.png``.
+
+The layout of commit 4ce54e6 is DRC and LVS clean (``signoff run signoff/delay_cell.toml -j 3``).
+Its extracted wiring, from ``signoff extract signoff/delay_cell.toml delay_cell``, is below. Each figure
+is a net's capacitance to every other net and to the substrate, with the devices' own capacitance left
+to their models. The ladder capacitors are shown at 1.5 fF/um2 and 40 aF/um of edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - p side, fF
+     - n side, fF
+     - p to n, fF
+     - to its own devices' sources, fF (p, n)
+     - Ladder capacitor, fF
+   * - A (ap, an)
+     - 83.4
+     - 86.0
+     - 4.4
+     - 52.2, 50.7
+     - C1, 2.3
+   * - C (cp, cn)
+     - 38.4
+     - 38.3
+     - 6.7
+     - 7.4, 7.1
+     - C2, 11.3
+   * - B (outp, outn)
+     - 64.1
+     - 60.8
+     - 4.8
+     - 31.2, 31.1
+     - C3, 14.0
+
+Most of a port's wiring is inside its devices. The Metal1 source and drain stripes of a PCell run side by
+side 0.35 um apart, and Magic gives about 0.12 fF for each um of device width at L = 0.13 um (xcasap,
+146 um, adds 17.3 fF between ap and yap) and about 0.09 fF/um at L = 0.5 um. This does not depend on the
+finger count, because the stripes' total length is the device width. Port A has about 405 um of device
+width on each side, so about 50 fF of its wiring comes with the devices whatever the drawing. The tracks
+and trunks add about 30 fF on A and B and 30 fF on C, against the 10 fF a side that the sizing allowed.
+
+The extracted cell is slower than its schematic. The table gives the delay of row ``delay_extracted``
+for commit 4ce54e6, run as the bench's own deck (``benches/delay_cell.sp``) on the netlists that
+``signoff run`` extracted for that commit, at the codes shown. Each code takes about 2.2 CPU minutes on the extracted
+cells, because Magic gives every finger its own device (1796 in one cell against 91 in the schematic), so
+one corner of the full sweep takes about 70 minutes, over the bench's 30. With the schematic cell in
+the same deck, slow gives 228.1 ps at code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delays, ps (code)
+     - Code nearest 250 ps
+     - delay_extracted, ps
+   * - tt
+     - 253.0 (26), 249.1 (27), 245.4 (28)
+     - 27
+     - 249.1
+   * - slow
+     - 285.5 (30), 282.7 (31)
+     - 31
+     - 282.7, over the 262.5 limit
+   * - fast
+     - 254.8 (21), 249.9 (22), 245.2 (23)
+     - 22
+     - 249.9
+
 Tails off their saturation at high codes (fixed)
 ------------------------------------------------
 Cause: the ports were held at two stacked NMOS diodes on ibias, 0.58 V at ff, 1.14 V and 100 C against
