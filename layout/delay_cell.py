@@ -229,17 +229,23 @@ def floorplan(devices: dict[str, kit.Device], rows=ROWS, caps=CAPS) -> list[tupl
 
 
 def check_tracks(rows: list[tuple], ports: list[str]) -> None:
-    """Each row's track lists hold exactly the nets its pieces wire, and every net on two rows or more,
+    """Each row's track lists hold exactly the nets its pieces wire, and every net on two tracks or more,
     and every port, has a trunk."""
     trunks = set(TRUNKS.split()) - {"-"}
     seen: dict[str, int] = {}
     for name, tie, pieces, lower, upper in rows:
         tie_net = TIES[tie][0]
         lower = lower.replace("|", " ")
-        wanted_lower = {net for piece in pieces for net in (piece.stripes[:1] if piece.kind == "rppd" else piece.stripes)}
-        wanted_upper = {net for piece in pieces for net in (piece.stripes[1:] if piece.kind == "rppd" else
-                                                             [gate for gate, owner in zip(piece.gates, piece.owners) if owner])}
-        for listed, wanted, where in ((lower, wanted_lower - {tie_net}, "source and drain"), (upper, wanted_upper, "gate")):
+        wanted_lower, wanted_upper = set(), set()
+        for piece in pieces:
+            if piece.kind == "rppd":
+                wanted_lower.add(piece.stripes[0])
+                wanted_upper.add(piece.stripes[1])
+                continue
+            wanted_lower |= set(piece.stripes)
+            wanted_upper |= {gate for gate, owner in zip(piece.gates, piece.owners) if owner}
+        for listed, wanted, where in ((lower, wanted_lower - {tie_net}, "source and drain"),
+                                      (upper, wanted_upper, "gate")):
             if set(listed.split()) - {"-"} != wanted:
                 raise SystemExit(f"row {name}: {where} tracks {sorted(set(listed.split()))} "
                                  f"but the devices wire {sorted(wanted)}")
