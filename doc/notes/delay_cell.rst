@@ -155,12 +155,12 @@ The port nets meet only in rows 11 to 21, so their trunks are 78 um (C) to 111 u
 cascodes hide the source arrays' drains from the ports, so the arrays sit at the top and their
 yap to ycn trunks take the length instead. Each pair is interleaved ABBA in one PCell, and each gyrator
 quad is common-centroid: the two pairs lie side by side, and the second row is the first turned round the
-quad's centre, with the p and n tracks of every port trading places. The source arrays, cascodes,
-feedback sources and common-mode diodes have a dummy finger at each end whose gate and both stripes are
+quad's centre, with the p and n tracks of every port trading places. The arrays, cascodes, feedback
+sources, common-mode diodes and xpdiode have a dummy finger at each end whose gate and both stripes are
 on the end stripe's net, so LVS drops it. Where a row's devices are tall enough, its tracks run over the
 active area with their vias straight on the stripes, so a port's stripes carry no Metal1 beyond the
-device. Where a port's p and n devices are interleaved, a quiet net or an empty slot lies between its two
-tracks. C1 to C3 lie over the quads, each top plate on a stack from the p trunk and each bottom plate
+device. Where a port's p and n devices are interleaved, a quiet net, an empty slot or another port's
+track lies between its two tracks. C1 to C3 lie over the quads, each top plate on a stack from the p trunk and each bottom plate
 joined by Metal5 to the n trunk. The picture is drawn by
 ``python3 layout/delay_cell.py build/gds/delay_cell.gds --plot doc/plots/delay_cell_layout.png``.
 
