@@ -208,8 +208,10 @@ The extracted cell is slower than its schematic. The table gives the delay of ro
 for commit 4ce54e6, run as the bench's own deck (``benches/delay_cell.sp``) on the netlists that
 ``signoff run`` extracted for that commit, at the codes shown. Each code takes about 2.2 CPU minutes on the extracted
 cells, because Magic gives every finger its own device (1796 in one cell against 91 in the schematic), so
-one corner of the full sweep takes about 70 minutes, over the bench's 30. With the schematic cell in
-the same deck, slow gives 228.1 ps at code 31.
+one corner of the full sweep takes about 70 minutes. In ``signoff run signoff/delay_cell.toml -j 3`` of
+that commit the row gave no value, because the deck had not finished after the bench's 30 minutes at any
+corner, while lock, DRC, LVS, extraction and the planted fault passed. With the schematic cell in the
+same deck, slow gives 228.1 ps at code 31.
 
 .. list-table::
    :header-rows: 1
