@@ -211,7 +211,7 @@ cells, because Magic gives every finger its own device (1796 in one cell against
 one corner of the full sweep takes about 70 minutes. In ``signoff run signoff/delay_cell.toml -j 3`` of
 that commit the row gave no value, because the deck had not finished after the bench's 30 minutes at any
 corner, while lock, DRC, LVS, extraction and the planted fault passed. With the schematic cell in the
-same deck, slow gives 228.1 ps at code 31.
+same deck, slow gives 228.1 ps at code 31, and the drawn cell without C1 to C3 gives 272.4 ps there.
 
 .. list-table::
    :header-rows: 1
