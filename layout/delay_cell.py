@@ -3,7 +3,6 @@ cascodes and feedback sources over them, the PMOS source arrays at the top, C1 t
 
 import argparse
 import sys
-from dataclasses import replace
 from fractions import Fraction
 from math import ceil
 from pathlib import Path
@@ -406,20 +405,9 @@ def draw_capacitor(drawing: kit.Drawing, device: kit.Device, trunks: dict[str, f
     landings.setdefault(bottom_net, []).append(middle)
 
 
-def read_devices(netlist: Path = NETLIST) -> tuple[list[str], dict[str, kit.Device]]:
-    """The netlist's devices, with sizes given in metres (the resistors' w=1e-6) taken to um, because
-    kit.value reads a bare number as um."""
-    ports, devices = kit.read_devices(netlist, CELL)
-    for name, device in devices.items():
-        if device.w < 1e-3 or device.l < 1e-3:
-            devices[name] = replace(device, w=round(device.w * 1e6, 6) if device.w < 1e-3 else device.w,
-                                    l=round(device.l * 1e6, 6) if device.l < 1e-3 else device.l)
-    return ports, devices
-
-
 def build(output: Path) -> dict:
     """Draws the GDS; returns its size and where every finger of every device went."""
-    ports, devices = read_devices()
+    ports, devices = kit.read_devices(NETLIST, CELL)
     rows = floorplan(devices)
     check_tracks(rows, ports)
 

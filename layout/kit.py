@@ -55,9 +55,9 @@ class Device:
 
 
 def value(text: str) -> float:
-    """A SPICE length in um ('u' or no unit), or n and p scaled to um."""
+    """A SPICE length in um: a bare number is in metres, as SPICE reads it (w=1e-6 is 1 um)."""
     match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
-    scale = {"": 1, "u": 1, "n": 1e-3, "p": 1e-6}.get(match.group(2).lower()) if match else None
+    scale = {"": 1e6, "u": 1, "n": 1e-3, "p": 1e-6}.get(match.group(2).lower()) if match else None
     if scale is None:
         raise SystemExit(f"unreadable size {text!r}")
     return float(match.group(1)) * scale

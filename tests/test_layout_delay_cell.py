@@ -20,7 +20,7 @@ QUADS = [("xin3ap", "xin3bp", "xin3an", "xin3bn"), ("xin3cap", "xin3can", "xin3c
 
 @pytest.fixture(scope="module")
 def devices():
-    return layout.read_devices()[1]
+    return kit.read_devices(layout.NETLIST, layout.CELL)[1]
 
 
 @pytest.fixture(scope="module")

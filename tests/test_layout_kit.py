@@ -18,7 +18,7 @@ PAIR = spice.ROOT / "tests" / "cases" / "layout_kit_pair.spice"
 def test_sizes_in_um():
     assert kit.value("480u") == 480
     assert kit.value("130n") == pytest.approx(0.13)
-    assert kit.value("2") == 2
+    assert kit.value("12e-6") == pytest.approx(12)
     with pytest.raises(SystemExit, match="unreadable size"):
         kit.value("5meg")
 
