@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from rxlane import measure, model, spice
-from rxlane.blocks import clocking, delay, large_signal, noise, padload, slicer, summer
+from rxlane.blocks import clocking, delay, large_signal, noise, padload, slicer, summer, tune
 
 ROOT = spice.ROOT
 UI = 500e-12
@@ -207,8 +207,9 @@ def characterise(corner: spice.Corner, channel: str = "channel_14db", en_long: i
 
     Without full only what training and the lane use is simulated: the summer whole (its headroom
     points cost about 2 of its 60 CPU seconds at tt), the slicer's thresholds, the clocking's
-    sampling delay and the delay line in place. With full the delay cell's own fixture and the
-    in-place large-signal, noise and pad-load runs follow the delay line in place. jobs is the most
+    sampling delay and the delay line in place. With full the delay cell's own fixture, bias_gen's
+    tune current at the 32 codes and the in-place large-signal, noise and pad-load runs follow the
+    delay line in place. jobs is the most
     ngspice runs at once.
     """
     if jobs < 1:
@@ -221,11 +222,13 @@ def characterise(corner: spice.Corner, channel: str = "channel_14db", en_long: i
 
     def chain_and_linearity():
         found = chain_response(corner, reset, channel, en_long)
-        delayed = inplace = None
+        delayed = inplace = tuned = None
         if full:
             nearest = nearest_code(inplace_delays(found[0], 4 if en_long else 2)[0])
             log(f"[{corner.name}] delay cell linearity at code {nearest}")
             delayed = delay.characterise(corner, codes=[nearest])
+            log(f"[{corner.name}] tune current at the 32 codes")
+            tuned = tune.characterise(corner)
             log(f"[{corner.name}] large-signal gains, TIA noise and pad load in place at the reset codes")
             point = found[3]
             circuit = chain_circuit(corner, reset, channel, en_long)
@@ -233,7 +236,7 @@ def characterise(corner: spice.Corner, channel: str = "channel_14db", en_long: i
             inplace = {"large_signal": large_signal.characterise(corner, circuit, point),
                        "noise": noise.characterise(corner, circuit, point),
                        "pad": padload.characterise(corner, analog, point)}
-        return found, delayed, inplace
+        return found, delayed, inplace, tuned
 
     # Three chains of single-threaded ngspice runs side by side: the slicer runs at the summer's
     # output common mode, and the clocking and the delay line in place need neither. A fourth
@@ -246,7 +249,7 @@ def characterise(corner: spice.Corner, channel: str = "channel_14db", en_long: i
         chain = pool.submit(chain_and_linearity)
         summed, sliced = front.result()
         clocked = clocks.result()
-        (response, tia, guess, point), delayed, inplace = chain.result()
+        (response, tia, guess, point), delayed, inplace, tuned = chain.result()
     step = sliced["threshold_step_mv"] * 1e-3
     offset = sliced["offset_mv"] * 1e-3
     # with en_long low, cells 3 and 4 hold their outputs and have no delay to measure
@@ -262,7 +265,7 @@ def characterise(corner: spice.Corner, channel: str = "channel_14db", en_long: i
     return data, {"summer": summed, "slicer": sliced, "clocking": clocked, "delay": delayed,
                   "response": response, "tia": tia, "nodesets": guess, "point": point,
                   "delays": delays, "ripples": ripples, "nearest": nearest, "channel": channel,
-                  "inplace": inplace}
+                  "inplace": inplace, "tune": tuned}
 
 
 def block_figures(data: model.LaneData, blocks: dict) -> None:
@@ -283,6 +286,7 @@ def block_figures(data: model.LaneData, blocks: dict) -> None:
     figure("delay_im3_0p3_input_vppd", delayed["im3_0p3_input_vppd"])
     figure("delay_large_signal_gain_db", delayed["large_signal_gain_db"])
     figure("delay_cell_ma", delayed["supply_ma"])
+    figure("tune_current_error_pct", blocks["tune"]["error_pct"])
     inplace = blocks["inplace"]
     for name, value in large_signal.figures(inplace["large_signal"]).items():
         figure(name, value)

@@ -11,3 +11,5 @@ new characterisation takes about eight CPU minutes.
 Both stored lanes predate the attenuating termination and the resized taps, so they hold the earlier line at full swing; the benches at every corner characterise the circuits as they are.
 
 `layout_kit_pair.spice` is a small hand-written netlist (a pair on a tail in a wrapper subcircuit, with a resistor and a MIM capacitor) that `tests/test_layout_kit.py` reads through `layout/kit.py`.
+
+`tune_design.sp` is a hand-written excerpt of a delay cell deck with its two design-current lines at other values than the real deck's (4 uA and 7 units), which `tests/test_tune_current.py` reads through `rxlane.blocks.tune.design_current`.
