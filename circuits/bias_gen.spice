@@ -12,10 +12,13 @@ xvcnsink pvcn iref vss vss sg13_lv_nmos w=5u l=1u ng=5 as=1.1p ad=1.1p ps=8.2u p
 xvcndiode pvcn pvcn vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ turns the 25 uA round
 xvcnsrc vcn pvcn vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 25 uA into the replica
 xvcnrep vcn vcn vcnlo vss sg13_lv_nmos w=5u l=0.5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u $ cascode replica at the units' density
-xrvcn vcnlo vss vss rppd w=1e-6 l=34e-6 b=0 $ 9 kohm, 0.25 V at tt, the mirror devices' Vds
-xvcpsink vcp iref vss vss sg13_lv_nmos w=5u l=1u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u $ 5 units, 25 uA through the vcp replica
-xvcprep vcp vcp vcphi vdd sg13_lv_pmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ pmos cascode replica at the density of code 31
-xrvcp vdd vcphi vss rppd w=1e-6 l=36e-6 b=0 $ 9.5 kohm, sets the pmos mirror's Vsd near 0.3 V at code 31
+xrvcn vcnlo vss vss rppd w=1e-6 l=34e-6 b=0 $ 0.25 V at tt, the mirror devices' Vds
+xvcpfix vcphi iref vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u $ 6 units, the fixed part of the vcp drop
+xvcpcopy pcopy psum vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ one eighth of the pmos diode, about an eighth of the tune current
+xvcpndiode pcopy pcopy vss vss sg13_lv_nmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ turns the copy round
+xvcpsink vcp pcopy vss vss sg13_lv_nmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ pulls the copy through the replica
+xvcprep vcp vcp vcphi vdd sg13_lv_pmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ one eighth of a pmos cascode, at their density at every code
+xrvcp vdd vcphi vss rppd w=1e-6 l=15e-6 b=0 $ the pmos mirror's Vsd, 0.18 V at code 0 to 0.25 V at code 31 at tt
 
 * 50 uA outputs
 xibsink pibc iref vss vss sg13_lv_nmos w=21u l=1u ng=21 as=4.14p ad=4.14p ps=30.28u pd=30.28u $ 21 units, keeps the outputs at their 50 uA at tt, which the uncascoded 20 gave
@@ -57,18 +60,18 @@ xcas4 c4 vcn m4 vss sg13_lv_nmos w=16u l=0.5u ng=16 as=3.34p ad=3.04p ps=24.68u 
 xsw4 psum d4 c4 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ as xsw0
 
 * cascoded pmos mirror, 1:1 into the four cells' tune diodes
-* The diode's gate is taken from its cascode's drain, so diode and outputs share one Vsd. At low codes
-* the diode's own cascode runs in triode at the hot points (down to 110 mV at ff, 1.14 V, 100 C, code 0),
-* which the outputs' cascodes do not, and the error stays within 2% there.
+* The diode's gate is taken from its cascode's drain, so diode and outputs share one Vsd, a resistor drop
+* below vdd. The drop carries a fixed current and a copy of the tune current. With a fixed drop the
+* diode's own cascode ran 60 mV in triode at code 0 at slow, because the diode's Vsg falls with the code.
 xsumdiode pd psum vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ 45 to 200 uA, wide for a small Vsd at code 31
-xsumcas psum vcp pd vdd sg13_lv_pmos w=160u l=0.25u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u $ twice the width, so its Vsg moves only about 60 mV from code 0 to 31
-xtune0 po0 psum vdd vdd sg13_lv_pmos w=77.76u l=0.5u ng=16 as=16.23p ad=14.77p ps=94.16u pd=83.84u $ 0.972 of the diode, trimmed to centre the error over corners
-xtcas0 itune0 vcp po0 vdd sg13_lv_pmos w=155.5u l=0.25u ng=32 as=31p ad=29.55p ps=178u pd=167.7u $ as xsumcas, 0.972
-xtune1 po1 psum vdd vdd sg13_lv_pmos w=77.76u l=0.5u ng=16 as=16.23p ad=14.77p ps=94.16u pd=83.84u $ as xtune0
-xtcas1 itune1 vcp po1 vdd sg13_lv_pmos w=155.5u l=0.25u ng=32 as=31p ad=29.55p ps=178u pd=167.7u $ as xtcas0
-xtune2 po2 psum vdd vdd sg13_lv_pmos w=77.76u l=0.5u ng=16 as=16.23p ad=14.77p ps=94.16u pd=83.84u $ as xtune0
-xtcas2 itune2 vcp po2 vdd sg13_lv_pmos w=155.5u l=0.25u ng=32 as=31p ad=29.55p ps=178u pd=167.7u $ as xtcas0
-xtune3 po3 psum vdd vdd sg13_lv_pmos w=77.76u l=0.5u ng=16 as=16.23p ad=14.77p ps=94.16u pd=83.84u $ as xtune0
-xtcas3 itune3 vcp po3 vdd sg13_lv_pmos w=155.5u l=0.25u ng=32 as=31p ad=29.55p ps=178u pd=167.7u $ as xtcas0
+xsumcas psum vcp pd vdd sg13_lv_pmos w=160u l=0.25u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u $ twice the width, for a small Vdsat
+xtune0 po0 psum vdd vdd sg13_lv_pmos w=78.24u l=0.5u ng=16 as=16.33p ad=14.87p ps=94.7u pd=84.32u $ 0.978 of the diode, trimmed to centre the error over corners
+xtcas0 itune0 vcp po0 vdd sg13_lv_pmos w=156.5u l=0.25u ng=32 as=31.2p ad=29.74p ps=179u pd=168.7u $ as xsumcas, 0.978
+xtune1 po1 psum vdd vdd sg13_lv_pmos w=78.24u l=0.5u ng=16 as=16.33p ad=14.87p ps=94.7u pd=84.32u $ as xtune0
+xtcas1 itune1 vcp po1 vdd sg13_lv_pmos w=156.5u l=0.25u ng=32 as=31.2p ad=29.74p ps=179u pd=168.7u $ as xtcas0
+xtune2 po2 psum vdd vdd sg13_lv_pmos w=78.24u l=0.5u ng=16 as=16.33p ad=14.87p ps=94.7u pd=84.32u $ as xtune0
+xtcas2 itune2 vcp po2 vdd sg13_lv_pmos w=156.5u l=0.25u ng=32 as=31.2p ad=29.74p ps=179u pd=168.7u $ as xtcas0
+xtune3 po3 psum vdd vdd sg13_lv_pmos w=78.24u l=0.5u ng=16 as=16.33p ad=14.87p ps=94.7u pd=84.32u $ as xtune0
+xtcas3 itune3 vcp po3 vdd sg13_lv_pmos w=156.5u l=0.25u ng=32 as=31.2p ad=29.74p ps=179u pd=168.7u $ as xtcas0
 
 .ends bias_gen

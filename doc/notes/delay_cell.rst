@@ -4,7 +4,7 @@ Delay cell and bias generator
 The cell is the third-order OTA-C ladder of Fig. 12.6.3 of the equaliser paper. gm0 drives port A, the
 gm2 diode pairs terminate ports A and B, and gm3a with gm3b and C2 stand in for the inductor between
 them. Every tail is a multiple of one 15 um unit at L 0.5 um, mirrored from the tune current that
-``bias_gen`` delivers (36 to 160 uA over the 32 codes), so the code scales every transconductor together.
+``bias_gen`` delivers (45 to 200 uA over the 32 codes), so the code scales every transconductor together.
 Ports A, B and C each have cascoded PMOS sources and their own common-mode loop.
 
 The loops hold every port at vcm, which is one pair-replica Vgs above a 0.22 V drop across an rppd

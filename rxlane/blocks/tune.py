@@ -97,3 +97,25 @@ def characterise(corner: spice.Corner) -> dict:
     design = design_currents(unit, fixed)
     return {"itune_ua": measured * 1e6, "design_ua": design * 1e6,
             "error_pct": worst_error_pct(measured, design)}
+
+
+def main() -> None:
+    """Tune current error at locked or crossed corners: python3 -m rxlane.blocks.tune CORNER..."""
+    import sys
+
+    from rxlane import crossed
+
+    for name in sys.argv[1:] or ["tt", "slow", "fast"]:
+        workdir = spice.ROOT / "build" / "work" / "tune" / name
+        if name in crossed.CORNERS:
+            corner = spice.Corner.crossed(name, *crossed.CORNERS[name], workdir)
+        else:
+            corner = spice.Corner.local(name, workdir)
+        result = characterise(corner)
+        errors = 100 * (result["itune_ua"] / result["design_ua"] - 1)
+        print(f"{name:20s} {result['error_pct']:+6.2f}% (codes {errors.min():+.2f} to {errors.max():+.2f}%), "
+              f"{result['itune_ua'][0]:.1f} uA at code 0, {result['itune_ua'][-1]:.1f} uA at code 31")
+
+
+if __name__ == "__main__":
+    main()
