@@ -111,6 +111,101 @@ At the code nearest 250 ps, each fF of tap input on port B adds about 0.17 ps of
 30 fF of extra tap input moves the line one code. C3 is now a 3 um square, so removing it altogether would
 take back only about 27 fF a side.
 
+Tune DAC
+--------
+
+``bias_gen`` mirrors the 100 uA reference into NMOS units of 5 uA (1 um wide at L 1 um). Nine units are
+always on and five binary groups of 1 to 16 units are switched by the code bits, so the sum into the PMOS
+diode is 5 uA x (9 + code). A 1:1 PMOS mirror copies that sum into the tune diode (``xtune``) of each of the
+four cells. The design current is the one that ``benches/delay_cell.sp`` sets with ``tune_unit`` and
+``tune_fixed``, and the ``blocks`` bench reads it from there.
+
+In the first DAC neither mirror was cascoded. The units' drains sat at the PMOS diode's gate, 0.45 to
+0.82 V, while the reference diode sat at its own Vgs near 0.4 V, and the PMOS outputs sat at a Vsd about
+0.4 V larger than their diode's. Both steps move with the code and the corner, so the error ran from -9.6%
+to +13.5% and no width trim could bring it within +-3%. We now cascode every device on both sides:
+
+* Every NMOS mirror device (the reference, the units, the nine fixed units and the 100 uA sink of the
+  50 uA outputs) has a cascode of its own width at L 0.5 um. Their gates share vcn, a cascode replica at
+  the units' density over an rppd drop of 0.25 V at tt, so the reference and every unit see the same Vds.
+  The replica is fed from an uncascoded copy of iref, because a feed through the cascoded mirrors would let
+  vcn rest at zero with every mirror off. Each code switch sits above its group's cascode.
+* The PMOS mirror is a wide-swing cascode. The diode's gate is taken from its cascode's drain, so the diode
+  and the outputs share one Vsd. vcp is a replica of the cascodes at their density, carrying a copy of
+  about an eighth of the tune current, under a resistor drop that carries that copy and a fixed current of
+  six units. The drop grows from 0.18 V at code 0 to 0.25 V at code 31 at tt, as the diode's Vsg and
+  saturation voltage do. With a fixed drop the diode's own cascode ran 60 mV into triode at low codes at
+  slow.
+* The outputs are trimmed to 0.978 of the diode's width, which centres the error over the corners.
+
+The tune current below is measured in the delay cell's own fixture (the cell's tune input at the 32 codes,
+schematic) with ``python3 -m rxlane.blocks.tune tt slow fast slow_cold fast_hot_low slow_passives_fast
+fast_passives_slow``. The "before" column is the DAC of commit b39e7f6 measured with the same command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst error before, %
+     - Worst error now, %
+     - Error over the 32 codes now, %
+     - Code 0 and 31 now, uA
+   * - tt
+     - +6.17
+     - -0.77
+     - -0.77 to -0.36
+     - 44.8, 198.5
+   * - slow
+     - -7.23
+     - -1.18
+     - -1.18 to -0.61
+     - 44.7, 197.6
+   * - fast
+     - +13.45
+     - -0.30
+     - -0.30 to +0.06
+     - 45.0, 199.4
+   * - slow_cold
+     - -9.55
+     - -1.47
+     - -1.47 to -1.00
+     - 44.6, 197.1
+   * - fast_hot_low
+     - +9.15
+     - +0.75
+     - +0.14 to +0.75
+     - 45.3, 200.3
+   * - slow_passives_fast
+     - -7.23
+     - -1.11
+     - -1.11 to -0.35
+     - 44.8, 197.8
+   * - fast_passives_slow
+     - +13.45
+     - -0.23
+     - -0.23 to +0.12
+     - 45.1, 199.5
+
+A wider scratch sweep put ``bias_gen`` alone on the kit's models, with each of the four outputs loaded by a
+copy of the cell's ``xtune`` (the fixture's figures at tt agree to 0.01 uA). Over tt, ss, ff, sf and fs at
+1.14 and 1.26 V, -20 and 100 C, with the typical, worst and best passives (67 points with the seven above),
+every output stays within -1.47% to +1.32% at every code. Halving or doubling ``xtune``'s width, or making
+it four times as long, moves the tune node at code 31 between 0.27 and 0.42 V and the error by at most
+0.06 point, so a resized tune diode does not call for a new trim. The ``blocks`` bench prints the figure at
+its corner as ``tune_current_error_pct``, the error of largest magnitude over the 32 codes, from one DC
+sweep of the cell's fixture (10 to 40 CPU seconds a corner).
+
+At the seven corners the PMOS outputs keep at least 10 mV above their PSP saturation voltage (code 12 at
+slow_passives_fast, 41 mV at slow) and their cascodes at least 340 mV, with the tune node at 0.35 V at code
+31 at slow. The 50 uA outputs now come from a cascoded sink of 21 units, which gives 50.9 uA into a cell's
+bias diode at tt as the uncascoded sink of 20 units did. Over the seven corners they span 49.9 to 51.9 uA, where
+they spanned 47.4 to 54.3 uA before.
+
+Two margins stay short. The reference's cascode runs in triode at the ff points at 100 C (67 mV at
+fast_hot_low, 118 mV at ff, 1.26 V, 100 C with the worst passives), and the units sit up to 8 mV below their
+saturation voltage at slow_passives_fast. vcn's drop follows the resistor corner while the reference's Vgs
+follows the process, and the window between the two is narrowest there. Both are inside the errors above.
+
 Tails off their saturation at high codes (fixed)
 ------------------------------------------------
 Cause: the ports were held at two stacked NMOS diodes on ibias, 0.58 V at ff, 1.14 V and 100 C against
