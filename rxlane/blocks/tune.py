@@ -8,6 +8,7 @@ import numpy as np
 from rxlane import spice
 from rxlane.blocks import delay
 
+# the design current is written once, in the delay cell deck beside its reason
 DECK = spice.ROOT / "benches" / "delay_cell.sp"
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
@@ -71,8 +72,8 @@ def worst_error_pct(measured, design) -> float:
 def _sweep_deck(vdd: float) -> str:
     """The delay fixture with its five code bits taken from one swept code voltage.
 
-    A DC sweep starts each code from the last one's solution, which halves the CPU time of 32 separate
-    operating points.
+    A DC sweep starts each code from the last one's solution, where 32 separate operating points would
+    each start cold.
     """
     text = delay._fixture(vdd, 0)
     for bit in range(5):
