@@ -34,11 +34,11 @@ test: $(SETUP) firmware
 
 # Whole sign-off runs. signoff runs its benches and corners side by side on the cores that -j gives it,
 # so the drawn blocks' chain (pytest, then each drawn block's configuration) takes DRAWN_CORES and the
-# lane's run the rest, and the machine never carries more runs than it has cores. The drawn chain is
-# short, and the lane's run ends with a phase of only four planted-fault runs, so one core serves it on
-# any machine. Its log is printed once it ends. Only SIGNOFF PASS is signed off.
+# lane's run the rest, and the machine never carries more runs than it has cores. With the drawn delay
+# cell's three corners the chain on one core takes about as long as the lane's run on seven, so from six
+# cores on it takes two. Its log is printed once it ends. Only SIGNOFF PASS is signed off.
 CORES ?= $(shell nproc)
-DRAWN_CORES ?= 1
+DRAWN_CORES ?= $(if $(filter 1 2 3 4 5,$(CORES)),1,2)
 DRAWN_LOG := build/signoff/drawn_and_pytest.log
 
 signoff: $(SETUP) firmware layout
