@@ -381,4 +381,4 @@ def test_tail_codes_out_of_range_fail(tmp_path):
 
 def test_fixture_load_is_the_resized_lower_pair():
     deck = delay._ac_deck(1.2, [16])
-    assert "xgilp outp 0 cparasitic c=240f" in deck and "xgiln outn 0 cparasitic c=240f" in deck
+    assert "xgilp outp 0 cparasitic c=340f" in deck and "xgiln outn 0 cparasitic c=340f" in deck

@@ -9,8 +9,8 @@ CODES = range(32)
 F_START_HZ = 10e6
 F_STEP_HZ = 10e6
 F_POINTS = 200
-# a Gilbert lower pair at double width and half degeneration, with its wire, beside the next cell's own input
-LOAD_FF = 240
+# the summer's tap input with its wire on each side of port B, about 340 fF in place, beside the next cell's own input
+LOAD_FF = 340
 SOURCE_OHM = 50
 IREF_UA = 100
 TONES_HZ = (400e6, 500e6)
