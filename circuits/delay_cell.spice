@@ -9,7 +9,7 @@ xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 
 * common-mode reference
 * Every port is held at vcm, one replica Vgs above a 0.18 V resistor drop, so each tail below a pair keeps
-* about that drop at every corner. The replica runs denser than the pairs and adds the rest, because the
+* that drop and the replica's extra Vgs at every corner. The replica runs denser than the pairs, because the
 * resistor drop moves with the resistor corner. Two stacked diodes had put the ports at 0.58 V at ff, 1.14 V
 * and 100 C.
 xibd ibias ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ takes the 50 uA of ibias
@@ -43,15 +43,15 @@ xtail0 s0 itune vss vss sg13_lv_nmos w=1269u l=0.5u ng=255 as=241.8p ad=241.8p p
 * terminations gm2
 * The two pairs carry about the current of gm0 at a higher density, so they compress with it and the
 * large-signal gain stays within 1% of the small-signal gain at 0.25 Vppd.
-xt2ap ap ap s2a vss sg13_lv_nmos w=24.75u l=0.18u ng=12 as=5.321p ad=4.702p ps=34.03u pd=29.31u $ gm2 at A, L 0.18 keeps the gain flat over corners
+xt2ap ap ap s2a vss sg13_lv_nmos w=24.75u l=0.18u ng=12 as=5.321p ad=4.702p ps=34.03u pd=29.31u $ gm2 at A, L 0.18 keeps the gain flat over corners, wide enough to leave its tail 30 mV at 1.14 V
 xt2an an an s2a vss sg13_lv_nmos w=24.75u l=0.18u ng=12 as=5.321p ad=4.702p ps=34.03u pd=29.31u $ as xt2ap
 xtail2a s2a itune vss vss sg13_lv_nmos w=412.4u l=0.5u ng=82 as=79.86p ad=78.36p ps=454.2u pd=443.6u $ 11 units
-xt2bp outp outp s2b vss sg13_lv_nmos w=33.89u l=0.18u ng=16 as=7.075p ad=6.439p ps=44.81u pd=39.97u $ gm2 at B, less port gds at B than at A
+xt2bp outp outp s2b vss sg13_lv_nmos w=33.89u l=0.18u ng=16 as=7.075p ad=6.439p ps=44.81u pd=39.97u $ gm2 at B, less port gds at B than at A, as wide for its tail as xt2ap
 xt2bn outn outn s2b vss sg13_lv_nmos w=33.89u l=0.18u ng=16 as=7.075p ad=6.439p ps=44.81u pd=39.97u $ as xt2bp
 xtail2b s2b itune vss vss sg13_lv_nmos w=581.2u l=0.5u ng=116 as=111.9p ad=110.4p ps=635.9u pd=625.3u $ 15.5 units
 
 * gm3a
-xin3ap cn ap s3ap vss sg13_lv_nmos w=14.01u l=0.13u ng=6 as=3.362p ad=2.662p ps=21.56u pd=16.29u $ low gm3a with C2 set for the flattest delay
+xin3ap cn ap s3ap vss sg13_lv_nmos w=14.01u l=0.13u ng=6 as=3.362p ad=2.662p ps=21.56u pd=16.29u $ low gm3a with C2 set for the flattest delay, six fingers for its tail's headroom
 xin3bp cp outp s3ap vss sg13_lv_nmos w=14.01u l=0.13u ng=6 as=3.362p ad=2.662p ps=21.56u pd=16.29u $ as xin3ap
 xtail3ap s3ap itune vss vss sg13_lv_nmos w=150u l=0.5u ng=30 as=30p ad=28.5p ps=172u pd=161.4u $ 4 units
 xin3an cp an s3an vss sg13_lv_nmos w=14.01u l=0.13u ng=6 as=3.362p ad=2.662p ps=21.56u pd=16.29u $ as xin3ap
@@ -59,7 +59,7 @@ xin3bn cn outn s3an vss sg13_lv_nmos w=14.01u l=0.13u ng=6 as=3.362p ad=2.662p p
 xtail3an s3an itune vss vss sg13_lv_nmos w=150u l=0.5u ng=30 as=30p ad=28.5p ps=172u pd=161.4u $ 4 units
 
 * gm3b
-xin3cap ap cp s3ca vss sg13_lv_nmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131.4u $ gm3b = 2 gm2 halves the swing on C
+xin3cap ap cp s3ca vss sg13_lv_nmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131.4u $ gm3b = 2 gm2 halves the swing on C, widened with gm2
 xin3can an cn s3ca vss sg13_lv_nmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131.4u $ as xin3cap
 xtail3ca s3ca itune vss vss sg13_lv_nmos w=1050u l=0.5u ng=210 as=201p ad=199.5p ps=1140u pd=1130u $ 28 units
 xin3cbp outn cp s3cb vss sg13_lv_nmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131.4u $ as xin3cap
@@ -75,7 +75,7 @@ xfbap ap pcma vdd vdd sg13_lv_pmos w=80u l=0.5u ng=10 as=18.2p ad=15.2p ps=104.5
 xsrcan yan pbias vdd vdd sg13_lv_pmos w=1784u l=0.5u ng=223 as=340.2p ad=340.2p ps=1877u pd=1877u $ as xsrcap
 xcasan an pcas yan vdd sg13_lv_pmos w=146u l=0.13u ng=29 as=28.5p ad=28.5p ps=162.4u pd=162.4u $ as xcasap
 xfban an pcma vdd vdd sg13_lv_pmos w=80u l=0.5u ng=10 as=18.2p ad=15.2p ps=104.5u pd=83.8u $ as xfbap
-xcmsap dcma ap scmap vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ sense pair, one side against vcm
+xcmsap dcma ap scmap vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ sense pair, one side against vcm, six fingers for its tail's headroom
 xcmrap pcma vcm scmap vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ as xcmsap
 xcmtap scmap itune vss vss sg13_lv_nmos w=150u l=0.5u ng=30 as=30p ad=28.5p ps=172u pd=161.4u $ 4 units
 xcmsan dcma an scman vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ as xcmsap

@@ -3,113 +3,191 @@ Delay cell and bias generator
 
 The cell is the third-order OTA-C ladder of Fig. 12.6.3 of the equaliser paper. gm0 drives port A, the
 gm2 diode pairs terminate ports A and B, and gm3a with gm3b and C2 stand in for the inductor between
-them. Every tail is a multiple of one 15 um unit at L 0.5 um, mirrored from the tune current that
-``bias_gen`` delivers (36 to 160 uA over the 32 codes), so the code scales every transconductor together.
+them. Every tail is a multiple of one 37.5 um unit at L 0.5 um, mirrored from the tune current that
+``bias_gen`` delivers (5 uA x (9 + code), 45 to 200 uA over the 32 codes), so the code scales every
+transconductor together. The tune diode is 3.73 units wide, so each unit carries itune / 3.73.
 Ports A, B and C each have cascoded PMOS sources and their own common-mode loop.
 
-The loops hold every port at vcm, which is one pair-replica Vgs above a 0.22 V drop across an rppd
-resistor fed with a copy of ibias. A tail under a pair whose gates sit at a port therefore keeps about
-that drop whatever the corner does to the pair's Vgs, and we read that margin at every code with
+The loops hold every port at vcm, which is one replica Vgs above a 0.18 V drop across an rppd resistor
+fed with a copy of ibias. The replica is a single 4 um finger, denser than the pairs, so that less of vcm
+follows the resistor corner. A tail under a pair whose gates sit at a port therefore keeps that drop and
+the replica's extra Vgs whatever the corner does to the pair's Vgs, and we read that margin at every code with
 ``rxlane/blocks/saturation.py`` (Vds less the PSP saturation voltage ``vdss`` of every device whose gate is
 the tune net). The cascode gate sits one cascode Vsg below a second drop from vdd, carried by another copy
 of ibias and one tail unit, and that drop is the sources' Vds. The terminations carry about the current of
 gm0 at a higher density than gm0, so the two compress alike and the large-signal gain follows the
 small-signal gain.
 
-Figures of the cell's own fixture
----------------------------------
+Figures in place
+----------------
 
-Schematic, from ``rxlane.blocks.delay.characterise`` (the next cell and 240 fF of tap input and wire on each
-side of port B) and ``python3 -m rxlane.blocks.saturation`` at each corner. The crossings are also in the
-crossed-corner record (``make crossed-corners``).
+Schematic cell, simulated in the lane's analog path by ``rxlane.bench.chain_response`` (the 14 dB
+channel, the front end, the four cells and the summer, slicer and tap DAC as extracted for the ``blocks``
+bench, taps at their reset codes). Each cell carries 10 fF a side on ports A and B and 7 fF on C for its
+drawn wiring, which is not known yet. The tune current is the design current, 5 uA x (9 + code), from
+ideal sources, and the same runs were repeated with today's ``bias_gen`` (in parentheses). The code is
+the one whose mean delay over the four cells lies nearest 250 ps. Tail margins, tune current and supply
+are read in the cell's own fixture (``rxlane.blocks.delay``, input at 0.70 V, cell 1's level) at the same
+current, and the supply of the line is four cells at the corner's vdd. IM3 is the two-tone figure of
+``rxlane.blocks.delay.characterise`` (400 and 500 MHz, 0.35 Vppd together) at the code in place, with the
+next cell and 340 fF a side on port B. The gain is cell 1's, then that of cells 2 to 4, whose inputs sit
+at the port level rather than at the termination's.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code nearest 250 ps
-     - Delay, ps
-     - Ripple to 1 GHz, %
-     - DC gain, dB
-     - Codes at 250 ps +-5% with ripple at most 10%
+     - Code nearest 250 ps (delay, ps)
      - Delay at codes 0 and 31, ps
-     - Least tail margin, mV (code, device)
-     - Supply at that code, mA
+     - Tune current at codes 0 and 31, uA (today's DAC, and its code)
+     - Least tail margin at code 31, mV (device)
+     - Line supply at the code and at code 31, mW
+     - DC gain, dB (cell 1, cells 2 to 4)
+     - IM3, dB
+     - Ripple to 1 GHz, %
    * - tt
-     - 17
-     - 250.0
-     - 2.7
-     - -0.08
-     - 15-19
-     - 449, 200
-     - 46 (31, xtail0)
-     - 4.12
+     - 16 (251.8)
+     - 459, 196
+     - 45, 200 (47.9, 195.5; code 16)
+     - 59 (xtail0)
+     - 25.5, 38.3
+     - -0.20, +0.05
+     - -31.6
+     - 4.7
    * - slow
-     - 27
-     - 249.2
-     - 7.0
-     - +0.17
-     - 24-31
-     - 512, 238
-     - 13 (31, xtail0)
-     - 5.07
+     - 22 (249.8)
+     - 494, 222
+     - 45, 200 (45.5, 186.1; code 24)
+     - 22 (xtail0)
+     - 28.8, 36.0
+     - -0.01, +0.24
+     - -33.1
+     - 4.4
    * - fast
-     - 12
-     - 248.1
-     - 2.9
-     - -0.16
-     - 10-13
-     - 396, 175
-     - 80 (31, xtail0)
-     - 3.81
-   * - slow_cold
-     - 23
-     - 249.3
-     - 5.7
-     - +0.32
-     - 20-26
-     - 495, 223
-     - 9 (31, xtail0)
-     - 4.04
+     - 14 (246.9)
+     - 431, 180
+     - 45, 200 (51.1, 208.0; code 12)
+     - 96 (xtail0)
+     - 25.9, 41.8
+     - -0.25, +0.00
+     - -31.8
+     - 4.9
+   * - slow_cold (today's DAC only)
+     - 22 (248.4)
+     - 482, 219
+     - 44.6, 181.4 (code 22)
+     - 22 (xtail0)
+     - 23.5, 29.2
+     - +0.13, +0.61
+     - -27.8
+     - 6.7
    * - fast_hot_low
-     - 16
-     - 248.7
-     - 2.5
-     - -0.27
-     - 14-18
-     - 439, 196
-     - 28 (0, xtune)
-     - 4.53
+     - 16 (251.2)
+     - 459, 196
+     - 45, 200 (49.2, 201.3; code 15)
+     - 60 (xtune)
+     - 27.4, 40.6
+     - -0.35, -0.37
+     - -36.6
+     - 3.1
    * - slow_passives_fast
-     - 22
-     - 250.3
-     - 4.2
-     - +0.30
-     - 20-25
-     - 499, 220
-     - 8 (31, xtail2a)
-     - 4.37
+     - 20 (252.2)
+     - 500, 213
+     - 45, 200 (45.5, 186.1; code 22)
+     - 20 (xtail0)
+     - 26.6, 35.1
+     - +0.14, +0.26
+     - -34.2
+     - 3.2
    * - fast_passives_slow
-     - 13
-     - 249.7
-     - 2.9
-     - -0.34
-     - 12-15
-     - 403, 185
-     - 83 (31, xtail0)
-     - 4.09
+     - 13 (251.2)
+     - 422, 182
+     - 45, 200 (51.1, 208.0; code 12)
+     - 98 (xtail0)
+     - 25.7, 43.0
+     - -0.45, -0.03
+     - -29.4
+     - 6.1
 
-At the code nearest 250 ps the two-tone IM3 (400 and 500 MHz, 0.35 Vppd together) is -31.4 dB at tt,
--33.7 dB at slow and -30.5 dB at fast, and -35.1, -37.2 and -34.4 dB at 0.3 Vppd. Against the small-signal
-gain, steps of 0.05, 0.15 and 0.25 Vppd gain +0.003, +0.009 and -0.054 dB at tt, 0.000, -0.013 and -0.086 dB
-at slow, and +0.004, +0.024 and -0.008 dB at fast, within 1% everywhere. These were run with the fixture's
-two-tone and step decks at those amplitudes. The committed measurement still runs at 0.7 and 0.45 Vppd.
+With the tune current 3% below its design value, slow's code is 23 (249.6 ps), and 3% above, fast's is 13
+(249.0 ps), so a tune DAC within +-3% keeps the line between codes 4 and 27 with two codes to spare at
+slow. At slow_cold the operating point of the design-current run did not converge, and that row is today's
+DAC alone.
 
-At the code nearest 250 ps, each fF of tap input on port B adds about 0.17 ps of delay at every corner
-(0.16 ps at fast, 0.18 ps at slow), and each um of C3's side about 3.4 ps (3.2 to 3.6 ps) near today's
-3 um. Ripple moves by about 0.01 point per fF and 0.2 point per um. One code is about 5 ps at tt, so about
-30 fF of extra tap input moves the line one code. C3 is now a 3 um square, so removing it altogether would
-take back only about 27 fF a side.
+The tails' margins at code 31 at the points where they are tightest, at 3% above the design current
+(206 uA, the most a tune DAC within +-3% gives), all at 1.14 V but the last, typical passives at sf. The
+fixture's input sits at 0.70 V, so only gm0's tail (xtail0) stands for cell 1. Cells 2 to 4 take their
+input at the port level, about 60 mV higher, and their xtail0 keeps that much more. At ss and -20 C the
+fixture's operating point did not converge on the ideal current, and that row is today's DAC at code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - xtail0, mV
+     - Least other tail, mV
+     - Least PMOS source, mV
+     - Least PMOS cascode, mV
+   * - ss, 100 C, wcs
+     - 20
+     - 69 (xtail3an)
+     - 11 (xsrcan)
+     - -48 (xcasan)
+   * - ss, 27 C, wcs
+     - 16
+     - 78 (xtail3an)
+     - 32 (xsrcan)
+     - -24 (xcasan)
+   * - ss, -20 C, wcs (181 uA, today's DAC)
+     - 22
+     - 93 (xtail3an)
+     - 46 (xsrcan)
+     - 2 (xcasan)
+   * - ss, 100 C, bcs
+     - 17
+     - 34 (xtail3an)
+     - -6 (xsrcan)
+     - 19 (xcasbn)
+   * - sf, -20 C
+     - 34
+     - 98 (xtail3an)
+     - 53 (xsrcan)
+     - -17 (xcasan)
+   * - sf, 27 C
+     - 36
+     - 91 (xtail3an)
+     - 38 (xsrcan)
+     - -29 (xcasan)
+   * - sf, 100 C
+     - 40
+     - 80 (xtail2b)
+     - 18 (xsrcan)
+     - -51 (xcasan)
+   * - ss, 1.26 V, 100 C, wcs
+     - 23
+     - 103 (xtail2b)
+     - 37 (xsrcan)
+     - -7 (xcasan)
+
+With today's DAC, ``python3 -m rxlane.blocks.saturation`` (every tune-gated device, all 32 codes) gives
+60.1 mV at tt, 27.7 mV at slow, 93.0 mV at fast, 22.5 mV at slow_cold, 25.0 mV at slow_passives_fast and
+95.7 mV at fast_passives_slow, each on xtail0 at code 31, and 2.5 mV at fast_hot_low on the tune diode at
+code 0 (below).
+
+Current and power
+-----------------
+
+For 250 ps at slow with the drawn wiring, the cell runs at 1.25 times the current of the first line and a
+further 7% from its tune diode, so at code 31 each tail unit carries 53.6 uA against 40 uA before. The
+delay falls more slowly than the current rises, because the device capacitance on the ports grows with
+the pairs. The six PMOS cascodes keep their first width for that reason, since their drains sit on the
+ports. Per unit of current the tails are 1.9 times as wide as the first line's, for a lower saturation
+voltage, and the pairs 1.4 to 1.5 times as wide, for a lower Vgs.
+
+The line of four cells draws 25.5 mW at tt at its code (16) and 38.3 mW at code 31 (table above). The
+first line drew 22.2 mW at tt at its code 21, in the same chain with its own tune DAC and no wiring
+allowance. The extra current is spent only where the line needs it, so at slow its code (22) draws
+28.8 mW. The tune-gated devices add up to 5.9 mm of gate width against 2.4 mm in the first line.
 
 Tails off their saturation at high codes (fixed)
 ------------------------------------------------
@@ -168,32 +246,50 @@ be checked against this at fast, hot and low supply.
 DC gain over corners (open)
 ---------------------------
 Cause: gm0's pairs and the terminations sit at different inversion levels (the terminations must, for the
-large-signal gain), so the ratio of their transconductances moves with process, about 0.4 dB from ss to
-ff. The gyrator's loss through the gm3a output conductance moves with temperature (-0.56 dB at ss and
--20 C, -1.0 dB at ff and 100 C), and the fixture's input sits at a fixed 0.7 V while the ports follow the
-resistor corner, which moves the gain by about 0.15 dB between the resistor corners. The gain at the code
-nearest 250 ps spans -0.34 to +0.32 dB over the seven corners: the three locked corners hold 0 +-0.25 dB,
-slow_cold, fast_hot_low, slow_passives_fast and fast_passives_slow miss by up to 0.09 dB.
-Fix: not found by sizing. Terminations at gm0's density bring the spread to 0.56 dB but give back the
+large-signal gain), so the ratio of their transconductances moves with process, and the gyrator's loss
+through the gm3a output conductance moves with temperature. In place, cell 1 also runs up to 0.5 dB below
+cells 2 to 4, whose inputs sit about 60 mV higher. gm0's tail is trimmed so that the three locked
+corners hold 0 +-0.25 dB for every cell (-0.25 to +0.24 dB, table above). The crossings miss: cells 2 to
+4 reach +0.61 dB at slow_cold and +0.26 dB at slow_passives_fast, fast_hot_low gives -0.37 dB, and cell 1
+gives -0.45 dB at fast_passives_slow.
+Fix: not found by sizing. Terminations at gm0's density bring the spread down but give back the
 large-signal gain (above).
+
+gm0's tail in cell 1 at ss and 1.14 V (open)
+--------------------------------------------
+Cause: cell 1 takes its input at the termination's common mode, 0.70 V, so gm0's tail keeps only the
+input level less the pair's Vgs. At code 31 and 206 uA it keeps 16 to 22 mV at the ss points at 1.14 V
+(table above), against 30 mV for the plan, while every other tail keeps 34 mV or more. A wider gm0 pair
+lowers its Vgs but compresses sooner: at 1.75 times the first line's width the tail kept 40 mV at slow
+but IM3 at tt rose to -26.9 dB. At 1.4 times IM3 is -31.6 dB at tt.
+Fix: not found by sizing within IM3. Cell 1's input level is set by the termination's divider, and each mV
+added there goes to this tail, so about 15 mV more would give it 30 mV at every ss point.
 
 Delay range at code 31 (open)
 -----------------------------
-Cause: code 31 gives 175 to 238 ps over the corners against 187.5 ps for the plan's -25%, met at fast and
-fast_passives_slow only. At slow it would need about 1.4 times the tune current, and at code 31 the tails
-already keep only 8 to 13 mV at slow, slow_cold and slow_passives_fast (gm0's tail is set by the fixture's
-0.7 V input), and the port B cascodes sit 25 mV below their saturation voltage at slow. Code 0 gives 396 ps
-or more everywhere, above the +25% end.
+Cause: with the design current, code 31 gives 180 to 222 ps over the corners against 187.5 ps for the
+plan's -25%, met at fast and fast_passives_slow only, and code 0 gives 422 to 500 ps, above the +25% end.
 Fix: not found. Widening the tune range needs a lower-Vt pair or more supply at 1.14 V and 100 C.
 
 Sources and cascodes at the slow corners (open)
 -----------------------------------------------
-Cause: the sources' Vds is a resistor drop, so it moves with the resistor corner against the cascodes. At
-slow (wcs) the port B cascodes sit 10 to 25 mV below their saturation voltage from code 24 up (17 mV at
-the code nearest 250 ps), and at slow_passives_fast (bcs) the sources keep only 2 mV at code 0. Neither is
-a tail, and the cascodes still hide the sources, but the port's output conductance rises there.
+Cause: at 1.14 V the tails, the pairs, the cascodes and the sources share one budget, and the two resistor
+drops that split it (vcm's and the sources') move with the resistor corner. With every port-level tail at
+34 mV or more at slow_passives_fast (bcs), the PMOS cascodes sit 48 mV below their saturation voltage at
+slow (wcs) and 51 mV below at sf and 100 C, and the sources 6 mV below at slow_passives_fast, all at code
+31 and 206 uA. The cascodes still hide most of the sources' drain capacitance, and the delay, ripple and
+gain in the table above are simulated with them where they sit.
 Fix: not yet. A drop that does not follow the resistor corner, or wider cascodes at the cost of port
 capacitance.
+
+Tune diode at low codes at fast_hot_low (open)
+----------------------------------------------
+Cause: at its lower density the tune diode runs in weak inversion at code 0, where PSP's saturation
+voltage nearly equals its Vgs. At fast_hot_low it reads -1.0 mV at code 0 with the design current and
++2.5 mV with today's DAC (49.2 uA), and 16 mV from code 5 up. The crossed-corner tail check counts a
+negative figure as out of saturation, although a diode cannot leave saturation.
+Fix: not made. A trial with every tune-gated device 20% narrower gave the diode 8.4 mV there, but gm0's
+tail lost 4 mV at slow (16.3 mV) and the cascodes 14 mV.
 
 Diode terminations cannot give unity gain
 -----------------------------------------
@@ -277,8 +373,8 @@ resized cell are printed by the ``blocks`` bench at every corner
 
 IM3 at the cold crossings with slow passives (open)
 ---------------------------------------------------
-Cause: at -20 C with the passives at their worst case the cell runs at a lower current for 250 ps (code 23
+Cause: at -20 C with the passives at their worst case the cell runs at a lower current for 250 ps (code 22
 at slow_cold, 13 at fast_passives_slow), and its pairs leave their linear range sooner. The two-tone IM3 at
-0.35 Vppd is -27.9 dB at slow_cold and -29.3 dB at fast_passives_slow against the plan's -30 dB, while the
-three locked corners give -32.3 to -34.7 dB (``make crossed-corners`` and the ``blocks`` bench).
+0.35 Vppd is -27.8 dB at slow_cold and -29.4 dB at fast_passives_slow against the plan's -30 dB, while the
+three locked corners give -31.6 to -33.1 dB (table above).
 Fix: not made yet. The figures stand in ``signoff/pending`` (``delay_im3_crossed``).
