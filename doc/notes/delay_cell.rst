@@ -8,10 +8,10 @@ them. Every tail is a multiple of one 37.5 um unit at L 0.5 um, mirrored from th
 transconductor together. The tune diode is 3.73 units wide, so each unit carries itune / 3.73.
 Ports A, B and C each have cascoded PMOS sources and their own common-mode loop.
 
-The loops hold every port at vcm, which is one replica Vgs above a 0.18 V drop across an rppd resistor
-fed with a copy of ibias. The replica is a single 4 um finger, denser than the pairs, so that less of vcm
-follows the resistor corner. A tail under a pair whose gates sit at a port therefore keeps that drop and
-the replica's extra Vgs whatever the corner does to the pair's Vgs, and we read that margin at every code with
+The loops hold every port at vcm, which is one replica Vgs above a 0.18 V drop across an rppd resistor fed
+with a copy of ibias. The replica is a single 4 um finger, denser than the pairs, so that less of vcm
+follows the resistor corner. A tail under a pair whose gates sit at a port therefore keeps that drop and the
+replica's extra Vgs whatever the corner does to the pair's Vgs, and we read that margin at every code with
 ``rxlane/blocks/saturation.py`` (Vds less the PSP saturation voltage ``vdss`` of every device whose gate is
 the tune net). The cascode gate sits one cascode Vsg below a second drop from vdd, carried by another copy
 of ibias and one tail unit, and that drop is the sources' Vds. The terminations carry about the current of
@@ -110,9 +110,9 @@ at the port level rather than at the termination's.
      - 6.1
 
 With the tune current 3% below its design value, slow's code is 23 (249.6 ps), and 3% above, fast's is 13
-(249.0 ps), so a tune DAC within +-3% keeps the line between codes 4 and 27 with two codes to spare at
-slow. At slow_cold the operating point of the design-current run did not converge, and that row is today's
-DAC alone.
+(249.0 ps). A tune DAC within +-3% therefore keeps slow at code 23 or below, two codes inside the 25 that
+leaves room for more drawn wiring than the estimate, and fast well above code 4. At slow_cold the operating
+point of the design-current run did not converge, and that row is today's DAC alone.
 
 The tails' margins at code 31 at the points where they are tightest, at 3% above the design current
 (206 uA, the most a tune DAC within +-3% gives), all at 1.14 V but the last, typical passives at sf. The
