@@ -174,6 +174,11 @@ With today's DAC, ``python3 -m rxlane.blocks.saturation`` (every tune-gated devi
 95.7 mV at fast_passives_slow, each on xtail0 at code 31, and 2.5 mV at fast_hot_low on the tune diode at
 code 0 (below).
 
+The cell's own bench (``signoff sim signoff/delay_cell.toml delay_cell --corner CORNER --schematic``, one
+cell between x0's source and the next cell, no wiring allowance) gives code 14 at 252.6 ps at tt with
+3.4% ripple and code 13 at 248.2 ps at fast with 3.5%. At slow the operating point of code 29 is lost (open
+below), and the other 31 codes give code 20 at 251.7 ps with 5.0% ripple.
+
 Current and power
 -----------------
 
@@ -290,6 +295,14 @@ voltage nearly equals its Vgs. At fast_hot_low it reads -1.0 mV at code 0 with t
 negative figure as out of saturation, although a diode cannot leave saturation.
 Fix: not made. A trial with every tune-gated device 20% narrower gave the diode 8.4 mV there, but gm0's
 tail lost 4 mV at slow (16.3 mV) and the cascodes 14 mV.
+
+Operating point at slow in the cell's bench (open)
+--------------------------------------------------
+Cause: in ``benches/delay_cell.sp`` at slow, which starts each code's operating point afresh, code 29 fails
+gmin and source stepping and then the transient start (trouble at the bias input, ibdly0). The 31 other
+codes converge, and the same cell converges at every code in the lane's chain, which carries its own
+starting point. The cell before the resizing converged at all 32 codes in that bench.
+Fix: not found yet. The run is not measured at slow until it converges.
 
 Diode terminations cannot give unity gain
 -----------------------------------------
