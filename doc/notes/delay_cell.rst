@@ -301,7 +301,9 @@ Operating point at slow in the cell's bench (open)
 Cause: in ``benches/delay_cell.sp`` at slow, which starts each code's operating point afresh, code 29 fails
 gmin and source stepping and then the transient start (trouble at the bias input, ibdly0). The 31 other
 codes converge, and the same cell converges at every code in the lane's chain, which carries its own
-starting point. The cell before the resizing converged at all 32 codes in that bench.
+starting point. The cell before the resizing converged at all 32 codes in that bench. Run alone at slow,
+code 29 fails the same way, and converges at once with the earlier vcm reference (an 8 um replica over
+13.8 um of rppd), so the denser replica makes the reference hard to find.
 Fix: not found yet. The run is not measured at slow until it converges.
 
 Diode terminations cannot give unity gain
