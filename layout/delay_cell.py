@@ -16,7 +16,7 @@ CELL = "delay_cell"
 NETLIST = kit.CIRCUITS / "delay_cell.spice"
 
 # wiring (um)
-TRACK, TRACK_PITCH, TRACK_END = 0.30, 0.80, 0.25
+TRACK, TRACK_PITCH, TRACK_END = 0.22, 0.80, 0.25
 TRUNK, TRUNK_PITCH = 0.30, 1.00
 STRIPE, GATE_LINE = 0.16, 0.26
 
@@ -39,18 +39,24 @@ class Array(NamedTuple):
     fingers: int
 
 
-class Quad(NamedTuple):
-    """Two pairs, each on its own source, side by side over two rows; the second row is the first
-    turned round the quad's centre, so all four devices share one centroid."""
-    left: str
-    right: str
+class Stack(NamedTuple):
+    """Runs side by side, carried on to a further row where the next would take a row past `fingers`."""
+    runs: tuple[Run, ...]
+    fingers: int
+
+
+class Mirrored(NamedTuple):
+    """Pairs, each on its own source, side by side over two rows with half their fingers in each; the
+    second row is the first turned round its centre, so every device of the two rows shares one centroid
+    (a gyrator's two pairs make a common-centroid quad)."""
+    pairs: tuple[str, ...]
 
 
 class Resistor(NamedTuple):
     device: str                 # standing, its supply end (if any) at the bottom
 
 
-# Floorplan from the foot up: name, tie, pieces (or one Array or Quad), source and drain tracks from the
+# Floorplan from the foot up: name, tie, pieces (or one Array or Mirrored), source and drain tracks from the
 # tie up, gate tracks (resistors: upper ends) above the devices. Tracks after "|" run over the active area,
 # where the stripes take their vias directly, so a port's stripes get no Metal1 beyond the device; "-"
 # leaves a slot empty, and a quiet net or a slot keeps each port's p and n tracks apart where their devices
@@ -62,27 +68,25 @@ ROWS = [
     ("tail0", "ptap1", Array("xtail0", 96), "| s0", "itune"),
     ("tail2a", "ptap1", Array("xtail2a", 96), "| s2a", "itune"),
     ("tail2b", "ptap1", Array("xtail2b", 96), "| s2b", "itune"),
-    ("tail3", "ptap1", [Run("xcmtap xcmtan"), Run("xtail3ap xtail3an"), Run("xcmtbp xcmtbn")],
+    ("tail3", "ptap1", Stack((Run("xcmtap xcmtan"), Run("xtail3ap xtail3an"), Run("xcmtbp xcmtbn")), 96),
      "scmap scman | s3ap s3an scmbp scmbn", "itune"),
-    ("mirrors", "ptap1", [Run("xcmtcp xcmtcn"), Run("xtune xpbias xpcass"), Run("xibd xibm1 xibm2")],
+    ("mirrors", "ptap1", Stack((Run("xcmtcp xcmtcn"), Run("xtune xpbias xpcass"), Run("xibd xibm1 xibm2")), 96),
      "scmcp scmcn itune spb | pcas ibias pm0 ypc", "itune ibias"),
     ("reference", "ptap1", [Resistor("xrref"), Run("xrefdio"), Run("xpbrep"), Run("xtuneoff"), Run("xenbn"),
                             Resistor("xrpc")],
      "vcmlo vcm pbias spb itune enb vdd", "vcm enb en vcmlo ypc"),
     ("sense", "ptap1", [Run("xcmscp xcmrcp"), Run("xcmsbp xcmrbp"), Run("xcmsap xcmrap"), Run("xcmsan xcmran"),
                         Run("xcmsbn xcmrbn"), Run("xcmscn xcmrcn")],
-     "scmcp scmbp scmap scman scmbn scmcn dcmc dcmb dcma pcma pcmb pcmc", "vcm cp cn ap an outp outn"),
+     "scmcp scmbp scmap scman scmbn scmcn dcmc dcmb dcma pcma pcmb pcmc", "cp cn ap an outp outn vcm"),
     ("gm0", "ptap1", [Run("xin0p xin0n")], "| ap s0 an", "inp inn"),
-    ("gm3b", "ptap1", Quad("xin3cap xin3can", "xin3cbp xin3cbn"), "s3ca s3cb | ap outn an outp", "cp - - cn"),
-    ("gm3a", "ptap1", Quad("xin3ap xin3bp", "xin3an xin3bn"), "s3ap cp s3an | cn", "ap outn an outp"),
-    ("gm2", "ptap1", [Run("xholdoutp xholdap"), Run("xt2ap xt2an"), Run("xt2bp xt2bn"), Run("xholdan xholdoutn")],
-     "vcm ap s2a an outp s2b outn", "outp ap enb an outn"),
-    ("port_c", "ntap1", [Run("xcascp", True), Run("xfbcp xfbcn", True), Run("xcascn", True)], "| ycp cp - cn ycn",
-     "pcas pcmc"),
-    ("feedback", "ntap1", [Run("xfbap xfban", True), Run("xfbbp xfbbn", True)], "| ap - an - outp - outn",
-     "pcma pcmb"),
-    ("cascodes_a", "ntap1", [Run("xcasap", True), Run("xcasan", True)], "| yap ap an yan", "pcas"),
-    ("cascodes_b", "ntap1", [Run("xcasbp", True), Run("xcasbn", True)], "| ybp outp outn ybn", "pcas"),
+    ("gm3b", "ptap1", Mirrored(("xin3cap xin3can", "xin3cbp xin3cbn")), "s3ca s3cb | ap outn an outp", "cp - cn -"),
+    ("gm3a", "ptap1", Mirrored(("xin3ap xin3bp", "xin3an xin3bn")), "s3ap cp s3an | cn", "ap outn an outp -"),
+    ("gm2", "ptap1", [Run("xt2ap xt2an"), Run("xholdap xholdan"), Run("xholdoutp xholdoutn"), Run("xt2bp xt2bn")],
+     "s2a ap outp vcm an outn s2b", "ap outp an outn enb"),
+    ("feedback", "ntap1", [Run("xfbap xfban", True), Run("xcascp", True), Run("xfbcp xfbcn", True), Run("xcascn", True),
+                           Run("xfbbp xfbbn", True)], "ycp ycn | cp - cn ap outp - an outn", "pcas pcmc pcma pcmb"),
+    ("cascodes", "ntap1", [Run("xcasap", True), Run("xcasbp", True), Run("xcasbn", True), Run("xcasan", True)],
+     "yap ybp ybn yan | ap outp - an outn", "pcas"),
     ("diodes", "ntap1", [Run("xcmoffc xpoff"), Run("xcmdc xcmddc", True), Run("xcmda xcmdda", True),
                          Run("xcmdb xcmddb", True), Run("xcmoffa xcmoffb"), Run("xenbp")],
      "pcmc dcmc pcma dcma pcmb dcmb pbias enb", "en pcmc dcmc pcma dcma pcmb dcmb"),
@@ -187,19 +191,44 @@ def expand(devices: dict[str, kit.Device], entry: tuple) -> list[tuple]:
             owners = [head] * bool(head) + chunk + [tail] * bool(tail)
             rows.append((f"{name}{index}", tie, [resolve(devices, owners, bool(head), True)], lower, upper))
         return rows
-    if isinstance(content, Quad):
-        halves = []
-        for pair in (content.left, content.right):
+    if isinstance(content, Stack):
+        groups, count = [[]], 0
+        for item in content.runs:
+            size = sum(devices[device].ng for device in known(devices, item.devices)) + 2 * item.dummies
+            if groups[-1] and count + size > content.fingers:
+                groups.append([])
+                count = 0
+            groups[-1].append(item)
+            count += size
+        if len(groups) == 1:
+            return expand(devices, (name, tie, groups[0], lower, upper))
+
+        # each row keeps the tracks of the nets its own pieces wire
+        rows = []
+        for index, group in enumerate(groups):
+            (row,) = expand(devices, (f"{name}{index}", tie, group, lower, upper))
+            stripes = {net for piece in row[2] for net in piece.stripes}
+            gates = {gate for piece in row[2] for gate, owner in zip(piece.gates, piece.owners) if owner}
+            keep = lambda tracks, nets: " ".join(net for net in tracks.split() if net == "|" or net in nets)
+            rows.append((row[0], tie, row[2], keep(lower, stripes), keep(upper, gates)))
+        return rows
+    if isinstance(content, Mirrored):
+        halves, odd = [], []
+        for pair in content.pairs:
             names = known(devices, pair)
             for device in names:
-                if devices[device].ng % 4:
-                    raise SystemExit(f"{device}: the quad {pair} needs the fingers of each device in drain "
-                                     f"pairs, half in each row")
-            halves.append(run(devices, names, False, [devices[device].ng // 2 for device in names]).owners)
-        turned = [resolve(devices, owners[::-1], False, False) for owners in halves[::-1]]
+                if devices[device].ng % 2:
+                    raise SystemExit(f"{device}: the mirrored pair {pair} needs an even finger count, half in each row")
+            counts = [devices[device].ng // 2 for device in names]
+            halves.append(run(devices, names, False, counts).owners)
+            odd.append(sum(count % 2 for count in counts))
+
+        # An odd half puts a lone finger at an end of its row, and a lone finger starts on its drain.
         image = lambda nets: " ".join(IMAGES.get(net, net) for net in nets.split())
-        return [(f"{name}_a", tie, [resolve(devices, owners, False, False) for owners in halves], lower, upper),
-                (f"{name}_b", tie, turned, image(lower), image(upper))]
+        return [(f"{name}_a", tie, [resolve(devices, owners, ends > 0, False) for owners, ends in zip(halves, odd)],
+                 lower, upper),
+                (f"{name}_b", tie, [resolve(devices, owners[::-1], ends > 1, False)
+                                    for owners, ends in zip(halves[::-1], odd[::-1])], image(lower), image(upper))]
     pieces = []
     for item in content:
         if isinstance(item, Resistor):
@@ -326,9 +355,11 @@ def draw_row(drawing: kit.Drawing, row: tuple, width: float, y: float, trunks: d
 
     # source and drain tracks under the devices, then those over their active area
     under, _, over = below.partition("|")
-    low = [cell.height for piece, cell in zip(pieces, cells) if piece.kind != "rppd"]
-    if over.split() and (len(low) < len(pieces) or min(low) < len(over.split()) * TRACK_PITCH + 0.80):
-        raise SystemExit(f"row {row[0]}: {len(over.split())} tracks do not fit over its devices")
+    slots = over.split()
+    for piece, cell in zip(pieces, cells):
+        reach = [slots.index(net) + 1 for net in piece.stripes if net in slots]
+        if reach and (piece.kind == "rppd" or cell.height < max(reach) * TRACK_PITCH + 0.80):
+            raise SystemExit(f"row {row[0]}: {max(reach)} tracks do not fit over {piece.owners[0] or piece.owners[1]}")
     y += tie_height + ROW_GAP
     lower, y = lay_tracks(drawing, under, y, spans, trunks)
     base = y + 0.40
@@ -447,7 +478,7 @@ def build(output: Path) -> dict:
     for net, x in trunks.items():
         heights = [height for track_net, height in tracks if track_net == net]
         ends = heights + landings.get(net, [])
-        low, high = min(ends) - TRACK / 2, max(max(ends) + TRACK / 2, min(ends) + 0.40)     # M3.d
+        low, high = min(ends) - TRUNK / 2, max(max(ends) + TRUNK / 2, min(ends) + 0.40)     # M3.d
         drawing.box(METAL3, x - TRUNK / 2, low, x + TRUNK / 2, high, net)
         spans[net] = (x, low, high)
         for height in heights:

@@ -84,10 +84,30 @@ def test_arrays_follow_the_netlist(devices):
             assert piece.gates[0] == piece.stripes[0] and piece.gates[-1] == piece.stripes[-1]
 
 
-def test_quad_of_odd_pairs_refused(devices):
-    changed = dict(devices, xin3ap=replace(devices["xin3ap"], w=devices["xin3ap"].w * 6 / 4, ng=6))
-    with pytest.raises(SystemExit, match="xin3ap: the quad"):
+def test_quad_of_odd_finger_count_refused(devices):
+    changed = dict(devices, xin3ap=replace(devices["xin3ap"], w=devices["xin3ap"].w * 5 / 4, ng=5))
+    with pytest.raises(SystemExit, match="xin3ap: the mirrored pair"):
         layout.floorplan(changed)
+
+
+def test_quad_of_odd_halves_turned_round(devices):
+    changed = dict(devices)
+    for name in QUADS[0]:
+        changed[name] = replace(devices[name], w=devices[name].w * 6 / 4, ng=6)
+    rows = {row[0]: row for row in layout.floorplan(changed)}
+    first = [owner for piece in rows["gm3a_a"][2] for owner in piece.owners]
+    second = [owner for piece in rows["gm3a_b"][2] for owner in piece.owners]
+    assert second == first[::-1]
+    assert all(first.count(name) == 3 for name in QUADS[0])
+
+
+def test_stack_carried_on_to_rows_of_its_own(devices):
+    grown = dict(devices)
+    for name in ("xcmtap", "xcmtan", "xtail3ap", "xtail3an", "xcmtbp", "xcmtbn"):
+        grown[name] = replace(devices[name], w=devices[name].w * 2, ng=devices[name].ng * 2)
+    rows = [row for row in layout.floorplan(grown) if row[0] in ("tail3", "tail30", "tail31", "tail32")]
+    assert [row[0] for row in rows] == ["tail30", "tail31", "tail32"]
+    assert [row[3] for row in rows] == ["scmap scman |", "| s3ap s3an", "| scmbp scmbn"]
 
 
 def test_changed_source_found(devices):
