@@ -16,7 +16,7 @@ CELL = "delay_cell"
 NETLIST = kit.CIRCUITS / "delay_cell.spice"
 
 # wiring (um)
-TRACK, TRACK_PITCH, TRACK_END = 0.22, 0.80, 0.25
+TRACK, TRACK_PITCH, TRACK_END = 0.20, 0.80, 0.25
 TRUNK, TRUNK_PITCH = 0.30, 1.00
 STRIPE, GATE_LINE = 0.16, 0.26
 
@@ -85,7 +85,7 @@ ROWS = [
      "s2a ap outp vcm an outn s2b", "ap outp an outn enb"),
     ("feedback", "ntap1", [Run("xfbap xfban", True), Run("xcascp", True), Run("xfbcp xfbcn", True), Run("xcascn", True),
                            Run("xfbbp xfbbn", True)], "ycp ycn | cp - cn ap outp - an outn", "pcas pcmc pcma pcmb"),
-    ("cascodes", "ntap1", [Run("xcasap", True), Run("xcasbp", True), Run("xcasbn", True), Run("xcasan", True)],
+    ("cascodes", "ntap1", [Run("xcasap"), Run("xcasbp"), Run("xcasbn"), Run("xcasan")],
      "yap ybp ybn yan | ap outp - an outn", "pcas"),
     ("diodes", "ntap1", [Run("xcmoffc xpoff"), Run("xcmdc xcmddc", True), Run("xcmda xcmdda", True),
                          Run("xcmdb xcmddb", True), Run("xcmoffa xcmoffb"), Run("xenbp")],
