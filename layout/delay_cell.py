@@ -58,11 +58,12 @@ class Resistor(NamedTuple):
 
 # Floorplan from the foot up: name, tie, pieces (or one Array or Mirrored), source and drain tracks from the
 # tie up, gate tracks (resistors: upper ends) above the devices. Tracks after "|" run over the active area,
-# where the stripes take their vias directly, so a port's stripes get no Metal1 beyond the device; "-"
-# leaves a slot empty, and a quiet net or a slot keeps each port's p and n tracks apart where their devices
-# are interleaved. The port nets meet only in the rows from the sense pairs to the cascodes, so their
-# trunks stay short. The cascodes hide the source arrays' drains from the ports, so the arrays sit at the
-# top, above the rows that set the biases.
+# where the stripes take their vias directly, so a port's stripes get no Metal1 beyond the device, and a
+# piece needs the height only for the tracks of its own nets; "-" leaves a slot empty. Port tracks go over
+# the active area wherever it is tall enough, because Metal1 run down to a track under the devices costs
+# more than the track's crossing of the stripes. The port nets meet only in the rows from the sense pairs
+# to the cascodes, and the feedback sources share a row with port C's devices, so that core stays short.
+# The cascodes hide the source arrays' drains from the ports, so the arrays sit at the top.
 ROWS = [
     ("tail3c", "ptap1", Array("xtail3ca xtail3cb", 96), "| s3ca s3cb", "itune"),
     ("tail0", "ptap1", Array("xtail0", 96), "| s0", "itune"),
@@ -390,13 +391,31 @@ def draw_row(drawing: kit.Drawing, row: tuple, width: float, y: float, trunks: d
             if net != tie_net:
                 drawing.via1(x + stripe, lower[net])
         top = base + cell.height
+        shared = False
         for index, (net, owner, (left, right)) in enumerate(zip(piece.gates, piece.owners, cell.gates)):
+            centre = x + (left + right) / 2
+            if shared:
+                drawing.box(kit.GATPOLY, x + left, top, x + right, top + HEAD_GAP)
+                fingers.setdefault(owner, []).append((centre, base))
+                shared = False
+                continue
+            shared = bool(owner) and index + 1 < len(piece.owners) and piece.owners[index + 1] == owner
+            if shared:
+                # A drain pair's two fingers share one head and contact over their drain stripe, which
+                # halves the Metal1 lines up to the gate track.
+                other = x + sum(cell.gates[index + 1]) / 2
+                drawing.box(kit.GATPOLY, x + left, top, x + right, top + HEAD_GAP)
+                drawing.box(kit.GATPOLY, centre - HEAD / 2, top + HEAD_GAP, other + HEAD / 2, top + HEAD_GAP + HEAD)
+                drawing.square(kit.CONT, (centre + other) / 2, top + HEAD_GAP + HEAD / 2, kit.CONTACT)
+                heads.append(((centre + other) / 2, top + HEAD_GAP + 0.02, net))
+                fingers.setdefault(owner, []).append((centre, base))
+                continue
             drawing.gate_head(x + left, x + right, top)
             if owner:
-                heads.append((x + (left + right) / 2, top + HEAD_GAP + 0.02, net))
-                fingers.setdefault(owner, []).append((x + (left + right) / 2, base))
+                heads.append((centre, top + HEAD_GAP + 0.02, net))
+                fingers.setdefault(owner, []).append((centre, base))
             else:
-                dummy_strap(drawing, x + cell.stripes[0 if index == 0 else -1], x + (left + right) / 2, top)
+                dummy_strap(drawing, x + cell.stripes[0 if index == 0 else -1], centre, top)
         tops.append(top + HEAD_GAP + HEAD)
 
     # gate tracks over the devices
