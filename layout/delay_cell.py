@@ -15,9 +15,9 @@ from kit import HEAD, HEAD_GAP, METAL1, METAL2, METAL3, METAL5, TOPMETAL1, PATCH
 CELL = "delay_cell"
 NETLIST = kit.CIRCUITS / "delay_cell.spice"
 
-# wiring (um)
-TRACK, TRACK_PITCH, TRACK_END = 0.20, 0.80, 0.25
-TRUNK, TRUNK_PITCH = 0.30, 1.00
+# wiring (um); minimum widths on every track and trunk, because a port's wire costs delay
+TRACK, TRACK_PITCH, TRACK_END = 0.20, 0.80, 0.15       # an end 0.05 past its via
+TRUNK, TRUNK_PITCH = 0.20, 1.00
 STRIPE, GATE_LINE = 0.16, 0.26
 
 # placement (um)
@@ -497,13 +497,13 @@ def build(output: Path) -> dict:
     for net, x in trunks.items():
         heights = [height for track_net, height in tracks if track_net == net]
         ends = heights + landings.get(net, [])
-        low, high = min(ends) - TRUNK / 2, max(max(ends) + TRUNK / 2, min(ends) + 0.40)     # M3.d
+        low, high = min(ends) - TRACK_END, max(max(ends) + TRACK_END, min(ends) + 0.60)     # M3.d
         drawing.box(METAL3, x - TRUNK / 2, low, x + TRUNK / 2, high, net)
         spans[net] = (x, low, high)
         for height in heights:
             drawing.square(kit.VIA2, x, height, VIA)
         if net in ports:
-            drawing.label(net, METAL3, x, max(heights))
+            drawing.label(net, METAL3, x, max(heights), TRUNK)
 
     width, height = drawing.write(output)
     return {"width_um": width, "height_um": height, "fingers": fingers, "trunks": spans,
