@@ -401,8 +401,8 @@ def draw_row(drawing: kit.Drawing, row: tuple, width: float, y: float, trunks: d
                 continue
             shared = bool(owner) and index + 1 < len(piece.owners) and piece.owners[index + 1] == owner
             if shared:
-                # A drain pair's two fingers share one head and contact over their drain stripe, which
-                # halves the Metal1 lines up to the gate track.
+                # Two neighbouring fingers of one device share a head and contact over the stripe between
+                # them, which halves the Metal1 lines up to the gate track and their share of a port.
                 other = x + sum(cell.gates[index + 1]) / 2
                 drawing.box(kit.GATPOLY, x + left, top, x + right, top + HEAD_GAP)
                 drawing.box(kit.GATPOLY, centre - HEAD / 2, top + HEAD_GAP, other + HEAD / 2, top + HEAD_GAP + HEAD)
