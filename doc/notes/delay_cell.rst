@@ -119,10 +119,11 @@ shared primitives of ``layout/kit.py``. The block is one column of full-width ro
 substrate or well tie at its foot, its source and drain tracks on Metal2 under the devices or over their
 active area, and its gate tracks above them. One vertical Metal3 trunk per net joins its tracks from row to
 row, and the ports are labelled on Metal3 at the top track of their trunks. Sizes are read from the
-netlist: a long device fills as many rows of 96 fingers as it needs, and the script stops, naming the
+netlist: a long device fills as many rows of 96 fingers as it needs, runs that share a row are carried on
+to a further row once they pass 96 fingers, and a gyrator quad takes half of each device's fingers in each
+of its two rows, with a lone finger at each end where the half is odd. The script stops, naming the
 device, if a device of the netlist has no place in the floorplan table, if a placed name has left the
-netlist, or if a quad's fingers no longer split into drain pairs over its two rows. The block is
-83.1 x 394.6 um (32 788 um2).
+netlist, or if a quad's device has an odd finger count. The block is 83.1 x 380.3 um (31 606 um2).
 
 .. list-table::
    :header-rows: 1
@@ -139,99 +140,109 @@ netlist, or if a quad's fingers no longer split into drain pairs over its two ro
      - the six common-mode sense pairs, their port gate tracks at the top of the row
    * - 12 to 17
      - ptap1
-     - gm0, the gm3b quad (two rows), the gm3a quad (two rows), gm2 with the four hold switches
-   * - 18 to 21
+     - gm0, the gm3b quad (two rows), the gm3a quad (two rows), gm2 with the four hold switches between
+       its pairs
+   * - 18
      - ntap1
-     - port C's cascodes and feedback sources, the feedback sources of ports A and B, A's cascodes,
-       B's cascodes
-   * - 22 to 32
+     - the feedback sources of ports A and B at the ends, port C's cascodes and feedback sources between
+       them
+   * - 19
+     - ntap1
+     - the cascodes of ports A, B, B and A, side by side
+   * - 20 to 30
      - ntap1
      - the common-mode diodes and off switches, the PMOS bias (xpdiode, xibp0, xibp1, xpcdio), the
        source arrays of ports C, B and A
 
 .. image:: ../plots/delay_cell_layout.png
 
-The port nets meet only in rows 11 to 21, so their trunks are 78 um (C) to 111 um (B) long. The
-cascodes hide the source arrays' drains from the ports, so the arrays sit at the top and their
-yap to ycn trunks take the length instead. Each pair is interleaved ABBA in one PCell, and each gyrator
-quad is common-centroid: the two pairs lie side by side, and the second row is the first turned round the
-quad's centre, with the p and n tracks of every port trading places. The arrays, cascodes, feedback
-sources, common-mode diodes and xpdiode have a dummy finger at each end whose gate and both stripes are
-on the end stripe's net, so LVS drops it. Where a row's devices are tall enough, its tracks run over the
-active area with their vias straight on the stripes, so a port's stripes carry no Metal1 beyond the
-device. Where a port's p and n devices are interleaved, a quiet net, an empty slot or another port's
-track lies between its two tracks. C1 to C3 lie over the quads, each top plate on a stack from the p trunk and each bottom plate
-joined by Metal5 to the n trunk. The picture is drawn by
+Every device with a terminal on a port lies in rows 11 to 19, so the port trunks are 81 um (C) to
+100 um (A and B) long. The core rows are only 20 to 52 um wide, so the feedback sources share a row
+with port C's devices and the four cascodes share another. Each pair is interleaved ABBA in one PCell, and
+each gyrator quad is common-centroid: the two pairs lie side by side, and the second row is the first
+turned round its centre, with the p and n tracks of every port trading places. Two neighbouring fingers
+of one device share a gate head and contact over the stripe between them. The source arrays, the feedback sources, the
+common-mode diodes and xpdiode have a dummy finger at each end whose gate and both stripes are on the end
+stripe's net, so LVS drops it. The port cascodes have none, because their odd finger count puts a drain
+at one end, and a dummy there would add a port stripe. A row's tracks run over the active area wherever
+its devices are tall enough, with their vias straight on the stripes. Tracks and trunks are at the
+minimum width of 0.2 um, and where the tracks of a port's two sides would overlap they are kept apart by a
+quiet net or an empty slot. C1 to C3 lie over the quads, each top plate on a stack from the p trunk and
+each bottom plate joined by Metal5 to the n trunk. The picture is drawn by
 ``python3 layout/delay_cell.py build/gds/delay_cell.gds --plot doc/plots/delay_cell_layout.png``.
 
-The layout of commit 4ce54e6 is DRC and LVS clean (``signoff run signoff/delay_cell.toml -j 3``).
-Its extracted wiring, from ``signoff extract signoff/delay_cell.toml delay_cell``, is below. Each figure
-is a net's capacitance to every other net and to the substrate, with the devices' own capacitance left
-to their models. The ladder capacitors are shown at 1.5 fF/um2 and 40 aF/um of edge.
+The layout of commit 096e203 is DRC and LVS clean, and the planted C3 fault is caught
+(``signoff run signoff/delay_cell.toml -j 2 --only lock,drc,lvs,pex,faults``). Built against the resized
+cell of commit b58d496 (tails twice as wide, pairs 1.5 times, gm0 1.4 times), the same script gives an
+83.9 x 439.6 um block that is also DRC and LVS clean. The layout of commit b57d0a2 cannot be built
+against that cell, because its quads needed a finger count divisible by four. The table gives each
+port's extracted wiring from ``signoff extract signoff/delay_cell.toml delay_cell``: a net's capacitance
+to every other net and to the substrate, with the devices' own capacitance left to their models.
 
 .. list-table::
    :header-rows: 1
 
    * - Port
-     - p side, fF
-     - n side, fF
-     - p to n, fF
-     - to its own devices' sources, fF (p, n)
-     - Ladder capacitor, fF
+     - b57d0a2, p / n (p to n), fF
+     - 096e203, p / n (p to n), fF
+     - 096e203 on the resized cell, p / n (p to n), fF
    * - A (ap, an)
-     - 83.4
-     - 86.0
-     - 4.4
-     - 52.2, 50.7
-     - C1, 2.3
+     - 83.4 / 86.0 (4.4)
+     - 76.2 / 76.1 (3.7)
+     - 93.3 / 93.1 (4.8)
    * - C (cp, cn)
-     - 38.4
-     - 38.3
-     - 6.7
-     - 7.4, 7.1
-     - C2, 11.3
+     - 38.4 / 38.3 (6.7)
+     - 33.4 / 33.8 (4.2)
+     - 43.8 / 44.8 (5.9)
    * - B (outp, outn)
-     - 64.1
-     - 60.8
-     - 4.8
-     - 31.2, 31.1
-     - C3, 14.0
+     - 64.1 / 60.8 (4.8)
+     - 57.5 / 56.6 (4.5)
+     - 69.6 / 68.8 (5.6)
 
-Most of a port's wiring is inside its devices. The Metal1 source and drain stripes of a PCell run side by
-side 0.35 um apart, and Magic gives about 0.12 fF for each um of device width at L = 0.13 um (xcasap,
-146 um, adds 17.3 fF between ap and yap) and about 0.09 fF/um at L = 0.5 um. This does not depend on the
-finger count, because the stripes' total length is the device width. Port A has about 405 um of device
-width on each side, so about 50 fF of its wiring comes with the devices whatever the drawing. The tracks
-and trunks add about 30 fF on A and B and 30 fF on C, against the 10 fF a side that the sizing allowed.
+Much of a port's wiring comes with its devices, not with the drawing. A drain stripe of these PCells
+always lies between two source stripes of its own device, so the net beside a port stripe is set by the
+netlist. Magic gives about 0.11 fF per um of device width between the stripes at L = 0.13 um (ap to yap
+15.8 fF for xcasap's 146 um, ap to s0 10.2 fF for xin0n's 80 um, ap to s3ca 9.1 fF for xin3cap) and
+about 0.08 fF/um at L = 0.5 um (ap to vdd 6.6 fF through xfbap). That is about 45 fF of port A and
+27 fF of port B, and it grows with the widths, so the resized cell adds 17 fF to A and 12 fF to B. Port C
+carries little drain width, and its largest share is 11.7 fF a side to the substrate. That share rises
+to 15.9 fF in the resized cell, where gm3b, whose 80 gate fingers sit on C, is 1.5 times as wide.
 
-The extracted cell is slower than its schematic. The table gives the delay of row ``delay_extracted``
-for commit 4ce54e6, run as the bench's own deck (``benches/delay_cell.sp``) on the netlists that
-``signoff run`` extracted for that commit, at the codes shown. Each code takes about 2.2 CPU minutes on the extracted
-cells, because Magic gives every finger its own device (1796 in one cell against 91 in the schematic), so
-one corner of the full sweep takes about 70 minutes. In ``signoff run signoff/delay_cell.toml -j 3`` of
-that commit the row gave no value, because the deck had not finished after the bench's 30 minutes at any
-corner, while lock, DRC, LVS, extraction and the planted fault passed. With the schematic cell in the
-same deck, slow gives 228.1 ps at code 31, and the drawn cell without C1 to C3 gives 272.4 ps there.
+Trial variants of the script, extracted the same way, show that the drawing moves the rest by a few fF.
+A trunk costs about 0.05 fF/um (32 um more trunk added 1.7 fF), and spacing the port trunks 3 um apart
+instead of 2 um saved under 1 fF. Metal1 run down from a port's stripes to a track under the device costs
+more than a track over the active area that crosses the other net's stripes. Moved under their devices,
+gm0's port tracks added 5 fF to ap and gm3b's added 9 fF. A track of another net over a port device's
+stripes adds about 1.4 fF (yap over xcasap's drains, now under the device). The shared gate heads took
+2.2 fF a side off C and cut its p to n share from 6.7 to 4.3 fF, the narrower tracks took about 2 fF a
+side and the narrower trunks about 1 fF.
+
+The extracted cell is slower than its schematic. The table gives row ``delay_extracted`` of
+``benches/delay_cell.sp``, the delay at the code nearest 250 ps. The figures of commit 4ce54e6 (the
+earlier drawing) are the bench's own deck run on the netlists that ``signoff run`` extracted for that
+commit. Those of commit 096e203 come from ``signoff sim signoff/delay_cell.toml delay_cell --corner``
+with the corner's name, on the extracted layout. With the schematic cell in the same deck, slow gives
+228.1 ps at code 31. At slow the drawn cell meets the 262.5 ps limit by only 0.3 ps.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Delays, ps (code)
-     - Code nearest 250 ps
-     - delay_extracted, ps
+     - 4ce54e6, ps (code)
+     - 096e203, ps (code)
+     - 096e203 at code 0, ps
    * - tt
-     - 253.0 (26), 249.1 (27), 245.4 (28)
-     - 27
-     - 249.1
+     - 249.1 (27)
+     - 252.0 (22)
+     - 521.3
    * - slow
-     - 285.5 (30), 282.7 (31)
-     - 31
-     - 282.7, over the 262.5 limit
+     - 282.7 (31), over the limit
+     - 262.2 (31)
+     - 566.5
    * - fast
-     - 254.8 (21), 249.9 (22), 245.2 (23)
-     - 22
-     - 249.9
+     - 249.9 (22)
+     - FASTVAL
+     - FAST0
 
 Tails off their saturation at high codes (fixed)
 ------------------------------------------------
