@@ -222,7 +222,8 @@ The extracted cell is slower than its schematic. The table gives row ``delay_ext
 earlier drawing) are the bench's own deck run on the netlists that ``signoff run`` extracted for that
 commit. Those of commit 096e203 come from ``signoff sim signoff/delay_cell.toml delay_cell --corner``
 with the corner's name, on the extracted layout. With the schematic cell in the same deck, slow gives
-228.1 ps at code 31. At slow the drawn cell meets the 262.5 ps limit by only 0.3 ps.
+228.1 ps at code 31. At slow the drawn cell meets the 262.5 ps limit by only 0.3 ps, at code 31, so
+it has no code left there.
 
 .. list-table::
    :header-rows: 1
@@ -241,8 +242,8 @@ with the corner's name, on the extracted layout. With the schematic cell in the 
      - 566.5
    * - fast
      - 249.9 (22)
-     - FASTVAL
-     - FAST0
+     - 248.7 (19)
+     - 492.5
 
 Tails off their saturation at high codes (fixed)
 ------------------------------------------------
