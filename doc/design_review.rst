@@ -190,6 +190,35 @@ stands in ``signoff/pending`` under the key given.
        defaults at tt (TIA eye within 0.15 mV, clocking figures within 0.2 ps).
      - ``doc/records/cpu_time.rst``; the CI time and CPU minutes of each closing run (pending row
        ``ci_time`` while above 30 minutes).
+   * - R4-1
+     - At slow the code nearest 250 ps was already 31 (249.9 to 252.5 ps in place) before any drawn wiring, and
+       the delay falls only as about the current to the -0.52 there, while gm0's tail and the port A
+       terminations' tail kept only 8 to 10 mV above saturation at the ss crossings. The drawn cell's wiring
+       adds to C1 to C3, which are mostly device capacitance already, so a drawn cell would not reach 250 ps.
+     - costs the delay rows at slow
+     - The cell and its tune DAC carry 1.25 times the current (units of 5 uA, 45 to 200 uA), every tune-gated
+       device is twice as wide at that current, the pairs 1.4 to 1.5 times, and the six port cascodes keep
+       their width so that their drain capacitance stays off the ports. On the schematic with 10 fF a side of
+       wiring the code nearest 250 ps is 12 to 24 at the three corners and the four crossings. The drawn
+       cell's ports carry 38 to 86 fF a side of extracted wiring, about half of it inside the devices, so
+       the drawn cell is about 25% slower than its schematic and still misses at slow; gm0's tail in cell 1
+       keeps 16 to 22 mV at the ss points against 30.
+     - ``delay_min``, ``delay_max`` and ``delay_ripple`` at every corner in CI on the schematic cells;
+       ``delay_extracted`` in the delay cell's own configuration; the tail margins in the crossed-corner
+       record; pending rows ``delay_cell:spec:delay_extracted``, ``delay_range_slow`` and
+       ``delay_tail_margin``.
+   * - R4-2
+     - ``delay_extracted`` holds the drawn cell at ideal tune currents, while the real tune DAC gave 146 to
+       150 uA at code 31 at ss against 160 uA of design and 2 to 8% more at ff, 8 to 12 ps of the row's
+       25 ps window, so the cell's own row could pass while no real code held 250 ps.
+     - lets a row pass while the specification's delay row fails
+     - The tune DAC is cascoded on both sides: every NMOS mirror device and the reference under a cascode
+       from a replica, and a wide-swing cascoded PMOS mirror at 1:1 whose cascode bias follows the tune
+       current. The design current is written once, as ``tune_unit`` and ``tune_fixed`` in the delay cell's
+       deck, and the ``blocks`` bench reads it there and prints ``tune_current_error_pct``. The delay rows
+       stay in place on the real DAC.
+     - Row ``tune_current`` (within +-3%) at every corner in CI; -1.47 to +1.32% over the 32 codes at 67
+       points of the operating range (bias_gen alone into copies of the cell's tune diode, schematic).
    * - R4-3
      - Both circuit faults widened the summer's band (R1 at a tenth of its length lowers the summing node's
        impedance, and the longer M3 cascodes starve M3), so neither could fail ``sum_bw_extracted`` if it were

@@ -117,7 +117,7 @@ def test_changed_source_found(devices):
 
 
 def test_resistors_in_um(devices):
-    assert devices["xrref"].w == pytest.approx(1.0) and devices["xrref"].l == pytest.approx(13.8)
+    assert devices["xrpc"].w == pytest.approx(1.0) and devices["xrpc"].l == pytest.approx(7.0)
 
 
 def test_quads_common_centroid(built):
