@@ -121,11 +121,11 @@ xcmddc dcmc dcmc vdd vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=10.6p ad=7.6p ps=62.6
 xcmoffc pcmc en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xcmoffa
 
 * ladder capacitors
-* Device capacitance is nearly all of C1 and most of C2, so the values were trimmed in simulation for
-* 250 ps and the flattest delay with 240 fF of tap input and wire on each side of port B.
+* Device capacitance and the drawn wiring (about 93, 44 and 69 fF a side on A, C and B, extracted) are
+* nearly all of C1 to C3, so the MIMs only trim what is left, against 340 fF of tap input a side on B.
 xc1 ap an cap_cmim w=1.20u l=1.20u $ C1
-xc2 cp cn cap_cmim w=2.69u l=2.69u $ C2
-xc3 outp outn cap_cmim w=3.00u l=3.00u $ C3
+xc2 cp cn cap_cmim w=1.90u l=1.90u $ C2, half its schematic trim, as port C's wiring adds 44 fF a side
+xc3 outp outn cap_cmim w=1.20u l=1.20u $ C3, a fifth of its schematic trim, 3 ps at slow from the drawn cell's code 31
 
 * disabled hold
 xholdap ap enb vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds the port at the reference when disabled

@@ -40,31 +40,32 @@ The lane and block figures below come from the CI run of commit 81fb5d7 (`signof
 | Routed logic: worst setup and hold slack, 5% derate, 250 MHz (ns) | | 0.103, 0.073 | 0.437, 0.065 | at least 0 | flow, OpenSTA on the routed block |
 | Routed logic: router violations, cells, core area (um2) | 0, 3562, 104 564 | | | 0 violations | flow |
 
-The termination halves the pad signal at x0, so the delay line carries about 0.225 Vppd on long runs, and the Gilbert taps make up the 6 dB with twice the transconductance at the same degeneration factor. The firmware's codes at tt are taps -11, +31, -4, -2, -6, delay code 10 (322 ps), h1 23 steps, SCAN 0 and trims 0, with the sampling phase at 1626 ps; the datasheet (`doc/datasheet.rst`) lists every corner's codes, the block figures and the drawn summing node. Every part of the specification is built, and every unmet row and plan budget is listed in `signoff/pending` with its measured figure. Three blocks are drawn, each by its own script with DRC and LVS clean and capacitance extracted:
+The termination halves the pad signal at x0, so the delay line carries about 0.225 Vppd on long runs, and the Gilbert taps make up the 6 dB with twice the transconductance at the same degeneration factor. The firmware's codes at tt are taps -11, +31, -4, -2, -6, delay code 10 (322 ps), h1 23 steps, SCAN 0 and trims 0, with the sampling phase at 1626 ps; the datasheet (`doc/datasheet.rst`) lists every corner's codes, the block figures and the drawn summing node. Every part of the specification is built, and every unmet row and plan budget is listed in `signoff/pending` with its measured figure. Four blocks are drawn, each by its own script with DRC and LVS clean and capacitance extracted:
 
 | Block | Netlist | Drawn | Its own sign-off |
 |---|---|---|---|
 | summing node (`summer`) | `circuits/summer.spice`, `gilbert.spice`, `tia.spice` | yes, `layout/summer.py` | `signoff/summer.toml`: `sum_bw_extracted` met (1.45 GHz at slow) |
 | slicer | `circuits/slicer.spice` | yes, `layout/slicer.py` | `signoff/slicer.toml`: `slicer_resolve_extracted` missed at tt and slow (369 and 540 ps, pending) |
 | tap DAC | `circuits/tap_dac.spice` | yes, `layout/tap_dac.py` | `signoff/tap_dac.toml`: `tap_step_extracted` met (0.63 LSB at slow) |
-| termination, delay cell, threshold DAC, clock buffer, divider, demultiplexer, bias generator | `circuits/*.spice` | no | |
+| delay cell | `circuits/delay_cell.spice` | yes, `layout/delay_cell.py` | `signoff/delay_cell.toml`: `delay_extracted` (DELAY_FIGURES) |
+| termination, threshold DAC, clock buffer, divider, demultiplexer, bias generator | `circuits/*.spice` | no | |
 
 The lane's benches simulate the extracted summing node, slicers and tap DACs and the other blocks' schematics. The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate; the 1e-12 figures are the model's estimate with the noise and jitter named.
 
-The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_tia.png`, summer, slicers and tap DACs extracted, drawn by `rxlane.plots.tia_eye`), the model's bathtub at tt (`bathtub_tt.png`) and the firmware's training trace on the model at tt (`training_tt.png`), all three from `make lane` on the circuits of commit 81fb5d7; the drawn blocks' layouts (`summer_layout.png`, `slicer_layout.png`, `tap_dac_layout.png`, `make layout-plot`); the routed logic (`flow_routed.png`, `make flow-plot`); and the channels' targets and fitted ladders (`channel_loss.png`, `make channel`).
+The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_tia.png`, summer, slicers and tap DACs extracted, drawn by `rxlane.plots.tia_eye`), the model's bathtub at tt (`bathtub_tt.png`) and the firmware's training trace on the model at tt (`training_tt.png`), all three from `make lane` on the circuits of commit 81fb5d7; the drawn blocks' layouts (`summer_layout.png`, `slicer_layout.png`, `tap_dac_layout.png`, `delay_cell_layout.png`, `make layout-plot`); the routed logic (`flow_routed.png`, `make flow-plot`); and the channels' targets and fitted ladders (`channel_loss.png`, `make channel`).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make lane` | installs the Python packages it imports, builds the firmware, runs the typical-corner lane through `signoff sim` and writes the plots of `doc/plots/`; it exits non-zero while a row of the lane is missed |
-| `make check` | what CI runs: installs the Python packages, builds the firmware, the logic (with its lint, synthesis, reset test and self-check) and the three drawn blocks' GDS from source, then runs `signoff run signoff/rxlane.toml` whole (every bench, the flow and two planted faults) on all cores but one, and beside it on the last core the pytest suite followed by `signoff run` of `signoff/summer.toml`, `signoff/slicer.toml` and `signoff/tap_dac.toml` (the drawn blocks: DRC, LVS, extraction, their benches and three planted faults), whose log it prints when they end; then it prints `signoff/pending` |
+| `make check` | what CI runs: installs the Python packages, builds the firmware, the logic (with its lint, synthesis, reset test and self-check) and the four drawn blocks' GDS from source, then runs `signoff run signoff/rxlane.toml` whole (every bench, the flow and two planted faults) on all cores but two (but one below six cores), and beside it on the last two cores (or one) the pytest suite followed by `signoff run` of `signoff/summer.toml`, `signoff/slicer.toml`, `signoff/tap_dac.toml` and `signoff/delay_cell.toml` (the drawn blocks: DRC, LVS, extraction, their benches and four planted faults), whose log it prints when they end; then it prints `signoff/pending` |
 
 `.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit, the flow and the tools, and calls `make check`. Under signoff each bench run holds one core and runs one ngspice at a time, so the machine never carries more simulations than it has cores (`CORES` and `DRAWN_CORES` in the Makefile set the split, and one core is refused), and every bench's time-out is at least three times its longest run in a whole CI run (the record of the CI run's load). On 8 cores two whole runs of commit eda0c08, one after the other (clean clone with an empty HOME, 2026-12-21, nothing else of ours running), passed in 43.1 and 54.8 minutes and 236.4 and 296.6 CPU minutes; the second simulated the same work and its figures equal the first's, but every simulation cost about 25% more CPU time on the machine then. The run of the same circuits before the change (commit 4c74206) took 51.4 minutes and 291.3 CPU minutes with up to 26 ngspice at once. A third run, of commit b4d97b1 (the same drawings by the rewritten layout scripts), passed in 58.7 minutes and 313.9 CPU minutes with the second run's figures (three of them differ in the fifth digit). All of them miss the 30 minutes and 200 CPU minutes aimed at (pending row `ci_time`). The sources take a few seconds. The lane's spec phase is the longest, 34.0 and 41.6 minutes: the three 14 dB `lane` benches (17 to 20 minutes each) and the three `blocks` benches start at once, the 20 offset samples follow, and `lane_long`, the flow and `lane_short` (15 to 20 minutes each) start only after the last offset sample and end the phase. Its two planted faults take another 9 to 13 minutes, where `tia_cascode_length` runs the `blocks` bench at all three corners. The drawn blocks' runs end at minute 29 to 35 on their one core, 20 to 25 minutes of that the tap DAC's step bench. On 2 cores the lane's run gets one core beside the drawn blocks' chain, so it would take about its own CPU time, some 200 minutes at the first run's speed, and even shared evenly the work would take at least 118 minutes (236 CPU minutes over two cores) plus the tails of the phases, beyond the 120 minutes a run may take; that was not run.
 
 The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT` (with its KLayout PCells), and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest, cocotb (the logic bench), gdstk and klayout (the layout script), all from PyPI.
 
-Other targets: `make layout` (the three drawn blocks' GDS in `build/gds/`), `make layout-plot` (redraws their plots in `doc/plots/`), `make flow` (the logic through the kit's ORFS flow into `build/flow/`), `make flow-plot` (redraws `doc/plots/flow_routed.png` from the last routed block), `make blocks` (block bench at typical), `make lane-long` and `make lane-short` (the lane over the 18 dB channel, and in the short-channel mode over the 6 dB trace, at typical), `make firmware` (the firmware's host program in `build/firmware/`), `make rtl` (lint and synthesis of the logic), `make reset-test` and `make rtl-selftest` (Icarus runs of the logic), `make channel` (refits the channel and redraws its plot), `make tables` (gm/ID tables), `make phase-sweep` (the lane's phase swept by +-100 ps at typical, recorded in `doc/records/`), `make crossed-corners` (every block's characterisation at four crossings of the corners, recorded in `doc/records/`), `make line-pulse` (the delay line's pulse in place at its operating level against its AC, at the slow lane's trained codes), `make line-lag` (the delay line's lag at its operating level against its own AC at every delay code, in a fixture at slow).
+Other targets: `make layout` (the four drawn blocks' GDS in `build/gds/`), `make layout-plot` (redraws their plots in `doc/plots/`), `make flow` (the logic through the kit's ORFS flow into `build/flow/`), `make flow-plot` (redraws `doc/plots/flow_routed.png` from the last routed block), `make blocks` (block bench at typical), `make lane-long` and `make lane-short` (the lane over the 18 dB channel, and in the short-channel mode over the 6 dB trace, at typical), `make firmware` (the firmware's host program in `build/firmware/`), `make rtl` (lint and synthesis of the logic), `make reset-test` and `make rtl-selftest` (Icarus runs of the logic), `make channel` (refits the channel and redraws its plot), `make tables` (gm/ID tables), `make phase-sweep` (the lane's phase swept by +-100 ps at typical, recorded in `doc/records/`), `make crossed-corners` (every block's characterisation at four crossings of the corners, recorded in `doc/records/`), `make line-pulse` (the delay line's pulse in place at its operating level against its AC, at the slow lane's trained codes), `make line-lag` (the delay line's lag at its operating level against its own AC at every delay code, in a fixture at slow).
 
 ## Training firmware
 
@@ -78,7 +79,7 @@ The training firmware (`firmware/train.c`) first starts the offset calibration. 
 | `rtl/` | the lane logic, one SystemVerilog module a file, `rx_digital` at the top, and the register map as a package |
 | `firmware/` | the training firmware in C and its host program |
 | `benches/` | ngspice decks: the lane's transient deck, the offset bench, the summing node's AC bench (`sum_ac.sp`), the slicer's resolve deck (`slicer_resolve.sp`) and the tap DAC's step deck (`tap_steps.sp`) |
-| `layout/` | one short script a drawn block (`summer.py`, `slicer.py`, `tap_dac.py`), each holding its block's floorplan as a table and wiring each net by name, on `kit.py` (the layer table, the kit's PCells through KLayout and drawing primitives, shared by every block) |
+| `layout/` | one short script a drawn block (`summer.py`, `slicer.py`, `tap_dac.py`, `delay_cell.py`), each holding its block's floorplan as a table and wiring each net by name, on `kit.py` (the layer table, the kit's PCells through KLayout and drawing primitives, shared by every block) |
 | `flow/` | the logic's run through the kit's ORFS flow: its script, configuration, SDC and the OpenSTA session of the `flow` bench |
 | `channel/` | board channel fit and its generated ladder netlists (the 6, 14 and 18 dB traces) |
 | `rxlane/` | bench scripts, measurements, block characterisation, the model with its statistical eye and bit-level mode, and the logic bench |
