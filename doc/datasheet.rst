@@ -1040,10 +1040,93 @@ The weight rises faster than linearly with the code, from steps of about 0.69 LS
 2.6 LSB at the ends of the range, and stays monotonic. The row ``tap_step_extracted`` is met at every
 corner on layouts alone.
 
+Delay cell, drawn
+~~~~~~~~~~~~~~~~~
+
+``layout/delay_cell.py`` draws the delay cell from ``circuits/delay_cell.spice`` on the shared primitives
+of ``layout/kit.py``, as one column of full-width rows: the tune-gated tails at the foot, the common-mode
+sense pairs, gm0, the two gyrator quads (each common-centroid over two rows), gm2 with the hold switches,
+the feedback sources and cascodes, and the PMOS source arrays with a dummy finger at each end at the top.
+Every device with a terminal on a port lies in the middle rows, so the port trunks stay near 100 um. The
+drawing is 83.9 by 439.6 um (36 898 um2), and LVS matches its 2483 extracted fingers to the schematic's
+devices. The extracted wiring on the ports, a net's capacitance to every other net and to the substrate,
+is 93 fF a side on port A, 44 fF on port C and 69 fF on port B, with 5 to 6 fF between the two sides of each
+port. About half of it comes with the devices themselves, from the Metal1 source and drain stripes of the
+PCells (about 0.11 fF per um of width at L 0.13 um), so it grows with the widths. C2 and C3 are trimmed
+against that wiring.
+
+The deck ``benches/delay_cell.sp`` drives the extracted cell through 18.75 ohm a side from the
+termination's divider, loads it with a second extracted cell and the extracted summing node's tap inputs
+(its five tap DACs and four slicers in place), and sets both cells' tune currents from ideal sources at the
+tune DAC's design current, 5 uA x (9 + code). After codes 0 and 31 a bisection finds the code nearest
+250 ps, where it prints the delay at 10 MHz, the group-delay ripple to 1 GHz, the DC gain and the cell's own
+supply. Figures from ``signoff run signoff/delay_cell.toml`` on commit e2ed0c7 (extracted) beside
+``signoff sim signoff/delay_cell.toml delay_cell --corner CORNER --schematic`` on the same commit
+(schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (delay_cell deck)
+     - tt, schematic
+     - tt, extracted
+     - slow, schematic
+     - slow, extracted
+     - fast, schematic
+     - fast, extracted
+   * - code nearest 250 ps
+     - 14
+     - 22
+     - 19
+     - 31
+     - 12
+     - 19
+   * - delay at that code, ps
+     - 247.0
+     - 250.5
+     - 249.6
+     - 258.9
+     - 249.8
+     - 248.8
+   * - delay at codes 0 and 31, ps
+     - 427, 184
+     - 519, 219
+     - 454, 216
+     - 559, 259
+     - 413, 173
+     - 494, 202
+   * - group-delay ripple to 1 GHz, %
+     - 3.1
+     - 3.6
+     - 5.5
+     - 7.8
+     - 3.1
+     - 3.8
+   * - DC gain at that code, dB
+     - -0.22
+     - -0.13
+     - -0.21
+     - -0.21
+     - -0.07
+     - +0.05
+   * - cell supply at that code, mA
+     - 4.94
+     - 6.39
+     - 5.81
+     - 7.90
+     - 4.72
+     - 6.04
+
+The drawn cell is 17 to 23% slower than its schematic at the same current, so it needs a higher code at
+every corner. At slow the row ``delay_extracted`` (237.5 to 262.5 ps) is met only at the last code, with
+3.6 ps to spare, so the tune range has no code left there once the cell is drawn (``delay_range_slow`` in
+``signoff/pending``). IM3 at 0.35 Vppd is not in this deck; the ``blocks`` bench gives it in the Blocks
+table above for the cells that the lane simulates.
+
 Planted faults
 ~~~~~~~~~~~~~~
 
-Five slips that a designer could make are planted, each as a patch to a copy of the project (in
+Six slips that a designer could make are planted, each as a patch to a copy of the project (in
 ``tests/faults/``, whose first lines say that it is a deliberate test bug), and each must turn a passing
 item of sign-off into a failing one.
 
@@ -1064,6 +1147,10 @@ item of sign-off into a failing one.
      - the latch's input pair on the clocked tail is drawn with its drains crossed, each half on the other
        half's drain
      - LVS of ``signoff/slicer.toml``
+   * - ``delay_cell_c3_open`` (delay cell layout)
+     - the stack that joins C3's bottom plate to the outn trunk stops at Metal4, so the plate on Metal5 is
+       left open
+     - LVS of ``signoff/delay_cell.toml``
    * - ``summer_r1_long`` (``circuits/tia.spice``)
      - both R1 feedback resistors entered with l=50u in place of 5u, about 13 kohm instead of 1.35 kohm
      - row ``sum_bw_extracted`` of ``signoff/summer.toml``: the summing node's band falls to 0.42, 0.36 and

@@ -109,6 +109,12 @@ at the port level rather than at the termination's.
      - -29.4
      - 6.1
 
+These figures are of the sizes of commit b58d496, before C2 and C3 were retrimmed for the drawn cell
+(section "Drawn cell slower than its schematic"). After the retrim the ``blocks`` bench at slow (``signoff
+sim signoff/rxlane.toml blocks --corner slow`` on the circuits of commit e2ed0c7, schematic cells, real
+tune DAC) gives code 20, 246.3 to 252.4 ps over the four cells, 5.3% ripple, +0.21 dB DC gain and -32.1 dB
+IM3, with the tune current 1.16% below design.
+
 With the tune current 3% below its design value, slow's code is 23 (249.6 ps), and 3% above, fast's is 13
 (249.0 ps). A tune DAC within +-3% therefore keeps slow at code 23 or below, two codes inside the 25 that
 leaves room for more drawn wiring than the estimate, and fast well above code 4. At slow_cold the operating
@@ -300,13 +306,13 @@ stripes adds about 1.4 fF (yap over xcasap's drains, now under the device). The 
 2.2 fF a side off C and cut its p to n share from 6.7 to 4.3 fF, the narrower tracks took about 2 fF a
 side and the narrower trunks about 1 fF.
 
-The extracted cell is slower than its schematic. The table gives row ``delay_extracted`` of
-``benches/delay_cell.sp``, the delay at the code nearest 250 ps. The figures of commit 4ce54e6 (the
-earlier drawing) are the bench's own deck run on the netlists that ``signoff run`` extracted for that
-commit. Those of commit 096e203 come from ``signoff sim signoff/delay_cell.toml delay_cell --corner``
-with the corner's name, on the extracted layout. With the schematic cell in the same deck, slow gives
-228.1 ps at code 31. At slow the drawn cell meets the 262.5 ps limit by only 0.3 ps, at code 31, so
-it has no code left there.
+The extracted cell is slower than its schematic at the same current, 17 to 23% on the resized cell, and
+the deck's figures for the two drawings and the final sizes are below. Those of commit 4ce54e6 (the
+earlier drawing, sizes of commit b39e7f6) are the bench's own deck run on the netlists that ``signoff run``
+extracted for that commit, those of commit 096e203 (same sizes) come from ``signoff sim
+signoff/delay_cell.toml delay_cell --corner`` with the corner's name, and those of commit e2ed0c7 (the
+resized cell with C2 and C3 retrimmed, below) from ``signoff run signoff/delay_cell.toml``, all on the
+extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -314,19 +320,23 @@ it has no code left there.
    * - Corner
      - 4ce54e6, ps (code)
      - 096e203, ps (code)
-     - 096e203 at code 0, ps
+     - e2ed0c7, ps (code)
+     - e2ed0c7 at codes 0 and 31, ps
    * - tt
      - 249.1 (27)
      - 252.0 (22)
-     - 521.3
+     - 250.5 (22)
+     - 519, 219
    * - slow
      - 282.7 (31), over the limit
      - 262.2 (31)
-     - 566.5
+     - 258.9 (31)
+     - 559, 259
    * - fast
      - 249.9 (22)
      - 248.7 (19)
-     - 492.5
+     - 248.8 (19)
+     - 494, 202
 
 Tune DAC
 --------
@@ -422,6 +432,21 @@ Two margins stay short. The reference's cascode runs in triode at the ff points 
 fast_hot_low, 118 mV at ff, 1.26 V, 100 C with the worst passives), and the units sit up to 8 mV below their
 saturation voltage at slow_passives_fast. vcn's drop follows the resistor corner while the reference's Vgs
 follows the process, and the window between the two is narrowest there. Both are inside the errors above.
+
+Drawn cell slower than its schematic (C2 and C3 retrimmed)
+-----------------------------------------------------------
+
+The first drawn cell needed code 31 at slow and gave 282.7 ps there, against 262.5 ps, because its ports
+carried 38 to 86 fF a side of extracted wiring where the sizing had allowed about 10 fF. About half of that
+comes with the devices (the PCells' source and drain stripes), so no drawing removes it. A tighter drawing
+took the ports to 76, 34 and 57 fF a side (262.2 ps at code 31 at slow), and the resized cell's wider pairs
+put them back at 93, 44 and 69 fF (264.1 ps, missed). C1 to C3 had been trimmed on the schematic, where
+the device capacitance alone made up the ports, so on the drawn cell they added to wiring that already
+sets each port's load. In the extracted netlist of the resized cell at slow, code 31 gave 263.5 ps without
+C1, 260.9 ps without C3 and 259.4 ps without C2 (ripple 8.8%), so C2 went to half its area (1.9 um) and C3
+to a fifth (1.2 um), which gives 258.9 ps with 7.8% ripple. The cell still needs its last code at slow, so
+the tune range there stays open (``delay_range_slow``), and the next step is a sizing done against the
+extracted port capacitance rather than an allowance.
 
 Tails off their saturation at high codes (fixed)
 ------------------------------------------------

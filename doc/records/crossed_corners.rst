@@ -8,6 +8,76 @@ four of them, outside CI, on schematics with junction areas and estimated wire l
 crossed-corners`` runs them two corners at a time and writes every figure, with the datasheet's figures of
 the locked corners beside them, to the generated record ``doc/records/crossed_corners.txt``.
 
+Run of the resized delay cell and tune DAC
+------------------------------------------
+
+The generated record now holds the run of 2026-12-22 on the circuits of commit e2ed0c7 (the record's
+header names commit 8fc141c with uncommitted circuit changes, which were the C2 and C3 of e2ed0c7): the
+delay cell at 1.25 times the current with its tails at half density and wider pairs, and the cascoded tune
+DAC. The four corners took 3847 CPU seconds (64 CPU minutes), slow_cold 1716 s of it. The tables in the
+sections below are the earlier run's and are kept for the blocks that this change left alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - slow_passives_fast
+     - fast_passives_slow
+   * - delay cell: code nearest 250 ps (delay, ps)
+     - 18 (250.3)
+     - 14 (247.3)
+     - 17 (251.4)
+     - 12 (250.2)
+   * - delay cell: ripple to 1 GHz at that code, %
+     - 5.6
+     - 4.9
+     - 5.4
+     - 3.2
+   * - delay cell: delay at codes 0 and 31, ps
+     - 459, 207
+     - 429, 185
+     - 463, 202
+     - 409, 177
+   * - delay cell: least tail margin over the 32 codes, mV (code, device)
+     - 17.7 (31, xtail0)
+     - -0.7 (0, xtune)
+     - 21.0 (31, xtail0)
+     - 97.8 (31, xtail0)
+   * - delay cell: DC gain at that code, dB
+     - +0.06
+     - -0.37
+     - +0.09
+     - -0.42
+   * - delay cell: IM3 at 0.35 Vppd, dB
+     - -26.9
+     - -36.1
+     - -32.7
+     - -29.4
+   * - tune current at codes 0, 16 and 31, uA (design 45, 125, 200)
+     - 44.6, 123.3, 197.1
+     - 45.3, 125.4, 200.3
+     - 44.8, 123.9, 197.8
+     - 45.1, 124.8, 199.6
+   * - summing-node peaking, dB
+     - 0.75
+     - 0.07
+     - 0.14
+     - 1.01
+
+The cell's code now lies between 12 and 18 at the crossings on the schematic, and the tune current is
+within 1.5% of design at the three codes. The record lists these misses of the plan: the delay at code 31
+above the -25% range at slow_cold and slow_passives_fast (207 and 202 ps against 187.5), the tune diode
+xtune 0.7 mV below its PSP saturation voltage at code 0 at fast_hot_low (a diode, whose Vds is its Vgs),
+the DC gain at fast_hot_low and fast_passives_slow (-0.37 and -0.42 dB), IM3 at slow_cold and
+fast_passives_slow (-26.9 and -29.4 dB), the summing node's peaking at fast_passives_slow (1.01 dB against
+1 dB, 0.84 dB in the earlier run; the cause is not traced), and, unchanged, the Gilbert stack's headroom and
+the slicer's resolve time.
+
+Run of commit 782cf57
+---------------------
+
 The figures below are from the run on the schematics of commit 782cf57, with the resized summer (Gilbert
 taps twice as wide on twice the tail current, half the degeneration with 0.5 pF across it, R1 at
 1.35 kohm) and the rebiased delay cell. The four corners took 2353 CPU seconds (39 CPU minutes). Where

@@ -47,10 +47,10 @@ The termination halves the pad signal at x0, so the delay line carries about 0.2
 | summing node (`summer`) | `circuits/summer.spice`, `gilbert.spice`, `tia.spice` | yes, `layout/summer.py` | `signoff/summer.toml`: `sum_bw_extracted` met (1.45 GHz at slow) |
 | slicer | `circuits/slicer.spice` | yes, `layout/slicer.py` | `signoff/slicer.toml`: `slicer_resolve_extracted` missed at tt and slow (369 and 540 ps, pending) |
 | tap DAC | `circuits/tap_dac.spice` | yes, `layout/tap_dac.py` | `signoff/tap_dac.toml`: `tap_step_extracted` met (0.63 LSB at slow) |
-| delay cell | `circuits/delay_cell.spice` | yes, `layout/delay_cell.py` | `signoff/delay_cell.toml`: `delay_extracted` (DELAY_FIGURES) |
+| delay cell | `circuits/delay_cell.spice` | yes, `layout/delay_cell.py` | `signoff/delay_cell.toml`: `delay_extracted` met (258.9 ps at code 31 at slow) |
 | termination, threshold DAC, clock buffer, divider, demultiplexer, bias generator | `circuits/*.spice` | no | |
 
-The lane's benches simulate the extracted summing node, slicers and tap DACs and the other blocks' schematics. The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate; the 1e-12 figures are the model's estimate with the noise and jitter named.
+The lane's benches simulate the extracted summing node, slicers and tap DACs and the other blocks' schematics. The delay cell is drawn and meets its own row extracted, but the lane still simulates its schematic (pending row `delay_cells_in_lane`). The transient is noiseless (ngspice's devices are silent in transient), so the error count covers the 127 bits compared at each corner and proves no low error rate; the 1e-12 figures are the model's estimate with the noise and jitter named.
 
 The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_tia.png`, summer, slicers and tap DACs extracted, drawn by `rxlane.plots.tia_eye`), the model's bathtub at tt (`bathtub_tt.png`) and the firmware's training trace on the model at tt (`training_tt.png`), all three from `make lane` on the circuits of commit 81fb5d7; the drawn blocks' layouts (`summer_layout.png`, `slicer_layout.png`, `tap_dac_layout.png`, `delay_cell_layout.png`, `make layout-plot`); the routed logic (`flow_routed.png`, `make flow-plot`); and the channels' targets and fitted ladders (`channel_loss.png`, `make channel`).
 
