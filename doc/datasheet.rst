@@ -285,7 +285,11 @@ the summing node, the four slicers and the five tap DACs extracted from their la
 block schematic (junction areas and estimated wire loads), unless its row says otherwise. The corners are
 tt (1.2 V, 27 C), slow (ss, 1.14 V, 100 C, resistors and capacitors at their worst case) and fast (ff,
 1.26 V, -20 C). The training trace, the bathtub and the TIA eye (``doc/plots/eye_tia.png``) come from
-``make lane`` (the lane bench at tt) on the same circuits.
+``make lane`` (the lane bench at tt) on the same circuits. These are the circuits of commit 81fb5d7,
+before the delay cell and its tune DAC were scaled to 1.25 times the current. The present circuits draw
+more, so that run's energy figures are low. The energy row of the Lane table comes instead from the CI run
+of commit 690d02b on the present circuits (same extracted and schematic blocks), whose firmware trained its
+own codes at each corner (delay codes 9, 9 and 8).
 
 Lane
 ~~~~
@@ -322,10 +326,10 @@ with 1.5 mV rms of seeded noise on the model's samples, and the phase is the mod
      - 5.6
      - 16.2
      - 0.2
-   * - energy, pJ/bit, clock buffers included (lane)
-     - 18.5
-     - 15.8
-     - 21.3
+   * - energy, pJ/bit, clock buffers included (lane, CI run of commit 690d02b)
+     - 20.5
+     - 19.0
+     - 22.2
    * - trained taps 0 to 4 (firmware on the model)
      - -11, +31, -4, -2, -6
      - -11, +28, 0, -8, -1

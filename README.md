@@ -15,7 +15,7 @@ Receive lane IP for a 2 Gb/s NRZ host link in IHP SG13G2, at transistor level on
 
 ## Results
 
-The lane and block figures below come from the CI run of commit 81fb5d7 (`signoff run signoff/rxlane.toml`; `signoff sim signoff/rxlane.toml BENCH --corner CORNER` runs the same benches), in which every bench simulates the extracted layouts of the summing node, the four slicers and the five tap DACs and the schematics of the other blocks, with junction areas and estimated wire loads. The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from the row's 20 fixed-seed samples at tt on the extracted slicer (the same run), the logic and flow figures from the CI run of commit 920fa04 (the logic and its flow are unchanged since).
+The lane and block figures below come from the CI run of commit 81fb5d7 (`signoff run signoff/rxlane.toml`; `signoff sim signoff/rxlane.toml BENCH --corner CORNER` runs the same benches), in which every bench simulates the extracted layouts of the summing node, the four slicers and the five tap DACs and the schematics of the other blocks, with junction areas and estimated wire loads. The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from the row's 20 fixed-seed samples at tt on the extracted slicer (the same run), the logic and flow figures from the CI run of commit 920fa04 (the logic and its flow are unchanged since). These lane and block figures come from the circuits of commit 81fb5d7, before the delay cell and its tune DAC were scaled to 1.25 times the current. The present circuits draw more, so that run's energy figures are low, and the energy row at the three corners comes instead from the CI run of commit 690d02b on the present circuits, whose firmware trained its own codes at each corner (delay codes 9, 9 and 8).
 
 | Figure | tt | slow | fast | Specification | Source |
 |---|---|---|---|---|---|
@@ -23,7 +23,7 @@ The lane and block figures below come from the CI run of commit 81fb5d7 (`signof
 | TIA eye against +-h1 (mVppd) | 156.9 | 97.9 | 167.2 | at least 60 at slow (extracted) | lane |
 | Noiseless eye, model (mVppd) | 165.8 | 113.8 | 166.9 | | lane, model |
 | Model against transistors (%) | 5.6 | 16.2 | 0.2 | at most 20 | lane, model |
-| Energy (pJ/bit), clock buffers included | 18.5 | 15.8 | 21.3 | at most 36 at tt | lane |
+| Energy (pJ/bit), clock buffers included | 20.5 | 19.0 | 22.2 | at most 36 at tt | lane, CI run of commit 690d02b |
 | Delay of the four cells at the code nearest 250 ps (ps) | 250.1 to 251.5 (code 21) | 249.9 to 252.5 (code 31) | 246.0 to 250.0 (code 16) | 237.5 to 262.5 | blocks |
 | Group-delay ripple to 1 GHz (%) | 5.9 | 6.3 | 5.8 | at most 10 | blocks |
 | Summing-node bandwidth, four slicers on it (GHz) | 1.64 | 1.45 | 1.80 | at least 1.4 at slow (extracted) | blocks and sum_ac |
