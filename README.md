@@ -15,7 +15,7 @@ Receive lane IP for a 2 Gb/s NRZ host link in IHP SG13G2, at transistor level on
 
 ## Results
 
-The lane and block figures below come from the CI run of commit 81fb5d7 (`signoff run signoff/rxlane.toml`; `signoff sim signoff/rxlane.toml BENCH --corner CORNER` runs the same benches), in which every bench simulates the extracted layouts of the summing node, the four slicers and the five tap DACs and the schematics of the other blocks, with junction areas and estimated wire loads. The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from the row's 20 fixed-seed samples at tt on the extracted slicer (the same run), the logic and flow figures from the CI run of commit 920fa04 (the logic and its flow are unchanged since). These lane and block figures come from the circuits of commit 81fb5d7, before the delay cell and its tune DAC were scaled to 1.25 times the current. The present circuits draw more, so that run's energy figures are low, and the energy row at the three corners comes instead from the CI run of commit 690d02b on the present circuits, whose firmware trained its own codes at each corner (delay codes 9, 9 and 8).
+The lane and block figures below come from the CI run of commit 81fb5d7 (`signoff run signoff/rxlane.toml`; `signoff sim signoff/rxlane.toml BENCH --corner CORNER` runs the same benches), in which every bench simulates the extracted layouts of the summing node, the four slicers and the five tap DACs and the schematics of the other blocks, with junction areas and estimated wire loads. The codes are those that the C firmware found on the model's bit-level mode at the same corner. The offset figures come from the row's 20 fixed-seed samples at tt on the extracted slicer (the same run), the logic and flow figures from the CI run of commit 920fa04 (the logic and its flow are unchanged since). The circuits of commit 81fb5d7 predate the scaling of the delay cell and its tune DAC to 1.25 times the current. The present circuits draw more, so that run's energy figures are low, and the energy row at the three corners comes instead from the CI run of commit 690d02b on the present circuits, with the same blocks extracted and the firmware's own codes at each corner (delay codes 9, 9 and 8).
 
 | Figure | tt | slow | fast | Specification | Source |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The plots in `doc/plots/` are the TIA output of the transistor lane at tt (`eye_
 | `make lane` | installs the Python packages it imports, builds the firmware, runs the typical-corner lane through `signoff sim` and writes the plots of `doc/plots/`; it exits non-zero while a row of the lane is missed |
 | `make check` | what CI runs: installs the Python packages, builds the firmware, the logic (with its lint, synthesis, reset test and self-check) and the four drawn blocks' GDS from source, then runs `signoff run signoff/rxlane.toml` whole (every bench, the flow and two planted faults) on all cores but two (but one below six cores), and beside it on the last two cores (or one) the pytest suite followed by `signoff run` of `signoff/summer.toml`, `signoff/slicer.toml`, `signoff/tap_dac.toml` and `signoff/delay_cell.toml` (the drawn blocks: DRC, LVS, extraction, their benches and four planted faults), whose log it prints when they end; then it prints `signoff/pending` |
 
-`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit, the flow and the tools, and calls `make check`. Under signoff each bench run holds one core and runs one ngspice at a time, so the machine never carries more simulations than it has cores (`CORES` and `DRAWN_CORES` in the Makefile set the split, and one core is refused), and every bench's time-out is at least three times its longest run in a whole CI run (the record of the CI run's load). On 8 cores two whole runs of commit eda0c08, one after the other (clean clone with an empty HOME, 2026-12-21, nothing else of ours running), passed in 43.1 and 54.8 minutes and 236.4 and 296.6 CPU minutes; the second simulated the same work and its figures equal the first's, but every simulation cost about 25% more CPU time on the machine then. The run of the same circuits before the change (commit 4c74206) took 51.4 minutes and 291.3 CPU minutes with up to 26 ngspice at once. A third run, of commit b4d97b1 (the same drawings by the rewritten layout scripts), passed in 58.7 minutes and 313.9 CPU minutes with the second run's figures (three of them differ in the fifth digit). The run of commit 690d02b, which adds the drawn delay cell's configuration and gives the drawn blocks' chain two of the 8 cores, passed in 85.6 minutes and 434.5 CPU minutes. All of them miss the 30 minutes and 200 CPU minutes aimed at (pending row `ci_time`). The sources take a few seconds. The lane's spec phase is the longest, 34.0 and 41.6 minutes: the three 14 dB `lane` benches (17 to 20 minutes each) and the three `blocks` benches start at once, the 20 offset samples follow, and `lane_long`, the flow and `lane_short` (15 to 20 minutes each) start only after the last offset sample and end the phase. Its two planted faults take another 9 to 13 minutes, where `tia_cascode_length` runs the `blocks` bench at all three corners. The drawn blocks' runs end at minute 29 to 35 on their one core, 20 to 25 minutes of that the tap DAC's step bench. On 2 cores the lane's run gets one core beside the drawn blocks' chain, so it would take about its own CPU time, some 200 minutes at the first run's speed, and even shared evenly the work would take at least 118 minutes (236 CPU minutes over two cores) plus the tails of the phases, beyond the 120 minutes a run may take; that was not run.
+`.ci/run` installs gcc and make from Debian's packages where they are missing, checks for the kit, the flow and the tools, and calls `make check`. Under signoff each bench run holds one core and runs one ngspice at a time, so the machine never carries more simulations than it has cores (`CORES` and `DRAWN_CORES` in the Makefile set the split, and one core is refused), and every bench's time-out is at least three times its longest run in a whole CI run (the record of the CI run's load). On 8 cores two whole runs of commit eda0c08, one after the other (clean clone with an empty HOME, 2026-12-21, nothing else of ours running), passed in 43.1 and 54.8 minutes and 236.4 and 296.6 CPU minutes; the second simulated the same work and its figures equal the first's, but every simulation cost about 25% more CPU time on the machine then. The run of the same circuits before the change (commit 4c74206) took 51.4 minutes and 291.3 CPU minutes with up to 26 ngspice at once. A third run, of commit b4d97b1 (the same drawings by the rewritten layout scripts), passed in 58.7 minutes and 313.9 CPU minutes with the second run's figures (three of them differ in the fifth digit). The run of commit 690d02b, which adds the drawn delay cell's configuration and gives the drawn blocks' chain two of the 8 cores, passed in 85.6 minutes and 434.5 CPU minutes. All of them miss the 30 minutes and 200 CPU minutes aimed at (pending row `ci_time`). The run of commit f01fd46 (the same circuits, clean clone with an empty HOME, nothing else of ours running) passed in 33.7 minutes and 170.9 CPU minutes with the same lane energies and TIA eyes as the run of 690d02b, under the CPU minutes aimed at but still past the 30 minutes; the cause of the difference in time was not traced. The sources take a few seconds. The lane's spec phase is the longest, 34.0 and 41.6 minutes: the three 14 dB `lane` benches (17 to 20 minutes each) and the three `blocks` benches start at once, the 20 offset samples follow, and `lane_long`, the flow and `lane_short` (15 to 20 minutes each) start only after the last offset sample and end the phase. Its two planted faults take another 9 to 13 minutes, where `tia_cascode_length` runs the `blocks` bench at all three corners. The drawn blocks' runs end at minute 29 to 35 on their one core, 20 to 25 minutes of that the tap DAC's step bench. On 2 cores the lane's run gets one core beside the drawn blocks' chain, so it would take about its own CPU time, some 200 minutes at the first run's speed, and even shared evenly the work would take at least 118 minutes (236 CPU minutes over two cores) plus the tails of the phases, beyond the 120 minutes a run may take; that was not run.
 
 The project needs these tools on the machine: ngspice, Icarus Verilog, Verilator, Yosys (with `read_slang` built in), OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), gcc, make, the IHP SG13G2 PDK under `$PDK_ROOT` (with its KLayout PCells), and `signoff`, the sign-off command. `signoff run` compares the locked limits, runs the benches at the typical, slow and fast corners, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet rows. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest, cocotb (the logic bench), gdstk and klayout (the layout script), all from PyPI.
 
